@@ -1,0 +1,211 @@
+"""ngspice runs for the bench commands: corner, netlist, mismatch and log checks."""
+
+import os
+import re
+import subprocess
+import zlib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+SIGMA_ONE_FIN = 0.015  # V, threshold mismatch of one fin
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    res_scale: float
+    cap_scale: float
+    wire_scale: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner_from_env():
+    """The corner that signoff hands a command bench."""
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+               if not os.environ.get(key)]
+    if missing:
+        raise SystemExit("not run by signoff: " + ", ".join(missing) + " unset")
+    env = os.environ
+    return Corner(env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
+                  float(env.get("SIGNOFF_RES_SCALE", 1)), float(env.get("SIGNOFF_CAP_SCALE", 1)),
+                  float(env.get("SIGNOFF_WIRE_SCALE", 1)),
+                  Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_DIR"]))
+
+
+# LOG CHECKS
+
+_FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small"
+                    r"|no such command|unable to open|undefined parameter|could not find|singular matrix"
+                    r"|aborted|doanalyses:", re.I | re.M)
+_MEAS_FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\S*\s+\w+\s+(\S+).*failed)", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def check_log(text, may_fail=()):
+    """Raise on any ngspice error, abort or failed measure. ASAP7 aborts can exit 0, so the log decides."""
+    for match in _MEAS_FAILED.finditer(text):
+        name = (match.group(1) or match.group(2) or "").lower()
+        if name not in may_fail:
+            raise SimulationError(f"measure {name} failed")
+    for line in text.splitlines():
+        if _FATAL.search(line) and not _MEAS_FAILED.search(line):
+            raise SimulationError(line.strip())
+
+
+def run(deck, folder, name, may_fail=()):
+    """Write DECK as FOLDER/NAME.sp, run ngspice in batch mode, return the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exit {done.returncode} in {log}")
+    check_log(text, may_fail)
+    return text
+
+
+_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def values(text):
+    """Every 'name = number' line of a log, last one winning."""
+    return {name.lower(): float(number) for name, number in _VALUE.findall(text)}
+
+
+# MISMATCH
+
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def _code(line):
+    return line.split("$", 1)[0].rstrip()
+
+
+_SIZE = re.compile(r"\b(nfin|nf)\s*=\s*([0-9.]+)\b", re.I)
+
+
+def device_fins(line):
+    """Fins of one ASAP7 device line (nfin times nf); sizes must be literal numbers."""
+    sizes = {key.lower(): float(value) for key, value in _SIZE.findall(_code(line))}
+    if "nfin" not in sizes:
+        raise ValueError(f"device without a literal nfin: {line.strip()}")
+    return sizes["nfin"] * sizes.get("nf", 1.0)
+
+
+class Netlist:
+    """Subcircuits of a flat-file netlist, for drawing mismatch per instance."""
+
+    def __init__(self, text):
+        self.subckts = {}
+        self.order = []
+        current = None
+        for line in _logical_lines(text):
+            words = _code(line).split()
+            if not words:
+                continue
+            key = words[0].lower()
+            if key == ".subckt":
+                current = words[1]
+                self.subckts[current] = {"head": _code(line), "body": []}
+                self.order.append(current)
+            elif key == ".ends":
+                current = None
+            elif current:
+                self.subckts[current]["body"].append(_code(line))
+
+    @staticmethod
+    def _instance_master(words):
+        names = [word for word in words[1:] if "=" not in word]
+        return names[-1] if names else None
+
+    def has_devices(self, name, seen=()):
+        if name not in self.subckts or name in seen:
+            return False
+        for line in self.subckts[name]["body"]:
+            words = line.split()
+            if words[0][0] in "Nn":
+                return True
+            if words[0][0] in "Xx" and self.has_devices(self._instance_master(words), seen + (name,)):
+                return True
+        return False
+
+    def with_mismatch(self, top_lines, seed, prefix="", sigma_one_fin=SIGMA_ONE_FIN):
+        """Copies of every device-bearing subcircuit under TOP_LINES, one per instance, each device with
+        delvtrand drawn from N(0, sigma_one_fin/sqrt(fins)). Each draw is seeded by SEED and the device's
+        hierarchical path (PREFIX, then instance names, lower case), so one instance gets the same offsets
+        in every deck that reaches it by the same path. Returns (definitions, rewritten top lines)."""
+        definitions = []
+        count = [0]
+        bearing = {name: self.has_devices(name) for name in self.subckts}
+
+        def draw(path, fins):
+            rng = np.random.default_rng([int(seed), zlib.crc32(path.encode())])
+            return rng.normal(0.0, sigma_one_fin / np.sqrt(fins))
+
+        def rewrite(lines, path):
+            out = []
+            for line in lines:
+                words = line.split()
+                if not words:
+                    continue
+                here = f"{path}.{words[0].lower()}" if path else words[0].lower()
+                if words[0][0] in "Nn":
+                    out.append(f"{line} delvtrand={draw(here, device_fins(line)):.6e}")
+                elif words[0][0] in "Xx" and bearing.get(self._instance_master(words)):
+                    master = self._instance_master(words)
+                    count[0] += 1
+                    copy = f"{master}__mm{count[0]}"
+                    head = self.subckts[master]["head"].split()
+                    head[1] = copy
+                    body = rewrite(self.subckts[master]["body"], here)
+                    definitions.append("\n".join([" ".join(head), *body, f".ends {copy}"]))
+                    position = len(words) - 1 - words[::-1].index(master)
+                    words[position] = copy
+                    out.append(" ".join(words))
+                else:
+                    out.append(line)
+            return out
+
+        top = rewrite(top_lines, prefix.lower())
+        return "\n\n".join(definitions) + "\n", top
+
+
+def device_fins_total(netlist_text, top_lines):
+    """Fins under TOP_LINES, counted through the hierarchy."""
+    netlist = Netlist(netlist_text)
+
+    def fins(lines, seen):
+        total = 0.0
+        for line in lines:
+            words = line.split()
+            if not words:
+                continue
+            if words[0][0] in "Nn":
+                total += device_fins(line)
+            elif words[0][0] in "Xx":
+                master = Netlist._instance_master(words)
+                if master in netlist.subckts and master not in seen:
+                    total += fins(netlist.subckts[master]["body"], seen + (master,))
+        return total
+
+    return fins([_code(line) for line in _logical_lines("\n".join(top_lines))], ())
