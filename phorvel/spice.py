@@ -101,6 +101,22 @@ def _code(line):
     return line.split("$", 1)[0].rstrip()
 
 
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+_NUMBER = re.compile(r"(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.I)
+
+
+def element_value(text, scales=None):
+    """A resistor's or capacitor's value at the given corner scales (1 where not given): '5k', '{200f*cap_scale}'."""
+    scales = {"res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 1.0, **(scales or {})}
+    expression = text.strip().strip("{}'\"")
+    for name, value in scales.items():
+        expression = re.sub(rf"\b{name}\b", repr(value), expression, flags=re.I)
+    expression = _NUMBER.sub(lambda match: repr(float(match[1]) * _SUFFIX.get((match[2] or "").lower(), 1.0)), expression)
+    if not re.fullmatch(r"[0-9.e+\-*/() ]+", expression, re.I):
+        raise ValueError(f"cannot read the value {text}")
+    return float(eval(expression, {"__builtins__": {}}))
+
+
 _SIZE = re.compile(r"\b(nfin|nf)\s*=\s*([0-9.]+)\b", re.I)
 
 

@@ -1,0 +1,88 @@
+* Each block has its own supply pin so that a testbench can read power by block.
+.subckt phorvel_pll refclk clk_out ref fb bb psign
++ band_l0 band_l1 band_l2 band_l3
++ dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 dac_l6 dac_l7 dac_l8
++ n_l0 n_l1 n_l2 n_l3 n_l4 pfd_en_l buf_en_l bias_en_l
++ vdd_if vdd_bias vdd_pfd vdd_pump vdd_rc vdd_sampler vdd_ring vdd_band vdd_dac vdd_div vdd_buf vss
+
+* REFERENCE INPUT
+Xrefbuf vss vdd_if refclk ref BUFx2_ASAP7_75t_R
+Cw_ref ref vss {1f*wire_scale}
+
+* LOGIC TO ANALOG
+Xif_b0 vss vdd_if band_l0 b0 BUFx2_ASAP7_75t_R
+Xif_b1 vss vdd_if band_l1 b1 BUFx2_ASAP7_75t_R
+Xif_b2 vss vdd_if band_l2 b2 BUFx2_ASAP7_75t_R
+Xif_b3 vss vdd_if band_l3 b3 BUFx2_ASAP7_75t_R
+Xif_d0 vss vdd_if dac_l0 d0 BUFx2_ASAP7_75t_R
+Xif_d1 vss vdd_if dac_l1 d1 BUFx2_ASAP7_75t_R
+Xif_d2 vss vdd_if dac_l2 d2 BUFx2_ASAP7_75t_R
+Xif_d3 vss vdd_if dac_l3 d3 BUFx2_ASAP7_75t_R
+Xif_d4 vss vdd_if dac_l4 d4 BUFx2_ASAP7_75t_R
+Xif_d5 vss vdd_if dac_l5 d5 BUFx2_ASAP7_75t_R
+Xif_d6 vss vdd_if dac_l6 d6 BUFx2_ASAP7_75t_R
+Xif_d7 vss vdd_if dac_l7 d7 BUFx2_ASAP7_75t_R
+Xif_d8 vss vdd_if dac_l8 d8 BUFx2_ASAP7_75t_R
+Xif_n0 vss vdd_if n_l0 n0 BUFx2_ASAP7_75t_R
+Xif_n1 vss vdd_if n_l1 n1 BUFx2_ASAP7_75t_R
+Xif_n2 vss vdd_if n_l2 n2 BUFx2_ASAP7_75t_R
+Xif_n3 vss vdd_if n_l3 n3 BUFx2_ASAP7_75t_R
+Xif_n4 vss vdd_if n_l4 n4 BUFx2_ASAP7_75t_R
+Xif_pfd vss vdd_if pfd_en_l pfd_en BUFx2_ASAP7_75t_R
+Xif_buf vss vdd_if buf_en_l buf_en BUFx2_ASAP7_75t_R
+Xif_bias vss vdd_if bias_en_l bias_en BUFx2_ASAP7_75t_R
+
+* BLOCKS
+Xbias bias_en icp_up icp_dn iaux_up iaux_dn iunit vbn_casc vbp_casc vdd_bias vss phorvel_bias
+Xpfd ref fb pfd_en up upb dn dnb vdd_pfd vss phorvel_pfd
+Xpump up upb dn dnb vprop icp_up icp_dn iaux_up iaux_dn vbn_casc vbp_casc vdd_pump vss phorvel_pump
+Xrc vprop vdd_rc vss phorvel_rcnode
+Xsampler ref fb up dn bb psign vdd_sampler vss phorvel_sampler
+Xband b0 b1 b2 b3 iunit iband icopy vdd_band vss phorvel_band
+Xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 icopy idac vdd_dac vss phorvel_dac
+Xring iband idac vprop ring_out vdd_ring vss phorvel_ring
+Xdiv ring_out n0 n1 n2 n3 n4 fb vdd_div vss phorvel_divider
+Xbuf ring_out buf_en clk_out vdd_buf vss phorvel_buffer
+
+* WIRE LOADS
+Cw_ring_out ring_out vss {1f*wire_scale}
+Cw_icp_up icp_up vss {1f*wire_scale}
+Cw_icp_dn icp_dn vss {1f*wire_scale}
+Cw_iaux_up iaux_up vss {1f*wire_scale}
+Cw_iaux_dn iaux_dn vss {1f*wire_scale}
+Cw_iunit iunit vss {1f*wire_scale}
+Cw_vbn_casc vbn_casc vss {1f*wire_scale}
+Cw_vbp_casc vbp_casc vss {1f*wire_scale}
+Cw_fb fb vss {0.5f*wire_scale}
+Cw_up up vss {0.5f*wire_scale}
+Cw_upb upb vss {0.5f*wire_scale}
+Cw_dn dn vss {0.5f*wire_scale}
+Cw_dnb dnb vss {0.5f*wire_scale}
+Cw_vprop vprop vss {0.5f*wire_scale}
+Cw_bb bb vss {0.5f*wire_scale}
+Cw_psign psign vss {0.5f*wire_scale}
+Cw_iband iband vss {0.5f*wire_scale}
+Cw_icopy icopy vss {0.5f*wire_scale}
+Cw_idac idac vss {0.5f*wire_scale}
+Cw_b0 b0 vss {0.5f*wire_scale}
+Cw_b1 b1 vss {0.5f*wire_scale}
+Cw_b2 b2 vss {0.5f*wire_scale}
+Cw_b3 b3 vss {0.5f*wire_scale}
+Cw_d0 d0 vss {0.5f*wire_scale}
+Cw_d1 d1 vss {0.5f*wire_scale}
+Cw_d2 d2 vss {0.5f*wire_scale}
+Cw_d3 d3 vss {0.5f*wire_scale}
+Cw_d4 d4 vss {0.5f*wire_scale}
+Cw_d5 d5 vss {0.5f*wire_scale}
+Cw_d6 d6 vss {0.5f*wire_scale}
+Cw_d7 d7 vss {0.5f*wire_scale}
+Cw_d8 d8 vss {0.5f*wire_scale}
+Cw_n0 n0 vss {0.5f*wire_scale}
+Cw_n1 n1 vss {0.5f*wire_scale}
+Cw_n2 n2 vss {0.5f*wire_scale}
+Cw_n3 n3 vss {0.5f*wire_scale}
+Cw_n4 n4 vss {0.5f*wire_scale}
+Cw_pfd_en pfd_en vss {0.5f*wire_scale}
+Cw_buf_en buf_en vss {0.5f*wire_scale}
+Cw_bias_en bias_en vss {0.5f*wire_scale}
+.ends phorvel_pll

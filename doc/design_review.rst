@@ -1,0 +1,167 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had only the specification and the plan. They
+worked concrete cases by arithmetic and with a small sampled model of the plan's equations; no circuit was
+simulated in the review. A second reading of the plan later added cases S1 to S6. Each row below gives the failing
+case, its severity, the fix taken into the design, the test or run that covers it, and whether that test exists yet.
+Rows whose test does not exist yet stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+     - exists
+   * - R1
+     - serious
+     - During the band sweep a live PFD and pump pull each band 6 to 10 % onto the target, so all bands read the
+       same count and the table picks the wrong band.
+     - The PFD has an ``en`` input that holds both flops in reset. ``pfd_en`` comes from the logic through a kit
+       buffer and is low through the settle and the sweep.
+     - Logic-bench case with bands at ±6 % and ±12 % of the target; transistor run of ring, divider, PFD, pump
+       and RC node counting with ``en`` held and released.
+     - no (the PFD's ``en`` is built and used by the loop run; the band sweep is not built)
+   * - R2
+     - serious
+     - A tracking gain of 1/16 LSB a cycle gives 4 to 8 dB of peaking, and an integer-only DAC dithers a whole LSB
+       on every sign change.
+     - Gear shift 1, 2^-2 ... 2^-8, then 2^-10 in tracking, a 9.10 accumulator, a first-order sigma-delta of the
+       fraction, and a DAC unit copied from the band current.
+     - Model jitter-transfer sweep over g and sampler jitter at N = 8 and 16; model case showing the code trace
+       changes with K_i.
+     - no (the logic has the gears and the sigma-delta; the model is not built)
+   * - R3
+     - serious
+     - At ss with g = 0.098 a code 244 LSB off needs a standing phase offset beyond ±T/2, where bb has the wrong
+       sign, and the code runs away.
+     - A second flop (``psign``) samples UP on DN's rising edge and gives the sign over ±T in acquisition.
+     - Model case at ss starting 250 LSB above and below the target; sampler bench sweeping the offset over ±T.
+     - partly (the sampler bench prints where bb and psign change; the model is not built)
+   * - R4
+     - serious
+     - Current-setting pairs of 400 fins at g_m/I of 20 to 26 /V give a worst UP/DN mismatch near 9 to 12 % in
+       20 seeds.
+     - Budget restated as systematic ≤ 1 % and random σ ≤ 1.5 %; 2,000 to 5,000 fins on each current-setting
+       pair; the mismatch table at -40 °C beside the pump's devices.
+     - Pump bench at every corner and both temperature ends, 20 seeds, with the table printed beside the worst
+       sample.
+     - yes (pump bench)
+   * - R5
+     - serious
+     - Sixteen bands at 6 % steps reach only 4.03 GHz at tt, and a binary bank read as 1.5 to 6 GHz doubles the LSB
+       weight at N = 8.
+     - Binary band current with equal steps of about 0.23 GHz from 1.4 GHz or less to 6.0 GHz or more; DAC span
+       25 % of the band current, at least 1.3 band steps at band 0.
+     - Ring bench at every corner and both temperature ends, printing each band's step beside low, high and
+       overlap.
+     - yes (ring bench)
+   * - R6
+     - serious
+     - A 32-cycle sweep window at N = 16 resolves only half a band step, so the chosen band can leave the code at
+       a rail.
+     - Sweep at N = 8 with 48-cycle windows, upward from band 0, stopping one band past 4.0 GHz; the DAC span is
+       measured too.
+     - Logic-bench case with three bands around the target and the window phase swept; pytest case on the band
+       choice.
+     - no (band search not built)
+   * - R7
+     - serious
+     - A band hop on drift lands the code 26 to 200 LSB off, because the band step in codes was never measured.
+     - The sweep measures the DAC span; the hop happens 32 LSB from a rail, clears ``locked`` and re-acquires.
+     - Model and logic-bench drift case with the band step at 0.6 and 1.8 times nominal.
+     - no (sequencer not built)
+   * - R8
+     - serious
+     - The loop run cannot afford the sequencer's settle and sweep, and a preset from the nominal model leaves a
+       mismatched ring 20 LSB off.
+     - After reset the bench writes BAND and CODE with override; the code comes from a run of the whole held
+       loop with the same mismatch seed at the corner, interpolated to 4.0 GHz.
+     - Loop bench, which prints the preset, interpolated and settled codes.
+     - yes (loop bench)
+   * - R9
+     - minor
+     - A 64-cycle count read on ref's rising edge gives 63, 64 or 65 in lock, so ``lost_lock`` sets falsely.
+     - The Gray count is read on ref's falling edge; lock allows ±1 and loss needs 2 or more.
+     - Logic-bench case with fb dithered ±3 ps around ref for 200 windows.
+     - no (lock detection not built)
+   * - R10
+     - minor
+     - The plan's cold-start and relock times and its overlap target were short of its own sequence.
+     - Targets restated: cold start ≤ 6.5 µs, relock ≤ 1.6 µs, overlap ≥ 25 %.
+     - Model relock over every step of one in N, and cold start over every N.
+     - no (model not built)
+   * - R11
+     - minor
+     - At ff the top band gives fb near 1 GHz at N = 8, above the flow's planned clock.
+     - fb is constrained at 1.0 GHz in the flow, and the sweep stops one band past 4.0 GHz.
+     - Flow run with fb at 1.0 GHz; divider bench from 0.9 to 5 GHz at every corner.
+     - no (flow not built; the divider was run at 0.9 to 5 GHz at tt, ss and ff outside sign-off)
+   * - R12
+     - minor
+     - NDIV written 12, 13, 14 within 0.5 µs stores the N = 13 entry mid-slew.
+     - A change of N stores the old entry only while locked.
+     - Logic-bench case with back-to-back NDIV writes.
+     - no (sequencer not built)
+   * - R13
+     - minor
+     - Every sweep and calibration drives the tile's spine with clocks up to 6 GHz.
+     - The buffer has an enable, and ``clk_out`` is held low until first lock.
+     - Logic-bench case (buf_en low until locked); buffer bench with en low.
+     - partly (the buffer's ``en`` is built; the logic-bench case is not)
+   * - R14
+     - minor
+     - Dynamic TSPC nodes in the divider's slow stages lose charge to hot leakage.
+     - Static flops wherever the divider's clock is under 1 GHz.
+     - Divider bench at 0.9 GHz input, ss and ff at 125 °C.
+     - no (run outside sign-off only)
+   * - S1
+     - serious
+     - Bias current noise is mirrored straight into the ring current; with a 40 µA reference branch it alone gives
+       about 8 ps rms of jitter, and the jitter budget left out the bias, band bank and DAC.
+     - The jitter budget and its bench take the bias, band bank and DAC noise; the reference branch of ``iunit``
+       is made quiet (more current or an RC filter on the mirror gate).
+     - Model jitter row, from .noise of the bias, band bank and DAC.
+     - no (model not built)
+   * - S2
+     - serious
+     - A loop run preset to the right code that starts in tracking at 2^-10 passes with the integral path dead
+       or inverted, and its static phase shows the preset's error.
+     - Override starts at the 2^-2 gear; the loop run presets the code 2 LSB off the interpolated code and must
+       remove that offset before the hold window.
+     - Loop bench row ``integral_settles`` (code residue within 1 LSB), beside lock, static phase and count.
+     - yes (loop bench)
+   * - S3
+     - serious
+     - Cold start with fb 2 ns late leaves psign late for 17 cycles, so the code is 17 LSB off at hand-over and
+       the gears remove only 10.6 LSB.
+     - Psign changes are ignored in the first 8 cycles of acquisition, and each gear ends only at the first bb
+       reversal after its 32 cycles.
+     - Model cold-start case starting 2 ns late with the right code; relock after a change of N.
+     - no (model and sequencer not built)
+   * - S4
+     - serious
+     - After warming, a change of N to a stored entry near a rail saturates the code; psign never changes and the
+       band steps only while locked, so the loop never locks.
+     - In acquisition too, the band steps when the code reaches a rail and psign still points outward; with no
+       band left, that N is flagged unreachable.
+     - Model and logic-bench case: calibrate at -40 °C, heat at N = 9, change to N = 8.
+     - no (sequencer not built)
+   * - S5
+     - serious
+     - In a healthy noisy lock successive bb signs are correlated, so the bb sum over 64 cycles exceeds 48 about
+       once every 25 µs and the ±16 lock test fails 40 % of windows.
+     - Loss of lock on the bb sum needs four windows in a row beyond the limit with one sign; the lock limit is
+       ±40; a long noisy-lock case in the logic bench.
+     - Logic-bench long noisy-lock case.
+     - no (lock detection not built)
+   * - S6
+     - serious
+     - A recalibration while the tile runs sends the band sweep, up to 4.6 GHz, to the tile's spine.
+     - ``buf_en`` is cleared before every band sweep and set again only at lock.
+     - Logic-bench recalibration case watching the buffer enable.
+     - no (sequencer not built)
