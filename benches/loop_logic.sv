@@ -1,0 +1,132 @@
+// Bench top for the co-simulated loop: phorvel_ctrl with its own reset and a fixed override write sequence.
+`timescale 1ps/1ps
+
+`ifndef NDIV
+`define NDIV 16
+`endif
+`ifndef PRESET_BAND
+`define PRESET_BAND 9
+`endif
+`ifndef PRESET_CODE
+`define PRESET_CODE 256
+`endif
+`ifndef GAIN
+`define GAIN 16'h00a0
+`endif
+`ifndef HOLD_CYCLES
+`define HOLD_CYCLES 16
+`endif
+
+// d_cosim maps element k of each vector to the k-th bit from the left, so both vectors count up from 0
+// and the element order of the SPICE instance is the index order here.
+module loop_logic (
+    input  logic [0:3]  inputs,         // ref, fb, bb, psign
+    output logic [0:21] outputs         // band[0:3], dac[0:8], n[0:4], pfd_en, buf_en, bias_en, released
+);
+
+    localparam int RESET_CYCLES = 4;
+
+    localparam logic [3:0] CTRL = 4'h0;
+    localparam logic [3:0] NDIV = 4'h1;
+    localparam logic [3:0] GAIN = 4'h3;
+    localparam logic [3:0] BAND = 4'h5;
+    localparam logic [3:0] CODE = 4'h6;
+
+    localparam logic [15:0] ENABLE   = 16'h0001;
+    localparam logic [15:0] HOLD     = 16'h0004;
+    localparam logic [15:0] OVERRIDE = 16'h0008;
+
+    logic        ref_clk, fb, bb, psign;
+    logic        rst_n;
+    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+    logic [3:0]  paddr = '0;
+    logic [15:0] pwdata = '0;
+    logic        released = 1'b0;
+    logic [15:0] prdata;
+    logic [3:0]  band;
+    logic [8:0]  dac;
+    logic [4:0]  n;
+    logic        pfd_en, buf_en, bias_en;
+
+    assign {ref_clk, fb, bb, psign} = inputs;
+
+    phorvel_ctrl dut (
+        .ref_clk (ref_clk),
+        .rst_n   (rst_n),
+        .fb      (fb),
+        .bb      (bb),
+        .psign   (psign),
+        .psel    (psel),
+        .penable (penable),
+        .pwrite  (pwrite),
+        .paddr   (paddr),
+        .pwdata  (pwdata),
+        .prdata  (prdata),
+        .band    (band),
+        .dac     (dac),
+        .n       (n),
+        .pfd_en  (pfd_en),
+        .buf_en  (buf_en),
+        .bias_en (bias_en)
+    );
+
+    // OUTPUT VECTOR
+
+    always_comb begin
+        for (int i = 0; i < 4; i++)
+            outputs[i] = band[i];
+        for (int i = 0; i < 9; i++)
+            outputs[4 + i] = dac[i];
+        for (int i = 0; i < 5; i++)
+            outputs[13 + i] = n[i];
+        outputs[18] = pfd_en;
+        outputs[19] = buf_en;
+        outputs[20] = bias_en;
+        outputs[21] = released;
+    end
+
+    // WRITE SEQUENCE
+
+    // Bus signals change on the falling edge of ref, half a cycle away from the edge that takes them.
+    task automatic write(input logic [3:0] address, input logic [15:0] data);
+        psel    = 1'b1;
+        pwrite  = 1'b1;
+        paddr   = address;
+        pwdata  = data;
+        @(negedge ref_clk) penable = 1'b1;
+        @(negedge ref_clk);
+        psel    = 1'b0;
+        penable = 1'b0;
+        pwrite  = 1'b0;
+    endtask
+
+    // The reset is scheduled as a non-blocking update, so the asynchronous reset sees an edge at time 0
+    // and every output is known before the first ref edge.
+    initial begin
+        rst_n <= 1'b0;
+        repeat (RESET_CYCLES) @(negedge ref_clk);
+        rst_n = 1'b1;
+        @(negedge ref_clk);
+
+        write(NDIV, `NDIV);
+        write(GAIN, `GAIN);
+        write(CTRL, ENABLE | OVERRIDE | HOLD);
+        write(BAND, `PRESET_BAND);
+        write(CODE, `PRESET_CODE);
+
+`ifndef NO_RELEASE
+        repeat (`HOLD_CYCLES) @(negedge ref_clk);
+        psel    = 1'b1;
+        pwrite  = 1'b1;
+        paddr   = CTRL;
+        pwdata  = ENABLE | OVERRIDE;
+        @(negedge ref_clk) penable = 1'b1;
+        @(posedge ref_clk) released = 1'b1;
+        @(negedge ref_clk);
+        psel    = 1'b0;
+        penable = 1'b0;
+        pwrite  = 1'b0;
+`endif
+    end
+
+endmodule

@@ -1,0 +1,159 @@
+// Integral path of the loop, with its gear shift and the sigma-delta onto the DAC code.
+module phorvel_integ (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       bb,              // 1 means fb late
+    input  logic       psign,           // 1 means fb late, right over a whole period
+    input  logic       hold,
+    input  logic       preset,
+    input  logic       preset_acquire,  // start in acquisition rather than at the first gear
+    input  logic [8:0] preset_code,
+    input  logic [3:0] acquire_shift,
+    input  logic [3:0] track_shift,
+    output logic [8:0] code,            // integer part of the accumulator
+    output logic [8:0] dac
+);
+
+    localparam int FRACTION = 10;
+    localparam int GEAR_CYCLES = 32;
+    localparam int BLIND_CYCLES = 8;    // psign changes ignored after entering acquisition
+    localparam logic [FRACTION-1:0] HALF = 1'b1 << (FRACTION - 1);
+
+    typedef enum logic [1:0] {ACQUIRE, GEAR, TRACK} phase_t;
+
+    // SAMPLE CAPTURE
+
+    // bb and psign change just after fb's rising edge, which sits near ref's rising edge in lock, so they
+    // are taken on the falling edge and used on the next rising edge.
+    logic bb_q, psign_q;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bb_q    <= 1'b0;
+            psign_q <= 1'b0;
+        end else begin
+            bb_q    <= bb;
+            psign_q <= psign;
+        end
+    end
+
+    // GAIN
+
+    // Shifts above the fraction width are taken as the fraction width, the smallest step.
+    function automatic logic [3:0] limit_shift(input logic [4:0] shift);
+        return (shift > 5'(FRACTION)) ? 4'(FRACTION) : shift[3:0];
+    endfunction
+
+    phase_t     phase;
+    logic [3:0] gear;                   // shift of the present gear
+    logic [4:0] dwell;                  // cycles spent in the present gear, held at its last value
+    logic [3:0] blind;                  // acquisition cycles left before psign counts
+    logic       psign_last, bb_last;
+
+    logic [3:0] acquire_gain, track_gain, first_gear, next_gear, shift;
+    logic       first_is_track, next_is_track;
+
+    assign acquire_gain   = limit_shift({1'b0, acquire_shift});
+    assign track_gain     = limit_shift({1'b0, track_shift});
+    assign first_gear     = limit_shift(5'(acquire_gain) + 5'd2);
+    assign next_gear      = limit_shift(5'(gear) + 5'd2);
+    assign first_is_track = first_gear >= track_gain;
+    assign next_is_track  = next_gear >= track_gain;
+
+    always_comb begin
+        case (phase)
+            ACQUIRE: shift = acquire_gain;
+            GEAR:    shift = gear;
+            default: shift = track_gain;
+        endcase
+    end
+
+    // ACCUMULATOR
+
+    logic [18:0] acc, acc_next, step;
+    logic [19:0] raised, lowered;
+    logic        faster;
+
+    assign faster  = (phase == ACQUIRE) ? psign_q : bb_q;
+    assign step    = 19'(1) << (FRACTION - shift);
+    assign raised  = {1'b0, acc} + {1'b0, step};
+    assign lowered = {1'b0, acc} - {1'b0, step};
+
+    assign acc_next = faster ? (raised[19] ? '1 : raised[18:0]) : (lowered[19] ? '0 : lowered[18:0]);
+
+    assign code = acc[18:FRACTION];
+
+    // SIGMA-DELTA
+
+    logic [FRACTION-1:0] residue;
+    logic [FRACTION:0]   residue_sum;
+    logic [9:0]          code_sum;
+
+    assign residue_sum = {1'b0, residue} + {1'b0, acc[FRACTION-1:0]};
+    assign code_sum    = {1'b0, code} + 10'(residue_sum[FRACTION]);
+
+    // UPDATE
+
+    // A cold start can leave psign late for many cycles while the proportional path pulls fb in, and the
+    // code error at hand-over must stay within what the gears remove. psign is therefore ignored for the
+    // first cycles of acquisition, and a gear ends only at the first bb reversal after its dwell.
+    logic handover, gear_done;
+
+    assign handover  = (phase == ACQUIRE) && (blind == '0) && (psign_q != psign_last);
+    assign gear_done = (dwell == 5'(GEAR_CYCLES - 1)) && (bb_q != bb_last);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            acc        <= '0;
+            residue    <= '0;
+            dac        <= '0;
+            phase      <= TRACK;
+            gear       <= '0;
+            dwell      <= '0;
+            blind      <= '0;
+            psign_last <= 1'b0;
+            bb_last    <= 1'b0;
+        end else if (preset) begin
+            acc        <= {preset_code, HALF};
+            residue    <= '0;
+            dac        <= preset_code;
+            dwell      <= '0;
+            blind      <= 4'(BLIND_CYCLES);
+            gear       <= first_gear;
+            if (preset_acquire)
+                phase <= ACQUIRE;
+            else if (first_is_track)
+                phase <= TRACK;
+            else
+                phase <= GEAR;
+        end else if (!hold) begin
+            acc        <= acc_next;
+            residue    <= residue_sum[FRACTION-1:0];
+            dac        <= code_sum[9] ? 9'd511 : code_sum[8:0];
+            psign_last <= psign_q;
+            bb_last    <= bb_q;
+            if (blind != '0)
+                blind <= blind - 4'd1;
+
+            // Gear shift
+            if (handover) begin
+                gear  <= first_gear;
+                dwell <= '0;
+                if (first_is_track)
+                    phase <= TRACK;
+                else
+                    phase <= GEAR;
+            end else if (phase == GEAR) begin
+                if (gear_done) begin
+                    gear  <= next_gear;
+                    dwell <= '0;
+                    if (next_is_track)
+                        phase <= TRACK;
+                end else if (dwell != 5'(GEAR_CYCLES - 1)) begin
+                    dwell <= dwell + 5'd1;
+                end
+            end
+        end
+    end
+
+endmodule
