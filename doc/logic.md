@@ -38,8 +38,8 @@ A write to NDIV outside 8 to 16 (the whole 16-bit value is compared) leaves NDIV
 
 The accumulator has 9 integer and 10 fraction bits and saturates at 0 and 511 + 1023/1024. Each reference cycle it moves by 2^-shift LSB, up when the sign bit is 1 (fb late, so the ring must run faster) and down otherwise. Shifts above 10 are taken as 10.
 
-- Acquisition uses psign and the acquisition shift (0, one LSB a cycle). The first change of psign hands over to the gear shift.
-- The gear shift uses bb. It starts at the acquisition shift plus 2 and adds 2 every 32 cycles while the result is below the tracking shift. With the reset GAIN this gives 2^-2, 2^-4, 2^-6 and 2^-8 for 32 cycles each, 128 cycles in all.
+- Acquisition uses psign and the acquisition shift (0, one LSB a cycle). The first change of psign after the first 8 cycles hands over to the gear shift. Those 8 cycles are ignored because a cold start can leave psign pointing one way while the proportional path is still pulling fb in.
+- The gear shift uses bb. It starts at the acquisition shift plus 2 and adds 2 after each gear while the result is below the tracking shift. A gear lasts 32 cycles and then ends at the first reversal of bb, so a gear never ends while the loop is still slewing. With the reset GAIN this gives 2^-2, 2^-4, 2^-6 and 2^-8, at least 128 cycles in all.
 - Tracking uses bb and the tracking shift (10). A GAIN write takes effect at once in acquisition and tracking.
 
 The DAC code is the integer part plus the carry of a first-order sigma-delta on the 10-bit fraction, clipped to 511. Its mean over 1024 cycles equals the accumulator exactly. The code is registered, so it changes just after ref's rising edge.
