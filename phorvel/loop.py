@@ -21,9 +21,14 @@ WINDOW_CYCLES = 50
 STEPS_PER_CYCLE = 50
 MISMATCH_SEED = 11  # one fixed mismatch sample for the loop run
 PRESET_OFFSET = 2  # LSB the preset is put off the interpolated code, for the integral path to remove
-HOLD_CYCLES = 24  # reference cycles held open after the preset, for the bias and ring to settle
+HOLD_CYCLES = 32  # reference cycles held open after the preset, for the bias and ring to settle
 EDGE_PS = 20.0
+RAMP_NS = 0.5
+BIAS_START_NS = 100.0  # the bias starts within 95 ns of en from all-off at ss
 SOURCE_OHMS = 1000
+
+# KLU: Sparse 1.3 takes over 80 times longer on the 12,000 equations of the whole PLL
+OPTIONS = ".options method=trap klu"
 
 SUPPLIES = ["if", "bias", "pfd", "pump", "rc", "sampler", "ring", "band", "dac", "div", "buf"]
 LOGIC_PINS = (["band_l%d" % bit for bit in range(4)] + ["dac_l%d" % bit for bit in range(9)]
@@ -55,7 +60,9 @@ def cells_with_mismatch(corner, folder):
 
 def deck_head(title, corner, cells, top):
     lines = [title, f".include {corner.header}", f".include {cells}"]
-    lines += [f"Vs_{supply} vdd_{supply} 0 {{vdd}}" for supply in SUPPLIES]
+    # Supplies ramp up from zero: the operating point of the whole PLL with its rings and flops
+    # does not converge, and the all-zero one does at once.
+    lines += [f"Vs_{supply} vdd_{supply} 0 PWL(0 0 {RAMP_NS}n {{vdd}})" for supply in SUPPLIES]
     lines += [top, "Cstub clk_out 0 {25f*wire_scale}"]
     return lines
 
@@ -79,11 +86,11 @@ def level_sources(band, code, vdd):
 
 
 def ring_frequency(corner, folder, cells, top, band, code, name):
-    settle_ns, stop_ns = 30.0, 45.0
+    settle_ns, stop_ns = BIAS_START_NS + 10.0, BIAS_START_NS + 25.0
     step = 1.0 / (6e9 * STEPS_PER_CYCLE)
     lines = deck_head(f"Phorvel ring frequency at band {band} code {code}", corner, cells, top)
     lines += level_sources(band, code, corner.vdd)
-    lines += [".options method=trap", ".control", f"save v(xpll.ring_out) v(fb)",
+    lines += [OPTIONS, ".control", f"save v(xpll.ring_out) v(fb)",
               f"tran {step:.3e} {stop_ns}n 0 {step:.3e}", f"write {name}.raw", ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", folder, name)
     data = rawfile.read(folder / f"{name}.raw")
@@ -147,7 +154,7 @@ def loop_deck(corner, cells, top, ref_points, stop, name):
     step = 1.0 / (F_TARGET * STEPS_PER_CYCLE)
     saves = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vprop)", "v(released)", "v(pfd_en_l)"]
     saves += [f"v(dac_l{bit})" for bit in range(9)] + [f"v(band_l{bit})" for bit in range(4)]
-    lines += [".options method=trap", ".control", "save " + " ".join(saves) + " " + supply_saves(),
+    lines += [OPTIONS, ".control", "set xtrtol=7", "save " + " ".join(saves) + " " + supply_saves(),
               f"tran {step:.3e} {stop * 1e9:.3f}n 0 {step:.3e}", f"write {name}.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -1,0 +1,41 @@
+.subckt phorvel_band b0 b1 b2 b3 iunit iband icopy vdd vss
+
+* UNIT DIODE
+Nnunit iunit iunit vss vss nmos_lvt l=40n nfin=47 $ 47 fins carry iunit
+
+* BAND CURRENT
+Nnbase sbase iunit vss vss nmos_lvt l=40n nfin=4 nf=11 $ 44 fins, band 0 at 1.4 GHz
+Nsbase iband vdd sbase vss nmos_lvt l=20n nfin=4 nf=11 $ always on, matches the bit switches' drop
+Nnb0 sb0 iunit vss vss nmos_lvt l=40n nfin=8 $ 8 fins a band step
+Nsb0 iband b0 sb0 vss nmos_lvt l=20n nfin=8 $ switch scales with its branch
+Nnb1 sb1 iunit vss vss nmos_lvt l=40n nfin=8 nf=2 $ binary
+Nsb1 iband b1 sb1 vss nmos_lvt l=20n nfin=8 nf=2 $ binary
+Nnb2 sb2 iunit vss vss nmos_lvt l=40n nfin=8 nf=4 $ binary
+Nsb2 iband b2 sb2 vss nmos_lvt l=20n nfin=8 nf=4 $ binary
+Nnb3 sb3 iunit vss vss nmos_lvt l=40n nfin=8 nf=8 $ binary
+Nsb3 iband b3 sb3 vss nmos_lvt l=20n nfin=8 nf=8 $ binary
+
+* DAC REFERENCE COPY
+Ncbase cbase iunit vss vss nmos_lvt l=40n nfin=11 $ a quarter of the band branch
+Nscbase icopy vdd cbase vss nmos_lvt l=20n nfin=11 $ always on
+Ncb0 cb0 iunit vss vss nmos_lvt l=40n nfin=2 $ a quarter of bit 0
+Nscb0 icopy b0 cb0 vss nmos_lvt l=20n nfin=2 $ switch scales with its branch
+Ncb1 cb1 iunit vss vss nmos_lvt l=40n nfin=4 $ binary
+Nscb1 icopy b1 cb1 vss nmos_lvt l=20n nfin=4 $ binary
+Ncb2 cb2 iunit vss vss nmos_lvt l=40n nfin=8 $ binary
+Nscb2 icopy b2 cb2 vss nmos_lvt l=20n nfin=8 $ binary
+Ncb3 cb3 iunit vss vss nmos_lvt l=40n nfin=8 nf=2 $ binary
+Nscb3 icopy b3 cb3 vss nmos_lvt l=20n nfin=8 nf=2 $ binary
+
+* WIRE LOADS
+Cw_sbase sbase vss {0.15f*wire_scale}
+Cw_sb0 sb0 vss {0.15f*wire_scale}
+Cw_sb1 sb1 vss {0.15f*wire_scale}
+Cw_sb2 sb2 vss {0.15f*wire_scale}
+Cw_sb3 sb3 vss {0.15f*wire_scale}
+Cw_cbase cbase vss {0.15f*wire_scale}
+Cw_cb0 cb0 vss {0.15f*wire_scale}
+Cw_cb1 cb1 vss {0.15f*wire_scale}
+Cw_cb2 cb2 vss {0.15f*wire_scale}
+Cw_cb3 cb3 vss {0.15f*wire_scale}
+.ends phorvel_band

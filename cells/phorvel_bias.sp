@@ -1,0 +1,139 @@
+.subckt phorvel_bias en icp_up icp_dn iaux_up iaux_dn iunit vbn_casc vbp_casc vdd vss
+
+* ENABLE
+Nenp enb en vdd vdd pmos_lvt l=20n nfin=2 $ local inverter; drives only small gates
+Nenn enb en vss vss nmos_lvt l=20n nfin=2
+Nden1 vbp en vdd vdd pmos_lvt l=20n nfin=2 $ small switch; holds the PMOS copies off while en is low
+Nden2 vbn enb vss vss nmos_lvt l=20n nfin=2 $ holds the NMOS copies off
+Nden3 iaux_dn en vdd vdd pmos_lvt l=20n nfin=2 $ pump aux sources off
+Nden4 iaux_up enb vss vss nmos_lvt l=20n nfin=2 $ pump aux sinks off
+Nden5 vbn_casc enb vss vss nmos_lvt l=20n nfin=2 $ pump cascodes off
+Nden6 vbp_casc en vdd vdd pmos_lvt l=20n nfin=2 $ pump cascodes off
+Nden7 ob en vdd vdd pmos_lvt l=20n nfin=2 $ drain amplifier load off, else it feeds Nden2 from vdd
+
+* REFERENCE VDD/2 ACROSS R
+* I_CP is a fixed fraction of vdd across a resistor of the same kind as R_p, so I_CP*R_p moves only with vdd.
+Ndiv nd enb vdd vdd pmos_lvt l=20n nfin=4 nf=4 $ low on-resistance, 1 mV at 1.75 uA; vhalf falls to vss while en is low
+Rd1 nd vhalf {200k*res_scale}
+Rd2 vhalf vss {200k*res_scale}
+Nref vr vbp sref vdd pmos_rvt l=60n nfin=4 nf=250 $ pass device, 10 uA at 10 nA a fin like every copy
+Rref0 vdd sref {10k*res_scale}
+Rref vr vss {35k*res_scale}
+
+* ERROR AMPLIFIER
+Na1 oa vr ot vss nmos_lvt l=40n nfin=4 nf=2 $ input pair, 1 uA each; its offset is common to UP and DN
+Na2 vbp vhalf ot vss nmos_lvt l=40n nfin=4 nf=2
+Na3 oa oa vdd vdd pmos_lvt l=60n nfin=4 nf=2 $ mirror load
+Na4 vbp oa vdd vdd pmos_lvt l=60n nfin=4 nf=2
+Ntail ot vbn stail vss nmos_rvt l=60n nfin=4 nf=50 $ 2 uA copy
+Rtail stail vss {50k*res_scale}
+Cc vbp vdd {500f*cap_scale}
+
+* DRAIN REGULATION OF THE NMOS REFERENCE
+* The NMOS reference drain is held at vdd/2, midway between the icp_dn and icp_up pins at every corner, so
+* the drain-voltage errors of the PMOS and NMOS copies cancel in the UP/DN ratio.
+Nr1 ob nrd or vss nmos_lvt l=40n nfin=4 nf=2 $ input pair, 1 uA each; offset only moves a drain voltage
+Nr2 vbn vhalf or vss nmos_lvt l=40n nfin=4 nf=2
+Nr3 ob ob vdd vdd pmos_lvt l=60n nfin=4 nf=2 $ mirror load
+Nr4 vbn ob vdd vdd pmos_lvt l=60n nfin=4 nf=2
+Nrt or vt2 srt vss nmos_rvt l=60n nfin=4 nf=50 $ 2 uA, biased from the PMOS side so it runs while vbn is low
+Rrt srt vss {50k*res_scale}
+Npt2 vt2 vbp spt2 vdd pmos_rvt l=60n nfin=4 nf=50 $ 2 uA copy
+Rpt2 vdd spt2 {50k*res_scale}
+Ndt2 vt2 vt2 sdt2 vss nmos_rvt l=60n nfin=4 nf=50 $ diode for the tail
+Rdt2 sdt2 vss {50k*res_scale}
+Cm2 vbn nrd {250f*cap_scale}
+
+* START-UP
+Nstp stp enb vdd vdd pmos_lvt l=20n nfin=1 $ switch for the 0.7 uA pull-up
+Rstp stp st {1000k*res_scale}
+Nstn st vt2 vss vss nmos_rvt l=20n nfin=4 $ clears st once the PMOS copies conduct (vbn can rise without current); rvt so hot leakage on vt2 cannot
+Nsten st enb vss vss nmos_lvt l=20n nfin=1 $ clears st while en is low
+Nstart vbp st vss vss nmos_lvt l=20n nfin=4 $ pulls the PMOS gate down while no current flows
+
+* PMOS COPIES
+* Every copy runs at 10 nA a fin with 0.1 V across its source resistor, so the ratios hold at every corner.
+* rvt keeps their leakage with en low near 1 uA at 125 C.
+Npdn icp_dn vbp sdn vdd pmos_rvt l=60n nfin=4 nf=1000 $ icp_dn, 40 uA; current-setting pair with Npnf
+Rpdn vdd sdn {2.5k*res_scale}
+Npun iunit vbp sun vdd pmos_rvt l=60n nfin=4 nf=500 $ iunit, 20 uA
+Rpun vdd sun {5k*res_scale}
+Npnf nrd vbp snf vdd pmos_rvt l=60n nfin=4 nf=250 $ feeds the NMOS reference, 10 uA
+Rpnf vdd snf {10k*res_scale}
+Npcb vbn_casc vbp scb vdd pmos_rvt l=60n nfin=4 nf=50 $ I_B, 2 uA
+Rpcb vdd scb {50k*res_scale}
+Npck gbn vbp sck vdd pmos_rvt l=60n nfin=4 nf=5 $ I_B/K, 0.2 uA
+Rpck vdd sck {500k*res_scale}
+Npau iaux_up vbp sau vdd pmos_rvt l=60n nfin=4 nf=50 $ 2 uA into the iaux_up diode
+Rpau vdd sau {50k*res_scale}
+
+* NMOS REFERENCE AND COPIES
+Nnref nrd vbn snref vss nmos_rvt l=60n nfin=4 nf=250 $ 10 uA; current-setting pair with Nnup
+Rnref snref vss {10k*res_scale}
+Nnup icp_up vbn snup vss nmos_rvt l=60n nfin=4 nf=1000 $ icp_up, 40 uA
+Rnup snup vss {2.5k*res_scale}
+Nncb vbp_casc vbn sncb vss nmos_rvt l=60n nfin=4 nf=50 $ I_B, 2 uA
+Rncb sncb vss {50k*res_scale}
+Nnck gbp vbn snck vss nmos_rvt l=60n nfin=4 nf=5 $ I_B/K, 0.2 uA
+Rnck snck vss {500k*res_scale}
+Nnad iaux_dn vbn snad vss nmos_rvt l=60n nfin=4 nf=50 $ 2 uA out of the iaux_dn diode
+Rnad snad vss {50k*res_scale}
+
+* AUX DIODES
+Nadn iaux_dn iaux_dn sadn vdd pmos_lvt l=100n nfin=4 nf=10 $ half of each pump aux device at half its current
+Radn vdd sadn {75k*res_scale}
+Naup iaux_up iaux_up saup vss nmos_lvt l=100n nfin=4 nf=10 $ half of each pump aux device
+Raup saup vss {75k*res_scale}
+
+* CASCODE BIAS
+* Low-voltage cascode bias of Section 4.3: MB4 with MB3 on its drain copies M4 at degree of saturation 2+K,
+* and the MB1 diode on top sets the pump's M2 drain equal to the M4 drain. Sizes are the pump's over 20.
+Nb1n vbn_casc vbn_casc xbn vss nmos_rvt l=40n nfin=2 nf=25 $ M1n at 1/20
+Nb3n gbn gbn xbn vss nmos_rvt l=60n nfin=4 nf=50 $ M3n at 1/20
+Nb4n xbn gbn sbn vss nmos_rvt l=60n nfin=4 nf=50 $ M4n at 1/20
+Rb4n sbn vss {20k*res_scale}
+Nb1p vbp_casc vbp_casc xbp vdd pmos_rvt l=40n nfin=2 nf=25 $ M1p at 1/20
+Nb3p gbp gbp xbp vdd pmos_rvt l=60n nfin=4 nf=50 $ M3p at 1/20
+Nb4p xbp gbp sbp vdd pmos_rvt l=60n nfin=4 nf=50 $ M4p at 1/20
+Rb4p vdd sbp {20k*res_scale}
+
+* WIRE LOADS
+Cw_enb enb vss {0.15f*wire_scale}
+Cw_vbp vbp vss {0.15f*wire_scale}
+Cw_vbn vbn vss {0.15f*wire_scale}
+Cw_vhalf vhalf vss {0.15f*wire_scale}
+Cw_nd nd vss {0.15f*wire_scale}
+Cw_vr vr vss {0.15f*wire_scale}
+Cw_sref sref vss {0.15f*wire_scale}
+Cw_oa oa vss {0.15f*wire_scale}
+Cw_ot ot vss {0.15f*wire_scale}
+Cw_stail stail vss {0.15f*wire_scale}
+Cw_nrd nrd vss {0.15f*wire_scale}
+Cw_ob ob vss {0.15f*wire_scale}
+Cw_or or vss {0.15f*wire_scale}
+Cw_srt srt vss {0.15f*wire_scale}
+Cw_vt2 vt2 vss {0.15f*wire_scale}
+Cw_spt2 spt2 vss {0.15f*wire_scale}
+Cw_sdt2 sdt2 vss {0.15f*wire_scale}
+Cw_stp stp vss {0.15f*wire_scale}
+Cw_st st vss {0.15f*wire_scale}
+Cw_sdn sdn vss {0.15f*wire_scale}
+Cw_sun sun vss {0.15f*wire_scale}
+Cw_snf snf vss {0.15f*wire_scale}
+Cw_scb scb vss {0.15f*wire_scale}
+Cw_sck sck vss {0.15f*wire_scale}
+Cw_sau sau vss {0.15f*wire_scale}
+Cw_gbn gbn vss {0.15f*wire_scale}
+Cw_snref snref vss {0.15f*wire_scale}
+Cw_snup snup vss {0.15f*wire_scale}
+Cw_sncb sncb vss {0.15f*wire_scale}
+Cw_snck snck vss {0.15f*wire_scale}
+Cw_snad snad vss {0.15f*wire_scale}
+Cw_gbp gbp vss {0.15f*wire_scale}
+Cw_sadn sadn vss {0.15f*wire_scale}
+Cw_saup saup vss {0.15f*wire_scale}
+Cw_xbn xbn vss {0.15f*wire_scale}
+Cw_sbn sbn vss {0.15f*wire_scale}
+Cw_xbp xbp vss {0.15f*wire_scale}
+Cw_sbp sbp vss {0.15f*wire_scale}
+.ends phorvel_bias

@@ -1,0 +1,71 @@
+.subckt phorvel_pump up upb dn dnb out icp_up icp_dn iaux_up iaux_dn vbn_casc vbp_casc vdd vss
+* Charge pump of "RF frequency synthesizer for implantable medical devices", Chapter 4, Figure 4.5, with the
+* cascode bias of Section 4.3 (bias cell). M5 is regulated by the M1-M4 auto-cascode loop, so
+* r_out ~ gm1*gm2*ro1*ro2*ro5, and S1 holds the M5 gate near its on-state voltage while the side is off.
+
+* MISMATCH AT -40 C
+* Offsets of 15 mV/sqrt(fins) on the four current-setting pairs. g_m/I is from the operating points at ss,
+* tt and ff at -40 C (worst shown). The ideal source resistors cut the effective g_m/I to (g_m/I)/(1+g_m*R),
+* and sigma(dI/I) = (g_m/I)eff*15 mV*sqrt(1/fins1 + 1/fins2), which is (g_m/I)eff*sqrt(2)*15 mV/sqrt(fins)
+* for equal pairs.
+*   pair                          fins        g_m/I   (g_m/I)eff   sigma(dI/I)
+*   icp_dn copy (bias Npnf/Npdn)  1000/4000   47 /V    8.5 /V       0.45 %
+*   icp_up copy (bias Nnref/Nnup) 1000/4000   49 /V    8.5 /V       0.45 %
+*   DN mirror M2n/M4n             4000/4000   49 /V   15.8 /V       0.53 %
+*   UP mirror M2p/M4p             4000/4000   47 /V   15.5 /V       0.52 %
+*   root sum of squares                                             0.98 %
+* Without the source resistors the same pairs give 2.6 %. All devices together (linear sensitivities, ff at
+* -40 C) give about 1.15 %, the next largest being the M1 copies in the cascode bias (0.3 % each).
+
+* DN SIDE
+Nm1n icp_dn vbn_casc x2n vss nmos_rvt l=40n nfin=4 nf=250 $ cascode; rvt and 40 nm keep its diode copy in the bias saturated
+Nm2n x2n gmn s2n vss nmos_rvt l=60n nfin=4 nf=1000 $ current-setting pair with M4n, 4000 fins for mismatch
+R2n s2n vss {1k*res_scale}
+Nm3n gmn gmn x4n vss nmos_rvt l=60n nfin=4 nf=1000 $ same W/L as M4n, degree of saturation 2+K; rvt so it stays a diode at 125 C
+Nm4n x4n gmn s4n vss nmos_rvt l=60n nfin=4 nf=1000 $ current-setting pair with M2n
+R4n s4n vss {1k*res_scale}
+Nm5n d5n icp_dn x4n vss nmos_lvt l=20n nfin=4 nf=60 $ output; wide, because it is in triode at 0.17 V
+Ns2n out dn d5n vss nmos_lvt l=20n nfin=4 nf=12 $ S2, drop under 5 mV at 0.17 V
+Ns2pn out dnb d5n vdd pmos_lvt l=20n nfin=4 nf=6 $ S2, upper half of the range
+Ns1n icp_dn dn gmn vdd pmos_lvt l=20n nfin=8 $ S1; its drop matches the M5 gate in the off and on states
+Ns1nn icp_dn dnb gmn vss nmos_lvt l=20n nfin=4
+Na1n x2n iaux_dn sa1n vdd pmos_lvt l=100n nfin=4 nf=20 $ I_CP/K into M2n; long L for r_o
+Ra1n vdd sa1n {37.5k*res_scale}
+Na2n gmn iaux_dn sa2n vdd pmos_lvt l=100n nfin=4 nf=20 $ I_CP/K into M3n, matched to Na1n
+Ra2n vdd sa2n {37.5k*res_scale}
+
+* UP SIDE
+Nm1p icp_up vbp_casc x2p vdd pmos_rvt l=40n nfin=4 nf=250 $ cascode; rvt and 40 nm keep its diode copy in the bias saturated
+Nm2p x2p gmp s2p vdd pmos_rvt l=60n nfin=4 nf=1000 $ current-setting pair with M4p, 4000 fins for mismatch
+R2p vdd s2p {1k*res_scale}
+Nm3p gmp gmp x4p vdd pmos_rvt l=60n nfin=4 nf=1000 $ same W/L as M4p, degree of saturation 2+K
+Nm4p x4p gmp s4p vdd pmos_rvt l=60n nfin=4 nf=1000 $ current-setting pair with M2p
+R4p vdd s4p {1k*res_scale}
+Nm5p d5p icp_up x4p vdd pmos_lvt l=20n nfin=4 nf=60 $ output; wide, because it is in triode at 0.50 V
+Ns2p out upb d5p vdd pmos_lvt l=20n nfin=4 nf=12 $ S2, drop under 5 mV at 0.50 V
+Ns2np out up d5p vss nmos_lvt l=20n nfin=4 nf=6 $ S2, lower half of the range
+Ns1p icp_up upb gmp vss nmos_lvt l=20n nfin=6 $ S1; its drop matches the M5 gate in the off and on states
+Ns1pp icp_up up gmp vdd pmos_lvt l=20n nfin=3
+Na1p x2p iaux_up sa1p vss nmos_lvt l=100n nfin=4 nf=20 $ I_CP/K out of M2p
+Ra1p sa1p vss {37.5k*res_scale}
+Na2p gmp iaux_up sa2p vss nmos_lvt l=100n nfin=4 nf=20 $ I_CP/K out of M3p, matched to Na1p
+Ra2p sa2p vss {37.5k*res_scale}
+
+* WIRE LOADS
+Cw_x2n x2n vss {0.15f*wire_scale}
+Cw_s2n s2n vss {0.15f*wire_scale}
+Cw_gmn gmn vss {0.15f*wire_scale}
+Cw_x4n x4n vss {0.15f*wire_scale}
+Cw_s4n s4n vss {0.15f*wire_scale}
+Cw_d5n d5n vss {0.15f*wire_scale}
+Cw_sa1n sa1n vss {0.15f*wire_scale}
+Cw_sa2n sa2n vss {0.15f*wire_scale}
+Cw_x2p x2p vss {0.15f*wire_scale}
+Cw_s2p s2p vss {0.15f*wire_scale}
+Cw_gmp gmp vss {0.15f*wire_scale}
+Cw_x4p x4p vss {0.15f*wire_scale}
+Cw_s4p s4p vss {0.15f*wire_scale}
+Cw_d5p d5p vss {0.15f*wire_scale}
+Cw_sa1p sa1p vss {0.15f*wire_scale}
+Cw_sa2p sa2p vss {0.15f*wire_scale}
+.ends phorvel_pump

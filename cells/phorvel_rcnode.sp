@@ -1,0 +1,6 @@
+.subckt phorvel_rcnode node vdd vss
+* 5 kOhm Thevenin at 0.4786*vdd
+Rup vdd node {10.448k*res_scale}
+Rdn node vss {9.589k*res_scale}
+Cp node vss {200f*cap_scale}
+.ends phorvel_rcnode

@@ -1,0 +1,301 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from phorvel import spice
+
+SEEDS = list(range(1, 21))
+V_LOW, V_HIGH, V_STEP = 0.17, 0.50, 0.005
+V_REST = 0.335
+
+# Current-setting pairs whose threshold offsets set the UP/DN ratio: (label, reference device, copy)
+PAIRS = [
+    ("icp_dn copy (PMOS)", "xbias.npnf", "xbias.npdn"),
+    ("icp_up copy (NMOS)", "xbias.nnref", "xbias.nnup"),
+    ("DN mirror M2n/M4n", "xpump.nm2n", "xpump.nm4n"),
+    ("UP mirror M2p/M4p", "xpump.nm2p", "xpump.nm4p"),
+]
+
+# Rest operating point at tt, the starting guess of the nominal run, because from zero the DC solution of the
+# many weak-inversion devices passes through singular matrices. Nodes below are referred to vss, then to vdd.
+# The nominal run's switched states start from its own rest solution, and each mismatch sample starts from the
+# nominal run's full solution in the same state.
+NODESET_FROM_VSS = {
+    "xbias.vbn": 0.321, "xbias.ot": 0.139, "xbias.st": 0.000, "vbn_casc": 0.357, "iaux_up": 0.358,
+    "icp_dn": 0.268, "xpump.gmn": 0.243, "xpump.x2n": 0.121, "xpump.x4n": 0.039, "xbias.gbn": 0.272,
+    "xbias.xbn": 0.109, "xbias.or": 0.138, "xbias.vt2": 0.321,
+}
+NODESET_FROM_VDD = {
+    "xbias.vbp": 0.310, "xbias.oa": 0.223, "vbp_casc": 0.348, "iaux_dn": 0.360, "icp_up": 0.274,
+    "xpump.gmp": 0.231, "xpump.x2p": 0.123, "xpump.x4p": 0.039, "xbias.gbp": 0.261, "xbias.xbp": 0.110,
+    "xbias.ob": 0.222,
+}
+
+# Off BSIM-CMG devices leave nodes with no DC conductance, and gmin stepping then meets singular
+# matrices. A 100 GOhm shunt on every node (7 pA) removes most of them.
+SHUNT = 1e11
+
+TOP = [
+    "Xbias en icp_up icp_dn_bias iaux_up iaux_dn iunit vbn_casc vbp_casc vddb vss phorvel_bias",
+    "Xpump up upb dn dnb out icp_up icp_dn iaux_up iaux_dn vbn_casc vbp_casc vddp vss phorvel_pump",
+    "Nload iunit_load iunit_load vss vss nmos_lvt l=20n nfin=4 nf=10",
+]
+
+# The bench around the blocks: separate supplies so each block's power can be read, ammeters on icp_dn
+# and iunit, the band bank's NMOS diode as the iunit load, and static switch levels.
+FIXTURE = """Vss vss 0 0
+Vddb vddb 0 {vdd}
+Vddp vddp 0 {vdd}
+Ven en 0 {vdd}
+Vicp icp_dn_bias icp_dn 0
+Vunit iunit iunit_load 0
+Vup up 0 %(up)g
+Vupb upb 0 %(upb)g
+Vdn dn 0 %(dn)g
+Vdnb dnb 0 %(dnb)g
+Vout out 0 %(rest)g
+"""
+DRIVEN = {"vss", "vddb", "vddp", "en", "up", "upb", "dn", "dnb", "out"}
+
+REST = """op
+let pump_supply = -i(vddp)
+let bias_supply = -i(vddb)
+let icp_dn_supply = i(vicp)
+let iunit_supply = i(vunit)
+print pump_supply bias_supply icp_dn_supply iunit_supply
+print all
+"""
+
+SWEEP = """op
+print %(probes)s
+print all
+dc Vout %(low)g %(high)g %(step)g
+wrdata %(stem)s.dat i(vout)
+"""
+
+STATES = ("rest", "up", "dn")
+
+
+def _probes(devices):
+    return " ".join(f"@n.{name}[gm] @n.{name}[ids]" for name in devices)
+
+
+def table_nodeset(vdd):
+    guesses = {node: volts for node, volts in NODESET_FROM_VSS.items()}
+    guesses.update({node: vdd - volts for node, volts in NODESET_FROM_VDD.items()})
+    guesses.update({f"xbias.{node}": vdd / 2 for node in ("vr", "nrd", "vhalf")})
+    return guesses
+
+
+def deck(corner, definitions, top, stem, state, guesses):
+    on, off = corner.vdd, 0.0
+    levels = dict(up=off, upb=on, dn=off, dnb=on, rest=V_REST)
+    if state == "up":
+        levels.update(up=on, upb=off)
+    elif state == "dn":
+        levels.update(dn=on, dnb=off)
+    devices = [name for pair in PAIRS for name in pair[1:]]
+    if state == "rest":
+        analysis = REST
+    else:
+        suffix = {"up": "p", "dn": "n"}[state]
+        side = [name for name in devices if name.startswith("xbias.") or name.endswith(suffix)]
+        analysis = SWEEP % dict(probes=_probes(side), low=V_LOW, high=V_HIGH + V_STEP / 2, step=V_STEP,
+                                stem=f"{stem}_{state}")
+    return "\n".join([
+        f"* pump bench {corner.name} {stem} {state}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        definitions,
+        *top,
+        FIXTURE % levels,
+        ".nodeset " + " ".join(f"v({node})={volts:.6f}" for node, volts in guesses.items() if node != "shunt"),
+        f".options rshunt={guesses.get('shunt', SHUNT):g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        analysis + ".endc",
+        ".end",
+        "",
+    ])
+
+
+_NUMBER = r"([-+0-9.eE]+)"
+_PROBE = re.compile(r"^@n\.([\w.]+)\[(gm|ids)\]\s*=\s*" + _NUMBER, re.M)
+_PRINTED = re.compile(r"^(\w+_supply)\s*=\s*" + _NUMBER, re.M)
+
+
+def read_sweep(path):
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"no sweep written: {path}")
+    rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
+    data = np.array([[float(word) for word in row[:2]] for row in rows])
+    expected = int(round((V_HIGH - V_LOW) / V_STEP)) + 1
+    if data.shape != (expected, 2):
+        raise spice.SimulationError(f"{path}: {data.shape[0]} points, {expected} expected")
+    return data[:, 0], np.abs(data[:, 1])
+
+
+def figures(volts, up, down):
+    """Nominal, worst current error and worst UP/DN mismatch (percent) of one run."""
+    nominal = 0.5 * (np.interp(V_REST, volts, up) + np.interp(V_REST, volts, down))
+    if not nominal > 0:
+        raise spice.SimulationError("pump delivers no current at rest voltage")
+    error = 100 * max(np.max(np.abs(up - nominal)), np.max(np.abs(down - nominal))) / nominal
+    mismatch = 100 * np.max(np.abs(up - down)) / nominal
+    return nominal, error, mismatch
+
+
+_NODE = re.compile(r"^([a-z][\w.]*)\s*=\s*" + _NUMBER, re.M)
+
+
+def solution(log):
+    """Node voltages printed by 'print all', as a starting guess for a neighbouring run."""
+    return {name: float(number) for name, number in _NODE.findall(log)
+            if name not in DRIVEN and not name.endswith("_supply")}
+
+
+def solve(corner, definitions, top, stem, state, candidates):
+    """Run one state from the first starting guess whose log is clean; raise the last failure."""
+    for index, guess in enumerate(candidates):
+        try:
+            return spice.run(deck(corner, definitions, top, stem, state, guess), corner.folder,
+                             f"pump_{stem}_{state}")
+        except spice.SimulationError:
+            if index == len(candidates) - 1:
+                raise
+
+
+def run_one(corner, netlist_text, seed, guesses):
+    stem = "nominal" if seed is None else f"seed{seed:02d}"
+    if seed is None:
+        definitions, top = "", TOP
+    else:
+        definitions, top = spice.Netlist(netlist_text).with_mismatch(TOP, seed, prefix="xpll")
+    result = dict(seed=seed, probes={}, printed={}, solutions={}, definitions=definitions, top=top)
+    for state in STATES:
+        log = solve(corner, definitions, top, stem, state, guesses.get(state, [result["solutions"].get("rest")]))
+        result["solutions"][state] = solution(log)
+        for name, key, number in _PROBE.findall(log):
+            result["probes"].setdefault(name, {})[key] = float(number)
+        result["printed"].update({name.lower(): float(number) for name, number in _PRINTED.findall(log)})
+    result["volts"], result["up"] = read_sweep(corner.folder / f"{stem}_up.dat")
+    _, result["down"] = read_sweep(corner.folder / f"{stem}_dn.dat")
+    return result
+
+
+# MISMATCH TABLE
+
+def _offsets(run):
+    """delvtrand of every device in a mismatch run, keyed by instance path (xbias.nnref)."""
+    offsets = {}
+    copies = {}
+    for line in run["top"]:
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            copies[words[-1]] = words[0].lower()
+    current = None
+    for line in run["definitions"].splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = copies.get(words[1])
+        elif words[0].lower().startswith(".ends"):
+            current = None
+        elif current and words[0][0] in "Nn":
+            match = re.search(r"delvtrand=([-+0-9.eE]+)", line)
+            offsets[f"{current}.{words[0].lower()}"] = (float(match.group(1)), spice.device_fins(line))
+    return offsets
+
+
+def _source_resistance(netlist, path, res_scale):
+    """Ideal degeneration resistor on the source of a device, in ohms (0 when the source is a rail)."""
+    instance, device = path.split(".")
+    master = {"xbias": "phorvel_bias", "xpump": "phorvel_pump"}[instance]
+    body = netlist.subckts[master]["body"]
+    words = next(line.split() for line in body if line.split()[0].lower() == device)
+    source = words[3]
+    for line in body:
+        parts = line.split()
+        if parts[0][0] in "Rr" and source in parts[1:3] and {"vdd", "vss"} & set(parts[1:3]):
+            match = re.search(r"\{([0-9.]+)(k?)\*res_scale\}", line)
+            return float(match.group(1)) * (1e3 if match.group(2) else 1.0) * res_scale
+    return 0.0
+
+
+def mismatch_table(corner, netlist_text, run):
+    netlist = spice.Netlist(netlist_text)
+    offsets = _offsets(run)
+    lines = [f"mismatch table, worst sample seed {run['seed']}, corner {corner.name} at {corner.temp:g} C "
+             f"(sigma 15 mV/sqrt(fins) a device):",
+             f"  {'pair':22s} {'device':12s} {'fins':>6s} {'dVt mV':>8s} {'gm/I /V':>8s} {'eff /V':>7s}"
+             f" {'sigma %':>8s} {'this dI/I %':>11s}"]
+    total = 0.0
+    for label, reference, copy in PAIRS:
+        efficiency = []
+        for name in (reference, copy):
+            probe = run["probes"][name]
+            ratio = probe["gm"] / abs(probe["ids"])
+            degeneration = _source_resistance(netlist, name, corner.res_scale)
+            efficiency.append((ratio, ratio / (1 + probe["gm"] * degeneration)))
+        effective = 0.5 * (efficiency[0][1] + efficiency[1][1])
+        (offset_ref, fins_ref), (offset_copy, fins_copy) = offsets[reference], offsets[copy]
+        sigma = 100 * effective * spice.SIGMA_ONE_FIN * math.sqrt(1 / fins_ref + 1 / fins_copy)
+        total += sigma ** 2
+        shift = 100 * effective * (offset_ref - offset_copy)
+        for index, name in enumerate((reference, copy)):
+            offset, fins = offsets[name]
+            tail = f" {sigma:8.2f} {shift:+11.2f}" if index else ""
+            lines.append(f"  {label if not index else '':22s} {name:12s} {fins:6.0f} {1e3 * offset:+8.3f}"
+                         f" {efficiency[index][0]:8.1f} {efficiency[index][1]:7.1f}{tail}")
+    lines.append(f"  root-sum-square sigma of the four pairs: {math.sqrt(total):.2f} %")
+    return lines
+
+
+def main():
+    corner = spice.corner_from_env()
+    netlist_text = corner.netlist.read_text()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+
+    # Gmin stepping from a partial guess can pass through a singular matrix, which the log check rejects, so
+    # the nominal rest point gets a second guess with a stronger node shunt.
+    table = table_nodeset(corner.vdd)
+    nominal_run = run_one(corner, netlist_text, None, {"rest": [table, dict(table, shunt=1e10)]})
+    nominal, error, mismatch_nominal = figures(nominal_run["volts"], nominal_run["up"], nominal_run["down"])
+    printed = nominal_run["printed"]
+    pump_pin = corner.vdd * printed["pump_supply"]
+    bias_pin = corner.vdd * printed["bias_supply"]
+    icp_dn = printed["icp_dn_supply"]
+
+    worst_error, worst_mismatch, worst_run = error, 0.0, None
+    for seed in SEEDS:
+        run = run_one(corner, netlist_text, seed, {state: [nominal_run["solutions"][state]] for state in STATES})
+        _, sample_error, sample_mismatch = figures(run["volts"], run["up"], run["down"])
+        print(f"seed {seed:2d}: current error {sample_error:.2f} %, UP/DN mismatch {sample_mismatch:.2f} %")
+        worst_error = max(worst_error, sample_error)
+        if worst_run is None or sample_mismatch > worst_mismatch:
+            worst_mismatch, worst_run = sample_mismatch, run
+
+    for line in mismatch_table(corner, netlist_text, worst_run):
+        print(line)
+
+    # icp_dn is sourced from the bias supply but is the DN branch current of the pump, so it is booked there.
+    print(f"icp_ua = {1e6 * nominal:.3f}")
+    print(f"iunit_ua = {1e6 * printed['iunit_supply']:.3f}")
+    print(f"current_error_pct = {worst_error:.3f}")
+    print(f"mismatch_pct = {worst_mismatch:.3f}")
+    print(f"mismatch_nominal_pct = {mismatch_nominal:.3f}")
+    print(f"pump_power_uw = {1e6 * (pump_pin + corner.vdd * icp_dn):.2f}")
+    print(f"bias_power_uw = {1e6 * (bias_pin - corner.vdd * icp_dn):.2f}")
+    print(f"pump_pin_power_uw = {1e6 * pump_pin:.2f}")
+    print(f"bias_pin_power_uw = {1e6 * bias_pin:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

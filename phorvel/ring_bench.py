@@ -1,0 +1,166 @@
+import argparse
+import sys
+
+import numpy as np
+
+from phorvel import spice
+
+REST_SHARE = 0.335 / 0.7  # vprop rest as a share of vdd
+SOURCE_OHMS = 5e3
+LOAD_FARADS = 2e-15
+SETTLE_NS = 3.0
+MIN_EDGES = 8
+SLOWEST = 0.6  # lowest corner frequency as a share of the plan's, sets each run's length
+FASTEST = 1.5  # highest corner frequency as a share of the plan's, sets each run's step
+TARGET_GHZ = 4.0
+KP_STEP_V = 0.02
+LSB_CODES = (256, 264)
+
+
+# BENCH SOURCES
+
+def iunit_amps(corner):
+    return 20e-6 * (corner.vdd / 0.7) / corner.res_scale
+
+
+def iunit_line(corner):
+    """Replace this line with the bias cell once it is ready."""
+    return f"Iunit 0 iunit {iunit_amps(corner):.6e}"
+
+
+def rest_volts(corner):
+    return REST_SHARE * corner.vdd
+
+
+# DECK
+
+TOP = [
+    "Xband b0 b1 b2 b3 iunit iband icopy vdd_band 0 phorvel_band",
+    "Xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 icopy idac vdd_dac 0 phorvel_dac",
+    "Xring iband idac vprop out vdd_ring 0 phorvel_ring",
+]
+
+
+def bit_levels(value, width, corner):
+    return [corner.vdd if (value >> bit) & 1 else 0.0 for bit in range(width)]
+
+
+def plan_hz(band, code):
+    return (1.4e9 + band * 0.23e9) * (1 + 0.25 * code / 511)
+
+
+def deck(corner, points, seed=None, prefix="", cycles=14, steps=50):
+    """POINTS is a list of (band, code, vprop); one transient each, every waveform to its own file.
+    Each run lasts CYCLES at the slowest expected frequency, with STEPS a cycle at the fastest."""
+    top = list(TOP)
+    definitions = ""
+    if seed is not None:
+        netlist = spice.Netlist(corner.netlist.read_text())
+        definitions, top = netlist.with_mismatch(top, seed, prefix)
+    lines = [
+        "* ring, band bank and DAC: frequency at static band and code",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        definitions,
+        ".options method=trap",
+        f"Vring vdd_ring 0 {corner.vdd}",
+        f"Vband vdd_band 0 {corner.vdd}",
+        f"Vdac vdd_dac 0 {corner.vdd}",
+        iunit_line(corner),
+        f"Vrest rest 0 {rest_volts(corner):.6f}",
+        f"Rrest rest vprop {SOURCE_OHMS:g}",
+    ]
+    lines += [f"Vb{bit} b{bit} 0 0" for bit in range(4)]
+    lines += [f"Vd{bit} d{bit} 0 0" for bit in range(9)]
+    lines += top
+    # Each run starts from the initial conditions, not from an operating point: the ring's DC point is a
+    # metastable one, and ngspice's gmin stepping towards it can print singular-matrix warnings.
+    lines += [f"Cload out 0 {LOAD_FARADS:g}",
+              f".ic v(xring.ring1)=0 v(xring.vref)={rest_volts(corner):.6f} v(vprop)={rest_volts(corner):.6f}",
+              ".control", "set wr_singlescale"]
+    for index, (band, code, vprop) in enumerate(points):
+        for bit, level in enumerate(bit_levels(band, 4, corner)):
+            lines.append(f"alter vb{bit} dc = {level}")
+        for bit, level in enumerate(bit_levels(code, 9, corner)):
+            lines.append(f"alter vd{bit} dc = {level}")
+        lines.append(f"alter vrest dc = {vprop:.6f}")
+        stop = SETTLE_NS * 1e-9 + cycles / (SLOWEST * plan_hz(band, code))
+        step = 1 / (steps * FASTEST * plan_hz(band, code))
+        lines.append(f"tran {step:.3e} {stop:.4e} 0 {step:.3e} uic")
+        lines.append(f"wrdata point{index}.txt v(out) i(vring)")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# MEASUREMENT
+
+def frequency_and_power(path, corner):
+    data = np.loadtxt(path)
+    time, out, current = data[:, 0], data[:, 1], data[:, 2]
+    half = corner.vdd / 2
+    rising = np.nonzero((out[:-1] < half) & (out[1:] >= half))[0]
+    edges = time[rising] + (half - out[rising]) * (time[rising + 1] - time[rising]) / (out[rising + 1] - out[rising])
+    edges = edges[edges > SETTLE_NS * 1e-9]
+    if len(edges) < MIN_EDGES:
+        raise SystemExit(f"{path.name}: {len(edges)} rising edges after {SETTLE_NS} ns, {MIN_EDGES} needed")
+    span = edges[-1] - edges[0]
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    charge = np.trapezoid(current[inside], time[inside])
+    return (len(edges) - 1) / span, -charge / span * corner.vdd
+
+
+def measure(corner, points, name, seed, prefix, **run):
+    spice.run(deck(corner, points, seed, prefix, **run), corner.folder, name)
+    return [frequency_and_power(corner.folder / f"point{index}.txt", corner) for index in range(len(points))]
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m phorvel.ring_bench")
+    parser.add_argument("--seed", type=int, help="draw mismatch with this seed (nominal devices without it)")
+    parser.add_argument("--prefix", default="", help="hierarchical path above Xband, Xdac and Xring for the draw")
+    args = parser.parse_args()
+    corner = spice.corner_from_env()
+    rest = rest_volts(corner)
+
+    # Every band at both code ends
+    points = [(band, code, rest) for band in range(16) for code in (0, 511)]
+    try:
+        results = measure(corner, points, "ring_bands", args.seed, args.prefix)
+    except spice.SimulationError as error:
+        raise SystemExit(f"ring_bands: {error}")
+    low = np.array([results[2 * band][0] for band in range(16)])
+    high = np.array([results[2 * band + 1][0] for band in range(16)])
+    overlap = min((high[band] - low[band + 1]) / (high[band] - low[band]) * 100 for band in range(15))
+
+    # Gain and LSB near the target
+    middle = (low + high) / 2
+    chosen = int(np.argmin(abs(middle - TARGET_GHZ * 1e9)))
+    points = [(chosen, LSB_CODES[0], rest), (chosen, LSB_CODES[1], rest),
+              (chosen, LSB_CODES[0], rest + KP_STEP_V), (chosen, LSB_CODES[0], rest - KP_STEP_V)]
+    try:
+        (f_mid, power), (f_lsb, _), (f_up, _), (f_down, _) = measure(corner, points, "ring_gain", args.seed,
+                                                                      args.prefix, cycles=20, steps=100)
+    except spice.SimulationError as error:
+        raise SystemExit(f"ring_gain: {error}")
+    kp = (f_up - f_down) / (2 * KP_STEP_V) / f_mid
+    lsb = (f_lsb - f_mid) / f_mid / (LSB_CODES[1] - LSB_CODES[0]) * 100
+
+    print(f"corner {corner.name}, {corner.vdd:.3f} V, {corner.temp:g} C, iunit {iunit_amps(corner) * 1e6:.2f} uA"
+          + (f", mismatch seed {args.seed}" if args.seed is not None else ", nominal devices"))
+    print("band   code 0 GHz   code 511 GHz   step to next band, % of f")
+    for band in range(16):
+        step = f"{(low[band + 1] - low[band]) / low[band] * 100:6.2f}" if band < 15 else "     -"
+        print(f"{band:4d}   {low[band] / 1e9:10.3f}   {high[band] / 1e9:12.3f}   {step}")
+    print(f"gain point: band {chosen}, code {LSB_CODES[0]}, {f_mid / 1e9:.3f} GHz")
+    print(f"low_ghz = {low[0] / 1e9:.4f}")
+    print(f"high_ghz = {high[15] / 1e9:.4f}")
+    print(f"overlap_pct = {overlap:.2f}")
+    print(f"kp_per_v = {kp:.4f}")
+    print(f"lsb_pct = {lsb:.5f}")
+    print(f"ring_power_mw = {power * 1e3:.4f}")
+    if not (np.all(np.diff(low) > 0) and np.all(np.diff(high) > 0)):
+        print("bands are not monotonic", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
