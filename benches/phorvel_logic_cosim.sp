@@ -15,9 +15,34 @@ Alogic [dref dfb dbb dpsign]
 
 * OUTPUTS
 Adrive [db0 db1 db2 db3 dd0 dd1 dd2 dd3 dd4 dd5 dd6 dd7 dd8 dn0 dn1 dn2 dn3 dn4 dpfd_en dbuf_en dbias_en dreleased]
-+ [%vd(b0 vss) %vd(b1 vss) %vd(b2 vss) %vd(b3 vss)
-+ %vd(d0 vss) %vd(d1 vss) %vd(d2 vss) %vd(d3 vss) %vd(d4 vss) %vd(d5 vss) %vd(d6 vss) %vd(d7 vss) %vd(d8 vss)
-+ %vd(n0 vss) %vd(n1 vss) %vd(n2 vss) %vd(n3 vss) %vd(n4 vss)
-+ %vd(pfd_en vss) %vd(buf_en vss) %vd(bias_en vss) %vd(released vss)] drive
++ [%vd(b0_drive vss) %vd(b1_drive vss) %vd(b2_drive vss) %vd(b3_drive vss)
++ %vd(d0_drive vss) %vd(d1_drive vss) %vd(d2_drive vss) %vd(d3_drive vss) %vd(d4_drive vss) %vd(d5_drive vss) %vd(d6_drive vss) %vd(d7_drive vss) %vd(d8_drive vss)
++ %vd(n0_drive vss) %vd(n1_drive vss) %vd(n2_drive vss) %vd(n3_drive vss) %vd(n4_drive vss)
++ %vd(pfd_en_drive vss) %vd(buf_en_drive vss) %vd(bias_en_drive vss) %vd(released_drive vss)] drive
 .model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
+
+* The logic's outputs drive through 1 kOhm. Kit cells driven from an ideal source need about
+* 17 Newton iterations a time step instead of 3, because of their extracted parasitic networks.
+Rb0 b0_drive b0 1k
+Rb1 b1_drive b1 1k
+Rb2 b2_drive b2 1k
+Rb3 b3_drive b3 1k
+Rd0 d0_drive d0 1k
+Rd1 d1_drive d1 1k
+Rd2 d2_drive d2 1k
+Rd3 d3_drive d3 1k
+Rd4 d4_drive d4 1k
+Rd5 d5_drive d5 1k
+Rd6 d6_drive d6 1k
+Rd7 d7_drive d7 1k
+Rd8 d8_drive d8 1k
+Rn0 n0_drive n0 1k
+Rn1 n1_drive n1 1k
+Rn2 n2_drive n2 1k
+Rn3 n3_drive n3 1k
+Rn4 n4_drive n4 1k
+Rpfd_en pfd_en_drive pfd_en 1k
+Rbuf_en buf_en_drive buf_en 1k
+Rbias_en bias_en_drive bias_en 1k
+Rreleased released_drive released 1k
 .ends

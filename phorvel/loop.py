@@ -74,14 +74,16 @@ def supply_saves():
 # PRESET (R8): RING AND DAC AT THE CORNER, SAME MISMATCH SAMPLE
 
 def level_sources(band, code, vdd):
-    """DC sources for the logic pins while the loop is held: PFD off, buffer on, N = 16."""
+    """Sources for the logic pins while the loop is held (PFD off, buffer on, N = 16), with the logic's
+    1 kOhm output impedance."""
     levels = {f"band_l{bit}": (band >> bit) & 1 for bit in range(4)}
     levels.update({f"dac_l{bit}": (code >> bit) & 1 for bit in range(9)})
     levels.update({f"n_l{bit}": (N_DIV >> bit) & 1 for bit in range(5)})
     levels.update({"pfd_en_l": 0, "buf_en_l": 1})
-    lines = [f"Vl_{pin} {pin} 0 {vdd * value:.4f}" for pin, value in levels.items()]
-    lines.append(f"Vl_bias_en_l bias_en_l 0 PWL(0 0 1n 0 1.02n {vdd:.4f})")
-    lines.append("Vl_refclk refclk 0 0")
+    lines = [f"Vl_{pin} {pin}_drive 0 {vdd * value:.4f}" for pin, value in levels.items()]
+    lines.append(f"Vl_bias_en_l bias_en_l_drive 0 PWL(0 0 1n 0 1.02n {vdd:.4f})")
+    lines += [f"Rl_{pin} {pin}_drive {pin} {SOURCE_OHMS}" for pin in [*levels, "bias_en_l"]]
+    lines += ["Vl_refclk refclk_drive 0 0", f"Rl_refclk refclk_drive refclk {SOURCE_OHMS}"]
     return lines
 
 

@@ -1,0 +1,81 @@
+# Phorvel
+
+Phorvel is a hybrid integer-N PLL that clocks one tile of a many-tile accelerator. It multiplies a 250 MHz
+reference by N = 8 to 16 to give 2.0 to 4.0 GHz on ASAP7 (0.665 to 0.735 V, -40 to 125 °C). The proportional path
+is analog: a tri-state PFD drives a low-voltage auto-cascode charge pump into a passive RC node, whose voltage
+nudges the ring's current for part of each reference cycle. The integral path is digital: a sampling flop gives
+one early/late bit per reference cycle, an accumulator in SystemVerilog integrates it with a gear shift, and a
+first-order sigma-delta dithers its fraction onto a 9-bit current DAC that feeds a three-stage current-starved
+ring. No loop capacitor holds the frequency, so the filter is one small RC node. Every block is hand-written
+SPICE on the kit's BSIM-CMG devices, and the logic is co-simulated with ngspice through d_cosim on Icarus.
+
+```
+ ref 250 MHz --+-------------> PFD (en) --up/dn--> pump --> RC node --vprop--+
+               |                |  ^                                         v
+               +--> sampler -bb-+  |       +-band[3:0]-> band bank --iband--+--> ring --+--> buffer (en) --> 25 fF stub
+               |   (bb, psign)<-+  |       |                                |    ^      |
+               |       | psign     |       +-dac[8:0]--> DAC <-- icopy -----+    |      |
+               |       v           |       |              +------ idac ----------+      |
+               +--> logic (SV) ----+-pfd_en, buf_en, n[4:0]--> divider <-------------------+
+                       ^                                         |
+                       +------------------- fb <-----------------+ (to PFD and sampler too)
+  bias generator: icp_up, icp_dn, iaux_up, iaux_dn, vbn_casc, vbp_casc, iunit
+```
+
+## Results
+
+The first cut of every block exists as transistors. The closed loop on transistors does not yet run to its end in
+the time that sign-off allows (see Status). Figures below are from the block benches on the schematic, with no
+layout. The table of record is `signoff run`'s own report in `build/signoff/phorvel/`.
+
+| figure | limit | value | run |
+|---|---|---|---|
+| lowest band, code 0 | ≤ 2.0 GHz | 1.37 GHz at tt, 1.57 GHz worst (ff, -40 °C) | ring bench, schematic, all corners and both temperature ends |
+| highest band, code 511 | ≥ 4.0 GHz | 6.23 GHz at tt, 5.55 GHz worst (ss, 125 °C) | ring bench, schematic |
+| band overlap | ≥ 10 % | 34.5 % at tt, 25.0 % worst (ss, -40 °C) | ring bench, schematic |
+| pump current error, 0.17 to 0.50 V | ≤ 10 % | 1.65 % at tt (125 °C), 1.72 % worst (ss, 125 °C) | pump bench, schematic, nominal and 20 seeds |
+| pump UP/DN mismatch, untrimmed | ≤ 5 % | 3.10 % at tt (125 °C), 3.25 % worst (ss, 125 °C) | pump bench, schematic, 20 seeds |
+| lock at 4.0 GHz, tt | ≤ 20 ps | not measured | loop bench, schematic: does not finish (pending) |
+| loop model rows, jitter | see limits | not built | model bench (pending) |
+
+The ring bench figures feed `iunit` from an ideal source that follows the bias's law (20 µA × vdd/0.7 / res_scale);
+the bias itself is not yet in that bench.
+
+## Status
+
+- Blocks: all ten leaf blocks are first cuts in `cells/`, joined by `cells/phorvel_pll.sp`.
+- Logic: the integral path (`phorvel_integ`), the register block (`phorvel_regs`) and the top (`phorvel_ctrl`)
+  are in `rtl/`. The sequencer, band search and lock detector are not built.
+- Loop on transistors: the loop bench (`python3 -m phorvel.loop`) presets band and code from a run of the held
+  PLL with the same mismatch sample, places a 60 ps phase step at the release and runs 800 ns. At present one
+  nanosecond of the whole PLL costs minutes of CPU, mostly in the kit cells' extracted parasitic networks, so the
+  run times out. `doc/failures.md` has the measurements.
+- A behavioural loop (`make loop-behavioural`, behavioural blocks with the real logic co-simulated) locks at
+  N = 16 from a preset 2 LSB off with a 60 ps start error. It is no sign-off bench.
+- Everything not met or not built is listed in `signoff/pending`.
+
+## Getting started
+
+The machine needs ngspice 45 with the BSIM-CMG OSDI model and d_cosim, Icarus Verilog 13, Python 3.11, the ASAP7
+kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which this project requires. Only a last line
+of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+
+```
+make lock     # the loop at 4.0 GHz at the typical corner, its table and the lock-transient plot
+make check    # the tests, then signoff run on signoff/phorvel.toml
+```
+
+Both install the Python packages they need (numpy, scipy, matplotlib, pytest) first. CI runs `.ci/run`, which
+calls `make check`.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `cells/` | one SPICE subcircuit for each block, and the top `phorvel_pll.sp` |
+| `rtl/` | the logic in SystemVerilog |
+| `benches/` | the co-simulation top and subcircuit, and the behavioural loop deck |
+| `phorvel/` | bench commands, measurement code, raw-file reader, plots |
+| `tests/` | pytest cases with known answers (`tests/cases/` holds their inputs) |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review table, failures, logic notes |

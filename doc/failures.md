@@ -1,0 +1,38 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Entries are in the order they were met.
+
+## Ring
+
+- **Frequency not linear in current.** A ring on one shared starved supply gave f proportional to I^0.69, too bent for equal band steps. Cause: the shared node's voltage moved with current. Fix: each stage is starved on both sides by its own devices, with wide inverters.
+- **MOS capacitor loads broke the operating point.** Devices with drain, source and bulk tied together gave "singular matrix" in the operating point. Fix: removed. The inverters' own gates now load the stages.
+- **Operating point towards the ring's metastable state.** gmin stepping now and then reported a singular matrix at vprop. Fix: the ring bench starts each run from initial conditions (`uic` with `.ic` on one ring node, the reference and vprop).
+
+## DAC
+
+- **Full scale off by 19 to 46 %.** In weak inversion the diode sits at a lower drain voltage than the outputs. Fix: the diode was trimmed to 666 fins. The span now drifts with band and temperature (24.5 to 42 % of f), which only widens the overlap.
+- **Settling 230 to 250 ps against 200 ps.** Each switched bit's drain node recharges from its own bit current. Going from L = 40 nm to 20 nm brought it from over 300 ps to this figure. Still open; it is listed.
+
+## Pump and bias
+
+- **Pump delivered nothing.** The ports icp_up and icp_dn were not wired inside the cell. Fix: node names.
+- **Mismatch 5.5 % at 125 °C.** An lvt M3 was on at V_GS near 0 and pushed M2 and M4 into triode. Fix: rvt, 60 nm M2 to M4 and rvt cascodes.
+- **1 to 2 % systematic UP/DN error.** Drain voltages of the bias copies differed. Fix: a second amplifier holds the NMOS reference drain at vdd/2.
+- **20 µA with en low.** The drain amplifier conducted through its divider. Fix: the divider's switch moved to the top, with a pull-up on the load.
+- **Bias start-up over 400 ns.** The start-up detector on vbn could rise without real current. Fix: it watches the PMOS-fed diode.
+- **iunit noise far over the jitter budget.** An estimate from .noise at tt gives 16 ps rms from the bias alone, 18 ps with the band diode, against 5 ps for the whole loop. Cause: thermal noise of the source resistors and the vdd/2 divider, mirrored straight into the ring current. Open: the fix needs a large filter capacitor at the band bank's mirror gate with a bypass that the sequencer opens after the settle. Listed.
+
+## Logic and co-simulation
+
+- **One d_cosim per ngspice process.** A second instance, or a second `tran` in one session, stops the logic while ngspice still exits 0. Fix: every loop pass is its own ngspice run.
+- **Behavioural start phase off by 112 ps.** The drift was read at the first ref edge after release, but the PFD was already acting between pfd_en's rise and that edge. Fix: read at pfd_en's rise and extend with the held ring's slope. The transistor loop bench uses the same rule.
+
+## Whole loop on transistors
+
+- **No operating point for the whole PLL.** Source and gmin stepping both failed. Fix: the supplies ramp from zero in 0.5 ns, so the all-zero solution is the start.
+- **Sparse 1.3 on 11,903 equations.** 0.6 ns of the held PLL took over 15 minutes, against 10.5 s with KLU. Fix: `.options klu` in the loop decks.
+- **The 800 ns run on transistors is many hours long.** The plan estimated 20 minutes. A held run of the whole PLL at tt had not reached 12 ns after 15 minutes, so 800 ns would take over 16 hours. Measured at tt on 8 ns slices of parts of the PLL:
+  - the analog core (bias, pump, RC node, band bank, DAC, ring) takes 0.9 ms an iteration and 3.4 iterations a step,
+  - adding the divider and buffer, whose kit flops bring 6,200 extra equations of extracted parasitics, makes it ten times slower,
+  - adding 13 static kit BUFx2 drivers raises Newton iterations to 17 a step and the step count by three.
+  Cause: the kit cells' extracted networks (resistors down to 10 µΩ against sub-attofarad capacitors) and their number. Gear, Sparse 1.3 and rshunt were tried on the buffer case and were no better. Open: lock on transistors is not met. Listed with its plan (custom divider and sampler flops, fewer kit cells in the run, and the specification's two-run form where a run stays over 30 minutes).
