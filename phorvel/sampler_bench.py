@@ -50,6 +50,12 @@ def pulses(edges, high_ps):
 _parsed = {}
 
 
+def inverter(name, a, y, fins):
+    # Stimulus drivers are plain devices: kit cells driven straight from a source stall trap at ff.
+    return [f"N{name}_p {y} {a} vdd vdd pmos_rvt l=20n nfin={fins}",
+            f"N{name}_n {y} {a} vss vss nmos_rvt l=20n nfin={fins}"]
+
+
 def blocks_for(corner, seed):
     """Block instances, with per-device mismatch copies when SEED is set."""
     if seed is None:
@@ -60,7 +66,7 @@ def blocks_for(corner, seed):
 
 
 def deck(corner, ref_edges, fb_edges, en_points, high_ps, stop_ps, step, measures, seed):
-    """A deck of the PFD and the sampler driven through kit inverters, mismatched when SEED is set."""
+    """A deck of the PFD and the sampler driven through two inverters, mismatched when SEED is set."""
     definitions, blocks = blocks_for(corner, seed)
     return "\n".join([
         "* phorvel sampler bench",
@@ -75,12 +81,12 @@ def deck(corner, ref_edges, fb_edges, en_points, high_ps, stop_ps, step, measure
         f"Vref ref_src 0 PWL({pwl(pulses(ref_edges, high_ps))})",
         f"Vfb fb_src 0 PWL({pwl(pulses(fb_edges, high_ps))})",
         f"Ven en_src 0 PWL({pwl(en_points)})",
-        "Xref_a vss vdd ref_src ref_b INVx1_ASAP7_75t_R",
-        "Xref_b vss vdd ref_b ref INVx2_ASAP7_75t_R",
-        "Xfb_a vss vdd fb_src fb_b INVx1_ASAP7_75t_R",
-        "Xfb_b vss vdd fb_b fb INVx2_ASAP7_75t_R",
-        "Xen_a vss vdd en_src en_b INVx1_ASAP7_75t_R",
-        "Xen_b vss vdd en_b en INVx1_ASAP7_75t_R",
+        *inverter("ref_a", "ref_src", "ref_b", 2),
+        *inverter("ref_b", "ref_b", "ref", 4),
+        *inverter("fb_a", "fb_src", "fb_b", 2),
+        *inverter("fb_b", "fb_b", "fb", 4),
+        *inverter("en_a", "en_src", "en_b", 2),
+        *inverter("en_b", "en_b", "en", 2),
         "",
         "* BLOCKS",
         *blocks,

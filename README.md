@@ -35,6 +35,7 @@ layout. The table of record is `signoff run`'s own report in `build/signoff/phor
 | band overlap | ≥ 10 % | 34.5 % at tt, 25.0 % worst (ss, -40 °C) | ring bench, schematic |
 | pump current error, 0.17 to 0.50 V | ≤ 10 % | 1.65 % at tt (125 °C), 1.72 % worst (ss, 125 °C) | pump bench, schematic, nominal and 20 seeds |
 | pump UP/DN mismatch, untrimmed | ≤ 5 % | 3.10 % at tt (125 °C), 3.25 % worst (ss, 125 °C) | pump bench, schematic, 20 seeds |
+| sampler offset, untrimmed | ≤ 10 ps | 2.2 ps at tt | sampler bench, schematic, 20 seeds, run outside CI |
 | lock at 4.0 GHz, tt | ≤ 20 ps | not measured | loop bench, schematic: does not finish (pending) |
 | loop model rows, jitter | see limits | not built | model bench (pending) |
 

@@ -31,8 +31,9 @@ Each entry gives what failed, its cause and the fix. Entries are in the order th
 
 - **No operating point for the whole PLL.** Source and gmin stepping both failed. Fix: the supplies ramp from zero in 0.5 ns, so the all-zero solution is the start.
 - **Sparse 1.3 on 11,903 equations.** 0.6 ns of the held PLL took over 15 minutes, against 10.5 s with KLU. Fix: `.options klu` in the loop decks.
-- **The 800 ns run on transistors is many hours long.** The plan estimated 20 minutes. A held run of the whole PLL at tt had not reached 12 ns after 15 minutes, so 800 ns would take over 16 hours. Measured at tt on 8 ns slices of parts of the PLL:
+- **The 800 ns run on transistors is many hours long.** The plan estimated 20 minutes. A held run of the whole PLL at tt had not reached 12 ns after 15 minutes with ideal drive on the kit cells, and with the 1 kOhm drive below the first 125 ns preset point had not finished after 30 minutes. Measured at tt on 8 ns slices of parts of the PLL:
   - the analog core (bias, pump, RC node, band bank, DAC, ring) takes 0.9 ms an iteration and 3.4 iterations a step,
   - adding the divider and buffer, whose kit flops bring 6,200 extra equations of extracted parasitics, makes it ten times slower,
   - adding 13 static kit BUFx2 drivers raises Newton iterations to 17 a step and the step count by three.
+  - the same 13 buffers driven through 1 kOhm instead of from ideal sources go back to 3.3 iterations a step (15 s instead of 156 s), so the loop decks now drive every kit cell input through 1 kOhm.
   Cause: the kit cells' extracted networks (resistors down to 10 µΩ against sub-attofarad capacitors) and their number. Gear, Sparse 1.3 and rshunt were tried on the buffer case and were no better. Open: lock on transistors is not met. Listed with its plan (custom divider and sampler flops, fewer kit cells in the run, and the specification's two-run form where a run stays over 30 minutes).
