@@ -37,3 +37,10 @@ Each entry gives what failed, its cause and the fix. Entries are in the order th
   - adding 13 static kit BUFx2 drivers raises Newton iterations to 17 a step and the step count by three.
   - the same 13 buffers driven through 1 kOhm instead of from ideal sources go back to 3.3 iterations a step (15 s instead of 156 s), so the loop decks now drive every kit cell input through 1 kOhm.
   Cause: the kit cells' extracted networks (resistors down to 10 µΩ against sub-attofarad capacitors) and their number. Gear, Sparse 1.3 and rshunt were tried on the buffer case and were no better. Open: lock on transistors is not met. Listed with its plan (custom divider and sampler flops, fewer kit cells in the run, and the specification's two-run form where a run stays over 30 minutes).
+- **Loop at ff stops at 12.4 ns.** The held PLL at ff aborted with 'timestep too small' at an internal node of the reference's kit buffer, beside a singular-matrix warning in one of the divider's kit flops. Open, with the run time above.
+
+## Sampler
+
+- **Kit cells driven from ideal sources stall trap at ff.** The bench's stimulus inverters were kit cells fed straight from sources. Fix: plain transistor inverters.
+- **Sign sweep at tt stops.** With the plain inverters, the +-T sign sweep at tt aborts 66 ns in with 'timestep too small' at the inverter that drives the kit flops' clock pins. Open and listed. The offset search before it ran to its end.
+- **psign wrong near +T.** psign reads 0 with fb more than 3.5 ns late at ss (3.75 ns at ff). Open and listed.
