@@ -14,11 +14,9 @@ Xp3 vss vdd pn3 p3 INVx1_ASAP7_75t_R
 Xp4 vss vdd pn4 p4 INVx1_ASAP7_75t_R
 
 * CELL 0 STATE FLOP (TSPC)
-* The clock switch sits next to q0_a, so no charge is shared into it while the clock is high; a
-* lifted q0_a leaks q0_b away in a long high phase at 125 C.
-Nq0_s1p2 q0_x1 qb0 vdd vdd pmos_rvt l=20n nfin=3 $ pull-up, NAND of qb0 and mpb0
-Nq0_s1p3 q0_x1 mpb0 vdd vdd pmos_rvt l=20n nfin=3 $ pull-up, NAND of qb0 and mpb0
-Nq0_s1p1 q0_a in q0_x1 vdd pmos_rvt l=20n nfin=3 $ clock switch of the input latch
+Nq0_s1p1 q0_x1 in vdd vdd pmos_rvt l=20n nfin=3 $ clock switch of the input latch
+Nq0_s1p2 q0_a qb0 q0_x1 vdd pmos_rvt l=20n nfin=3 $ pull-up, NAND of qb0 and mpb0
+Nq0_s1p3 q0_a mpb0 q0_x1 vdd pmos_rvt l=20n nfin=3 $ pull-up, NAND of qb0 and mpb0
 Nq0_s1n1 q0_a qb0 q0_y1 vss nmos_rvt l=20n nfin=2 $ series pull-down
 Nq0_s1n2 q0_y1 mpb0 vss vss nmos_rvt l=20n nfin=2 $ series pull-down
 Nq0_s2p q0_b in vdd vdd pmos_rvt l=20n nfin=2 $ precharge
@@ -33,9 +31,9 @@ Nqb0_p qb0 q0 vdd vdd pmos_rvt l=20n nfin=1 $ feedback only
 Nqb0_n qb0 q0 vss vss nmos_rvt l=20n nfin=1 $ feedback only
 
 * CELL 0 MODULUS FLOP (TSPC)
-Nm0_s1p2 m0_x1 m1 vdd vdd pmos_rvt l=20n nfin=3 $ pull-up, NAND of m1 and q0
-Nm0_s1p3 m0_x1 q0 vdd vdd pmos_rvt l=20n nfin=3 $ pull-up, NAND of m1 and q0
-Nm0_s1p1 m0_a in m0_x1 vdd pmos_rvt l=20n nfin=3 $ clock switch of the input latch
+Nm0_s1p1 m0_x1 in vdd vdd pmos_rvt l=20n nfin=3 $ clock switch of the input latch
+Nm0_s1p2 m0_a m1 m0_x1 vdd pmos_rvt l=20n nfin=3 $ pull-up, NAND of m1 and q0
+Nm0_s1p3 m0_a q0 m0_x1 vdd pmos_rvt l=20n nfin=3 $ pull-up, NAND of m1 and q0
 Nm0_s1n1 m0_a m1 m0_y1 vss nmos_rvt l=20n nfin=2 $ series pull-down
 Nm0_s1n2 m0_y1 q0 vss vss nmos_rvt l=20n nfin=2 $ series pull-down
 Nm0_s2p m0_b in vdd vdd pmos_rvt l=20n nfin=2 $ precharge

@@ -17,12 +17,12 @@ SHIFTS = 3  # bracket moves allowed when no change of bb lies inside it
 MAX_STEP = "2p"
 
 T_PS = 4000.0  # reference period
-SWEEP_NS = [-3.9, -3.75, -3.0, -2.1, -1.9, -1.0, -0.05,
-            0.05, 1.0, 1.9, 2.1, 3.0, 3.75, 3.9]
+SWEEP_NS = [-3.9, -3.75, -3.5, -3.0, -2.5, -2.1, -1.9, -1.5, -1.0, -0.5, -0.05,
+            0.05, 0.5, 1.0, 1.5, 1.9, 2.1, 2.5, 3.0, 3.5, 3.75, 3.9]
 SWEEP_GAP_PS = 1000.0  # en low between sweep points
 EN_SETUP_PS = 200.0
 SWEEP_CYCLES = 2
-SWEEP_STEP = "2p"  # larger steps stall trap on the input edges
+SWEEP_STEP = "5p"
 
 BLOCK_LINES = [
     "Xpfd ref fb en up upb dn dnb vdd vss phorvel_pfd",
