@@ -44,3 +44,11 @@ Each entry gives what failed, its cause and the fix. Entries are in the order th
 - **Kit cells driven from ideal sources stall trap at ff.** The bench's stimulus inverters were kit cells fed straight from sources. Fix: plain transistor inverters.
 - **Sign sweep at tt stops.** With the plain inverters, the +-T sign sweep at tt aborts 66 ns in with 'timestep too small' at the inverter that drives the kit flops' clock pins. Open and listed. The offset search before it ran to its end.
 - **psign wrong near +T.** psign reads 0 with fb more than 3.5 ns late at ss (3.75 ns at ff). Open and listed.
+
+## Divider and PFD
+
+- **TSPC charge sharing at ss, 125 C, 0.9 GHz.** Charge sharing lifted the latch's input node to 0.2 V while the clock was high, the precharged node leaked away and the divider miscounted. Fix, run outside CI and not yet committed: the clock PMOS sits next to the input node.
+- **Mixed modulus in the first cycle.** Registering n on m0's falling edge mixed two moduli. Fix: n is registered on m0's rising edge and cell 3 is held in reset while n4 is low.
+- **Sampler setup offset.** bb flipped at +7.3 ps. Fix: a 28-fin trim on fb's internal buffer.
+- **Sampler flop hysteresis.** The threshold after a 0 lies about 1.5 ps later than after a 1, so plain bisection wandered. Fix: each trial follows a cycle that sets bb, and the even point is midway between the two thresholds.
+- **Kit flops and Newton.** With the default abstol, kit flops took 12 to 18 iterations a step in the block decks; `abstol=1e-9 vntol=1e-5` with KLU brought it to about 3. Not yet tried in the loop decks.
