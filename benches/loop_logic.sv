@@ -10,11 +10,8 @@
 `ifndef PRESET_CODE
 `define PRESET_CODE 256
 `endif
-`ifndef GAIN
-`define GAIN 16'h00a0
-`endif
-`ifndef HOLD_CYCLES
-`define HOLD_CYCLES 16
+`ifndef RELEASE_EDGE
+`define RELEASE_EDGE 12
 `endif
 
 // d_cosim maps element k of each vector to the k-th bit from the left, so both vectors count up from 0
@@ -28,7 +25,6 @@ module loop_logic (
 
     localparam logic [3:0] CTRL = 4'h0;
     localparam logic [3:0] NDIV = 4'h1;
-    localparam logic [3:0] GAIN = 4'h3;
     localparam logic [3:0] BAND = 4'h5;
     localparam logic [3:0] CODE = 4'h6;
 
@@ -81,7 +77,7 @@ module loop_logic (
             outputs[13 + i] = n[i];
         outputs[18] = pfd_en;
         outputs[19] = buf_en;
-        outputs[20] = bias_en;
+        outputs[20] = 1'b1;             // the run starts from a settled bias, enabled long before
         outputs[21] = released;
     end
 
@@ -100,32 +96,54 @@ module loop_logic (
         pwrite  = 1'b0;
     endtask
 
+    // TRACE
+
+    // One row a rising edge of ref, taken before the edge's own update: edge, phase, shift, DAC code.
+    int edge_count = 0;
+    int trace_file;
+
+    initial begin
+        trace_file = $fopen("logic_trace.txt", "w");
+        $fdisplay(trace_file, "# edge phase shift dac");
+    end
+
+    always @(posedge ref_clk) begin
+        $fdisplay(trace_file, "%0d %0d %0d %0d", edge_count, dut.integ.phase, dut.integ.shift, dut.integ.dac);
+        $fflush(trace_file);
+        edge_count <= edge_count + 1;
+    end
+
     // The reset is scheduled as a non-blocking update, so the asynchronous reset sees an edge at time 0
     // and every output is known before the first ref edge.
     initial begin
+        // ref may start unknown in the co-simulation, and its step to 0 at time 0 counts as a falling edge,
+        // so the reset ends on the first falling edge after a rising one.
         rst_n <= 1'b0;
-        repeat (RESET_CYCLES) @(negedge ref_clk);
-        rst_n = 1'b1;
+        @(posedge ref_clk);
         @(negedge ref_clk);
+        rst_n = 1'b1;
 
-        write(NDIV, `NDIV);
-        write(GAIN, `GAIN);
         write(CTRL, ENABLE | OVERRIDE | HOLD);
         write(BAND, `PRESET_BAND);
         write(CODE, `PRESET_CODE);
+        write(NDIV, `NDIV);
 
 `ifndef NO_RELEASE
-        repeat (`HOLD_CYCLES) @(negedge ref_clk);
+        // The release is taken on edge RELEASE_EDGE - 1, so pfd_en rises on edge RELEASE_EDGE.
+        if (edge_count > `RELEASE_EDGE - 2)
+            $fatal(1, "the writes end after the release edge");
+        while (edge_count < `RELEASE_EDGE - 2)
+            @(negedge ref_clk);
         psel    = 1'b1;
         pwrite  = 1'b1;
         paddr   = CTRL;
         pwdata  = ENABLE | OVERRIDE;
         @(negedge ref_clk) penable = 1'b1;
-        @(posedge ref_clk) released = 1'b1;
         @(negedge ref_clk);
         psel    = 1'b0;
         penable = 1'b0;
         pwrite  = 1'b0;
+        @(posedge ref_clk) released = 1'b1;
 `endif
     end
 

@@ -7,11 +7,14 @@ Asense [%vd(ref vss) %vd(fb vss) %vd(bb vss) %vd(psign vss)] [dref dfb dbb dpsig
 
 * LOGIC
 * Icarus finds phorvel_logic.vvp in ngspice's working directory. One instance only in a run, because
-* the shim keeps a single VVP context.
+* the shim keeps a single VVP context. d_cosim cannot abandon a time step: an output that comes more than
+* its delay after the last time point makes it force a breakpoint a third of the delay after the input,
+* and next to a ref edge in lock ngspice then stopped with 'timestep too small'. With the delay (30 ps, a
+* plausible clock-to-output time) longer than the 5 ps maximum step, every output is taken directly.
 Alogic [dref dfb dbb dpsign]
 + [db0 db1 db2 db3 dd0 dd1 dd2 dd3 dd4 dd5 dd6 dd7 dd8 dn0 dn1 dn2 dn3 dn4 dpfd_en dbuf_en dbias_en dreleased]
 + logic
-.model logic d_cosim simulation="ivlng" sim_args=["phorvel_logic.vvp"] delay=1p
+.model logic d_cosim simulation="ivlng" sim_args=["phorvel_logic.vvp"] delay=30p
 
 * OUTPUTS
 Adrive [db0 db1 db2 db3 dd0 dd1 dd2 dd3 dd4 dd5 dd6 dd7 dd8 dn0 dn1 dn2 dn3 dn4 dpfd_en dbuf_en dbias_en dreleased]
@@ -19,10 +22,9 @@ Adrive [db0 db1 db2 db3 dd0 dd1 dd2 dd3 dd4 dd5 dd6 dd7 dd8 dn0 dn1 dn2 dn3 dn4 
 + %vd(d0_drive vss) %vd(d1_drive vss) %vd(d2_drive vss) %vd(d3_drive vss) %vd(d4_drive vss) %vd(d5_drive vss) %vd(d6_drive vss) %vd(d7_drive vss) %vd(d8_drive vss)
 + %vd(n0_drive vss) %vd(n1_drive vss) %vd(n2_drive vss) %vd(n3_drive vss) %vd(n4_drive vss)
 + %vd(pfd_en_drive vss) %vd(buf_en_drive vss) %vd(bias_en_drive vss) %vd(released_drive vss)] drive
-.model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
+.model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
 
-* The logic's outputs drive through 1 kOhm. Kit cells driven from an ideal source need about
-* 17 Newton iterations a time step instead of 3, because of their extracted parasitic networks.
+* The logic's output drivers are 1 kOhm with 20 ps edges.
 Rb0 b0_drive b0 1k
 Rb1 b1_drive b1 1k
 Rb2 b2_drive b2 1k

@@ -1,36 +1,7 @@
-* Each block has its own supply pin so that a testbench can read power by block.
-.subckt phorvel_pll refclk clk_out ref fb bb psign
-+ band_l0 band_l1 band_l2 band_l3
-+ dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 dac_l6 dac_l7 dac_l8
-+ n_l0 n_l1 n_l2 n_l3 n_l4 pfd_en_l buf_en_l bias_en_l
-+ vdd_if vdd_bias vdd_pfd vdd_pump vdd_rc vdd_sampler vdd_ring vdd_band vdd_dac vdd_div vdd_buf vss
-
-* REFERENCE INPUT
-Xrefbuf vss vdd_if refclk ref BUFx2_ASAP7_75t_R
-Cw_ref ref vss {1f*wire_scale}
-
-* LOGIC TO ANALOG
-Xif_b0 vss vdd_if band_l0 b0 BUFx2_ASAP7_75t_R
-Xif_b1 vss vdd_if band_l1 b1 BUFx2_ASAP7_75t_R
-Xif_b2 vss vdd_if band_l2 b2 BUFx2_ASAP7_75t_R
-Xif_b3 vss vdd_if band_l3 b3 BUFx2_ASAP7_75t_R
-Xif_d0 vss vdd_if dac_l0 d0 BUFx2_ASAP7_75t_R
-Xif_d1 vss vdd_if dac_l1 d1 BUFx2_ASAP7_75t_R
-Xif_d2 vss vdd_if dac_l2 d2 BUFx2_ASAP7_75t_R
-Xif_d3 vss vdd_if dac_l3 d3 BUFx2_ASAP7_75t_R
-Xif_d4 vss vdd_if dac_l4 d4 BUFx2_ASAP7_75t_R
-Xif_d5 vss vdd_if dac_l5 d5 BUFx2_ASAP7_75t_R
-Xif_d6 vss vdd_if dac_l6 d6 BUFx2_ASAP7_75t_R
-Xif_d7 vss vdd_if dac_l7 d7 BUFx2_ASAP7_75t_R
-Xif_d8 vss vdd_if dac_l8 d8 BUFx2_ASAP7_75t_R
-Xif_n0 vss vdd_if n_l0 n0 BUFx2_ASAP7_75t_R
-Xif_n1 vss vdd_if n_l1 n1 BUFx2_ASAP7_75t_R
-Xif_n2 vss vdd_if n_l2 n2 BUFx2_ASAP7_75t_R
-Xif_n3 vss vdd_if n_l3 n3 BUFx2_ASAP7_75t_R
-Xif_n4 vss vdd_if n_l4 n4 BUFx2_ASAP7_75t_R
-Xif_pfd vss vdd_if pfd_en_l pfd_en BUFx2_ASAP7_75t_R
-Xif_buf vss vdd_if buf_en_l buf_en BUFx2_ASAP7_75t_R
-Xif_bias vss vdd_if bias_en_l bias_en BUFx2_ASAP7_75t_R
+* Each block has its own supply pin so that a testbench can read power by block. The logic's outputs and
+* the reference reach the blocks through the 1 kOhm drivers of the testbench, with no buffer between.
+.subckt phorvel_pll ref clk_out fb bb psign b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 d8 n0 n1 n2 n3 n4
++ pfd_en buf_en bias_en vdd_bias vdd_pfd vdd_pump vdd_rc vdd_sampler vdd_ring vdd_band vdd_dac vdd_div vdd_buf vss
 
 * BLOCKS
 Xbias bias_en icp_up icp_dn iaux_up iaux_dn iunit vbn_casc vbp_casc vdd_bias vss phorvel_bias
@@ -41,10 +12,11 @@ Xsampler ref fb up dn bb psign vdd_sampler vss phorvel_sampler
 Xband b0 b1 b2 b3 iunit iband icopy vdd_band vss phorvel_band
 Xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 icopy idac vdd_dac vss phorvel_dac
 Xring iband idac vprop ring_out vdd_ring vss phorvel_ring
-Xdiv ring_out n0 n1 n2 n3 n4 fb vdd_div vss phorvel_divider
+Xdiv ring_out n0 n1 n2 n3 n4 pfd_en fb vdd_div vss phorvel_divider
 Xbuf ring_out buf_en clk_out vdd_buf vss phorvel_buffer
 
 * WIRE LOADS
+Cw_ref ref vss {1f*wire_scale}
 Cw_ring_out ring_out vss {1f*wire_scale}
 Cw_icp_up icp_up vss {1f*wire_scale}
 Cw_icp_dn icp_dn vss {1f*wire_scale}

@@ -1,34 +1,74 @@
 .subckt phorvel_sampler ref fb up dn bb psign vdd vss
 
-* INPUT BUFFERS
-* Equal buffers on ref and fb keep the two inputs equally loaded.
-Xref_b1 vss vdd ref refb INVx1_ASAP7_75t_R
-Xref_b2 vss vdd refb refd INVx1_ASAP7_75t_R
-Xfb_b1 vss vdd fb fbb INVx1_ASAP7_75t_R
-Xfb_b2 vss vdd fbb fbd INVx1_ASAP7_75t_R
+* INPUT INVERTERS
+Nrefb_p refb ref vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins, 11 mV threshold sigma
+Nrefb_n refb ref vss vss nmos_lvt l=20n nfin=2 $ 2 fins, 11 mV threshold sigma
+Nfbb_p fbb fb vdd vdd pmos_lvt l=20n nfin=2 $ as refb
+Nfbb_n fbb fb vss vss nmos_lvt l=20n nfin=2 $ as refb
 
-* EARLY LATE FLOP
-Xflop_bb vss vdd fbd refd bbn DFFHQNx1_ASAP7_75t_R
-Xbb_drv vss vdd bbn bb INVx1_ASAP7_75t_R
+* EARLY LATE ARBITER
+* Two cross-coupled NOR gates: the first input to rise takes its grant and holds it while it stays high.
+Ngr_pin gr_x refb vdd vdd pmos_lvt l=20n nfin=2 $ series pair, twice the pull-down
+Ngr_pg gr gf gr_x vdd pmos_lvt l=20n nfin=2 $ series pair, twice the pull-down
+Ngr_nin gr refb vss vss nmos_lvt l=20n nfin=1 $ drives one gate and a write path
+Ngr_ng gr gf vss vss nmos_lvt l=20n nfin=1 $ drives one gate and a write path
+Ngf_pin gf_x fbb vdd vdd pmos_lvt l=20n nfin=2 $ as gr
+Ngf_pg gf gr gf_x vdd pmos_lvt l=20n nfin=2 $ as gr
+Ngf_nin gf fbb vss vss nmos_lvt l=20n nfin=1 $ as gr
+Ngf_ng gf gr vss vss nmos_lvt l=20n nfin=1 $ as gr
 
-* SIGN FLOP
-Xup_b1 vss vdd up upi INVx1_ASAP7_75t_R
-Xup_b2 vss vdd upi upd INVx1_ASAP7_75t_R
-Xdn_b1 vss vdd dn dni INVx1_ASAP7_75t_R
-Xdn_b2 vss vdd dni dnd INVx1_ASAP7_75t_R
-Xflop_ps vss vdd dnd upd psn DFFHQNx1_ASAP7_75t_R
-Xps_drv vss vdd psn psign INVx1_ASAP7_75t_R
+* EARLY LATE CAPTURE
+* Written only while both inputs are high. When the winner falls first the grant passes to the loser, but
+* the loser's write path is gated by the winner's own input, which falls two gates before the grant moves,
+* so bb keeps its value.
+Nbb_wg bbn gr bb_x vss nmos_lvt l=20n nfin=2 $ ref first, outdrives the 1-fin latch
+Nbb_wi bb_x fb vss vss nmos_lvt l=20n nfin=2 $ ref first, outdrives the 1-fin latch
+Nbbn_wg bb gf bbn_x vss nmos_lvt l=20n nfin=2 $ fb first, outdrives the 1-fin latch
+Nbbn_wi bbn_x ref vss vss nmos_lvt l=20n nfin=2 $ fb first, outdrives the 1-fin latch
+Nbb_p bb bbn vdd vdd pmos_rvt l=20n nfin=1 $ weak, overwritten by the write paths
+Nbb_n bb bbn vss vss nmos_rvt l=20n nfin=1 $ weak, overwritten by the write paths
+Nbbn_p bbn bb vdd vdd pmos_rvt l=20n nfin=1 $ weak, overwritten by the write paths
+Nbbn_n bbn bb vss vss nmos_rvt l=20n nfin=1 $ weak, overwritten by the write paths
+
+* SIGN ARBITER
+* Cross-coupled NAND gates on up and dn, whose rising edges come with the PFD's own delay. Once both are
+* high, nd is high exactly when up holds the grant and nu exactly when dn holds it.
+Nnu_pin nu up vdd vdd pmos_lvt l=20n nfin=1 $ light load on up
+Nnu_pg nu nd vdd vdd pmos_lvt l=20n nfin=1 $ drives one gate and a write path
+Nnu_nin nu up nu_x vss nmos_lvt l=20n nfin=2 $ series pair, twice the pull-up
+Nnu_ng nu_x nd vss vss nmos_lvt l=20n nfin=2 $ series pair, twice the pull-up
+Nnd_pin nd dn vdd vdd pmos_lvt l=20n nfin=1 $ as nu
+Nnd_pg nd nu vdd vdd pmos_lvt l=20n nfin=1 $ as nu
+Nnd_nin nd dn nd_x vss nmos_lvt l=20n nfin=2 $ as nu
+Nnd_ng nd_x nu vss vss nmos_lvt l=20n nfin=2 $ as nu
+
+* SIGN CAPTURE
+* up and dn fall together at the PFD's reset. Should one fall first, the grant passes as in the early late
+* arbiter, and the write path it would open is already cut by the fallen input.
+Nps_wg psn nd ps_x vss nmos_lvt l=20n nfin=2 $ up first, outdrives the 1-fin latch
+Nps_wi ps_x dn vss vss nmos_lvt l=20n nfin=2 $ up first, outdrives the 1-fin latch
+Npsn_wg psign nu psn_x vss nmos_lvt l=20n nfin=2 $ dn first, outdrives the 1-fin latch
+Npsn_wi psn_x up vss vss nmos_lvt l=20n nfin=2 $ dn first, outdrives the 1-fin latch
+Nps_p psign psn vdd vdd pmos_rvt l=20n nfin=1 $ weak, overwritten by the write paths
+Nps_n psign psn vss vss nmos_rvt l=20n nfin=1 $ weak, overwritten by the write paths
+Npsn_p psn psign vdd vdd pmos_rvt l=20n nfin=1 $ weak, overwritten by the write paths
+Npsn_n psn psign vss vss nmos_rvt l=20n nfin=1 $ weak, overwritten by the write paths
 
 * WIRE LOADS
 Cw_refb refb vss {0.15f*wire_scale}
-Cw_refd refd vss {0.15f*wire_scale}
-Nfb_trim vss fbb vss vss nmos_rvt l=20n nfin=28 $ delays the clock by the flop's setup time
 Cw_fbb fbb vss {0.15f*wire_scale}
-Cw_fbd fbd vss {0.15f*wire_scale}
+Cw_gr gr vss {0.15f*wire_scale}
+Cw_gr_x gr_x vss {0.15f*wire_scale}
+Cw_gf gf vss {0.15f*wire_scale}
+Cw_gf_x gf_x vss {0.15f*wire_scale}
 Cw_bbn bbn vss {0.15f*wire_scale}
-Cw_upi upi vss {0.15f*wire_scale}
-Cw_upd upd vss {0.15f*wire_scale}
-Cw_dni dni vss {0.15f*wire_scale}
-Cw_dnd dnd vss {0.15f*wire_scale}
+Cw_bb_x bb_x vss {0.15f*wire_scale}
+Cw_bbn_x bbn_x vss {0.15f*wire_scale}
+Cw_nu nu vss {0.15f*wire_scale}
+Cw_nu_x nu_x vss {0.15f*wire_scale}
+Cw_nd nd vss {0.15f*wire_scale}
+Cw_nd_x nd_x vss {0.15f*wire_scale}
 Cw_psn psn vss {0.15f*wire_scale}
+Cw_ps_x ps_x vss {0.15f*wire_scale}
+Cw_psn_x psn_x vss {0.15f*wire_scale}
 .ends phorvel_sampler

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any design work by readers who had only the specification and the plan. They
 worked concrete cases by arithmetic and with a small sampled model of the plan's equations; no circuit was
-simulated in the review. A second reading of the plan later added cases S1 to S6. Each row below gives the failing
-case, its severity, the fix taken into the design, the test or run that covers it, and whether that test exists yet.
+simulated in the review. A second reading of the plan later added cases S1 to S6. The first landing was reviewed
+in turn (cases Q1 to Q12): its cells, benches and logic were read and parts of them run. Each row below gives the
+failing case, its severity, the fix taken into the design, the test or run that covers it, and whether that test
+exists yet.
 Rows whose test does not exist yet stand in ``signoff/pending``.
 
 .. list-table::
@@ -165,3 +167,91 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - ``buf_en`` is cleared before every band sweep and set again only at lock.
      - Logic-bench recalibration case watching the buffer enable.
      - no (sequencer not built)
+   * - Q1
+     - serious
+     - The loop deck cannot run in sign-off time: kit cells in the PFD, sampler, divider and 22 interface and
+       reference buffers made a time point of the whole PLL cost 62 ms against 4.5 ms for its analog core.
+     - No kit cell in any block or loop deck. The PFD, sampler and divider are hand-written; logic outputs and the
+       reference drive the blocks through 1 kOhm with 20 ps edges; the whole PLL stays under 350 transistors.
+     - Loop bench at tt, printing its wall time and accepted points.
+     - LOOP_Q1
+   * - Q2
+     - serious
+     - Seven whole-PLL preset runs with 100 ns of bias start-up each, and a held first pass, come before the
+       measured run.
+     - The preset comes from one transient of the core (bias, pump, RC node, band bank, DAC, ring, buffer) with
+       the PLL's instance names; the loop is one whole-PLL run from the settled bias, released on a fixed
+       reference edge with the divider restarted on it, and a 60 ps reference step from lock.
+     - Loop bench (prints the core points, the release phase and the step table).
+     - LOOP_Q2
+   * - Q3
+     - serious
+     - Bias noise sets the jitter: 16 ps rms from iunit alone against 5 ps for the whole loop.
+     - A filter on the ring's current with a bypass closed in start-up and band search.
+     - Model bench jitter by source at every corner; logic-bench settle case.
+     - no (the filter and the model are not built; listed as bias-noise)
+   * - Q4
+     - moderate
+     - The pump's charge for a 0.1 ns pulse is about twice I_cp·t (charge sharing on the output device's drain).
+     - Pump bench prints charge against pulse width; the switch side is reworked to within 20 %; the model takes
+       the table.
+     - Pump bench charge table; model agreement.
+     - no (listed as pump-charge-sharing)
+   * - Q5
+     - moderate
+     - Block faults found outside CI were not in the design: a divider miscount at ss, 125 °C, 0.9 GHz, psign
+       wrong beyond +0.9 T, a sampler bench abort at tt, and a skew device in the sampler.
+     - Hand-written flops replace the kit's; a divider bench over 0.9 to 6.5 GHz; a symmetric sampler with no skew
+       device and a sign sweep over ±T at every corner.
+     - Divider bench (row divider_count); sampler bench (offset and sign_errors) at every corner.
+     - DIVIDER_Q5
+   * - Q6
+     - minor
+     - ``make lock`` cannot finish.
+     - Q1 and Q2; ``make lock`` prints its table and writes the lock-transient plot within 30 minutes.
+     - ``make lock`` at tt.
+     - LOCK_Q6
+   * - Q7
+     - minor
+     - The ring's stages are at minimum length, and flicker noise sets a ring's close-in noise.
+     - The ring's length is decided from the jitter estimate by source; 40 nm where the range allows.
+     - Model bench jitter by source; ring bench range.
+     - no (model not built)
+   * - Q8
+     - serious
+     - A 600 ns run puts the step inside a fast gear, where the integral path adds 12 to 35 ps to the step
+       response, and a release up to ±2 ns off stretches the first gear.
+     - The divider restarts on the reference edge that raises pfd_en; the step comes in gear 2^-6 or slower and
+       the bench refuses a faster one; the hold window starts at least 15 cycles after the step; the run is
+       170 reference cycles from the release.
+     - Loop bench (prints the gear at the step and the edge of each gear change).
+     - LOOP_Q8
+   * - Q9
+     - serious
+     - integral_settles measures the pump's net charge, not the integral path: the pump's 1.3 fC a cycle moves the
+       settled code about 2.3 LSB from the core's code.
+     - The row compares the settled code with the model's predicted code; the preset is 2 LSB beyond it.
+     - Loop bench code_residue_lsb against the model's prediction.
+     - no (the model is not built; the row still compares with the interpolated code and stays listed)
+   * - Q10
+     - serious
+     - The ring-current filter's own kT/C noise is passed as frequency noise below the bandwidth.
+     - Size the filter from kT/C and the loop's suppression, degenerate the filtered mirror, precharge within
+       1 % by the end of the settle at ss.
+     - Jitter by source names the filter; start-up case at ss in the band and logic benches.
+     - no (filter not built)
+   * - Q11
+     - serious
+     - The ring's own mirror chain lies outside the filter and adds about 9 ps.
+     - The filter sits at the gates of the stage sources and sinks; the proportional current enters each stage
+       through its own devices.
+     - Every device of the chain in the jitter table by source.
+     - no (filter not built)
+   * - Q12
+     - serious
+     - The loop bench's time budget had no margin: 13 ms a point at 350 transistors gives about 30 minutes.
+     - Under 350 transistors (divider ≤ 100, sampler ≤ 40, PFD ≤ 30); the cost a point is measured on a locked
+       slice at ss first; the bench allows 60 minutes against a 30-minute target; a corner projected past
+       50 minutes takes the specification's two-run form while tt keeps the full run.
+     - Loop bench cost slice at ss and ff, and its wall time and accepted points at every corner.
+     - LOOP_Q12

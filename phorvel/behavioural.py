@@ -82,7 +82,7 @@ def main():
     parser.add_argument("--n", type=int, default=16)
     parser.add_argument("--code-offset", type=int, default=-2, help="preset code minus the exact code, LSB")
     parser.add_argument("--phase-ps", type=float, default=60.0, help="fb delay at release, ps")
-    parser.add_argument("--hold-cycles", type=int, default=16)
+    parser.add_argument("--release-edge", type=int, default=26, help="reference edge on which pfd_en rises")
     parser.add_argument("--plot", action="store_true")
     args = parser.parse_args()
 
@@ -92,12 +92,12 @@ def main():
     target = exact_code(band, args.n)
     preset = int(round(target)) + args.code_offset
     build_logic(folder, {"NDIV": args.n, "PRESET_BAND": band, "PRESET_CODE": preset,
-                         "GAIN": "16'h00a0", "HOLD_CYCLES": args.hold_cycles})
+                         "RELEASE_EDGE": args.release_edge})
 
     # Until release the PFD is off and the integral path frozen, so the lag there is the starting lag plus
     # a drift that does not depend on it. A short run measures the drift up to pfd_en's rise, and the held
     # ring's slope carries it on to the first ref edge that the PFD sees.
-    short_stop = T_FIRST + (args.hold_cycles + 24) * TREF
+    short_stop = T_FIRST + (args.release_edge + 8) * TREF
     waves, short_wall = run_deck(folder, args.n, 0.0, short_stop)
     release, edges, _, _, _ = cycles_after_release(waves)
     t, lag = waves["time"], waves["lag"]
@@ -112,7 +112,7 @@ def main():
     settled = outside[-1] + 1 if outside.size else 0
 
     print(f"folder {folder}")
-    print(f"N {args.n}, band {band}, exact code {target:.2f}, preset {preset}, hold {args.hold_cycles} cycles")
+    print(f"N {args.n}, band {band}, exact code {target:.2f}, preset {preset}, release on edge {args.release_edge}")
     print(f"release (pfd_en rise) {release * 1e9:.3f} ns, phase error at the first edge {error[0]:.1f} ps")
     print("cycle  time_ns  phase_ps   code    vprop")
     for k in list(range(0, 40, 4)) + list(range(40, len(edges), 20)) + [len(edges) - 1]:

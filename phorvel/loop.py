@@ -1,7 +1,9 @@
 """The closed loop on transistors at 4.0 GHz, with the logic co-simulated (bench command 'loop')."""
 
 import argparse
+import re
 import sys
+import time as clock
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,29 +12,61 @@ import numpy as np
 from . import cosim, measure, rawfile, spice
 
 ROOT = Path(__file__).resolve().parent.parent
+PLL_TOP = ROOT / "cells" / "phorvel_pll.sp"
 
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 N_DIV = 16
 F_TARGET = N_DIV * F_REF
-STEP_PS = 60.0
-STOP_NS = 800.0
-WINDOW_CYCLES = 50
 STEPS_PER_CYCLE = 50
-MISMATCH_SEED = 11  # one fixed mismatch sample for the loop run
-PRESET_OFFSET = 2  # LSB the preset is put off the interpolated code, for the integral path to remove
-HOLD_CYCLES = 32  # reference cycles held open after the preset, for the bias and ring to settle
+MAX_STEP = 1.0 / (F_TARGET * STEPS_PER_CYCLE)
 EDGE_PS = 20.0
-RAMP_NS = 0.5
-BIAS_START_NS = 100.0  # the bias starts within 95 ns of en from all-off at ss
 SOURCE_OHMS = 1000
+MISMATCH_SEED = 11  # one fixed mismatch sample for every run of this bench
 
-# KLU: Sparse 1.3 takes over 80 times longer on the 12,000 equations of the whole PLL
-OPTIONS = ".options method=trap klu"
+# RUN PLAN, in reference cycles
+RELEASE_EDGE = 12  # reference edge on which pfd_en rises and the divider restarts
+STEP_AFTER = 100  # cycles from the release to the first late reference edge
+STEP_PS = 60.0
+TABLE_CYCLES = 40
+RUN_CYCLES = 170  # from the release to the end of the run
+WINDOW_CYCLES = 50
+SLOWEST_STEP_GEAR = 6  # the step must come in gear 2^-6 or slower
+PRESET_OFFSET = 2  # LSB the preset is put above the interpolated code, for the integral path to remove
 
-SUPPLIES = ["if", "bias", "pfd", "pump", "rc", "sampler", "ring", "band", "dac", "div", "buf"]
-LOGIC_PINS = (["band_l%d" % bit for bit in range(4)] + ["dac_l%d" % bit for bit in range(9)]
-              + ["n_l%d" % bit for bit in range(5)] + ["pfd_en_l", "buf_en_l", "bias_en_l"])
+# COST
+BUDGET_MINUTES = 50.0  # a corner projected past this takes the two-run form
+PROJECT_CYCLES = 30  # cycles after the release on which the projection is made
+
+# PRESET SWEEP
+BIAS_NS = 150.0  # the bias starts within 95 ns of en at ss
+BIAS_STEP_PS = 50.0
+PRESET_BANDS = range(6, 13)
+PRESET_CODES = (64, 160, 256, 352, 448)
+PRESET_SETTLE_NS = 0.5  # after a code step
+PRESET_BAND_SETTLE_NS = 1.5  # after a band step, which moves the DAC's reference too
+PRESET_MEASURE_NS = 2.4
+PRESET_START_NS = 1.0
+
+OPTIONS = spice.TRANSIENT_OPTIONS
+
+BLOCK_SUPPLIES = ["bias", "pfd", "pump", "rc", "sampler", "ring", "band", "dac", "div", "buf"]
+LOGIC_PINS = ([f"b{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(9)] + [f"n{bit}" for bit in range(5)]
+              + ["pfd_en", "buf_en", "bias_en"])
+
+# The reduced tops keep the PLL's instance names, so the same mismatch draw applies in each.
+CORE_DROPS = ("xpfd", "xsampler", "xdiv")
+BIAS_DROPS = CORE_DROPS + ("xdac", "xring", "xbuf")
+LOGIC_DROPS = ("xbias", "xpump", "xrc", "xband", "xdac", "xring", "xbuf")
+BIAS_PARTS = ("xbias.", "xpump.", "xrc.")
+LOGIC_PARTS = ("xpfd.", "xsampler.", "xdiv.")
+LOGIC_NETS = ("fb", "bb", "psign", "xpll.up", "xpll.upb", "xpll.dn", "xpll.dnb")
+HELD_RING = ["Rheld_ring ring_out vss 1k"]
+LOGIC_START_NS = 3.0
+BIAS_NETS = ("icp_up", "icp_dn", "iaux_up", "iaux_dn", "iunit", "vbn_casc", "vbp_casc", "vprop")
+# The dropped PFD's outputs are held off, and nets left with only a wire load get a path for the operating point
+HELD_PFD = ["Rheld_up up vss 1k", "Rheld_dn dn vss 1k", "Rheld_upb upb vdd_pfd 1k", "Rheld_dnb dnb vdd_pfd 1k",
+            "Rheld_fb fb vss 1k", "Rheld_bb bb vss 1k", "Rheld_psign psign vss 1k"]
 
 
 @dataclass
@@ -42,202 +76,388 @@ class Preset:
     points: list
 
 
-# NETLIST
+# NETLISTS
 
-def pll_instance(name="Xpll"):
-    supplies = " ".join("vdd_" + supply for supply in SUPPLIES)
-    return f"{name} refclk clk_out ref fb bb psign {' '.join(LOGIC_PINS)} {supplies} 0 phorvel_pll"
+def pll_ports():
+    return ["ref", "clk_out", "fb", "bb", "psign", *LOGIC_PINS, *(f"vdd_{name}" for name in BLOCK_SUPPLIES), "0"]
 
 
-def cells_with_mismatch(corner, folder):
-    """The corner's cells and the PLL top, with one fixed mismatch sample drawn under Xpll."""
-    text = corner.netlist.read_text() + "\n" + (ROOT / "cells" / "phorvel_pll.sp").read_text()
-    definitions, top = spice.Netlist(text).with_mismatch([pll_instance()], MISMATCH_SEED)
-    path = folder / "cells_mismatch.sp"
+def reduced_top(name, drops, ties=()):
+    """The PLL top as subcircuit NAME, without the instances DROPS; TIES stand in the first dropped one's place."""
+    lines, placed = [], False
+    for line in PLL_TOP.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            line = line.replace(" phorvel_pll ", f" {name} ", 1)
+        elif words and words[0].lower() == ".ends":
+            line = f".ends {name}"
+        elif words and words[0].lower() in drops:
+            if not placed:
+                lines += list(ties)
+                placed = True
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def cells_with_mismatch(corner, folder, top_text, master, file_name):
+    """The corner's cells and TOP_TEXT, with the fixed mismatch sample drawn under one instance Xpll."""
+    text = corner.netlist.read_text() + "\n" + top_text
+    line = f"Xpll {' '.join(pll_ports())} {master}"
+    definitions, top = spice.Netlist(text).with_mismatch([line], MISMATCH_SEED)
+    path = folder / file_name
     path.write_text(text + "\n" + definitions)
     return path, top[0]
 
 
-def deck_head(title, corner, cells, top):
-    lines = [title, f".include {corner.header}", f".include {cells}"]
-    # Supplies ramp up from zero: the operating point of the whole PLL with its rings and flops
-    # does not converge, and the all-zero one does at once.
-    lines += [f"Vs_{supply} vdd_{supply} 0 PWL(0 0 {RAMP_NS}n {{vdd}})" for supply in SUPPLIES]
-    lines += [top, "Cstub clk_out 0 {25f*wire_scale}"]
-    return lines
+def supplies(vdd):
+    return [f"Vs_{name} vdd_{name} 0 {vdd:.4f}" for name in BLOCK_SUPPLIES]
 
 
 def supply_saves():
-    return " ".join(f"i(vs_{supply})" for supply in SUPPLIES)
+    return " ".join(f"i(vs_{name})" for name in BLOCK_SUPPLIES)
 
 
-# PRESET (R8): RING AND DAC AT THE CORNER, SAME MISMATCH SAMPLE
-
-def level_sources(band, code, vdd):
-    """Sources for the logic pins while the loop is held (PFD off, buffer on, N = 16), with the logic's
-    1 kOhm output impedance."""
-    levels = {f"band_l{bit}": (band >> bit) & 1 for bit in range(4)}
-    levels.update({f"dac_l{bit}": (code >> bit) & 1 for bit in range(9)})
-    levels.update({f"n_l{bit}": (N_DIV >> bit) & 1 for bit in range(5)})
-    levels.update({"pfd_en_l": 0, "buf_en_l": 1})
-    lines = [f"Vl_{pin} {pin}_drive 0 {vdd * value:.4f}" for pin, value in levels.items()]
-    lines.append(f"Vl_bias_en_l bias_en_l_drive 0 PWL(0 0 1n 0 1.02n {vdd:.4f})")
-    lines += [f"Rl_{pin} {pin}_drive {pin} {SOURCE_OHMS}" for pin in [*levels, "bias_en_l"]]
-    lines += ["Vl_refclk refclk_drive 0 0", f"Rl_refclk refclk_drive refclk {SOURCE_OHMS}"]
+def held_pins(levels, vdd):
+    """Static logic pins through the logic's 1 kOhm output impedance."""
+    lines = []
+    for pin, value in levels.items():
+        lines += [f"Vl_{pin} {pin}_drive 0 {vdd * value:.4f}", f"Rl_{pin} {pin}_drive {pin} {SOURCE_OHMS}"]
     return lines
 
 
-def ring_frequency(corner, folder, cells, top, band, code, name):
-    settle_ns, stop_ns = BIAS_START_NS + 10.0, BIAS_START_NS + 25.0
-    step = 1.0 / (6e9 * STEPS_PER_CYCLE)
-    lines = deck_head(f"Phorvel ring frequency at band {band} code {code}", corner, cells, top)
-    lines += level_sources(band, code, corner.vdd)
-    lines += [OPTIONS, ".control", f"save v(xpll.ring_out) v(fb)",
-              f"tran {step:.3e} {stop_ns}n 0 {step:.3e}", f"write {name}.raw", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", folder, name)
-    data = rawfile.read(folder / f"{name}.raw")
-    edges = measure.crossings(data["time"], data["v(xpll.ring_out)"], corner.vdd / 2, "rise")
-    edges = edges[edges >= settle_ns * 1e-9]
-    if len(edges) < 20:
-        raise spice.SimulationError(f"{name}: only {len(edges)} ring edges after {settle_ns} ns")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+def pwl_pin(pin, points, vdd):
+    body = " ".join(f"{moment * 1e9:.4f}n {level * vdd:.4f}" for moment, level in points)
+    return [f"Vl_{pin} {pin}_drive 0 PWL({body})", f"Rl_{pin} {pin}_drive {pin} {SOURCE_OHMS}"]
 
 
-def find_preset(corner, folder, cells, top):
-    """Band and code (fractional) at which the held ring runs at F_TARGET."""
+def initial_conditions(values):
+    """.ic lines, a few nodes a line."""
+    items = [f"v({node})={value:.5f}" for node, value in sorted(values.items())]
+    return [".ic " + " ".join(items[start:start + 6]) for start in range(0, len(items), 6)]
+
+
+def ring_start(vdd, bias):
+    """One ring node high and the next low, so the ring does not start in its metastable state, and the
+    ring's rest reference at the RC node's rest voltage, which is its design value."""
+    return {"xpll.xring.ring1": vdd, "xpll.xring.ring2": 0.0, "xpll.xring.vref": bias["xpll.vprop"]}
+
+
+# BIAS START (once a corner)
+
+def settled_bias(corner, folder):
+    """Node voltages of the bias, pump and RC node after one start-up, for .ic in the later runs."""
+    cells, top = cells_with_mismatch(corner, folder, reduced_top("phorvel_pll_bias", BIAS_DROPS, HELD_PFD),
+                                     "phorvel_pll_bias", "cells_bias.sp")
+    levels = {pin: 0 for pin in LOGIC_PINS}
+    levels.update({"n4": 1, "bias_en": 1})
+    step = BIAS_STEP_PS * 1e-12
+    lines = ["Phorvel bias start for the loop bench", f".include {corner.header}", f".include {cells}",
+             *supplies(corner.vdd), top, *held_pins(levels, corner.vdd), "Vref_in ref 0 0",
+             OPTIONS, ".control", f"tran {step:.3e} {BIAS_NS}n 0 {step:.3e} uic", "write bias.raw", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, "bias")
+    data = rawfile.read(folder / "bias.raw")
+
+    values = {}
+    late = data["time"] >= data["time"][-1] - 20e-9
+    for name, wave in data.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if not node.startswith("xpll.") or not (node[5:].startswith(BIAS_PARTS) or node[5:] in BIAS_NETS):
+            continue
+        if np.ptp(wave[late]) > 2e-3:
+            raise spice.SimulationError(f"the bias has not settled: {node} moves {np.ptp(wave[late]) * 1e3:.1f} mV "
+                                        f"in the last 20 ns of {BIAS_NS:g} ns")
+        values[node] = float(wave[-1])
+    if "xpll.iunit" not in values:
+        raise spice.SimulationError("no bias node voltages in bias.raw")
+    return values
+
+
+# HELD STATE OF THE PFD, SAMPLER AND DIVIDER (once a corner)
+
+def held_logic_state(corner, folder):
+    """Node voltages of the PFD, sampler and divider held by pfd_en low. The whole PLL's operating point
+    converges only with every latch given a side, and a short run of these blocks alone gives a consistent
+    held state for .ic."""
+    cells, top = cells_with_mismatch(corner, folder, reduced_top("phorvel_pll_logic", LOGIC_DROPS, HELD_RING),
+                                     "phorvel_pll_logic", "cells_logic.sp")
+    levels = {pin: 0 for pin in LOGIC_PINS}
+    levels.update({"n4": 1, "bias_en": 1})
+    step = 1e-12
+    lines = ["Phorvel held PFD, sampler and divider for the loop bench", f".include {corner.header}",
+             f".include {cells}", *supplies(corner.vdd), top, *held_pins(levels, corner.vdd), "Vref_in ref 0 0",
+             OPTIONS, ".control", f"tran {step:.3e} {LOGIC_START_NS}n 0 {step * 5:.3e} uic", "write held.raw",
+             ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, "held")
+    data = rawfile.read(folder / "held.raw")
+
+    values = {}
+    for name, wave in data.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if node in LOGIC_NETS or (node.startswith("xpll.") and node[5:].startswith(LOGIC_PARTS)):
+            values[node] = float(wave[-1])
+    if "fb" not in values:
+        raise spice.SimulationError("no node voltages in held.raw")
+    return values
+
+
+# PRESET (R8): ONE TRANSIENT OF THE CORE WITH THE SAME MISMATCH SAMPLE
+
+def preset_schedule():
+    """(band, code, start, stop) of each measured point, band after band."""
+    points, moment = [], PRESET_START_NS * 1e-9
+    for band in PRESET_BANDS:
+        for code in PRESET_CODES:
+            settle = PRESET_BAND_SETTLE_NS if code == PRESET_CODES[0] else PRESET_SETTLE_NS
+            start = moment + settle * 1e-9
+            points.append((band, code, start, start + PRESET_MEASURE_NS * 1e-9))
+            moment = start + PRESET_MEASURE_NS * 1e-9
+    return points
+
+
+def bit_steps(schedule, pick, bit):
+    """PWL points of one logic bit, switching just before each point's settle time."""
+    ramp = EDGE_PS * 1e-12
+    level = (pick(schedule[0]) >> bit) & 1
+    points = [(0.0, level)]
+    for previous, point in zip(schedule, schedule[1:]):
+        new = (pick(point) >> bit) & 1
+        if new != level:
+            points += [(previous[3], level), (previous[3] + ramp, new)]
+            level = new
+    return points
+
+
+def find_preset(corner, folder, bias):
+    """Band and (fractional) code at which the core runs at F_TARGET, from one transient. It starts from an
+    operating point with the bias held at its settled state: with uic, the devices' internal nodes would
+    start at zero and knock the bias off for about 100 ns."""
+    cells, top = cells_with_mismatch(corner, folder, reduced_top("phorvel_pll_core", CORE_DROPS, HELD_PFD),
+                                     "phorvel_pll_core", "cells_core.sp")
+    schedule = preset_schedule()
+    levels = {pin: 0 for pin in LOGIC_PINS if not pin.startswith(("b", "d"))}
+    levels.update({"n4": 1, "bias_en": 1, "buf_en": 1})
+    lines = ["Phorvel core frequency sweep for the loop preset", f".include {corner.header}", f".include {cells}",
+             *supplies(corner.vdd), top, *held_pins(levels, corner.vdd), "Vref_in ref 0 0",
+             f"Cstub clk_out 0 {{25f*wire_scale}}"]
+    for bit in range(4):
+        lines += pwl_pin(f"b{bit}", bit_steps(schedule, lambda point: point[0], bit), corner.vdd)
+    for bit in range(9):
+        lines += pwl_pin(f"d{bit}", bit_steps(schedule, lambda point: point[1], bit), corner.vdd)
+    lines += initial_conditions({**bias, **ring_start(corner.vdd, bias)})
+    stop = schedule[-1][3]
+    lines += [OPTIONS, ".control", "save v(clk_out)", f"tran {MAX_STEP:.3e} {stop * 1e9:.4f}n 0 {MAX_STEP:.3e}",
+              "write core.raw", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, "core")
+    data = rawfile.read(folder / "core.raw")
+    edges = measure.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rise")
+
     points = []
+    for band, code, start, stop in schedule:
+        inside = edges[(edges >= start) & (edges < stop)]
+        if len(inside) < 4:
+            raise spice.SimulationError(f"core sweep: {len(inside)} edges at band {band} code {code}")
+        points.append((band, code, (len(inside) - 1) / (inside[-1] - inside[0])))
 
-    def measure_at(band, code):
-        frequency = ring_frequency(corner, folder, cells, top, band, code, f"preset_b{band}_c{code}")
-        points.append((band, code, frequency))
-        print(f"preset point: band {band} code {code} {frequency / 1e9:.4f} GHz")
-        return frequency
-
-    middle = {band: measure_at(band, 256) for band in (8, 9, 10, 11)}
-    band = min(middle, key=lambda one: abs(middle[one] - F_TARGET))
-    codes = [128, 256, 384]
-    frequencies = [measure_at(band, 128), middle[band], measure_at(band, 384)]
-    guess = measure.interpolate_code(codes, frequencies, F_TARGET)
-
-    near = [int(np.clip(round(guess) + offset, 0, 511)) for offset in (-6, 6)]
-    code = measure.interpolate_code(near, [measure_at(band, one) for one in near], F_TARGET)
-    return Preset(band, code, points)
+    candidates = {}
+    for band in PRESET_BANDS:
+        codes = [code for one, code, _ in points if one == band]
+        frequencies = [frequency for one, _, frequency in points if one == band]
+        if min(frequencies) <= F_TARGET <= max(frequencies):
+            candidates[band] = measure.interpolate_code(codes, frequencies, F_TARGET)
+    if not candidates:
+        raise spice.SimulationError(f"no band of {list(PRESET_BANDS)} reaches {F_TARGET / 1e9:.1f} GHz between codes "
+                                    f"{PRESET_CODES[0]} and {PRESET_CODES[-1]}")
+    band = min(candidates, key=lambda one: abs(candidates[one] - 256))
+    return Preset(band, candidates[band], points)
 
 
 # REFERENCE
 
-def reference_pwl(stop, jump_edge=None, shift=0.0):
-    """Rising edges at k*T_REF + T_REF/2, 20 ps ramps, 50 % duty; edges from JUMP_EDGE on move by SHIFT."""
+def reference_pwl(stop, step_edge=None, shift=0.0):
+    """Rising edges at (k + 1/2) T_REF, 50 % duty, 20 ps ramps; edges from STEP_EDGE on move by SHIFT."""
     ramp = EDGE_PS * 1e-12
     points = [(0.0, 0.0)]
     edge = 0
     while True:
-        rise = (edge + 0.5) * T_REF + (shift if jump_edge is not None and edge >= jump_edge else 0.0)
-        fall = rise + T_REF / 2
+        late = shift if step_edge is not None and edge >= step_edge else 0.0
+        rise = (edge + 0.5) * T_REF + late
         if rise > stop:
             break
-        points += [(rise, 0.0), (rise + ramp, 1.0), (fall, 1.0), (fall + ramp, 0.0)]
+        points += [(rise, 0.0), (rise + ramp, 1.0), (rise + T_REF / 2, 1.0), (rise + T_REF / 2 + ramp, 0.0)]
         edge += 1
     return points
 
 
-def reference_source(points, vdd):
-    body = " ".join(f"{time * 1e9:.6f}n {level * vdd:.4f}" for time, level in points)
-    return [f"Vref refsrc 0 PWL({body})", f"Rref refsrc refclk {SOURCE_OHMS}"]
+# LOOP RUN
+
+def start_state(corner, bias, held):
+    """Initial conditions of the loop run: the settled bias, the held PFD, sampler and divider, the logic
+    pins at their values after reset, and the ring started off its metastable point."""
+    pins = {pin: 0.0 for pin in LOGIC_PINS}
+    pins.update({f"n{bit}": corner.vdd * ((N_DIV >> bit) & 1) for bit in range(5)})
+    pins.update({"bias_en": corner.vdd, "ref": 0.0})
+    return {**bias, **held, **pins, **ring_start(corner.vdd, bias)}
 
 
-# LOOP RUNS
-
-def loop_deck(corner, cells, top, ref_points, stop, name):
-    lines = deck_head(f"Phorvel loop at {F_TARGET / 1e9:.1f} GHz on transistors, logic co-simulated", corner, cells, top)
-    lines += [f".include {ROOT / 'benches' / 'phorvel_logic_cosim.sp'}"]
-    lines += reference_source(ref_points, corner.vdd)
-    lines.append("Xlogic ref fb bb psign " + " ".join(LOGIC_PINS) + " released vdd_if 0 phorvel_logic_cosim")
-    step = 1.0 / (F_TARGET * STEPS_PER_CYCLE)
-    saves = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vprop)", "v(released)", "v(pfd_en_l)"]
-    saves += [f"v(dac_l{bit})" for bit in range(9)] + [f"v(band_l{bit})" for bit in range(4)]
-    lines += [OPTIONS, ".control", "set xtrtol=7", "save " + " ".join(saves) + " " + supply_saves(),
-              f"tran {step:.3e} {stop * 1e9:.3f}n 0 {step:.3e}", f"write {name}.raw", ".endc", ".end"]
+def loop_deck(corner, cells, top, start, stop, name):
+    lines = [f"Phorvel loop at {F_TARGET / 1e9:.1f} GHz on transistors, logic co-simulated",
+             f".include {corner.header}", f".include {cells}", f".include {ROOT / 'benches' / 'phorvel_logic_cosim.sp'}",
+             *supplies(corner.vdd), top, "Cstub clk_out 0 {25f*wire_scale}"]
+    body = " ".join(f"{moment * 1e9:.6f}n {level * corner.vdd:.4f}"
+                    for moment, level in reference_pwl(stop, RELEASE_EDGE + STEP_AFTER, STEP_PS * 1e-12))
+    lines += [f"Vref refsrc 0 PWL({body})", f"Rref refsrc ref {SOURCE_OHMS}"]
+    lines.append("Xlogic ref fb bb psign " + " ".join(LOGIC_PINS) + " released vdd_logic 0 phorvel_logic_cosim")
+    lines.append(f"Vs_logic vdd_logic 0 {corner.vdd:.4f}")
+    lines += initial_conditions(start)
+    saves = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vprop)", "v(pfd_en)", "v(bb)", "v(psign)"]
+    lines += [OPTIONS, ".control", "save " + " ".join(saves) + " " + supply_saves(),
+              f"tran {MAX_STEP:.3e} {stop * 1e9:.3f}n 0 {MAX_STEP:.3e}", "rusage everything",
+              f"write {name}.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
+
+_RUSAGE = {"points": re.compile(r"^\s*Transient timepoints\s*=\s*(\d+)", re.M | re.I),
+           "accepted": re.compile(r"^\s*Accepted timepoints\s*=\s*(\d+)", re.M | re.I),
+           "iterations": re.compile(r"^\s*Transient iterations\s*=\s*(\d+)", re.M | re.I)}
+
+
+def run_cost(log, wall):
+    """Points, accepted points and Newton iterations from ngspice's rusage, with the wall time."""
+    cost = {"wall_s": wall}
+    for key, pattern in _RUSAGE.items():
+        found = pattern.findall(log)
+        if not found:
+            raise spice.SimulationError(f"rusage line for {key} missing from the log")
+        cost[key] = int(found[-1])
+    if cost["accepted"] < 1:
+        raise spice.SimulationError("no accepted time points")
+    cost["ms_per_point"] = wall / cost["accepted"] * 1e3
+    return cost
+
+
+class Projection:
+    """Projects the wall time of the whole run from the logic trace, once the loop has run PROJECT_CYCLES
+    past the release, and stops a run projected past the budget."""
+
+    def __init__(self, trace, budget_minutes):
+        self.trace = Path(trace)
+        self.budget = budget_minutes
+        self.started = clock.monotonic()
+        self.released = None
+        self.minutes = None
+
+    def edges(self):
+        if not self.trace.exists():
+            return 0
+        return sum(1 for line in self.trace.read_text().splitlines() if line and not line.startswith("#"))
+
+    def __call__(self):
+        edges = self.edges()
+        now = clock.monotonic()
+        if self.released is None and edges > RELEASE_EDGE:
+            self.released = (now, edges)
+        if self.released is None or self.minutes is not None or edges < self.released[1] + PROJECT_CYCLES:
+            return None
+        moment, first = self.released
+        rate = (edges - first) / (now - moment)
+        self.minutes = (now - self.started + (RELEASE_EDGE + RUN_CYCLES + 1 - edges) / rate) / 60
+        print(f"projected run: {self.minutes:.1f} min, from {edges - first} cycles after the release", flush=True)
+        if self.budget is not None and self.minutes > self.budget:
+            return (f"the full run is projected at {self.minutes:.0f} min, past {self.budget:.0f}: this corner "
+                    "takes the two-run form, which is not built yet")
+        return None
+
+
+def run_loop(corner, folder, cells, top, start, stop, name, budget_minutes=None):
+    started = clock.monotonic()
+    projection = Projection(folder / "logic_trace.txt", budget_minutes)
+    log = spice.run(loop_deck(corner, cells, top, start, stop, name), folder, name, watch=projection)
+    cost = run_cost(log, clock.monotonic() - started)
+    print(f"{name}: {cost['wall_s'] / 60:.1f} min wall, {cost['accepted']} accepted points of {cost['points']}, "
+          f"{cost['iterations'] / cost['points']:.2f} iterations a point, {cost['ms_per_point']:.2f} ms a point")
+    return cost
+
+
+# LOGIC TRACE
+
+def read_trace(path):
+    """Rows (edge, phase, gear, dac) that the bench top writes on every rising edge of ref."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0] == "#":
+            continue
+        if len(words) != 4:
+            raise spice.SimulationError(f"garbled logic trace line: {line!r}")
+        rows.append(tuple(int(word) for word in words))
+    if not rows:
+        raise spice.SimulationError("empty logic trace")
+    return np.array(rows)
+
+
+def gear_at(trace, edge):
+    """Gear shift in force on reference edge EDGE (tracking reads as its own shift)."""
+    row = trace[trace[:, 0] == edge]
+    if not len(row):
+        raise spice.SimulationError(f"no trace row for reference edge {edge}")
+    return int(row[0, 2])
+
+
+def gear_changes(trace):
+    changed = np.flatnonzero(np.diff(trace[:, 2]) != 0) + 1
+    return [(int(trace[index, 0]), int(trace[index, 2])) for index in changed]
+
+
+# FIGURES
 
 def rising(data, node, vdd):
     return measure.crossings(data["time"], data[node], vdd / 2, "rise")
 
 
-def release_edge(data, vdd):
-    """Index (from 0) of the reference edge at which the release write registered."""
-    released = rising(data, "v(released)", vdd)
-    if len(released) == 0:
-        raise spice.SimulationError("the logic never released the loop")
-    ref = rising(data, "v(ref)", vdd)
-    before = np.nonzero(ref <= released[0])[0]
-    if len(before) == 0:
-        raise spice.SimulationError("release before the first reference edge")
-    return int(before[-1]), ref
+def release_check(ref, data, vdd):
+    """pfd_en must rise just after reference edge RELEASE_EDGE."""
+    enable = rising(data, "v(pfd_en)", vdd)
+    if not len(enable):
+        raise spice.SimulationError("pfd_en never rose")
+    if len(ref) <= RELEASE_EDGE or not ref[RELEASE_EDGE] < enable[0] < ref[RELEASE_EDGE] + T_REF / 2:
+        raise spice.SimulationError(f"pfd_en rose at {enable[0] * 1e9:.3f} ns, not just after reference edge "
+                                    f"{RELEASE_EDGE}")
 
 
-def step_shift(data, vdd):
-    """From the held first pass: the shift of the reference edges that puts fb STEP_PS late at the
-    first edge the PFD sees, and the edge from which it applies."""
-    index, ref = release_edge(data, vdd)
-    enable = rising(data, "v(pfd_en_l)", vdd)
-    fb = rising(data, "v(fb)", vdd)
-    fb = fb[fb < enable[0]] if len(enable) else fb
-    if len(fb) < 6:
-        raise spice.SimulationError(f"only {len(fb)} feedback edges before the release")
-    # the held code dithers by one LSB every cycle, so extrapolate with the period of two cycles before
-    predicted = list(fb)
-    for _ in range(3):
-        predicted.append(predicted[-2] + (predicted[-2] - predicted[-4]))
-    first_seen = ref[index] + T_REF  # unshifted time of the first edge after the PFD is enabled
-    for edge in predicted:
-        shift = edge - STEP_PS * 1e-12 - first_seen
-        if -1e-9 <= shift < 3e-9:
-            return index - 2, shift
-    raise spice.SimulationError("no feedback edge in reach of the release")
-
-
-def run_loop(corner, folder, cells, top, preset):
-    """The held first pass places the step; the second pass is the run that is measured."""
-    defines = {"NDIV": N_DIV, "PRESET_BAND": preset.band, "PRESET_CODE": int(round(preset.code)) + PRESET_OFFSET,
-               "HOLD_CYCLES": HOLD_CYCLES}
-    cosim.build_logic(folder, defines)
-
-    first_stop = (HOLD_CYCLES + 24) * T_REF
-    spice.run(loop_deck(corner, cells, top, reference_pwl(first_stop), first_stop, "loop_first"), folder, "loop_first")
-    first = rawfile.read(folder / "loop_first.raw")
-    jump_edge, shift = step_shift(first, corner.vdd)
-    print(f"reference step: edges from {jump_edge} on moved by {shift * 1e12:.1f} ps while held")
-
-    stop = STOP_NS * 1e-9
-    spice.run(loop_deck(corner, cells, top, reference_pwl(stop, jump_edge, shift), stop, "loop"), folder, "loop")
-    return rawfile.read(folder / "loop.raw"), defines
-
-
-# FIGURES
-
-def figures(data, corner, preset, defines, fins, capacitance, resistance):
+def figures(data, corner, preset, trace, fins, capacitance, resistance):
     vdd = corner.vdd
     time = data["time"]
-    index, ref = release_edge(data, vdd)
+    ref = rising(data, "v(ref)", vdd)
+    release_check(ref, data, vdd)
     fb = rising(data, "v(fb)", vdd)
     out = rising(data, "v(clk_out)", vdd)
-    if len(ref) < index + WINDOW_CYCLES + 2:
-        raise spice.SimulationError(f"only {len(ref)} reference edges")
-    window_ref = ref[-(WINDOW_CYCLES + 1):]
-    start, stop = window_ref[0], window_ref[-1]
+    last = RELEASE_EDGE + RUN_CYCLES
+    if len(ref) <= last:
+        raise spice.SimulationError(f"only {len(ref)} reference edges, {last + 1} needed")
 
-    ref_times, errors = measure.phase_errors(ref[index + 1:], fb, T_REF)
-    first_error = errors[0]
-    held = measure.window(ref_times, errors, start + T_REF / 2, stop + T_REF / 2)
-    if len(held) < WINDOW_CYCLES - 1:
+    seen = ref[RELEASE_EDGE + 1:last + 1]
+    ref_times, errors = measure.phase_errors(seen, fb, T_REF)
+    per_edge = dict(zip(np.searchsorted(ref, ref_times), errors))
+
+    window_ref = ref[last - WINDOW_CYCLES:last + 1]
+    start, stop = window_ref[0], window_ref[-1]
+    held = measure.window(ref_times, errors, start - T_REF / 2, stop - T_REF / 2)
+    if len(held) < WINDOW_CYCLES:
         raise spice.SimulationError(f"only {len(held)} phase errors in the last {WINDOW_CYCLES} cycles")
 
-    power = {supply: measure.mean_power(time, data[f"i(vs_{supply})"], vdd, start, stop) for supply in SUPPLIES}
-    samples = np.array([[data[f"v(dac_l{bit})"][np.searchsorted(time, moment)] > vdd / 2 for bit in range(9)]
-                        for moment in window_ref[:-1] + T_REF / 4], dtype=int)
-    settled = measure.code_average(samples)
+    step_edge = RELEASE_EDGE + STEP_AFTER
+    missing = [edge for edge in range(step_edge - 10, step_edge + TABLE_CYCLES) if edge not in per_edge]
+    if missing:
+        raise spice.SimulationError(f"no phase error at reference edges {missing[:5]}")
+    before = np.mean([per_edge[edge] for edge in range(step_edge - 10, step_edge)])
+    table = [(edge - step_edge, per_edge[edge], per_edge[edge] - before)
+             for edge in range(step_edge, step_edge + TABLE_CYCLES)]
+
+    gear = gear_at(trace, step_edge)
+    window_rows = trace[(trace[:, 0] >= last - WINDOW_CYCLES) & (trace[:, 0] < last)]
+    settled = float(np.mean(window_rows[:, 3]))
+    power = {name: measure.mean_power(time, data[f"i(vs_{name})"], vdd, start, stop) for name in BLOCK_SUPPLIES}
 
     result = {
         "hold_phase_ps": measure.hold_phase(held) * 1e12,
@@ -246,34 +466,21 @@ def figures(data, corner, preset, defines, fins, capacitance, resistance):
         "spur_dbc": measure.spur_dbc(out, T_REF, start, stop),
         "power_mw": sum(power.values()) * 1e3,
         "analog_area_um2": measure.area_um2(fins, capacitance, resistance),
-        "step_ps": first_error * 1e12,
-        "preset_code": defines["PRESET_CODE"],
+        "release_phase_ps": per_edge[RELEASE_EDGE + 1] * 1e12 if RELEASE_EDGE + 1 in per_edge else float("nan"),
+        "gear_at_step": gear,
+        "preset_code": int(round(preset.code)) + PRESET_OFFSET,
         "interpolated_code": preset.code,
         "settled_code": settled,
         "code_residue_lsb": abs(settled - preset.code),
     }
-    return result, power
+    return result, power, table
 
 
-def passives(text, top):
+def passives(corner):
     """Fins, capacitance and resistance under the PLL, at nominal scale, for the area estimate."""
-    netlist = spice.Netlist(text)
-    fins = spice.device_fins_total(text, [top])
-    total = {"c": 0.0, "r": 0.0}
-
-    def walk(name, seen):
-        for line in netlist.subckts[name]["body"]:
-            words = line.split()
-            kind = words[0][0].lower()
-            if kind in "cr" and not words[0].lower().startswith("cw_"):
-                total[kind] += spice.element_value(words[3])
-            elif kind == "x":
-                master = spice.Netlist._instance_master(words)
-                if master.startswith("phorvel_") and master in netlist.subckts and master not in seen:
-                    walk(master, seen + (master,))
-
-    walk("phorvel_pll", ())
-    return fins, total["c"], total["r"]
+    text = corner.netlist.read_text() + "\n" + PLL_TOP.read_text()
+    fins = spice.device_fins_total(text, [f"Xpll {' '.join(pll_ports())} phorvel_pll"])
+    return (fins, *spice.passive_totals(text, "phorvel_pll"))
 
 
 def main(argv=None):
@@ -281,20 +488,51 @@ def main(argv=None):
     parser.parse_args(argv)
     corner = spice.corner_from_env()
     folder = corner.folder
-    cells, top = cells_with_mismatch(corner, folder)
-    text = corner.netlist.read_text() + "\n" + (ROOT / "cells" / "phorvel_pll.sp").read_text()
-    fins, capacitance, resistance = passives(text, pll_instance())
+    started = clock.monotonic()
 
-    preset = find_preset(corner, folder, cells, top)
-    print(f"preset: band {preset.band}, code {preset.code:.2f} for {F_TARGET / 1e9:.1f} GHz (seed {MISMATCH_SEED})")
-    data, defines = run_loop(corner, folder, cells, top, preset)
-    result, power = figures(data, corner, preset, defines, fins, capacitance, resistance)
+    bias = settled_bias(corner, folder)
+    start = start_state(corner, bias, held_logic_state(corner, folder))
+    preset = find_preset(corner, folder, bias)
+    for band, code, frequency in preset.points:
+        print(f"core point: band {band} code {code} {frequency / 1e9:.4f} GHz")
+    print(f"preset: band {preset.band}, interpolated code {preset.code:.2f} for {F_TARGET / 1e9:.1f} GHz "
+          f"(mismatch seed {MISMATCH_SEED}), written {int(round(preset.code)) + PRESET_OFFSET}")
 
-    print("power by block (uW): " + ", ".join(f"{supply} {value * 1e6:.1f}" for supply, value in power.items()))
+    defines = {"NDIV": N_DIV, "PRESET_BAND": preset.band, "PRESET_CODE": int(round(preset.code)) + PRESET_OFFSET,
+               "RELEASE_EDGE": RELEASE_EDGE}
+    cosim.build_logic(folder, defines)
+    cells, top = cells_with_mismatch(corner, folder, PLL_TOP.read_text(), "phorvel_pll", "cells_pll.sp")
+    full_stop = (RELEASE_EDGE + RUN_CYCLES + 1) * T_REF
+
+    # The full run stays at tt; another corner projected past the budget takes the two-run form.
+    budget = None if corner.name == "tt" else BUDGET_MINUTES
+    cost = run_loop(corner, folder, cells, top, start, full_stop, "loop", budget)
+    data = rawfile.read(folder / "loop.raw")
+    trace = read_trace(folder / "logic_trace.txt")
+    fins, capacitance, resistance = passives(corner)
+    result, power, table = figures(data, corner, preset, trace, fins, capacitance, resistance)
+
+    print("gear changes (reference edge, shift): " + ", ".join(f"{edge} {gear}" for edge, gear in gear_changes(trace)))
+    print(f"step of {STEP_PS:g} ps at reference edge {RELEASE_EDGE + STEP_AFTER}, "
+          f"{STEP_AFTER} cycles after the release, gear 2^-{result['gear_at_step']}")
+    print("cycle  phase_ps  change_ps")
+    for cycle, error, change in table:
+        print(f"{cycle:5d}  {error * 1e12:8.2f}  {change * 1e12:9.2f}")
+    (folder / "step_response.csv").write_text("cycle,phase_ps,change_ps\n" + "".join(
+        f"{cycle},{error * 1e12:.4f},{change * 1e12:.4f}\n" for cycle, error, change in table))
+    print("power by block (uW): " + ", ".join(f"{name} {value * 1e6:.1f}" for name, value in power.items()))
+    print(f"wall time: {(clock.monotonic() - started) / 60:.1f} min for the bench, {cost['wall_s'] / 60:.1f} min and "
+          f"{cost['accepted']} accepted points for the loop run")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    if result["gear_at_step"] < SLOWEST_STEP_GEAR:
+        raise spice.SimulationError(f"the step came in gear 2^-{result['gear_at_step']}, faster than "
+                                    f"2^-{SLOWEST_STEP_GEAR}: the step response cannot be compared")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, cosim.BuildError, ValueError) as error:
+        sys.exit(f"loop bench: {error}")

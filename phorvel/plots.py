@@ -14,25 +14,30 @@ from . import loop, measure, rawfile  # noqa: E402
 
 
 def lock_transient(run_folder, output, vdd=0.7):
-    data = rawfile.read(Path(run_folder) / "loop.raw")
+    folder = Path(run_folder)
+    data = rawfile.read(folder / "loop.raw")
+    trace = loop.read_trace(folder / "logic_trace.txt")
     time = data["time"]
-    index, ref = loop.release_edge(data, vdd)
+    ref = loop.rising(data, "v(ref)", vdd)
     fb = loop.rising(data, "v(fb)", vdd)
-    ref_times, errors = measure.phase_errors(ref[index + 1:], fb, loop.T_REF)
-    moments = ref[ref > ref[index]] + loop.T_REF / 4
-    codes = [sum(int(data[f"v(dac_l{bit})"][np.searchsorted(time, moment)] > vdd / 2) << bit for bit in range(9))
-             for moment in moments if moment < time[-1]]
+    ref_times, errors = measure.phase_errors(ref[loop.RELEASE_EDGE + 1:], fb, loop.T_REF)
+    step_edge = loop.RELEASE_EDGE + loop.STEP_AFTER
+    last = loop.RELEASE_EDGE + loop.RUN_CYCLES
+    edges = trace[(trace[:, 0] > loop.RELEASE_EDGE) & (trace[:, 0] < len(ref))]
 
     figure, axes = plt.subplots(3, 1, figsize=(7, 6.5), sharex=True)
     axes[0].plot(ref_times * 1e9, errors * 1e12, ".-", markersize=3)
     axes[0].set_ylabel("fb - ref (ps)")
-    axes[0].axvspan(time[-1] * 1e9 - loop.WINDOW_CYCLES * loop.T_REF * 1e9, time[-1] * 1e9, color="0.9")
+    for axis in axes:
+        axis.axvspan(ref[last - loop.WINDOW_CYCLES] * 1e9, ref[last] * 1e9, color="0.9")
+        axis.axvline(ref[step_edge] * 1e9, color="0.5", linewidth=0.8, linestyle="--")
     axes[1].plot(time * 1e9, data["v(xpll.vprop)"] * 1e3, linewidth=0.5)
     axes[1].set_ylabel("vprop (mV)")
-    axes[2].step(moments[:len(codes)] * 1e9, codes, where="post")
+    axes[2].step(ref[edges[:, 0]] * 1e9, edges[:, 3], where="post")
     axes[2].set_ylabel("DAC code")
     axes[2].set_xlabel("time (ns)")
-    axes[0].set_title("Lock at 4.0 GHz, tt, schematic (loop bench, transistors)")
+    axes[0].set_title(f"Lock at 4.0 GHz, tt, schematic (loop bench); {loop.STEP_PS:g} ps step dashed, "
+                      "hold window shaded", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     print(f"wrote {output}")

@@ -1,32 +1,57 @@
 """Sampler bench: where bb decides evenly over 20 mismatch seeds, and the signs of bb and psign over +-T."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from phorvel import spice
 
 SEEDS = range(1, 21)
-PERIOD_PS = 400.0  # offset search cycle; the flop decision does not depend on it
+PROCESSES = 3  # ngspice runs at once
+PERIOD_PS = 400.0  # offset search cycle; the decision does not depend on it
 EDGE_PS = 20.0
 LEAD_PS = 1000.0
 SET_PS = 30.0  # offset of the cycle that sets bb before each trial
 FIRST_SPAN_PS = 12.0
 FIRST_POINTS = 5
 FINE_POINTS = 3
-ROUNDS = 2  # narrowing rounds once a bracket holds the change
+ROUNDS = 3  # narrowing rounds once a bracket holds the change
 SHIFTS = 3  # bracket moves allowed when no change of bb lies inside it
 MAX_STEP = "2p"
 
 T_PS = 4000.0  # reference period
-SWEEP_NS = [-3.9, -3.75, -3.5, -3.0, -2.5, -2.1, -1.9, -1.5, -1.0, -0.5, -0.05,
-            0.05, 0.5, 1.0, 1.5, 1.9, 2.1, 2.5, 3.0, 3.5, 3.75, 3.9]
+SWEEP_NS = [-3.95, -3.9, -3.75, -3.5, -3.0, -2.5, -2.1, -2.05, -1.95, -1.9, -1.5, -1.0, -0.5, -0.05,
+            0.05, 0.5, 1.0, 1.5, 1.9, 1.95, 2.05, 2.1, 2.5, 3.0, 3.5, 3.75, 3.9, 3.95]
 SWEEP_GAP_PS = 1000.0  # en low between sweep points
 EN_SETUP_PS = 200.0
 SWEEP_CYCLES = 2
-SWEEP_STEP = "5p"
+SWEEP_STEP = "2p"  # at 5 ps, trap stalls on the stimulus inverters at ff
+SETTLE_PS = 1500.0  # bb must hold its decision this long after the later rising edge
+
+# PFD timing, read at two sweep points: ref first by 1 ns, and fb first by 1 ns
+DELAY_POINTS_NS = (1.0, -1.0)
 
 BLOCK_LINES = [
     "Xpfd ref fb en up upb dn dnb vdd vss phorvel_pfd",
     "Xsampler ref fb up dn bb psign vdd vss phorvel_sampler",
+]
+
+# The pump's switch gates, with their channels at rest voltages
+PUMP_GATES = [
+    "Vpump_out pump_out 0 {0.48*vdd}",
+    "Vpump_d5p pump_d5p 0 {vdd-0.1}",
+    "Vpump_d5n pump_d5n 0 0.1",
+    "Vpump_icpu pump_icpu 0 {vdd-0.274}",
+    "Vpump_gmp pump_gmp 0 {vdd-0.231}",
+    "Vpump_icpd pump_icpd 0 0.268",
+    "Vpump_gmn pump_gmn 0 0.243",
+    "Nload_s2np pump_out up pump_d5p vss nmos_lvt l=20n nfin=4 nf=6",
+    "Nload_s1pp pump_icpu up pump_gmp vdd pmos_lvt l=20n nfin=3",
+    "Nload_s2p pump_out upb pump_d5p vdd pmos_lvt l=20n nfin=4 nf=12",
+    "Nload_s1p pump_icpu upb pump_gmp vss nmos_lvt l=20n nfin=6",
+    "Nload_s2n pump_out dn pump_d5n vss nmos_lvt l=20n nfin=4 nf=12",
+    "Nload_s1n pump_icpd dn pump_gmn vdd pmos_lvt l=20n nfin=8",
+    "Nload_s2pn pump_out dnb pump_d5n vdd pmos_lvt l=20n nfin=4 nf=6",
+    "Nload_s1nn pump_icpd dnb pump_gmn vss nmos_lvt l=20n nfin=4",
 ]
 
 
@@ -92,14 +117,15 @@ def deck(corner, ref_edges, fb_edges, en_points, high_ps, stop_ps, step, measure
         *blocks,
         "",
         "* LOADS",
-        "Cref ref 0 {1f*cap_scale}",
-        "Cfb fb 0 {1f*cap_scale}",
-        "Cup up 0 {2.5f*cap_scale}",
-        "Cupb upb 0 {2.5f*cap_scale}",
-        "Cdn dn 0 {2.5f*cap_scale}",
-        "Cdnb dnb 0 {2.5f*cap_scale}",
-        "Cbb bb 0 {1f*cap_scale}",
-        "Cpsign psign 0 {1f*cap_scale}",
+        *PUMP_GATES,
+        "Cref ref 0 {1f*wire_scale}",
+        "Cfb fb 0 {1f*wire_scale}",
+        "Cup up 0 {0.5f*wire_scale}",
+        "Cupb upb 0 {0.5f*wire_scale}",
+        "Cdn dn 0 {0.5f*wire_scale}",
+        "Cdnb dnb 0 {0.5f*wire_scale}",
+        "Cbb bb 0 {0.5f*wire_scale}",
+        "Cpsign psign 0 {0.5f*wire_scale}",
         "",
         f".tran {step} {stop_ps:.0f}p",
         *measures,
@@ -109,8 +135,8 @@ def deck(corner, ref_edges, fb_edges, en_points, high_ps, stop_ps, step, measure
 
 
 # OFFSET SEARCH
-# The flop decides about 2 ps later after a 0 than after a 1, so each trial is preceded by a cycle that sets
-# bb, and the even point is taken midway between the thresholds after a 0 and after a 1.
+# The capture latch may decide a little differently after a 0 than after a 1, so each trial is preceded by a
+# cycle that sets bb, and the even point is taken midway between the thresholds after a 0 and after a 1.
 
 def try_offsets(corner, trials, seed, name):
     """bb for each (previous bb, source offset) of TRIALS; returns the offsets measured at the inputs and bb."""
@@ -142,7 +168,7 @@ def try_offsets(corner, trials, seed, name):
     return measured, decided
 
 
-def decision_offset(corner, seed, centre_ps, name):
+def decision_offset(corner, seed, centre_ps, name, trial=try_offsets):
     """Offset at the inputs where bb decides evenly, fb late positive. Both thresholds are narrowed together
     by a bracket search of fixed length; a bracket holding no change of bb is moved a bounded number of times."""
     brackets = {previous: [centre_ps - FIRST_SPAN_PS / 2, centre_ps + FIRST_SPAN_PS / 2] for previous in (0, 1)}
@@ -157,7 +183,7 @@ def decision_offset(corner, seed, centre_ps, name):
         grids = {previous: [brackets[previous][0] + (brackets[previous][1] - brackets[previous][0]) * k
                             / (points[previous] - 1) for k in range(points[previous])] for previous in open_}
         trials = [(previous, offset) for previous in open_ for offset in grids[previous]]
-        measured, decided = try_offsets(corner, trials, seed, f"{name}_{step}")
+        measured, decided = trial(corner, trials, seed, f"{name}_{step}")
         for previous in open_:
             picked = [index for index, trial in enumerate(trials) if trial[0] == previous]
             signs = [decided[index] for index in picked]
@@ -186,8 +212,62 @@ def decision_offset(corner, seed, centre_ps, name):
 
 # SIGN SWEEP OVER +-T
 
+def folded_ps(offset_ps, period_ps=T_PS):
+    """The offset as a sampling flop sees it, folded into -T/2 to T/2."""
+    return (offset_ps + period_ps / 2) % period_ps - period_ps / 2
+
+
+def expected_signs(offset_ns, period_ps=T_PS):
+    """(bb, psign) that a right decision gives: bb from the folded offset, psign from the offset itself."""
+    offset = offset_ns * 1000.0
+    folded = folded_ps(offset, period_ps)
+    if offset == 0 or folded == 0 or abs(folded) == period_ps / 2 or abs(offset) >= period_ps:
+        raise ValueError(f"no defined sign at {offset_ns:+.3f} ns")
+    return folded > 0, offset > 0
+
+
+def sign_errors(offsets_ns, bb, psign, period_ps=T_PS):
+    """Wrong decisions over the sweep, as (output, offset in ns)."""
+    if not len(offsets_ns) == len(bb) == len(psign):
+        raise ValueError(f"{len(offsets_ns)} offsets against {len(bb)} bb and {len(psign)} psign values")
+    wrong = []
+    for offset, late, sign in zip(offsets_ns, bb, psign):
+        want_bb, want_psign = expected_signs(offset, period_ps)
+        if late != want_bb:
+            wrong.append(("bb", offset))
+        if sign != want_psign:
+            wrong.append(("psign", offset))
+    return wrong
+
+
+def read_decisions(found, count, vdd):
+    """bb and psign of each sweep point from the measured values."""
+    bb, psign = [], []
+    for index in range(count):
+        try:
+            bb.append(found[f"sbb{index}"] > vdd / 2)
+            psign.append(found[f"sps{index}"] > vdd / 2)
+        except KeyError as missing:
+            raise SearchError(f"sign sweep: no value for {missing}") from None
+    return bb, psign
+
+
+def read_pfd_timing(found):
+    """PFD delays and reset pulse in ps."""
+    names = ("ref_to_up", "fb_to_dn", "reset_up", "reset_dn")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SearchError("sign sweep: no value for " + ", ".join(missing))
+    timing = {name: found[name] * 1e12 for name in names}
+    if not all(0 < value < 500 for value in timing.values()):
+        raise SearchError("sign sweep: PFD timing out of range: "
+                          + ", ".join(f"{name} {value:.1f} ps" for name, value in timing.items()))
+    return timing
+
+
 def sign_sweep(corner):
-    """bb and psign at each offset of SWEEP_NS, each point starting from a PFD held in reset."""
+    """bb and psign at each offset of SWEEP_NS, each point starting from a PFD held in reset, and the PFD's
+    delays. bb and psign are read SETTLE_PS after the last rising edge of the point."""
     ref_edges, fb_edges, en_points, measures = [], [], [(0.0, "0")], []
     start = LEAD_PS
     for index, offset_ns in enumerate(SWEEP_NS):
@@ -200,17 +280,38 @@ def sign_sweep(corner):
         fb_edges += fbs
         last = max(refs[-1], fbs[-1])
         measures += [
-            f".meas tran sbb{index} find v(bb) at={fbs[-1] + 0.2 * T_PS:.3f}p",
-            f".meas tran sps{index} find v(psign) at={last + 0.2 * T_PS:.3f}p",
+            f".meas tran sbb{index} find v(bb) at={last + SETTLE_PS:.3f}p",
+            f".meas tran sps{index} find v(psign) at={last + SETTLE_PS:.3f}p",
         ]
+        # PFD timing from the second cycle, which follows a full cycle of normal operation
+        if offset_ns == DELAY_POINTS_NS[0]:
+            measures += [
+                f".meas tran ref_to_up trig v(ref) val={{vdd/2}} rise=1 td={refs[-1] - EDGE_PS:.3f}p "
+                f"targ v(up) val={{vdd/2}} rise=1 td={refs[-1] - EDGE_PS:.3f}p",
+                f".meas tran reset_dn trig v(dn) val={{vdd/2}} rise=1 td={fbs[-1] - EDGE_PS:.3f}p "
+                f"targ v(dn) val={{vdd/2}} fall=1 td={fbs[-1] - EDGE_PS:.3f}p",
+            ]
+        if offset_ns == DELAY_POINTS_NS[1]:
+            measures += [
+                f".meas tran fb_to_dn trig v(fb) val={{vdd/2}} rise=1 td={fbs[-1] - EDGE_PS:.3f}p "
+                f"targ v(dn) val={{vdd/2}} rise=1 td={fbs[-1] - EDGE_PS:.3f}p",
+                f".meas tran reset_up trig v(up) val={{vdd/2}} rise=1 td={refs[-1] - EDGE_PS:.3f}p "
+                f"targ v(up) val={{vdd/2}} fall=1 td={refs[-1] - EDGE_PS:.3f}p",
+            ]
         stop = last + T_PS / 2 + 2 * EDGE_PS
         en_points += [(stop, "{vdd}"), (stop + EDGE_PS, "0")]
         start = stop + SWEEP_GAP_PS
     text = deck(corner, ref_edges, fb_edges, en_points, T_PS / 2, start, SWEEP_STEP, measures, None)
     found = spice.values(spice.run(text, corner.folder, "sign_sweep"))
-    bb = [found[f"sbb{index}"] > corner.vdd / 2 for index in range(len(SWEEP_NS))]
-    psign = [found[f"sps{index}"] > corner.vdd / 2 for index in range(len(SWEEP_NS))]
-    return bb, psign
+    bb, psign = read_decisions(found, len(SWEEP_NS), corner.vdd)
+    return bb, psign, read_pfd_timing(found)
+
+
+def worst_offset(offsets):
+    """Largest |offset| of a list that must not be empty."""
+    if not offsets:
+        raise SearchError("no offsets measured")
+    return max(abs(offset) for offset in offsets)
 
 
 def sign_changes(label, signs):
@@ -223,22 +324,34 @@ def sign_changes(label, signs):
 
 def main():
     corner = spice.corner_from_env()
+    pool = ThreadPoolExecutor(PROCESSES)
     try:
+        sweep = pool.submit(sign_sweep, corner)
         nominal, after_low, after_high = decision_offset(corner, None, 0.0, "nominal")
         print(f"nominal: bb decides evenly at {nominal:+.2f} ps, fb late positive "
-              f"(threshold {after_low:+.2f} ps after a 0, {after_high:+.2f} ps after a 1)")
-        worst = 0.0
-        for seed in SEEDS:
-            offset, after_low, after_high = decision_offset(corner, seed, nominal, f"seed{seed}")
+              f"(threshold {after_low:+.2f} ps after a 0, {after_high:+.2f} ps after a 1)", flush=True)
+        searches = {seed: pool.submit(decision_offset, corner, seed, nominal, f"seed{seed}") for seed in SEEDS}
+        offsets = []
+        for seed, search in searches.items():
+            offset, after_low, after_high = search.result()
             print(f"seed {seed}: bb decides evenly at {offset:+.2f} ps "
                   f"(threshold {after_low:+.2f} ps after a 0, {after_high:+.2f} ps after a 1)", flush=True)
-            worst = max(worst, abs(offset))
-        bb, psign = sign_sweep(corner)
+            offsets.append(offset)
+        worst = worst_offset(offsets)
+        bb, psign, timing = sweep.result()
     except (spice.SimulationError, SearchError) as error:
         print(f"sampler bench failed: {error}")
         return 1
+    finally:
+        pool.shutdown(cancel_futures=True)
     for line in sign_changes("bb", bb) + sign_changes("psign", psign):
         print(line)
+    wrong = sign_errors(SWEEP_NS, bb, psign)
+    for output, offset in wrong:
+        print(f"wrong {output} at {offset:+.2f} ns")
+    print(f"pfd: ref to up {timing['ref_to_up']:.1f} ps, fb to dn {timing['fb_to_dn']:.1f} ps, reset pulse "
+          f"{timing['reset_up']:.1f} ps on up and {timing['reset_dn']:.1f} ps on dn (the later side)")
+    print(f"sign_errors = {len(wrong)}")
     print(f"offset_ps = {worst:.3f}")
     return 0
 

@@ -11,6 +11,10 @@ import numpy as np
 
 SIGMA_ONE_FIN = 0.015  # V, threshold mismatch of one fin
 
+# Transients of switching blocks. KLU is over 80 times faster than Sparse 1.3 on the whole PLL, and the looser
+# abstol and vntol save about a tenth of the Newton iterations.
+TRANSIENT_OPTIONS = ".options method=trap klu abstol=1e-9 vntol=1e-5"
+
 
 @dataclass
 class Corner:
@@ -56,23 +60,55 @@ def check_log(text, may_fail=()):
         name = (match.group(1) or match.group(2) or "").lower()
         if name not in may_fail:
             raise SimulationError(f"measure {name} failed")
-    for line in text.splitlines():
-        if _FATAL.search(line) and not _MEAS_FAILED.search(line):
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if _FATAL.search(line) and not _MEAS_FAILED.search(line) and not _recovered(lines, index):
             raise SimulationError(line.strip())
 
 
-def run(deck, folder, name, may_fail=()):
-    """Write DECK as FOLDER/NAME.sp, run ngspice in batch mode, return the log text."""
+_SINGULAR = re.compile(r"^\s*warning: singular matrix", re.I)
+_STEPPING = re.compile(r"^\s*note: \S+ (?:gmin|source) stepping (completed|failed)|^\s*warning: .*stepping failed", re.I)
+
+
+def _recovered(lines, index):
+    """A singular matrix met while gmin or source stepping looks for the operating point is no fault if
+    that stepping then completes."""
+    if not _SINGULAR.search(lines[index]):
+        return False
+    for line in lines[index + 1:]:
+        if _SINGULAR.search(line):
+            continue
+        found = _STEPPING.search(line)
+        if found:
+            return found.group(1) is not None and found.group(1).lower() == "completed"
+        if line.strip() and not line.lstrip().lower().startswith("note:"):
+            return False
+    return False
+
+
+def run(deck, folder, name, may_fail=(), watch=None, poll_s=5.0):
+    """Write DECK as FOLDER/NAME.sp, run ngspice in batch mode, return the log text. WATCH, if given, is
+    called every POLL_S seconds while ngspice runs; a string it returns stops the run with that reason."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        while True:
+            try:
+                returncode = process.wait(timeout=poll_s if watch else None)
+                break
+            except subprocess.TimeoutExpired:
+                reason = watch()
+                if reason:
+                    process.kill()
+                    process.wait()
+                    raise SimulationError(reason)
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exit {done.returncode} in {log}")
+    if returncode != 0:
+        raise SimulationError(f"ngspice exit {returncode} in {log}")
     check_log(text, may_fail)
     return text
 
@@ -150,7 +186,7 @@ class Netlist:
                 self.subckts[current]["body"].append(_code(line))
 
     @staticmethod
-    def _instance_master(words):
+    def instance_master(words):
         names = [word for word in words[1:] if "=" not in word]
         return names[-1] if names else None
 
@@ -161,7 +197,7 @@ class Netlist:
             words = line.split()
             if words[0][0] in "Nn":
                 return True
-            if words[0][0] in "Xx" and self.has_devices(self._instance_master(words), seen + (name,)):
+            if words[0][0] in "Xx" and self.has_devices(self.instance_master(words), seen + (name,)):
                 return True
         return False
 
@@ -187,8 +223,8 @@ class Netlist:
                 here = f"{path}.{words[0].lower()}" if path else words[0].lower()
                 if words[0][0] in "Nn":
                     out.append(f"{line} delvtrand={draw(here, device_fins(line)):.6e}")
-                elif words[0][0] in "Xx" and bearing.get(self._instance_master(words)):
-                    master = self._instance_master(words)
+                elif words[0][0] in "Xx" and bearing.get(self.instance_master(words)):
+                    master = self.instance_master(words)
                     count[0] += 1
                     copy = f"{master}__mm{count[0]}"
                     head = self.subckts[master]["head"].split()
@@ -219,9 +255,31 @@ def device_fins_total(netlist_text, top_lines):
             if words[0][0] in "Nn":
                 total += device_fins(line)
             elif words[0][0] in "Xx":
-                master = Netlist._instance_master(words)
+                master = Netlist.instance_master(words)
                 if master in netlist.subckts and master not in seen:
                     total += fins(netlist.subckts[master]["body"], seen + (master,))
         return total
 
     return fins([_code(line) for line in _logical_lines("\n".join(top_lines))], ())
+
+
+def passive_totals(netlist_text, master):
+    """Capacitance and resistance at nominal scale under subcircuit MASTER, wire loads (Cw_) left out."""
+    netlist = Netlist(netlist_text)
+    if master not in netlist.subckts:
+        raise ValueError(f"no subcircuit {master}")
+    total = {"c": 0.0, "r": 0.0}
+
+    def walk(name, seen):
+        for line in netlist.subckts[name]["body"]:
+            words = line.split()
+            kind = words[0][0].lower()
+            if kind in "cr" and not words[0].lower().startswith("cw_"):
+                total[kind] += element_value(words[3])
+            elif kind == "x":
+                child = Netlist.instance_master(words)
+                if child in netlist.subckts and child not in seen:
+                    walk(child, seen + (child,))
+
+    walk(master, (master,))
+    return total["c"], total["r"]

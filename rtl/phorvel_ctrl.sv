@@ -71,15 +71,19 @@ module phorvel_ctrl (
 
     // OVERRIDE
 
-    // pfd_en changes on the falling edge of ref, away from the ref and fb edges that sit near the
-    // rising edge in lock. Override has no lock detection, so the buffer follows the PFD.
-    logic loop_closed;
+    // pfd_en also restarts the divider, so it rises on a rising edge of ref: the PFD ignores that edge and
+    // the first fb edge lands near the next one. The integral path starts a cycle later, once the sampler
+    // has made its first decision on the restarted fb.
+    logic loop_closed, integrating;
 
-    always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
             loop_closed <= 1'b0;
-        else
+            integrating <= 1'b0;
+        end else begin
             loop_closed <= enable && override && !hold;
+            integrating <= loop_closed && enable && override && !hold;
+        end
     end
 
     assign pfd_en  = loop_closed;
@@ -95,7 +99,7 @@ module phorvel_ctrl (
         .rst_n          (rst_n),
         .bb             (bb),
         .psign          (psign),
-        .hold           (!loop_closed),
+        .hold           (!integrating),
         .preset         (code_load),
         .preset_acquire (1'b0),
         .preset_code    (code_setting),

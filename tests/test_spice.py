@@ -70,6 +70,24 @@ def test_log_errors_raise(log):
         spice.check_log("Circuit: x\n" + log + "\n")
 
 
+def test_singular_matrix_in_completed_stepping_passes():
+    spice.check_log("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x.idac\n\n"
+                    "Note: Dynamic gmin stepping completed\n")
+
+
+@pytest.mark.parametrize("log", [
+    "Warning: singular matrix:  check node x.idac\n\nNote: Dynamic gmin stepping completed\n"
+    "Warning: singular matrix:  check node fb\n",
+    "Warning: singular matrix:  check node fb\nWarning: Dynamic gmin stepping failed\n"
+    "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n",
+    "Warning: singular matrix:  check node fb\ntime = 1e-9\nNote: Dynamic gmin stepping completed\n",
+    "Warning: singular matrix:  check node fb\n",
+])
+def test_singular_matrix_otherwise_raises(log):
+    with pytest.raises(spice.SimulationError):
+        spice.check_log(log)
+
+
 def test_log_allowed_measure_and_clean_log():
     spice.check_log("meas tran tpd when v(a)=0.35 rise=1 failed!\n", may_fail=("tpd",))
     spice.check_log("Circuit: x\ntpd = 1.2e-11\n")
@@ -77,3 +95,15 @@ def test_log_allowed_measure_and_clean_log():
 
 def test_values_last_wins():
     assert spice.values("a = 1\nb = 2e-3\na = 3\n") == {"a": 3.0, "b": 2e-3}
+
+
+def test_passive_totals_through_hierarchy_without_wire_loads():
+    capacitance, resistance = spice.passive_totals(open(CASE).read(), "pair")
+    assert capacitance == pytest.approx(200e-15)
+    assert resistance == pytest.approx(2 * 5e3)
+    assert spice.passive_totals(open(CASE).read(), "leaf") == (0.0, pytest.approx(5e3))
+
+
+def test_passive_totals_unknown_master_fails():
+    with pytest.raises(ValueError):
+        spice.passive_totals(open(CASE).read(), "nokit_pair")

@@ -7,4 +7,5 @@ R1 a b {5k*res_scale}
 Xone a b vss leaf
 Xtwo b a vss leaf
 C1 a vss {200f*cap_scale}
+Cw_b b vss {0.15f*wire_scale}
 .ends pair

@@ -1,0 +1,104 @@
+import numpy as np
+import pytest
+
+from phorvel import loop, spice
+
+RUSAGE = """Total analysis time (seconds) = 12.5
+Transient iterations = 3300
+Transient timepoints = 1000
+Accepted timepoints = 990
+Rejected timepoints = 10
+"""
+
+
+def write_trace(path, rows):
+    path.write_text("# edge phase shift dac\n" + "".join(" ".join(str(value) for value in row) + "\n" for row in rows))
+    return path
+
+
+def test_trace_gears_and_changes(tmp_path):
+    rows = [(edge, 1, 2, 230) for edge in range(10)] + [(edge, 1, 4, 231) for edge in range(10, 14)]
+    rows += [(edge, 2, 10, 229) for edge in range(14, 16)]
+    trace = loop.read_trace(write_trace(tmp_path / "trace.txt", rows))
+    assert loop.gear_at(trace, 9) == 2
+    assert loop.gear_at(trace, 10) == 4
+    assert loop.gear_changes(trace) == [(10, 4), (14, 10)]
+    with pytest.raises(spice.SimulationError):
+        loop.gear_at(trace, 16)
+
+
+@pytest.mark.parametrize("text", ["# edge phase shift dac\n", "# edge phase shift dac\n3 1 2\n", "1 2 x 4\n"])
+def test_trace_garbled_or_empty_fails(tmp_path, text):
+    path = tmp_path / "trace.txt"
+    path.write_text(text)
+    with pytest.raises((spice.SimulationError, ValueError)):
+        loop.read_trace(path)
+
+
+def test_run_cost_from_rusage():
+    cost = loop.run_cost(RUSAGE, wall=9.9)
+    assert cost["accepted"] == 990 and cost["points"] == 1000 and cost["iterations"] == 3300
+    assert cost["ms_per_point"] == pytest.approx(10.0)
+
+
+def test_run_cost_missing_line_fails():
+    with pytest.raises(spice.SimulationError):
+        loop.run_cost(RUSAGE.replace("Accepted timepoints = 990\n", ""), wall=1.0)
+
+
+def test_reference_steps_late_from_its_edge():
+    points = loop.reference_pwl(6 * loop.T_REF, step_edge=3, shift=60e-12)
+    rises = [time for (time, level), (_, before) in zip(points[1:], points) if level == 1.0 and before == 0.0]
+    starts = np.array(rises) - loop.EDGE_PS * 1e-12
+    expected = (np.arange(len(starts)) + 0.5) * loop.T_REF + np.where(np.arange(len(starts)) >= 3, 60e-12, 0.0)
+    assert len(starts) == 6
+    assert np.allclose(starts, expected)
+
+
+def test_preset_bits_switch_between_points():
+    schedule = [(9, 256, 1e-9, 2e-9), (9, 257, 3e-9, 4e-9), (10, 0, 5e-9, 6e-9)]
+    assert loop.bit_steps(schedule, lambda point: point[1], 0) == [(0.0, 0), (2e-9, 0), (2e-9 + 20e-12, 1),
+                                                                   (4e-9, 1), (4e-9 + 20e-12, 0)]
+    assert loop.bit_steps(schedule, lambda point: point[0], 1) == [(0.0, 0), (4e-9, 0), (4e-9 + 20e-12, 1)]
+
+
+class FakeClock:
+    def __init__(self):
+        self.now = 0.0
+
+    def monotonic(self):
+        return self.now
+
+
+@pytest.mark.parametrize("seconds_a_cycle, stops", [(1.0, False), (60.0, True)])
+def test_projection_stops_past_budget(tmp_path, monkeypatch, seconds_a_cycle, stops):
+    fake = FakeClock()
+    monkeypatch.setattr(loop, "clock", fake)
+    trace = tmp_path / "trace.txt"
+    projection = loop.Projection(trace, budget_minutes=50)
+    assert projection() is None
+
+    fake.now = 100.0
+    write_trace(trace, [(edge, 1, 2, 230) for edge in range(loop.RELEASE_EDGE + 1)])
+    assert projection() is None
+
+    cycles = loop.PROJECT_CYCLES
+    fake.now = 100.0 + cycles * seconds_a_cycle
+    write_trace(trace, [(edge, 1, 2, 230) for edge in range(loop.RELEASE_EDGE + 1 + cycles)])
+    reason = projection()
+    left = loop.RUN_CYCLES - cycles
+    assert projection.minutes == pytest.approx((fake.now + left * seconds_a_cycle) / 60)
+    assert (reason is not None) == stops
+
+
+def test_projection_without_budget_never_stops(tmp_path, monkeypatch):
+    fake = FakeClock()
+    monkeypatch.setattr(loop, "clock", fake)
+    trace = tmp_path / "trace.txt"
+    projection = loop.Projection(trace, budget_minutes=None)
+    write_trace(trace, [(edge, 1, 2, 230) for edge in range(loop.RELEASE_EDGE + 1)])
+    projection()
+    fake.now = 1e6
+    write_trace(trace, [(edge, 1, 2, 230) for edge in range(loop.RELEASE_EDGE + 1 + loop.PROJECT_CYCLES)])
+    assert projection() is None
+    assert projection.minutes > 50

@@ -24,9 +24,9 @@ SPICE on the kit's BSIM-CMG devices, and the logic is co-simulated with ngspice 
 
 ## Results
 
-The first cut of every block exists as transistors. The closed loop on transistors does not yet run to its end in
-the time that sign-off allows (see Status). Figures below are from the block benches on the schematic, with no
-layout. The table of record is `signoff run`'s own report in `build/signoff/phorvel/`.
+Every block is hand-written transistors on the kit's BSIM-CMG devices, with no kit cell anywhere: 313
+transistors in the whole PLL. Figures below are from the schematic, with no layout. The table of record is
+`signoff run`'s own report in `build/signoff/phorvel/`.
 
 | figure | limit | value | run |
 |---|---|---|---|
@@ -35,24 +35,33 @@ layout. The table of record is `signoff run`'s own report in `build/signoff/phor
 | band overlap | ≥ 10 % | 34.5 % at tt, 25.0 % worst (ss, -40 °C) | ring bench, schematic |
 | pump current error, 0.17 to 0.50 V | ≤ 10 % | 1.65 % at tt (125 °C), 1.72 % worst (ss, 125 °C) | pump bench, schematic, nominal and 20 seeds |
 | pump UP/DN mismatch, untrimmed | ≤ 5 % | 3.10 % at tt (125 °C), 3.25 % worst (ss, 125 °C) | pump bench, schematic, 20 seeds |
-| sampler offset, untrimmed | ≤ 10 ps | 2.2 ps at tt | sampler bench, schematic, 20 seeds, run outside CI |
-| lock at 4.0 GHz, tt | ≤ 20 ps | not measured | loop bench, schematic: does not finish (pending) |
+| sampler offset, untrimmed | ≤ 10 ps | 0.73 ps at tt, 1.14 ps worst (ss) | sampler bench, schematic, 20 seeds |
+| bb and psign over ±T | none wrong | none wrong at tt, ss and ff | sampler bench, schematic, nominal devices |
+| divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | DIVIDER_FIGURE | divider bench, schematic |
+LOOP_ROWS
 | loop model rows, jitter | see limits | not built | model bench (pending) |
 
 The ring bench figures feed `iunit` from an ideal source that follows the bias's law (20 µA × vdd/0.7 / res_scale);
-the bias itself is not yet in that bench.
+the bias itself is not yet in that bench. Random jitter is not given anywhere yet: the loop run's devices are
+silent, and the estimate from the ISF and .noise comes with the model bench.
 
 ## Status
 
-- Blocks: all ten leaf blocks are first cuts in `cells/`, joined by `cells/phorvel_pll.sp`.
+- Blocks: all ten leaf blocks are in `cells/`, joined by `cells/phorvel_pll.sp`. The PFD (30 transistors), the
+  sampler (36) and the divider (DIVIDER_COUNT) are hand-written, and the logic's outputs and the reference reach the
+  blocks through 1 kOhm with 20 ps edges.
 - Logic: the integral path (`phorvel_integ`), the register block (`phorvel_regs`) and the top (`phorvel_ctrl`)
   are in `rtl/`. The sequencer, band search and lock detector are not built.
-- Loop on transistors: the loop bench (`python3 -m phorvel.loop`) presets band and code from a run of the held
-  PLL with the same mismatch sample, places a 60 ps phase step at the release and runs 800 ns. At present one
-  nanosecond of the whole PLL costs minutes of CPU, mostly in the kit cells' extracted parasitic networks, so the
-  run times out. `doc/failures.md` has the measurements.
+- Loop on transistors (`python3 -m phorvel.loop`, run by `make lock` at tt): one start-up of the bias; one
+  transient of the core (bias, pump, RC node, band bank, DAC, ring and buffer, under the PLL's instance names so
+  the same mismatch sample applies) that steps band and code and gives the preset; then one run of the whole PLL
+  from the settled bias. pfd_en rises on reference edge 12 and restarts the divider, the code is preset 2 LSB above
+  the interpolated one, every reference edge from 100 cycles after the release on moves 60 ps late, and the run
+  ends 170 cycles after the release. The bench prints the gear at the step, the 40-cycle step table, its
+  projection, wall time and accepted points, and the figures over the last 50 cycles. At ss and ff a run projected
+  past 50 minutes stops, because those corners then take the specification's two-run form, which is not built.
 - A behavioural loop (`make loop-behavioural`, behavioural blocks with the real logic co-simulated) locks at
-  N = 16 from a preset 2 LSB off with a 60 ps start error. It is no sign-off bench.
+  N = 16 from a preset 2 LSB off. It is no sign-off bench.
 - Everything not met or not built is listed in `signoff/pending`.
 
 ## Getting started
@@ -67,7 +76,7 @@ make check    # the tests, then signoff run on signoff/phorvel.toml
 ```
 
 Both install the Python packages they need (numpy, scipy, matplotlib, pytest) first. CI runs `.ci/run`, which
-calls `make check`.
+calls `make check`. `make lock` takes LOCK_MINUTES on this machine, against the 30 minutes aimed at.
 
 ## Layout of the repository
 

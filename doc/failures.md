@@ -42,13 +42,26 @@ Each entry gives what failed, its cause and the fix. Entries are in the order th
 ## Sampler
 
 - **Kit cells driven from ideal sources stall trap at ff.** The bench's stimulus inverters were kit cells fed straight from sources. Fix: plain transistor inverters.
-- **Sign sweep at tt stops.** With the plain inverters, the +-T sign sweep at tt aborts 66 ns in with 'timestep too small' at the inverter that drives the kit flops' clock pins. Open and listed. The offset search before it ran to its end.
-- **psign wrong near +T.** psign reads 0 with fb more than 3.5 ns late at ss (3.75 ns at ff). Open and listed.
+- **Sign sweep at tt stops.** With the plain inverters, the +-T sign sweep at tt aborted 66 ns in with 'timestep too small' at the inverter that drives the kit flops' clock pins. The hand-written sampler's sweep still aborted at ff with 5 ps steps, on the stimulus inverter's node, whatever the options (a 1 kOhm input resistor, cshunt, gear, trtol, xmu, extra capacitance). Fix: 2 ps steps in the sweep.
+- **psign wrong near +T.** psign read 0 with fb more than 3.5 ns late at ss (3.75 ns at ff) with the kit flops. Fixed by the hand-written sampler, whose psign is an arbiter on up and dn; the sweep now reads no wrong sign at tt, ss or ff.
 
 ## Divider and PFD
 
 - **TSPC charge sharing at ss, 125 C, 0.9 GHz.** Charge sharing lifted the latch's input node to 0.2 V while the clock was high, the precharged node leaked away and the divider miscounted. Fix, run outside CI and not yet committed: the clock PMOS sits next to the input node.
 - **Mixed modulus in the first cycle.** Registering n on m0's falling edge mixed two moduli. Fix: n is registered on m0's rising edge and cell 3 is held in reset while n4 is low.
-- **Sampler setup offset.** bb flipped at +7.3 ps. Fix: a 28-fin trim on fb's internal buffer.
+- **Sampler setup offset.** bb flipped at +7.3 ps. Fix at the time: a 28-fin trim on fb's internal buffer. The hand-written sampler below replaced it.
 - **Sampler flop hysteresis.** The threshold after a 0 lies about 1.5 ps later than after a 1, so plain bisection wandered. Fix: each trial follows a cycle that sets bb, and the even point is midway between the two thresholds.
 - **Kit flops and Newton.** With the default abstol, kit flops took 12 to 18 iterations a step in the block decks; `abstol=1e-9 vntol=1e-5` with KLU brought it to about 3. Not yet tried in the loop decks.
+
+## Loop without kit cells
+
+- **Core sweep drifting for 30 ns.** The first preset sweep started from `uic` with the bias nodes set by `.ic`, and every frequency drifted by up to 10 % over 30 ns. Cause: with `uic` the devices' internal drain and source nodes start at zero, and the first step knocked the bias off its state (vbp reached 1.08 V), from which it takes about 100 ns to return. Fix: the core and loop runs start from an operating point solved with the settled bias held by `.ic`, with no `uic`. Only the bias start itself runs from zero.
+- **Whole-PLL operating point did not converge.** With the bias held, gmin and source stepping still failed on the sampler's capture latches, the divider's storage nodes and the logic pins, which the bridges hold at vdd/2 until the logic has run. Fix: a 3 ns run of the PFD, sampler and divider alone, held by pfd_en low, gives a consistent state, and the loop run's `.ic` holds every node of those blocks and every logic pin at its value after reset.
+
+## PFD and sampler without kit cells
+
+- **psign stuck at 0.** Its arbiter was first wired to upb and dnb, which are not sampler ports. Fix: up and dn.
+- **Incomplete PFD reset at ss.** Without keepers the reset let go with upn and dnn near 0.5 V, and a ref edge at the end of the reset fired up 2 ns late. Fix: weak keepers on upn and dnn.
+- **Sampler offset of 0.6 ps with nominal devices.** The bench loaded ref and fb unequally. Fix: 1 fF on both.
+- **PFD reset pulse above 50 ps at ss.** The reset pulse is a gate delay whose ss to ff ratio came out near 1.85 in every sizing tried, wider than the 30 to 50 ps window's 1.67. It is sized so that ff stays at 31 ps, which leaves 57 to 61 ps at ss. Open and listed.
+

@@ -44,24 +44,26 @@ The accumulator has 9 integer and 10 fraction bits and saturates at 0 and 511 + 
 
 The DAC code is the integer part plus the carry of a first-order sigma-delta on the 10-bit fraction, clipped to 511. Its mean over 1024 cycles equals the accumulator exactly. The code is registered, so it changes just after ref's rising edge.
 
-bb and psign change just after fb's rising edge, which in lock sits near ref's rising edge. They are therefore captured on ref's falling edge and used on the next rising edge. Note that the capture flops and pfd_en's flop are clocked on the falling edge, so the paths from them are half-cycle paths (2 ns).
+bb and psign change just after fb's rising edge, which in lock sits near ref's rising edge. They are therefore captured on ref's falling edge and used on the next rising edge. Note that the capture flops are clocked on the falling edge, so the paths from them are half-cycle paths (2 ns).
 
 ## Override, hold and release
 
 A CODE write with override presets the accumulator to the written code plus half an LSB, clears the sigma-delta and sets the DAC to the code at once. An override preset starts at the first gear (2^-2) with bb, because a start at 2^-10 would not let a short loop run show the integral path settling. Once running, the DAC dithers around code + 0.5 until the loop moves it.
 
-pfd_en is enable, override and not hold, retimed on ref's falling edge, so the PFD is never enabled next to a ref or fb edge. buf_en follows pfd_en, because override has no lock detection. The accumulator and sigma-delta run only while pfd_en is high. Hold therefore opens the loop: the PFD is disabled and the ring runs at the held code. bias_en is CTRL.enable.
+pfd_en is enable, override and not hold, retimed on ref's rising edge. pfd_en also enables the divider, which restarts on its rise, so the first fb edge lands near the next ref edge and the phase at release is bounded. The PFD ignores the ref edge that raises pfd_en, because that edge comes before the enable. buf_en follows pfd_en, because override has no lock detection. The accumulator and sigma-delta run from one cycle after pfd_en's rise, once the sampler has decided on the restarted fb. Hold therefore opens the loop: the PFD is disabled and the ring runs at the held code. bias_en is CTRL.enable.
 
 The override start-up is:
 
 1. write NDIV and GAIN,
 2. write CTRL with enable, override and hold,
 3. write BAND, then CODE (the DAC takes the code at the write),
-4. after the settling wanted, write CTRL with enable and override. pfd_en rises at the next falling edge of ref, and the integral path takes its first step at the rising edge after that.
+4. after the settling wanted, write CTRL with enable and override. pfd_en rises on the ref edge after the one that takes the write, and the integral path takes its first step two edges later.
 
 ## Co-simulation
 
-benches/loop_logic.sv wraps phorvel_ctrl for ngspice's d_cosim with Icarus (ivlng). It resets the logic for four ref cycles and then makes the override writes above, set by the defines NDIV, PRESET_BAND, PRESET_CODE, GAIN, HOLD_CYCLES and NO_RELEASE. The flag released rises at the edge that takes the release write. phorvel.cosim.build_logic compiles it into phorvel_logic.vvp, which ngspice loads from its working directory.
+benches/loop_logic.sv wraps phorvel_ctrl for ngspice's d_cosim with Icarus (ivlng). It resets the logic until the first falling edge of ref, writes CTRL, BAND, CODE and NDIV, and times the release write so that pfd_en rises on reference edge RELEASE_EDGE (counted from 0). The defines NDIV, PRESET_BAND, PRESET_CODE, RELEASE_EDGE and NO_RELEASE set it. The flag released rises with pfd_en. bias_en is driven high from the start, because the loop bench starts from a settled bias. On every rising edge of ref it writes a row of logic_trace.txt (edge, phase, shift in force, DAC code), from which the loop bench reads the gear and the code.
+
+ref reaches the logic as unknown and steps to 0 at time 0, which Icarus takes as a falling edge. The reset therefore ends on the first falling edge after a rising one. phorvel.cosim.build_logic compiles it into phorvel_logic.vvp, which ngspice loads from its working directory.
 
 d_cosim maps element k of each vector to the k-th bit from the left of the Verilog port, so both ports are declared [0:n].
 
@@ -73,16 +75,16 @@ d_cosim maps element k of each vector to the k-th bit from the left of the Veril
 | 3 | psign | 18, 19, 20 | pfd_en, buf_en, bias_en |
 | | | 21 | released |
 
-The subcircuit phorvel_logic_cosim in benches/phorvel_logic_cosim.sp adds the bridges: adc_bridge at vdd/2 with 1 ps delays, d_cosim with a 1 ps output delay, and dac_bridge to 0 and vdd with 10 ps edges. An output therefore moves about 7 ps after the ref edge that causes it (1 ps in, 1 ps out, half the edge). A run can hold one instance and one analysis, because the Icarus shim runs a single VVP simulation a process.
+The subcircuit phorvel_logic_cosim in benches/phorvel_logic_cosim.sp adds the bridges: adc_bridge at vdd/2 with 1 ps delays, d_cosim with a 30 ps output delay, and dac_bridge to 0 and vdd with 20 ps edges, driving each block's input through 1 kOhm. An output therefore moves about 41 ps after the ref edge that causes it (1 ps in, 30 ps in the logic, half the 20 ps edge). A run can hold one instance and one analysis, because the Icarus shim runs a single VVP simulation a process.
 
 ## Behavioural loop
 
-benches/loop_behavioural.sp closes the loop at N = 16 around the co-simulated logic with behavioural models of the ring, divider, PFD, pump, RC node and sampler, using the plan's gains. `python3 -m phorvel.behavioural --plot` builds the logic, presets band 9 two LSB below the exact code (312.20), and sets the ring's starting phase so that fb is 60 ps late at the first ref edge after release. It runs 800 ns at 5 ps steps.
+benches/loop_behavioural.sp closes the loop at N = 16 around the co-simulated logic with behavioural models of the ring, divider, PFD, pump, RC node and sampler, using the plan's gains. `python3 -m phorvel.behavioural --plot` builds the logic, presets band 9 two LSB below the exact code (312.20), releases on reference edge 26, and sets the ring's starting phase so that fb is 60 ps late at the first ref edge after release. It runs 800 ns at 5 ps steps.
 
 | figure (tt, behavioural) | value |
 |---|---|
-| fb delay at the first edge after release | 60.0 ps |
-| first cycle after which the phase error stays within 5 ps | 59 |
-| phase error over the last 50 cycles (mean, rms, peak) | 0.33 ps, 0.66 ps, 1.39 ps |
+| fb delay at the first edge after release | 57.6 ps (aimed at 60 ps; the behavioural divider does not restart on pfd_en) |
+| first cycle after which the phase error stays within 5 ps | 87 |
+| phase error over the last 50 cycles (mean, rms, peak) | 0.39 ps, 0.69 ps, 1.47 ps |
 | mean code over the last 50 cycles | 312.18 (exact 312.20) |
-| wall time | 17 s |
+| wall time | 33 s, with the machine shared by other runs |
