@@ -11,7 +11,7 @@
 `define PRESET_CODE 256
 `endif
 `ifndef RELEASE_EDGE
-`define RELEASE_EDGE 12
+`define RELEASE_EDGE 10
 `endif
 
 // d_cosim maps element k of each vector to the k-th bit from the left, so both vectors count up from 0
@@ -126,7 +126,8 @@ module loop_logic (
         write(CTRL, ENABLE | OVERRIDE | HOLD);
         write(BAND, `PRESET_BAND);
         write(CODE, `PRESET_CODE);
-        write(NDIV, `NDIV);
+        if (`NDIV != 16)                // NDIV resets to 16
+            write(NDIV, `NDIV);
 
 `ifndef NO_RELEASE
         // The release is taken on edge RELEASE_EDGE - 1, so pfd_en rises on edge RELEASE_EDGE.

@@ -2,6 +2,8 @@
 
 * Every latch input is switched by a clock PMOS next to its node, and every NMOS stack has its static or
 * slower input next to the node, so no stack node shares charge into a latch while its clock is high.
+* Storage is dynamic while the chain runs, with rvt on every device that leaks into a stored node; while
+* en is low every stored node is driven.
 * n3 is not used: it is 0 from N = 8 to 16.
 
 * CELL 0 STATE FLOP (TSPC)
@@ -33,8 +35,8 @@ Nm0_nq m0_a q0 m0_s vss nmos_rvt l=20n nfin=2 $ NAND of q0 and m1
 Nm0_nm m0_s m1 vss vss nmos_rvt l=20n nfin=2 $ NAND of q0 and m1
 Nm0_ne m0_a enb vss vss nmos_rvt l=20n nfin=1 $ hold only
 Nm0_pp m0_b in vdd vdd pmos_rvt l=20n nfin=2 $ precharge
-Nm0_ev m0_b m0_a m0_f vss nmos_rvt l=20n nfin=4 $ evaluate, faster than the output stage so m0b barely dips
-Nm0_ft m0_f in vss vss nmos_rvt l=20n nfin=4 $ evaluate foot, not shared, so no charge is left on it
+Nm0_ev m0_b m0_a m0_f vss nmos_rvt l=20n nfin=4 $ evaluate, wider than the output stage to keep m0b's dip short
+Nm0_ft m0_f in vss vss nmos_rvt l=20n nfin=4 $ evaluate foot of its own, so q0's evaluation does not slow m0b's
 Nm0_po m0b m0_b vdd vdd pmos_rvt l=20n nfin=2 $ output
 Nm0_nc m0b in m0_w vss nmos_rvt l=20n nfin=3 $ fb's rising edge, clock next to m0b
 Nm0_no m0_w m0_b vss vss nmos_rvt l=20n nfin=3 $ fb's rising edge
@@ -80,7 +82,7 @@ Nm1_pp m1_b q0 vdd vdd pmos_rvt l=20n nfin=1 $ precharge
 Nm1_ev m1_b m1_a f1 vss nmos_rvt l=20n nfin=2 $ evaluate
 Nf1 f1 q0 vss vss nmos_rvt l=20n nfin=3 $ evaluate foot shared by both flops of cell 1
 Nm1_po m1b m1_b vdd vdd pmos_rvt l=20n nfin=1 $ output
-Nm1_nc m1b q0 m1_w vss nmos_rvt l=20n nfin=1 $ output, weaker than the evaluate so m1b barely dips
+Nm1_nc m1b q0 m1_w vss nmos_rvt l=20n nfin=1 $ output, smaller than the evaluate to keep m1b's dip short
 Nm1_no m1_w m1_b vss vss nmos_rvt l=20n nfin=1 $ output
 Nm1_rs m1b enb vss vss nmos_rvt l=20n nfin=1 $ reset to m1 high while en is low
 Nm1_ip m1 m1b vdd vdd pmos_rvt l=20n nfin=1 $ m1 for cell 0 and the swallow

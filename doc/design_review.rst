@@ -23,11 +23,11 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - serious
      - During the band sweep a live PFD and pump pull each band 6 to 10 % onto the target, so all bands read the
        same count and the table picks the wrong band.
-     - The PFD has an ``en`` input that holds both flops in reset. ``pfd_en`` comes from the logic through a kit
-       buffer and is low through the settle and the sweep.
+     - The PFD has an ``en`` input that holds both flops in reset. ``pfd_en`` comes from the logic through
+       1 kOhm and is low through the settle and the sweep.
      - Logic-bench case with bands at ±6 % and ±12 % of the target; transistor run of ring, divider, PFD, pump
        and RC node counting with ``en`` held and released.
-     - no (the PFD's ``en`` is built and used by the loop run; the band sweep is not built)
+     - no (the PFD's ``en`` is built, and the loop run releases through it; the band sweep is not built)
    * - R2
      - serious
      - A tracking gain of 1/16 LSB a cycle gives 4 to 8 dB of peaking, and an integer-only DAC dithers a whole LSB
@@ -43,7 +43,8 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        sign, and the code runs away.
      - A second flop (``psign``) samples UP on DN's rising edge and gives the sign over ±T in acquisition.
      - Model case at ss starting 250 LSB above and below the target; sampler bench sweeping the offset over ±T.
-     - partly (the sampler bench prints where bb and psign change; the model is not built)
+     - partly (the sampler bench sweeps ±T at every corner and row sampler_signs counts wrong decisions; the
+       model is not built)
    * - R4
      - serious
      - Current-setting pairs of 400 fins at g_m/I of 20 to 26 /V give a worst UP/DN mismatch near 9 to 12 % in
@@ -81,8 +82,8 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - serious
      - The loop run cannot afford the sequencer's settle and sweep, and a preset from the nominal model leaves a
        mismatched ring 20 LSB off.
-     - After reset the bench writes BAND and CODE with override; the code comes from a run of the whole held
-       loop with the same mismatch seed at the corner, interpolated to 4.0 GHz.
+     - After reset the bench writes BAND and CODE with override; the code comes from one transient of the core
+       with the same mismatch sample at the corner, interpolated to 4.0 GHz (changed by Q2).
      - Loop bench, which prints the preset, interpolated and settled codes.
      - yes (loop bench)
    * - R9
@@ -101,8 +102,8 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - minor
      - At ff the top band gives fb near 1 GHz at N = 8, above the flow's planned clock.
      - fb is constrained at 1.0 GHz in the flow, and the sweep stops one band past 4.0 GHz.
-     - Flow run with fb at 1.0 GHz; divider bench from 0.9 to 5 GHz at every corner.
-     - no (flow not built; the divider was run at 0.9 to 5 GHz at tt, ss and ff outside sign-off)
+     - Flow run with fb at 1.0 GHz; divider bench from 0.9 to 6.5 GHz at every corner.
+     - partly (the divider bench runs in sign-off; the flow is not built)
    * - R12
      - minor
      - NDIV written 12, 13, 14 within 0.5 µs stores the N = 13 entry mid-slew.
@@ -118,9 +119,11 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
    * - R14
      - minor
      - Dynamic TSPC nodes in the divider's slow stages lose charge to hot leakage.
-     - Static flops wherever the divider's clock is under 1 GHz.
-     - Divider bench at 0.9 GHz input, ss and ff at 125 °C.
-     - no (run outside sign-off only)
+     - Static flops wherever the divider's clock is under 1 GHz. Not built as planned: the hand-written divider
+       keeps dynamic storage on rvt devices while it runs and drives every stored node while held, because
+       keepers and the exact-N restart did not fit in 100 transistors (listed as divider-static-storage).
+     - Divider bench from 0.9 to 6.5 GHz at every corner and both temperature ends (row divider_count).
+     - yes (divider bench)
    * - S1
      - serious
      - Bias current noise is mirrored straight into the ring current; with a 40 µA reference branch it alone gives
@@ -174,7 +177,8 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - No kit cell in any block or loop deck. The PFD, sampler and divider are hand-written; logic outputs and the
        reference drive the blocks through 1 kOhm with 20 ps edges; the whole PLL stays under 350 transistors.
      - Loop bench at tt, printing its wall time and accepted points.
-     - LOOP_Q1
+     - yes (loop bench; at tt the run took 46 minutes for 155,000 accepted points, with other runs sharing the
+       machine)
    * - Q2
      - serious
      - Seven whole-PLL preset runs with 100 ns of bias start-up each, and a held first pass, come before the
@@ -183,7 +187,7 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        the PLL's instance names; the loop is one whole-PLL run from the settled bias, released on a fixed
        reference edge with the divider restarted on it, and a 60 ps reference step from lock.
      - Loop bench (prints the core points, the release phase and the step table).
-     - LOOP_Q2
+     - yes (loop bench)
    * - Q3
      - serious
      - Bias noise sets the jitter: 16 ps rms from iunit alone against 5 ps for the whole loop.
@@ -204,13 +208,13 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - Hand-written flops replace the kit's; a divider bench over 0.9 to 6.5 GHz; a symmetric sampler with no skew
        device and a sign sweep over ±T at every corner.
      - Divider bench (row divider_count); sampler bench (offset and sign_errors) at every corner.
-     - DIVIDER_Q5
+     - yes (divider bench and sampler bench at tt, ss and ff)
    * - Q6
      - minor
      - ``make lock`` cannot finish.
      - Q1 and Q2; ``make lock`` prints its table and writes the lock-transient plot within 30 minutes.
      - ``make lock`` at tt.
-     - LOCK_Q6
+     - no (48 minutes at tt with other runs sharing the machine; listed as make-lock-time)
    * - Q7
      - minor
      - The ring's stages are at minimum length, and flicker noise sets a ring's close-in noise.
@@ -225,7 +229,7 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        the bench refuses a faster one; the hold window starts at least 15 cycles after the step; the run is
        170 reference cycles from the release.
      - Loop bench (prints the gear at the step and the edge of each gear change).
-     - LOOP_Q8
+     - yes (loop bench; the step came in gear 2^-6 at tt and ss)
    * - Q9
      - serious
      - integral_settles measures the pump's net charge, not the integral path: the pump's 1.3 fC a cycle moves the
@@ -254,4 +258,5 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        slice at ss first; the bench allows 60 minutes against a 30-minute target; a corner projected past
        50 minutes takes the specification's two-run form while tt keeps the full run.
      - Loop bench cost slice at ss and ff, and its wall time and accepted points at every corner.
-     - LOOP_Q12
+     - yes (the cost a point was measured on slices at tt and ss before the run was settled; the bench
+       projects each corner's run 30 cycles after the release)

@@ -95,6 +95,7 @@ def deck(corner, ghz, stem, max_step_ps=MAX_STEPS_PS[0]):
         "Ndrv_p in clk_gate vdd_drv vdd_drv pmos_lvt l=20n nfin=8",
         "Ndrv_n in clk_gate 0 0 nmos_lvt l=20n nfin=4",
         "Cw_in in 0 {1f*wire_scale}",
+        "* output buffer's input gate",
         "Nbuf_p buf_x in vdd_drv vdd_drv pmos_rvt l=20n nfin=2",
         "Nbuf_n buf_x in 0 0 nmos_rvt l=20n nfin=3",
         "Cbuf_x buf_x 0 {0.15f*wire_scale}",
@@ -225,8 +226,8 @@ def run_frequency(corner, ghz):
             spice.run(text, corner.folder, stem)
             break
         except spice.SimulationError as error:
-            last = attempt == len(MAX_STEPS_PS) - 1
-            if last or "timestep too small" not in str(error).lower():
+            log = (corner.folder / f"{stem}.log").read_text(errors="replace")
+            if attempt == len(MAX_STEPS_PS) - 1 or "timestep too small" not in log.lower():
                 raise SystemExit(f"{stem}: {error}")
             print(f"{stem}: time step too small at {max_step_ps:g} ps, rerun at {MAX_STEPS_PS[attempt + 1]:g} ps")
     try:
@@ -241,8 +242,8 @@ def main():
     corner = spice.corner_from_env()
     corner.folder.mkdir(parents=True, exist_ok=True)
 
-    print(f"corner {corner.name}, {corner.vdd:.3f} V, {corner.temp:g} C: input cycles per fb period "
-          f"(the restart's first), designed restart {restart_count(16)} at N = 16 and N at every N")
+    print(f"corner {corner.name}, {corner.vdd:.3f} V, {corner.temp:g} C: input cycles per fb period, the first "
+          f"from en's rise, designed {restart_count(16)} for the first at N = 16 and N for every other")
     print(" GHz    N   counts        wrong   fb delay ps")
     total = 0
     key = power = None

@@ -25,11 +25,11 @@ SOURCE_OHMS = 1000
 MISMATCH_SEED = 11  # one fixed mismatch sample for every run of this bench
 
 # RUN PLAN, in reference cycles
-RELEASE_EDGE = 12  # reference edge on which pfd_en rises and the divider restarts
+RELEASE_EDGE = 10  # reference edge on which pfd_en rises and the divider restarts
 STEP_AFTER = 100  # cycles from the release to the first late reference edge
 STEP_PS = 60.0
 TABLE_CYCLES = 40
-RUN_CYCLES = 170  # from the release to the end of the run
+RUN_CYCLES = 165  # from the release to the end of the run; the hold window starts 15 cycles after the step
 WINDOW_CYCLES = 50
 SLOWEST_STEP_GEAR = 6  # the step must come in gear 2^-6 or slower
 PRESET_OFFSET = 2  # LSB the preset is put above the interpolated code, for the integral path to remove
@@ -41,8 +41,8 @@ PROJECT_CYCLES = 30  # cycles after the release on which the projection is made
 # PRESET SWEEP
 BIAS_NS = 150.0  # the bias starts within 95 ns of en at ss
 BIAS_STEP_PS = 50.0
-PRESET_BANDS = range(6, 13)
-PRESET_CODES = (64, 160, 256, 352, 448)
+PRESET_BANDS = range(7, 13)
+PRESET_CODES = (96, 192, 288, 384)
 PRESET_SETTLE_NS = 0.5  # after a code step
 PRESET_BAND_SETTLE_NS = 1.5  # after a band step, which moves the DAC's reference too
 PRESET_MEASURE_NS = 2.4

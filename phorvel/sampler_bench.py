@@ -97,7 +97,7 @@ def deck(corner, ref_edges, fb_edges, en_points, high_ps, stop_ps, step, measure
         "* phorvel sampler bench",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        ".options method=trap klu abstol=1e-9 vntol=1e-5",
+        spice.TRANSIENT_OPTIONS,
         definitions,
         "",
         "* SOURCES",

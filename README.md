@@ -24,7 +24,7 @@ SPICE on the kit's BSIM-CMG devices, and the logic is co-simulated with ngspice 
 
 ## Results
 
-Every block is hand-written transistors on the kit's BSIM-CMG devices, with no kit cell anywhere: 313
+Every block is hand-written transistors on the kit's BSIM-CMG devices, with no kit cell anywhere: 316
 transistors in the whole PLL. Figures below are from the schematic, with no layout. The table of record is
 `signoff run`'s own report in `build/signoff/phorvel/`.
 
@@ -37,8 +37,13 @@ transistors in the whole PLL. Figures below are from the schematic, with no layo
 | pump UP/DN mismatch, untrimmed | ≤ 5 % | 3.10 % at tt (125 °C), 3.25 % worst (ss, 125 °C) | pump bench, schematic, 20 seeds |
 | sampler offset, untrimmed | ≤ 10 ps | 0.73 ps at tt, 1.14 ps worst (ss) | sampler bench, schematic, 20 seeds |
 | bb and psign over ±T | none wrong | none wrong at tt, ss and ff | sampler bench, schematic, nominal devices |
-| divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | DIVIDER_FIGURE | divider bench, schematic |
-LOOP_ROWS
+| divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends | divider bench, schematic |
+| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 1.60 ps at tt; 12.9 ps at ss | loop bench, schematic (tt: `signoff sim` loop run; ss: the same bench run outside sign-off) |
+| output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss | loop bench, schematic |
+| static phase error, one mismatch sample | ≤ 10 ps | 0.83 ps at tt; 11.4 ps at ss (missed) | loop bench, schematic |
+| reference spur | ≤ -30 dBc | -53.4 dBc at tt; -49.3 dBc at ss | loop bench, schematic |
+| power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 0.79 mW (ring 0.57, bias 0.07, buffer 0.06, pump 0.04) | loop bench, schematic |
+| analog area, from fins and passives | reported | 2,435 µm² | loop bench, estimate with no layout |
 | loop model rows, jitter | see limits | not built | model bench (pending) |
 
 The ring bench figures feed `iunit` from an ideal source that follows the bias's law (20 µA × vdd/0.7 / res_scale);
@@ -48,7 +53,7 @@ silent, and the estimate from the ISF and .noise comes with the model bench.
 ## Status
 
 - Blocks: all ten leaf blocks are in `cells/`, joined by `cells/phorvel_pll.sp`. The PFD (30 transistors), the
-  sampler (36) and the divider (DIVIDER_COUNT) are hand-written, and the logic's outputs and the reference reach the
+  sampler (36) and the divider (96) are hand-written, and the logic's outputs and the reference reach the
   blocks through 1 kOhm with 20 ps edges.
 - Logic: the integral path (`phorvel_integ`), the register block (`phorvel_regs`) and the top (`phorvel_ctrl`)
   are in `rtl/`. The sequencer, band search and lock detector are not built.
@@ -76,7 +81,8 @@ make check    # the tests, then signoff run on signoff/phorvel.toml
 ```
 
 Both install the Python packages they need (numpy, scipy, matplotlib, pytest) first. CI runs `.ci/run`, which
-calls `make check`. `make lock` takes LOCK_MINUTES on this machine, against the 30 minutes aimed at.
+calls `make check`. `make lock` took 48 minutes here (46 for the loop run, 155,000 accepted points at 3.8 Newton
+iterations a point) while other runs shared the machine, against the 30 minutes aimed at.
 
 ## Layout of the repository
 

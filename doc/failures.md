@@ -47,8 +47,8 @@ Each entry gives what failed, its cause and the fix. Entries are in the order th
 
 ## Divider and PFD
 
-- **TSPC charge sharing at ss, 125 C, 0.9 GHz.** Charge sharing lifted the latch's input node to 0.2 V while the clock was high, the precharged node leaked away and the divider miscounted. Fix, run outside CI and not yet committed: the clock PMOS sits next to the input node.
-- **Mixed modulus in the first cycle.** Registering n on m0's falling edge mixed two moduli. Fix: n is registered on m0's rising edge and cell 3 is held in reset while n4 is low.
+- **TSPC charge sharing at ss, 125 C, 0.9 GHz.** Charge sharing lifted the latch's input node to 0.2 V while the clock was high, the precharged node leaked away and the divider miscounted. Fix: the clock PMOS sits next to the input node. The hand-written divider keeps that order.
+- **Mixed modulus in the first cycle.** Registering n on m0's falling edge mixed two moduli. Fix at the time: n registered on m0's rising edge. The hand-written divider has no modulus register, and a change of N mid-run gives one period of mixed length (twelve changes at tt, 4 GHz, never locked it up).
 - **Sampler setup offset.** bb flipped at +7.3 ps. Fix at the time: a 28-fin trim on fb's internal buffer. The hand-written sampler below replaced it.
 - **Sampler flop hysteresis.** The threshold after a 0 lies about 1.5 ps later than after a 1, so plain bisection wandered. Fix: each trial follows a cycle that sets bb, and the even point is midway between the two thresholds.
 - **Kit flops and Newton.** With the default abstol, kit flops took 12 to 18 iterations a step in the block decks; `abstol=1e-9 vntol=1e-5` with KLU brought it to about 3. Not yet tried in the loop decks.
@@ -64,4 +64,16 @@ Each entry gives what failed, its cause and the fix. Entries are in the order th
 - **Incomplete PFD reset at ss.** Without keepers the reset let go with upn and dnn near 0.5 V, and a ref edge at the end of the reset fired up 2 ns late. Fix: weak keepers on upn and dnn.
 - **Sampler offset of 0.6 ps with nominal devices.** The bench loaded ref and fb unequally. Fix: 1 fF on both.
 - **PFD reset pulse above 50 ps at ss.** The reset pulse is a gate delay whose ss to ff ratio came out near 1.85 in every sizing tried, wider than the 30 to 50 ps window's 1.67. It is sized so that ff stays at 31 ps, which leaves 57 to 61 ps at ss. Open and listed.
+
+## Divider without kit cells
+
+- **First period N - n0 after the restart.** Releasing the held chain let fb rise early. Fix: while en is low the chain is held in the state it has just after an fb edge, and a small latch (gb) keeps fb low, so the first period is N at every N.
+- **fb jumped 230 mV when en fell.** gb was still being set when m0b dropped. Fix: gb's set device is stronger than its weak clear.
+- **m0b dipped on every input edge.** The two flops of cell 0 shared their evaluate foot. Fix: a foot for each, a wider evaluate and a smaller output stage.
+- **'Timestep too small' at a 5 ps maximum step, mainly at ff.** The divider bench stopped at the clock gate of cell 0's end-of-cycle flop. The solver, integration method, tolerances, gmin, rshunt and the stimulus made no difference; stopping the clock into that flop did. Open: the bench reruns a transient at 3 ps, then 1.5 ps, when ngspice stops this way, and measures only a run that finished.
+
+## Co-simulation in the loop
+
+- **'Timestep too small' next to a ref edge in lock.** The first whole-PLL run at tt stopped at 446 ns, 111 cycles in, with the phase error at 0.3 ps; a run with trap damped by xmu = 0.4 stopped at 234 ns. d_cosim cannot abandon a time step: when the logic's output comes more than its delay (then 1 ps) after the last time point, it forces a breakpoint a third of that delay after the input, and ngspice could not take the step there. Fix: a 30 ps output delay, longer than the 5 ps maximum step, so every output is taken directly.
+- **Logic held in reset in the co-simulation.** ref reaches the logic as unknown and steps to 0 at time 0, which Icarus counts as a falling edge; the reset, ended on the first falling edge, was then undone by its own non-blocking assignment. Fix: the reset ends on the first falling edge after a rising one.
 
