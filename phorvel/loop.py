@@ -307,7 +307,10 @@ def loop_deck(corner, cells, top, start, stop, name):
     body = " ".join(f"{moment * 1e9:.6f}n {level * corner.vdd:.4f}"
                     for moment, level in reference_pwl(stop, RELEASE_EDGE + STEP_AFTER, STEP_PS * 1e-12))
     lines += [f"Vref refsrc 0 PWL({body})", f"Rref refsrc ref {SOURCE_OHMS}"]
-    lines.append("Xlogic ref fb bb psign " + " ".join(LOGIC_PINS) + " released vdd_logic 0 phorvel_logic_cosim")
+    # d_cosim is irreversible, so ngspice must end a time step at every event on its inputs, and in lock the
+    # events of ref and fb, and of bb and psign, come within femtoseconds of each other. The logic reads neither
+    # fb nor psign in an override run (psign only in acquisition), so both inputs are held low here.
+    lines.append("Xlogic ref 0 bb 0 " + " ".join(LOGIC_PINS) + " released vdd_logic 0 phorvel_logic_cosim")
     lines.append(f"Vs_logic vdd_logic 0 {corner.vdd:.4f}")
     lines += initial_conditions(start)
     saves = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vprop)", "v(pfd_en)", "v(bb)", "v(psign)"]

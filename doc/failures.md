@@ -75,5 +75,6 @@ Each entry gives what failed, its cause and the fix. Entries are in the order th
 ## Co-simulation in the loop
 
 - **'Timestep too small' next to a ref edge in lock.** The first whole-PLL run at tt stopped at 446 ns, 111 cycles in, with the phase error at 0.3 ps; a run with trap damped by xmu = 0.4 stopped at 234 ns. d_cosim cannot abandon a time step: when the logic's output comes more than its delay (then 1 ps) after the last time point, it forces a breakpoint a third of that delay after the input, and ngspice could not take the step there. Fix: a 30 ps output delay, longer than the 5 ps maximum step, so every output is taken directly.
+- **'Timestep too small' next to a ref edge in lock, again.** With the 30 ps delay one run at tt and one at ss finished, but the sign-off run at tt stopped at 546 ns, 126 cycles after the release. Two of the three stops came as ref and fb crossed the bridges' threshold within the same time step, and one about 60 ps later, when bb and psign change. d_cosim is irreversible, so ngspice ends a time step at every event on its inputs. Fix tried: the logic's fb and psign inputs, which it does not read in an override run, are held low in the loop deck, so its input events are ref's and bb's alone, at least 20 ps apart.
 - **Logic held in reset in the co-simulation.** ref reaches the logic as unknown and steps to 0 at time 0, which Icarus counts as a falling edge; the reset, ended on the first falling edge, was then undone by its own non-blocking assignment. Fix: the reset ends on the first falling edge after a rising one.
 

@@ -75,7 +75,7 @@ d_cosim maps element k of each vector to the k-th bit from the left of the Veril
 | 3 | psign | 18, 19, 20 | pfd_en, buf_en, bias_en |
 | | | 21 | released |
 
-The subcircuit phorvel_logic_cosim in benches/phorvel_logic_cosim.sp adds the bridges: adc_bridge at vdd/2 with 1 ps delays, d_cosim with a 30 ps output delay, and dac_bridge to 0 and vdd with 20 ps edges, driving each block's input through 1 kOhm. An output therefore moves about 41 ps after the ref edge that causes it (1 ps in, 30 ps in the logic, half the 20 ps edge). A run can hold one instance and one analysis, because the Icarus shim runs a single VVP simulation a process.
+The subcircuit phorvel_logic_cosim in benches/phorvel_logic_cosim.sp adds the bridges: adc_bridge at vdd/2 with 1 ps delays, d_cosim with a 30 ps output delay, and dac_bridge to 0 and vdd with 20 ps edges, driving each block's input through 1 kOhm. An output therefore moves about 41 ps after the ref edge that causes it (1 ps in, 30 ps in the logic, half the 20 ps edge). A run can hold one instance and one analysis, because the Icarus shim runs a single VVP simulation a process. The transistor loop run holds the logic's fb and psign inputs low, because d_cosim is irreversible and ngspice ends a time step at every event on its inputs; neither is read in an override run.
 
 ## Behavioural loop
 
