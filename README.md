@@ -38,11 +38,12 @@ transistors in the whole PLL. Figures below are from the schematic, with no layo
 | sampler offset, untrimmed | ≤ 10 ps | 0.73 ps at tt, 1.14 ps worst (ss) | sampler bench, schematic, 20 seeds |
 | bb and psign over ±T | none wrong | none wrong at tt, ss and ff | sampler bench, schematic, nominal devices |
 | divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends | divider bench, schematic |
-| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 1.60 ps at tt; 12.9 ps at ss | loop bench, schematic (tt: `signoff sim` loop run; ss: the same bench run outside sign-off) |
-| output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss | loop bench, schematic |
-| static phase error, one mismatch sample | ≤ 10 ps | 0.83 ps at tt; 11.4 ps at ss (missed) | loop bench, schematic |
-| reference spur | ≤ -30 dBc | -53.4 dBc at tt; -49.3 dBc at ss | loop bench, schematic |
-| power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 0.79 mW (ring 0.57, bias 0.07, buffer 0.06, pump 0.04) | loop bench, schematic |
+| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 5.16 ps at tt; 13.5 ps at ss; ff not measured (simulator stop) | loop bench in `signoff run`, schematic |
+| output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss | loop bench in `signoff run`, schematic |
+| static phase error, one mismatch sample | ≤ 10 ps | 0.17 ps at tt; 10.9 ps at ss (missed) | loop bench in `signoff run`, schematic |
+| reference spur | ≤ -30 dBc | -52.0 dBc at tt; -49.9 dBc at ss | loop bench in `signoff run`, schematic |
+| settled code less the core's interpolated code | ≤ 1 LSB | 0.82 LSB at tt (228.56 against 227.74) | loop bench in `signoff run`, schematic |
+| power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 0.79 mW (ring 0.57, bias 0.07, buffer 0.06, pump 0.04, RC node 0.02, DAC 0.02, divider 0.008) | loop bench in `signoff run`, schematic |
 | analog area, from fins and passives | reported | 2,435 µm² | loop bench, estimate with no layout |
 | loop model rows, jitter | see limits | not built | model bench (pending) |
 
@@ -81,8 +82,9 @@ make check    # the tests, then signoff run on signoff/phorvel.toml
 ```
 
 Both install the Python packages they need (numpy, scipy, matplotlib, pytest) first. CI runs `.ci/run`, which
-calls `make check`. `make lock` took 48 minutes here (46 for the loop run, 155,000 accepted points at 3.8 Newton
-iterations a point) while other runs shared the machine, against the 30 minutes aimed at.
+calls `make check`. In `signoff run` the loop bench took 45 minutes at tt (42 for the loop run, 148,700 accepted points at 3.8
+Newton iterations a point) while the other benches shared the machine, against the 30 minutes aimed at.
+`doc/lock_transient.png` is drawn from that run.
 
 ## Layout of the repository
 
