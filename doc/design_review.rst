@@ -227,7 +227,7 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        response, and a release up to ±2 ns off stretches the first gear.
      - The divider restarts on the reference edge that raises pfd_en; the step comes in gear 2^-6 or slower and
        the bench refuses a faster one; the hold window starts at least 15 cycles after the step; the run is
-       170 reference cycles from the release.
+       165 reference cycles from the release.
      - Loop bench (prints the gear at the step and the edge of each gear change).
      - yes (loop bench; the step came in gear 2^-6 at tt and ss)
    * - Q9

@@ -61,9 +61,9 @@ silent, and the estimate from the ISF and .noise comes with the model bench.
 - Loop on transistors (`python3 -m phorvel.loop`, run by `make lock` at tt): one start-up of the bias; one
   transient of the core (bias, pump, RC node, band bank, DAC, ring and buffer, under the PLL's instance names so
   the same mismatch sample applies) that steps band and code and gives the preset; then one run of the whole PLL
-  from the settled bias. pfd_en rises on reference edge 12 and restarts the divider, the code is preset 2 LSB above
+  from the settled bias. pfd_en rises on reference edge 10 and restarts the divider, the code is preset 2 LSB above
   the interpolated one, every reference edge from 100 cycles after the release on moves 60 ps late, and the run
-  ends 170 cycles after the release. The bench prints the gear at the step, the 40-cycle step table, its
+  ends 165 cycles after the release, 15 cycles after the step plus the 50-cycle window. The bench prints the gear at the step, the 40-cycle step table, its
   projection, wall time and accepted points, and the figures over the last 50 cycles. At ss and ff a run projected
   past 50 minutes stops, because those corners then take the specification's two-run form, which is not built.
 - A behavioural loop (`make loop-behavioural`, behavioural blocks with the real logic co-simulated) locks at

@@ -37,7 +37,7 @@ Each entry gives what failed, its cause and the fix. Entries are in the order th
   - adding 13 static kit BUFx2 drivers raises Newton iterations to 17 a step and the step count by three.
   - the same 13 buffers driven through 1 kOhm instead of from ideal sources go back to 3.3 iterations a step (15 s instead of 156 s), so the loop decks now drive every kit cell input through 1 kOhm.
   Cause: the kit cells' extracted networks (resistors down to 10 µΩ against sub-attofarad capacitors) and their number. Gear, Sparse 1.3 and rshunt were tried on the buffer case and were no better. Open: lock on transistors is not met. Listed with its plan (custom divider and sampler flops, fewer kit cells in the run, and the specification's two-run form where a run stays over 30 minutes).
-- **Loop at ff stops at 12.4 ns.** The held PLL at ff aborted with 'timestep too small' at an internal node of the reference's kit buffer, beside a singular-matrix warning in one of the divider's kit flops. Open, with the run time above.
+- **Loop at ff stops at 12.4 ns.** The held PLL at ff aborted with 'timestep too small' at an internal node of the reference's kit buffer, beside a singular-matrix warning in one of the divider's kit flops. Closed by removing every kit cell from the loop; the hand-written PLL stops at ff in another place, at the release (see Divider without kit cells and signoff/pending).
 
 ## Sampler
 
