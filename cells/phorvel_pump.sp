@@ -2,6 +2,11 @@
 * Charge pump of "RF frequency synthesizer for implantable medical devices", Chapter 4, Figure 4.5, with the
 * cascode bias of Section 4.3 (bias cell). M5 is regulated by the M1-M4 auto-cascode loop, so
 * r_out ~ gm1*gm2*ro1*ro2*ro5, and S1 holds the M5 gate near its on-state voltage while the side is off.
+* S3 is added to the thesis circuit. While the side is off it joins the M5 drain to the M5 gate, so that
+* M5 keeps conducting part of I_CP and its drain and source move less between states. Without it,
+* the M5 drain fell to the M4 drain and M4's drain sat 70 mV off, and a 0.1 ns pulse gave twice I_CP*t.
+* The S3 sizes balance the charge of the M5 drain, which comes at once, against the slow return of the
+* mirror gate, so retune them by the charge table at ss, 125 C and at ss, -40 C together.
 
 * MISMATCH AT -40 C
 * Offsets of 15 mV/sqrt(fins) on the four current-setting pairs. g_m/I is from the operating points at ss,
@@ -27,8 +32,9 @@ R4n s4n vss {1k*res_scale}
 Nm5n d5n icp_dn x4n vss nmos_lvt l=20n nfin=4 nf=60 $ output; wide, because it is in triode at 0.17 V
 Ns2n out dn d5n vss nmos_lvt l=20n nfin=4 nf=12 $ S2, drop under 5 mV at 0.17 V
 Ns2pn out dnb d5n vdd pmos_lvt l=20n nfin=4 nf=6 $ S2, upper half of the range
-Ns1n icp_dn dn gmn vdd pmos_lvt l=20n nfin=8 $ S1; its drop matches the M5 gate in the off and on states
+Ns1n icp_dn dn gmn vdd pmos_lvt l=20n nfin=8 $ S1; with S3 its drop sets the M5n gate while off
 Ns1nn icp_dn dnb gmn vss nmos_lvt l=20n nfin=4
+Ns3n icp_dn dnb d5n vss nmos_lvt l=36n nfin=1 $ S3; 1 fin at 36 nm, its drop holds the M5n gate near its on-state value while off
 Na1n x2n iaux_dn sa1n vdd pmos_lvt l=100n nfin=4 nf=20 $ I_CP/K into M2n; long L for r_o
 Ra1n vdd sa1n {37.5k*res_scale}
 Na2n gmn iaux_dn sa2n vdd pmos_lvt l=100n nfin=4 nf=20 $ I_CP/K into M3n, matched to Na1n
@@ -44,8 +50,9 @@ R4p vdd s4p {1k*res_scale}
 Nm5p d5p icp_up x4p vdd pmos_lvt l=20n nfin=4 nf=60 $ output; wide, because it is in triode at 0.50 V
 Ns2p out upb d5p vdd pmos_lvt l=20n nfin=4 nf=12 $ S2, drop under 5 mV at 0.50 V
 Ns2np out up d5p vss nmos_lvt l=20n nfin=4 nf=6 $ S2, lower half of the range
-Ns1p icp_up upb gmp vss nmos_lvt l=20n nfin=6 $ S1; its drop matches the M5 gate in the off and on states
+Ns1p icp_up upb gmp vss nmos_lvt l=20n nfin=6 $ S1; with S3 sets the M5p gate while off; without it 30 ps pulses gave 1.8*I_CP*t at ss
 Ns1pp icp_up up gmp vdd pmos_lvt l=20n nfin=3
+Ns3p icp_up up d5p vdd pmos_lvt l=20n nfin=3 $ S3; 3 fins give the M5p gate the same off-state hold
 Na1p x2p iaux_up sa1p vss nmos_lvt l=100n nfin=4 nf=20 $ I_CP/K out of M2p
 Ra1p sa1p vss {37.5k*res_scale}
 Na2p gmp iaux_up sa2p vss nmos_lvt l=100n nfin=4 nf=20 $ I_CP/K out of M3p, matched to Na1p

@@ -257,6 +257,238 @@ def mismatch_table(corner, netlist_text, run):
     return lines
 
 
+# CHARGE PER PULSE
+
+CHARGE_WIDTHS_S = [30e-12, 40e-12, 50e-12, 70e-12, 100e-12, 150e-12, 200e-12, 300e-12, 500e-12]
+SHORT_PULSES_S = (30e-12, 100e-12)  # range of charge_error_pct
+EDGE_S = 20e-12
+DRIVE_OHMS = 1000
+HOLD_FARADS = 100e-12  # holds the output within 0.1 mV of rest for the largest pulse
+QUIET_S = 3e-9  # first slot, no pulse; gives the output's standing current
+SLOT_S = 3e-9
+LEAD_S = 0.2e-9  # a slot's window opens this long before its pulse
+TAIL_S = 0.5e-9  # the last part of each window, checked against the standing current
+CHARGE_STEP_S = 5e-12
+SETTLED_A = 20e-9  # mean current left in a window's tail; 20 nA over 1 ns is 0.02 fC
+
+CHARGE_TOP = [
+    "Xbias en icp_up icp_dn iaux_up iaux_dn iunit vbn_casc vbp_casc vddb vss phorvel_bias",
+    "Xpump up upb dn dnb out icp_up icp_dn iaux_up iaux_dn vbn_casc vbp_casc vddp vss phorvel_pump",
+    "Nload iunit iunit vss vss nmos_lvt l=20n nfin=4 nf=10",
+]
+
+# Wire loads as in the PLL, and the RC node replaced by a large capacitor behind an ammeter. The capacitor's
+# DC path is the RC node's own Thevenin resistance to its rest voltage.
+CHARGE_FIXTURE = """Vss vss 0 0
+Vddb vddb 0 {vdd}
+Vddp vddp 0 {vdd}
+Ven en 0 {vdd}
+Vsense out hold 0
+Chold hold vss %(hold)g
+Rhold hold rest {%(thevenin)g*res_scale}
+Vrest rest 0 %(rest)g
+Cw_up up vss {0.5f*wire_scale}
+Cw_upb upb vss {0.5f*wire_scale}
+Cw_dn dn vss {0.5f*wire_scale}
+Cw_dnb dnb vss {0.5f*wire_scale}
+Cw_out out vss {0.5f*wire_scale}
+Cw_icp_up icp_up vss {1f*wire_scale}
+Cw_icp_dn icp_dn vss {1f*wire_scale}
+Cw_iaux_up iaux_up vss {1f*wire_scale}
+Cw_iaux_dn iaux_dn vss {1f*wire_scale}
+Cw_vbn_casc vbn_casc vss {1f*wire_scale}
+Cw_vbp_casc vbp_casc vss {1f*wire_scale}
+"""
+
+
+RC_CELL = Path(__file__).resolve().parent.parent / "cells" / "phorvel_rcnode.sp"
+
+
+def rc_rest(netlist_text, vdd):
+    """Rest voltage and Thevenin resistance (at res_scale 1) of the RC node."""
+    netlist = spice.Netlist(netlist_text)
+    if "phorvel_rcnode" not in netlist.subckts:
+        raise spice.SimulationError("no phorvel_rcnode in the netlist")
+    body = netlist.subckts["phorvel_rcnode"]["body"]
+    ports = netlist.subckts["phorvel_rcnode"]["head"].split()[2:]
+    node, supply, ground = ports[:3]
+    up = down = None
+    for line in body:
+        words = line.split()
+        if words[0][0] in "Rr":
+            if set(words[1:3]) == {node, supply}:
+                up = spice.element_value(words[3])
+            elif set(words[1:3]) == {node, ground}:
+                down = spice.element_value(words[3])
+    if up is None or down is None:
+        raise spice.SimulationError("the RC node has no divider to both rails")
+    return vdd * down / (up + down), up * down / (up + down)
+
+
+def pulse_starts(widths_s):
+    """Start of each (width, side) pulse: UP then DN for each width, one slot each after the quiet slot."""
+    starts = []
+    for index, width in enumerate(widths_s):
+        for side_index, side in enumerate(("up", "dn")):
+            starts.append((width, side, QUIET_S + (2 * index + side_index) * SLOT_S + LEAD_S))
+    return starts
+
+
+def drive(name, pulses, vdd, inverted):
+    """PWL driver and its 1 kOhm source resistance, 50 % width equal to the pulse width."""
+    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+    points = [(0.0, low)]
+    for start, width in pulses:
+        points += [(start - EDGE_S / 2, low), (start + EDGE_S / 2, high),
+                   (start + width - EDGE_S / 2, high), (start + width + EDGE_S / 2, low)]
+    body = " ".join(f"{moment * 1e12:.3f}p {level:.4f}" for moment, level in points)
+    return [f"V{name}_drive {name}_drive 0 PWL({body})", f"R{name}_drive {name}_drive {name} {DRIVE_OHMS}"]
+
+
+def charge_deck(corner, definitions, top, widths_s, rest, thevenin, guesses):
+    starts = pulse_starts(widths_s)
+    drivers = []
+    for side in ("up", "dn"):
+        pulses = [(start, width) for width, name, start in starts if name == side]
+        drivers += drive(side, pulses, corner.vdd, False) + drive(f"{side}b", pulses, corner.vdd, True)
+    stop = QUIET_S + 2 * len(widths_s) * SLOT_S
+    return "\n".join([
+        f"* pump charge per pulse {corner.name}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        definitions,
+        *top,
+        CHARGE_FIXTURE % dict(hold=HOLD_FARADS, thevenin=thevenin, rest=rest),
+        *drivers,
+        ".nodeset " + " ".join(f"v({node})={volts:.6f}" for node, volts in guesses.items() if node != "shunt"),
+        f".options rshunt={guesses.get('shunt', SHUNT):g}",
+        spice.TRANSIENT_OPTIONS,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {CHARGE_STEP_S:.3e} {stop:.4e} 0 {CHARGE_STEP_S:.3e}",
+        "wrdata charge.dat i(vsense)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_current(path):
+    """Time and output current (into the RC node) of a wrdata file."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"no output current written: {path}")
+    rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
+    try:
+        data = np.array([[float(word) for word in row[:2]] for row in rows], dtype=float)
+    except ValueError:
+        raise spice.SimulationError(f"{path}: unreadable number") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != 2:
+        raise spice.SimulationError(f"{path}: no time and current columns")
+    return data[:, 0], data[:, 1]
+
+
+def _integral(time, current, start, stop):
+    inside = (time > start) & (time < stop)
+    edge_times = np.concatenate([[start], time[inside], [stop]])
+    edge_values = np.concatenate([[np.interp(start, time, current)], current[inside],
+                                  [np.interp(stop, time, current)]])
+    return float(np.sum(0.5 * (edge_values[1:] + edge_values[:-1]) * np.diff(edge_times)))
+
+
+def pulse_charges(time, current, starts, slot_s=SLOT_S, quiet_s=QUIET_S):
+    """Charge of each pulse into the node, positive for UP and for DN alike, from the output current (positive
+    into the node). STARTS holds (width, side, start) as pulse_starts gives. Each window runs from LEAD_S before
+    its pulse to the end of its slot, the standing current of the quiet slot's last half is taken off, and the
+    tail of each window must have settled to it."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise ValueError("time and current must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise ValueError("time or current holds NaN or inf")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    if not starts:
+        raise ValueError("no pulses")
+    last = max(start for _, _, start in starts) - LEAD_S + slot_s
+    if time[0] > 0.5 * quiet_s or time[-1] < last * (1 - 1e-9):
+        raise ValueError(f"the current covers {time[0]:.3e} to {time[-1]:.3e} s, the pulses need to {last:.3e} s")
+    standing = _integral(time, current, 0.5 * quiet_s, quiet_s) / (0.5 * quiet_s)
+
+    charges = []
+    for width, side, start in starts:
+        if side not in ("up", "dn"):
+            raise ValueError(f"unknown side {side}")
+        opens = start - LEAD_S
+        closes = opens + slot_s
+        tail = _integral(time, current, closes - TAIL_S, closes) / TAIL_S - standing
+        if abs(tail) > SETTLED_A:
+            raise spice.SimulationError(f"{side} {width * 1e12:.0f} ps: the output current has not settled "
+                                        f"({tail * 1e9:.1f} nA left at the end of its window)")
+        charge = _integral(time, current, opens, closes) - standing * slot_s
+        charge = charge if side == "up" else -charge
+        if not charge > 0:
+            raise spice.SimulationError(f"{side} {width * 1e12:.0f} ps: charge {charge:.3e} C has the wrong sign")
+        charges.append(charge)
+    return charges
+
+
+def charge_table(corner, folder, widths_s, seed=None, prefix="xpll"):
+    """Charge into the RC node's rest voltage for UP alone and DN alone, both as positive magnitudes, for
+    pulses of each width. With a seed the pump and bias get the loop run's mismatch draw."""
+    widths_s = [float(width) for width in widths_s]
+    if not widths_s or min(widths_s) < EDGE_S:
+        raise ValueError(f"pulse widths must be at least the {EDGE_S * 1e12:.0f} ps edge")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = Path(corner.folder) / ".spiceinit"
+    if folder.resolve() != Path(corner.folder).resolve() and init.exists():
+        (folder / ".spiceinit").write_text(init.read_text())
+    netlist_text = corner.netlist.read_text()
+
+    # The pump bench's netlist holds the bias and pump alone, so the RC node's divider is then read from its cell.
+    if ".subckt phorvel_rcnode" in netlist_text.lower():
+        rest, thevenin = rc_rest(netlist_text, corner.vdd)
+    else:
+        rest, thevenin = rc_rest(RC_CELL.read_text(), corner.vdd)
+    if seed is None:
+        definitions, top = "", CHARGE_TOP
+    else:
+        definitions, top = spice.Netlist(netlist_text).with_mismatch(CHARGE_TOP, seed, prefix=prefix)
+    table = table_nodeset(corner.vdd)
+    table["out"] = rest
+    for index, guesses in enumerate([table, dict(table, shunt=1e10)]):
+        try:
+            spice.run(charge_deck(corner, definitions, top, widths_s, rest, thevenin, guesses), folder, "charge")
+            break
+        except spice.SimulationError:
+            if index:
+                raise
+    time, current = read_current(folder / "charge.dat")
+    starts = pulse_starts(widths_s)
+    charges = pulse_charges(time, current, starts)
+    q_up = [charge for (_, side, _), charge in zip(starts, charges) if side == "up"]
+    q_dn = [charge for (_, side, _), charge in zip(starts, charges) if side == "dn"]
+    return widths_s, q_up, q_dn
+
+
+def charge_error_pct(widths_s, q_up, q_dn, current, shortest=SHORT_PULSES_S[0], longest=SHORT_PULSES_S[1]):
+    """Largest |Q - I*t| / (I*t) in percent over UP and DN pulses from SHORTEST to LONGEST."""
+    current = float(current)
+    if not current > 0:
+        raise ValueError("the pump current must be positive")
+    if not len(widths_s) == len(q_up) == len(q_dn):
+        raise ValueError("widths and charges differ in length")
+    errors = [abs(charge - current * width) / (current * width)
+              for width, up, down in zip(widths_s, q_up, q_dn) if shortest * 0.999 <= width <= longest * 1.001
+              for charge in (up, down)]
+    if not errors or not np.all(np.isfinite(errors)):
+        raise ValueError("no usable pulse between the short-pulse limits")
+    return 100 * max(errors)
+
+
 def main():
     corner = spice.corner_from_env()
     netlist_text = corner.netlist.read_text()
@@ -284,12 +516,23 @@ def main():
     for line in mismatch_table(corner, netlist_text, worst_run):
         print(line)
 
+    # CHARGE PER PULSE
+    widths, q_up, q_dn = charge_table(corner, corner.folder / "charge", CHARGE_WIDTHS_S)
+    print(f"charge per pulse into the rest voltage, nominal devices, I_cp = {1e6 * nominal:.2f} uA:")
+    print(f"  {'width ps':>8s} {'UP fC':>7s} {'DN fC':>7s} {'I_cp*t fC':>9s} {'UP err %':>8s} {'DN err %':>8s}")
+    for width, up, down in zip(widths, q_up, q_dn):
+        ideal = nominal * width
+        print(f"  {width * 1e12:8.0f} {up * 1e15:7.3f} {down * 1e15:7.3f} {ideal * 1e15:9.3f}"
+              f" {100 * (up - ideal) / ideal:+8.1f} {100 * (down - ideal) / ideal:+8.1f}")
+    charge_error = charge_error_pct(widths, q_up, q_dn, nominal)
+
     # icp_dn is sourced from the bias supply but is the DN branch current of the pump, so it is booked there.
     print(f"icp_ua = {1e6 * nominal:.3f}")
     print(f"iunit_ua = {1e6 * printed['iunit_supply']:.3f}")
     print(f"current_error_pct = {worst_error:.3f}")
     print(f"mismatch_pct = {worst_mismatch:.3f}")
     print(f"mismatch_nominal_pct = {mismatch_nominal:.3f}")
+    print(f"charge_error_pct = {charge_error:.2f}")
     print(f"pump_power_uw = {1e6 * (pump_pin + corner.vdd * icp_dn):.2f}")
     print(f"bias_power_uw = {1e6 * (bias_pin - corner.vdd * icp_dn):.2f}")
     print(f"pump_pin_power_uw = {1e6 * pump_pin:.2f}")
