@@ -11,7 +11,11 @@ module phorvel_integ (
     input  logic [3:0] acquire_shift,
     input  logic [3:0] track_shift,
     output logic [8:0] code,            // integer part of the accumulator
-    output logic [8:0] dac
+    output logic [8:0] dac,
+    output logic       acquiring,
+    output logic       tracking,
+    output logic       bb_sample,       // bb and psign as captured
+    output logic       psign_sample
 );
 
     localparam int FRACTION = 10;
@@ -37,6 +41,9 @@ module phorvel_integ (
         end
     end
 
+    assign bb_sample    = bb_q;
+    assign psign_sample = psign_q;
+
     // GAIN
 
     // Shifts above the fraction width are taken as the fraction width, the smallest step.
@@ -59,6 +66,9 @@ module phorvel_integ (
     assign next_gear      = limit_shift(5'(gear) + 5'd2);
     assign first_is_track = first_gear >= track_gain;
     assign next_is_track  = next_gear >= track_gain;
+
+    assign acquiring = phase == ACQUIRE;
+    assign tracking  = phase == TRACK;
 
     always_comb begin
         case (phase)

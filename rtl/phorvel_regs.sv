@@ -48,12 +48,15 @@ module phorvel_regs (
 
     // WRITES
 
-    logic write, ndiv_valid, lost_lock, n_refused, n_unreachable;
+    logic write, ndiv_in_range, ndiv_reached, ndiv_valid, lost_lock, n_refused, n_unreachable;
+    logic out_of_reach;                 // last NDIV write refused for reach
 
-    assign write      = psel && penable && pwrite;
-    assign ndiv_valid = (pwdata <= 16'(NDIV_MAX)) && (pwdata >= 16'(NDIV_MIN));
-    assign code_load  = write && (paddr == CODE) && override;
-    assign code       = pwdata[8:0];
+    assign write         = psel && penable && pwrite;
+    assign ndiv_in_range = (pwdata <= 16'(NDIV_MAX)) && (pwdata >= 16'(NDIV_MIN));
+    assign ndiv_reached  = !unreachable[pwdata[3:0] - 4'(NDIV_MIN)];
+    assign ndiv_valid    = ndiv_in_range && ndiv_reached;
+    assign code_load     = write && (paddr == CODE) && override;
+    assign code          = pwdata[8:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -63,6 +66,7 @@ module phorvel_regs (
             override      <= 1'b0;
             ndiv          <= NDIV_MAX;
             n_refused     <= 1'b0;
+            out_of_reach  <= 1'b0;
             lost_lock     <= 1'b0;
             acquire_shift <= 4'd0;
             track_shift   <= 4'd10;
@@ -83,7 +87,8 @@ module phorvel_regs (
                         override <= pwdata[3];
                     end
                     NDIV: begin
-                        n_refused <= !ndiv_valid;
+                        n_refused    <= !ndiv_valid;
+                        out_of_reach <= ndiv_in_range && !ndiv_reached;
                         if (ndiv_valid)
                             ndiv <= pwdata[4:0];
                     end
@@ -103,7 +108,7 @@ module phorvel_regs (
 
     // READS
 
-    assign n_unreachable = unreachable[ndiv - NDIV_MIN];
+    assign n_unreachable = out_of_reach || unreachable[4'(ndiv - NDIV_MIN)];
 
     always_comb begin
         case (paddr)

@@ -1,0 +1,175 @@
+import json
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+TOP = "phorvel_ctrl"
+CASE_MODULE = "phorvel.logic_cases"
+
+PERIOD_S = 4e-9
+SETTLED_S = 20e-12                      # |error| under this counts as settled
+HOLD_CYCLES = 200                       # cycles run on after lock, over which the settle must hold
+COLD_START_LIMIT = 2500                 # 10 us
+RELOCK_LIMIT = 500                      # 2 us
+STEP_SETTLE_CYCLES = 400
+STEP_BEFORE_CYCLES = 10                 # the phase before a step is their mean
+MEMORY_BYTES = 4 << 30                  # a runaway model stops here rather than starving the machine
+LONG_LOCK_CYCLES = 100_000
+BUDGET_JITTER_S = 3.2e-12               # the jitter budget's total at 4 GHz, as the sampler's input
+
+CASE_NAMES = [f"cold_start_n{n}" for n in range(8, 17)] + [
+    "unreachable_n", "bands_near_target", "window_phase", "drift_step_0p6", "drift_step_1p8", "fb_dither",
+    "ndiv_back_to_back", "buffer_enable", "late_release", "heated_change", "long_lock", "bypass_settle",
+    "relock_steps"]
+
+
+class HarnessError(RuntimeError):
+    pass
+
+
+class NotSettled(HarnessError):
+    """The loop did not settle within the run; reach_s is the longest settle time the run could have shown."""
+
+    def __init__(self, reach_s):
+        super().__init__(f"not settled within {reach_s * 1e6:.3f} us")
+        self.reach_s = reach_s
+
+
+# MEASUREMENT
+
+def settle_time(errors, period_s=PERIOD_S, limit_s=SETTLED_S, held=HOLD_CYCLES // 2):
+    """Seconds from the first entry until |error| stays under limit_s to the end, or None.
+
+    An entry of None is a cycle with no phase comparison and counts as unsettled. The settled stretch must
+    last at least `held` cycles, so a run that ends just as the error dips under the limit is not settled.
+    """
+    if len(errors) == 0:
+        raise ValueError("no errors to judge")
+    for error in errors:
+        if error is not None and not (isinstance(error, (int, float)) and math.isfinite(error)):
+            raise ValueError(f"error entry {error!r} is not a number")
+    start = len(errors)
+    for index in range(len(errors) - 1, -1, -1):
+        if errors[index] is None or abs(errors[index]) >= limit_s:
+            break
+        start = index
+    if len(errors) - start < held:
+        return None
+    return start * period_s
+
+
+def worst(values):
+    """Largest magnitude with its sign, of a list that must hold numbers only."""
+    if len(values) == 0:
+        raise ValueError("no values")
+    for value in values:
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ValueError(f"{value!r} is not a number")
+    return max(values, key=abs)
+
+
+# RUNS
+
+def run(tests, blocks, folder, settings=None):
+    """Runs the named cocotb tests in their own process and build folder; returns name -> result."""
+    from phorvel import model
+
+    if not isinstance(blocks, model.Blocks):
+        raise HarnessError(f"blocks must be model.Blocks, not {type(blocks).__name__}")
+    try:
+        blocks.check()
+    except model.ModelError as error:
+        raise HarnessError(f"blocks: {error}") from None
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    blocks_path = folder / "blocks.json"
+    blocks.to_json(blocks_path)
+    results = folder / "results.json"
+    if results.exists():
+        results.unlink()
+    job = {"tests": list(tests), "blocks": str(blocks_path), "settings": settings or {},
+           "results": str(results), "build": str(folder / "build")}
+    job_path = folder / "job.json"
+    job_path.write_text(json.dumps(job, indent=1))
+
+    with open(folder / "cocotb.log", "w") as log:
+        process = subprocess.run([sys.executable, "-m", "phorvel.harness", str(job_path)], cwd=folder,
+                                 stdout=log, stderr=subprocess.STDOUT, env=process_env(),
+                                 preexec_fn=limit_memory)
+    if not results.exists():
+        raise HarnessError(f"no results from the cocotb run (exit {process.returncode}), see {folder / 'cocotb.log'}")
+    found = json.loads(results.read_text())
+    missing = [name for name in tests if name not in found]
+    for name in missing:
+        found[name] = {"passed": False, "message": "did not run to its end", "figures": {}}
+    return found
+
+
+def limit_memory():
+    resource.setrlimit(resource.RLIMIT_AS, (MEMORY_BYTES, MEMORY_BYTES))
+
+
+def process_env():
+    env = dict(os.environ)
+    paths = [str(ROOT)]
+    env["PYTHONPATH"] = os.pathsep.join(paths + [env["PYTHONPATH"]] if env.get("PYTHONPATH") else paths)
+    return env
+
+
+def simulate(job_path):
+    from cocotb_tools.runner import get_runner
+
+    job = json.loads(Path(job_path).read_text())
+    runner = get_runner("icarus")
+    runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=job["build"], timescale=("1ps", "1ps"), always=True,
+                 build_args=["-g2012"])
+    runner.test(hdl_toplevel=TOP, test_module=CASE_MODULE, testcase=job["tests"], build_dir=job["build"],
+                test_dir=Path(job_path).parent, extra_env={"PHORVEL_LOGIC_JOB": str(job_path),
+                                                            "COCOTB_RANDOM_SEED": "1"})
+
+
+def figure(result, name):
+    if not result["passed"] or result["figures"].get(name) is None:
+        if result["figures"].get("reach_s") is not None:
+            raise NotSettled(result["figures"]["reach_s"])
+        raise HarnessError(f"run failed: {result['message']}")
+    return result["figures"][name]
+
+
+def cold_start(blocks, n, folder):
+    """Seconds from reset release to |error| < 20 ps held."""
+    results = run(["cold_start"], blocks, folder, {"n": n})
+    return figure(results["cold_start"], "seconds")
+
+
+def relock(blocks, n_from, n_to, folder):
+    """Seconds from the NDIV write to |error| < 20 ps held."""
+    results = run(["relock"], blocks, folder, {"n_from": n_from, "n_to": n_to})
+    return figure(results["relock"], "seconds")
+
+
+def phase_step(blocks, n, band, code, step_s, cycles, folder, acquire_shift=4, track_shift=10,
+               settle_cycles=STEP_SETTLE_CYCLES):
+    """Override preset, settle_cycles from the release, then every reference edge moves step_s late. Returns
+    the change of phase error over the next cycles from its mean over the STEP_BEFORE_CYCLES before the step."""
+    settings = {"n": n, "band": band, "code": code, "step_s": step_s, "cycles": cycles,
+                "acquire_shift": acquire_shift, "track_shift": track_shift, "settle_cycles": settle_cycles}
+    results = run(["phase_step"], blocks, folder, settings)
+    before = figure(results["phase_step"], "before_s")
+    return [error - before for error in figure(results["phase_step"], "errors_s")]
+
+
+def run_cases(blocks, folder, names=None):
+    """Logic-bench cases, name -> (passed, message)."""
+    names = list(names or CASE_NAMES)
+    results = run(names, blocks, folder, None)
+    return {name: (results[name]["passed"], results[name]["message"]) for name in names}
+
+
+if __name__ == "__main__":
+    simulate(sys.argv[1])

@@ -1,0 +1,817 @@
+import copy
+import heapq
+import json
+import math
+import os
+import random
+from pathlib import Path
+
+import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import ReadOnly, Timer
+
+from phorvel import harness, model
+
+PERIOD_PS = 4000
+HALF_PS = PERIOD_PS // 2
+PS = 1e-12
+
+CTRL, NDIV, STATUS, GAIN, UNREACHABLE, BAND, CODE = range(7)
+ENABLE, CALIBRATE, HOLD, OVERRIDE = 1, 2, 4, 8
+LOCKED, LOST_LOCK, CAL_DONE, BUSY, N_REFUSED, N_UNREACHABLE = (1 << bit for bit in range(6))
+
+ACQUIRE, GEAR, TRACK = range(3)
+
+DRIFT_LSB = 0.04                        # code movement a cycle in the drift cases
+MAX_FB_EDGES = 8                        # fb up to 2 GHz, twice the fastest ring over 8
+
+OUTPUTS = ("prdata", "band", "dac", "n", "pfd_en", "div_en", "buf_en", "bias_en", "byp")
+
+
+class CaseFailure(AssertionError):
+    pass
+
+
+def job():
+    with open(os.environ["PHORVEL_LOGIC_JOB"]) as file:
+        return json.load(file)
+
+
+def job_blocks():
+    return model.Blocks.from_json(job()["blocks"])
+
+
+def record_result(name, passed, message, figures=None):
+    path = Path(job()["results"])
+    results = json.loads(path.read_text()) if path.exists() else {}
+    results[name] = {"passed": passed, "message": message, "figures": figures or {}}
+    path.write_text(json.dumps(results, indent=1))
+
+
+def check(condition, message):
+    if not condition:
+        raise CaseFailure(message)
+
+
+# BENCH
+
+class Bench:
+    """Drives ref, fb, bb, psign and the bus of phorvel_ctrl, one reference cycle a step."""
+
+    latest = None
+
+    def __init__(self, dut, loop=None):
+        Bench.latest = self
+        self.dut = dut
+        self.loop = loop
+        self.source = self.model_cycle
+        self.edge = 0
+        self.start_ps = 0
+        self.now_ps = 0
+        self.events = []
+        self.order = 0
+        self.ref_shift_ps = 0
+        self.bus = []
+        self.bus_state = 0
+        self.read_value = None
+        self.records = []
+        self.cycle_hooks = []
+        self.fb_level = 0
+
+    # Time
+
+    async def advance(self, time_ps):
+        if time_ps > self.now_ps:
+            await Timer(time_ps - self.now_ps, unit="ps")
+            self.now_ps = time_ps
+
+    def schedule(self, time_ps, action, value=None):
+        time_ps = max(time_ps, self.now_ps + 1)
+        heapq.heappush(self.events, (time_ps, self.order, action, value))
+        self.order += 1
+
+    async def run_events(self, until_ps):
+        while self.events and self.events[0][0] <= until_ps:
+            time_ps = self.events[0][0]
+            await self.advance(time_ps)
+            while self.events and self.events[0][0] == time_ps:
+                _, _, action, value = heapq.heappop(self.events)
+                self.apply(action, value)
+        await self.advance(until_ps)
+
+    def apply(self, action, value):
+        if action == "fb":
+            self.dut.fb.value = value
+        elif action == "bb":
+            self.dut.bb.value = value
+        elif action == "psign":
+            self.dut.psign.value = value
+        elif action == "rst_n":
+            self.dut.rst_n.value = value
+        elif action == "ref_fall":
+            self.dut.ref_clk.value = 0
+            self.bus_step()
+
+    # Bus
+
+    def bus_step(self):
+        """Bus signals change just after ref's falling edge, as the firmware's bus master does."""
+        dut = self.dut
+        if not self.bus:
+            return
+        write, address, data = self.bus[0]
+        if self.bus_state == 0:
+            dut.psel.value = 1
+            dut.pwrite.value = int(write)
+            dut.paddr.value = address
+            dut.pwdata.value = data & 0xFFFF
+            self.bus_state = 1
+        elif self.bus_state == 1:
+            dut.penable.value = 1
+            self.bus_state = 2
+        else:
+            if not write:
+                self.read_value = resolved(dut.prdata.value)
+            dut.psel.value = 0
+            dut.penable.value = 0
+            dut.pwrite.value = 0
+            self.bus.pop(0)
+            self.bus_state = 0
+
+    async def write(self, address, data):
+        self.bus.append((True, address, data))
+        while self.bus:
+            await self.step()
+
+    async def read(self, address):
+        self.bus.append((False, address, 0))
+        while self.bus:
+            await self.step()
+        return self.read_value
+
+    # Reset
+
+    async def reset(self, cycles=4):
+        dut = self.dut
+        await Timer(1, unit="ps")
+        for name in ("ref_clk", "fb", "bb", "psign", "psel", "penable", "pwrite"):
+            getattr(dut, name).value = 0
+        dut.paddr.value = 0
+        dut.pwdata.value = 0
+        dut.rst_n.value = 0
+        await Timer(1, unit="ps")
+        self.now_ps = int(get_sim_time("ps"))
+        self.start_ps = self.now_ps + HALF_PS
+        self.edge = 0
+        for _ in range(cycles):
+            await self.step()
+        self.schedule(self.start_ps + (self.edge - 1) * PERIOD_PS + HALF_PS, "rst_n", 1)
+
+    # One reference cycle
+
+    async def step(self):
+        edge_ps = self.start_ps + self.edge * PERIOD_PS + self.ref_shift_ps
+        await self.run_events(edge_ps)
+        self.dut.ref_clk.value = 1
+        await ReadOnly()
+        outputs = self.outputs()
+        self.schedule(edge_ps + HALF_PS, "ref_fall")
+        cycle = self.source(outputs, edge_ps)
+        self.records.append(self.monitor(outputs, cycle))
+        self.edge += 1
+        for hook in self.cycle_hooks:
+            hook(self)
+
+    def outputs(self):
+        return {name: resolved(getattr(self.dut, name).value) for name in OUTPUTS}
+
+    def monitor(self, outputs, cycle):
+        dut = self.dut
+        record = dict(outputs)
+        record.update(edge=self.edge, locked=resolved(dut.locked.value), lock_lost=resolved(dut.lock_lost.value),
+                      phase=resolved(dut.integ.phase.value), shift=resolved(dut.integ.shift.value),
+                      code=resolved(dut.code.value),
+                      error_s=None, f_out_hz=None)
+        if cycle is not None:
+            record["error_s"] = finite(cycle.error_s) if outputs["pfd_en"] else None
+            record["f_out_hz"] = cycle.f_out_hz
+        return record
+
+    def model_cycle(self, outputs, edge_ps):
+        if self.loop is None or None in (outputs["band"], outputs["dac"], outputs["n"], outputs["pfd_en"]):
+            return None
+        cycle = self.loop.cycle(outputs["band"], outputs["dac"], outputs["pfd_en"], outputs["n"],
+                                self.ref_shift_ps * PS, divider_en=bool(outputs["div_en"]))
+        check(len(cycle.fb_rise_s) <= MAX_FB_EDGES, f"the model gave {len(cycle.fb_rise_s)} fb edges in one cycle")
+        if outputs["div_en"]:
+            high_ps = max(1, round(outputs["n"] / cycle.f_out_hz / PS / 2))
+            for rise in cycle.fb_rise_s:
+                rise_ps = edge_ps + round(rise / PS)
+                self.schedule(rise_ps, "fb", 1)
+                self.schedule(max(rise_ps, self.now_ps + 1) + high_ps, "fb", 0)
+
+        # The sampler decides just after fb's rising edge.
+        error = finite(cycle.error_s)
+        decide_ps = edge_ps + 1 if error is None else edge_ps + max(1, round(error / PS) + 1)
+        self.schedule(decide_ps, "bb", int(cycle.bb))
+        self.schedule(decide_ps, "psign", int(cycle.psign))
+        return cycle
+
+    def write_trace(self, name):
+        columns = ("edge", "band", "dac", "code", "n", "pfd_en", "div_en", "buf_en", "byp", "phase", "locked",
+                   "error_s")
+        path = Path(job()["results"]).parent / f"trace_{name}.txt"
+        with open(path, "w") as file:
+            file.write("# " + " ".join(columns) + "\n")
+            for record in self.records:
+                error = record["error_s"]
+                values = [record[column] for column in columns[:-1]]
+                values.append("-" if error is None else f"{error / PS:.2f}")
+                file.write(" ".join(str(value) for value in values) + "\n")
+
+    async def run(self, cycles, until=None):
+        for _ in range(cycles):
+            await self.step()
+            if until is not None and until(self):
+                return True
+        return False
+
+
+def finite(value):
+    return None if value is None or math.isnan(value) else value
+
+
+def resolved(value):
+    try:
+        return int(value)
+    except ValueError:
+        return None
+
+
+def count_unknown(value):
+    return sum(1 for bit in str(value) if bit not in "01")
+
+
+# FIRMWARE
+
+async def start(bench, n, gain=None, ref_shift_ps=0):
+    await bench.reset()
+    bench.ref_shift_ps = ref_shift_ps
+    if gain is not None:
+        await bench.write(GAIN, gain)
+    if n != 16:
+        await bench.write(NDIV, n)
+    await bench.write(CTRL, ENABLE)
+    return bench.edge
+
+
+async def run_to_lock(bench, limit, after=0, fresh=False):
+    """Runs until locked, then `after` cycles more; returns the edge of lock or None.
+
+    With fresh, a lock still standing from before must drop first, as after an NDIV or CTRL write.
+    """
+    if fresh:
+        dropped = await bench.run(8, until=lambda b: b.records[-1]["locked"] == 0)
+        if not dropped:
+            return None
+    locked = await bench.run(limit, until=lambda b: b.records[-1]["locked"] == 1)
+    if not locked:
+        return None
+    edge = bench.edge
+    await bench.run(after)
+    return edge
+
+
+def make_loop(blocks, n, seed=0, jitter_s=None):
+    return model.Loop(blocks, n=n, seed=seed, jitter_s=jitter_s)
+
+
+def reach_seconds(bench, from_edge):
+    """The latest settle time that the record from from_edge could show, with its held stretch."""
+    cycles = sum(1 for record in bench.records if record["edge"] >= from_edge)
+    return max(cycles - harness.HOLD_CYCLES // 2, 0) * PERIOD_PS * PS
+
+
+def settle_seconds(bench, from_edge, n=None):
+    errors = [(record["edge"], record["error_s"] if (n is None or record["n"] == n) else None)
+              for record in bench.records if record["edge"] >= from_edge]
+    return harness.settle_time([error for _, error in errors], PERIOD_PS * PS)
+
+
+# CASES
+
+CASES = {}
+
+
+def case(function):
+    name = function.__name__
+
+    async def wrapper(dut):
+        try:
+            figures = await function(dut)
+        except CaseFailure as failure:
+            record_result(name, False, str(failure))
+            if Bench.latest is not None:
+                Bench.latest.write_trace(name)
+            raise
+        except Exception as error:
+            record_result(name, False, f"crashed: {type(error).__name__}: {error}")
+            raise
+        record_result(name, True, (figures or {}).pop("message", "met"), figures)
+
+    wrapper.__name__ = name
+    wrapper.__qualname__ = name
+    CASES[name] = wrapper
+    return cocotb.test()(wrapper)
+
+
+@cocotb.test()
+async def reset_outputs(dut):
+    bench = Bench(dut)
+    await bench.reset(cycles=4)
+    await bench.run(2)
+    unknown = sum(count_unknown(getattr(dut, name).value) for name in OUTPUTS)
+    record_result("reset_outputs", unknown == 0, f"{unknown} unknown output bits", {"unknown_outputs": unknown})
+    assert unknown == 0, f"{unknown} unknown output bits after reset"
+
+
+@cocotb.test()
+async def cold_start(dut):
+    settings = job()["settings"]
+    blocks = job_blocks()
+    n = settings["n"]
+    bench = Bench(dut, make_loop(blocks, n))
+    await start(bench, n)
+    lock_edge = await run_to_lock(bench, harness.COLD_START_LIMIT, after=harness.HOLD_CYCLES)
+    seconds = settle_seconds(bench, 0, n)
+    if seconds is None:
+        # An unsettled run goes on to the limit, so that its reach decides the row.
+        await bench.run(max(harness.COLD_START_LIMIT + harness.HOLD_CYCLES - bench.edge, 0))
+        seconds = settle_seconds(bench, 0, n)
+    bench.write_trace("cold_start")
+    record_result("cold_start", seconds is not None, "" if seconds is not None else "not settled within the run",
+                  {"seconds": seconds, "lock_edge": lock_edge, "reach_s": reach_seconds(bench, 0)})
+
+
+@cocotb.test()
+async def relock(dut):
+    settings = job()["settings"]
+    blocks = job_blocks()
+    bench = Bench(dut, make_loop(blocks, settings["n_from"]))
+    await start(bench, settings["n_from"])
+    await run_to_lock(bench, harness.COLD_START_LIMIT, after=harness.HOLD_CYCLES)
+    written = bench.edge
+    await bench.write(NDIV, settings["n_to"])
+    await run_to_lock(bench, harness.RELOCK_LIMIT, after=harness.HOLD_CYCLES, fresh=True)
+    seconds = settle_seconds(bench, written, settings["n_to"])
+    if seconds is None:
+        await bench.run(max(harness.RELOCK_LIMIT + harness.HOLD_CYCLES - (bench.edge - written), 0))
+        seconds = settle_seconds(bench, written, settings["n_to"])
+    record_result("relock", seconds is not None, "" if seconds is not None else "not settled within the run",
+                  {"seconds": seconds, "reach_s": reach_seconds(bench, written)})
+
+
+@cocotb.test()
+async def phase_step(dut):
+    settings = job()["settings"]
+    blocks = job_blocks()
+    n = settings["n"]
+    bench = Bench(dut, make_loop(blocks, n))
+    await bench.reset()
+    await bench.write(GAIN, settings["acquire_shift"] | settings.get("track_shift", 10) << 4)
+    if n != 16:
+        await bench.write(NDIV, n)
+    await bench.write(CTRL, ENABLE | OVERRIDE | HOLD)
+    await bench.write(BAND, settings["band"])
+    await bench.write(CODE, settings["code"])
+    await bench.write(CTRL, ENABLE | OVERRIDE)
+    await bench.run(settings.get("settle_cycles", harness.STEP_SETTLE_CYCLES))
+    bench.ref_shift_ps = round(settings["step_s"] / PS)
+    first = len(bench.records)
+    await bench.run(settings["cycles"])
+    before = [record["error_s"] for record in bench.records[first - harness.STEP_BEFORE_CYCLES:first]]
+    errors = [record["error_s"] for record in bench.records[first:]]
+    complete = None not in errors + before
+    figures = {"errors_s": errors, "before_s": sum(before) / len(before) if complete else None,
+               "shift_at_step": bench.records[first]["shift"]}
+    record_result("phase_step", complete, "" if complete else "a cycle without a phase comparison", figures)
+
+# MODEL COPIES
+
+def centre_hz(blocks, band):
+    low, high = blocks.band_hz[band]
+    return (low + high) / 2
+
+
+def with_bands(blocks, bands):
+    changed = copy.deepcopy(blocks)
+    changed.band_hz = [list(pair) for pair in bands]
+    return changed
+
+
+def scaled(blocks, factor):
+    """Every band's frequencies times factor, as a slower or faster ring."""
+    return with_bands(blocks, [[low * factor, high * factor] for low, high in blocks.band_hz])
+
+
+def spaced(blocks, about_band, factor):
+    """Band steps times factor from about_band's centre, each band keeping its span as a share of f."""
+    anchor = centre_hz(blocks, about_band)
+    bands = []
+    for band, (low, high) in enumerate(blocks.band_hz):
+        centre = (low + high) / 2
+        moved = anchor + factor * (centre - anchor)
+        bands.append([low * moved / centre, high * moved / centre])
+    return with_bands(blocks, bands)
+
+
+def shifted(blocks, band, target_hz, offset):
+    """The whole band table moved so that `band` is centred `offset` (a share) from target_hz."""
+    return scaled(blocks, target_hz * (1 + offset) / centre_hz(blocks, band))
+
+
+def nearest_bands(blocks, target_hz, tolerance=0.012):
+    """Bands whose centre lies within `tolerance` (a share of the target) of the nearest one."""
+    distances = [abs(centre_hz(blocks, band) - target_hz) for band in range(len(blocks.band_hz))]
+    best = min(distances)
+    return {band for band, distance in enumerate(distances) if distance <= best + tolerance * target_hz}
+
+
+def target_hz(n):
+    return n * 250e6
+
+
+# CHECKS ON THE RECORDS
+
+def first(records, test, start=0):
+    for record in records[start:]:
+        if test(record):
+            return record
+    return None
+
+
+async def status(bench):
+    return await bench.read(STATUS)
+
+
+async def locked_start(bench, n, limit=harness.COLD_START_LIMIT):
+    await start(bench, n)
+    edge = await run_to_lock(bench, limit)
+    check(edge is not None, f"no lock at N = {n} within {limit} cycles")
+    return edge
+
+
+def settle_or_fail(bench, from_edge, n, what):
+    seconds = settle_seconds(bench, from_edge, n)
+    check(seconds is not None, f"{what}: |error| never held under {harness.SETTLED_S / PS:.0f} ps")
+    return seconds
+
+
+def no_loss(bench, start=0):
+    lost = first(bench.records, lambda record: record["lock_lost"] == 1, start)
+    check(lost is None, f"lock lost at edge {lost['edge'] if lost else 0}")
+
+
+# COLD START AT EVERY N
+
+async def cold_start_case(dut, n):
+    bench = Bench(dut, make_loop(job_blocks(), n))
+    lock_edge = await locked_start(bench, n)
+    await bench.run(harness.HOLD_CYCLES)
+    seconds = settle_or_fail(bench, 0, n, "cold start")
+    check(seconds <= 10e-6, f"settled after {seconds * 1e6:.2f} us, over 10 us")
+    early = first(bench.records, lambda record: record["buf_en"] == 1)
+    check(early is not None and early["edge"] >= lock_edge, f"buf_en rose before lock at {lock_edge}")
+    check(bench.records[-1]["n"] == n, f"divider at {bench.records[-1]['n']}, not {n}")
+    no_loss(bench)
+    return {"message": f"settled {seconds * 1e6:.2f} us, locked at cycle {lock_edge}",
+            "seconds": seconds, "lock_cycles": lock_edge}
+
+
+def cold_start_for(n):
+    async def run_case(dut):
+        return await cold_start_case(dut, n)
+    run_case.__name__ = f"cold_start_n{n}"
+    return run_case
+
+
+for _n in range(8, 17):
+    globals()[f"cold_start_n{_n}"] = case(cold_start_for(_n))
+
+
+# N OUT OF REACH
+
+@case
+async def unreachable_n(dut):
+    # The top band at code 511 reaches 2 % under 4.0 GHz, so N = 16 cannot be reached and no other N is lost.
+    blocks = job_blocks()
+    blocks = scaled(blocks, 4.0e9 / 1.02 / blocks.band_hz[15][1])
+    bench = Bench(dut, make_loop(blocks, 12))
+    await locked_start(bench, 12)
+    flags = await bench.read(UNREACHABLE)
+    check(flags == 1 << 8, f"UNREACHABLE reads {flags:#05x}, not 0x100")
+    before = dict(bench.records[-1])
+    written = bench.edge
+    await bench.write(NDIV, 16)
+    state = await status(bench)
+    check(state & N_REFUSED and state & N_UNREACHABLE, f"STATUS {state:#04x} does not flag the refused N")
+    check(await bench.read(NDIV) == 12, "NDIV changed by a refused write")
+    await bench.run(300)
+    for record in bench.records[written:]:
+        for name in ("n", "band", "pfd_en", "buf_en", "locked"):
+            check(record[name] == before[name], f"{name} moved at edge {record['edge']} after the refused write")
+    no_loss(bench)
+    return {"message": "N = 16 flagged and refused, N = 12 held"}
+
+
+# BANDS AROUND THE TARGET (R1)
+
+@case
+async def bands_near_target(dut):
+    nominal = job_blocks()
+    n = 12
+    misses = []
+    for offset in (-0.12, -0.06, 0.06, 0.12):
+        blocks = shifted(nominal, 8, target_hz(n), offset)
+        bench = Bench(dut, make_loop(blocks, n))
+        await start(bench, n)
+        await bench.run(harness.COLD_START_LIMIT, until=lambda b: b.records[-1]["pfd_en"] == 1)
+        live = [record["edge"] for record in bench.records[:-1] if record["pfd_en"]]
+        check(not live, f"pfd_en high at edge {live[0] if live else 0} during settle or sweep")
+        band = bench.records[-1]["band"]
+        if band not in nearest_bands(blocks, target_hz(n)):
+            misses.append(f"{offset:+.0%}: band {band}, nearest {sorted(nearest_bands(blocks, target_hz(n)))}")
+        edge = await run_to_lock(bench, harness.COLD_START_LIMIT)
+        if edge is None:
+            misses.append(f"{offset:+.0%}: no lock")
+
+    # N = 16 1 % and 3 % beyond the top band: flagged, and the loop stays open
+    for short in (0.01, 0.03):
+        blocks = scaled(nominal, 4.0e9 / (1 + short) / nominal.band_hz[15][1])
+        bench = Bench(dut, make_loop(blocks, 16))
+        await start(bench, 16)
+        await bench.run(harness.COLD_START_LIMIT, until=lambda b: b.records[-1]["locked"] == 1)
+        flags = await bench.read(UNREACHABLE)
+        if not flags & 1 << 8 or bench.records[-1]["locked"]:
+            misses.append(f"N = 16 {short:.0%} out of reach: UNREACHABLE {flags:#05x}")
+    check(not misses, "; ".join(misses))
+    return {"message": "nearest band at -12, -6, +6, +12 %; N = 16 flagged 1 and 3 % out"}
+
+
+# WINDOW PHASE (R6)
+
+@case
+async def window_phase(dut):
+    nominal = job_blocks()
+    n = 16
+    blocks = shifted(nominal, 8, target_hz(n), 0.005)
+    expected = nearest_bands(blocks, target_hz(n))
+    misses = []
+    for phase in range(8):
+        bench = Bench(dut, make_loop(blocks, n, seed=phase))
+        await start(bench, n, ref_shift_ps=phase * PERIOD_PS // 8)
+        await bench.run(harness.COLD_START_LIMIT, until=lambda b: b.records[-1]["pfd_en"] == 1)
+        band = bench.records[-1]["band"]
+        if band not in expected:
+            misses.append(f"phase {phase}/8: band {band}")
+    check(not misses, f"expected band {sorted(expected)}: " + "; ".join(misses))
+    return {"message": f"band {sorted(expected)} at 8 window phases"}
+
+
+# DRIFT AND BAND HOP (R7)
+
+async def drift_case(dut, factor):
+    n = 12
+    blocks = spaced(job_blocks(), 0, factor)
+    bench = Bench(dut, make_loop(blocks, n))
+    await locked_start(bench, n)
+    # Tracking at 2^-3 lets the drift reach the hop in thousands of cycles rather than millions. The drift
+    # moves the code 0.04 LSB a cycle, a third of that gear's slew, so bb stays mixed.
+    await bench.write(GAIN, 0x30)
+    band = bench.records[-1]["band"]
+    code = bench.records[-1]["code"]
+    low, high = blocks.band_hz[band]
+    rate = DRIFT_LSB * (high - low) / ((low + high) / 2) / 511
+    limit = round((480 - code + 40) / DRIFT_LSB)
+
+    def drift(b):
+        b.loop.blocks = scaled(blocks, 1 - rate * (b.edge - start_edge))
+
+    start_edge = bench.edge
+    bench.cycle_hooks.append(drift)
+    hopped = await bench.run(limit, until=lambda b: b.records[-1]["band"] != band)
+    check(hopped, f"no band hop while the code drifted from {code}")
+    bench.cycle_hooks.clear()
+    hop_edge = bench.edge
+    check(bench.records[-1]["band"] == band + 1, f"band went {band} -> {bench.records[-1]['band']}")
+    await bench.run(1)
+    check(not bench.records[-1]["locked"], "locked stayed set through the hop")
+    relocked = await run_to_lock(bench, harness.RELOCK_LIMIT * 2, after=harness.HOLD_CYCLES)
+    check(relocked is not None, "no lock after the hop")
+    errors = [record["error_s"] for record in bench.records[hop_edge:] if record["error_s"] is not None]
+    peak = abs(harness.worst(errors))
+    seconds = settle_or_fail(bench, hop_edge, n, "after the hop")
+    no_loss(bench)
+    return {"message": f"hop {band} -> {band + 1}, peak {peak / PS:.0f} ps, back under 20 ps in "
+                       f"{seconds * 1e6:.2f} us", "peak_s": peak, "seconds": seconds}
+
+
+@case
+async def drift_step_0p6(dut):
+    return await drift_case(dut, 0.6)
+
+
+@case
+async def drift_step_1p8(dut):
+    return await drift_case(dut, 1.8)
+
+
+# FB DITHER IN LOCK (R9)
+
+@case
+async def fb_dither(dut):
+    n = 16
+    bench = Bench(dut, make_loop(job_blocks(), n))
+    await locked_start(bench, n)
+    noise = random.Random(9)
+    lock_edge = bench.edge
+
+    # fb edges within 3 ps of ref's rising edge, each scheduled a cycle ahead so that early ones come early
+    def dithered(outputs, edge_ps):
+        offset = noise.randint(-3, 3)
+        rise = edge_ps + PERIOD_PS + offset
+        bench.schedule(rise, "fb", 1)
+        bench.schedule(rise + HALF_PS, "fb", 0)
+        late = int(offset > 0 or (offset == 0 and noise.random() < 0.5))
+        bench.schedule(rise + 1, "bb", late)
+        bench.schedule(rise + 1, "psign", late)
+        return None
+
+    bench.source = dithered
+    await bench.run(200 * 64)
+    dropped = first(bench.records, lambda record: not record["locked"], lock_edge)
+    check(dropped is None, f"locked fell at edge {dropped['edge'] if dropped else 0}")
+    state = await status(bench)
+    check(not state & LOST_LOCK, "lost_lock set")
+    return {"message": "200 windows, locked held, no loss"}
+
+
+# BACK-TO-BACK NDIV (R12)
+
+@case
+async def ndiv_back_to_back(dut):
+    bench = Bench(dut, make_loop(job_blocks(), 12))
+    await locked_start(bench, 12)
+    await bench.run(100)
+    table = bench.dut.bandcal
+    entry_13 = (resolved(table.table_band[5].value), resolved(table.table_code[5].value))
+    locked_code = bench.records[-1]["code"]
+    first_write = bench.edge
+    await bench.write(NDIV, 13)
+    await bench.run(60)
+    await bench.write(NDIV, 14)
+    check((bench.edge - first_write) * PERIOD_PS * PS <= 0.5e-6, "writes spread over 0.5 us")
+    check(await run_to_lock(bench, harness.COLD_START_LIMIT, fresh=True) is not None, "no lock at N = 14")
+    stored_12 = (resolved(table.table_band[4].value), resolved(table.table_code[4].value))
+    now_13 = (resolved(table.table_band[5].value), resolved(table.table_code[5].value))
+    check(now_13 == entry_13, f"N = 13 entry changed from {entry_13} to {now_13} while unlocked")
+    check(abs(stored_12[1] - locked_code) <= 2, f"N = 12 stored code {stored_12[1]}, locked at {locked_code}")
+    written = bench.edge
+    await bench.write(NDIV, 13)
+    check(await run_to_lock(bench, harness.COLD_START_LIMIT, after=harness.HOLD_CYCLES, fresh=True) is not None,
+          "no lock back at N = 13")
+    seconds = settle_or_fail(bench, written, 13, "return to N = 13")
+    check(seconds <= 2e-6, f"return to N = 13 settled in {seconds * 1e6:.2f} us, over 2 us")
+    return {"message": f"N = 13 entry kept, back in {seconds * 1e6:.2f} us", "seconds": seconds}
+
+
+# BUFFER ENABLE (R13, S6)
+
+@case
+async def buffer_enable(dut):
+    n = 16
+    bench = Bench(dut, make_loop(job_blocks(), n))
+    lock_edge = await locked_start(bench, n)
+    await bench.run(100)
+    early = first(bench.records, lambda record: record["buf_en"] == 1)
+    check(early is not None, "buf_en never rose")
+    check(early["edge"] >= lock_edge, f"buf_en rose at edge {early['edge']}, lock at {lock_edge}")
+    recalibrated = bench.edge
+    await bench.write(CTRL, ENABLE | CALIBRATE)
+    relock = await run_to_lock(bench, harness.COLD_START_LIMIT, after=4, fresh=True)
+    check(relock is not None, "no lock after the recalibration")
+    sweep = [record for record in bench.records[recalibrated:] if record["n"] == 8 and not record["pfd_en"]]
+    check(sweep, "no sweep after the calibrate write")
+    driven = [record["edge"] for record in sweep if record["buf_en"]]
+    check(not driven, f"buf_en high during the sweep at edge {driven[0] if driven else 0}")
+    back = first(bench.records, lambda record: record["buf_en"] == 1, sweep[0]["edge"])
+    check(back is not None and back["edge"] >= relock - 1, "buf_en back before lock")
+    return {"message": "buf_en low until lock, and through the recalibration sweep"}
+
+
+# FB LATE AT RELEASE (S3)
+
+@case
+async def late_release(dut):
+    # fb comes 2 ns later than it should after the divider's restart, with the code the sweep found.
+    n = 16
+    blocks = copy.deepcopy(job_blocks())
+    blocks.divider_delay_s += 2e-9
+    bench = Bench(dut, make_loop(blocks, n))
+    await start(bench, n)
+    await bench.run(harness.COLD_START_LIMIT, until=lambda b: b.records[-1]["pfd_en"] == 1)
+    release = bench.edge
+    edge = await run_to_lock(bench, harness.COLD_START_LIMIT, after=harness.HOLD_CYCLES)
+    check(edge is not None, "no lock with fb 2 ns late at release")
+    seconds = settle_or_fail(bench, 0, n, "late release")
+    check(seconds <= 10e-6, f"settled after {seconds * 1e6:.2f} us")
+    phases = [record["phase"] for record in bench.records[release:edge]]
+    return {"message": f"settled {seconds * 1e6:.2f} us from reset, {phases.count(ACQUIRE)} cycles in acquisition",
+            "seconds": seconds}
+
+
+# HEATED AFTER CALIBRATION (S4)
+
+@case
+async def heated_change(dut):
+    cold = job_blocks()
+    hot = scaled(cold, 0.8)
+    bench = Bench(dut, make_loop(cold, 9))
+    await locked_start(bench, 9)
+    bench.loop.blocks = hot
+    check(await run_to_lock(bench, harness.COLD_START_LIMIT) is not None, "no lock at N = 9 once heated")
+    band_9 = bench.records[-1]["band"]
+    written = bench.edge
+    await bench.write(NDIV, 8)
+    edge = await run_to_lock(bench, harness.COLD_START_LIMIT, after=harness.HOLD_CYCLES, fresh=True)
+    check(edge is not None, "no lock at N = 8 once heated")
+    seconds = settle_or_fail(bench, written, 8, "heated change to N = 8")
+    state = await status(bench)
+    check(not state & N_UNREACHABLE, "N = 8 flagged unreachable")
+    return {"message": f"N = 9 band {band_9}, N = 8 band {bench.records[-1]['band']}, settled in "
+                       f"{seconds * 1e6:.2f} us", "seconds": seconds}
+
+
+# LONG NOISY LOCK (S5)
+
+@case
+async def long_lock(dut):
+    n = 16
+    blocks = job_blocks()
+    bench = Bench(dut, make_loop(blocks, n, seed=5, jitter_s=harness.BUDGET_JITTER_S))
+    lock_edge = await locked_start(bench, n)
+    await bench.run(harness.LONG_LOCK_CYCLES)
+    dropped = first(bench.records, lambda record: not record["locked"], lock_edge)
+    check(dropped is None, f"locked fell at edge {dropped['edge'] if dropped else 0}")
+    state = await status(bench)
+    check(not state & LOST_LOCK, "lost_lock set")
+    return {"message": f"{harness.LONG_LOCK_CYCLES} cycles at {harness.BUDGET_JITTER_S / PS:.1f} ps rms, "
+                       "no loss"}
+
+
+# FILTER BYPASS (Q3, Q10)
+
+@case
+async def bypass_settle(dut):
+    n = 16
+    bench = Bench(dut, make_loop(job_blocks(), n))
+    lock_edge = await locked_start(bench, n)
+    await bench.run(harness.HOLD_CYCLES)
+    records = bench.records
+    release = first(records, lambda record: record["pfd_en"] == 1)
+    opened = first(records, lambda record: record["byp"] == 0)
+    tracking = first(records, lambda record: record["phase"] == TRACK, release["edge"])
+    check(all(record["byp"] == 1 for record in records[:release["edge"]]), "bypass open before the release")
+    check(opened is not None and opened["edge"] < tracking["edge"], "bypass not opened before tracking")
+    check(all(record["byp"] == 0 for record in records[opened["edge"]:]), "bypass closed again in lock")
+    check(lock_edge > opened["edge"], "locked before the bypass opened")
+    seconds = settle_or_fail(bench, opened["edge"], n, "after the bypass opened")
+    return {"message": f"bypass opened at cycle {opened['edge']}, tracking at {tracking['edge']}, settled "
+                       f"{seconds * 1e6:.2f} us after", "seconds": seconds}
+
+
+# EVERY STEP OF ONE IN N (R10)
+
+@case
+async def relock_steps(dut):
+    bench = Bench(dut, make_loop(job_blocks(), 8))
+    await locked_start(bench, 8)
+    await bench.run(harness.HOLD_CYCLES)
+    times = {}
+    misses = []
+    for n_from, n_to in list(zip(range(8, 16), range(9, 17))) + list(zip(range(16, 8, -1), range(15, 7, -1))):
+        written = bench.edge
+        await bench.write(NDIV, n_to)
+        edge = await run_to_lock(bench, harness.COLD_START_LIMIT, after=harness.HOLD_CYCLES, fresh=True)
+        seconds = settle_seconds(bench, written, n_to)
+        times[f"{n_from}-{n_to}"] = seconds
+        if edge is None or seconds is None or seconds > 2e-6:
+            misses.append(f"{n_from} -> {n_to}: " + ("no lock" if seconds is None else f"{seconds * 1e6:.2f} us"))
+    no_loss(bench)
+    check(not misses, "; ".join(misses))
+    slowest = max(times, key=times.get)
+    return {"message": f"16 steps, slowest {slowest} in {times[slowest] * 1e6:.2f} us", "seconds": times}
+
+
+CASE_NAMES = [name for name in CASES]
+assert CASE_NAMES == harness.CASE_NAMES, "the harness lists the cases in another order"

@@ -1,0 +1,111 @@
+import math
+
+import pytest
+
+from phorvel import harness, model
+
+PS = 1e-12
+WIDTHS = [30e-12, 50e-12, 100e-12, 200e-12, 500e-12]
+
+
+@pytest.fixture(scope="module")
+def blocks():
+    """The plan's figures typed in: 0.23 GHz band steps, DAC span 25 %, 40 uA into 5 kOhm and 200 fF."""
+    bands = [(1.4e9 + 0.23e9 * band, (1.4e9 + 0.23e9 * band) * 1.25) for band in range(16)]
+    return model.Blocks(
+        corner="tt", vdd=0.7, f_ref=250e6, band_hz=bands,
+        lsb_hz=[(2e9, 2e9 * 0.25 / 511 / 1.125), (4e9, 4e9 * 0.25 / 511 / 1.125)],
+        kp_hz_per_v=[(2e9, 2e9 * 0.7), (4e9, 4e9 * 0.7)], r_p=5e3, c_p=200e-15, v_rest=0.335,
+        charge_widths_s=WIDTHS, charge_up_c=[40e-6 * width for width in WIDTHS],
+        charge_dn_c=[40e-6 * width for width in WIDTHS], pfd_reset_s=40e-12, pfd_skew_s=0.0,
+        sampler_offset_s=0.0, divider_delay_s=50e-12, sampler_jitter_s=1e-12).check()
+
+
+# SETTLE TIME
+
+def test_settle_time_counts_cycles_to_the_settled_stretch():
+    errors = [300 * PS] * 10 + [-25 * PS, 19 * PS, -19 * PS] + [5 * PS] * 200
+    assert harness.settle_time(errors) == pytest.approx(11 * 4e-9)
+
+
+def test_settle_time_takes_magnitude_of_either_sign():
+    late = [30 * PS] * 7 + [1 * PS] * 200
+    early = [-30 * PS] * 7 + [-1 * PS] * 200
+    assert harness.settle_time(late) == harness.settle_time(early) == pytest.approx(7 * 4e-9)
+
+
+def test_settle_time_restarts_after_a_late_excursion():
+    errors = [1 * PS] * 50 + [40 * PS] + [1 * PS] * 150
+    assert harness.settle_time(errors) == pytest.approx(51 * 4e-9)
+
+
+def test_missing_comparison_counts_as_unsettled():
+    errors = [1 * PS] * 20 + [None] + [1 * PS] * 120
+    assert harness.settle_time(errors) == pytest.approx(21 * 4e-9)
+
+
+def test_settled_stretch_too_short_is_not_settled():
+    assert harness.settle_time([50 * PS] * 100 + [1 * PS] * 99) is None
+    assert harness.settle_time([50 * PS] * 100 + [1 * PS] * 100) == pytest.approx(100 * 4e-9)
+
+
+@pytest.mark.parametrize("errors", [[], [1 * PS, math.nan], [1 * PS, "2e-12"], [math.inf]])
+def test_settle_time_refuses_garbled_errors(errors):
+    with pytest.raises(ValueError):
+        harness.settle_time(errors)
+
+
+# WORST
+
+@pytest.mark.parametrize("values, expected", [([3.0, -5.0], -5.0), ([-5.0, 3.0], -5.0), ([5.0, -3.0], 5.0),
+                                              ([-3.0, 5.0], 5.0)])
+def test_worst_keeps_sign_in_either_order(values, expected):
+    assert harness.worst(values) == expected
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan], [None, 1.0]])
+def test_worst_refuses_garbled_values(values):
+    with pytest.raises(ValueError):
+        harness.worst(values)
+
+
+# RUNS AROUND THE MODEL
+
+def test_cold_start_at_n16_settles_within_the_plan(blocks, tmp_path):
+    seconds = harness.cold_start(blocks, 16, tmp_path)
+    assert 2e-6 < seconds < 6.4e-6
+
+
+def test_relock_from_a_stored_step(blocks, tmp_path):
+    seconds = harness.relock(blocks, 15, 16, tmp_path)
+    assert 0 < seconds < 1.6e-6
+
+
+def test_phase_step_starts_at_the_step_and_decays(blocks, tmp_path):
+    band = 9
+    low, high = blocks.band_hz[band]
+    code = round((4.0e9 - low) / (high - low) * 511)
+    errors = harness.phase_step(blocks, 16, band, code, 60 * PS, 40, tmp_path)
+    assert len(errors) == 40
+    assert -70 * PS < errors[0] < -50 * PS
+    assert abs(errors[-1]) < 20 * PS
+
+
+def test_unknown_test_is_reported_as_not_run(blocks, tmp_path):
+    results = harness.run(["reset_outputs", "no_such_case"], blocks, tmp_path)
+    assert results["reset_outputs"]["figures"]["unknown_outputs"] == 0
+    assert not results["no_such_case"]["passed"]
+
+
+def test_garbled_blocks_fail_before_simulation(blocks, tmp_path):
+    with pytest.raises(harness.HarnessError):
+        harness.cold_start(object(), 16, tmp_path)
+
+
+def test_unsettled_run_reports_its_reach():
+    result = {"passed": False, "message": "not settled within the run", "figures": {"seconds": None, "reach_s": 2.4e-6}}
+    with pytest.raises(harness.NotSettled) as raised:
+        harness.figure(result, "seconds")
+    assert raised.value.reach_s == pytest.approx(2.4e-6)
+    with pytest.raises(harness.HarnessError):
+        harness.figure({"passed": False, "message": "crash", "figures": {}}, "seconds")

@@ -1,6 +1,15 @@
 # Logic
 
-The logic closes the integral path of the loop and holds the registers. It is SystemVerilog in rtl/, clocked by ref. phorvel_ctrl is the top and contains phorvel_regs and phorvel_integ. In this version the loop runs only in override mode, where software presets the band and code and then releases the loop. The sequencer, band search and lock detector will join phorvel_ctrl, and their STATUS and UNREACHABLE inputs to the register block are tied to zero until then.
+The logic runs the PLL from reset to lock and keeps it there. It is SystemVerilog in rtl/, clocked by ref, with fb as a second clock used only for counting. The sequencer brings up the bias, has the band search sweep the ring, loads the band and code found for the requested N, and releases the loop. The integral path acquires with psign and hands over to bb through a gear shift, and the lock detector decides when the loop is locked and when it has lost lock. Software sees all of it through the register block.
+
+| module | file | contains |
+|---|---|---|
+| phorvel_ctrl | phorvel_ctrl.sv | top, the fb Gray counter, the output multiplexers of the override path |
+| phorvel_seq | phorvel_seq.sv | start-up, change of N, band hops, recalibration, buf_en and byp |
+| phorvel_bandcal | phorvel_bandcal.sv | band sweep, DAC span, the table of band and starting code for each N, band-step arithmetic |
+| phorvel_lockdet | phorvel_lockdet.sv | lock and loss of lock over 64-cycle windows |
+| phorvel_integ | phorvel_integ.sv | accumulator, gear shift, sigma-delta |
+| phorvel_regs | phorvel_regs.sv | register block on an APB-style port |
 
 ## Ports
 
@@ -8,7 +17,7 @@ The logic closes the integral path of the loop and holds the registers. It is Sy
 |---|---|---|---|
 | ref_clk | in | 1 | ref, 250 MHz (the name ref is a SystemVerilog keyword) |
 | rst_n | in | 1 | asynchronous reset, active low |
-| fb | in | 1 | divider output, not used yet |
+| fb | in | 1 | divider output, counted only |
 | bb, psign | in | 1 | sampler outputs, 1 means fb late |
 | psel, penable, pwrite | in | 1 | APB-style bus, no wait states |
 | paddr | in | 4 | register index (not a byte address) |
@@ -16,9 +25,15 @@ The logic closes the integral path of the loop and holds the registers. It is Sy
 | band | out | 4 | band bank select |
 | dac | out | 9 | DAC code |
 | n | out | 5 | divider modulus |
-| pfd_en, buf_en, bias_en | out | 1 | block enables |
+| pfd_en | out | 1 | PFD enable, low holds both flops in reset |
+| div_en | out | 1 | divider enable, the divider restarts on its rise |
+| buf_en | out | 1 | output buffer enable |
+| bias_en | out | 1 | bias generator enable |
+| byp | out | 1 | 1 closes the bypass of the ring-current filter |
 
-Every output is known after reset: band 0, dac 0, n 16 and all enables low.
+Every output is known after reset: band 0, dac 0, n 16, byp 1 and every enable low.
+
+Note that cells/phorvel_pll.sp drives the divider's en from pfd_en. The sweep counts fb with the PFD held, so the divider needs div_en of its own before the band search can run on transistors, and the ring needs a byp input. In override, div_en equals pfd_en.
 
 ## Registers
 
@@ -32,7 +47,36 @@ Every output is known after reset: band 0, dac 0, n 16 and all enables low.
 | 5 | BAND | 3:0 band | write with override, read gives the present band | 0 |
 | 6 | CODE | 8:0 code | write with override presets the integral path, read gives the accumulator's integer part | 0 |
 
-A write to NDIV outside 8 to 16 (the whole 16-bit value is compared) leaves NDIV unchanged and sets STATUS.n_refused. The next accepted write clears it. Writes to BAND and CODE are ignored unless CTRL.override is already set. locked, lost_lock, cal_done, busy, n_unreachable and UNREACHABLE read 0 in this version.
+A write to NDIV is refused when the value is outside 8 to 16 (the whole 16-bit value is compared) or when its UNREACHABLE bit is set. A refused write leaves NDIV unchanged and sets STATUS.n_refused, and a refusal for reach also sets n_unreachable. The next accepted write clears both. n_unreachable is also set while the present N is flagged. lost_lock is sticky. cal_done is set once the table holds every N, and busy is set through the settle, the sweep and each load, and while a band step is worked out. Writes to BAND and CODE are ignored unless CTRL.override is already set.
+
+## Start-up
+
+After reset the firmware writes NDIV and GAIN if it wants other than their reset values, then CTRL.enable. The sequencer then runs these steps, each counted in reference cycles.
+
+| step | cycles | outputs |
+|---|---|---|
+| bias settle | 1 + 64 | bias_en high, byp 1, every other enable low |
+| band sweep | 56 for each band from band 0 to the first band past 4.0 GHz, at most 16 × 56 | n = 8, div_en high, pfd_en low, code 256 |
+| DAC span | 2 × 56 | one band at codes 0 and 511 |
+| table entry of the requested N | 29 | the other eight N are filled after it, 29 cycles each, while the loop acquires |
+| load | 2 | band and code from the table, divider held for one cycle |
+| acquisition | about the code error in LSB, at least 9 | pfd_en high, psign at one LSB a cycle, byp 1 |
+| gear shift | at least 4 × 32 | bb at 2^-2, 2^-4, 2^-6, 2^-8, byp 0 |
+| lock window | 64 | locked at the first window end in tracking, then buf_en |
+
+With the sweep at its longest, 40 cycles of acquisition and no wait for a bb reversal at the gear ends, lock comes 1,336 cycles (5.3 µs) after the enable write, inside the plan's 1,600 cycles and the 10 µs allowed. The lock window can end up to 63 cycles after tracking starts, because windows are counted from the release. At tt the sweep counts 10 bands, because band 9 at code 256 is already past 4.0 GHz.
+
+A calibrate write runs the sweep again from any running state, with buf_en cleared first. A later enable after the table is complete goes from the bias settle straight to the load.
+
+## Band search
+
+The sweep holds the PFD and counts fb rising edges at N = 8 for 48 reference cycles after 8 cycles of settling at each band. The Gray count is read on ref's falling edge and passed through a second falling-edge flop before the count is taken, so one count is 1/(24 ns), and 96 counts is 4.0 GHz. Bands are counted upward from 0 at code 256 until one counts more than 96, so the divider never sees more than that band at code 256 (about 4.6 GHz). The band below it, or band 15 if none passed 4.0 GHz, is then counted at codes 0 and 511 to give the DAC span in counts.
+
+The table entry of each N takes the swept band whose count at code 256 is nearest 6N, the N's count, found by a scan of one band a cycle. Because the DAC's step is a fixed share of the band's frequency, the starting code is
+
+    code = 256 ± |6N - c_b| · 511 · c_s / (span · c_b)
+
+where c_b is the chosen band's count, c_s the count of the band whose span was measured, and span that band's count at code 511 less its count at code 0. The quotient comes from a restoring division, one bit a cycle, rounded. An N whose starting code falls outside 16 to 495 is flagged unreachable. A count is good to one edge, which is about 1 % of the frequency at N = 16 and 2 % at N = 8, so an N that lies less than about 2 % beyond the last band can pass this test. Such an N is caught in acquisition instead, as described under band steps.
 
 ## Integral path
 
@@ -46,11 +90,25 @@ The DAC code is the integer part plus the carry of a first-order sigma-delta on 
 
 bb and psign change just after fb's rising edge, which in lock sits near ref's rising edge. They are therefore captured on ref's falling edge and used on the next rising edge. Note that the capture flops are clocked on the falling edge, so the paths from them are half-cycle paths (2 ns).
 
+## Lock detection
+
+The lock detector runs in 64-cycle windows while the loop is closed. A window passes when the fb count is 63, 64 or 65 and the sum of bb (+1 late, -1 early) is within ±40. locked is set at the end of the first passing window in which the integral path is tracking. Loss of lock needs a window whose count is off by 2 or more, or four windows in a row whose bb sum is beyond ±48 with the same sign. A healthy noisy lock passes ±48 now and then with either sign, so one such window is no loss. A loss pulses lock_lost, which sets STATUS.lost_lock.
+
+## Mode changes
+
+- Change of N. When NDIV differs from the present N, the present band and code are stored for the old N only if it is locked. The new N's entry is loaded as at start-up, with the divider held for one cycle and pfd_en raised on the edge that restarts it, and the loop acquires with psign.
+- Band step on drift. When the code comes within 32 LSB of a rail while locked, the band steps by one and the code moves by the band step in codes, worked out from the sweep's counts as above. locked is cleared and the loop acquires again. A band above the last swept one takes its count from the last measured step, because the bank's steps are equal in hertz.
+- Band step in acquisition. When the code has sat at a rail for 4 cycles with psign pointing outward, the band steps the same way. With no band left the N is flagged unreachable and the loop is parked with pfd_en and buf_en low until another N is written.
+- Loss and watchdog. A loss of lock, or 1,024 cycles in the loop without lock, restarts acquisition at the present code.
+- Hold. In normal operation CTRL.hold freezes the integral path and the sequencer, and the PFD stays enabled.
+
+The bypass of the ring-current filter is closed through the settle, the sweep and every acquisition, and opened when the integral path hands over to bb, so the gear shift absorbs the step it causes.
+
 ## Override, hold and release
 
 A CODE write with override presets the accumulator to the written code plus half an LSB, clears the sigma-delta and sets the DAC to the code at once. An override preset starts at the first gear (2^-2) with bb, because a start at 2^-10 would not let a short loop run show the integral path settling. Once running, the DAC dithers around code + 0.5 until the loop moves it.
 
-pfd_en is enable, override and not hold, retimed on ref's rising edge. pfd_en also enables the divider, which restarts on its rise, so the first fb edge lands near the next ref edge and the phase at release is bounded. The PFD ignores the ref edge that raises pfd_en, because that edge comes before the enable. buf_en follows pfd_en, because override has no lock detection. The accumulator and sigma-delta run from one cycle after pfd_en's rise, once the sampler has decided on the restarted fb. Hold therefore opens the loop: the PFD is disabled and the ring runs at the held code. bias_en is CTRL.enable.
+pfd_en is enable, override and not hold, retimed on ref's rising edge. div_en equals pfd_en, so the divider restarts on its rise, the first fb edge lands near the next ref edge and the phase at release is bounded. The PFD ignores the ref edge that raises pfd_en, because that edge comes before the enable. buf_en follows pfd_en, because override has no lock detection, and byp is its inverse. The sequencer stays idle while override is set. The accumulator and sigma-delta run from one cycle after pfd_en's rise, once the sampler has decided on the restarted fb. Hold therefore opens the loop: the PFD is disabled and the ring runs at the held code. bias_en is CTRL.enable.
 
 The override start-up is:
 
@@ -58,6 +116,50 @@ The override start-up is:
 2. write CTRL with enable, override and hold,
 3. write BAND, then CODE (the DAC takes the code at the write),
 4. after the settling wanted, write CTRL with enable and override. pfd_en rises on the ref edge after the one that takes the write, and the integral path takes its first step two edges later.
+
+## Testbench
+
+The logic bench (`python3 -m phorvel.logic_bench`) measures the blocks at its corner through phorvel.blocks.measure and runs each case below in cocotb around phorvel_ctrl in Icarus, with model.Loop as the analog part. ref is driven at exactly 4 ns. fb rises at the model's times to 1 ps and is high for half its period, and bb and psign change 1 ps after the fb edge that the sampler compares. An fb edge that the model places at or before the present ref edge is placed 1 ps after it, which the logic cannot tell apart, because fb is read only on ref's falling edge. The bus is driven as firmware drives it, with every signal changed just after ref's falling edge. The bench also counts unknown output bits after reset in Icarus and synthesises the logic with Yosys, counting inferred latches. It prints one line a case, then `cases` (cases run to their end), `failures` (cases missed, and one more for any latch), `unknown_outputs` and `latches`. A case that crashes, a missing tool or unreadable tool output makes it exit non-zero.
+
+Perturbed runs use copies of the measured Blocks. Every case uses fixed seeds.
+
+| case | checks |
+|---|---|
+| cold_start_n8 to cold_start_n16 | from reset, \|error\| under 20 ps held within 10 µs, buf_en not before lock, no loss |
+| unreachable_n | top band 2 % short of 4.0 GHz: UNREACHABLE reads 0x100, an NDIV write of 16 is refused and flagged, and the locked N = 12 loop keeps its n, band, enables and lock |
+| bands_near_target | the band table moved so that one band lies -12, -6, +6 and +12 % from 3 GHz: pfd_en low through settle and sweep, the chosen band the nearest (within one count), lock; N = 16 1 % and 3 % beyond the top band flagged and not locked |
+| window_phase | a band 0.5 % above 4.0 GHz chosen at eight phases of the count window |
+| drift_step_0p6, drift_step_1p8 | band steps 0.6 and 1.8 times nominal, locked at N = 12, the ring slowed until the code drifts to the hop: one band up, locked cleared, lock again, no loss; peak error and time back under 20 ps printed |
+| fb_dither | in lock, fb within ±3 ps of ref's rising edge for 200 windows with bb and psign to match: locked held, no lost_lock |
+| ndiv_back_to_back | locked at 12, NDIV 13 then 14 within 0.5 µs: the N = 13 entry unchanged, N = 12's stored at its locked code, back to 13 within 2 µs |
+| buffer_enable | buf_en low until first lock, low through a recalibration sweep, high again only at lock |
+| late_release | cold start with fb 2 ns late after the divider's restart: settled within 10 µs |
+| heated_change | locked at N = 9, the ring 20 % slower, lock again at 9, then N = 8: the band steps in acquisition and the loop locks |
+| long_lock | 100,000 cycles in lock at 3.2 ps rms sampler input jitter (the jitter budget's total): no loss |
+| bypass_settle | byp 1 until the release, opened before tracking, never closed in lock, locked only after it opens, \|error\| settled after it opens |
+| relock_steps | every step of one in N, 8 up to 16 and back down to 8: each settled within 2 µs |
+
+The drift cases run at a tracking shift of 3, with the code moving 0.04 LSB a cycle, a third of that gear's slew. At the reset shift of 10 the same drift would need millions of cycles to reach the hop. The model has no bypass input, so bypass_settle checks the logic's timing and the loop's settling after the bypass opens, not the filter itself.
+
+### Results at tt
+
+These figures come from the model, with every block measured on the schematic at tt (nominal devices), from `python3 -m phorvel.logic_bench --jobs 1` in the sign-off environment. The bench printed `cases = 22`, `failures = 0`, `unknown_outputs = 0` and `latches = 0`.
+
+| N | cold start, settled | locked at cycle from reset | relock from N - 1 | relock from N + 1 |
+|---|---|---|---|---|
+| 8 | 3.48 µs | 971 |  | 0.17 µs |
+| 9 | 3.42 µs | 1,035 | 0.25 µs | 0.36 µs |
+| 10 | 3.51 µs | 1,035 | 0.41 µs | 0.41 µs |
+| 11 | 3.45 µs | 1,035 | 0.36 µs | 0.37 µs |
+| 12 | 3.46 µs | 1,035 | 0.28 µs | 0.37 µs |
+| 13 | 3.50 µs | 1,035 | 0.37 µs | 0.37 µs |
+| 14 | 3.44 µs | 971 | 0.31 µs | 0.39 µs |
+| 15 | 3.48 µs | 1,035 | 0.34 µs | 0.37 µs |
+| 16 | 3.48 µs | 1,032 | 0.40 µs |  |
+
+After a drift hop the error was back under 20 ps in 0.36 µs (band step 0.6 times nominal) and 0.37 µs (1.8 times), with peaks of 214 and 256 ps. The heated change to N = 8 took 5.45 µs, because the code first slews to the rail in acquisition before the band steps.
+
+phorvel/harness.py also gives cold_start, relock and phase_step for other benches, each run in its own process and build folder, with the cocotb process limited to 4 GB.
 
 ## Co-simulation
 
