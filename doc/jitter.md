@@ -1,0 +1,217 @@
+# Jitter estimate by source
+
+ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter figure
+(`jitter_ps`) is therefore an estimate built from simulated sensitivities and device noise at the corner,
+never a simulated random jitter. Every number below comes from the schematic (cells/ as transistors, wire
+loads as estimated) at 4.0 GHz, N = 16, shaped by the model's linearised closed loop and integrated from
+100 kHz to 125 MHz.
+
+The estimate is `phorvel.jitter.estimate(corner, folder, blocks, n=16)`, which the model bench calls. By
+hand, in a shell with a corner's SIGNOFF_* variables set as `signoff sim` sets them,
+
+    python3 -m phorvel.jitter --plot doc/phase_noise_by_source.png
+
+prints `jitter_ps = ...` and one line a source. Without `--blocks FILE` (block parameters as JSON) it
+measures the block parameters first with `phorvel.blocks.measure`, as the model bench does.
+
+## Method
+
+The core runs as in the PLL: bias generator, pump and RC node, band bank, DAC, ring and buffer, under
+their PLL instance names, with the PFD, sampler and divider left out and the pump's switch inputs held off
+through 1 kOhm. Every run starts from the bias node voltages of one 150 ns start-up.
+
+Tuning. The band is the one whose middle code is nearest 4.0 GHz in the corner's band table. One short
+transient at that band (50 steps a cycle) measures the ring at codes 128, 384 and 256, and at code 256 with
+2 uA added to the ring's sum node (`idac`). The code is interpolated to 4.0 GHz, and the last point gives
+the sensitivity of frequency to the sum node's current, df/dI.
+
+ISF. One transient at 200 steps a cycle puts 20 charge kicks of 0.5 fC (4 ps triangles) on each of the
+three ring nodes, 60 in all, four cycles apart. Each node's kicks step across the cycle by the golden
+ratio, so they still cover it evenly when the ring runs a few hundred ppm off the tuning run. The ring's stage nodes are
+brought out as ports of a copy of the ring's subcircuit, with its devices unchanged, so that the bench can
+reach them. One least-squares fit of all rising edges of the ring output (start, period, a cubic drift and
+one step a kick, edges within two cycles after a kick left out) gives each kick's edge shift. The ISF is
+kept in rad/C (the phase shift over the injected charge), so no q_max has to be guessed. At tt the ISF's
+rms at each node moved by at most 1 % between kicks of 0.25, 0.5 and 1.0 fC (3.29 to 3.35e13 rad/C), so
+0.5 fC is well inside the linear range.
+
+Ring stages. At ten points of a quiet cycle before the first kick, every stage node (ring nodes, stage
+sources and sinks) is held by a voltage source at its value, and `.noise` (default solver) gives the
+short-circuit noise current into each ring node. Each spectrum is fitted as W + F/f. The free-running
+phase PSD is
+
+    S_phi(f) = [ mean(h^2 W) + mean(h sqrt(F))^2 / f ] / (2 pi f)^2
+
+summed over the three nodes, with h the ISF at the same phase. White noise therefore folds through the
+ISF's rms and flicker through its mean, each weighted by the noise at that phase.
+
+Supply of current. With the stage sources and sinks held at their mean voltages over the cycle, one
+`.noise` gives the noise of the sum of the six stage currents, referred to the sum node by the gain that the
+same analysis measures from a test current there. Each device's share times (df/dI)^2 is frequency noise
+at the ring, grouped by block: bias generator, band bank, DAC, the ring's mirror chain (band diode and copy,
+sum diode, PMOS-side copy and diode), the stage sources and sinks, and the proportional stage. The RC node's
+resistors reach the ring through the proportional stage in the same analysis.
+
+Pump. A second `.noise` with UP and DN both held on gives the pump's own devices. Their noise reaches
+vprop only while a pulse is on, so the white part is scaled by the duty (the PFD's reset width over T) and
+the flicker part by the duty squared.
+
+Dither. The sigma-delta puts a first-order shaped quantisation of 1/12 LSB^2 a cycle on the DAC, and the
+bang-bang's quantisation (1 - 2/pi of a unit sign) is integrated by the accumulator at the tracking gain
+2^-10. Both are frequency noise held for a reference cycle, with the LSB step and tracking shift taken from
+the model at the corner.
+
+Divider, PFD and sampler. Two transients with real edges (1 kOhm, 20 ps) run the divider at N = 16 from a
+4.0 GHz input, with the PFD and sampler as its load, and the PFD and sampler with the pump as their load
+and fb 10 ps after ref. Every node of a block that crosses mid-rail between the input edge and the path's
+end (fb, up, dn, the sampler's grant and fb inverter) is frozen at its crossing, with all of its block's
+nodes held, and `.noise` gives its short-circuit noise current W + F/f and the hold gives its net current
+I. Over its transition time tau = vdd/slew, the white part moves an edge by a variance W tau/(2 I^2) and the
+slow part by i tau/I. These are timing noise at the reference rate.
+
+Loop shaping. Ring-side sources (ring, supply of current, pump, RC node, dither) are shaped by the
+model's high-pass transfer from free-running ring phase to output phase, so frequency noise below the
+bandwidth is suppressed only to first order by the proportional path. Reference-side timing (divider,
+PFD, sampler) is shaped by the low-pass transfer. Each output phase PSD is integrated from 100 kHz to
+125 MHz, and the total is the root sum of squares. The bang-bang gain needs the sampler's input jitter, so
+the estimate runs twice, the first pass without the integral path giving that jitter for the second.
+
+Approximations to keep in mind:
+
+- The stage sources' and sinks' white noise is counted through df/dI only, not folded through the ISF
+  near the harmonics.
+- The six stage currents are weighted equally in df/dI.
+- The level restore and buffer add no noise to the ring's phase in this estimate.
+- The PFD, sampler and divider noise is taken at one frozen point a switching node.
+- The ISF fit allows only a slow (cubic) drift of the ring's frequency. A run whose ring is still settling
+  when the kicks start gives a wrong ISF, so the fit fails when the edges leave more than 5 % of the kick
+  steps' rms after it. Settled runs leave about 1 % (4 to 8 fs against 600 to 720 fs).
+- The ISF's mean is a few percent of its rms and not well resolved by 20 kicks a node. It only sets the
+  flicker part of the ring stages, which is under 0.1 ps at every corner.
+
+## Results
+
+Runs of `python3 -m phorvel.jitter` on the schematic, nominal devices, 4.0 GHz, N = 16, second pass.
+Each is an estimate from simulated sensitivities and device noise. At tt and ss the block parameters were
+measured by the same command; at ff they came from the model bench's block measurement at ff, because the
+command's own PFD deck did not converge there in an earlier run.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| corner | 0.70 V, 25 C | 0.665 V, 125 C | 0.735 V, -40 C |
+| band, code | 9, 220 | 11, 201 | 7, 244 |
+| ring frequency in the ISF run | 3.9975 GHz | 3.9991 GHz | 3.9974 GHz |
+| ring power (ring supply) | 0.569 mW | 0.511 mW | 0.691 mW |
+| ring L(1 MHz), free-running, own devices | -78.4 dBc/Hz | -77.8 dBc/Hz | -79.0 dBc/Hz |
+| ring FOM | -152.9 dBc/Hz | -152.8 dBc/Hz | -152.6 dBc/Hz |
+| ISF rms, three nodes | 3.29 to 3.33e13 rad/C | 3.47 to 3.51e13 rad/C | 2.95 to 2.98e13 rad/C |
+| df/dI at the sum node | 69.0 MHz/uA | 74.4 MHz/uA | 59.6 MHz/uA |
+| sampler input jitter, second pass | 23.8 ps | 35.0 ps | 16.4 ps |
+| loop bandwidth at that jitter (model) | 4.8 MHz | 2.9 MHz | 7.3 MHz |
+
+Jitter by source, ps rms from 100 kHz to 125 MHz:
+
+| source | tt | ss | ff |
+|---|---|---|---|
+| ring stages | 3.85 | 5.10 | 3.03 |
+| ring stage sources and sinks | 1.28 | 2.00 | 0.85 |
+| ring mirror chain | 9.78 | 13.19 | 7.36 |
+| ring proportional stage | 1.82 | 2.37 | 1.43 |
+| bias generator | 17.51 | 27.45 | 11.29 |
+| band bank | 11.78 | 16.27 | 8.50 |
+| DAC | 2.52 | 3.32 | 2.15 |
+| RC node | 0.64 | 0.77 | 0.53 |
+| pump | 0.23 | 0.32 | 0.18 |
+| bang-bang dither | 0.10 | 0.18 | 0.07 |
+| sigma-delta dither | 0.42 | 0.45 | 0.44 |
+| divider | 0.08 | 0.10 | 0.09 |
+| PFD | 0.06 | 0.06 | 0.04 |
+| sampler | 0.06 | 0.06 | 0.04 |
+| total (`jitter_ps`) | 23.8 | 35.2 | 16.5 |
+
+The row (5 ps at every corner) is not met, and neither is the 3.2 ps target. The bias generator, band bank
+and the ring's mirror chain carry their current noise straight into the ring, as the plan's review found,
+because the current filter at the stage gates is not in the ring yet. The sources that such a filter would
+not remove (ring stages, stage sources and sinks, proportional stage, RC node, pump, dither, divider, PFD
+and sampler) add to 4.5 ps at tt, 6.0 ps at ss and 3.5 ps at ff, with the ring stages the largest part.
+
+The estimate took 5 to 7 minutes a corner on one core after the block parameters, of which the ISF
+transient took about 3.5 minutes. The block parameters took another 8 minutes when measured with one
+ngspice process on a loaded machine.
+
+The plot of phase noise by source at tt is doc/phase_noise_by_source.png.
+
+Not run: the estimate with mismatch, at the temperature crossings, and with doubled wire loads.
+
+## Quiet ring current
+
+The estimate shows that the ring's current is far from quiet. The sources upstream of the stage
+sources and sinks (bias generator, band bank, DAC and the ring's mirror chain) give 23.5 ps together at tt,
+against 1.2 ps for this whole group in the budget. The numbers below size the filter at the gates of the
+stage sources and sinks that the plan calls for. Nothing in cells/ has been changed.
+
+Inputs, from the tt runs above and one operating point of the supply deck:
+
+| quantity | value at tt |
+|---|---|
+| df/dI at the ring's sum node | 69.0 MHz/uA |
+| stage current sum over sum node current (small signal) | 32.8 |
+| df/d(sum of the six stage currents) | 2.10 GHz/mA |
+| stage sink at the mean bias point | 362 uA, g_m 6.4 mS (17.6 /V) |
+| stage source at the mean bias point | 385 uA, g_m 5.9 mS (15.4 /V) |
+| sum diode | 60 uA, g_m 1.19 mS |
+| frequency per volt on the sinks' gate (3 sinks) | about 40 GHz/V (37 GHz/V on the sources' gate) |
+| K_p at 4.0 GHz (model) | 2.85 GHz/V |
+| loop bandwidth at a sampler jitter of 3.2 ps (model) | 4.9 MHz |
+
+Filter corner. A first-order corner f_c at both gate nodes leaves of the upstream 23.5 ps:
+
+| f_c | 10 kHz | 30 kHz | 100 kHz | 300 kHz | 1 MHz |
+|---|---|---|---|---|---|
+| upstream sources, ps | 0.25 | 0.74 | 2.25 | 5.1 | 10.0 |
+
+Filter noise. The filter resistor's own noise on C (kT/C in total) reaches the ring through the stage
+devices' g_m and is suppressed only to first order below the bandwidth. The table gives both gate nodes
+together, in ps, at the stage devices' present g_m/I and degenerated to 5 /V:
+
+| C on each gate | 17.6 /V, 10 kHz | 17.6 /V, 30 kHz | 17.6 /V, 100 kHz | 5 /V, 10 kHz | 5 /V, 30 kHz | 5 /V, 100 kHz |
+|---|---|---|---|---|---|---|
+| 10 pF | 2.08 | 3.57 | 6.03 | 0.59 | 1.01 | 1.71 |
+| 20 pF | 1.47 | 2.53 | 4.26 | 0.42 | 0.72 | 1.21 |
+| 50 pF | 0.93 | 1.60 | 2.70 | 0.26 | 0.45 | 0.77 |
+| 100 pF | 0.66 | 1.13 | 1.91 | 0.19 | 0.32 | 0.54 |
+
+We therefore need both the degeneration and a corner near 10 kHz. A workable point is 20 pF on each of
+the two gate nodes with about 0.8 MOhm (f_c = 10 kHz), and the stage sources, sinks and their diodes
+degenerated to a g_m/I of about 5 /V. That leaves 0.25 ps upstream and 0.42 ps of filter noise. The
+degeneration costs about 0.14 V across a 390 Ohm source resistor in each sink at 362 uA, which has to be
+checked against the ring's range at ss and 0.665 V. It also cuts the stage devices' own noise (1.28 ps
+now) by about 3.5 times.
+
+Note that 40 pF at the area estimate of 2 fF/um^2 is about 20,000 um^2, and 1.6 MOhm at 2000 Ohm/um^2
+about 800 um^2, against the analog area target of 300 um^2. The area target and the filter cannot both be
+kept with these densities.
+
+Precharge at ss. The settle is 64 reference cycles (256 ns), and the bias starts within 95 ns of en at ss,
+so the filter has about 160 ns to come within 1 %. At ss, C is 24 pF and R about 0.96 MOhm, so the RC
+alone (23 us) cannot do it, and the bypass must short R while it is closed. Driven from the degenerated
+sum diode alone (0.3 mS) the time constant is 80 ns, and 1 % takes 370 ns, which is too slow. A start-up
+diode of the stage devices' size (8 times the sum diode, about 480 uA, 2.4 mS at 5 /V) gives 10 ns, so
+1 % is reached 46 ns after an 18 ns slew, well inside the 160 ns. The bypass then opens before tracking
+and the integral path removes the step that its charge injection leaves.
+
+Proportional path. With the filter in place, the proportional current can no longer enter through the sum
+node, because the filter would remove it. It must enter each stage through its own devices, in parallel
+with the filtered sources or sinks. K_p of 2.85 GHz/V at 4.0 GHz over 2.10 GHz/mA needs 1.36 mA/V into the
+sum of the stage currents, which is 0.45 mA/V into each of the three sinks (or 0.23 mA/V into each of the
+six devices). The proportional stage's own noise (1.82 ps at tt) is then unfiltered, so its tail and
+mirror need about a factor of two less noise current to fit the budget.
+
+Ring length. The ring stages give 3.85 ps at tt, of which 0.06 ps is flicker and the rest white. The
+ISF's mean is a few percent of its rms, and its sign changes from run to run, so flicker upconversion is
+small. Even weighted by the ISF's rms rather than its mean, the flicker part would stay under 1 ps. Inverters
+at 40 nm would therefore not move this figure, and they would cost range at ss, where the top band reaches
+5.55 GHz against the 4.0 GHz needed. The white part is set by the ring's FOM (-152.9 dBc/Hz at tt) and by
+the loop bandwidth, which has fallen from 11 MHz in an earlier block measurement to 4.9 MHz with the
+pump's lower charge for short pulses. At 11 MHz the ring stages gave 2.7 ps, so the 2.0 ps budget needs both the wider bandwidth and about 2.6 dB
+of FOM (or 1.8 times the ring's power). The estimate gives no reason to lengthen the ring's inverters.

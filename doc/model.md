@@ -1,0 +1,128 @@
+# Loop model
+
+The loop model is a sampled model of the analog half of Phorvel, one reference cycle a step. Every parameter comes from a transistor deck run at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the model is always built from that corner's circuits. The logic is not modelled. The integral path, the sequencer and band search are the RTL itself, which cocotb runs around `phorvel.model.Loop` (phorvel/harness.py). The model bench (`python3 -m phorvel.model_bench`) measures the blocks and then prints the bandwidth, peaking, relock, cold start and jitter figures of the specification.
+
+## Sampled loop
+
+`Loop.cycle(band, code, pfd_en, n, ref_shift_s)` runs from one reference edge to the next. The band, code and modulus that the logic drives take effect at the edge. Within the cycle the model follows events in time order (fb edges, the PFD's reset) and solves the ring's phase between them in closed form, so an fb edge is placed to well under a femtosecond.
+
+The ring phase θ (in ring cycles) and the RC node voltage v obey
+
+    dθ/dt = f_s(band, code) + K_p(f_s) · (v - v_rest)
+    dv/dt = -(v - v_rest) / (R_p C_p) + i_pump / C_p
+
+where f_s is the ring's frequency with vprop at rest. Between events both are exponentials with τ = R_p C_p, so the node's residue from one cycle carries into the next.
+
+- **Ring.** f_s runs straight from the band's frequency at code 0 to its frequency at code 511. K_p and the DAC step are proportional to f by design, so each is interpolated as a share of f between the measured frequencies and held at the end values outside them.
+- **Divider.** fb rises one divider delay after the ring's phase reaches the divider's target. The target then moves by the modulus in force at that moment, so a new n takes effect at the divider's own cycle boundary. A rise of pfd_en restarts the count on that reference edge, and the first fb edge comes n ring edges later. The optional `divider_en` argument holds the divider. Note that cells/phorvel_pll.sp drives the divider's en from pfd_en, while the band sweep needs fb with pfd_en low, so the model keeps the two apart.
+- **PFD and pump.** A reference edge sets UP, an fb edge sets DN (late by the PFD's own skew), and both clear one reset width after the later of the two. With a timing error e (fb late positive) the widths are
+
+      w_up = max(e + s, 0) + r,   w_dn = max(-(e + s), 0) + r
+
+  and each pulse puts the charge from the pump's table, Q_up(w_up) and -Q_dn(w_dn), on the node at the pulse's centre. Edges that come during the reset are ignored, and pfd_en low ends a pulse in progress. The table is interpolated between its widths, straight to zero below the first, and extended at the last segment's current above the last.
+- **Sampler.** bb compares the nearest fb edge to the reference edge, folded into ±T/2, with the sampler's offset, after adding a Gaussian draw of the sampler's input jitter (fixed seed). psign is UP as DN rises, so it is right over ±T. Both are reported as they stand at the middle of the cycle, where the logic captures them on ref's falling edge. The draw is independent from cycle to cycle, although most of the estimated jitter is slow, so the model's bb is noisier than the circuit's and its lock times are on the long side.
+
+| Cycle field | meaning |
+|---|---|
+| fb_rise_s | fb rising edges in the cycle, seconds after its reference edge (an edge before a late reference edge is negative) |
+| bb, psign | 1 means fb late |
+| error_s | reference edge to the nearest fb edge, fb late positive (nan while no fb edge has come) |
+| f_out_hz | mean ring frequency over the cycle |
+
+A reference edge may move later by any amount from one cycle to the next, but earlier only within the time since the model's last event, because the model does not go back over an fb edge it has already placed.
+
+## Linearised loop
+
+`transfer(blocks, n, freqs)` linearises the same cycle about lock at f_out = n f_ref. With x the fb timing and r the reference timing (both in seconds, late positive) and e = x - r,
+
+    x[k+1] - x[k] = -g · P(z) e[k] - (q/T) · ((T - d) c[k] + d c[k-1])
+    c[k] - c[k-1] = 2^-shift · √(2/π)/σ · e[k-2]
+
+where
+
+- g = K_p R_p (dQ/de) / f_out is the proportional gain a cycle, with dQ/de the mean slope of the UP and DN charge tables at the lock widths,
+- P(z) = (1 - b) + b (1 - a) z⁻¹ / (1 - a z⁻¹) spreads the node's residue over the following cycles, with a = exp(-T/τ) and b = exp(-(T - d - w_up/2)/τ), because the next divider crossing comes one divider delay d before the next reference edge,
+- q = T · ΔF_LSB / f_out is the fb step of one LSB held for a cycle,
+- σ is the sampler's input jitter, and the two-cycle delay is that of the logic, which captures bb on ref's falling edge and registers the DAC code from the accumulator.
+
+The open loop is L(z) = G(z)/(z - 1), where G(z) holds both paths. The reference-to-output transfer is L/(1 + L) and the ring-phase-to-output transfer is 1/(1 + L). The bandwidth is the -3 dB point of L/(1 + L), and the peaking its largest gain in dB. With σ unset (None) the transfer leaves out the integral path. `linear_step` runs the same difference equations in time, for comparison with the transistor loop's step response.
+
+## Lock point
+
+In lock the loop settles where bb decides evenly (e at the sampler's offset). UP and DN then still pulse for the reset width, and their net charge Q_net = Q_up(w_up) - Q_dn(w_dn) a cycle raises the mean node voltage by Q_net R_p / T. The integral path removes the frequency this adds, so
+
+    predicted code = interpolated code - K_p(f_out) · Q_net · R_p / (T · ΔF_LSB(f_out))
+
+where the interpolated code puts the ring on n f_ref with vprop at rest. A pump that gives more UP than DN charge settles below the interpolated code.
+
+## Block parameters
+
+`phorvel.blocks.measure` runs every part in its own subfolder, at most three ngspice processes at once, and raises when a deck aborts, a measure is missing or a value is out of its physical range. With a seed, each device gets the same mismatch draw as in the loop run (instances under the path xpll, named as in cells/phorvel_pll.sp).
+
+| parameter | deck | measurement |
+|---|---|---|
+| v_rest, R_p, C_p | benches/model_rcnode.sp | three drive levels of 2.5 ns through 1 kΩ, with the ring's proportional input device as load. The settled levels give R_p and the rest voltage, and the exponential after each step gives C_p (wire load and gate included) |
+| band_hz | ring bench deck (phorvel.ring_bench) | every band at codes 0 and 511, vprop held at the measured rest through 5 kΩ |
+| kp_hz_per_v, lsb_hz | ring bench deck | at the band that holds N f_ref nearest its middle (N = 8, 10, 12, 14 and 16), vprop 20 mV above and below rest at code 256 for K_p, and codes 224 and 288 at rest for the LSB |
+| charge_widths_s, charge_up_c, charge_dn_c | pump bench charge table (phorvel.pump_bench.charge_table) | UP alone and DN alone, 30 to 500 ps, into the node's rest voltage |
+| pfd_reset_s, pfd_skew_s | benches/model_pfd.sp | PFD and sampler with the pump's switch gates as load, ref and fb through 1 kΩ with 20 ps edges, fb at 0, +30, -30 and 0 ps. The UP less DN width against the arrival difference gives the skew, and the shorter width the reset |
+| sampler_offset_s | sampler bench search (phorvel.sampler_bench) | where bb decides evenly, nominal devices unless a seed is given |
+| divider_delay_s | divider bench deck (phorvel.divider_bench) | ring edge to fb edge at 4.0 GHz, mean over N = 8, 9, 15 and 16, nominal devices |
+| sampler_jitter_s | jitter estimate (phorvel.jitter) | the model bench's first jitter pass, which leaves out the integral path |
+
+Note the following about these decks:
+
+- The ring bench deck feeds iunit from a source at the bias's law rather than from the bias cell (listed as ring-bench-bias in signoff/pending).
+- The divider bench has no mismatch draw. Its delay moves only the static phase, which the integral path removes, so the nominal delay serves every seed.
+- The PFD deck and the sampler search load the PFD's outputs with copies of the pump's switch devices, whose channels are held at rest voltages.
+- The PFD deck ramps its supply from zero, because at ff and -40 °C ngspice finds no operating point for the latches with the supply up.
+
+## Model bench
+
+The bench measures the blocks with three ngspice processes (3.0 to 3.4 minutes at the three corners), then makes the jitter estimate at N = 16 with the integral path left out, and takes its total as σ. Every source of the estimate is shaped by one of the two transfers, so if adding the integral path at σ moves |H|² by a share ε at most over 100 kHz to 125 MHz, the estimate's variance moves by ε at most. Above ε = 4 % (2 % in rms) the estimate is made again with σ in the transfer, while the logic runs go on the two other processes. The bandwidth and peaking are taken over N = 8 to 16 at σ. Relock covers every step of one in N, up and down (16 runs), and cold start every N (9 runs), each in cocotb around the model. A figure whose module or run fails is not printed, and the bench then exits non-zero. Without a jitter estimate the logic runs still go, with a noiseless sampler, but their figures are not printed either.
+
+| figure | meaning |
+|---|---|
+| bandwidth_min_mhz, bandwidth_max_mhz | least and largest -3 dB point of the reference-to-output transfer over N |
+| peaking_db | largest peaking over N |
+| relock_us | slowest relock to under 20 ps after a step of one in N |
+| cold_start_us | slowest cold start over N |
+| jitter_ps | integrated jitter, 100 kHz to 125 MHz at 4.0 GHz, an estimate from the ISF and .noise |
+
+## Results
+
+The figures below come from one run of the model bench at each corner, outside sign-off, with the model built from the schematic and nominal devices. They are model figures, and the jitter is an estimate from the ISF and .noise.
+
+| parameter | tt | ss | ff |
+|---|---|---|---|
+| band 0 at code 0, band 15 at code 511 (GHz) | 1.372, 6.232 | 1.221, 5.551 | 1.568, 7.162 |
+| K_p / f at 2 GHz and 4 GHz (/V) | 0.774, 0.711 | 0.623, 0.549 | 0.939, 0.874 |
+| LSB as a share of f, 2 GHz and 4 GHz (%) | 0.0469, 0.0445 | 0.0589, 0.0484 | 0.0497, 0.0474 |
+| R_p (kΩ), C_p (fF), τ (ns) | 5.000, 202.9, 1.015 | 6.000, 242.7, 1.456 | 4.000, 163.4, 0.654 |
+| rest voltage (V) | 0.3350 | 0.3182 | 0.3517 |
+| PFD reset, UP less DN skew (ps) | 42.5, -1.0 | 59.0, -0.7 | 31.5, -1.3 |
+| sampler offset (ps) | -0.002 | -0.003 | 0.000 |
+| divider delay (ps) | 17.1 | 23.0 | 13.0 |
+| dQ/de at the lock widths (µA) | 31.2 | 21.0 | 47.6 |
+| net charge a cycle in lock (fC), code shift (LSB) | -0.150, +0.30 | +0.053, -0.09 | -0.278, +0.51 |
+| g at N = 16 and N = 8 | 0.111, 0.121 | 0.070, 0.078 | 0.166, 0.179 |
+| sampler input jitter σ (ps) | 23.9 | 35.0 | 16.4 |
+
+The K_p and LSB figures are those measured nearest 2 GHz (1.96 to 2.13 GHz) and 4 GHz (4.01 to 4.10 GHz).
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| bandwidth_min_mhz | ≥ 3 | 4.73 | 2.91 | 7.28 |
+| bandwidth_max_mhz | ≤ 10 | 5.17 | 3.29 | 7.88 |
+| peaking_db | ≤ 2 | 0.037 | 0.069 | 0.026 |
+| relock_us | ≤ 2 | 0.336 | not given | 0.344 |
+| cold_start_us | ≤ 10 | 3.47 | not given | 3.11 |
+| jitter_ps | ≤ 5 | 23.9 | 35.0 | 16.4 |
+| bench wall time (min) | | 9.9 | 9.5 | 9.7 |
+
+We note the following about these runs:
+
+- At ss the bandwidth falls below 3 MHz from N = 15 up, because at the lock widths the pump's charge rises by only 21 fC for each extra nanosecond of pulse (an incremental current of 21 µA against the plan's 40 µA).
+- At ss the cold start at N = 11 and N = 14 never held under 20 ps (the error stayed near 22 ps), so the bench gave no relock or cold start figure there. With σ at 35 ps the tracking gain of 2^-10 moves the code by about one LSB in 2,000 cycles.
+- The jitter is over its limit at every corner, mostly from the bias generator and the band bank. Because σ is taken from it, the integral path's gain is small and the peaking is far below its limit.
+- The bench takes about 10 minutes a corner, of which the jitter estimate is about 6 and the block measurements about 3 (the ring's band and gain points are 6.3 to 7.6 of the 8.2 to 9.5 process-minutes).
