@@ -11,7 +11,10 @@
 `define PRESET_CODE 256
 `endif
 `ifndef RELEASE_EDGE
-`define RELEASE_EDGE 10
+`define RELEASE_EDGE 12
+`endif
+`ifndef ACQUIRE_SHIFT
+`define ACQUIRE_SHIFT 0
 `endif
 
 // d_cosim maps element k of each vector to the k-th bit from the left, so both vectors count up from 0
@@ -25,6 +28,7 @@ module loop_logic (
 
     localparam logic [3:0] CTRL = 4'h0;
     localparam logic [3:0] NDIV = 4'h1;
+    localparam logic [3:0] GAIN = 4'h3;
     localparam logic [3:0] BAND = 4'h5;
     localparam logic [3:0] CODE = 4'h6;
 
@@ -124,6 +128,8 @@ module loop_logic (
         rst_n = 1'b1;
 
         write(CTRL, ENABLE | OVERRIDE | HOLD);
+        if (`ACQUIRE_SHIFT != 0)        // GAIN resets to tracking 10, acquisition 0
+            write(GAIN, 16'h00a0 | 16'(`ACQUIRE_SHIFT));
         write(BAND, `PRESET_BAND);
         write(CODE, `PRESET_CODE);
         if (`NDIV != 16)                // NDIV resets to 16

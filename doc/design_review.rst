@@ -27,7 +27,8 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        1 kOhm and is low through the settle and the sweep.
      - Logic-bench case with bands at ±6 % and ±12 % of the target; transistor run of ring, divider, PFD, pump
        and RC node counting with ``en`` held and released.
-     - no (the PFD's ``en`` is built, and the loop run releases through it; the band sweep is not built)
+     - partly (logic-bench case ``bands_near_target`` around the model; the transistor run counting with ``en``
+       held is not built, because the PLL top ties the divider's enable to ``pfd_en``)
    * - R2
      - serious
      - A tracking gain of 1/16 LSB a cycle gives 4 to 8 dB of peaking, and an integer-only DAC dithers a whole LSB
@@ -36,7 +37,8 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        fraction, and a DAC unit copied from the band current.
      - Model jitter-transfer sweep over g and sampler jitter at N = 8 and 16; model case showing the code trace
        changes with K_i.
-     - no (the logic has the gears and the sigma-delta; the model is not built)
+     - partly (the model bench prints bandwidth and peaking over N = 8 to 16 at every corner; the sweep over g and
+       the sampler's jitter is not built)
    * - R3
      - serious
      - At ss with g = 0.098 a code 244 LSB off needs a standing phase offset beyond ±T/2, where bb has the wrong
@@ -44,7 +46,7 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - A second flop (``psign``) samples UP on DN's rising edge and gives the sign over ±T in acquisition.
      - Model case at ss starting 250 LSB above and below the target; sampler bench sweeping the offset over ±T.
      - partly (the sampler bench sweeps ±T at every corner and row sampler_signs counts wrong decisions; the
-       model is not built)
+       model's cold starts and relocks acquire with psign, but the case 250 LSB off is not built)
    * - R4
      - serious
      - Current-setting pairs of 400 fins at g_m/I of 20 to 26 /V give a worst UP/DN mismatch near 9 to 12 % in
@@ -71,13 +73,13 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        measured too.
      - Logic-bench case with three bands around the target and the window phase swept; pytest case on the band
        choice.
-     - no (band search not built)
+     - yes (logic-bench case ``window_phase``)
    * - R7
      - serious
      - A band hop on drift lands the code 26 to 200 LSB off, because the band step in codes was never measured.
      - The sweep measures the DAC span; the hop happens 32 LSB from a rail, clears ``locked`` and re-acquires.
      - Model and logic-bench drift case with the band step at 0.6 and 1.8 times nominal.
-     - no (sequencer not built)
+     - partly (logic-bench cases ``drift_step_0p6`` and ``drift_step_1p8``; the spur is not recorded)
    * - R8
      - serious
      - The loop run cannot afford the sequencer's settle and sweep, and a preset from the nominal model leaves a
@@ -91,13 +93,13 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - A 64-cycle count read on ref's rising edge gives 63, 64 or 65 in lock, so ``lost_lock`` sets falsely.
      - The Gray count is read on ref's falling edge; lock allows ±1 and loss needs 2 or more.
      - Logic-bench case with fb dithered ±3 ps around ref for 200 windows.
-     - no (lock detection not built)
+     - yes (logic-bench case ``fb_dither``)
    * - R10
      - minor
      - The plan's cold-start and relock times and its overlap target were short of its own sequence.
      - Targets restated: cold start ≤ 6.5 µs, relock ≤ 1.6 µs, overlap ≥ 25 %.
      - Model relock over every step of one in N, and cold start over every N.
-     - no (model not built)
+     - yes (model bench, at every corner)
    * - R11
      - minor
      - At ff the top band gives fb near 1 GHz at N = 8, above the flow's planned clock.
@@ -109,13 +111,13 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - NDIV written 12, 13, 14 within 0.5 µs stores the N = 13 entry mid-slew.
      - A change of N stores the old entry only while locked.
      - Logic-bench case with back-to-back NDIV writes.
-     - no (sequencer not built)
+     - yes (logic-bench case ``ndiv_back_to_back``)
    * - R13
      - minor
      - Every sweep and calibration drives the tile's spine with clocks up to 6 GHz.
      - The buffer has an enable, and ``clk_out`` is held low until first lock.
      - Logic-bench case (buf_en low until locked); buffer bench with en low.
-     - partly (the buffer's ``en`` is built; the logic-bench case is not)
+     - partly (logic-bench case ``buffer_enable``; no buffer bench with ``en`` low)
    * - R14
      - minor
      - Dynamic TSPC nodes in the divider's slow stages lose charge to hot leakage.
@@ -131,7 +133,8 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - The jitter budget and its bench take the bias, band bank and DAC noise; the reference branch of ``iunit``
        is made quiet (more current or an RC filter on the mirror gate).
      - Model jitter row, from .noise of the bias, band bank and DAC.
-     - no (model not built)
+     - partly (the model bench's jitter estimate by source takes the bias, band bank and DAC; the quiet
+       reference branch is not built, and the estimate is over the limit)
    * - S2
      - serious
      - A loop run preset to the right code that starts in tracking at 2^-10 passes with the integral path dead
@@ -147,7 +150,7 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - Psign changes are ignored in the first 8 cycles of acquisition, and each gear ends only at the first bb
        reversal after its 32 cycles.
      - Model cold-start case starting 2 ns late with the right code; relock after a change of N.
-     - no (model and sequencer not built)
+     - yes (logic-bench case ``late_release``)
    * - S4
      - serious
      - After warming, a change of N to a stored entry near a rail saturates the code; psign never changes and the
@@ -155,7 +158,7 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - In acquisition too, the band steps when the code reaches a rail and psign still points outward; with no
        band left, that N is flagged unreachable.
      - Model and logic-bench case: calibrate at -40 °C, heat at N = 9, change to N = 8.
-     - no (sequencer not built)
+     - yes (logic-bench case ``heated_change``)
    * - S5
      - serious
      - In a healthy noisy lock successive bb signs are correlated, so the bb sum over 64 cycles exceeds 48 about
@@ -163,13 +166,13 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - Loss of lock on the bb sum needs four windows in a row beyond the limit with one sign; the lock limit is
        ±40; a long noisy-lock case in the logic bench.
      - Logic-bench long noisy-lock case.
-     - no (lock detection not built)
+     - yes (logic-bench case ``long_lock``)
    * - S6
      - serious
      - A recalibration while the tile runs sends the band sweep, up to 4.6 GHz, to the tile's spine.
      - ``buf_en`` is cleared before every band sweep and set again only at lock.
      - Logic-bench recalibration case watching the buffer enable.
-     - no (sequencer not built)
+     - yes (logic-bench case ``buffer_enable``)
    * - Q1
      - serious
      - The loop deck cannot run in sign-off time: kit cells in the PFD, sampler, divider and 22 interface and
@@ -193,14 +196,16 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - Bias noise sets the jitter: 16 ps rms from iunit alone against 5 ps for the whole loop.
      - A filter on the ring's current with a bypass closed in start-up and band search.
      - Model bench jitter by source at every corner; logic-bench settle case.
-     - no (the filter and the model are not built; listed as bias-noise)
+     - partly (jitter by source in the model bench at every corner, and logic-bench case ``bypass_settle`` for
+       the bypass timing; the filter is not built, listed as ring-quiet-current)
    * - Q4
      - moderate
      - The pump's charge for a 0.1 ns pulse is about twice I_cp·t (charge sharing on the output device's drain).
      - Pump bench prints charge against pulse width; the switch side is reworked to within 20 %; the model takes
        the table.
      - Pump bench charge table; model agreement.
-     - no (listed as pump-charge-sharing)
+     - yes (the pump bench prints the charge table and charge_error_pct; the model takes the table, and the
+       loop bench compares the model with the transistors)
    * - Q5
      - moderate
      - Block faults found outside CI were not in the design: a divider miscount at ss, 125 °C, 0.9 GHz, psign
@@ -220,7 +225,8 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - The ring's stages are at minimum length, and flicker noise sets a ring's close-in noise.
      - The ring's length is decided from the jitter estimate by source; 40 nm where the range allows.
      - Model bench jitter by source; ring bench range.
-     - no (model not built)
+     - yes (the estimate puts the ring's flicker at 0.06 ps of its 3.85 ps at tt, so the ring keeps 20 nm, which
+       holds the range at ss)
    * - Q8
      - serious
      - A 600 ns run puts the step inside a fast gear, where the integral path adds 12 to 35 ps to the step
@@ -236,21 +242,22 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        settled code about 2.3 LSB from the core's code.
      - The row compares the settled code with the model's predicted code; the preset is 2 LSB beyond it.
      - Loop bench code_residue_lsb against the model's prediction.
-     - no (the model is not built; the row still compares with the core's interpolated code, met at 0.82 LSB)
+     - yes (loop bench)
    * - Q10
      - serious
      - The ring-current filter's own kT/C noise is passed as frequency noise below the bandwidth.
      - Size the filter from kT/C and the loop's suppression, degenerate the filtered mirror, precharge within
        1 % by the end of the settle at ss.
      - Jitter by source names the filter; start-up case at ss in the band and logic benches.
-     - no (filter not built)
+     - no (filter not built; the jitter estimate names the sources it must take, listed as ring-quiet-current)
    * - Q11
      - serious
      - The ring's own mirror chain lies outside the filter and adds about 9 ps.
      - The filter sits at the gates of the stage sources and sinks; the proportional current enters each stage
        through its own devices.
      - Every device of the chain in the jitter table by source.
-     - no (filter not built)
+     - partly (the jitter estimate takes the ring's mirror chain as a source; the filter at the stage gates is
+       not built, listed as ring-quiet-current)
    * - Q12
      - serious
      - The loop bench's time budget had no margin: 13 ms a point at 350 transistors gives about 30 minutes.

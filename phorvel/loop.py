@@ -4,12 +4,14 @@ import argparse
 import re
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import cosim, measure, rawfile, spice
+from . import blocks as block_bench
+from . import cosim, harness, measure, model, rawfile, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 PLL_TOP = ROOT / "cells" / "phorvel_pll.sp"
@@ -25,14 +27,17 @@ SOURCE_OHMS = 1000
 MISMATCH_SEED = 11  # one fixed mismatch sample for every run of this bench
 
 # RUN PLAN, in reference cycles
-RELEASE_EDGE = 10  # reference edge on which pfd_en rises and the divider restarts
+RELEASE_EDGE = 12  # reference edge on which pfd_en rises and the divider restarts
+ACQUIRE_SHIFT = 2  # the override's first gear is 2^-(ACQUIRE_SHIFT + 2)
 STEP_AFTER = 100  # cycles from the release to the first late reference edge
 STEP_PS = 60.0
 TABLE_CYCLES = 40
 RUN_CYCLES = 165  # from the release to the end of the run; the hold window starts 15 cycles after the step
 WINDOW_CYCLES = 50
 SLOWEST_STEP_GEAR = 6  # the step must come in gear 2^-6 or slower
-PRESET_OFFSET = 2  # LSB the preset is put above the interpolated code, for the integral path to remove
+PRESET_OFFSET = 2  # LSB the preset is put above the model's predicted code, for the integral path to remove
+MODEL_SETTLE_CYCLES = 400  # model run from its preset to the step
+MEASURE_JOBS = 2  # block measurements for the model run beside the bias start and the core sweep
 
 # COST
 BUDGET_MINUTES = 50.0  # a corner projected past this takes the two-run form
@@ -47,6 +52,9 @@ PRESET_SETTLE_NS = 0.5  # after a code step
 PRESET_BAND_SETTLE_NS = 1.5  # after a band step, which moves the DAC's reference too
 PRESET_MEASURE_NS = 2.4
 PRESET_START_NS = 1.0
+FINE_OFFSETS = (-4, -3, -2, -1, 0, 1, 2, 3, 4)  # codes about the first interpolation
+FINE_SETTLE_NS = 3.0  # after a few codes' step the ring's current has a tail of a few ns
+FINE_MEASURE_NS = 4.5  # N_DIV periods are timed, a whole fb cycle, so the divider's load averages out
 
 OPTIONS = spice.TRANSIENT_OPTIONS
 
@@ -54,9 +62,10 @@ BLOCK_SUPPLIES = ["bias", "pfd", "pump", "rc", "sampler", "ring", "band", "dac",
 LOGIC_PINS = ([f"b{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(9)] + [f"n{bit}" for bit in range(5)]
               + ["pfd_en", "buf_en", "bias_en"])
 
-# The reduced tops keep the PLL's instance names, so the same mismatch draw applies in each.
-CORE_DROPS = ("xpfd", "xsampler", "xdiv")
-BIAS_DROPS = CORE_DROPS + ("xdac", "xring", "xbuf")
+# The reduced tops keep the PLL's instance names, so the same mismatch draw applies in each. The core keeps
+# the divider, held by pfd_en, because its input load slows the ring by about 2 LSB.
+CORE_DROPS = ("xpfd", "xsampler")
+BIAS_DROPS = CORE_DROPS + ("xdiv", "xdac", "xring", "xbuf")
 LOGIC_DROPS = ("xbias", "xpump", "xrc", "xband", "xdac", "xring", "xbuf")
 BIAS_PARTS = ("xbias.", "xpump.", "xrc.")
 LOGIC_PARTS = ("xpfd.", "xsampler.", "xdiv.")
@@ -66,7 +75,8 @@ LOGIC_START_NS = 3.0
 BIAS_NETS = ("icp_up", "icp_dn", "iaux_up", "iaux_dn", "iunit", "vbn_casc", "vbp_casc", "vprop")
 # The dropped PFD's outputs are held off, and nets left with only a wire load get a path for the operating point
 HELD_PFD = ["Rheld_up up vss 1k", "Rheld_dn dn vss 1k", "Rheld_upb upb vdd_pfd 1k", "Rheld_dnb dnb vdd_pfd 1k",
-            "Rheld_fb fb vss 1k", "Rheld_bb bb vss 1k", "Rheld_psign psign vss 1k"]
+            "Rheld_bb bb vss 1k", "Rheld_psign psign vss 1k"]
+HELD_FB = ["Rheld_fb fb vss 1k"]
 
 
 @dataclass
@@ -147,8 +157,8 @@ def ring_start(vdd, bias):
 
 def settled_bias(corner, folder):
     """Node voltages of the bias, pump and RC node after one start-up, for .ic in the later runs."""
-    cells, top = cells_with_mismatch(corner, folder, reduced_top("phorvel_pll_bias", BIAS_DROPS, HELD_PFD),
-                                     "phorvel_pll_bias", "cells_bias.sp")
+    top_text = reduced_top("phorvel_pll_bias", BIAS_DROPS, HELD_PFD + HELD_FB)
+    cells, top = cells_with_mismatch(corner, folder, top_text, "phorvel_pll_bias", "cells_bias.sp")
     levels = {pin: 0 for pin in LOGIC_PINS}
     levels.update({"n4": 1, "bias_en": 1})
     step = BIAS_STEP_PS * 1e-12
@@ -203,15 +213,15 @@ def held_logic_state(corner, folder):
 
 # PRESET (R8): ONE TRANSIENT OF THE CORE WITH THE SAME MISMATCH SAMPLE
 
-def preset_schedule():
-    """(band, code, start, stop) of each measured point, band after band."""
-    points, moment = [], PRESET_START_NS * 1e-9
-    for band in PRESET_BANDS:
-        for code in PRESET_CODES:
-            settle = PRESET_BAND_SETTLE_NS if code == PRESET_CODES[0] else PRESET_SETTLE_NS
-            start = moment + settle * 1e-9
-            points.append((band, code, start, start + PRESET_MEASURE_NS * 1e-9))
-            moment = start + PRESET_MEASURE_NS * 1e-9
+def preset_schedule(pairs, measure_ns=PRESET_MEASURE_NS, settle_ns=PRESET_SETTLE_NS):
+    """(band, code, start, stop) of each measured point of PAIRS, in their order."""
+    points, moment, band = [], PRESET_START_NS * 1e-9, None
+    for next_band, code in pairs:
+        settle = max(PRESET_BAND_SETTLE_NS, settle_ns) if next_band != band else settle_ns
+        band = next_band
+        start = moment + settle * 1e-9
+        points.append((band, code, start, start + measure_ns * 1e-9))
+        moment = start + measure_ns * 1e-9
     return points
 
 
@@ -228,15 +238,14 @@ def bit_steps(schedule, pick, bit):
     return points
 
 
-def find_preset(corner, folder, bias):
-    """Band and (fractional) code at which the core runs at F_TARGET, from one transient. It starts from an
-    operating point with the bias held at its settled state: with uic, the devices' internal nodes would
-    start at zero and knock the bias off for about 100 ns."""
+def core_sweep(corner, folder, bias, held, schedule, name, periods=None):
+    """Ring frequency at each (band, code) of SCHEDULE, from one transient of the core. It starts from an
+    operating point with the bias held at its settled state and the divider's latches given their sides:
+    with uic, the devices' internal nodes would start at zero and knock the bias off for about 100 ns."""
     cells, top = cells_with_mismatch(corner, folder, reduced_top("phorvel_pll_core", CORE_DROPS, HELD_PFD),
                                      "phorvel_pll_core", "cells_core.sp")
-    schedule = preset_schedule()
     levels = {pin: 0 for pin in LOGIC_PINS if not pin.startswith(("b", "d"))}
-    levels.update({"n4": 1, "bias_en": 1, "buf_en": 1})
+    levels.update({"n4": 1, "bias_en": 1, "buf_en": 1, "pfd_en": 1})
     lines = ["Phorvel core frequency sweep for the loop preset", f".include {corner.header}", f".include {cells}",
              *supplies(corner.vdd), top, *held_pins(levels, corner.vdd), "Vref_in ref 0 0",
              f"Cstub clk_out 0 {{25f*wire_scale}}"]
@@ -244,21 +253,32 @@ def find_preset(corner, folder, bias):
         lines += pwl_pin(f"b{bit}", bit_steps(schedule, lambda point: point[0], bit), corner.vdd)
     for bit in range(9):
         lines += pwl_pin(f"d{bit}", bit_steps(schedule, lambda point: point[1], bit), corner.vdd)
-    lines += initial_conditions({**bias, **ring_start(corner.vdd, bias)})
+    divider = {node: value for node, value in held.items() if node == "fb" or node.startswith("xpll.xdiv.")}
+    lines += initial_conditions({**bias, **divider, **ring_start(corner.vdd, bias)})
     stop = schedule[-1][3]
     lines += [OPTIONS, ".control", "save v(clk_out)", f"tran {MAX_STEP:.3e} {stop * 1e9:.4f}n 0 {MAX_STEP:.3e}",
-              "write core.raw", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", folder, "core")
-    data = rawfile.read(folder / "core.raw")
+              f"write {name}.raw", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, name)
+    data = rawfile.read(folder / f"{name}.raw")
     edges = measure.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rise")
 
     points = []
     for band, code, start, stop in schedule:
         inside = edges[(edges >= start) & (edges < stop)]
-        if len(inside) < 4:
-            raise spice.SimulationError(f"core sweep: {len(inside)} edges at band {band} code {code}")
+        if periods is not None:
+            inside = inside[:periods + 1]
+        if len(inside) < max(4, (periods or 0) + 1):
+            raise spice.SimulationError(f"{name}: {len(inside)} edges at band {band} code {code}")
         points.append((band, code, (len(inside) - 1) / (inside[-1] - inside[0])))
+    return points
 
+
+def find_preset(corner, folder, bias, held):
+    """Band and (fractional) code at which the core runs at F_TARGET: a sweep of bands and codes picks the band
+    and a first code, and a second sweep of single codes about it gives the code. With the loop's mismatch
+    sample the DAC's steps at its carries are up to 5 LSB off at tt, too much for a straight line across them."""
+    pairs = [(band, code) for band in PRESET_BANDS for code in PRESET_CODES]
+    points = core_sweep(corner, folder, bias, held, preset_schedule(pairs), "core")
     candidates = {}
     for band in PRESET_BANDS:
         codes = [code for one, code, _ in points if one == band]
@@ -269,7 +289,13 @@ def find_preset(corner, folder, bias):
         raise spice.SimulationError(f"no band of {list(PRESET_BANDS)} reaches {F_TARGET / 1e9:.1f} GHz between codes "
                                     f"{PRESET_CODES[0]} and {PRESET_CODES[-1]}")
     band = min(candidates, key=lambda one: abs(candidates[one] - 256))
-    return Preset(band, candidates[band], points)
+
+    first = int(round(candidates[band]))
+    codes = [min(max(first + offset, 0), model.CODE_MAX) for offset in FINE_OFFSETS]
+    schedule = preset_schedule([(band, code) for code in sorted(set(codes))], FINE_MEASURE_NS, FINE_SETTLE_NS)
+    fine = core_sweep(corner, folder, bias, held, schedule, "core_fine", periods=N_DIV)
+    code = measure.crossing_code([point[1] for point in fine], [point[2] for point in fine], F_TARGET, first)
+    return Preset(band, code, points + fine)
 
 
 # REFERENCE
@@ -428,7 +454,7 @@ def release_check(ref, data, vdd):
                                     f"{RELEASE_EDGE}")
 
 
-def figures(data, corner, preset, trace, fins, capacitance, resistance):
+def figures(data, corner, preset, predicted, trace, fins, capacitance, resistance):
     vdd = corner.vdd
     time = data["time"]
     ref = rising(data, "v(ref)", vdd)
@@ -471,12 +497,43 @@ def figures(data, corner, preset, trace, fins, capacitance, resistance):
         "analog_area_um2": measure.area_um2(fins, capacitance, resistance),
         "release_phase_ps": per_edge[RELEASE_EDGE + 1] * 1e12 if RELEASE_EDGE + 1 in per_edge else float("nan"),
         "gear_at_step": gear,
-        "preset_code": int(round(preset.code)) + PRESET_OFFSET,
+        "preset_code": preset_code(predicted),
         "interpolated_code": preset.code,
+        "predicted_code": predicted,
         "settled_code": settled,
-        "code_residue_lsb": abs(settled - preset.code),
+        "code_residue_lsb": abs(settled - predicted),
     }
     return result, power, table
+
+
+def preset_code(predicted):
+    return int(round(predicted)) + PRESET_OFFSET
+
+
+# MODEL COMPARISON
+
+def model_preset(blocks, band):
+    """The model's predicted code at 4.0 GHz in BAND, found as the transistor run's is but from the model's
+    own band table."""
+    low, high = blocks.band_hz[band]
+    if not low <= F_TARGET <= high:
+        raise spice.SimulationError(f"band {band} of the model spans {low / 1e9:.3f} to {high / 1e9:.3f} GHz, "
+                                    f"not {F_TARGET / 1e9:.1f} GHz")
+    interpolated = (F_TARGET - low) / (high - low) * model.CODE_MAX
+    return int(round(model.predicted_code(blocks, interpolated, N_DIV)))
+
+
+def model_step(blocks, band, gear, folder):
+    """The model's change of phase error over the TABLE_CYCLES after the same step, with the logic in cocotb.
+    The model is preset to its own predicted code and held at the transistor run's gear at the step for
+    MODEL_SETTLE_CYCLES, so that it starts from lock in the same gear."""
+    code = model_preset(blocks, band)
+    print(f"model run: band {band}, code {code} written, gear 2^-{gear}")
+    errors = harness.phase_step(blocks, N_DIV, band, code, STEP_PS * 1e-12, TABLE_CYCLES, folder,
+                                acquire_shift=max(gear - 2, 0), track_shift=gear, settle_cycles=MODEL_SETTLE_CYCLES)
+    if len(errors) != TABLE_CYCLES:
+        raise spice.SimulationError(f"the model's step response has {len(errors)} cycles, {TABLE_CYCLES} expected")
+    return np.asarray(errors, dtype=float)
 
 
 def passives(corner):
@@ -493,16 +550,27 @@ def main(argv=None):
     folder = corner.folder
     started = clock.monotonic()
 
-    bias = settled_bias(corner, folder)
-    start = start_state(corner, bias, held_logic_state(corner, folder))
-    preset = find_preset(corner, folder, bias)
+    # The blocks are measured for the model with the loop's mismatch sample while the core runs.
+    with ThreadPoolExecutor(1) as pool:
+        measuring = pool.submit(block_bench.measure, corner, folder / "blocks", seed=MISMATCH_SEED,
+                                jobs=MEASURE_JOBS)
+        bias = settled_bias(corner, folder)
+        held = held_logic_state(corner, folder)
+        start = start_state(corner, bias, held)
+        preset = find_preset(corner, folder, bias, held)
+        blocks = measuring.result()
+    blocks.to_json(folder / "blocks.json")
+    print(f"block measurements: {(clock.monotonic() - started) / 60:.1f} min from the start")
     for band, code, frequency in preset.points:
         print(f"core point: band {band} code {code} {frequency / 1e9:.4f} GHz")
+    predicted = model.predicted_code(blocks, preset.code, N_DIV)
     print(f"preset: band {preset.band}, interpolated code {preset.code:.2f} for {F_TARGET / 1e9:.1f} GHz "
-          f"(mismatch seed {MISMATCH_SEED}), written {int(round(preset.code)) + PRESET_OFFSET}")
+          f"(mismatch seed {MISMATCH_SEED}), predicted {predicted:.2f} with the pump's net charge of "
+          f"{blocks.net_charge(blocks.sampler_offset_s) * 1e15:.2f} fC a cycle at the sampler's offset of "
+          f"{blocks.sampler_offset_s * 1e12:.2f} ps, written {preset_code(predicted)}")
 
-    defines = {"NDIV": N_DIV, "PRESET_BAND": preset.band, "PRESET_CODE": int(round(preset.code)) + PRESET_OFFSET,
-               "RELEASE_EDGE": RELEASE_EDGE}
+    defines = {"NDIV": N_DIV, "PRESET_BAND": preset.band, "PRESET_CODE": preset_code(predicted),
+               "RELEASE_EDGE": RELEASE_EDGE, "ACQUIRE_SHIFT": ACQUIRE_SHIFT}
     cosim.build_logic(folder, defines)
     cells, top = cells_with_mismatch(corner, folder, PLL_TOP.read_text(), "phorvel_pll", "cells_pll.sp")
     full_stop = (RELEASE_EDGE + RUN_CYCLES + 1) * T_REF
@@ -513,22 +581,30 @@ def main(argv=None):
     data = rawfile.read(folder / "loop.raw")
     trace = read_trace(folder / "logic_trace.txt")
     fins, capacitance, resistance = passives(corner)
-    result, power, table = figures(data, corner, preset, trace, fins, capacitance, resistance)
+    result, power, table = figures(data, corner, preset, predicted, trace, fins, capacitance, resistance)
 
     print("gear changes (reference edge, shift): " + ", ".join(f"{edge} {gear}" for edge, gear in gear_changes(trace)))
     print(f"step of {STEP_PS:g} ps at reference edge {RELEASE_EDGE + STEP_AFTER}, "
           f"{STEP_AFTER} cycles after the release, gear 2^-{result['gear_at_step']}")
-    print("cycle  phase_ps  change_ps")
-    for cycle, error, change in table:
-        print(f"{cycle:5d}  {error * 1e12:8.2f}  {change * 1e12:9.2f}")
-    (folder / "step_response.csv").write_text("cycle,phase_ps,change_ps\n" + "".join(
-        f"{cycle},{error * 1e12:.4f},{change * 1e12:.4f}\n" for cycle, error, change in table))
+    comparable = result["gear_at_step"] >= SLOWEST_STEP_GEAR
+    if comparable:
+        modelled = model_step(blocks, preset.band, result["gear_at_step"], folder / "model_step")
+        result["model_error_pct"] = measure.step_disagreement_pct([change for _, _, change in table], modelled,
+                                                                  STEP_PS * 1e-12)
+    else:
+        modelled = np.full(TABLE_CYCLES, np.nan)
+    print("cycle  phase_ps  change_ps  model_ps")
+    for (cycle, error, change), other in zip(table, modelled):
+        print(f"{cycle:5d}  {error * 1e12:8.2f}  {change * 1e12:9.2f}  {other * 1e12:8.2f}")
+    (folder / "step_response.csv").write_text("cycle,phase_ps,change_ps,model_ps\n" + "".join(
+        f"{cycle},{error * 1e12:.4f},{change * 1e12:.4f},{other * 1e12:.4f}\n"
+        for (cycle, error, change), other in zip(table, modelled)))
     print("power by block (uW): " + ", ".join(f"{name} {value * 1e6:.1f}" for name, value in power.items()))
     print(f"wall time: {(clock.monotonic() - started) / 60:.1f} min for the bench, {cost['wall_s'] / 60:.1f} min and "
           f"{cost['accepted']} accepted points for the loop run")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
-    if result["gear_at_step"] < SLOWEST_STEP_GEAR:
+    if not comparable:
         raise spice.SimulationError(f"the step came in gear 2^-{result['gear_at_step']}, faster than "
                                     f"2^-{SLOWEST_STEP_GEAR}: the step response cannot be compared")
     return 0
@@ -537,5 +613,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, cosim.BuildError, ValueError) as error:
+    except (spice.SimulationError, cosim.BuildError, ValueError, block_bench.MeasurementError,
+            harness.HarnessError) as error:
         sys.exit(f"loop bench: {error}")

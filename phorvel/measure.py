@@ -254,3 +254,44 @@ def interpolate_code(codes, frequencies, target):
         codes = codes[::-1]
         frequencies = frequencies[::-1]
     return float(np.interp(target, frequencies, codes))
+
+
+# MODEL COMPARISON
+
+def step_disagreement_pct(transistor, model, step):
+    """Largest |transistor - model| over a step response, each given as its change from the phase before
+    the step, as a share of the step's size."""
+    transistor = _array("transistor", transistor)
+    model = _array("model", model)
+    _same_length("transistor", transistor, "model", model)
+    step = _scalar("step", step)
+    if step == 0:
+        raise ValueError("step must not be zero")
+    return float(np.max(np.abs(transistor - model)) / abs(step) * 100)
+
+
+def crossing_code(codes, frequencies, target, near):
+    """Code at which the frequency rises through TARGET, interpolated between the two adjacent measured codes
+    around it. A DAC with large steps at its carries need not be monotonic, and the loop settles where the
+    frequency rises through the target, so of several such crossings the one nearest NEAR is taken."""
+    codes = _array("codes", codes)
+    frequencies = _array("frequencies", frequencies)
+    _same_length("codes", codes, "frequencies", frequencies)
+    target = _scalar("target", target)
+    near = _scalar("near", near)
+    if codes.size < 2:
+        raise ValueError("at least two measured points are needed")
+    order = np.argsort(codes)
+    codes, frequencies = codes[order], frequencies[order]
+    if np.any(np.diff(codes) == 0):
+        raise ValueError("codes repeat")
+    found = []
+    for index in range(codes.size - 1):
+        low, high = frequencies[index], frequencies[index + 1]
+        if low <= target <= high and high > low:
+            share = (target - low) / (high - low)
+            found.append(codes[index] + share * (codes[index + 1] - codes[index]))
+    if not found:
+        raise ValueError(f"the frequency does not rise through {target:g} between codes {codes[0]:g} and "
+                         f"{codes[-1]:g}")
+    return float(min(found, key=lambda code: abs(code - near)))

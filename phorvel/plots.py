@@ -43,14 +43,36 @@ def lock_transient(run_folder, output, vdd=0.7):
     print(f"wrote {output}")
 
 
+def tuning_curves(run_folder, output):
+    rows = np.loadtxt(Path(run_folder) / "tuning.csv", delimiter=",", skiprows=1, ndmin=2)
+    if rows.shape != (16, 3):
+        raise ValueError(f"tuning.csv must hold 16 bands, not {rows.shape[0]}")
+    codes = np.array([0, 511])
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for band, low, high in rows:
+        axis.plot(codes, np.array([low, high]) / 1e9, color=plt.cm.viridis(band / 15), linewidth=1.2)
+        axis.annotate(f"{int(band)}", (511, high / 1e9), fontsize=6, xytext=(3, 0), textcoords="offset points",
+                      va="center")
+    axis.axhspan(2.0, 4.0, color="0.92")
+    axis.set_xlabel("integral DAC code")
+    axis.set_ylabel("ring frequency (GHz)")
+    axis.set_title("Bands at codes 0 and 511, tt, schematic (ring bench); 2 to 4 GHz shaded", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"wrote {output}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["lock"])
+    parser.add_argument("kind", choices=["lock", "tuning"])
     parser.add_argument("run_folder")
     parser.add_argument("output")
     parser.add_argument("--vdd", type=float, default=0.7)
     arguments = parser.parse_args(argv)
-    lock_transient(arguments.run_folder, arguments.output, arguments.vdd)
+    if arguments.kind == "tuning":
+        tuning_curves(arguments.run_folder, arguments.output)
+    else:
+        lock_transient(arguments.run_folder, arguments.output, arguments.vdd)
     return 0
 
 

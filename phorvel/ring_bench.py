@@ -151,6 +151,8 @@ def main():
     for band in range(16):
         step = f"{(low[band + 1] - low[band]) / low[band] * 100:6.2f}" if band < 15 else "     -"
         print(f"{band:4d}   {low[band] / 1e9:10.3f}   {high[band] / 1e9:12.3f}   {step}")
+    (corner.folder / "tuning.csv").write_text("band,code_0_hz,code_511_hz\n" + "".join(
+        f"{band},{low[band]:.6e},{high[band]:.6e}\n" for band in range(16)))
     print(f"gain point: band {chosen}, code {LSB_CODES[0]}, {f_mid / 1e9:.3f} GHz")
     print(f"low_ghz = {low[0] / 1e9:.4f}")
     print(f"high_ghz = {high[15] / 1e9:.4f}")

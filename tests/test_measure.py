@@ -288,3 +288,59 @@ def test_interpolate_code():
 def test_interpolate_code_bad(codes, frequencies, target):
     with pytest.raises(ValueError):
         measure.interpolate_code(codes, frequencies, target)
+
+
+def test_step_disagreement_worst_cycle_either_order():
+    transistor = np.array([-60.0, -51.0, -43.0, -37.0])
+    model = np.array([-60.0, -48.0, -44.0, -37.0])
+    assert measure.step_disagreement_pct(transistor, model, -60.0) == pytest.approx(5.0)
+    assert measure.step_disagreement_pct(model, transistor, -60.0) == pytest.approx(5.0)
+    assert measure.step_disagreement_pct(transistor, model, 60.0) == pytest.approx(5.0)
+
+
+def test_step_disagreement_sign_counts():
+    # a model that moves the other way disagrees by twice the change
+    assert measure.step_disagreement_pct([-30.0], [30.0], 60.0) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("transistor, model, step", [
+    ([1.0, 2.0], [1.0], 60.0),
+    ([], [], 60.0),
+    ([1.0, float("nan")], [1.0, 2.0], 60.0),
+    ([1.0], [1.0], 0.0),
+    (["a"], [1.0], 60.0),
+])
+def test_step_disagreement_bad(transistor, model, step):
+    with pytest.raises(ValueError):
+        measure.step_disagreement_pct(transistor, model, step)
+
+
+def test_crossing_code_monotonic():
+    assert measure.crossing_code([0, 10, 20], [100.0, 110.0, 130.0], 120.0, 0) == pytest.approx(15.0)
+    assert measure.crossing_code([20, 0, 10], [130.0, 100.0, 110.0], 105.0, 0) == pytest.approx(5.0)
+
+
+def test_crossing_code_rising_through_a_step():
+    # measured about a carry: the frequency falls, then jumps; the loop settles on the rising crossing
+    codes = [222, 225, 227, 229, 231]
+    frequencies = [3.9924e9, 3.9884e9, 3.9909e9, 4.0004e9, 4.0036e9]
+    assert measure.crossing_code(codes, frequencies, 4.0e9, 228) == pytest.approx(227 + 2 * 9.1 / 9.5, abs=1e-3)
+
+
+def test_crossing_code_nearest_of_two_either_order():
+    codes = [0, 10, 20, 30]
+    frequencies = [0.0, 10.0, 0.0, 10.0]
+    assert measure.crossing_code(codes, frequencies, 5.0, 4) == pytest.approx(5.0)
+    assert measure.crossing_code(codes, frequencies, 5.0, 26) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("codes, frequencies, target", [
+    ([0, 10], [10.0, 0.0], 5.0),
+    ([0, 10], [0.0, 10.0], 20.0),
+    ([0], [0.0], 0.0),
+    ([0, 0], [0.0, 10.0], 5.0),
+    ([0, 10], [0.0, float("nan")], 5.0),
+])
+def test_crossing_code_bad(codes, frequencies, target):
+    with pytest.raises(ValueError):
+        measure.crossing_code(codes, frequencies, target, 0)

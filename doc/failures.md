@@ -78,3 +78,12 @@ Each entry gives what failed, its cause and the fix. Entries are in the order th
 - **'Timestep too small' next to a ref edge in lock, again.** With the 30 ps delay one run at tt and one at ss finished, but the sign-off run at tt stopped at 546 ns, 126 cycles after the release. Two of the three stops came as ref and fb crossed the bridges' threshold within the same time step, and one about 60 ps later, when bb and psign change. d_cosim is irreversible, so ngspice ends a time step at every event on its inputs. Fix tried: the logic's fb and psign inputs, which it does not read in an override run, are held low in the loop deck, so its input events are ref's and bb's alone, at least 20 ps apart.
 - **Logic held in reset in the co-simulation.** ref reaches the logic as unknown and steps to 0 at time 0, which Icarus counts as a falling edge; the reset, ended on the first falling edge, was then undone by its own non-blocking assignment. Fix: the reset ends on the first falling edge after a rising one.
 
+
+## Pump charge for short pulses
+
+- **A 0.1 ns pulse gave twice I_CP·t** (8.0 fC UP and 6.5 fC DN against 4.0 fC at tt; 137 to 187 % worst error over 30 to 100 ps). Cause: while a side is off, M3 and M4 carry the same current, so M4's drain sits about 40 mV low, the M5 drain falls to it and the M5 gate sits 40 mV off its on-state value. At turn-on the output current spiked to 194 µA. Fix: a switch S3 on each side joins the M5 drain to the M5 gate while the side is off, so M5 keeps part of I_CP and its nodes move less. The worst error over 30 to 100 ps is now 9 to 19 % over tt, ss and ff at both temperature ends (19.4 % at ss, 125 °C, so the margin there is small).
+- **Resizing S1 or M5 alone did not help.** S1 at three times or a third of its size gave +103 % and +365 %; M5 at half width gave +72 % UP. The M4 drain sits low whatever S1's drop is.
+- **S3 too wide or too long.** Four fins pulled the M5 gate 70 mV down while off (DN -27 to -32 %); 40 nm gave 21.0 % at ss, -40 °C and 32 nm 20.7 % at ss, 125 °C. 36 nm on one fin was kept.
+- **S1 removed with S3.** 20 % at tt, but UP +83 % at ss, 125 °C.
+- **Current steering not taken.** Steering each M5 into a shared node held at the rest ratio met the charge within 8 % at every corner tried, but both output branches then carry I_CP in both states, so the pump took 101 µW at tt against its 70 µW budget.
+- **Long pulses short at 125 °C.** With S3, pulses over 0.1 ns at 125 °C fall up to 27 % short of I_CP·t at 0.5 ns, because the mirror gate returns slowly. The model takes the measured table, so it sees this.
