@@ -186,9 +186,11 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - serious
      - Seven whole-PLL preset runs with 100 ns of bias start-up each, and a held first pass, come before the
        measured run.
-     - The preset comes from one transient of the core (bias, pump, RC node, band bank, DAC, ring, buffer) with
-       the PLL's instance names; the loop is one whole-PLL run from the settled bias, released on a fixed
-       reference edge with the divider restarted on it, and a 60 ps reference step from lock.
+     - The preset comes from the core (bias, pump, RC node, band bank, DAC, ring, divider, buffer) with the
+       PLL's instance names: one sweep of bands and codes, then a short sweep of single codes about the first
+       estimate, because the DAC's steps at its carries are several LSB off with the loop's mismatch sample.
+       The loop is one whole-PLL run from the settled bias, released on a fixed reference edge with the divider
+       restarted on it, and a 60 ps reference step from lock.
      - Loop bench (prints the core points, the release phase and the step table).
      - yes (loop bench)
    * - Q3

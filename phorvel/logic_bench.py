@@ -64,6 +64,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m phorvel.logic_bench")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once for the block measurements")
     args = parser.parse_args(argv)
+    spice.below_loop()
 
     corner = spice.corner_from_env()
     folder = corner.folder / "logic"

@@ -121,6 +121,7 @@ def harness_figures(pool, runs):
 
 def main():
     corner = spice.corner_from_env()
+    spice.below_loop()
     folder = corner.folder
     started = clock.monotonic()
     figures, failed = {}, []

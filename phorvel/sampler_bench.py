@@ -324,6 +324,7 @@ def sign_changes(label, signs):
 
 def main():
     corner = spice.corner_from_env()
+    spice.below_loop()
     pool = ThreadPoolExecutor(PROCESSES)
     try:
         sweep = pool.submit(sign_sweep, corner)

@@ -16,6 +16,15 @@ SIGMA_ONE_FIN = 0.015  # V, threshold mismatch of one fin
 TRANSIENT_OPTIONS = ".options method=trap klu abstol=1e-9 vntol=1e-5"
 
 
+LOOP_PRIORITY_GAP = 10  # niceness of the other long benches against the loop bench
+
+
+def below_loop():
+    """Lower this process and its simulations below the loop bench, whose run is the longest in sign-off and has
+    a time-out, while the model, logic and sampler benches share the machine with it."""
+    os.nice(LOOP_PRIORITY_GAP)
+
+
 @dataclass
 class Corner:
     name: str

@@ -87,3 +87,8 @@ Each entry gives what failed, its cause and the fix. Entries are in the order th
 - **S1 removed with S3.** 20 % at tt, but UP +83 % at ss, 125 °C.
 - **Current steering not taken.** Steering each M5 into a shared node held at the rest ratio met the charge within 8 % at every corner tried, but both output branches then carry I_CP in both states, so the pump took 101 µW at tt against its 70 µW budget.
 - **Long pulses short at 125 °C.** With S3, pulses over 0.1 ns at 125 °C fall up to 27 % short of I_CP·t at 0.5 ns, because the mirror gate returns slowly. The model takes the measured table, so it sees this.
+
+## Loop bench with the reworked pump
+
+- **Lock missed at tt after the pump's rework** (hold 23.4 ps, the step in gear 2^-4). Cause: the proportional gain fell from about 0.15 to 0.11 a cycle, so the release phase of -138 ps was pulled in slowly while the override's first gear (2^-2) wound the code up by 7 LSB; the phase overshot to +61 ps and the gears waited long for bb reversals. Fix: the RC node's resistance went from 5 to 5.7 kOhm, which also lifted the model's bandwidth at ss from 2.9 to 3.3 MHz, and the loop bench writes GAIN so that the override starts in 2^-4. The next run held 12.2 ps with the step in 2^-6.
+- **Settled code 1.6 LSB from the model's prediction.** Cause: the preset's straight line across 96-code steps. With the loop's mismatch sample the DAC is far from linear at its carries, and a sweep of single codes showed the ring at 4.0005 GHz at code 229 and 3.991 GHz at 227, while the line put 4.0 GHz at 227.6. Neither the divider's load on the ring nor the DAC's dither in lock moved the code by more than 0.1 LSB. Fix: a second, short core sweep of single codes about the first estimate, taking the code where the frequency rises through the target.

@@ -143,7 +143,7 @@ The drift cases run at a tracking shift of 3, with the code moving 0.04 LSB a cy
 
 ### Results at tt
 
-These figures come from the model, with every block measured on the schematic at tt (nominal devices), from `python3 -m phorvel.logic_bench --jobs 1` in the sign-off environment. The bench printed `cases = 22`, `failures = 0`, `unknown_outputs = 0` and `latches = 0`.
+These figures come from the model, with every block measured on the schematic at tt (nominal devices), from `python3 -m phorvel.logic_bench --jobs 1` run outside sign-off, while the pump's switch side was being reworked and before the RC node's resistance went from 5 to 5.7 kOhm. The bench printed `cases = 22`, `failures = 0`, `unknown_outputs = 0` and `latches = 0`.
 
 | N | cold start, settled | locked at cycle from reset | relock from N - 1 | relock from N + 1 |
 |---|---|---|---|---|
@@ -163,7 +163,7 @@ phorvel/harness.py also gives cold_start, relock and phase_step for other benche
 
 ## Co-simulation
 
-benches/loop_logic.sv wraps phorvel_ctrl for ngspice's d_cosim with Icarus (ivlng). It resets the logic until the first falling edge of ref, writes CTRL, BAND, CODE and NDIV, and times the release write so that pfd_en rises on reference edge RELEASE_EDGE (counted from 0). The defines NDIV, PRESET_BAND, PRESET_CODE, RELEASE_EDGE and NO_RELEASE set it. The flag released rises with pfd_en. bias_en is driven high from the start, because the loop bench starts from a settled bias. On every rising edge of ref it writes a row of logic_trace.txt (edge, phase, shift in force, DAC code), from which the loop bench reads the gear and the code.
+benches/loop_logic.sv wraps phorvel_ctrl for ngspice's d_cosim with Icarus (ivlng). It resets the logic until the first falling edge of ref, writes CTRL, GAIN (only when ACQUIRE_SHIFT is not 0), BAND, CODE and NDIV, and times the release write so that pfd_en rises on reference edge RELEASE_EDGE (counted from 0, 12 by default). The defines NDIV, PRESET_BAND, PRESET_CODE, ACQUIRE_SHIFT, RELEASE_EDGE and NO_RELEASE set it. The loop bench sets ACQUIRE_SHIFT to 2, so its override starts in gear 2^-4: with the proportional gain of the reworked pump, a start in 2^-2 wound the code up by 7 LSB while the release phase of about -140 ps was pulled in, and the step came in 2^-4. The flag released rises with pfd_en. bias_en is driven high from the start, because the loop bench starts from a settled bias. On every rising edge of ref it writes a row of logic_trace.txt (edge, phase, shift in force, DAC code), from which the loop bench reads the gear and the code.
 
 ref reaches the logic as unknown and steps to 0 at time 0, which Icarus takes as a falling edge. The reset therefore ends on the first falling edge after a rising one. phorvel.cosim.build_logic compiles it into phorvel_logic.vvp, which ngspice loads from its working directory.
 

@@ -55,6 +55,8 @@ In lock the loop settles where bb decides evenly (e at the sampler's offset). UP
 
 where the interpolated code puts the ring on n f_ref with vprop at rest. A pump that gives more UP than DN charge settles below the interpolated code.
 
+The loop bench takes the interpolated code from the core's own transients with the loop's mismatch sample: a sweep of bands at codes 96 to 384 picks the band, and a second sweep of single codes about the first estimate gives the code at which the frequency rises through the target. A straight line across the first sweep's 96-code steps was 1.3 LSB off at tt, because with this sample the DAC's steps at its carries are far from one LSB (the ring fell 4 MHz from code 222 to 225 and rose 9.5 MHz from 227 to 229).
+
 ## Block parameters
 
 `phorvel.blocks.measure` runs every part in its own subfolder, at most three ngspice processes at once, and raises when a deck aborts, a measure is missing or a value is out of its physical range. With a seed, each device gets the same mismatch draw as in the loop run (instances under the path xpll, named as in cells/phorvel_pll.sp).
