@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import sys
 import time as clock
@@ -384,11 +385,13 @@ def run_folder(corner, folder):
     """A run folder with the corner's .spiceinit, which loads the device models."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # signoff points ngspice at its start-up file through SPICE_USERINIT_DIR; a hand run keeps one in its folder.
     init = Path(corner.folder) / ".spiceinit"
-    if not init.exists():
-        raise spice.SimulationError(f"no .spiceinit in {corner.folder}")
-    if folder.resolve() != Path(corner.folder).resolve():
-        (folder / ".spiceinit").write_text(init.read_text())
+    if init.exists():
+        if folder.resolve() != Path(corner.folder).resolve():
+            (folder / ".spiceinit").write_text(init.read_text())
+    elif not os.environ.get("SPICE_USERINIT_DIR"):
+        raise spice.SimulationError(f"no .spiceinit in {corner.folder} and no SPICE_USERINIT_DIR")
     return folder
 
 
