@@ -180,8 +180,8 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - No kit cell in any block or loop deck. The PFD, sampler and divider are hand-written; logic outputs and the
        reference drive the blocks through 1 kOhm with 20 ps edges; the whole PLL stays under 350 transistors.
      - Loop bench at tt, printing its wall time and accepted points.
-     - yes (loop bench; in sign-off at tt the run took 42 minutes for 148,700 accepted points, with the other
-       benches sharing the machine)
+     - yes (loop bench; in sign-off at tt the loop run took 38.3 minutes for 150,400 accepted points and the
+       bench 44.5 minutes, with the other benches below its priority)
    * - Q2
      - serious
      - Seven whole-PLL preset runs with 100 ns of bias start-up each, and a held first pass, come before the
@@ -221,7 +221,7 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - ``make lock`` cannot finish.
      - Q1 and Q2; ``make lock`` prints its table and writes the lock-transient plot within 30 minutes.
      - ``make lock`` at tt.
-     - no (45 minutes at tt in sign-off with the other benches sharing the machine; listed as make-lock-time)
+     - no (44.5 minutes at tt in sign-off with the other benches sharing the machine; listed as make-lock-time)
    * - Q7
      - minor
      - The ring's stages are at minimum length, and flicker noise sets a ring's close-in noise.
@@ -244,7 +244,8 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        settled code about 2.3 LSB from the core's code.
      - The row compares the settled code with the model's predicted code; the preset is 2 LSB beyond it.
      - Loop bench code_residue_lsb against the model's prediction.
-     - yes (loop bench)
+     - yes (loop bench; missed in sign-off at 1.07 LSB, because the DAC's steps at its carries are far from one
+       LSB with the loop's mismatch sample, listed as dac-dnl-mismatch)
    * - Q10
      - serious
      - The ring-current filter's own kT/C noise is passed as frequency noise below the bandwidth.

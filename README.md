@@ -24,55 +24,69 @@ SPICE on the kit's BSIM-CMG devices, and the logic is co-simulated with ngspice 
 
 ## Results
 
-Every block is hand-written transistors on the kit's BSIM-CMG devices, with no kit cell anywhere: 316
-transistors in the whole PLL. Figures below are from the schematic, with no layout. The table of record is
-`signoff run`'s own report in `build/signoff/phorvel/`.
+Every block is hand-written transistors on the kit's BSIM-CMG devices, with no kit cell anywhere: 318
+transistors in the whole PLL. Figures are from the schematic, with no layout, or from the loop model built from
+the corner's schematic benches, as each row says. The table of record is `signoff run`'s own report in
+`build/signoff/phorvel/`.
 
 | figure | limit | value | run |
 |---|---|---|---|
 | lowest band, code 0 | ≤ 2.0 GHz | 1.37 GHz at tt, 1.57 GHz worst (ff, -40 °C) | ring bench, schematic, all corners and both temperature ends |
 | highest band, code 511 | ≥ 4.0 GHz | 6.23 GHz at tt, 5.55 GHz worst (ss, 125 °C) | ring bench, schematic |
 | band overlap | ≥ 10 % | 34.5 % at tt, 25.0 % worst (ss, -40 °C) | ring bench, schematic |
-| pump current error, 0.17 to 0.50 V | ≤ 10 % | 1.65 % at tt (125 °C), 1.72 % worst (ss, 125 °C) | pump bench, schematic, nominal and 20 seeds |
-| pump UP/DN mismatch, untrimmed | ≤ 5 % | 3.10 % at tt (125 °C), 3.25 % worst (ss, 125 °C) | pump bench, schematic, 20 seeds |
+| pump current error, 0.17 to 0.50 V | ≤ 10 % | 1.25 % at tt, 1.63 % worst (ss, 125 °C) | pump bench, schematic, nominal and 20 seeds |
+| pump UP/DN mismatch, untrimmed | ≤ 5 % | 2.47 % at tt, 3.09 % worst (ss, 125 °C) | pump bench, schematic, 20 seeds |
+| pump charge, 30 to 100 ps pulses, against I_CP·t | within 20 % (plan) | 13.9 % at tt, 19.4 % worst (ss, 125 °C) | pump bench, schematic, nominal devices |
 | sampler offset, untrimmed | ≤ 10 ps | 0.73 ps at tt, 1.14 ps worst (ss) | sampler bench, schematic, 20 seeds |
-| bb and psign over ±T | none wrong | none wrong at tt, ss and ff | sampler bench, schematic, nominal devices |
 | divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends | divider bench, schematic |
-| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 5.16 ps at tt; 13.5 ps at ss; ff not measured (simulator stop) | loop bench in `signoff run`, schematic |
+| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 13.1 ps at tt; 20.3 ps at ss (missed); ff not run (simulator stop in the core sweep) | loop bench in `signoff run`, schematic |
 | output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss | loop bench in `signoff run`, schematic |
-| static phase error, one mismatch sample | ≤ 10 ps | 0.17 ps at tt; 10.9 ps at ss (missed) | loop bench in `signoff run`, schematic |
-| reference spur | ≤ -30 dBc | -52.0 dBc at tt; -49.9 dBc at ss | loop bench in `signoff run`, schematic |
-| settled code less the core's interpolated code | ≤ 1 LSB | 0.82 LSB at tt (228.56 against 227.74) | loop bench in `signoff run`, schematic |
+| static phase error, one mismatch sample | ≤ 10 ps | 1.2 ps at tt; 15.3 ps at ss (missed) | loop bench in `signoff run`, schematic |
+| reference spur | ≤ -30 dBc | -41.6 dBc at tt; -43.4 dBc at ss | loop bench in `signoff run`, schematic |
+| settled code less the model's predicted code | ≤ 1 LSB | 1.07 LSB at tt (missed: 229.76 against 228.69) | loop bench in `signoff run`, schematic against model |
+| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 14.8 % at tt; 49.9 % at ss (missed) | loop bench in `signoff run`, model against schematic |
 | power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 0.79 mW (ring 0.57, bias 0.07, buffer 0.06, pump 0.04, RC node 0.02, DAC 0.02, divider 0.008) | loop bench in `signoff run`, schematic |
-| analog area, from fins and passives | reported | 2,435 µm² | loop bench, estimate with no layout |
-| loop model rows, jitter | see limits | not built | model bench (pending) |
+| bandwidth over N = 8 to 16 | 3 to 10 MHz | 5.4 to 5.9 MHz at tt, 3.3 to 3.8 MHz at ss, 8.4 to 9.1 MHz at ff | model bench outside sign-off, model |
+| peaking over N = 8 to 16 | ≤ 2 dB | 0.06 dB worst (ss) | model bench outside sign-off, model |
+| relock after a step of one in N | ≤ 2 µs | 0.31 µs at tt, 0.23 µs at ff; 2.21 µs at ss (missed, N = 13 to 12) | model with the logic in cocotb, outside sign-off |
+| cold start with band search, every N | ≤ 10 µs | 3.4 µs at tt, 4.3 µs worst (ss), 3.1 µs at ff | model with the logic in cocotb, outside sign-off |
+| integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 22.3 ps at tt, 32.6 ps at ss, 15.4 ps at ff (missed) | estimate from the ISF and .noise, model bench outside sign-off |
+| logic bench | no failure | 22 cases run, none failed; no unknown output after reset; no latch | logic bench in `signoff run`, model at tt |
+| analog area, from fins and passives | reported | 2,424 µm² | loop bench, estimate with no layout |
 
-The ring bench figures feed `iunit` from an ideal source that follows the bias's law (20 µA × vdd/0.7 / res_scale);
-the bias itself is not yet in that bench. Random jitter is not given anywhere yet: the loop run's devices are
-silent, and the estimate from the ISF and .noise comes with the model bench.
+The jitter figures are estimates from simulated sensitivities and device noise, not a simulated random jitter.
+At tt the bias generator gives 16.3 ps of the 22.3, the band bank 11.1 ps and the ring's mirror chain 9.2 ps;
+the ring's own devices give 3.6 ps (FOM -152.9 dBc/Hz). The filter of the ring's current that the estimate calls
+for is not built yet. The ring bench feeds `iunit` from an ideal source that follows the bias's law
+(20 µA × vdd/0.7 / res_scale). `doc/tuning_curves.png` comes from the ring bench at tt,
+`doc/phase_noise_by_source.png` from the jitter estimate at tt, and `doc/lock_transient.png` from the loop
+bench at tt in the `signoff run` whose figures are above.
 
 ## Status
 
 - Blocks: all ten leaf blocks are in `cells/`, joined by `cells/phorvel_pll.sp`. The PFD (30 transistors), the
   sampler (36) and the divider (96) are hand-written, and the logic's outputs and the reference reach the
   blocks through 1 kOhm with 20 ps edges.
-- Logic: the integral path (`phorvel_integ`), the register block (`phorvel_regs`) and the top (`phorvel_ctrl`)
-  are in `rtl/`. The sequencer, band search and lock detector are not built.
-- Loop on transistors (`python3 -m phorvel.loop`, run by `make lock` at tt): one start-up of the bias; one
-  transient of the core (bias, pump, RC node, band bank, DAC, ring and buffer, under the PLL's instance names so
-  the same mismatch sample applies) that steps band and code and gives the preset; then one run of the whole PLL
-  from the settled bias. pfd_en rises on reference edge 10 and restarts the divider, the code is preset 2 LSB above
-  the interpolated one, every reference edge from 100 cycles after the release on moves 60 ps late, and the run
-  ends 165 cycles after the release, 15 cycles after the step plus the 50-cycle window. The bench prints the gear at the step, the 40-cycle step table, its
-  projection, wall time and accepted points, and the figures over the last 50 cycles. At ss and ff a run projected
-  past 50 minutes stops, because those corners then take the specification's two-run form, which is not built.
+- Logic: the sequencer, band search, lock detector, integral path and register block are in `rtl/` (see
+  `doc/logic.md`). The logic bench runs 22 cases around the model in cocotb, with a reset test in Icarus and a
+  Yosys synthesis that must infer no latch.
+- Model: `phorvel/model.py` is the sampled loop, built by `phorvel/blocks.py` from transistor decks at the corner
+  (`doc/model.md`). The model bench prints bandwidth, peaking, relock, cold start and the jitter estimate by source
+  (`doc/jitter.md`).
+- Loop on transistors (`python3 -m phorvel.loop`, run by `make lock` at tt): the blocks are measured for the model
+  with the loop's mismatch sample while the bias starts and the core sweeps its bands and codes; the preset is put
+  2 LSB above the model's predicted code; one whole-PLL run from the settled bias then releases on reference edge
+  12 in gear 2^-4, steps every reference edge 60 ps late 100 cycles later, and ends 165 cycles after the release.
+  The bench prints the gear at the step, the 40-cycle step table beside the model's, the figures over the last
+  50 cycles, and its wall time. At ss and ff a run projected past 50 minutes stops, because those corners then
+  take the specification's two-run form, which is not built.
 - A behavioural loop (`make loop-behavioural`, behavioural blocks with the real logic co-simulated) locks at
   N = 16 from a preset 2 LSB off. It is no sign-off bench.
 - Everything not met or not built is listed in `signoff/pending`.
 
 ## Getting started
 
-The machine needs ngspice 45 with the BSIM-CMG OSDI model and d_cosim, Icarus Verilog 13, Python 3.11, the ASAP7
+The machine needs ngspice 45 with the BSIM-CMG OSDI model and d_cosim, Icarus Verilog 13, Yosys, Python 3.11, the ASAP7
 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which this project requires. Only a last line
 of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
@@ -81,10 +95,10 @@ make lock     # the loop at 4.0 GHz at the typical corner, its table and the loc
 make check    # the tests, then signoff run on signoff/phorvel.toml
 ```
 
-Both install the Python packages they need (numpy, scipy, matplotlib, pytest) first. CI runs `.ci/run`, which
-calls `make check`. In `signoff run` the loop bench took 45 minutes at tt (42 for the loop run, 148,700 accepted points at 3.8
-Newton iterations a point) while the other benches shared the machine, against the 30 minutes aimed at.
-`doc/lock_transient.png` is drawn from that run.
+Both install the Python packages they need (numpy, scipy, matplotlib, pytest, cocotb) first; Icarus Verilog
+and Yosys must be on the path. CI runs `.ci/run`, which calls `make check`. In `signoff run` the loop bench took
+44.5 minutes at tt (38.3 for the loop run, 150,400 accepted points) while the other benches shared the machine,
+against the 30 minutes aimed at. The model, logic and sampler benches run below the loop bench's priority.
 
 ## Layout of the repository
 
@@ -92,8 +106,8 @@ Newton iterations a point) while the other benches shared the machine, against t
 |---|---|
 | `cells/` | one SPICE subcircuit for each block, and the top `phorvel_pll.sp` |
 | `rtl/` | the logic in SystemVerilog |
-| `benches/` | the co-simulation top and subcircuit, and the behavioural loop deck |
+| `benches/` | the co-simulation top and subcircuit, the behavioural loop deck, and deck templates of the model bench |
 | `phorvel/` | bench commands, measurement code, raw-file reader, plots |
-| `tests/` | pytest cases with known answers (`tests/cases/` holds their inputs) |
+| `tests/` | pytest cases with known answers (`tests/cases/` holds their inputs, `tests/faults/` the planted bugs) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, failures, logic notes |
+| `doc/` | design review table, failures, logic, model and jitter notes, plots |

@@ -92,3 +92,6 @@ Each entry gives what failed, its cause and the fix. Entries are in the order th
 
 - **Lock missed at tt after the pump's rework** (hold 23.4 ps, the step in gear 2^-4). Cause: the proportional gain fell from about 0.15 to 0.11 a cycle, so the release phase of -138 ps was pulled in slowly while the override's first gear (2^-2) wound the code up by 7 LSB; the phase overshot to +61 ps and the gears waited long for bb reversals. Fix: the RC node's resistance went from 5 to 5.7 kOhm, which also lifted the model's bandwidth at ss from 2.9 to 3.3 MHz, and the loop bench writes GAIN so that the override starts in 2^-4. The next run held 12.2 ps with the step in 2^-6.
 - **Settled code 1.6 LSB from the model's prediction.** Cause: the preset's straight line across 96-code steps. With the loop's mismatch sample the DAC is far from linear at its carries, and a sweep of single codes showed the ring at 4.0005 GHz at code 229 and 3.991 GHz at 227, while the line put 4.0 GHz at 227.6. Neither the divider's load on the ring nor the DAC's dither in lock moved the code by more than 0.1 LSB. Fix: a second, short core sweep of single codes about the first estimate, taking the code where the frequency rises through the target.
+- **Settled code 1.07 LSB from the prediction in sign-off (row integral_settles, limit 1 LSB).** With the single-code sweep the preset was 231 and the prediction 228.69; the loop settled at 229.76. The sweep put the ring at 3.9993 GHz at code 228, 4.0009 GHz at 229 and 4.0013 GHz at 230, so between 229 and 230 one code moves the ring by about a fifth of an LSB, and a few hundred kHz of error in the prediction (the node's mean offset in lock was about -0.3 mV against -0.2 mV from the charge table) moves the settled code by most of an LSB. Cause: the DAC's steps at its carries with the loop's mismatch sample. Open: the DAC's linearity under mismatch (listed as dac-dnl-mismatch); the row is missed.
+- **Standing phase error at ss.** With the reworked pump the proportional gain at ss is about 0.08 a cycle, so one LSB of code error stands as about 24 ps. The sign-off run stood at +38 ps before the step and held 20.3 ps in the window; static phase 15.3 ps. Open.
+- **Core sweep at ff stops** with 'timestep too small' at 0.18 ns on the bias's enable node. It has done so since the divider joined the core run; before, the ff run stopped at the release. The cause is not found. Open, with the ff loop.
