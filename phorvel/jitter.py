@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, rawfile, spice
+from .loop import held_pins, pwl_pin, supplies
 
 ROOT = Path(__file__).resolve().parent.parent
 PLL_TOP = ROOT / "cells" / "phorvel_pll.sp"
@@ -55,7 +56,6 @@ HELD_PFD = ["Rheld_up up vss 1k", "Rheld_dn dn vss 1k", "Rheld_upb upb vdd_pfd 1
             "Rheld_fb fb vss 1k", "Rheld_bb bb vss 1k", "Rheld_psign psign vss 1k"]
 PUMP_ON = ["Rheld_up up vdd_pfd 1k", "Rheld_dn dn vdd_pfd 1k", "Rheld_upb upb vss 1k", "Rheld_dnb dnb vss 1k",
            "Rheld_fb fb vss 1k", "Rheld_bb bb vss 1k", "Rheld_psign psign vss 1k"]
-BLOCK_SUPPLIES = ["bias", "pfd", "pump", "rc", "sampler", "ring", "band", "dac", "div", "buf"]
 BIAS_PARTS = ("xbias.", "xpump.", "xrc.")
 BIAS_NETS = ("icp_up", "icp_dn", "iaux_up", "iaux_dn", "iunit", "vbn_casc", "vbp_casc", "vprop")
 
@@ -338,22 +338,6 @@ def _logical(text):
         else:
             out.append(line)
     return out
-
-
-def supplies(vdd):
-    return [f"Vs_{name} vdd_{name} 0 {vdd:.4f}" for name in BLOCK_SUPPLIES]
-
-
-def held_pins(levels, vdd):
-    lines = []
-    for pin, value in levels.items():
-        lines += [f"Vl_{pin} {pin}_drive 0 {vdd * value:.4f}", f"Rl_{pin} {pin}_drive {pin} {SOURCE_OHMS}"]
-    return lines
-
-
-def pwl_pin(pin, points, vdd):
-    body = " ".join(f"{moment * 1e9:.4f}n {level * vdd:.4f}" for moment, level in points)
-    return [f"Vl_{pin} {pin}_drive 0 PWL({body})", f"Rl_{pin} {pin}_drive {pin} {SOURCE_OHMS}"]
 
 
 def code_levels(band, code):
