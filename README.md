@@ -46,11 +46,11 @@ the corner's schematic benches, as each row says. The table of record is `signof
 | settled code less the model's predicted code | ≤ 1 LSB | 1.07 LSB at tt (missed: 229.76 against 228.69) | loop bench in `signoff run`, schematic against model |
 | model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 14.8 % at tt; 49.9 % at ss (missed) | loop bench in `signoff run`, model against schematic |
 | power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 0.79 mW (ring 0.57, bias 0.07, buffer 0.06, pump 0.04, RC node 0.02, DAC 0.02, divider 0.008) | loop bench in `signoff run`, schematic |
-| bandwidth over N = 8 to 16 | 3 to 10 MHz | 5.4 to 5.9 MHz at tt, 3.3 to 3.8 MHz at ss, 8.4 to 9.1 MHz at ff | model bench outside sign-off, model |
-| peaking over N = 8 to 16 | ≤ 2 dB | 0.06 dB worst (ss) | model bench outside sign-off, model |
-| relock after a step of one in N | ≤ 2 µs | 0.31 µs at tt, 0.23 µs at ff; 2.21 µs at ss (missed, N = 13 to 12) | model with the logic in cocotb, outside sign-off |
-| cold start with band search, every N | ≤ 10 µs | 3.4 µs at tt, 4.3 µs worst (ss), 3.1 µs at ff | model with the logic in cocotb, outside sign-off |
-| integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 22.3 ps at tt, 32.6 ps at ss, 15.4 ps at ff (missed) | estimate from the ISF and .noise, model bench outside sign-off |
+| bandwidth over N = 8 to 16 | 3 to 10 MHz | 5.4 to 5.9 MHz at tt, 3.3 to 3.8 MHz at ss, 8.4 to 9.1 MHz at ff | model bench in `signoff run`, model |
+| peaking over N = 8 to 16 | ≤ 2 dB | 0.06 dB worst (ss) | model bench in `signoff run`, model |
+| relock after a step of one in N | ≤ 2 µs | 0.31 µs at tt, 0.23 µs at ff; 2.21 µs at ss (missed, N = 13 to 12) | model bench in `signoff run`, model with the logic in cocotb |
+| cold start with band search, every N | ≤ 10 µs | 3.4 µs at tt, 4.3 µs worst (ss), 3.1 µs at ff | model bench in `signoff run`, model with the logic in cocotb |
+| integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 22.3 ps at tt, 32.6 ps at ss, 15.4 ps at ff (missed) | model bench in `signoff run`, estimate from the ISF and .noise |
 | logic bench | no failure | 22 cases run, none failed; no unknown output after reset; no latch | logic bench in `signoff run`, model at tt |
 | analog area, from fins and passives | reported | 2,424 µm² | loop bench, estimate with no layout |
 
