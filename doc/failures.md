@@ -95,3 +95,10 @@ Each entry gives what failed, its cause and the fix. Entries are in the order th
 - **Settled code 1.07 LSB from the prediction in sign-off (row integral_settles, limit 1 LSB).** With the single-code sweep the preset was 231 and the prediction 228.69; the loop settled at 229.76. The sweep put the ring at 3.9993 GHz at code 228, 4.0009 GHz at 229 and 4.0013 GHz at 230, so between 229 and 230 one code moves the ring by about a fifth of an LSB, and a few hundred kHz of error in the prediction (the node's mean offset in lock was about -0.3 mV against -0.2 mV from the charge table) moves the settled code by most of an LSB. Cause: the DAC's steps at its carries with the loop's mismatch sample. Open: the DAC's linearity under mismatch (listed as dac-dnl-mismatch); the row is missed.
 - **Standing phase error at ss.** With the reworked pump the proportional gain at ss is about 0.08 a cycle, so one LSB of code error stands as about 24 ps. The sign-off run stood at +38 ps before the step and held 20.3 ps in the window; static phase 15.3 ps. Open.
 - **Core sweep at ff stops** with 'timestep too small' at 0.18 ns on the bias's enable node. It has done so since the divider joined the core run; before, the ff run stopped at the release. The cause is not found. Open, with the ff loop.
+
+## Model, logic and sign-off runs
+
+- **Model's step response started before lock.** Preset 2 LSB off and stepped 100 cycles after its release, the model was still recovering (its phase rose from -22 ps to +5 ps over the 30 cycles before the step), so its response overshot to +12 ps. Fix: the comparison presets the model to its own predicted code, holds it in the transistor run's gear at the step, and runs it 400 cycles before the step. The disagreement at tt is then 10 to 15 %.
+- **Relock at ss not decided.** The relock case ended its record 200 cycles after the lock detector set locked, so a loop that stood just above 20 ps gave no settle time and no figure, and the model bench failed at ss. Fix: an unsettled run goes on to the row's limit plus the hold, and its reach is printed only when it lies beyond the limit. At ss the relock from N = 13 to 12 then settled in 2.21 µs, a miss.
+- **Jitter estimate failed in sign-off.** It required a .spiceinit in its run folder, which signoff does not write there (it points ngspice at its own through SPICE_USERINIT_DIR), so every model row gave no value. Fix: the estimate takes either.
+- **Loop bench near its time-out.** With the model and logic benches added, signoff ran about 24 simulations at once on 8 cores, and the tt loop bench was still in its core sweep 17 minutes after its start. Fix: the model, logic and sampler benches run at a lower priority than the loop bench; the tt loop bench then took 42.5 minutes.
