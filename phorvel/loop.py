@@ -63,7 +63,7 @@ LOGIC_PINS = ([f"b{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(9)] 
               + ["pfd_en", "buf_en", "bias_en"])
 
 # The reduced tops keep the PLL's instance names, so the same mismatch draw applies in each. The core keeps
-# the divider, held by pfd_en, because its input load slows the ring by about 2 LSB.
+# the divider, running, so that the ring sees the loop's load; it moved the preset by 0.1 LSB at tt.
 CORE_DROPS = ("xpfd", "xsampler")
 BIAS_DROPS = CORE_DROPS + ("xdiv", "xdac", "xring", "xbuf")
 LOGIC_DROPS = ("xbias", "xpump", "xrc", "xband", "xdac", "xring", "xbuf")
