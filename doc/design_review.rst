@@ -244,8 +244,9 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        settled code about 2.3 LSB from the core's code.
      - The row compares the settled code with the model's predicted code; the preset is 2 LSB beyond it.
      - Loop bench code_residue_lsb against the model's prediction.
-     - yes (loop bench; missed in sign-off at 1.07 LSB, because the DAC's steps at its carries are far from one
-       LSB with the loop's mismatch sample, listed as dac-dnl-mismatch)
+     - yes (loop bench; the prediction takes the pump's net charge from a run with the PFD driving it, and reads
+       the code off the core's single-code sweep, because the DAC's steps at its carries are far from one LSB
+       with the loop's mismatch sample, listed as dac-dnl-mismatch)
    * - Q10
      - serious
      - The ring-current filter's own kT/C noise is passed as frequency noise below the bandwidth.

@@ -21,6 +21,7 @@ GAIN_CODES = (224, 288)
 GAIN_MID_CODE = 256
 GAIN_CYCLES = 20
 CHARGE_WIDTHS_S = (30e-12, 40e-12, 50e-12, 70e-12, 100e-12, 150e-12, 200e-12, 300e-12, 500e-12)
+LOCK_OFFSETS_S = (-4e-12, 0.0, 4e-12)  # about the sampler's offset, where the loop settles
 DIVIDER_GHZ = 4.0
 DRIVE_OHMS = 1e3  # the bench's own source resistance, not scaled with the corner
 RC_HOLD_S = 2.5e-9
@@ -314,7 +315,9 @@ def measure_pump(corner, seed):
     except AttributeError:
         raise MeasurementError("pump_bench.charge_table is not there") from None
     widths, q_up, q_dn = table(corner, corner.folder, list(CHARGE_WIDTHS_S), seed=seed, prefix="xpll")
-    return [float(width) for width in widths], [float(charge) for charge in q_up], [float(charge) for charge in q_dn]
+    lock = pump_bench.lock_charge(corner, corner.folder / "lock", list(LOCK_OFFSETS_S), seed=seed, prefix="xpll")
+    return ([float(width) for width in widths], [float(charge) for charge in q_up], [float(charge) for charge in q_dn],
+            [float(offset) for offset in LOCK_OFFSETS_S], [float(charge) for charge in lock])
 
 
 # ALL BLOCKS
@@ -369,7 +372,8 @@ def measure(corner, folder, parts=PARTS, seed=None, jobs=3, log=print):
                 + " GHz")
 
         if "pump" in parts:
-            blocks.charge_widths_s, blocks.charge_up_c, blocks.charge_dn_c = pending["pump"].result()
+            (blocks.charge_widths_s, blocks.charge_up_c, blocks.charge_dn_c, blocks.lock_offsets_s,
+             blocks.lock_charge_c) = pending["pump"].result()
         if "pfd" in parts:
             blocks.pfd_reset_s, blocks.pfd_skew_s = pending["pfd"].result()
         if "sampler" in parts:

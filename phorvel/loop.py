@@ -82,8 +82,9 @@ HELD_FB = ["Rheld_fb fb vss 1k"]
 @dataclass
 class Preset:
     band: int
-    code: float
-    points: list
+    code: float   # interpolated at F_TARGET with vprop at rest
+    points: list  # (band, code, frequency) of both sweeps
+    fine: list    # (band, code, frequency) of the single-code sweep about the first estimate
 
 
 # NETLISTS
@@ -295,7 +296,16 @@ def find_preset(corner, folder, bias, held):
     schedule = preset_schedule([(band, code) for code in sorted(set(codes))], FINE_MEASURE_NS, FINE_SETTLE_NS)
     fine = core_sweep(corner, folder, bias, held, schedule, "core_fine", periods=N_DIV)
     code = measure.crossing_code([point[1] for point in fine], [point[2] for point in fine], F_TARGET, first)
-    return Preset(band, code, points + fine)
+    return Preset(band, code, points + fine, fine)
+
+
+def predicted_from_sweep(preset, shift_hz):
+    """The model's predicted code on the core's own single-code sweep: where the swept frequency, with vprop at
+    rest, rises through F_TARGET less SHIFT_HZ, the shift that the RC node's mean offset in lock adds. Read off
+    the measured codes, so that a DAC step far from one LSB beside the lock code is taken as it is."""
+    codes = [point[1] for point in preset.fine]
+    frequencies = [point[2] for point in preset.fine]
+    return measure.crossing_code(codes, frequencies, F_TARGET - shift_hz, preset.code)
 
 
 # REFERENCE
@@ -335,8 +345,10 @@ def loop_deck(corner, cells, top, start, stop, name):
     lines += [f"Vref refsrc 0 PWL({body})", f"Rref refsrc ref {SOURCE_OHMS}"]
     # d_cosim is irreversible, so ngspice must end a time step at every event on its inputs, and in lock the
     # events of ref and fb, and of bb and psign, come within femtoseconds of each other. The logic reads neither
-    # fb nor psign in an override run (psign only in acquisition), so both inputs are held low here.
-    lines.append("Xlogic ref 0 bb 0 " + " ".join(LOGIC_PINS) + " released vdd_logic 0 phorvel_logic_cosim")
+    # fb nor psign in an override run (psign only in acquisition), so both inputs are held low here. The logic
+    # senses the reference at its source, ahead of the 1 kOhm: at the loaded node the PFD's and sampler's input
+    # inverters kick ref back as they switch, and in lock ngspice stopped at a ref edge with fb 6 ps ahead.
+    lines.append("Xlogic refsrc 0 bb 0 " + " ".join(LOGIC_PINS) + " released vdd_logic 0 phorvel_logic_cosim")
     lines.append(f"Vs_logic vdd_logic 0 {corner.vdd:.4f}")
     lines += initial_conditions(start)
     saves = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vprop)", "v(pfd_en)", "v(bb)", "v(psign)"]
@@ -563,11 +575,14 @@ def main(argv=None):
     print(f"block measurements: {(clock.monotonic() - started) / 60:.1f} min from the start")
     for band, code, frequency in preset.points:
         print(f"core point: band {band} code {code} {frequency / 1e9:.4f} GHz")
-    predicted = model.predicted_code(blocks, preset.code, N_DIV)
+    shift = model.frequency_shift(blocks, N_DIV)
+    predicted = predicted_from_sweep(preset, shift)
     print(f"preset: band {preset.band}, interpolated code {preset.code:.2f} for {F_TARGET / 1e9:.1f} GHz "
-          f"(mismatch seed {MISMATCH_SEED}), predicted {predicted:.2f} with the pump's net charge of "
-          f"{blocks.net_charge(blocks.sampler_offset_s) * 1e15:.2f} fC a cycle at the sampler's offset of "
-          f"{blocks.sampler_offset_s * 1e12:.2f} ps, written {preset_code(predicted)}")
+          f"(mismatch seed {MISMATCH_SEED}), predicted {predicted:.2f} for {(F_TARGET - shift) / 1e9:.5f} GHz at "
+          f"rest: the pump's net charge of {blocks.net_charge(blocks.sampler_offset_s) * 1e15:.3f} fC a cycle "
+          f"(overlap {blocks.overlap_charge * 1e15:+.3f} fC) at the sampler's offset of "
+          f"{blocks.sampler_offset_s * 1e12:.2f} ps shifts the ring by {shift / 1e6:+.3f} MHz; "
+          f"written {preset_code(predicted)}")
 
     defines = {"NDIV": N_DIV, "PRESET_BAND": preset.band, "PRESET_CODE": preset_code(predicted),
                "RELEASE_EDGE": RELEASE_EDGE, "ACQUIRE_SHIFT": ACQUIRE_SHIFT}

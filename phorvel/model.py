@@ -19,7 +19,7 @@ class ModelError(ValueError):
 
 PART_FIELDS = {
     "ring": ("band_hz", "lsb_hz", "kp_hz_per_v"),
-    "pump": ("charge_widths_s", "charge_up_c", "charge_dn_c"),
+    "pump": ("charge_widths_s", "charge_up_c", "charge_dn_c", "lock_offsets_s", "lock_charge_c"),
     "rc": ("r_p", "c_p", "v_rest"),
     "pfd": ("pfd_reset_s", "pfd_skew_s"),
     "sampler": ("sampler_offset_s",),
@@ -42,6 +42,8 @@ class Blocks:
     charge_widths_s: list = None
     charge_up_c: list = None
     charge_dn_c: list = None
+    lock_offsets_s: list = None     # fb-late offsets at which the PFD drove the pump for a few cycles each
+    lock_charge_c: list = None      # net charge into the RC node a cycle at each of those offsets
     pfd_reset_s: float = None       # UP and DN width with ref and fb aligned, the shorter of the two
     pfd_skew_s: float = 0.0         # UP width less DN width with ref and fb aligned
     sampler_offset_s: float = None  # ref-to-fb timing at which bb decides evenly, fb late positive
@@ -118,6 +120,12 @@ class Blocks:
                 raise ModelError(f"{name} has {charge.size} values against {widths.size} widths")
             if np.any(charge <= 0) or np.any(np.diff(charge) <= 0):
                 raise ModelError(f"{name} must be positive and rise with width")
+        offsets = _vector("lock_offsets_s", self.lock_offsets_s)
+        if offsets.size < 1 or np.any(np.diff(offsets) <= 0) or np.any(np.abs(offsets) >= self.period / 4):
+            raise ModelError("lock_offsets_s must rise strictly and lie within a quarter of the reference period")
+        charge = _vector("lock_charge_c", self.lock_charge_c)
+        if charge.size != offsets.size:
+            raise ModelError(f"lock_charge_c has {charge.size} values against {offsets.size} offsets")
 
     def _check_rc(self):
         _positive("r_p", self.r_p)
@@ -169,9 +177,20 @@ class Blocks:
         late = error + self.pfd_skew_s
         return max(late, 0.0) + self.pfd_reset_s, max(-late, 0.0) + self.pfd_reset_s
 
-    def net_charge(self, error):
+    def table_net_charge(self, error):
+        """Net charge a cycle from the single-pulse tables: UP less DN at the widths that ERROR gives."""
         up, dn = self.pulse_widths(error)
         return self.charge_up(up) - self.charge_dn(dn)
+
+    @property
+    def overlap_charge(self):
+        """Charge a cycle that the pump adds when the PFD drives both pulses every cycle, beyond the single-pulse
+        tables: the mean over the lock-charge offsets of the measured net charge less the tables' own."""
+        return float(np.mean([charge - self.table_net_charge(offset)
+                              for offset, charge in zip(self.lock_offsets_s, self.lock_charge_c)]))
+
+    def net_charge(self, error):
+        return self.table_net_charge(error) + self.overlap_charge
 
     def charge_gain(self, error=None):
         """dQ/de about ERROR (the sampler's offset, where the loop settles), the mean of both sides."""
@@ -576,12 +595,16 @@ def predicted_code(blocks, interpolated_code, n=16):
     """Code the loop settles to: the code that puts the ring on n*f_ref with vprop at rest, less the codes
     that the pump's net charge a cycle adds through the RC node, with the loop settled where bb decides
     evenly (the sampler's offset)."""
-    blocks.check()
     code = _number("interpolated_code", interpolated_code)
-    f_out = n * blocks.f_ref
+    return code - frequency_shift(blocks, n) / blocks.lsb(n * blocks.f_ref)
+
+
+def frequency_shift(blocks, n=16):
+    """Shift of the ring's mean frequency in lock from the RC node's mean offset: the pump's net charge a cycle
+    at the sampler's offset, through R_p and K_p."""
+    blocks.check()
     charge = blocks.net_charge(blocks.sampler_offset_s)
-    shift_hz = blocks.kp(f_out) * charge * blocks.r_p / blocks.period
-    return code - shift_hz / blocks.lsb(f_out)
+    return blocks.kp(n * blocks.f_ref) * charge * blocks.r_p / blocks.period
 
 
 def linear_step(blocks, n, step_s, cycles, track_shift=TRACK_SHIFT, jitter_s=None, delay_cycles=INTEGRAL_DELAY):

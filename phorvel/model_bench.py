@@ -56,6 +56,10 @@ def print_blocks(blocks):
     print("pump charge (fC), width ps: UP DN")
     for width, up, dn in zip(blocks.charge_widths_s, blocks.charge_up_c, blocks.charge_dn_c):
         print(f"  {width * 1e12:6.1f}: {up * 1e15:7.3f} {dn * 1e15:7.3f}")
+    print("net charge a cycle with the PFD driving the pump (fC), fb late ps: measured, from the tables")
+    for offset, charge in zip(blocks.lock_offsets_s, blocks.lock_charge_c):
+        print(f"  {offset * 1e12:+6.1f}: {charge * 1e15:7.3f} {blocks.table_net_charge(offset) * 1e15:7.3f}")
+    print(f"overlap charge {blocks.overlap_charge * 1e15:+.3f} fC a cycle")
     print(f"PFD reset {blocks.pfd_reset_s * 1e12:.2f} ps, UP less DN skew {blocks.pfd_skew_s * 1e12:+.2f} ps")
     print(f"sampler offset {blocks.sampler_offset_s * 1e12:+.3f} ps (fb late positive)")
     print(f"divider delay {blocks.divider_delay_s * 1e12:.2f} ps")

@@ -397,11 +397,7 @@ def _integral(time, current, start, stop):
     return float(np.sum(0.5 * (edge_values[1:] + edge_values[:-1]) * np.diff(edge_times)))
 
 
-def pulse_charges(time, current, starts, slot_s=SLOT_S, quiet_s=QUIET_S):
-    """Charge of each pulse into the node, positive for UP and for DN alike, from the output current (positive
-    into the node). STARTS holds (width, side, start) as pulse_starts gives. Each window runs from LEAD_S before
-    its pulse to the end of its slot, the standing current of the quiet slot's last half is taken off, and the
-    tail of each window must have settled to it."""
+def _waveform(time, current):
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     if time.ndim != 1 or time.shape != current.shape or time.size < 2:
@@ -410,6 +406,15 @@ def pulse_charges(time, current, starts, slot_s=SLOT_S, quiet_s=QUIET_S):
         raise ValueError("time or current holds NaN or inf")
     if np.any(np.diff(time) <= 0):
         raise ValueError("time is not strictly increasing")
+    return time, current
+
+
+def pulse_charges(time, current, starts, slot_s=SLOT_S, quiet_s=QUIET_S):
+    """Charge of each pulse into the node, positive for UP and for DN alike, from the output current (positive
+    into the node). STARTS holds (width, side, start) as pulse_starts gives. Each window runs from LEAD_S before
+    its pulse to the end of its slot, the standing current of the quiet slot's last half is taken off, and the
+    tail of each window must have settled to it."""
+    time, current = _waveform(time, current)
     if not starts:
         raise ValueError("no pulses")
     last = max(start for _, _, start in starts) - LEAD_S + slot_s
@@ -472,6 +477,150 @@ def charge_table(corner, folder, widths_s, seed=None, prefix="xpll"):
     q_up = [charge for (_, side, _), charge in zip(starts, charges) if side == "up"]
     q_dn = [charge for (_, side, _), charge in zip(starts, charges) if side == "dn"]
     return widths_s, q_up, q_dn
+
+
+# NET CHARGE A CYCLE IN LOCK
+
+# The PLL's PFD and sampler drive the pump into the RC node, with ref and fb at a fixed offset for a few cycles
+# each. Both pulses come every cycle and overlap, which the single-pulse table above does not see.
+LOCK_TOP = CHARGE_TOP + [
+    "Xpfd ref fb pfd_en up upb dn dnb vddl vss phorvel_pfd",
+    "Xsampler ref fb up dn bb psign vddl vss phorvel_sampler",
+    "Xrc node vddr vss phorvel_rcnode",
+]
+LOCK_FIXTURE = """Vss vss 0 0
+Vddb vddb 0 {vdd}
+Vddp vddp 0 {vdd}
+Vddr vddr 0 {vdd}
+* The PFD's and sampler's latches have no operating point with their supply up, so it ramps from zero
+Vddl vddl 0 PWL(0 0 100p {vdd})
+Ven en 0 {vdd}
+Vsense out node 0
+Cw_ref ref vss {1f*wire_scale}
+Cw_fb fb vss {0.5f*wire_scale}
+Cw_pfd_en pfd_en vss {0.5f*wire_scale}
+Cw_up up vss {0.5f*wire_scale}
+Cw_upb upb vss {0.5f*wire_scale}
+Cw_dn dn vss {0.5f*wire_scale}
+Cw_dnb dnb vss {0.5f*wire_scale}
+Cw_bb bb vss {0.5f*wire_scale}
+Cw_psign psign vss {0.5f*wire_scale}
+Cw_node node vss {0.5f*wire_scale}
+Cw_icp_up icp_up vss {1f*wire_scale}
+Cw_icp_dn icp_dn vss {1f*wire_scale}
+Cw_iaux_up iaux_up vss {1f*wire_scale}
+Cw_iaux_dn iaux_dn vss {1f*wire_scale}
+Cw_vbn_casc vbn_casc vss {1f*wire_scale}
+Cw_vbp_casc vbp_casc vss {1f*wire_scale}
+"""
+LOCK_PERIOD_S = 4e-9
+LOCK_FIRST_S = 4.5e-9  # first reference edge; the PFD is enabled half a period before it
+LOCK_CYCLES = 3  # cycles at each offset, the first of which is not counted: the RC node's tau is 1 ns
+LOCK_STEP_S = 2e-12
+
+
+def lock_edges(offsets_s, cycles=LOCK_CYCLES, first=LOCK_FIRST_S, period=LOCK_PERIOD_S):
+    """(ref, fb) rising edge times: CYCLES reference cycles at each offset in turn, fb late by the offset."""
+    edges = []
+    for index, offset in enumerate(offsets_s):
+        for cycle in range(cycles):
+            ref = first + (index * cycles + cycle) * period
+            edges.append((ref, ref + float(offset)))
+    return edges
+
+
+def square(points_s, vdd, period=LOCK_PERIOD_S):
+    """PWL of a clock that rises at each of POINTS_S and falls half a period later, 20 ps edges."""
+    points = [(0.0, 0.0)]
+    for rise in points_s:
+        points += [(rise - EDGE_S / 2, 0.0), (rise + EDGE_S / 2, vdd),
+                   (rise + period / 2 - EDGE_S / 2, vdd), (rise + period / 2 + EDGE_S / 2, 0.0)]
+    return " ".join(f"{moment * 1e12:.3f}p {level:.4f}" for moment, level in points)
+
+
+def lock_deck(corner, definitions, top, offsets_s, guesses):
+    edges = lock_edges(offsets_s)
+    stop = edges[-1][0] + LOCK_PERIOD_S / 2
+    enable = LOCK_FIRST_S - LOCK_PERIOD_S / 2
+    return "\n".join([
+        f"* net charge a cycle with the PFD driving the pump {corner.name}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        definitions,
+        *top,
+        LOCK_FIXTURE,
+        f"Vref ref_drive 0 PWL({square([ref for ref, _ in edges], corner.vdd)})",
+        f"Rref ref_drive ref {DRIVE_OHMS}",
+        f"Vfb fb_drive 0 PWL({square([fb for _, fb in edges], corner.vdd)})",
+        f"Rfb fb_drive fb {DRIVE_OHMS}",
+        f"Ven_pfd pfd_en_drive 0 PWL(0 0 {enable * 1e12:.3f}p 0 {(enable + EDGE_S) * 1e12:.3f}p {corner.vdd:.4f})",
+        f"Ren_pfd pfd_en_drive pfd_en {DRIVE_OHMS}",
+        ".nodeset " + " ".join(f"v({node})={volts:.6f}" for node, volts in guesses.items() if node != "shunt"),
+        f".options rshunt={guesses.get('shunt', SHUNT):g}",
+        spice.TRANSIENT_OPTIONS,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {LOCK_STEP_S:.3e} {stop:.4e} 0 {LOCK_STEP_S:.3e}",
+        "wrdata lock.dat i(vsense)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def cycle_charges(time, current, edges, cycles=LOCK_CYCLES, period=LOCK_PERIOD_S, first=LOCK_FIRST_S):
+    """Net charge into the node a reference cycle, for each offset: the mean over its counted cycles of the
+    output current's integral from half a period before each reference edge to half a period after, less the
+    standing current of the pump at rest (before the PFD is enabled), which the ring's sweep already holds."""
+    time, current = _waveform(time, current)
+    if not edges or len(edges) % cycles:
+        raise ValueError(f"{len(edges)} edges are not whole groups of {cycles} cycles")
+    quiet = (first - period, first - period / 2 - EDGE_S)
+    if time[0] > quiet[0] or time[-1] < edges[-1][0] + period / 2 * (1 - 1e-9):
+        raise ValueError(f"the current covers {time[0]:.3e} to {time[-1]:.3e} s, the cycles need "
+                         f"{quiet[0]:.3e} to {edges[-1][0] + period / 2:.3e} s")
+    standing = _integral(time, current, *quiet) / (quiet[1] - quiet[0])
+    charges = []
+    for group in range(len(edges) // cycles):
+        counted = edges[group * cycles + 1:(group + 1) * cycles]
+        charges.append(float(np.mean([_integral(time, current, ref - period / 2, ref + period / 2)
+                                      - standing * period for ref, _ in counted])))
+    return charges
+
+
+def lock_charge(corner, folder, offsets_s, seed=None, prefix="xpll"):
+    """Net charge into the RC node a reference cycle, with the PFD and sampler of the PLL driving the pump and fb
+    late by each of OFFSETS_S. With a seed the bias, pump, PFD and sampler get the loop run's mismatch draw."""
+    offsets_s = [float(offset) for offset in offsets_s]
+    if not offsets_s or any(abs(offset) >= LOCK_PERIOD_S / 4 for offset in offsets_s):
+        raise ValueError("the offsets must lie within a quarter of the reference period")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = Path(corner.folder) / ".spiceinit"
+    if folder.resolve() != Path(corner.folder).resolve() and init.exists():
+        (folder / ".spiceinit").write_text(init.read_text())
+    netlist_text = corner.netlist.read_text()
+    missing = [name for name in ("phorvel_pfd", "phorvel_sampler", "phorvel_rcnode")
+               if name not in spice.Netlist(netlist_text).subckts]
+    if missing:
+        raise spice.SimulationError(f"the netlist has no {', '.join(missing)} for the lock charge")
+    if seed is None:
+        definitions, top = "", LOCK_TOP
+    else:
+        definitions, top = spice.Netlist(netlist_text).with_mismatch(LOCK_TOP, seed, prefix=prefix)
+    rest, _ = rc_rest(netlist_text, corner.vdd)
+    table = table_nodeset(corner.vdd)
+    table["out"] = table["node"] = rest
+    for index, guesses in enumerate([table, dict(table, shunt=1e10)]):
+        try:
+            spice.run(lock_deck(corner, definitions, top, offsets_s, guesses), folder, "lock")
+            break
+        except spice.SimulationError:
+            if index:
+                raise
+    time, current = read_current(folder / "lock.dat")
+    return cycle_charges(time, current, lock_edges(offsets_s))
 
 
 def charge_error_pct(widths_s, q_up, q_dn, current, shortest=SHORT_PULSES_S[0], longest=SHORT_PULSES_S[1]):

@@ -18,7 +18,8 @@ def blocks():
         kp_hz_per_v=[(2e9, 2e9 * 0.7), (4e9, 4e9 * 0.7)], r_p=5e3, c_p=200e-15, v_rest=0.335,
         charge_widths_s=WIDTHS, charge_up_c=[40e-6 * width for width in WIDTHS],
         charge_dn_c=[40e-6 * width for width in WIDTHS], pfd_reset_s=40e-12, pfd_skew_s=0.0,
-        sampler_offset_s=0.0, divider_delay_s=50e-12, sampler_jitter_s=1e-12).check()
+        sampler_offset_s=0.0, divider_delay_s=50e-12, sampler_jitter_s=1e-12, lock_offsets_s=[0.0],
+        lock_charge_c=[0.0]).check()
 
 
 # SETTLE TIME

@@ -102,3 +102,18 @@ def test_projection_without_budget_never_stops(tmp_path, monkeypatch):
     write_trace(trace, [(edge, 1, 2, 230) for edge in range(loop.RELEASE_EDGE + 1 + loop.PROJECT_CYCLES)])
     assert projection() is None
     assert projection.minutes > 50
+
+
+def test_predicted_code_reads_the_sweep_at_the_shifted_target():
+    # steps of 0.8, 1.6, 0.4 and 1.6 MHz a code about 4 GHz, the third far below one LSB
+    fine = [(9, 227, 3.9985e9), (9, 228, 3.9993e9), (9, 229, 4.0009e9), (9, 230, 4.0013e9), (9, 231, 4.0029e9)]
+    preset = loop.Preset(9, 228.4375, fine, fine)
+    assert loop.predicted_from_sweep(preset, 0.0) == pytest.approx(228.4375)
+    assert loop.predicted_from_sweep(preset, -1.1e6) == pytest.approx(229.5)
+    assert loop.predicted_from_sweep(preset, 1.1e6) == pytest.approx(227.5)
+
+
+def test_predicted_code_off_the_sweep_fails():
+    fine = [(9, 228, 3.9993e9), (9, 229, 4.0009e9)]
+    with pytest.raises(ValueError):
+        loop.predicted_from_sweep(loop.Preset(9, 228.4, fine, fine), -5e6)

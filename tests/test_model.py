@@ -15,7 +15,7 @@ def plan_blocks(tau=1e-9, kp_share=0.7, up_amps=40e-6, dn_amps=40e-6, offset=0.0
                 jitter=None, kp_table=None):
     """Blocks with the plan's figures: bands of 0.23 GHz steps, DAC span 25 %, I_CP R_p = 0.2 V."""
     bands = [(1.4e9 + 0.23e9 * band, (1.4e9 + 0.23e9 * band) * 1.25) for band in range(16)]
-    return model.Blocks(
+    blocks = model.Blocks(
         corner="tt", vdd=0.7, f_ref=F_REF, band_hz=bands,
         lsb_hz=[(2e9, 2e9 * 0.25 / 511 / 1.125), (4e9, 4e9 * 0.25 / 511 / 1.125)],
         kp_hz_per_v=kp_table or [(2e9, 2e9 * kp_share), (4e9, 4e9 * kp_share)],
@@ -23,6 +23,10 @@ def plan_blocks(tau=1e-9, kp_share=0.7, up_amps=40e-6, dn_amps=40e-6, offset=0.0
         charge_up_c=[up_amps * width for width in WIDTHS], charge_dn_c=[dn_amps * width for width in WIDTHS],
         pfd_reset_s=40e-12, pfd_skew_s=skew, sampler_offset_s=offset, divider_delay_s=delay,
         sampler_jitter_s=jitter)
+    # the lock-charge run as the tables give it, so that no overlap charge is added
+    blocks.lock_offsets_s = [-4e-12, 0.0, 4e-12]
+    blocks.lock_charge_c = [blocks.table_net_charge(offset) for offset in blocks.lock_offsets_s]
+    return blocks
 
 
 def code_for(blocks, band, f_out):
@@ -76,7 +80,7 @@ def test_charge_gain_is_the_mean_slope_at_the_lock_widths():
                      charge_dn_c=[2e-15, 2.3e-15, 2.9e-15, 16.1e-15])
     # 40 ps lies at a breakpoint; a wider pulse takes the next segment, 50 uA on UP and 30 uA on DN
     assert shared.charge_gain() == pytest.approx(40e-6)
-    assert shared.net_charge(0.0) == pytest.approx(1.2e-15)
+    assert shared.table_net_charge(0.0) == pytest.approx(1.2e-15)
 
 
 def test_pulse_widths_follow_error_and_skew():
@@ -102,6 +106,10 @@ def test_pulse_widths_follow_error_and_skew():
     dict(pfd_reset_s=-1e-12),
     dict(sampler_offset_s="late"),
     dict(divider_delay_s=5e-9),
+    dict(lock_offsets_s=[0.0, -4e-12, 4e-12]),
+    dict(lock_offsets_s=[-4e-12, 0.0, 1.5e-9]),
+    dict(lock_charge_c=[0.0, 0.0]),
+    dict(lock_charge_c=None),
 ])
 def test_bad_parameters_fail(change):
     blocks = replace(plan_blocks(), **change)
@@ -290,6 +298,26 @@ def test_predicted_code_moves_against_the_net_charge():
         shift = blocks.kp(4e9) * charge * 5e3 / T_REF / blocks.lsb(4e9)
         assert code == pytest.approx(300.0 - shift)
         assert (code < 300.0) == lower
+
+
+def test_overlap_charge_is_the_lock_run_less_the_tables():
+    blocks = plan_blocks(up_amps=44e-6, dn_amps=40e-6)
+    table = [blocks.table_net_charge(offset) for offset in blocks.lock_offsets_s]
+    assert table == pytest.approx([4e-6 * 40e-12 - 40e-6 * 4e-12, 4e-6 * 40e-12, 4e-6 * 40e-12 + 44e-6 * 4e-12])
+    measured = replace(blocks, lock_charge_c=[charge - 0.3e-15 + extra for charge, extra in
+                                              zip(table, (0.05e-15, 0.0, -0.05e-15))])
+    assert measured.overlap_charge == pytest.approx(-0.3e-15)
+    assert measured.net_charge(10e-12) == pytest.approx(blocks.table_net_charge(10e-12) - 0.3e-15)
+
+
+def test_predicted_code_moves_against_the_overlap_charge():
+    blocks = plan_blocks()
+    for extra in (-0.3e-15, 0.3e-15):
+        shifted = replace(blocks, lock_charge_c=[charge + extra for charge in blocks.lock_charge_c])
+        shift = blocks.kp(4e9) * extra * 5e3 / T_REF
+        assert model.frequency_shift(shifted) == pytest.approx(shift)
+        assert model.predicted_code(shifted, 300.0) == pytest.approx(300.0 - shift / blocks.lsb(4e9))
+        assert (model.predicted_code(shifted, 300.0) > 300.0) == (extra < 0)
 
 
 def test_predicted_code_follows_the_sampler_offset():

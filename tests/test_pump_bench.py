@@ -187,3 +187,74 @@ def test_pulses_in_order():
 def test_rc_rest_missing_cell_fails():
     with pytest.raises(spice.SimulationError):
         pump_bench.rc_rest(".subckt other a b\nR1 a b 1k\n.ends other\n", 0.7)
+
+
+# NET CHARGE A CYCLE IN LOCK
+
+def lock_waveform(offsets, per_cycle, step=1e-12, glitch=0.0):
+    """Output current with the standing leakage, and in each reference cycle an UP pulse of 40 uA and a DN pulse
+    of -40 uA whose widths differ so that the cycle's net charge is PER_CYCLE of its offset. GLITCH adds that
+    much charge to the first (uncounted) cycle of each offset."""
+    edges = pump_bench.lock_edges(offsets)
+    stop = edges[-1][0] + pump_bench.LOCK_PERIOD_S / 2
+    time = np.arange(0.0, stop + step / 2, step)
+    current = np.full_like(time, STANDING)
+    for index, (ref, fb) in enumerate(edges):
+        group, cycle = divmod(index, pump_bench.LOCK_CYCLES)
+        up = 40e-12 + per_cycle[group] / I_CP + (glitch / I_CP if cycle == 0 else 0.0)
+        current += pulse_current(time, ref, up, I_CP) + pulse_current(time, ref + 5e-12, 40e-12, -I_CP)
+    return time, current, edges
+
+
+def test_lock_edges_hold_each_offset_for_its_cycles():
+    edges = pump_bench.lock_edges([-3e-12, 5e-12], cycles=2, first=1e-9, period=4e-9)
+    assert np.array(edges) == pytest.approx(np.array([(1e-9, 0.997e-9), (5e-9, 4.997e-9), (9e-9, 9.005e-9),
+                                                     (13e-9, 13.005e-9)]))
+
+
+def test_cycle_charges_known_answer_in_both_orders():
+    for per_cycle in ([-0.4e-15, 0.2e-15], [0.2e-15, -0.4e-15]):
+        time, current, edges = lock_waveform([-4e-12, 4e-12], per_cycle)
+        assert pump_bench.cycle_charges(time, current, edges) == pytest.approx(per_cycle, abs=0.002e-15)
+
+
+def test_cycle_charges_skip_the_first_cycle_of_each_offset():
+    time, current, edges = lock_waveform([0.0], [0.1e-15], glitch=2e-15)
+    assert pump_bench.cycle_charges(time, current, edges) == pytest.approx([0.1e-15], abs=0.002e-15)
+
+
+def test_cycle_charges_see_a_doubled_current():
+    time, current, edges = lock_waveform([0.0], [0.3e-15])
+    doubled = 2 * current - STANDING
+    assert pump_bench.cycle_charges(time, doubled, edges) == pytest.approx([0.6e-15], abs=0.004e-15)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "order", "groups"])
+def test_cycle_charges_bad_input_fails(change):
+    time, current, edges = lock_waveform([0.0, 4e-12], [0.1e-15, 0.1e-15])
+    if change == "short":
+        time, current = time[: time.size // 2], current[: time.size // 2]
+    elif change == "nan":
+        current = current.copy()
+        current[100] = np.nan
+    elif change == "order":
+        time = time[::-1].copy()
+    else:
+        edges = edges[:-1]
+    with pytest.raises(ValueError):
+        pump_bench.cycle_charges(time, current, edges)
+
+
+def test_lock_charge_refuses_offsets_beyond_a_quarter_period(tmp_path):
+    corner = spice.Corner("tt", 0.7, 25.0, 1.0, 1.0, 1.0, tmp_path / "h.sp", tmp_path / "c.sp", tmp_path)
+    with pytest.raises(ValueError):
+        pump_bench.lock_charge(corner, tmp_path, [0.0, 1.2e-9])
+
+
+def test_lock_charge_needs_the_pfd_sampler_and_rc_node(tmp_path):
+    header, netlist = tmp_path / "h.sp", tmp_path / "c.sp"
+    header.write_text("* header\n")
+    netlist.write_text((CELLS / "phorvel_pump.sp").read_text())
+    corner = spice.Corner("tt", 0.7, 25.0, 1.0, 1.0, 1.0, header, netlist, tmp_path)
+    with pytest.raises(spice.SimulationError, match="phorvel_pfd"):
+        pump_bench.lock_charge(corner, tmp_path, [0.0])

@@ -92,7 +92,8 @@ Each entry gives what failed, its cause and the fix. Entries are in the order th
 
 - **Lock missed at tt after the pump's rework** (hold 23.4 ps, the step in gear 2^-4). Cause: the proportional gain fell from about 0.15 to 0.11 a cycle, so the release phase of -138 ps was pulled in slowly while the override's first gear (2^-2) wound the code up by 7 LSB; the phase overshot to +61 ps and the gears waited long for bb reversals. Fix: the RC node's resistance went from 5 to 5.7 kOhm, which also lifted the model's bandwidth at ss from 2.9 to 3.3 MHz, and the loop bench writes GAIN so that the override starts in 2^-4. The next run held 12.2 ps with the step in 2^-6.
 - **Settled code 1.6 LSB from the model's prediction.** Cause: the preset's straight line across 96-code steps. With the loop's mismatch sample the DAC is far from linear at its carries, and a sweep of single codes showed the ring at 4.0005 GHz at code 229 and 3.991 GHz at 227, while the line put 4.0 GHz at 227.6. Neither the divider's load on the ring nor the DAC's dither in lock moved the code by more than 0.1 LSB. Fix: a second, short core sweep of single codes about the first estimate, taking the code where the frequency rises through the target.
-- **Settled code 1.07 LSB from the prediction in sign-off (row integral_settles, limit 1 LSB).** With the single-code sweep the preset was 231 and the prediction 228.69; the loop settled at 229.76. The sweep put the ring at 3.9993 GHz at code 228, 4.0009 GHz at 229 and 4.0013 GHz at 230, so between 229 and 230 one code moves the ring by about a fifth of an LSB, and a few hundred kHz of error in the prediction (the node's mean offset in lock was about -0.3 mV against -0.2 mV from the charge table) moves the settled code by most of an LSB. Cause: the DAC's steps at its carries with the loop's mismatch sample. Open: the DAC's linearity under mismatch (listed as dac-dnl-mismatch); the row is missed.
+- **Settled code 1.07 LSB from the prediction in sign-off (row integral_settles, limit 1 LSB).** With the single-code sweep the preset was 231 and the prediction 228.69, and the loop settled at 229.76. The sweep put the ring at 3.9993 GHz at code 228, 4.0009 GHz at 229 and 4.0013 GHz at 230, so between 229 and 230 one code moves the ring by about a fifth of an LSB. An earlier run held 230.13 in lock at 4.0000 GHz with the node 0.57 mV below rest, where the charge tables gave 0.20 mV, and the sweep put 4.0013 GHz at 230, so the sweep was right and the node's offset was not. Cause: with the PFD driving the pump, both pulses come every cycle and overlap, and the pump then gives about 0.28 fC a cycle more DN charge than its tables of UP alone and DN alone (0.18 to 0.44 fC over the corners). Fix: the pump's net charge a cycle is measured with the PLL's PFD and sampler driving it into the RC node (phorvel.pump_bench.lock_charge), the model carries the difference as an overlap charge, and the loop bench reads the predicted code off its own single-code sweep at the target less the shift, not through a mean LSB. The next run at tt predicted 230.07 and settled at 229.82 (0.25 LSB).
+- **'Timestep too small' next to a ref edge in lock, a third time.** With the preset at 232 the run at tt stopped at 538 ns, 122 cycles after the release, as ref rose with fb 6 ps ahead (cause unrecorded). Four of the 134 ref edges before it dipped within 15 ps of the bridge's threshold, because the PFD's and sampler's input inverters kick the 1 kOhm-driven node back as they switch. Fix: the logic senses the reference at its source, ahead of the 1 kOhm. The same run then went to its end (hold 14.1 ps, one run at tt).
 - **Standing phase error at ss.** With the reworked pump the proportional gain at ss is about 0.08 a cycle, so one LSB of code error stands as about 24 ps. The sign-off run stood at +38 ps before the step and held 20.3 ps in the window; static phase 15.3 ps. Open.
 - **Core sweep at ff stops** with 'timestep too small' at 0.18 ns on the bias's enable node. It has done so since the divider joined the core run; before, the ff run stopped at the release. The cause is not found. Open, with the ff loop.
 

@@ -49,11 +49,19 @@ The open loop is L(z) = G(z)/(z - 1), where G(z) holds both paths. The reference
 
 ## Lock point
 
-In lock the loop settles where bb decides evenly (e at the sampler's offset). UP and DN then still pulse for the reset width, and their net charge Q_net = Q_up(w_up) - Q_dn(w_dn) a cycle raises the mean node voltage by Q_net R_p / T. The integral path removes the frequency this adds, so
+In lock the loop settles where bb decides evenly (e at the sampler's offset). UP and DN then still pulse for the reset width, and their net charge a cycle raises the mean node voltage by Q_net R_p / T. The integral path removes the frequency this adds, ΔF = K_p(f_out) · Q_net · R_p / T, so
 
-    predicted code = interpolated code - K_p(f_out) · Q_net · R_p / (T · ΔF_LSB(f_out))
+    predicted code = interpolated code - ΔF / ΔF_LSB(f_out)
 
 where the interpolated code puts the ring on n f_ref with vprop at rest. A pump that gives more UP than DN charge settles below the interpolated code.
+
+The net charge is that of the single-pulse tables, Q_up(w_up) - Q_dn(w_dn), plus an overlap charge Q_ov:
+
+    Q_net(e) = Q_up(w_up(e)) - Q_dn(w_dn(e)) + Q_ov
+
+With the PFD driving the pump, both pulses come every cycle and overlap, and the pump then gives a net charge that the tables of UP alone and DN alone do not hold. At tt with the loop's mismatch sample the loop bench's blocks gave -0.43 fC a cycle at the sampler's offset, against -0.14 fC from the tables. Q_ov is the mean, over the lock-charge run's offsets, of its measured net charge less the tables' own at the same offset, and the model's every cycle carries it.
+
+The loop bench reads the predicted code off its own single-code sweep instead of through ΔF_LSB: it is the code at which the swept frequency rises through n f_ref - ΔF. With the loop's mismatch sample the DAC's step beside the lock code can be a fifth of an LSB or five LSB (see dac-dnl-mismatch in signoff/pending), and a mean LSB would then put the prediction a whole code off.
 
 The loop bench takes the interpolated code from the core's own transients with the loop's mismatch sample: a sweep of bands at codes 96 to 384 picks the band, and a second sweep of single codes about the first estimate gives the code at which the frequency rises through the target. A straight line across the first sweep's 96-code steps was 1.3 LSB off at tt, because with this sample the DAC's steps at its carries are far from one LSB (the ring fell 4 MHz from code 222 to 225 and rose 9.5 MHz from 227 to 229).
 
@@ -67,6 +75,7 @@ The loop bench takes the interpolated code from the core's own transients with t
 | band_hz | ring bench deck (phorvel.ring_bench) | every band at codes 0 and 511, vprop held at the measured rest through 5 kΩ |
 | kp_hz_per_v, lsb_hz | ring bench deck | at the band that holds N f_ref nearest its middle (N = 8, 10, 12, 14 and 16), vprop 20 mV above and below rest at code 256 for K_p, and codes 224 and 288 at rest for the LSB |
 | charge_widths_s, charge_up_c, charge_dn_c | pump bench charge table (phorvel.pump_bench.charge_table) | UP alone and DN alone, 30 to 500 ps, into the node's rest voltage |
+| lock_offsets_s, lock_charge_c | pump bench lock charge (phorvel.pump_bench.lock_charge) | the PLL's PFD and sampler driving the bias and pump into the RC node cell through an ammeter, ref and fb through 1 kΩ with 20 ps edges, fb -4, 0 and +4 ps late for three cycles each; the net charge of the last two cycles of each, less the pump's standing current before the PFD is enabled |
 | pfd_reset_s, pfd_skew_s | benches/model_pfd.sp | PFD and sampler with the pump's switch gates as load, ref and fb through 1 kΩ with 20 ps edges, fb at 0, +30, -30 and 0 ps. The UP less DN width against the arrival difference gives the skew, and the shorter width the reset |
 | sampler_offset_s | sampler bench search (phorvel.sampler_bench) | where bb decides evenly, nominal devices unless a seed is given |
 | divider_delay_s | divider bench deck (phorvel.divider_bench) | ring edge to fb edge at 4.0 GHz, mean over N = 8, 9, 15 and 16, nominal devices |
@@ -93,38 +102,36 @@ The bench measures the blocks with three ngspice processes (3.0 to 3.4 minutes a
 
 ## Results
 
-The figures below come from one run of the model bench at each corner, outside sign-off, with the model built from the schematic and nominal devices. They are model figures, and the jitter is an estimate from the ISF and .noise.
+The figures below come from one run of the model bench at each corner, outside sign-off, with the model built from the schematic and nominal devices (the three corners at once, beside a loop run). They are model figures, and the jitter is an estimate from the ISF and .noise.
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
 | band 0 at code 0, band 15 at code 511 (GHz) | 1.372, 6.232 | 1.221, 5.551 | 1.568, 7.162 |
-| K_p / f at 2 GHz and 4 GHz (/V) | 0.774, 0.711 | 0.623, 0.549 | 0.939, 0.874 |
-| LSB as a share of f, 2 GHz and 4 GHz (%) | 0.0469, 0.0445 | 0.0589, 0.0484 | 0.0497, 0.0474 |
-| R_p (kΩ), C_p (fF), τ (ns) | 5.000, 202.9, 1.015 | 6.000, 242.7, 1.456 | 4.000, 163.4, 0.654 |
-| rest voltage (V) | 0.3350 | 0.3182 | 0.3517 |
+| K_p / f near 2 GHz and 4 GHz (/V) | 0.774, 0.711 | 0.623, 0.549 | 0.940, 0.874 |
+| LSB as a share of f near 2 GHz and 4 GHz (%) | 0.0469, 0.0445 | 0.0589, 0.0484 | 0.0497, 0.0474 |
+| R_p (kΩ), C_p (fF), τ (ns) | 5.700, 177.9, 1.014 | 6.840, 212.7, 1.455 | 4.560, 143.4, 0.654 |
+| rest voltage (V) | 0.3350 | 0.3183 | 0.3518 |
 | PFD reset, UP less DN skew (ps) | 42.5, -1.0 | 59.0, -0.7 | 31.5, -1.3 |
 | sampler offset (ps) | -0.002 | -0.003 | 0.000 |
 | divider delay (ps) | 17.1 | 23.0 | 13.0 |
-| dQ/de at the lock widths (µA) | 31.2 | 21.0 | 47.6 |
-| net charge a cycle in lock (fC), code shift (LSB) | -0.150, +0.30 | +0.053, -0.09 | -0.278, +0.51 |
-| g at N = 16 and N = 8 | 0.111, 0.121 | 0.070, 0.078 | 0.166, 0.179 |
-| sampler input jitter σ (ps) | 23.9 | 35.0 | 16.4 |
-
-The K_p and LSB figures are those measured nearest 2 GHz (1.96 to 2.13 GHz) and 4 GHz (4.01 to 4.10 GHz).
+| net charge a cycle at fb 0 ps late, lock run and tables (fC) | -0.421, -0.150 | -0.387, +0.053 | -0.452, -0.278 |
+| overlap charge Q_ov (fC) | -0.277 | -0.440 | -0.176 |
+| g at N = 16 and N = 8 | 0.127, 0.138 | 0.079, 0.089 | 0.190, 0.204 |
+| sampler input jitter σ (ps) | 22.3 | 32.6 | 15.4 |
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_min_mhz | ≥ 3 | 4.73 | 2.91 | 7.28 |
-| bandwidth_max_mhz | ≤ 10 | 5.17 | 3.29 | 7.88 |
-| peaking_db | ≤ 2 | 0.037 | 0.069 | 0.026 |
-| relock_us | ≤ 2 | 0.336 | not given | 0.344 |
-| cold_start_us | ≤ 10 | 3.47 | not given | 3.11 |
-| jitter_ps | ≤ 5 | 23.9 | 35.0 | 16.4 |
-| bench wall time (min) | | 9.9 | 9.5 | 9.7 |
+| bandwidth_min_mhz | ≥ 3 | 5.44 | 3.33 | 8.42 |
+| bandwidth_max_mhz | ≤ 10 | 5.95 | 3.77 | 9.13 |
+| peaking_db | ≤ 2 | 0.031 | 0.058 | 0.022 |
+| relock_us | ≤ 2 | 0.308 | 2.208 | 0.232 |
+| cold_start_us | ≤ 10 | 3.45 | 4.32 | 3.09 |
+| jitter_ps | ≤ 5 | 22.3 | 32.6 | 15.4 |
+| bench wall time (min) | | 11.0 | 12.0 | 12.6 |
 
 We note the following about these runs:
 
-- At ss the bandwidth falls below 3 MHz from N = 15 up, because at the lock widths the pump's charge rises by only 21 fC for each extra nanosecond of pulse (an incremental current of 21 µA against the plan's 40 µA).
-- At ss the cold start at N = 11 and N = 14 never held under 20 ps (the error stayed near 22 ps), so the bench gave no relock or cold start figure there. With σ at 35 ps the tracking gain of 2^-10 moves the code by about one LSB in 2,000 cycles.
-- The jitter is over its limit at every corner, mostly from the bias generator and the band bank. Because σ is taken from it, the integral path's gain is small and the peaking is far below its limit.
-- The bench takes about 10 minutes a corner, of which the jitter estimate is about 6 and the block measurements about 3 (the ring's band and gain points are 6.3 to 7.6 of the 8.2 to 9.5 process-minutes).
+- The relock from N = 13 to 12 at ss takes 2.21 µs, over its limit. With σ at 33 ps the bang-bang gain is small, and the tracking gear takes the last LSB slowly.
+- The pump gives 0.18 to 0.44 fC a cycle more DN charge in lock than its single-pulse tables say. With K_p near 0.7 f it moves the predicted code by about 0.6 LSB at tt.
+- The jitter is over its limit at every corner, mostly from the bias generator, the band bank and the ring's mirror chain. Because σ is taken from it, the integral path's gain is small and the peaking is far below its limit.
+- The bench takes 11 to 13 minutes a corner here, of which the jitter estimate is about 6.5 and the block measurements 4 to 5.5 (the ring's band and gain points are about 8 of the 11 process-minutes, the pump's tables and lock run 1.6).
