@@ -39,12 +39,12 @@ the corner's schematic benches, as each row says. The table of record is `signof
 | pump charge, 30 to 100 ps pulses, against I_CP·t | within 20 % (plan) | 13.9 % at tt, 19.4 % worst (ss, 125 °C) | pump bench, schematic, nominal devices |
 | sampler offset, untrimmed | ≤ 10 ps | 0.73 ps at tt, 1.14 ps worst (ss) | sampler bench, schematic, 20 seeds |
 | divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends | divider bench, schematic |
-| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 13.1 ps at tt; 20.3 ps at ss (missed); ff not run (simulator stop in the core sweep) | loop bench in `signoff run`, schematic |
+| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 14.1 ps at tt; 20.3 ps at ss (missed); ff not run (simulator stop in the core sweep) | loop bench in `signoff run`, schematic |
 | output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss | loop bench in `signoff run`, schematic |
-| static phase error, one mismatch sample | ≤ 10 ps | 1.2 ps at tt; 15.3 ps at ss (missed) | loop bench in `signoff run`, schematic |
-| reference spur | ≤ -30 dBc | -41.6 dBc at tt; -43.4 dBc at ss | loop bench in `signoff run`, schematic |
-| settled code less the model's predicted code | ≤ 1 LSB | 1.07 LSB at tt (missed: 229.76 against 228.69) | loop bench in `signoff run`, schematic against model |
-| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 14.8 % at tt; 49.9 % at ss (missed) | loop bench in `signoff run`, model against schematic |
+| static phase error, one mismatch sample | ≤ 10 ps | 2.2 ps at tt; 15.3 ps at ss (missed) | loop bench in `signoff run`, schematic |
+| reference spur | ≤ -30 dBc | -41.2 dBc at tt; -43.4 dBc at ss | loop bench in `signoff run`, schematic |
+| settled code less the model's predicted code | ≤ 1 LSB | 0.25 LSB at tt (229.82 against 230.07) | loop bench in `signoff run`, schematic against model |
+| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 16.1 % at tt; 49.9 % at ss (missed) | loop bench in `signoff run`, model against schematic |
 | power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 0.79 mW (ring 0.57, bias 0.07, buffer 0.06, pump 0.04, RC node 0.02, DAC 0.02, divider 0.008) | loop bench in `signoff run`, schematic |
 | bandwidth over N = 8 to 16 | 3 to 10 MHz | 5.4 to 5.9 MHz at tt, 3.3 to 3.8 MHz at ss, 8.4 to 9.1 MHz at ff | model bench in `signoff run`, model |
 | peaking over N = 8 to 16 | ≤ 2 dB | 0.06 dB worst (ss) | model bench in `signoff run`, model |
@@ -74,8 +74,9 @@ bench at tt in the `signoff run` whose figures are above.
   (`doc/model.md`). The model bench prints bandwidth, peaking, relock, cold start and the jitter estimate by source
   (`doc/jitter.md`).
 - Loop on transistors (`python3 -m phorvel.loop`, run by `make lock` at tt): the blocks are measured for the model
-  with the loop's mismatch sample while the bias starts and the core sweeps its bands and codes; the preset is put
-  2 LSB above the model's predicted code; one whole-PLL run from the settled bias then releases on reference edge
+  with the loop's mismatch sample while the bias starts and the core sweeps its bands and codes; the predicted code
+  is read off the core's single-code sweep at 4.0 GHz less the shift from the pump's net charge in lock, and the
+  preset is put 2 LSB above it; one whole-PLL run from the settled bias then releases on reference edge
   12 in gear 2^-4, steps every reference edge 60 ps late 100 cycles later, and ends 165 cycles after the release.
   The bench prints the gear at the step, the 40-cycle step table beside the model's, the figures over the last
   50 cycles, and its wall time. At ss and ff a run projected past 50 minutes stops, because those corners then
