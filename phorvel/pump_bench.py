@@ -277,6 +277,18 @@ CHARGE_TOP = [
     "Nload iunit iunit vss vss nmos_lvt l=20n nfin=4 nf=10",
 ]
 
+PUMP_WIRES = """Cw_up up vss {0.5f*wire_scale}
+Cw_upb upb vss {0.5f*wire_scale}
+Cw_dn dn vss {0.5f*wire_scale}
+Cw_dnb dnb vss {0.5f*wire_scale}
+Cw_icp_up icp_up vss {1f*wire_scale}
+Cw_icp_dn icp_dn vss {1f*wire_scale}
+Cw_iaux_up iaux_up vss {1f*wire_scale}
+Cw_iaux_dn iaux_dn vss {1f*wire_scale}
+Cw_vbn_casc vbn_casc vss {1f*wire_scale}
+Cw_vbp_casc vbp_casc vss {1f*wire_scale}
+"""
+
 # Wire loads as in the PLL, and the RC node replaced by a large capacitor behind an ammeter. The capacitor's
 # DC path is the RC node's own Thevenin resistance to its rest voltage.
 CHARGE_FIXTURE = """Vss vss 0 0
@@ -287,18 +299,8 @@ Vsense out hold 0
 Chold hold vss %(hold)g
 Rhold hold rest {%(thevenin)g*res_scale}
 Vrest rest 0 %(rest)g
-Cw_up up vss {0.5f*wire_scale}
-Cw_upb upb vss {0.5f*wire_scale}
-Cw_dn dn vss {0.5f*wire_scale}
-Cw_dnb dnb vss {0.5f*wire_scale}
 Cw_out out vss {0.5f*wire_scale}
-Cw_icp_up icp_up vss {1f*wire_scale}
-Cw_icp_dn icp_dn vss {1f*wire_scale}
-Cw_iaux_up iaux_up vss {1f*wire_scale}
-Cw_iaux_dn iaux_dn vss {1f*wire_scale}
-Cw_vbn_casc vbn_casc vss {1f*wire_scale}
-Cw_vbp_casc vbp_casc vss {1f*wire_scale}
-"""
+""" + PUMP_WIRES
 
 
 RC_CELL = Path(__file__).resolve().parent.parent / "cells" / "phorvel_rcnode.sp"
@@ -440,17 +442,42 @@ def pulse_charges(time, current, starts, slot_s=SLOT_S, quiet_s=QUIET_S):
     return charges
 
 
+def run_folder(corner, folder):
+    """FOLDER, made, with the corner's .spiceinit beside the deck."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = Path(corner.folder) / ".spiceinit"
+    if folder.resolve() != Path(corner.folder).resolve() and init.exists():
+        (folder / ".spiceinit").write_text(init.read_text())
+    return folder
+
+
+def drawn(netlist_text, top, seed, prefix):
+    """TOP with the mismatch draw of SEED under PREFIX, or as it is without a seed."""
+    if seed is None:
+        return "", top
+    return spice.Netlist(netlist_text).with_mismatch(top, seed, prefix=prefix)
+
+
+def run_guessed(folder, name, rests, vdd, deck):
+    """Runs DECK(guesses) from the bias's node guesses and RESTS; gmin stepping from a partial guess can pass
+    through a singular matrix, so a failed run is tried once more with a stronger node shunt."""
+    table = dict(table_nodeset(vdd), **rests)
+    for index, guesses in enumerate([table, dict(table, shunt=1e10)]):
+        try:
+            return spice.run(deck(guesses), folder, name)
+        except spice.SimulationError:
+            if index:
+                raise
+
+
 def charge_table(corner, folder, widths_s, seed=None, prefix="xpll"):
     """Charge into the RC node's rest voltage for UP alone and DN alone, both as positive magnitudes, for
     pulses of each width. With a seed the pump and bias get the loop run's mismatch draw."""
     widths_s = [float(width) for width in widths_s]
     if not widths_s or min(widths_s) < EDGE_S:
         raise ValueError(f"pulse widths must be at least the {EDGE_S * 1e12:.0f} ps edge")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    init = Path(corner.folder) / ".spiceinit"
-    if folder.resolve() != Path(corner.folder).resolve() and init.exists():
-        (folder / ".spiceinit").write_text(init.read_text())
+    folder = run_folder(corner, folder)
     netlist_text = corner.netlist.read_text()
 
     # The pump bench's netlist holds the bias and pump alone, so the RC node's divider is then read from its cell.
@@ -458,19 +485,9 @@ def charge_table(corner, folder, widths_s, seed=None, prefix="xpll"):
         rest, thevenin = rc_rest(netlist_text, corner.vdd)
     else:
         rest, thevenin = rc_rest(RC_CELL.read_text(), corner.vdd)
-    if seed is None:
-        definitions, top = "", CHARGE_TOP
-    else:
-        definitions, top = spice.Netlist(netlist_text).with_mismatch(CHARGE_TOP, seed, prefix=prefix)
-    table = table_nodeset(corner.vdd)
-    table["out"] = rest
-    for index, guesses in enumerate([table, dict(table, shunt=1e10)]):
-        try:
-            spice.run(charge_deck(corner, definitions, top, widths_s, rest, thevenin, guesses), folder, "charge")
-            break
-        except spice.SimulationError:
-            if index:
-                raise
+    definitions, top = drawn(netlist_text, CHARGE_TOP, seed, prefix)
+    run_guessed(folder, "charge", {"out": rest}, corner.vdd,
+                lambda guesses: charge_deck(corner, definitions, top, widths_s, rest, thevenin, guesses))
     time, current = read_current(folder / "charge.dat")
     starts = pulse_starts(widths_s)
     charges = pulse_charges(time, current, starts)
@@ -499,20 +516,10 @@ Vsense out node 0
 Cw_ref ref vss {1f*wire_scale}
 Cw_fb fb vss {0.5f*wire_scale}
 Cw_pfd_en pfd_en vss {0.5f*wire_scale}
-Cw_up up vss {0.5f*wire_scale}
-Cw_upb upb vss {0.5f*wire_scale}
-Cw_dn dn vss {0.5f*wire_scale}
-Cw_dnb dnb vss {0.5f*wire_scale}
 Cw_bb bb vss {0.5f*wire_scale}
 Cw_psign psign vss {0.5f*wire_scale}
 Cw_node node vss {0.5f*wire_scale}
-Cw_icp_up icp_up vss {1f*wire_scale}
-Cw_icp_dn icp_dn vss {1f*wire_scale}
-Cw_iaux_up iaux_up vss {1f*wire_scale}
-Cw_iaux_dn iaux_dn vss {1f*wire_scale}
-Cw_vbn_casc vbn_casc vss {1f*wire_scale}
-Cw_vbp_casc vbp_casc vss {1f*wire_scale}
-"""
+""" + PUMP_WIRES
 LOCK_PERIOD_S = 4e-9
 LOCK_FIRST_S = 4.5e-9  # first reference edge; the PFD is enabled half a period before it
 LOCK_CYCLES = 3  # cycles at each offset, the first of which is not counted: the RC node's tau is 1 ns
@@ -595,30 +602,16 @@ def lock_charge(corner, folder, offsets_s, seed=None, prefix="xpll"):
     offsets_s = [float(offset) for offset in offsets_s]
     if not offsets_s or any(abs(offset) >= LOCK_PERIOD_S / 4 for offset in offsets_s):
         raise ValueError("the offsets must lie within a quarter of the reference period")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    init = Path(corner.folder) / ".spiceinit"
-    if folder.resolve() != Path(corner.folder).resolve() and init.exists():
-        (folder / ".spiceinit").write_text(init.read_text())
     netlist_text = corner.netlist.read_text()
     missing = [name for name in ("phorvel_pfd", "phorvel_sampler", "phorvel_rcnode")
                if name not in spice.Netlist(netlist_text).subckts]
     if missing:
         raise spice.SimulationError(f"the netlist has no {', '.join(missing)} for the lock charge")
-    if seed is None:
-        definitions, top = "", LOCK_TOP
-    else:
-        definitions, top = spice.Netlist(netlist_text).with_mismatch(LOCK_TOP, seed, prefix=prefix)
+    folder = run_folder(corner, folder)
+    definitions, top = drawn(netlist_text, LOCK_TOP, seed, prefix)
     rest, _ = rc_rest(netlist_text, corner.vdd)
-    table = table_nodeset(corner.vdd)
-    table["out"] = table["node"] = rest
-    for index, guesses in enumerate([table, dict(table, shunt=1e10)]):
-        try:
-            spice.run(lock_deck(corner, definitions, top, offsets_s, guesses), folder, "lock")
-            break
-        except spice.SimulationError:
-            if index:
-                raise
+    run_guessed(folder, "lock", {"out": rest, "node": rest}, corner.vdd,
+                lambda guesses: lock_deck(corner, definitions, top, offsets_s, guesses))
     time, current = read_current(folder / "lock.dat")
     return cycle_charges(time, current, lock_edges(offsets_s))
 
