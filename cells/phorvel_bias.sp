@@ -2,7 +2,7 @@
 
 * ENABLE
 Nenp enb en vdd vdd pmos_lvt l=20n nfin=2 $ local inverter; drives only small gates
-Nenn enb en vss vss nmos_lvt l=20n nfin=2
+Nenn enb en vss vss nmos_lvt l=20n nfin=2 $ other half of the enable inverter
 Nden1 vbp en vdd vdd pmos_lvt l=20n nfin=2 $ small switch; holds the PMOS copies off while en is low
 Nden2 vbn enb vss vss nmos_lvt l=20n nfin=2 $ holds the NMOS copies off
 Nden3 iaux_dn en vdd vdd pmos_lvt l=20n nfin=2 $ pump aux sources off
@@ -22,9 +22,9 @@ Rref vr vss {35k*res_scale}
 
 * ERROR AMPLIFIER
 Na1 oa vr ot vss nmos_lvt l=40n nfin=4 nf=2 $ input pair, 1 uA each; its offset is common to UP and DN
-Na2 vbp vhalf ot vss nmos_lvt l=40n nfin=4 nf=2
+Na2 vbp vhalf ot vss nmos_lvt l=40n nfin=4 nf=2 $ matches Na1
 Na3 oa oa vdd vdd pmos_lvt l=60n nfin=4 nf=2 $ mirror load
-Na4 vbp oa vdd vdd pmos_lvt l=60n nfin=4 nf=2
+Na4 vbp oa vdd vdd pmos_lvt l=60n nfin=4 nf=2 $ matches Na3
 Ntail ot vbn stail vss nmos_rvt l=60n nfin=4 nf=50 $ 2 uA copy
 Rtail stail vss {50k*res_scale}
 Cc vbp vdd {500f*cap_scale}
@@ -33,9 +33,9 @@ Cc vbp vdd {500f*cap_scale}
 * The NMOS reference drain is held at vdd/2, midway between the icp_dn and icp_up pins at every corner, so
 * the drain-voltage errors of the PMOS and NMOS copies cancel in the UP/DN ratio.
 Nr1 ob nrd or vss nmos_lvt l=40n nfin=4 nf=2 $ input pair, 1 uA each; offset only moves a drain voltage
-Nr2 vbn vhalf or vss nmos_lvt l=40n nfin=4 nf=2
+Nr2 vbn vhalf or vss nmos_lvt l=40n nfin=4 nf=2 $ matches Nr1
 Nr3 ob ob vdd vdd pmos_lvt l=60n nfin=4 nf=2 $ mirror load
-Nr4 vbn ob vdd vdd pmos_lvt l=60n nfin=4 nf=2
+Nr4 vbn ob vdd vdd pmos_lvt l=60n nfin=4 nf=2 $ matches Nr3
 Nrt or vt2 srt vss nmos_rvt l=60n nfin=4 nf=50 $ 2 uA, biased from the PMOS side so it runs while vbn is low
 Rrt srt vss {50k*res_scale}
 Npt2 vt2 vbp spt2 vdd pmos_rvt l=60n nfin=4 nf=50 $ 2 uA copy

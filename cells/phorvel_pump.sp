@@ -33,7 +33,7 @@ Nm5n d5n icp_dn x4n vss nmos_lvt l=20n nfin=4 nf=60 $ output; wide, because it i
 Ns2n out dn d5n vss nmos_lvt l=20n nfin=4 nf=12 $ S2, drop under 5 mV at 0.17 V
 Ns2pn out dnb d5n vdd pmos_lvt l=20n nfin=4 nf=6 $ S2, upper half of the range
 Ns1n icp_dn dn gmn vdd pmos_lvt l=20n nfin=8 $ S1; with S3 its drop sets the M5n gate while off
-Ns1nn icp_dn dnb gmn vss nmos_lvt l=20n nfin=4
+Ns1nn icp_dn dnb gmn vss nmos_lvt l=20n nfin=4 $ S1's NMOS half, which passes the low icp_dn level that the PMOS half passes poorly
 Ns3n icp_dn dnb d5n vss nmos_lvt l=36n nfin=1 $ S3; 1 fin at 36 nm, its drop holds the M5n gate near its on-state value while off
 Na1n x2n iaux_dn sa1n vdd pmos_lvt l=100n nfin=4 nf=20 $ I_CP/K into M2n; long L for r_o
 Ra1n vdd sa1n {37.5k*res_scale}
@@ -51,7 +51,7 @@ Nm5p d5p icp_up x4p vdd pmos_lvt l=20n nfin=4 nf=60 $ output; wide, because it i
 Ns2p out upb d5p vdd pmos_lvt l=20n nfin=4 nf=12 $ S2, drop under 5 mV at 0.50 V
 Ns2np out up d5p vss nmos_lvt l=20n nfin=4 nf=6 $ S2, lower half of the range
 Ns1p icp_up upb gmp vss nmos_lvt l=20n nfin=6 $ S1; with S3 sets the M5p gate while off; without it 30 ps pulses gave 1.8*I_CP*t at ss
-Ns1pp icp_up up gmp vdd pmos_lvt l=20n nfin=3
+Ns1pp icp_up up gmp vdd pmos_lvt l=20n nfin=3 $ S1's PMOS half, which passes the high icp_up level that the NMOS half passes poorly
 Ns3p icp_up up d5p vdd pmos_lvt l=20n nfin=3 $ S3; 3 fins give the M5p gate the same off-state hold
 Na1p x2p iaux_up sa1p vss nmos_lvt l=100n nfin=4 nf=20 $ I_CP/K out of M2p
 Ra1p sa1p vss {37.5k*res_scale}
