@@ -63,7 +63,7 @@ Adrive [dbb dpsign] [bb psign] drive
 
 * LOGIC
 .include phorvel_logic_cosim.sp
-Xlogic ref fb bb psign b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 d8 n0 n1 n2 n3 n4 pfd_en buf_en bias_en released
+Xlogic ref fb bb psign b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 d8 n0 n1 n2 n3 n4 pfd_en div_en buf_en bias_en byp released
 + vdd 0 phorvel_logic_cosim
 
 .options method=trap

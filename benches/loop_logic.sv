@@ -21,7 +21,8 @@
 // and the element order of the SPICE instance is the index order here.
 module loop_logic (
     input  logic [0:3]  inputs,         // ref, fb, bb, psign
-    output logic [0:21] outputs         // band[0:3], dac[0:8], n[0:4], pfd_en, buf_en, bias_en, released
+    output logic [0:23] outputs         // band[0:3], dac[0:8], n[0:4], pfd_en, div_en, buf_en, bias_en, byp,
+                                        // released
 );
 
     localparam int RESET_CYCLES = 4;
@@ -46,7 +47,7 @@ module loop_logic (
     logic [3:0]  band;
     logic [8:0]  dac;
     logic [4:0]  n;
-    logic        pfd_en, buf_en, bias_en;
+    logic        pfd_en, div_en, buf_en, bias_en, byp;
 
     assign {ref_clk, fb, bb, psign} = inputs;
 
@@ -66,23 +67,36 @@ module loop_logic (
         .dac     (dac),
         .n       (n),
         .pfd_en  (pfd_en),
+        .div_en  (div_en),
         .buf_en  (buf_en),
-        .bias_en (bias_en)
+        .bias_en (bias_en),
+        .byp     (byp)
     );
 
     // OUTPUT VECTOR
 
+    // The run starts from an operating point at the preset band, and the ring's filtered gate lines take
+    // about 100 ns to follow a band step, so the band pins hold the preset until the logic's band write lands.
+    localparam logic [3:0] START_BAND = 4'(`PRESET_BAND);
+    logic band_written = 1'b0;
+
+    always @(posedge ref_clk)
+        if (band == START_BAND)
+            band_written <= 1'b1;
+
     always_comb begin
         for (int i = 0; i < 4; i++)
-            outputs[i] = band[i];
+            outputs[i] = band_written ? band[i] : START_BAND[i];
         for (int i = 0; i < 9; i++)
             outputs[4 + i] = dac[i];
         for (int i = 0; i < 5; i++)
             outputs[13 + i] = n[i];
         outputs[18] = pfd_en;
-        outputs[19] = buf_en;
-        outputs[20] = 1'b1;             // the run starts from a settled bias, enabled long before
-        outputs[21] = released;
+        outputs[19] = div_en;
+        outputs[20] = buf_en;
+        outputs[21] = 1'b1;             // the run starts from a settled bias, enabled long before
+        outputs[22] = byp;
+        outputs[23] = released;
     end
 
     // WRITE SEQUENCE

@@ -199,7 +199,8 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - A filter on the ring's current with a bypass closed in start-up and band search.
      - Model bench jitter by source at every corner; logic-bench settle case.
      - partly (jitter by source in the model bench at every corner, and logic-bench case ``bypass_settle`` for
-       the bypass timing; the filter is not built, listed as ring-quiet-current)
+       the bypass timing; a filtered ring was built and run but lost the lock row in the loop at tt, so the
+       ring in cells/ has no filter, listed as ring-quiet-current)
    * - Q4
      - moderate
      - The pump's charge for a 0.1 ns pulse is about twice I_cp·t (charge sharing on the output device's drain).
@@ -253,15 +254,17 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - Size the filter from kT/C and the loop's suppression, degenerate the filtered mirror, precharge within
        1 % by the end of the settle at ss.
      - Jitter by source names the filter; start-up case at ss in the band and logic benches.
-     - no (filter not built; the jitter estimate names the sources it must take, listed as ring-quiet-current)
+     - partly (a filtered ring with gn at 2 MOhm and 4.5 pF and gp at 250 kOhm and 9 pF gave 1.09 ps for the
+       filter at tt in the estimate, and its gate lines came within 1 % 197 ns after the bias's enable at ss;
+       it is not in cells/, listed as ring-quiet-current)
    * - Q11
      - serious
      - The ring's own mirror chain lies outside the filter and adds about 9 ps.
      - The filter sits at the gates of the stage sources and sinks; the proportional current enters each stage
        through its own devices.
      - Every device of the chain in the jitter table by source.
-     - partly (the jitter estimate takes the ring's mirror chain as a source; the filter at the stage gates is
-       not built, listed as ring-quiet-current)
+     - partly (the jitter estimate takes the ring's mirror chain as a source; the filtered ring with its fine
+       path gave 0.30 ps for the chain at tt, but it is not in cells/, listed as ring-quiet-current)
    * - Q12
      - serious
      - The loop bench's time budget had no margin: 13 ms a point at 350 transistors gives about 30 minutes.

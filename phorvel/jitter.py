@@ -348,7 +348,7 @@ def code_levels(band, code):
 
 def static_levels():
     levels = {f"n{bit}": (16 >> bit) & 1 for bit in range(5)}
-    levels.update({"pfd_en": 0, "buf_en": 1, "bias_en": 1, "ref": 0})
+    levels.update({"pfd_en": 0, "div_en": 0, "buf_en": 1, "bias_en": 1, "ref": 0, "byp": 0})
     return levels
 
 
@@ -844,9 +844,12 @@ def edge_runs(setup):
     # divider
     lines = deck_head(setup, "Phorvel divider edge at N = 16", ("xring", "xbuf", "xdac"), [])
     lines += held_pins({**static_levels(), **code_levels(0, 0)}, vdd)
-    lines = [line for line in lines if not line.startswith(("Vl_pfd_en", "Rl_pfd_en", "Vl_ref", "Rl_ref"))]
+    lines = [line for line in lines if not line.startswith(("Vl_pfd_en", "Rl_pfd_en", "Vl_div_en", "Rl_div_en",
+                                                            "Vl_ref", "Rl_ref"))]
     lines += [f"Vl_pfd_en pfd_en_drive 0 PWL(0 0 0.3n 0 0.32n {vdd:.4f})",
               f"Rl_pfd_en pfd_en_drive pfd_en {SOURCE_OHMS}",
+              f"Vl_div_en div_en_drive 0 PWL(0 0 0.3n 0 0.32n {vdd:.4f})",
+              f"Rl_div_en div_en_drive div_en {SOURCE_OHMS}",
               "Vl_ref ref_drive 0 0", f"Rl_ref ref_drive ref {SOURCE_OHMS}",
               f"Vring ring_drive 0 PWL({square_wave(period, 0.5e-9, 40, vdd)})",
               f"Rring ring_drive ring_out {SOURCE_OHMS}"]
@@ -858,7 +861,7 @@ def edge_runs(setup):
 
     # PFD and sampler
     lines = deck_head(setup, "Phorvel PFD and sampler edges", ("xring", "xbuf", "xdac", "xdiv"), [])
-    lines += held_pins({**static_levels(), **code_levels(0, 0), "pfd_en": 1}, vdd)
+    lines += held_pins({**static_levels(), **code_levels(0, 0), "pfd_en": 1, "div_en": 1}, vdd)
     lines = [line for line in lines if not line.startswith(("Vl_ref", "Rl_ref"))]
     late = EDGE_LATE_PS * 1e-12
     lines += [f"Vref ref_drive 0 PWL({square_wave(T_REF, 1e-9, 2, vdd)})", f"Rref ref_drive ref {SOURCE_OHMS}",

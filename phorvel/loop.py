@@ -60,7 +60,7 @@ OPTIONS = spice.TRANSIENT_OPTIONS
 
 BLOCK_SUPPLIES = ["bias", "pfd", "pump", "rc", "sampler", "ring", "band", "dac", "div", "buf"]
 LOGIC_PINS = ([f"b{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(9)] + [f"n{bit}" for bit in range(5)]
-              + ["pfd_en", "buf_en", "bias_en"])
+              + ["pfd_en", "div_en", "buf_en", "bias_en", "byp"])
 
 # The reduced tops keep the PLL's instance names, so the same mismatch draw applies in each. The core keeps
 # the divider, running, so that the ring sees the loop's load; it moved the preset by 0.1 LSB at tt.
@@ -161,7 +161,7 @@ def settled_bias(corner, folder):
     top_text = reduced_top("phorvel_pll_bias", BIAS_DROPS, HELD_PFD + HELD_FB)
     cells, top = cells_with_mismatch(corner, folder, top_text, "phorvel_pll_bias", "cells_bias.sp")
     levels = {pin: 0 for pin in LOGIC_PINS}
-    levels.update({"n4": 1, "bias_en": 1})
+    levels.update({"n4": 1, "bias_en": 1, "byp": 1})
     step = BIAS_STEP_PS * 1e-12
     lines = ["Phorvel bias start for the loop bench", f".include {corner.header}", f".include {cells}",
              *supplies(corner.vdd), top, *held_pins(levels, corner.vdd), "Vref_in ref 0 0",
@@ -193,7 +193,7 @@ def held_logic_state(corner, folder):
     cells, top = cells_with_mismatch(corner, folder, reduced_top("phorvel_pll_logic", LOGIC_DROPS, HELD_RING),
                                      "phorvel_pll_logic", "cells_logic.sp")
     levels = {pin: 0 for pin in LOGIC_PINS}
-    levels.update({"n4": 1, "bias_en": 1})
+    levels.update({"n4": 1, "bias_en": 1, "byp": 1})
     step = 1e-12
     lines = ["Phorvel held PFD, sampler and divider for the loop bench", f".include {corner.header}",
              f".include {cells}", *supplies(corner.vdd), top, *held_pins(levels, corner.vdd), "Vref_in ref 0 0",
@@ -246,7 +246,7 @@ def core_sweep(corner, folder, bias, held, schedule, name, periods=None):
     cells, top = cells_with_mismatch(corner, folder, reduced_top("phorvel_pll_core", CORE_DROPS, HELD_PFD),
                                      "phorvel_pll_core", "cells_core.sp")
     levels = {pin: 0 for pin in LOGIC_PINS if not pin.startswith(("b", "d"))}
-    levels.update({"n4": 1, "bias_en": 1, "buf_en": 1, "pfd_en": 1})
+    levels.update({"n4": 1, "bias_en": 1, "buf_en": 1, "pfd_en": 1, "div_en": 1, "byp": 1})
     lines = ["Phorvel core frequency sweep for the loop preset", f".include {corner.header}", f".include {cells}",
              *supplies(corner.vdd), top, *held_pins(levels, corner.vdd), "Vref_in ref 0 0",
              f"Cstub clk_out 0 {{25f*wire_scale}}"]
@@ -327,12 +327,14 @@ def reference_pwl(stop, step_edge=None, shift=0.0):
 
 # LOOP RUN
 
-def start_state(corner, bias, held):
+def start_state(corner, bias, held, band):
     """Initial conditions of the loop run: the settled bias, the held PFD, sampler and divider, the logic
-    pins at their values after reset, and the ring started off its metastable point."""
+    pins at their values after reset with the band pins at BAND (the bench top holds them there until the
+    logic's band write lands), and the ring started off its metastable point."""
     pins = {pin: 0.0 for pin in LOGIC_PINS}
+    pins.update({f"b{bit}": corner.vdd * ((band >> bit) & 1) for bit in range(4)})
     pins.update({f"n{bit}": corner.vdd * ((N_DIV >> bit) & 1) for bit in range(5)})
-    pins.update({"bias_en": corner.vdd, "ref": 0.0})
+    pins.update({"bias_en": corner.vdd, "byp": corner.vdd, "ref": 0.0})
     return {**bias, **held, **pins, **ring_start(corner.vdd, bias)}
 
 
@@ -568,8 +570,8 @@ def main(argv=None):
                                 jobs=MEASURE_JOBS)
         bias = settled_bias(corner, folder)
         held = held_logic_state(corner, folder)
-        start = start_state(corner, bias, held)
         preset = find_preset(corner, folder, bias, held)
+        start = start_state(corner, bias, held, preset.band)
         blocks = measuring.result()
     blocks.to_json(folder / "blocks.json")
     print(f"block measurements: {(clock.monotonic() - started) / 60:.1f} min from the start")

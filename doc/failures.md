@@ -103,3 +103,18 @@ Each entry gives what failed, its cause and the fix. Entries are in the order th
 - **Relock at ss not decided.** The relock case ended its record 200 cycles after the lock detector set locked, so a loop that stood just above 20 ps gave no settle time and no figure, and the model bench failed at ss. Fix: an unsettled run goes on to the row's limit plus the hold, and its reach is printed only when it lies beyond the limit. At ss the relock from N = 13 to 12 then settled in 2.21 µs, a miss.
 - **Jitter estimate failed in sign-off.** It required a .spiceinit in its run folder, which signoff does not write there (it points ngspice at its own through SPICE_USERINIT_DIR), so every model row gave no value. Fix: the estimate takes either.
 - **Loop bench near its time-out.** With the model and logic benches added, signoff ran about 24 simulations at once on 8 cores, and the tt loop bench was still in its core sweep 17 minutes after its start. Fix: the model, logic and sampler benches run at a lower priority than the loop bench; the tt loop bench then took 42.5 minutes.
+
+## Quiet ring current
+
+The filtered ring and the bench changes that it needed are not in cells/ and phorvel/ (see the last entry). The fixes below were made in its runs, except the band pins held at the preset at the loop run's start, which the loop bench keeps.
+
+- **A filter at the sum node did not fit.** Filtering the ring's current where it is summed would also filter the DAC and the proportional current, and with the DAC behind a 1 kHz pole the loop had a closed-loop pair with a damping of about 0.02. Fix: the filter sits on the two gate lines of the stage sources and sinks, and the DAC and proportional currents enter every stage through their own fine devices after it.
+- **A 150 MOhm filter could not be built.** The first cut of the filter used 150 MOhm and 8 MOhm with 1 pF a line, which puts the noise well under the jitter band but is 79,000 µm² of resistor at the area estimate's density. The stage devices' gate leakage through R also moved the lines by 1 to 10 mV when the bypass opened, up to about 115 LSB, settling over 150 µs, faster than the tracking gear can follow. Fix tried: 2.5 MOhm and 2 pF a line. The filter's noise above its corner goes as 1/(R C^2), and the jitter estimate at tt gave 2.14 ps for the filter against 0.70 ps, because gn also carries the DAC's reference and the proportional tail and is far more sensitive than gp. Then 1 MOhm and 3.2 pF: at tt the ring moved by -3.8 LSB at band 0 and -0.3 LSB at 4 GHz when the bypass opened, but at ss and 125 °C by -2.9 LSB at 4 GHz and -5.8 LSB at 2 GHz, almost all from gp, at a rate (I_leak/C) above what the tracking gear follows. Fix: gn 2 MOhm and 4.5 pF, gp 250 kOhm and 9 pF, and the PMOS coarse diode and its copy three times wider so that the larger Cfp still precharges within the settle.
+- **The PMOS line started above vdd.** With uic, ngspice charged the PMOS line's capacitor to vdd from the line's .ic value, and a PMOS bypass switch with 0.35 V of drive could not pull the line back, so the ring did not start at band 0. Fix: NMOS bypass switches on both lines (both stay below about 0.44 V), and the ring bench starts from an operating point.
+- **The LSB moved by a quarter with the filter's capacitor.** The ring bench started every point from an operating point with one ring node held, and measured after 3 ns. The gate lines settle from the held operating point to the running ring's in about 7 ns (0.15 mV on gn, 0.1 % of f at band 8), so the 8-code step read 0.036 % of f with 2 pF and 0.045 % with 3.2 pF. A run of 150 cycles at band 8 put the time constant at about 12 ns (15 ns at band 0). Fix: the ring bench's band table waits 20 ns and its 8-code LSB 50 ns, and the loop bench's core sweeps wait 50 ns after the operating point and 60 ns after a band step.
+- **The ring bench's operating point failed at ss.** With only ring1 held, one operating point (band 4, code 0, ss, 125 °C) left the level restore's output at -2e21 V, and the transient stopped at its first step. Fix: the hold gives all three ring nodes, the level restore's middle node and the output their states.
+- **Leakage-cancelling dummies dropped.** An NMOS dummy with its gate at vdd on gn and a PMOS dummy with its gate at vss on gp cut the bypass offset at mid band, but the cancellation swung with the band, and the jitter estimate's operating point met a singular matrix at a dummy's internal node.
+- **Rail capacitors on the stage sources and sinks made the ring worse.** 8 fF on each raised the ISF from 3.2 to about 6.5e13 rad/C and the ring stages' jitter from 4.1 to 7.3 ps.
+- **The loop bench's core sweep took 15.5 minutes with the filter.** Each of its five band steps waited 60 ns for the gate lines, and the first point of each sweep waited for a band step as well as for the operating point, so the bench would have passed 60 minutes at tt. Fix: one core run a band, side by side from their own operating points, and no band wait on a sweep's first point; the preset then took about 7 minutes of the 11 before the loop run.
+- **The first loop run with the filter slipped cycles at tt.** The ring ran at 3.65 to 3.84 GHz from the release on, about 6 % low, and the phase wrapped every 13 to 14 cycles. Cause: the run starts from an operating point with the band pins at 0, and the logic writes the preset band about 28 ns in, so the gate lines had about 20 ns with the bypass closed to follow seven bands before the release opened it, and then moved on with the filters' RC. Fix: the run's operating point takes the preset band, and the bench top holds the band pins at the preset until the logic's band write lands.
+- **The filtered ring lost the lock row at tt.** With the band pins held at the preset, the loop counted right, but the code fell about 2 LSB in the 0.5 µs after the step and the run held 36.1 ps (static phase 28.9 ps, model error 44.4 %). The ring alone drifts only 0.5 LSB a microsecond with the bypass open, so the loop itself moves the filtered lines, most likely through the proportional tail and the DAC's reference on gn. Not fixed: cells/ keeps the first-cut ring, and the filter waits for a change that takes those two off the filtered line.

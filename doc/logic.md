@@ -33,7 +33,7 @@ The logic runs the PLL from reset to lock and keeps it there. It is SystemVerilo
 
 Every output is known after reset: band 0, dac 0, n 16, byp 1 and every enable low.
 
-Note that cells/phorvel_pll.sp drives the divider's en from pfd_en. The sweep counts fb with the PFD held, so the divider needs div_en of its own before the band search can run on transistors, and the ring needs a byp input. In override, div_en equals pfd_en.
+The sweep counts fb with the PFD held, so cells/phorvel_pll.sp takes div_en as the divider's own enable. It takes byp too, which reaches no block until the ring has its current filter. In override, div_en equals pfd_en and byp is high until the loop is closed.
 
 ## Registers
 

@@ -14,7 +14,7 @@ The ring phase θ (in ring cycles) and the RC node voltage v obey
 where f_s is the ring's frequency with vprop at rest. Between events both are exponentials with τ = R_p C_p, so the node's residue from one cycle carries into the next.
 
 - **Ring.** f_s runs straight from the band's frequency at code 0 to its frequency at code 511. K_p and the DAC step are proportional to f by design, so each is interpolated as a share of f between the measured frequencies and held at the end values outside them.
-- **Divider.** fb rises one divider delay after the ring's phase reaches the divider's target. The target then moves by the modulus in force at that moment, so a new n takes effect at the divider's own cycle boundary. A rise of pfd_en restarts the count on that reference edge, and the first fb edge comes n ring edges later. The optional `divider_en` argument holds the divider. Note that cells/phorvel_pll.sp drives the divider's en from pfd_en, while the band sweep needs fb with pfd_en low, so the model keeps the two apart.
+- **Divider.** fb rises one divider delay after the ring's phase reaches the divider's target. The target then moves by the modulus in force at that moment, so a new n takes effect at the divider's own cycle boundary. A rise of pfd_en restarts the count on that reference edge, and the first fb edge comes n ring edges later. The optional `divider_en` argument holds the divider. The PLL's divider has its own enable (div_en), as the band sweep needs fb with pfd_en low.
 - **PFD and pump.** A reference edge sets UP, an fb edge sets DN (late by the PFD's own skew), and both clear one reset width after the later of the two. With a timing error e (fb late positive) the widths are
 
       w_up = max(e + s, 0) + r,   w_dn = max(-(e + s), 0) + r
