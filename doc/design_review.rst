@@ -180,8 +180,8 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - No kit cell in any block or loop deck. The PFD, sampler and divider are hand-written; logic outputs and the
        reference drive the blocks through 1 kOhm with 20 ps edges; the whole PLL stays under 350 transistors.
      - Loop bench at tt, printing its wall time and accepted points.
-     - yes (loop bench; in sign-off at tt the loop run took 38.3 minutes for 150,400 accepted points and the
-       bench 44.5 minutes, with the other benches below its priority)
+     - yes (loop bench; in sign-off at tt the loop run took 36.7 minutes for 150,326 accepted points and the
+       bench 42.1 minutes, with the other benches below its priority)
    * - Q2
      - serious
      - Seven whole-PLL preset runs with 100 ns of bias start-up each, and a held first pass, come before the
@@ -222,7 +222,7 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - ``make lock`` cannot finish.
      - Q1 and Q2; ``make lock`` prints its table and writes the lock-transient plot within 30 minutes.
      - ``make lock`` at tt.
-     - no (44.5 minutes at tt in sign-off with the other benches sharing the machine; listed as make-lock-time)
+     - no (42.1 minutes at tt in sign-off with the other benches sharing the machine; listed as make-lock-time)
    * - Q7
      - minor
      - The ring's stages are at minimum length, and flicker noise sets a ring's close-in noise.

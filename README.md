@@ -44,7 +44,7 @@ the corner's schematic benches, as each row says. The table of record is `signof
 | static phase error, one mismatch sample | ≤ 10 ps | 2.2 ps at tt; 15.3 ps at ss (missed) | loop bench in `signoff run`, schematic |
 | reference spur | ≤ -30 dBc | -41.2 dBc at tt; -43.4 dBc at ss | loop bench in `signoff run`, schematic |
 | settled code less the model's predicted code | ≤ 1 LSB | 0.25 LSB at tt (229.82 against 230.07) | loop bench in `signoff run`, schematic against model |
-| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 16.1 % at tt; 49.9 % at ss (missed) | loop bench in `signoff run`, model against schematic |
+| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 16.5 % at tt; 49.9 % at ss (missed) | loop bench in `signoff run`, model against schematic |
 | power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 0.79 mW (ring 0.57, bias 0.07, buffer 0.06, pump 0.04, RC node 0.02, DAC 0.02, divider 0.008) | loop bench in `signoff run`, schematic |
 | bandwidth over N = 8 to 16 | 3 to 10 MHz | 5.4 to 5.9 MHz at tt, 3.3 to 3.8 MHz at ss, 8.4 to 9.1 MHz at ff | model bench in `signoff run`, model |
 | peaking over N = 8 to 16 | ≤ 2 dB | 0.06 dB worst (ss) | model bench in `signoff run`, model |
@@ -98,7 +98,7 @@ make check    # the tests, then signoff run on signoff/phorvel.toml
 
 Both install the Python packages they need (numpy, scipy, matplotlib, pytest, cocotb) first; Icarus Verilog
 and Yosys must be on the path. CI runs `.ci/run`, which calls `make check`. In `signoff run` the loop bench took
-44.5 minutes at tt (38.3 for the loop run, 150,400 accepted points) while the other benches shared the machine,
+42.1 minutes at tt (36.7 for the loop run, 150,326 accepted points) while the other benches shared the machine,
 against the 30 minutes aimed at. The model, logic and sampler benches run below the loop bench's priority.
 
 ## Layout of the repository

@@ -319,7 +319,7 @@ The filtered ring, with the PLL top wiring byp to it, was run once in the loop b
 loop's mismatch sample, outside sign-off). The loop counted right, but the code fell from about 255.5 to
 253.5 over the 0.5 µs after the step while the integral path sat in gear 2^-6, and the bench printed a hold
 of 36.1 ps, a static phase of 28.9 ps, a code residue of 1.52 LSB and a model error of 44.4 %, against 14.1 ps,
-2.2 ps, 0.25 LSB and 16.1 % for the first-cut ring. The ring alone, with the bypass opened after 60 ns, rose
+2.2 ps, 0.25 LSB and 16.5 % for the first-cut ring in the sign-off run. The ring alone, with the bypass opened after 60 ns, rose
 by only 0.76 MHz (0.5 LSB) in 0.9 µs, so most of the drift comes from the loop itself. The likely path is the
 filtered gn line, which also holds the proportional tail and the DAC's reference: the RC node's pulses and
 the DAC's dither kick it every cycle, and with the bypass open only 2 MOhm returns it. This was not run down.
