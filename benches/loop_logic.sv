@@ -75,8 +75,8 @@ module loop_logic (
 
     // OUTPUT VECTOR
 
-    // The run starts from an operating point at the preset band, and the ring's filtered gate lines take
-    // about 100 ns to follow a band step, so the band pins hold the preset until the logic's band write lands.
+    // The run starts from an operating point at the preset band, so the band pins hold the preset until the
+    // logic's band write lands, and the ring sees no band step before the release.
     localparam logic [3:0] START_BAND = 4'(`PRESET_BAND);
     logic band_written = 1'b0;
 

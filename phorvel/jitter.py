@@ -861,7 +861,7 @@ def edge_runs(setup):
 
     # PFD and sampler
     lines = deck_head(setup, "Phorvel PFD and sampler edges", ("xring", "xbuf", "xdac", "xdiv"), [])
-    lines += held_pins({**static_levels(), **code_levels(0, 0), "pfd_en": 1, "div_en": 1}, vdd)
+    lines += held_pins({**static_levels(), **code_levels(0, 0), "pfd_en": 1}, vdd)
     lines = [line for line in lines if not line.startswith(("Vl_ref", "Rl_ref"))]
     late = EDGE_LATE_PS * 1e-12
     lines += [f"Vref ref_drive 0 PWL({square_wave(T_REF, 1e-9, 2, vdd)})", f"Rref ref_drive ref {SOURCE_OHMS}",

@@ -59,8 +59,9 @@ FINE_MEASURE_NS = 4.5  # N_DIV periods are timed, a whole fb cycle, so the divid
 OPTIONS = spice.TRANSIENT_OPTIONS
 
 BLOCK_SUPPLIES = ["bias", "pfd", "pump", "rc", "sampler", "ring", "band", "dac", "div", "buf"]
-LOGIC_PINS = ([f"b{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(9)] + [f"n{bit}" for bit in range(5)]
-              + ["pfd_en", "div_en", "buf_en", "bias_en", "byp"])
+BAND_PINS = [f"b{bit}" for bit in range(4)]
+CODE_PINS = [f"d{bit}" for bit in range(9)]
+LOGIC_PINS = BAND_PINS + CODE_PINS + [f"n{bit}" for bit in range(5)] + ["pfd_en", "div_en", "buf_en", "bias_en", "byp"]
 
 # The reduced tops keep the PLL's instance names, so the same mismatch draw applies in each. The core keeps
 # the divider, running, so that the ring sees the loop's load; it moved the preset by 0.1 LSB at tt.
@@ -245,7 +246,7 @@ def core_sweep(corner, folder, bias, held, schedule, name, periods=None):
     with uic, the devices' internal nodes would start at zero and knock the bias off for about 100 ns."""
     cells, top = cells_with_mismatch(corner, folder, reduced_top("phorvel_pll_core", CORE_DROPS, HELD_PFD),
                                      "phorvel_pll_core", "cells_core.sp")
-    levels = {pin: 0 for pin in LOGIC_PINS if not pin.startswith(("b", "d"))}
+    levels = {pin: 0 for pin in LOGIC_PINS if pin not in BAND_PINS + CODE_PINS}
     levels.update({"n4": 1, "bias_en": 1, "buf_en": 1, "pfd_en": 1, "div_en": 1, "byp": 1})
     lines = ["Phorvel core frequency sweep for the loop preset", f".include {corner.header}", f".include {cells}",
              *supplies(corner.vdd), top, *held_pins(levels, corner.vdd), "Vref_in ref 0 0",

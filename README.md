@@ -57,7 +57,8 @@ the corner's schematic benches, as each row says. The table of record is `signof
 The jitter figures are estimates from simulated sensitivities and device noise, not a simulated random jitter.
 At tt the bias generator gives 16.3 ps of the 22.3, the band bank 11.1 ps and the ring's mirror chain 9.2 ps;
 the ring's own devices give 3.6 ps (FOM -152.9 dBc/Hz). A ring with its current filtered on the stage gate lines
-gave 4.81 ps at tt but lost the lock row in the loop (`doc/jitter.md`), so the ring in `cells/` has no filter yet. The ring bench feeds `iunit` from an ideal source that follows the bias's law
+gave 4.81 ps at tt in a model bench run outside sign-off, but lost the lock row in a loop bench run at tt
+(`doc/jitter.md`), so the ring in `cells/` has no filter yet. The ring bench feeds `iunit` from an ideal source that follows the bias's law
 (20 µA × vdd/0.7 / res_scale). `doc/tuning_curves.png` comes from the ring bench at tt,
 `doc/phase_noise_by_source.png` from the jitter estimate at tt, and `doc/lock_transient.png` from the loop
 bench at tt in the `signoff run` whose figures are above.
