@@ -1,7 +1,7 @@
 * phorvel PFD: UP and DN widths with ref and fb near alignment
 .include header.spice
 .include cells.spice
-.options method=trap klu abstol=1e-9 vntol=1e-5
+.options method=trap klu
 .param period=4n first=1n edge=20p
 .param offset0=0 offset1=30p offset2=-30p offset3=0
 

@@ -1,7 +1,7 @@
 * phorvel RC node: rest voltage, resistance and capacitance from level steps through 1 kOhm
 .include header.spice
 .include cells.spice
-.options method=trap klu abstol=1e-9 vntol=1e-5
+.options method=trap klu
 .param level_a=0.20 level_b=0.50 level_c=0.35
 .param hold=2.5n edge=20p
 

@@ -80,7 +80,7 @@ def deck(corner, ghz, stem, max_step_ps=MAX_STEPS_PS[0]):
         f"* divider bench {corner.name} {ghz:g} GHz",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        spice.TRANSIENT_OPTIONS,
+        spice.SWITCHING_OPTIONS,
         "",
         "* SUPPLIES",
         f"Vdiv vdd_div 0 PWL(0 0 {RAMP_PS:g}p {vdd})",

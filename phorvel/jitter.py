@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, rawfile, spice
+from . import dac, measure, rawfile, spice
 from .loop import held_pins, pwl_pin, supplies
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -342,7 +342,7 @@ def _logical(text):
 
 def code_levels(band, code):
     levels = {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
-    levels.update({f"d{bit}": (code >> bit) & 1 for bit in range(9)})
+    levels.update(dac.levels(code))
     return levels
 
 
@@ -459,8 +459,8 @@ def frequency_run(setup, points, name):
     lines.append("Cstub clk_out 0 {25f*wire_scale}")
     for bit in range(4):
         lines += pwl_pin(f"b{bit}", _steps(schedule, lambda point: (point[0] >> bit) & 1), corner.vdd)
-    for bit in range(9):
-        lines += pwl_pin(f"d{bit}", _steps(schedule, lambda point: (point[1] >> bit) & 1), corner.vdd)
+    for pin in dac.PINS:
+        lines += pwl_pin(pin, _steps(schedule, lambda point: dac.levels(point[1])[pin]), corner.vdd)
     extra = " ".join(f"{moment * 1e9:.4f}n {level:.4e}" for moment, level in _steps(schedule, lambda point: point[2]))
     lines.append(f"Isum 0 idac PWL({extra})")
     lines += initial_conditions({**setup.bias, **ring_start(corner.vdd, setup.bias)})

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks as block_bench
-from . import cosim, harness, measure, model, rawfile, spice
+from . import cosim, dac, harness, measure, model, rawfile, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 PLL_TOP = ROOT / "cells" / "phorvel_pll.sp"
@@ -60,7 +60,7 @@ OPTIONS = spice.TRANSIENT_OPTIONS
 
 BLOCK_SUPPLIES = ["bias", "pfd", "pump", "rc", "sampler", "ring", "band", "dac", "div", "buf"]
 BAND_PINS = [f"b{bit}" for bit in range(4)]
-CODE_PINS = [f"d{bit}" for bit in range(9)]
+CODE_PINS = list(dac.PINS)
 LOGIC_PINS = BAND_PINS + CODE_PINS + [f"n{bit}" for bit in range(5)] + ["pfd_en", "div_en", "buf_en", "bias_en", "byp"]
 
 # The reduced tops keep the PLL's instance names, so the same mismatch draw applies in each. The core keeps
@@ -227,17 +227,22 @@ def preset_schedule(pairs, measure_ns=PRESET_MEASURE_NS, settle_ns=PRESET_SETTLE
     return points
 
 
-def bit_steps(schedule, pick, bit):
-    """PWL points of one logic bit, switching just before each point's settle time."""
+def level_steps(schedule, pick):
+    """PWL points of one logic pin whose level PICK gives at each point, switching just before each point's
+    settle time."""
     ramp = EDGE_PS * 1e-12
-    level = (pick(schedule[0]) >> bit) & 1
+    level = pick(schedule[0])
     points = [(0.0, level)]
     for previous, point in zip(schedule, schedule[1:]):
-        new = (pick(point) >> bit) & 1
+        new = pick(point)
         if new != level:
             points += [(previous[3], level), (previous[3] + ramp, new)]
             level = new
     return points
+
+
+def bit_steps(schedule, pick, bit):
+    return level_steps(schedule, lambda point: (pick(point) >> bit) & 1)
 
 
 def core_sweep(corner, folder, bias, held, schedule, name, periods=None):
@@ -253,8 +258,8 @@ def core_sweep(corner, folder, bias, held, schedule, name, periods=None):
              f"Cstub clk_out 0 {{25f*wire_scale}}"]
     for bit in range(4):
         lines += pwl_pin(f"b{bit}", bit_steps(schedule, lambda point: point[0], bit), corner.vdd)
-    for bit in range(9):
-        lines += pwl_pin(f"d{bit}", bit_steps(schedule, lambda point: point[1], bit), corner.vdd)
+    for pin in CODE_PINS:
+        lines += pwl_pin(pin, level_steps(schedule, lambda point: dac.levels(point[1])[pin]), corner.vdd)
     divider = {node: value for node, value in held.items() if node == "fb" or node.startswith("xpll.xdiv.")}
     lines += initial_conditions({**bias, **divider, **ring_start(corner.vdd, bias)})
     stop = schedule[-1][3]

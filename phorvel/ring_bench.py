@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from phorvel import spice
+from phorvel import dac, spice
 
 REST_SHARE = 0.335 / 0.7  # vprop rest as a share of vdd
 SOURCE_OHMS = 5e3
@@ -36,7 +36,7 @@ def rest_volts(corner):
 
 TOP = [
     "Xband b0 b1 b2 b3 iunit iband icopy vdd_band 0 phorvel_band",
-    "Xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 icopy idac vdd_dac 0 phorvel_dac",
+    f"Xdac {' '.join(dac.PINS)} icopy idac vdd_dac 0 phorvel_dac",
     "Xring iband idac vprop out vdd_ring 0 phorvel_ring",
 ]
 
@@ -71,7 +71,7 @@ def deck(corner, points, seed=None, prefix="", cycles=14, steps=50):
         f"Rrest rest vprop {SOURCE_OHMS:g}",
     ]
     lines += [f"Vb{bit} b{bit} 0 0" for bit in range(4)]
-    lines += [f"Vd{bit} d{bit} 0 0" for bit in range(9)]
+    lines += [f"V{pin} {pin} 0 0" for pin in dac.PINS]
     lines += top
     # Each run starts from the initial conditions, not from an operating point: the ring's DC point is a
     # metastable one, and ngspice's gmin stepping towards it can print singular-matrix warnings.
@@ -81,8 +81,8 @@ def deck(corner, points, seed=None, prefix="", cycles=14, steps=50):
     for index, (band, code, vprop) in enumerate(points):
         for bit, level in enumerate(bit_levels(band, 4, corner)):
             lines.append(f"alter vb{bit} dc = {level}")
-        for bit, level in enumerate(bit_levels(code, 9, corner)):
-            lines.append(f"alter vd{bit} dc = {level}")
+        for pin, level in dac.levels(code).items():
+            lines.append(f"alter v{pin} dc = {level * corner.vdd}")
         lines.append(f"alter vrest dc = {vprop:.6f}")
         stop = SETTLE_NS * 1e-9 + cycles / (SLOWEST * plan_hz(band, code))
         step = 1 / (steps * FASTEST * plan_hz(band, code))

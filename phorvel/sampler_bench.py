@@ -97,7 +97,7 @@ def deck(corner, ref_edges, fb_edges, en_points, high_ps, stop_ps, step, measure
         "* phorvel sampler bench",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        spice.TRANSIENT_OPTIONS,
+        spice.SWITCHING_OPTIONS,
         definitions,
         "",
         "* SOURCES",

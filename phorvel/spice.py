@@ -11,9 +11,14 @@ import numpy as np
 
 SIGMA_ONE_FIN = 0.015  # V, threshold mismatch of one fin
 
-# Transients of switching blocks. KLU is over 80 times faster than Sparse 1.3 on the whole PLL, and the looser
-# abstol and vntol save about a tenth of the Newton iterations.
-TRANSIENT_OPTIONS = ".options method=trap klu abstol=1e-9 vntol=1e-5"
+# Transients. KLU is over 80 times faster than Sparse 1.3 on the whole PLL. Decks that hold a filtered line or a
+# nA-level current keep ngspice's default abstol and vntol: at abstol = 1 nA a gate line behind 2 MOhm drifted
+# by about 1 mV a microsecond, a ring error of about 11 LSB in 0.5 us.
+TRANSIENT_OPTIONS = ".options method=trap klu"
+
+# Pump, sampler and divider benches, which hold neither: the looser tolerances save about a tenth of the
+# Newton iterations there.
+SWITCHING_OPTIONS = ".options method=trap klu abstol=1e-9 vntol=1e-5"
 
 
 LOOP_PRIORITY_GAP = 10  # niceness of the other long benches against the loop bench
