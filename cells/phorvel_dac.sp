@@ -1,4 +1,4 @@
-.subckt phorvel_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 icopy idac vdd vss
+.subckt phorvel_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 icopy idac byp vdd vss
 
 * REFERENCE DIODE
 Npref icopy icopy vdd vdd pmos_lvt l=20n nfin=6 nf=111 $ 666 fins for a 25% span in f; minimum L halves the gate's settling time

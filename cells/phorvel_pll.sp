@@ -1,6 +1,6 @@
 * Each block has its own supply pin so that a testbench can read power by block. The logic's outputs and
 * the reference reach the blocks through the 1 kOhm drivers of the testbench, with no buffer between. byp
-* reaches only its wire load, because the ring has no current filter yet.
+* reaches the ring and the DAC, which take it in once their current filters are in.
 .subckt phorvel_pll ref clk_out fb bb psign b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 d8 n0 n1 n2 n3 n4
 + pfd_en div_en buf_en bias_en byp vdd_bias vdd_pfd vdd_pump vdd_rc vdd_sampler vdd_ring vdd_band vdd_dac vdd_div vdd_buf vss
 
@@ -11,8 +11,8 @@ Xpump up upb dn dnb vprop icp_up icp_dn iaux_up iaux_dn vbn_casc vbp_casc vdd_pu
 Xrc vprop vdd_rc vss phorvel_rcnode
 Xsampler ref fb up dn bb psign vdd_sampler vss phorvel_sampler
 Xband b0 b1 b2 b3 iunit iband icopy vdd_band vss phorvel_band
-Xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 icopy idac vdd_dac vss phorvel_dac
-Xring iband idac vprop ring_out vdd_ring vss phorvel_ring
+Xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 icopy idac byp vdd_dac vss phorvel_dac
+Xring iband idac vprop byp ring_out vdd_ring vss phorvel_ring
 Xdiv ring_out n0 n1 n2 n3 n4 div_en fb vdd_div vss phorvel_divider
 Xbuf ring_out buf_en clk_out vdd_buf vss phorvel_buffer
 

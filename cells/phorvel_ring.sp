@@ -1,4 +1,4 @@
-.subckt phorvel_ring iband idac vprop out vdd vss
+.subckt phorvel_ring iband idac vprop byp out vdd vss
 
 * BIAS
 Npband iband iband vdd vdd pmos_lvt l=40n nfin=8 nf=3 $ band diode, 1:1 with its copy

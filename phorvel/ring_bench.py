@@ -36,8 +36,8 @@ def rest_volts(corner):
 
 TOP = [
     "Xband b0 b1 b2 b3 iunit iband icopy vdd_band 0 phorvel_band",
-    f"Xdac {' '.join(dac.PINS)} icopy idac vdd_dac 0 phorvel_dac",
-    "Xring iband idac vprop out vdd_ring 0 phorvel_ring",
+    f"Xdac {' '.join(dac.PINS)} icopy idac byp vdd_dac 0 phorvel_dac",
+    "Xring iband idac vprop byp out vdd_ring 0 phorvel_ring",
 ]
 
 
@@ -70,6 +70,7 @@ def deck(corner, points, seed=None, prefix="", cycles=14, steps=50):
         f"Vrest rest 0 {rest_volts(corner):.6f}",
         f"Rrest rest vprop {SOURCE_OHMS:g}",
     ]
+    lines.append(f"Vbyp byp 0 {corner.vdd}")
     lines += [f"Vb{bit} b{bit} 0 0" for bit in range(4)]
     lines += [f"V{pin} {pin} 0 0" for pin in dac.PINS]
     lines += top
