@@ -256,6 +256,23 @@ def interpolate_code(codes, frequencies, target):
     return float(np.interp(target, frequencies, codes))
 
 
+# CODE DRIFT
+
+def drift_per_us(edges, codes, period):
+    """Slope of a least-squares line through CODES taken on reference EDGES (cycle numbers), in codes a
+    microsecond at reference PERIOD."""
+    edges = _array("edges", edges)
+    codes = _array("codes", codes)
+    _same_length("edges", edges, "codes", codes)
+    period = _positive("period", period)
+    if edges.size < 3:
+        raise ValueError("at least three codes are needed for a drift")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must rise")
+    slope = np.polyfit(edges * period * 1e6, codes, 1)[0]
+    return float(slope)
+
+
 # MODEL COMPARISON
 
 def step_disagreement_pct(transistor, model, step):

@@ -256,25 +256,34 @@ class Netlist:
         return "\n\n".join(definitions) + "\n", top
 
 
-def device_fins_total(netlist_text, top_lines):
-    """Fins under TOP_LINES, counted through the hierarchy."""
+def _device_sum(netlist_text, top_lines, size):
     netlist = Netlist(netlist_text)
 
-    def fins(lines, seen):
+    def walk(lines, seen):
         total = 0.0
         for line in lines:
             words = line.split()
             if not words:
                 continue
             if words[0][0] in "Nn":
-                total += device_fins(line)
+                total += size(line)
             elif words[0][0] in "Xx":
                 master = Netlist.instance_master(words)
                 if master in netlist.subckts and master not in seen:
-                    total += fins(netlist.subckts[master]["body"], seen + (master,))
+                    total += walk(netlist.subckts[master]["body"], seen + (master,))
         return total
 
-    return fins([_code(line) for line in _logical_lines("\n".join(top_lines))], ())
+    return walk([_code(line) for line in _logical_lines("\n".join(top_lines))], ())
+
+
+def device_fins_total(netlist_text, top_lines):
+    """Fins under TOP_LINES, counted through the hierarchy."""
+    return _device_sum(netlist_text, top_lines, device_fins)
+
+
+def device_count(netlist_text, top_lines):
+    """Transistors under TOP_LINES, counted through the hierarchy."""
+    return int(_device_sum(netlist_text, top_lines, lambda line: 1))
 
 
 def passive_totals(netlist_text, master):

@@ -344,3 +344,25 @@ def test_crossing_code_nearest_of_two_either_order():
 def test_crossing_code_bad(codes, frequencies, target):
     with pytest.raises(ValueError):
         measure.crossing_code(codes, frequencies, target, 0)
+
+
+# CODE DRIFT
+
+def test_drift_of_a_ramp():
+    edges = np.arange(100, 150)
+    codes = 230.0 + 0.02 * (edges - 100)  # 0.02 codes a 4 ns cycle is 5 codes a microsecond
+    assert measure.drift_per_us(edges, codes, 4e-9) == pytest.approx(5.0, rel=1e-9)
+    assert measure.drift_per_us(edges, codes[::-1], 4e-9) == pytest.approx(-5.0, rel=1e-9)
+
+
+def test_drift_ignores_a_symmetric_dither():
+    edges = np.arange(200)
+    codes = 100.0 + 0.5 * (-1.0) ** edges + 0.001 * edges
+    assert measure.drift_per_us(edges, codes, 4e-9) == pytest.approx(0.25, abs=0.03)
+
+
+@pytest.mark.parametrize("edges, codes", [([1, 2], [1.0, 2.0]), ([1, 3, 2], [1.0, 2.0, 3.0]),
+                                          ([1, 2, 3], [1.0, 2.0]), ([1, 2, 3], [1.0, float("nan"), 2.0])])
+def test_drift_bad(edges, codes):
+    with pytest.raises(ValueError):
+        measure.drift_per_us(edges, codes, 4e-9)

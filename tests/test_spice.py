@@ -17,6 +17,16 @@ def test_fins_through_hierarchy():
     assert spice.device_fins_total(text, ["Xtop a b 0 pair"]) == 2 * (4 + 16)
 
 
+def test_devices_through_hierarchy():
+    text = open(CASE).read()
+    assert spice.device_count(text, ["Xtop a b 0 pair"]) == 4
+    assert spice.device_count(text, ["Xtop a b 0 pair", "Xtwo a b 0 pair"]) == 8
+
+
+def test_devices_of_an_unknown_top_are_none():
+    assert spice.device_count(open(CASE).read(), ["Xtop a b 0 nopair"]) == 0
+
+
 def test_mismatch_one_copy_per_instance():
     netlist = spice.Netlist(open(CASE).read())
     definitions, top = netlist.with_mismatch(["Xtop a b 0 pair"], seed=5)
