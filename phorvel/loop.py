@@ -556,11 +556,19 @@ def model_step(blocks, band, gear, folder):
     return np.asarray(errors, dtype=float)
 
 
+def pll_text(corner):
+    return corner.netlist.read_text() + "\n" + PLL_TOP.read_text()
+
+
 def passives(corner):
     """Fins, capacitance and resistance under the PLL, at nominal scale, for the area estimate."""
-    text = corner.netlist.read_text() + "\n" + PLL_TOP.read_text()
+    text = pll_text(corner)
     fins = spice.device_fins_total(text, [f"Xpll {' '.join(pll_ports())} phorvel_pll"])
     return (fins, *spice.passive_totals(text, "phorvel_pll"))
+
+
+def transistors(corner):
+    return spice.device_count(pll_text(corner), [f"Xpll {' '.join(pll_ports())} phorvel_pll"])
 
 
 def main(argv=None):
@@ -624,7 +632,7 @@ def main(argv=None):
         for (cycle, error, change), other in zip(table, modelled)))
     print("power by block (uW): " + ", ".join(f"{name} {value * 1e6:.1f}" for name, value in power.items()))
     print(f"wall time: {(clock.monotonic() - started) / 60:.1f} min for the bench, {cost['wall_s'] / 60:.1f} min and "
-          f"{cost['accepted']} accepted points for the loop run")
+          f"{cost['accepted']} accepted points for the loop run, {transistors(corner)} transistors in the PLL")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     if not comparable:
