@@ -56,7 +56,9 @@ FINE_OFFSETS = (-4, -3, -2, -1, 0, 1, 2, 3, 4)  # codes about the first interpol
 FINE_SETTLE_NS = 3.0  # after a few codes' step the ring's current has a tail of a few ns
 FINE_MEASURE_NS = 4.5  # N_DIV periods are timed, a whole fb cycle, so the divider's load averages out
 
-OPTIONS = spice.TRANSIENT_OPTIONS
+# At the default tolerances the loop run stopped with 'timestep too small' where ref and fb rise together in
+# lock; 0.01 fF from every node to ground, a fifteenth of a local wire load, lets it through.
+OPTIONS = spice.TRANSIENT_OPTIONS + " cshunt=1e-17"
 
 BLOCK_SUPPLIES = ["bias", "pfd", "pump", "rc", "sampler", "ring", "band", "dac", "div", "buf"]
 BAND_PINS = [f"b{bit}" for bit in range(4)]
