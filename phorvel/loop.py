@@ -98,14 +98,20 @@ def pll_ports():
 
 def reduced_top(name, drops, ties=()):
     """The PLL top as subcircuit NAME, without the instances DROPS; TIES stand in the first dropped one's place."""
-    lines, placed = [], False
+    lines, placed, dropping = [], False, False
     for line in PLL_TOP.read_text().splitlines():
         words = line.split()
+        if words and words[0].startswith("+"):
+            if not dropping:
+                lines.append(line)
+            continue
+        dropping = False
         if words and words[0].lower() == ".subckt":
             line = line.replace(" phorvel_pll ", f" {name} ", 1)
         elif words and words[0].lower() == ".ends":
             line = f".ends {name}"
         elif words and words[0].lower() in drops:
+            dropping = True
             if not placed:
                 lines += list(ties)
                 placed = True

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -125,3 +127,10 @@ def test_predicted_code_off_the_sweep_fails():
     fine = [(9, 228, 3.9993e9), (9, 229, 4.0009e9)]
     with pytest.raises(ValueError):
         loop.predicted_from_sweep(loop.Preset(9, 228.4, fine, fine), -5e6)
+
+
+def test_reduced_top_drops_continued_instances(monkeypatch):
+    monkeypatch.setattr(loop, "PLL_TOP", Path(__file__).parent / "cases" / "loop_top_continued.sp")
+    text = loop.reduced_top("phorvel_pll_core", ("xdrop",), ["Rtie c vss 1k"])
+    assert text.splitlines() == [".subckt phorvel_pll_core a b c", "+ d vss", "Xkeep a b vss keep", "Rtie c vss 1k",
+                                 "Xalso c d vss keep", ".ends phorvel_pll_core"]
