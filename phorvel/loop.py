@@ -49,10 +49,9 @@ BIAS_STEP_PS = 50.0
 PRESET_BANDS = range(7, 13)
 PRESET_CODES = (96, 192, 288, 384)
 PRESET_SETTLE_NS = 0.5  # after a code step
-PRESET_BAND_SETTLE_NS = 1.5  # after a band step, which moves the DAC's reference too
 PRESET_MEASURE_NS = 2.4
 PRESET_START_NS = 1.0
-FINE_OFFSETS = (-4, -3, -2, -1, 0, 1, 2, 3, 4)  # codes about the first interpolation
+FINE_MARGIN = 4  # codes beyond the first interpolations at F_TARGET and at the shifted target
 FINE_SETTLE_NS = 3.0  # after a few codes' step the ring's current has a tail of a few ns
 FINE_MEASURE_NS = 4.5  # N_DIV periods are timed, a whole fb cycle, so the divider's load averages out
 
@@ -225,11 +224,9 @@ def held_logic_state(corner, folder):
 
 def preset_schedule(pairs, measure_ns=PRESET_MEASURE_NS, settle_ns=PRESET_SETTLE_NS):
     """(band, code, start, stop) of each measured point of PAIRS, in their order."""
-    points, moment, band = [], PRESET_START_NS * 1e-9, None
-    for next_band, code in pairs:
-        settle = max(PRESET_BAND_SETTLE_NS, settle_ns) if next_band != band else settle_ns
-        band = next_band
-        start = moment + settle * 1e-9
+    points, moment = [], PRESET_START_NS * 1e-9
+    for band, code in pairs:
+        start = moment + settle_ns * 1e-9
         points.append((band, code, start, start + measure_ns * 1e-9))
         moment = start + measure_ns * 1e-9
     return points
@@ -249,51 +246,53 @@ def level_steps(schedule, pick):
     return points
 
 
-def bit_steps(schedule, pick, bit):
-    return level_steps(schedule, lambda point: (pick(point) >> bit) & 1)
-
-
-def core_sweep(corner, folder, bias, held, schedule, name, periods=None):
-    """Ring frequency at each (band, code) of SCHEDULE, from one transient of the core. It starts from an
-    operating point with the bias held at its settled state and the divider's latches given their sides:
-    with uic, the devices' internal nodes would start at zero and knock the bias off for about 100 ns."""
+def core_sweep(corner, folder, bias, held, bands, codes, name, settle_ns=PRESET_SETTLE_NS,
+               measure_ns=PRESET_MEASURE_NS, periods=None):
+    """Ring frequency at each code of CODES in each band of BANDS, from one transient of the core a band. Each
+    starts from an operating point with the bias held at its settled state and the divider's latches given
+    their sides: with uic, the devices' internal nodes would start at zero and knock the bias off for about
+    100 ns. A band step inside a run would wait for the ring's filtered gate lines, which take tens of ns to
+    follow even with their bypass closed, so every band has its own operating point instead."""
     cells, top = cells_with_mismatch(corner, folder, reduced_top("phorvel_pll_core", CORE_DROPS, HELD_PFD),
                                      "phorvel_pll_core", "cells_core.sp")
-    levels = {pin: 0 for pin in LOGIC_PINS if pin not in BAND_PINS + CODE_PINS}
+    levels = {pin: 0 for pin in LOGIC_PINS if pin not in CODE_PINS}
     levels.update({"n4": 1, "bias_en": 1, "buf_en": 1, "pfd_en": 1, "div_en": 1, "byp": 1})
+    schedule = preset_schedule([(bands[0], code) for code in codes], measure_ns, settle_ns)
     lines = ["Phorvel core frequency sweep for the loop preset", f".include {corner.header}", f".include {cells}",
              *supplies(corner.vdd), top, *held_pins(levels, corner.vdd), "Vref_in ref 0 0",
              f"Cstub clk_out 0 {{25f*wire_scale}}"]
-    for bit in range(4):
-        lines += pwl_pin(f"b{bit}", bit_steps(schedule, lambda point: point[0], bit), corner.vdd)
     for pin in CODE_PINS:
         lines += pwl_pin(pin, level_steps(schedule, lambda point: dac.levels(point[1])[pin]), corner.vdd)
     divider = {node: value for node, value in held.items() if node == "fb" or node.startswith("xpll.xdiv.")}
     lines += initial_conditions({**bias, **divider, **ring_start(corner.vdd, bias)})
     stop = schedule[-1][3]
-    lines += [OPTIONS, ".control", "save v(clk_out)", f"tran {MAX_STEP:.3e} {stop * 1e9:.4f}n 0 {MAX_STEP:.3e}",
-              f"write {name}.raw", ".endc", ".end"]
+    lines += [OPTIONS, ".control", "save v(clk_out)"]
+    for band in bands:
+        lines += [f"alter vl_b{bit} dc = {corner.vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
+        lines += [f"tran {MAX_STEP:.3e} {stop * 1e9:.4f}n 0 {MAX_STEP:.3e}", f"write {name}_{band}.raw"]
+    lines += [".endc", ".end"]
     spice.run("\n".join(lines) + "\n", folder, name)
-    data = rawfile.read(folder / f"{name}.raw")
-    edges = measure.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rise")
 
     points = []
-    for band, code, start, stop in schedule:
-        inside = edges[(edges >= start) & (edges < stop)]
-        if periods is not None:
-            inside = inside[:periods + 1]
-        if len(inside) < max(4, (periods or 0) + 1):
-            raise spice.SimulationError(f"{name}: {len(inside)} edges at band {band} code {code}")
-        points.append((band, code, (len(inside) - 1) / (inside[-1] - inside[0])))
+    for band in bands:
+        data = rawfile.read(folder / f"{name}_{band}.raw")
+        edges = measure.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rise")
+        for _, code, start, stop in schedule:
+            inside = edges[(edges >= start) & (edges < stop)]
+            if periods is not None:
+                inside = inside[:periods + 1]
+            if len(inside) < max(4, (periods or 0) + 1):
+                raise spice.SimulationError(f"{name}: {len(inside)} edges at band {band} code {code}")
+            points.append((band, code, (len(inside) - 1) / (inside[-1] - inside[0])))
     return points
 
 
-def find_preset(corner, folder, bias, held):
+def find_preset(corner, folder, bias, held, shift_of):
     """Band and (fractional) code at which the core runs at F_TARGET: a sweep of bands and codes picks the band
-    and a first code, and a second sweep of single codes about it gives the code. With the loop's mismatch
-    sample the DAC's steps at its carries are up to 5 LSB off at tt, too much for a straight line across them."""
-    pairs = [(band, code) for band in PRESET_BANDS for code in PRESET_CODES]
-    points = core_sweep(corner, folder, bias, held, preset_schedule(pairs), "core")
+    and a first code, and a second sweep of single codes about it gives the code. The second sweep is centred
+    on the code for F_TARGET less the shift that SHIFT_OF() gives, the RC node's mean offset in lock, so that it
+    holds both that code and F_TARGET's."""
+    points = core_sweep(corner, folder, bias, held, list(PRESET_BANDS), list(PRESET_CODES), "core")
     candidates = {}
     for band in PRESET_BANDS:
         codes = [code for one, code, _ in points if one == band]
@@ -305,11 +304,17 @@ def find_preset(corner, folder, bias, held):
                                     f"{PRESET_CODES[0]} and {PRESET_CODES[-1]}")
     band = min(candidates, key=lambda one: abs(candidates[one] - 256))
 
-    first = int(round(candidates[band]))
-    codes = [min(max(first + offset, 0), model.CODE_MAX) for offset in FINE_OFFSETS]
-    schedule = preset_schedule([(band, code) for code in sorted(set(codes))], FINE_MEASURE_NS, FINE_SETTLE_NS)
-    fine = core_sweep(corner, folder, bias, held, schedule, "core_fine", periods=N_DIV)
-    code = measure.crossing_code([point[1] for point in fine], [point[2] for point in fine], F_TARGET, first)
+    codes = [code for one, code, _ in points if one == band]
+    frequencies = [frequency for one, _, frequency in points if one == band]
+    shifted = float(np.interp(F_TARGET - shift_of(), frequencies, codes))
+    low = min(candidates[band], shifted)
+    high = max(candidates[band], shifted)
+    fine_codes = range(int(np.floor(low)) - FINE_MARGIN, int(np.ceil(high)) + FINE_MARGIN + 1)
+    fine_codes = sorted({min(max(code, 0), model.CODE_MAX) for code in fine_codes})
+    fine = core_sweep(corner, folder, bias, held, [band], fine_codes, "core_fine", FINE_SETTLE_NS, FINE_MEASURE_NS,
+                      periods=N_DIV)
+    code = measure.crossing_code([point[1] for point in fine], [point[2] for point in fine], F_TARGET,
+                                 candidates[band])
     return Preset(band, code, points + fine, fine)
 
 
@@ -592,7 +597,8 @@ def main(argv=None):
                                 jobs=MEASURE_JOBS)
         bias = settled_bias(corner, folder)
         held = held_logic_state(corner, folder)
-        preset = find_preset(corner, folder, bias, held)
+        preset = find_preset(corner, folder, bias, held,
+                             lambda: model.frequency_shift(measuring.result(), N_DIV))
         start = start_state(corner, bias, held, preset.band)
         blocks = measuring.result()
     blocks.to_json(folder / "blocks.json")

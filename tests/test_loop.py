@@ -57,11 +57,18 @@ def test_reference_steps_late_from_its_edge():
     assert np.allclose(starts, expected)
 
 
-def test_preset_bits_switch_between_points():
-    schedule = [(9, 256, 1e-9, 2e-9), (9, 257, 3e-9, 4e-9), (10, 0, 5e-9, 6e-9)]
-    assert loop.bit_steps(schedule, lambda point: point[1], 0) == [(0.0, 0), (2e-9, 0), (2e-9 + 20e-12, 1),
-                                                                   (4e-9, 1), (4e-9 + 20e-12, 0)]
-    assert loop.bit_steps(schedule, lambda point: point[0], 1) == [(0.0, 0), (4e-9, 0), (4e-9 + 20e-12, 1)]
+def test_preset_pins_switch_between_points():
+    schedule = [(9, 256, 1e-9, 2e-9), (9, 257, 3e-9, 4e-9), (9, 254, 5e-9, 6e-9)]
+    assert loop.level_steps(schedule, lambda point: point[1] & 1) == [(0.0, 0), (2e-9, 0), (2e-9 + 20e-12, 1),
+                                                                      (4e-9, 1), (4e-9 + 20e-12, 0)]
+    assert loop.level_steps(schedule, lambda point: point[1] >> 8) == [(0.0, 1), (4e-9, 1), (4e-9 + 20e-12, 0)]
+
+
+def test_preset_schedule_times_each_point():
+    schedule = loop.preset_schedule([(9, 1), (9, 2)], measure_ns=2.0, settle_ns=0.5)
+    start = loop.PRESET_START_NS * 1e-9
+    assert np.allclose([point[2:] for point in schedule],
+                       [(start + 0.5e-9, start + 2.5e-9), (start + 3e-9, start + 5e-9)])
 
 
 def test_band_and_code_pins_are_told_apart_from_the_enables():
