@@ -81,7 +81,8 @@ def check_log(text, may_fail=()):
 
 
 _SINGULAR = re.compile(r"^\s*warning: singular matrix", re.I)
-_STEPPING = re.compile(r"^\s*note: \S+ (?:gmin|source) stepping (completed|failed)|^\s*warning: .*stepping failed", re.I)
+_STEPPING = re.compile(r"^\s*note: (?:\S+ )?(?:gmin|source) stepping (completed|failed)|^\s*warning: .*stepping failed",
+                       re.I)
 
 
 def _recovered(lines, index):

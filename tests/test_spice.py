@@ -80,9 +80,14 @@ def test_log_errors_raise(log):
         spice.check_log("Circuit: x\n" + log + "\n")
 
 
-def test_singular_matrix_in_completed_stepping_passes():
-    spice.check_log("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x.idac\n\n"
-                    "Note: Dynamic gmin stepping completed\n")
+@pytest.mark.parametrize("log", [
+    "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x.idac\n\n"
+    "Note: Dynamic gmin stepping completed\n",
+    "Note: Starting source stepping\nWarning: singular matrix:  check node x.idac\n"
+    "Note: Source stepping completed\n",
+])
+def test_singular_matrix_in_completed_stepping_passes(log):
+    spice.check_log(log)
 
 
 @pytest.mark.parametrize("log", [
