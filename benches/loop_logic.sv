@@ -116,17 +116,19 @@ module loop_logic (
 
     // TRACE
 
-    // One row a rising edge of ref, taken before the edge's own update: edge, phase, shift, DAC code.
+    // One row a rising edge of ref, taken before the edge's own update: edge, phase, shift, DAC code and
+    // the accumulator with its 10 fraction bits.
     int edge_count = 0;
     int trace_file;
 
     initial begin
         trace_file = $fopen("logic_trace.txt", "w");
-        $fdisplay(trace_file, "# edge phase shift dac");
+        $fdisplay(trace_file, "# edge phase shift dac acc");
     end
 
     always @(posedge ref_clk) begin
-        $fdisplay(trace_file, "%0d %0d %0d %0d", edge_count, dut.integ.phase, dut.integ.shift, dut.integ.dac);
+        $fdisplay(trace_file, "%0d %0d %0d %0d %0d", edge_count, dut.integ.phase, dut.integ.shift, dut.integ.dac,
+                  dut.integ.acc);
         $fflush(trace_file);
         edge_count <= edge_count + 1;
     end

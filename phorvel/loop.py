@@ -443,19 +443,28 @@ def run_loop(corner, folder, cells, top, start, stop, name, budget_minutes=None)
 
 # LOGIC TRACE
 
+ACC_FRACTION = 10  # fraction bits of the accumulator in the trace
+
+
 def read_trace(path):
-    """Rows (edge, phase, gear, dac) that the bench top writes on every rising edge of ref."""
+    """Rows (edge, phase, gear, dac, acc) that the bench top writes on every rising edge of ref."""
     rows = []
     for line in Path(path).read_text().splitlines():
         words = line.split()
         if not words or words[0] == "#":
             continue
-        if len(words) != 4:
+        if len(words) != 5:
             raise spice.SimulationError(f"garbled logic trace line: {line!r}")
         rows.append(tuple(int(word) for word in words))
     if not rows:
         raise spice.SimulationError("empty logic trace")
     return np.array(rows)
+
+
+def code_drift(trace, first, last):
+    """Drift of the accumulator, fraction included, over reference edges FIRST to LAST - 1, in LSB a us."""
+    rows = trace[(trace[:, 0] >= first) & (trace[:, 0] < last)]
+    return measure.drift_per_us(rows[:, 0], rows[:, 4] / 2 ** ACC_FRACTION, T_REF)
 
 
 def gear_at(trace, edge):
@@ -535,6 +544,7 @@ def figures(data, corner, preset, predicted, trace, fins, capacitance, resistanc
         "predicted_code": predicted,
         "settled_code": settled,
         "code_residue_lsb": abs(settled - predicted),
+        "code_drift_lsb_per_us": code_drift(trace, last - WINDOW_CYCLES, last),
     }
     return result, power, table
 

@@ -14,13 +14,13 @@ Rejected timepoints = 10
 
 
 def write_trace(path, rows):
-    path.write_text("# edge phase shift dac\n" + "".join(" ".join(str(value) for value in row) + "\n" for row in rows))
+    path.write_text("# edge phase shift dac acc\n" + "".join(" ".join(str(value) for value in row) + "\n" for row in rows))
     return path
 
 
 def test_trace_gears_and_changes(tmp_path):
-    rows = [(edge, 1, 2, 230) for edge in range(10)] + [(edge, 1, 4, 231) for edge in range(10, 14)]
-    rows += [(edge, 2, 10, 229) for edge in range(14, 16)]
+    rows = [(edge, 1, 2, 230, 230 << 10) for edge in range(10)] + [(edge, 1, 4, 231, 231 << 10) for edge in range(10, 14)]
+    rows += [(edge, 2, 10, 229, 229 << 10) for edge in range(14, 16)]
     trace = loop.read_trace(write_trace(tmp_path / "trace.txt", rows))
     assert loop.gear_at(trace, 9) == 2
     assert loop.gear_at(trace, 10) == 4
@@ -29,12 +29,23 @@ def test_trace_gears_and_changes(tmp_path):
         loop.gear_at(trace, 16)
 
 
-@pytest.mark.parametrize("text", ["# edge phase shift dac\n", "# edge phase shift dac\n3 1 2\n", "1 2 x 4\n"])
+@pytest.mark.parametrize("text", ["# edge phase shift dac acc\n", "# edge phase shift dac acc\n3 1 2 4\n",
+                                  "1 2 x 4 5\n"])
 def test_trace_garbled_or_empty_fails(tmp_path, text):
     path = tmp_path / "trace.txt"
     path.write_text(text)
     with pytest.raises((spice.SimulationError, ValueError)):
         loop.read_trace(path)
+
+
+def test_code_drift_from_the_accumulator(tmp_path):
+    # 4 fraction steps of 2^-10 a 4 ns cycle is 0.9765625 LSB a microsecond
+    rows = [(edge, 2, 8, 230 + edge % 2, (230 << 10) + 4 * edge) for edge in range(100)]
+    trace = loop.read_trace(write_trace(tmp_path / "trace.txt", rows))
+    assert loop.code_drift(trace, 50, 100) == pytest.approx(0.9765625, rel=1e-6)
+    falling = [(edge, 2, 8, 230, (230 << 10) - 4 * edge) for edge in range(100)]
+    trace = loop.read_trace(write_trace(tmp_path / "falling.txt", falling))
+    assert loop.code_drift(trace, 50, 100) == pytest.approx(-0.9765625, rel=1e-6)
 
 
 def test_run_cost_from_rusage():
