@@ -81,22 +81,23 @@ def check_log(text, may_fail=()):
 
 
 _SINGULAR = re.compile(r"^\s*warning: singular matrix", re.I)
-_STEPPING = re.compile(r"^\s*note: (?:\S+ )?(?:gmin|source) stepping (completed|failed)|^\s*warning: .*stepping failed",
-                       re.I)
+_STEPPING = re.compile(r"^\s*note: (?:\S+ )?(?:gmin|source) stepping (completed)|^\s*warning: .*stepping failed", re.I)
 
 
 def _recovered(lines, index):
-    """A singular matrix met while gmin or source stepping looks for the operating point is no fault if
-    that stepping then completes."""
+    """A singular matrix met while ngspice looks for the operating point is no fault if one of its steppings
+    then completes: a failed gmin stepping hands over to the next method, and only the last word counts."""
     if not _SINGULAR.search(lines[index]):
         return False
     for line in lines[index + 1:]:
-        if _SINGULAR.search(line):
+        if _SINGULAR.search(line) or not line.strip():
             continue
         found = _STEPPING.search(line)
         if found:
-            return found.group(1) is not None and found.group(1).lower() == "completed"
-        if line.strip() and not line.lstrip().lower().startswith("note:"):
+            if found.group(1):
+                return True
+            continue
+        if not line.lstrip().lower().startswith("note:"):
             return False
     return False
 

@@ -85,6 +85,11 @@ def test_log_errors_raise(log):
     "Note: Dynamic gmin stepping completed\n",
     "Note: Starting source stepping\nWarning: singular matrix:  check node x.idac\n"
     "Note: Source stepping completed\n",
+    "Warning: singular matrix:  check node fb\nWarning: Dynamic gmin stepping failed\n"
+    "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n",
+    "Warning: singular matrix:  check node x.ring_out\nNote: Starting dynamic gmin stepping\n"
+    "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+    "Note: Starting source stepping\nNote: Source stepping completed\n",
 ])
 def test_singular_matrix_in_completed_stepping_passes(log):
     spice.check_log(log)
@@ -93,10 +98,10 @@ def test_singular_matrix_in_completed_stepping_passes(log):
 @pytest.mark.parametrize("log", [
     "Warning: singular matrix:  check node x.idac\n\nNote: Dynamic gmin stepping completed\n"
     "Warning: singular matrix:  check node fb\n",
-    "Warning: singular matrix:  check node fb\nWarning: Dynamic gmin stepping failed\n"
-    "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n",
     "Warning: singular matrix:  check node fb\ntime = 1e-9\nNote: Dynamic gmin stepping completed\n",
     "Warning: singular matrix:  check node fb\n",
+    "Warning: singular matrix:  check node fb\nWarning: Dynamic gmin stepping failed\n"
+    "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n",
 ])
 def test_singular_matrix_otherwise_raises(log):
     with pytest.raises(spice.SimulationError):
