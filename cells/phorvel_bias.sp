@@ -4,6 +4,7 @@
 Nenp enb en vdd vdd pmos_lvt l=20n nfin=2 $ local inverter; drives only small gates
 Nenn enb en vss vss nmos_lvt l=20n nfin=2 $ other half of the enable inverter
 Nden1 vbp en vdd vdd pmos_lvt l=20n nfin=2 $ small switch; holds the PMOS copies off while en is low
+Nden8 vbu en vdd vdd pmos_lvt l=20n nfin=2 $ holds the unit current off
 Nden2 vbn enb vss vss nmos_lvt l=20n nfin=2 $ holds the NMOS copies off
 Nden3 iaux_dn en vdd vdd pmos_lvt l=20n nfin=2 $ pump aux sources off
 Nden4 iaux_up enb vss vss nmos_lvt l=20n nfin=2 $ pump aux sinks off
@@ -11,23 +12,35 @@ Nden5 vbn_casc enb vss vss nmos_lvt l=20n nfin=2 $ pump cascodes off
 Nden6 vbp_casc en vdd vdd pmos_lvt l=20n nfin=2 $ pump cascodes off
 Nden7 ob en vdd vdd pmos_lvt l=20n nfin=2 $ drain amplifier load off, else it feeds Nden2 from vdd
 
-* REFERENCE VDD/2 ACROSS R
-* I_CP is a fixed fraction of vdd across a resistor of the same kind as R_p, so I_CP*R_p moves only with vdd.
+* PTAT REFERENCE
+* Delta-V_GS cell in weak inversion. Nm1 and Nm2 run the same current at a density ratio of 8, so
+* I*R_b = n*kT/q*ln(8) with n near 1, and I_CP*R_p follows kT/q without the resistor spread or the supply.
+* The ring's proportional pair has g_m/I = 1/(n*kT/q), so the loop gain a cycle then goes as R_p/R_b.
+Nq1 na vbp sq1 vdd pmos_rvt l=60n nfin=4 nf=125 $ 5 uA at 10 nA a fin like every copy
+Rq1 vdd sq1 {20k*res_scale}
+Nqd vbp vbp sqd vdd pmos_rvt l=60n nfin=4 nf=125 $ diode of the cell, matches Nq1
+Rqd vdd sqd {20k*res_scale}
+Nm1 na na vss vss nmos_rvt l=60n nfin=4 nf=25 $ 50 nA a fin, still weak inversion at ff and -40 C
+Nm2 vbp na sb vss nmos_rvt l=60n nfin=4 nf=200 $ 8x Nm1
+Rb sb vss {11.2k*res_scale}
+
+* UNIT CURRENT REFERENCE, VDD/2 ACROSS R
+* The band bank's unit current keeps its own law (20 uA x vdd/0.7 / res_scale), which the ring bench copies.
 Ndiv nd enb vdd vdd pmos_lvt l=20n nfin=4 nf=4 $ low on-resistance, 1 mV at 1.75 uA; vhalf falls to vss while en is low
 Rd1 nd vhalf {200k*res_scale}
 Rd2 vhalf vss {200k*res_scale}
-Nref vr vbp sref vdd pmos_rvt l=60n nfin=4 nf=250 $ pass device, 10 uA at 10 nA a fin like every copy
-Rref0 vdd sref {10k*res_scale}
-Rref vr vss {35k*res_scale}
+Nref vr vbu sref vdd pmos_rvt l=60n nfin=4 nf=50 $ pass device, 2 uA at 10 nA a fin like every copy
+Rref0 vdd sref {50k*res_scale}
+Rref vr vss {175k*res_scale}
 
 * ERROR AMPLIFIER
-Na1 oa vr ot vss nmos_lvt l=40n nfin=4 nf=2 $ input pair, 1 uA each; its offset is common to UP and DN
-Na2 vbp vhalf ot vss nmos_lvt l=40n nfin=4 nf=2 $ matches Na1
+Na1 oa vr ot vss nmos_lvt l=40n nfin=4 nf=2 $ input pair, 1 uA each
+Na2 vbu vhalf ot vss nmos_lvt l=40n nfin=4 nf=2 $ matches Na1
 Na3 oa oa vdd vdd pmos_lvt l=60n nfin=4 nf=2 $ mirror load
-Na4 vbp oa vdd vdd pmos_lvt l=60n nfin=4 nf=2 $ matches Na3
+Na4 vbu oa vdd vdd pmos_lvt l=60n nfin=4 nf=2 $ matches Na3
 Ntail ot vbn stail vss nmos_rvt l=60n nfin=4 nf=50 $ 2 uA copy
 Rtail stail vss {50k*res_scale}
-Cc vbp vdd {500f*cap_scale}
+Cc vbu vdd {500f*cap_scale}
 
 * DRAIN REGULATION OF THE NMOS REFERENCE
 * The NMOS reference drain is held at vdd/2, midway between the icp_dn and icp_up pins at every corner, so
@@ -49,14 +62,14 @@ Nstp stp enb vdd vdd pmos_lvt l=20n nfin=1 $ switch for the 0.7 uA pull-up
 Rstp stp st {1000k*res_scale}
 Nstn st vt2 vss vss nmos_rvt l=20n nfin=4 $ clears st once the PMOS copies conduct (vbn can rise without current); rvt so hot leakage on vt2 cannot
 Nsten st enb vss vss nmos_lvt l=20n nfin=1 $ clears st while en is low
-Nstart vbp st vss vss nmos_lvt l=20n nfin=4 $ pulls the PMOS gate down while no current flows
+Nstart vbp st vss vss nmos_lvt l=20n nfin=4 $ pulls the PMOS gate down while the cell rests at zero current
 
 * PMOS COPIES
 * Every copy runs at 10 nA a fin with 0.1 V across its source resistor, so the ratios hold at every corner.
 * rvt keeps their leakage with en low near 1 uA at 125 C.
 Npdn icp_dn vbp sdn vdd pmos_rvt l=60n nfin=4 nf=1000 $ icp_dn, 40 uA; current-setting pair with Npnf
 Rpdn vdd sdn {2.5k*res_scale}
-Npun iunit vbp sun vdd pmos_rvt l=60n nfin=4 nf=500 $ iunit, 20 uA
+Npun iunit vbu sun vdd pmos_rvt l=60n nfin=4 nf=500 $ iunit, 20 uA
 Rpun vdd sun {5k*res_scale}
 Npnf nrd vbp snf vdd pmos_rvt l=60n nfin=4 nf=250 $ feeds the NMOS reference, 10 uA
 Rpnf vdd snf {10k*res_scale}
@@ -100,6 +113,11 @@ Rb4p vdd sbp {20k*res_scale}
 * WIRE LOADS
 Cw_enb enb vss {0.15f*wire_scale}
 Cw_vbp vbp vss {0.15f*wire_scale}
+Cw_vbu vbu vss {0.15f*wire_scale}
+Cw_na na vss {0.15f*wire_scale}
+Cw_sq1 sq1 vss {0.15f*wire_scale}
+Cw_sqd sqd vss {0.15f*wire_scale}
+Cw_sb sb vss {0.15f*wire_scale}
 Cw_vbn vbn vss {0.15f*wire_scale}
 Cw_vhalf vhalf vss {0.15f*wire_scale}
 Cw_nd nd vss {0.15f*wire_scale}

@@ -26,12 +26,12 @@ PAIRS = [
 NODESET_FROM_VSS = {
     "xbias.vbn": 0.321, "xbias.ot": 0.139, "xbias.st": 0.000, "vbn_casc": 0.357, "iaux_up": 0.358,
     "icp_dn": 0.268, "xpump.gmn": 0.243, "xpump.x2n": 0.121, "xpump.x4n": 0.039, "xbias.gbn": 0.272,
-    "xbias.xbn": 0.109, "xbias.or": 0.138, "xbias.vt2": 0.321,
+    "xbias.xbn": 0.109, "xbias.or": 0.138, "xbias.vt2": 0.321, "xbias.na": 0.21, "xbias.sb": 0.056,
 }
 NODESET_FROM_VDD = {
     "xbias.vbp": 0.310, "xbias.oa": 0.223, "vbp_casc": 0.348, "iaux_dn": 0.360, "icp_up": 0.274,
     "xpump.gmp": 0.231, "xpump.x2p": 0.123, "xpump.x4p": 0.039, "xbias.gbp": 0.261, "xbias.xbp": 0.110,
-    "xbias.ob": 0.222,
+    "xbias.ob": 0.222, "xbias.vbu": 0.310,
 }
 
 # Off BSIM-CMG devices leave nodes with no DC conductance, and gmin stepping then meets singular
