@@ -22,7 +22,7 @@ Nqd vbp vbp sqd vdd pmos_rvt l=60n nfin=4 nf=125 $ diode of the cell, matches Nq
 Rqd vdd sqd {20k*res_scale}
 Nm1 na na vss vss nmos_rvt l=60n nfin=4 nf=25 $ 50 nA a fin, still weak inversion at ff and -40 C
 Nm2 vbp na sb vss nmos_rvt l=60n nfin=4 nf=200 $ 8x Nm1
-Rb sb vss {11.2k*res_scale}
+Rb sb vss {12.0k*res_scale}
 
 * UNIT CURRENT REFERENCE, VDD/2 ACROSS R
 * The band bank's unit current keeps its own law (20 uA x vdd/0.7 / res_scale), which the ring bench copies.

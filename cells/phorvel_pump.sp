@@ -1,12 +1,12 @@
 .subckt phorvel_pump up upb dn dnb out icp_up icp_dn iaux_up iaux_dn vbn_casc vbp_casc vdd vss
 * Charge pump of "RF frequency synthesizer for implantable medical devices", Chapter 4, Figure 4.5, with the
 * cascode bias of Section 4.3 (bias cell). M5 is regulated by the M1-M4 auto-cascode loop, so
-* r_out ~ gm1*gm2*ro1*ro2*ro5, and S1 holds the M5 gate near its on-state voltage while the side is off.
-* S3 is added to the thesis circuit. While the side is off it joins the M5 drain to the M5 gate, so that
-* M5 keeps conducting part of I_CP and its drain and source move less between states. Without it,
-* the M5 drain fell to the M4 drain and M4's drain sat 70 mV off, and a 0.1 ns pulse gave twice I_CP*t.
-* The S3 sizes balance the charge of the M5 drain, which comes at once, against the slow return of the
-* mirror gate, so retune them by the charge table at ss, 125 C and at ss, -40 C together.
+* r_out ~ gm1*gm2*ro1*ro2*ro5.
+* The thesis switches M5 off and holds its gate with S1. Here M5 never stops: S3 steers its current into a
+* dump node at the RC node's rest voltage while the side is off, so the regulation loop and the mirror gate
+* see no step, and a short pulse gets I_CP from its first picosecond. With S1 and a hold switch on the M5
+* gate the mirror gate took nanoseconds to return, and 100 ps pulses gave 82 % of I_CP*t at 125 C.
+* Both sides dump into the same node, so it carries only their mismatch in lock.
 
 * MISMATCH AT -40 C
 * Offsets of 15 mV/sqrt(fins) on the four current-setting pairs. g_m/I is from the operating points at ss,
@@ -32,9 +32,8 @@ R4n s4n vss {1k*res_scale}
 Nm5n d5n icp_dn x4n vss nmos_lvt l=20n nfin=4 nf=60 $ output; wide, because it is in triode at 0.17 V
 Ns2n out dn d5n vss nmos_lvt l=20n nfin=4 nf=12 $ S2, drop under 5 mV at 0.17 V
 Ns2pn out dnb d5n vdd pmos_lvt l=20n nfin=4 nf=6 $ S2, upper half of the range
-Ns1n icp_dn dn gmn vdd pmos_lvt l=20n nfin=8 $ S1; with S3 its drop sets the M5n gate while off
-Ns1nn icp_dn dnb gmn vss nmos_lvt l=20n nfin=4 $ S1's NMOS half, which passes the low icp_dn level that the PMOS half passes poorly
-Ns3n icp_dn dnb d5n vss nmos_lvt l=36n nfin=1 $ S3; 1 fin at 36 nm, its drop holds the M5n gate near its on-state value while off
+Ns3n dump dnb d5n vss nmos_lvt l=20n nfin=4 nf=12 $ S3, as S2, so M5n sees the same drain while off
+Ns3pn dump dn d5n vdd pmos_lvt l=20n nfin=4 nf=6 $ S3, upper half
 Na1n x2n iaux_dn sa1n vdd pmos_lvt l=100n nfin=4 nf=20 $ I_CP/K into M2n; long L for r_o
 Ra1n vdd sa1n {37.5k*res_scale}
 Na2n gmn iaux_dn sa2n vdd pmos_lvt l=100n nfin=4 nf=20 $ I_CP/K into M3n, matched to Na1n
@@ -50,15 +49,21 @@ R4p vdd s4p {1k*res_scale}
 Nm5p d5p icp_up x4p vdd pmos_lvt l=20n nfin=4 nf=60 $ output; wide, because it is in triode at 0.50 V
 Ns2p out upb d5p vdd pmos_lvt l=20n nfin=4 nf=12 $ S2, drop under 5 mV at 0.50 V
 Ns2np out up d5p vss nmos_lvt l=20n nfin=4 nf=6 $ S2, lower half of the range
-Ns1p icp_up upb gmp vss nmos_lvt l=20n nfin=6 $ S1; with S3 sets the M5p gate while off; without it 30 ps pulses gave 1.8*I_CP*t at ss
-Ns1pp icp_up up gmp vdd pmos_lvt l=20n nfin=3 $ S1's PMOS half, which passes the high icp_up level that the NMOS half passes poorly
-Ns3p icp_up up d5p vdd pmos_lvt l=20n nfin=3 $ S3; 3 fins give the M5p gate the same off-state hold
+Ns3p dump up d5p vdd pmos_lvt l=20n nfin=4 nf=12 $ S3, as S2, so M5p sees the same drain while off
+Ns3np dump upb d5p vss nmos_lvt l=20n nfin=4 nf=6 $ S3, lower half
 Na1p x2p iaux_up sa1p vss nmos_lvt l=100n nfin=4 nf=20 $ I_CP/K out of M2p
 Ra1p sa1p vss {37.5k*res_scale}
 Na2p gmp iaux_up sa2p vss nmos_lvt l=100n nfin=4 nf=20 $ I_CP/K out of M3p, matched to Na1p
 Ra2p sa2p vss {37.5k*res_scale}
 
+* DUMP NODE
+* Same divider ratio as the RC node, at 3.5 times its resistance.
+Rdu vdd dump {41.685k*res_scale}
+Rdd dump vss {38.262k*res_scale}
+Cdump dump vss {200f*cap_scale} $ holds the node within 15 mV over a 60 ps pulse of one side
+
 * WIRE LOADS
+Cw_dump dump vss {0.15f*wire_scale}
 Cw_x2n x2n vss {0.15f*wire_scale}
 Cw_s2n s2n vss {0.15f*wire_scale}
 Cw_gmn gmn vss {0.15f*wire_scale}
