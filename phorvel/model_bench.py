@@ -65,6 +65,17 @@ def print_blocks(blocks):
     print(f"divider delay {blocks.divider_delay_s * 1e12:.2f} ps")
 
 
+def gain_figures(blocks):
+    """Proportional gain a cycle at every N, from the measured blocks alone (no sampler jitter needed)."""
+    gains = {n: model.gains(blocks, n, jitter_s=math.inf)["g"] for n in MODULI}
+    low, high = min(gains.values()), max(gains.values())
+    if not low > 0:
+        raise model.ModelError(f"proportional gain a cycle not positive ({low:.4g})")
+    print("proportional gain a cycle g: " + ", ".join(f"N {n} {g:.4f}" for n, g in gains.items()))
+    print(f"g from {low:.4f} to {high:.4f} over N, {(high - low) / (high + low) * 100:.1f} % about its middle")
+    return {"g_min": low, "g_max": high}
+
+
 def loop_figures(blocks):
     """Bandwidth and peaking over N, from the reference-to-output transfer."""
     print(f"sampler input jitter {blocks.sampler_jitter_s * 1e12:.3f} ps rms")
@@ -140,6 +151,10 @@ def main():
     blocks.to_json(folder / "blocks.json")
     print_blocks(blocks)
     print(f"wall time, block measurements: {(clock.monotonic() - part) / 60:.2f} min")
+    try:
+        figures.update(gain_figures(blocks))
+    except model.ModelError as error:
+        failed.append(f"g_min and g_max: {error}")
 
     # JITTER, RELOCK AND COLD START
     # The first jitter pass leaves out the integral path and gives the sampler's input jitter. A second pass
