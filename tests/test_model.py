@@ -370,6 +370,29 @@ def test_loop_figures_take_the_extremes_over_n(rising):
     assert ends[1] > ends[0] if rising else ends[1] < ends[0]
 
 
+@pytest.mark.parametrize("rising", [True, False])
+def test_gain_figures_take_the_extremes_over_n(rising, capsys):
+    # I_CP R_p = 0.2 V, so g = 0.2 K_p/f: 0.10 at N = 8 and 0.18 at N = 16, or the other way round
+    shares = (0.5, 0.9) if rising else (0.9, 0.5)
+    blocks = plan_blocks(kp_table=[(2e9, 2e9 * shares[0]), (4e9, 4e9 * shares[1])])
+    figures = model_bench.gain_figures(blocks)
+    assert figures == {"g_min": pytest.approx(0.10), "g_max": pytest.approx(0.18)}
+    out = capsys.readouterr().out
+    assert f"N 8 {0.2 * shares[0]:.4f}" in out and f"N 16 {0.2 * shares[1]:.4f}" in out
+
+
+def test_gain_figures_follow_the_charge_slope():
+    # a pump that gives half its charge a picosecond gives half the gain
+    figures = model_bench.gain_figures(plan_blocks(up_amps=20e-6, dn_amps=20e-6))
+    assert figures["g_min"] == pytest.approx(0.07)
+    assert figures["g_max"] == pytest.approx(0.07)
+
+
+def test_gain_figures_without_the_pump_fail():
+    with pytest.raises(model.ModelError):
+        model_bench.gain_figures(replace(plan_blocks(), charge_up_c=None))
+
+
 def test_harness_failure_propagates(tmp_path):
     def broken(low, high):
         raise RuntimeError("no lock")
@@ -411,6 +434,8 @@ def test_bench_without_jitter_or_harness_fails(monkeypatch, tmp_path, capsys):
     out = capsys.readouterr().out
     assert "no figure for jitter_ps" in out and "no figure for relock_us" in out
     assert "bandwidth_min_mhz =" not in out
+    # g needs no jitter estimate, so it is printed all the same
+    assert f"g_min = {0.14:.6g}" in out and f"g_max = {0.14:.6g}" in out
 
 
 def test_bench_without_jitter_prints_no_harness_figure(monkeypatch, tmp_path, capsys):
@@ -426,7 +451,8 @@ def test_bench_prints_every_figure(monkeypatch, tmp_path, capsys, total, passes)
     harness = FakeHarness(lambda low, high: 1e-7 * low, lambda n: 3e-6)
     assert bench_main(monkeypatch, tmp_path, {"harness": harness, "jitter": jitter}) == 0
     out = capsys.readouterr().out
-    for name in ("bandwidth_min_mhz", "bandwidth_max_mhz", "peaking_db", "relock_us", "cold_start_us", "jitter_ps"):
+    for name in ("g_min", "g_max", "bandwidth_min_mhz", "bandwidth_max_mhz", "peaking_db", "relock_us", "cold_start_us",
+                 "jitter_ps"):
         assert f"\n{name} = " in out
     assert f"relock_us = {1.6:.6g}" in out
     # a small sampler jitter makes the integral path matter, so the estimate is made again with it
