@@ -16,13 +16,13 @@ Nden7 ob en vdd vdd pmos_lvt l=20n nfin=2 $ drain amplifier load off, else it fe
 * Delta-V_GS cell in weak inversion. Nm1 and Nm2 run the same current at a density ratio of 8, so
 * I*R_b = n*kT/q*ln(8) with n near 1, and I_CP*R_p follows kT/q and loses the resistor spread and the supply.
 * The ring's proportional pair has g_m/I = 1/(n*kT/q), so the loop gain a cycle then goes as R_p/R_b.
-Nq1 na vbp sq1 vdd pmos_rvt l=60n nfin=4 nf=125 $ 4.7 uA at tt, near 10 nA a fin like every copy
+Nq1 na vbp sq1 vdd pmos_rvt l=60n nfin=4 nf=125 $ 4.3 uA at tt, near 10 nA a fin like every copy
 Rq1 vdd sq1 {20k*res_scale}
 Nqd vbp vbp sqd vdd pmos_rvt l=60n nfin=4 nf=125 $ diode of the cell, matches Nq1
 Rqd vdd sqd {20k*res_scale}
 Nm1 na na vss vss nmos_rvt l=60n nfin=4 nf=25 $ under 60 nA a fin, still weak inversion (n within 4 % of 1 at every corner)
 Nm2 vbp na sb vss nmos_rvt l=60n nfin=4 nf=200 $ 8x Nm1
-Rb sb vss {12.0k*res_scale} $ sets I_CP, so g near 0.15 at tt
+Rb sb vss {13.1k*res_scale} $ sets I_CP, so g near 0.15 at tt
 
 * UNIT CURRENT REFERENCE, VDD/2 ACROSS R
 * The band bank's unit current keeps its own law (20 uA x vdd/0.7 / res_scale), which the ring bench copies.
@@ -67,7 +67,7 @@ Nstart vbp st vss vss nmos_lvt l=20n nfin=4 $ pulls the PMOS gate down while the
 * PMOS COPIES
 * Every copy runs at 10 nA a fin with 0.1 V across its source resistor, so the ratios hold at every corner.
 * rvt keeps their leakage with en low near 1 uA at 125 C.
-Npdn icp_dn vbp sdn vdd pmos_rvt l=60n nfin=4 nf=1000 $ icp_dn, 37 uA at tt; current-setting pair with Npnf
+Npdn icp_dn vbp sdn vdd pmos_rvt l=60n nfin=4 nf=1000 $ icp_dn, 34 uA at tt; current-setting pair with Npnf
 Rpdn vdd sdn {2.5k*res_scale}
 Npun iunit vbu sun vdd pmos_rvt l=60n nfin=4 nf=500 $ iunit, 20 uA
 Rpun vdd sun {5k*res_scale}
@@ -83,7 +83,7 @@ Rpau vdd sau {50k*res_scale}
 * NMOS REFERENCE AND COPIES
 Nnref nrd vbn snref vss nmos_rvt l=60n nfin=4 nf=250 $ 10 uA; current-setting pair with Nnup
 Rnref snref vss {10k*res_scale}
-Nnup icp_up vbn snup vss nmos_rvt l=60n nfin=4 nf=1000 $ icp_up, 37 uA at tt
+Nnup icp_up vbn snup vss nmos_rvt l=60n nfin=4 nf=1000 $ icp_up, 34 uA at tt
 Rnup snup vss {2.5k*res_scale}
 Nncb vbp_casc vbn sncb vss nmos_rvt l=60n nfin=4 nf=50 $ I_B, 2 uA
 Rncb sncb vss {50k*res_scale}
