@@ -29,9 +29,9 @@ Rb sb vss {13.1k*res_scale} $ sets I_CP, so g near 0.15 at tt
 Ndiv nd enb vdd vdd pmos_lvt l=20n nfin=4 nf=4 $ low on-resistance, 1 mV at 1.75 uA; vhalf falls to vss while en is low
 Rd1 nd vhalf {200k*res_scale}
 Rd2 vhalf vss {200k*res_scale}
-Nref vr vbu sref vdd pmos_rvt l=60n nfin=4 nf=50 $ pass device, 2 uA at 10 nA a fin like every copy
-Rref0 vdd sref {50k*res_scale}
-Rref vr vss {175k*res_scale}
+Nref vr vbu sref vdd pmos_rvt l=60n nfin=4 nf=250 $ pass device, 10 uA; at 2 uA its noise on iunit raised the ff jitter estimate
+Rref0 vdd sref {10k*res_scale}
+Rref vr vss {35k*res_scale}
 
 * ERROR AMPLIFIER
 Na1 oa vr ot vss nmos_lvt l=40n nfin=4 nf=2 $ input pair, 1 uA each
