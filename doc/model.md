@@ -90,10 +90,11 @@ Note the following about these decks:
 
 ## Model bench
 
-The bench measures the blocks with three ngspice processes (3.0 to 3.4 minutes at the three corners), then makes the jitter estimate at N = 16 with the integral path left out, and takes its total as σ. Every source of the estimate is shaped by one of the two transfers, so if adding the integral path at σ moves |H|² by a share ε at most over 100 kHz to 125 MHz, the estimate's variance moves by ε at most. Above ε = 4 % (2 % in rms) the estimate is made again with σ in the transfer, while the logic runs go on the two other processes. The bandwidth and peaking are taken over N = 8 to 16 at σ. Relock covers every step of one in N, up and down (16 runs), and cold start every N (9 runs), each in cocotb around the model. A figure whose module or run fails is not printed, and the bench then exits non-zero. Without a jitter estimate the logic runs still go, with a noiseless sampler, but their figures are not printed either.
+The bench measures the blocks with three ngspice processes, prints the proportional gain a cycle g from `gains()` at every N, and then makes the jitter estimate at N = 16 with the integral path left out. Its total is taken as σ. Every source of the estimate is shaped by one of the two transfers, so if adding the integral path at σ moves |H|² by a share ε at most over 100 kHz to 125 MHz, the estimate's variance moves by ε at most. Above ε = 4 % (2 % in rms) the estimate is made again with σ in the transfer, while the logic runs go on the two other processes. The bandwidth and peaking are taken over N = 8 to 16 at σ. Relock covers every step of one in N, up and down (16 runs), and cold start every N (9 runs), each in cocotb around the model. A figure whose module or run fails is not printed, and the bench then exits non-zero. Without a jitter estimate the logic runs still go, with a noiseless sampler, but their figures are not printed either.
 
 | figure | meaning |
 |---|---|
+| g_min, g_max | least and largest proportional gain a cycle over N, from the measured blocks alone, so they are printed even without a jitter estimate |
 | bandwidth_min_mhz, bandwidth_max_mhz | least and largest -3 dB point of the reference-to-output transfer over N |
 | peaking_db | largest peaking over N |
 | relock_us | slowest relock to under 20 ps after a step of one in N |
