@@ -4,23 +4,22 @@
 * r_out ~ gm1*gm2*ro1*ro2*ro5.
 * The thesis switches M5 off and holds its gate with S1. Here M5 never stops: S3 steers its current into a
 * dump node at the RC node's rest voltage while the side is off, so the regulation loop and the mirror gate
-* see no step, and a short pulse gets I_CP from its first picosecond. With S1 and a hold switch on the M5
-* gate the mirror gate took nanoseconds to return, and 100 ps pulses gave 82 % of I_CP*t at 125 C.
+* see no step, and a short pulse gets I_CP from its first picosecond. With S1, and a switch that joined the
+* M5 drain to its gate while off, the mirror gate took nanoseconds to return, and 100 ps pulses gave about
+* 82 % of I_CP*t at 125 C.
 * Both sides dump into the same node, so it carries only their mismatch in lock.
 
 * MISMATCH AT -40 C
-* Offsets of 15 mV/sqrt(fins) on the four current-setting pairs. g_m/I is from the operating points at ss,
-* tt and ff at -40 C (worst shown). The ideal source resistors cut the effective g_m/I to (g_m/I)/(1+g_m*R),
-* and sigma(dI/I) = (g_m/I)eff*15 mV*sqrt(1/fins1 + 1/fins2), which is (g_m/I)eff*sqrt(2)*15 mV/sqrt(fins)
-* for equal pairs.
+* Offsets of 15 mV/sqrt(fins) on the four current-setting pairs. g_m/I is from the pump bench's operating
+* points at ss, tt and ff at -40 C (worst shown, ss). The ideal source resistors cut the effective g_m/I to
+* (g_m/I)/(1+g_m*R), and sigma(dI/I) = (g_m/I)eff*15 mV*sqrt(1/fins1 + 1/fins2). I_CP follows kT/q, so it
+* is lowest at -40 C, where the resistors degenerate least.
 *   pair                          fins        g_m/I   (g_m/I)eff   sigma(dI/I)
-*   icp_dn copy (bias Npnf/Npdn)  1000/4000   47 /V    8.5 /V       0.45 %
-*   icp_up copy (bias Nnref/Nnup) 1000/4000   49 /V    8.5 /V       0.45 %
-*   DN mirror M2n/M4n             4000/4000   49 /V   15.8 /V       0.53 %
-*   UP mirror M2p/M4p             4000/4000   47 /V   15.5 /V       0.52 %
-*   root sum of squares                                             0.98 %
-* Without the source resistors the same pairs give 2.6 %. All devices together (linear sensitivities, ff at
-* -40 C) give about 1.15 %, the next largest being the M1 copies in the cascode bias (0.3 % each).
+*   icp_dn copy (bias Npnf/Npdn)  1000/4000   48 /V   11.5 /V       0.61 %
+*   icp_up copy (bias Nnref/Nnup) 1000/4000   49 /V   14.2 /V       0.76 %
+*   DN mirror M2n/M4n             4000/4000   49 /V   20.3 /V       0.68 %
+*   UP mirror M2p/M4p             4000/4000   47 /V   19.7 /V       0.66 %
+*   root sum of squares                                             1.36 %
 
 * DN SIDE
 Nm1n icp_dn vbn_casc x2n vss nmos_rvt l=40n nfin=4 nf=250 $ cascode; rvt and 40 nm keep its diode copy in the bias saturated
