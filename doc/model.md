@@ -103,7 +103,17 @@ The bench measures the blocks with three ngspice processes, prints the proportio
 
 ## Results
 
-The figures below come from one run of the model bench at each corner, outside sign-off, with the model built from the schematic and nominal devices (the three corners at once, beside a loop run). They are model figures, and the jitter is an estimate from the ISF and .noise.
+The figures below come from one model bench run at each corner (`signoff sim signoff/phorvel.toml model --corner X`), one corner at a time on a shared machine, with the model built from the schematic and nominal devices. They are model figures, and the jitter is an estimate from the ISF and .noise.
+
+The pump's currents come from a ΔV_GS reference in weak inversion, so I_CP·R_p follows kT/q, while the ring's proportional pair has g_m/I = 1/(n·kT/q). The pump steers M5's current into a dump node while a side is off, so its short-pulse charge follows I_CP·t. Both together hold g within 5 % of its middle at each N over the three corners.
+
+| corner | g at N = 8 | g at N = 16 | bandwidth over N (MHz) | peaking (dB) |
+|---|---|---|---|---|
+| tt, 25 °C | 0.1570 | 0.1446 | 6.26 to 6.85 | 0.026 |
+| ss, 125 °C | 0.1690 | 0.1503 | 6.58 to 7.50 | 0.023 |
+| ff, -40 °C | 0.1526 | 0.1419 | 6.12 to 6.62 | 0.033 |
+
+Over the three corners and N = 8 to 16, g runs from 0.142 to 0.169, which is within ±8.7 % of 0.155. The same bench on the earlier bias and pump gave 0.127 to 0.138 at tt, 0.079 to 0.089 at ss and 0.190 to 0.204 at ff.
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
@@ -112,27 +122,30 @@ The figures below come from one run of the model bench at each corner, outside s
 | LSB as a share of f near 2 GHz and 4 GHz (%) | 0.0469, 0.0445 | 0.0589, 0.0484 | 0.0497, 0.0474 |
 | R_p (kΩ), C_p (fF), τ (ns) | 5.700, 177.9, 1.014 | 6.840, 212.7, 1.455 | 4.560, 143.4, 0.654 |
 | rest voltage (V) | 0.3350 | 0.3183 | 0.3518 |
+| pump charge at 40 and 70 ps, UP and DN (fC) | 1.339, 2.401 and 1.364, 2.421 | 1.547, 2.750 and 1.519, 2.709 | 1.295, 2.334 and 1.343, 2.379 |
 | PFD reset, UP less DN skew (ps) | 42.5, -1.0 | 59.0, -0.7 | 31.5, -1.3 |
 | sampler offset (ps) | -0.002 | -0.003 | 0.000 |
 | divider delay (ps) | 17.1 | 23.0 | 13.0 |
-| net charge a cycle at fb 0 ps late, lock run and tables (fC) | -0.421, -0.150 | -0.387, +0.053 | -0.452, -0.278 |
-| overlap charge Q_ov (fC) | -0.277 | -0.440 | -0.176 |
-| g at N = 16 and N = 8 | 0.127, 0.138 | 0.079, 0.089 | 0.190, 0.204 |
-| sampler input jitter σ (ps) | 22.3 | 32.6 | 15.4 |
+| net charge a cycle at fb 0 ps late, lock run and tables (fC) | -1.027, -0.059 | -0.798, +0.011 | -1.193, -0.103 |
+| overlap charge Q_ov (fC) | -0.970 | -0.814 | -1.089 |
+| sampler input jitter σ (ps) | 21.0 | 23.4 | 18.0 |
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_min_mhz | ≥ 3 | 5.44 | 3.33 | 8.42 |
-| bandwidth_max_mhz | ≤ 10 | 5.95 | 3.77 | 9.13 |
-| peaking_db | ≤ 2 | 0.031 | 0.058 | 0.022 |
-| relock_us | ≤ 2 | 0.308 | 2.208 | 0.232 |
-| cold_start_us | ≤ 10 | 3.45 | 4.32 | 3.09 |
-| jitter_ps | ≤ 5 | 22.3 | 32.6 | 15.4 |
-| bench wall time (min) | | 11.0 | 12.0 | 12.6 |
+| g_min, g_max | | 0.1446, 0.1570 | 0.1503, 0.1690 | 0.1419, 0.1526 |
+| bandwidth_min_mhz | ≥ 3 | 6.26 | 6.58 | 6.12 |
+| bandwidth_max_mhz | ≤ 10 | 6.85 | 7.50 | 6.62 |
+| peaking_db | ≤ 2 | 0.026 | 0.023 | 0.033 |
+| relock_us | ≤ 2 | 0.320 | 0.292 | 0.400 |
+| cold_start_us | ≤ 10 | 3.41 | 3.86 | 3.15 |
+| jitter_ps | ≤ 5 | 21.0 | 23.4 | 18.0 |
+| bench wall time (min) | | 4.3 | 4.3 | 4.5 |
 
 We note the following about these runs:
 
-- The relock from N = 13 to 12 at ss takes 2.21 µs, over its limit. With σ at 33 ps the bang-bang gain is small, and the tracking gear takes the last LSB slowly.
-- The pump gives 0.18 to 0.44 fC a cycle more DN charge in lock than its single-pulse tables say. With K_p near 0.7 f it moves the predicted code by about 0.6 LSB at tt.
-- The jitter is over its limit at every corner, mostly from the bias generator, the band bank and the ring's mirror chain. Because σ is taken from it, the integral path's gain is small and the peaking is far below its limit.
-- The bench takes 11 to 13 minutes a corner here, of which the jitter estimate is about 6.5 and the block measurements 4 to 5.5 (the ring's band and gain points are about 8 of the 11 process-minutes, the pump's tables and lock run 1.6).
+- The ring's K_p/f times the absolute temperature is within 4 % over the corners, and the pump's charge slope at the lock widths is within a few percent of I_CP, so most of the remaining spread is K_p/f falling with f (about 8 % from N = 8 to 16).
+- We set I_CP (R_b = 13.1 kΩ) for g near 0.15 at tt. The slowest corner keeps 6.1 MHz, which leaves room for the ring's K_p/f to move by 10 % either way within 5 to 10 MHz.
+- The lock run gives 0.8 to 1.1 fC a cycle more DN charge than the single-pulse tables, against 0.18 to 0.44 fC with the earlier pump. With K_p near 0.7 f it moves the predicted code by about 2 LSB at tt, and the loop bench's prediction includes it. The tables are driven by ideal complementary levels and the lock run by the PFD, whose complementary outputs are not aligned. The cause is not yet confirmed.
+- Relock at ss now settles in 0.29 µs (2.21 µs before), because the loop's bandwidth there rose from 3.3 to 6.6 MHz and σ fell from 32.6 to 23.4 ps.
+- The jitter is over its limit at every corner, mostly from the bias generator, the band bank and the ring's mirror chain. It moved from 22.3, 32.6 and 15.4 ps to 21.0, 23.4 and 18.0 ps, with the bandwidths above.
+- The bench took 4.3 to 4.5 minutes a corner in these runs, against 11 to 13 minutes in the earlier runs beside a loop run.
