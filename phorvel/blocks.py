@@ -20,7 +20,9 @@ MODULI = (8, 10, 12, 14, 16)  # where K_p and the LSB are measured
 GAIN_CODES = (224, 288)
 GAIN_MID_CODE = 256
 GAIN_CYCLES = 20
-CHARGE_WIDTHS_S = (30e-12, 40e-12, 50e-12, 70e-12, 100e-12, 150e-12, 200e-12, 300e-12, 500e-12)
+# 20 ps, because the PFD's reset at ff is near 30 ps, and below the first width the model's slope runs
+# straight from zero, which cut g at ff by about 7 %
+CHARGE_WIDTHS_S = (20e-12, 30e-12, 40e-12, 50e-12, 70e-12, 100e-12, 150e-12, 200e-12, 300e-12, 500e-12)
 LOCK_OFFSETS_S = (-4e-12, 0.0, 4e-12)  # about the sampler's offset, where the loop settles
 DIVIDER_GHZ = 4.0
 DRIVE_OHMS = 1e3  # the bench's own source resistance, not scaled with the corner

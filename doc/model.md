@@ -74,7 +74,7 @@ The loop bench takes the interpolated code from the core's own transients with t
 | v_rest, R_p, C_p | benches/model_rcnode.sp | three drive levels of 2.5 ns through 1 kΩ, with the ring's proportional input device as load. The settled levels give R_p and the rest voltage, and the exponential after each step gives C_p (wire load and gate included) |
 | band_hz | ring bench deck (phorvel.ring_bench) | every band at codes 0 and 511, vprop held at the measured rest through 5 kΩ |
 | kp_hz_per_v, lsb_hz | ring bench deck | at the band that holds N f_ref nearest its middle (N = 8, 10, 12, 14 and 16), vprop 20 mV above and below rest at code 256 for K_p, and codes 224 and 288 at rest for the LSB |
-| charge_widths_s, charge_up_c, charge_dn_c | pump bench charge table (phorvel.pump_bench.charge_table) | UP alone and DN alone, 30 to 500 ps, into the node's rest voltage |
+| charge_widths_s, charge_up_c, charge_dn_c | pump bench charge table (phorvel.pump_bench.charge_table) | UP alone and DN alone, 20 to 500 ps, into the node's rest voltage |
 | lock_offsets_s, lock_charge_c | pump bench lock charge (phorvel.pump_bench.lock_charge) | the PLL's PFD and sampler driving the bias and pump into the RC node cell through an ammeter, ref and fb through 1 kΩ with 20 ps edges, fb -4, 0 and +4 ps late for three cycles each; the net charge of the last two cycles of each, less the pump's standing current before the PFD is enabled |
 | pfd_reset_s, pfd_skew_s | benches/model_pfd.sp | PFD and sampler with the pump's switch gates as load, ref and fb through 1 kΩ with 20 ps edges, fb at 0, +30, -30 and 0 ps. The UP less DN width against the arrival difference gives the skew, and the shorter width the reset |
 | sampler_offset_s | sampler bench search (phorvel.sampler_bench) | where bb decides evenly, nominal devices unless a seed is given |
