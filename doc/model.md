@@ -105,15 +105,15 @@ The bench measures the blocks with three ngspice processes, prints the proportio
 
 The figures below come from one model bench run at each corner (`signoff sim signoff/phorvel.toml model --corner X`), one corner at a time on a shared machine, with the model built from the schematic and nominal devices. They are model figures, and the jitter is an estimate from the ISF and .noise.
 
-The pump's currents come from a ΔV_GS reference in weak inversion, so I_CP·R_p follows kT/q, while the ring's proportional pair has g_m/I = 1/(n·kT/q). The pump steers M5's current into a dump node while a side is off, so its short-pulse charge follows I_CP·t. Both together hold g within 5 % of its middle at each N over the three corners.
+The pump's currents come from a ΔV_GS reference in weak inversion, so I_CP·R_p follows kT/q, while the ring's proportional pair has g_m/I = 1/(n·kT/q). The pump steers M5's current into a dump node while a side is off, so its short-pulse charge follows I_CP·t. Both together hold g within 4 % of its middle at each N over the three corners.
 
 | corner | g at N = 8 | g at N = 16 | bandwidth over N (MHz) | peaking (dB) |
 |---|---|---|---|---|
-| tt, 25 °C | 0.1570 | 0.1446 | 6.26 to 6.85 | 0.026 |
+| tt, 25 °C | 0.1582 | 0.1457 | 6.31 to 6.91 | 0.025 |
 | ss, 125 °C | 0.1690 | 0.1503 | 6.58 to 7.50 | 0.023 |
-| ff, -40 °C | 0.1526 | 0.1419 | 6.12 to 6.62 | 0.033 |
+| ff, -40 °C | 0.1623 | 0.1510 | 6.55 to 7.08 | 0.030 |
 
-Over the three corners and N = 8 to 16, g runs from 0.142 to 0.169, which is within ±8.7 % of 0.155. The same bench on the earlier bias and pump gave 0.127 to 0.138 at tt, 0.079 to 0.089 at ss and 0.190 to 0.204 at ff.
+Over the three corners and N = 8 to 16, g runs from 0.146 to 0.169, which is within ±7.4 % of 0.157. The same bench on the earlier bias and pump gave 0.127 to 0.138 at tt, 0.079 to 0.089 at ss and 0.190 to 0.204 at ff.
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
@@ -122,30 +122,32 @@ Over the three corners and N = 8 to 16, g runs from 0.142 to 0.169, which is wit
 | LSB as a share of f near 2 GHz and 4 GHz (%) | 0.0469, 0.0445 | 0.0589, 0.0484 | 0.0497, 0.0474 |
 | R_p (kΩ), C_p (fF), τ (ns) | 5.700, 177.9, 1.014 | 6.840, 212.7, 1.455 | 4.560, 143.4, 0.654 |
 | rest voltage (V) | 0.3350 | 0.3183 | 0.3518 |
-| pump charge at 40 and 70 ps, UP and DN (fC) | 1.339, 2.401 and 1.364, 2.421 | 1.547, 2.750 and 1.519, 2.709 | 1.295, 2.334 and 1.343, 2.379 |
-| PFD reset, UP less DN skew (ps) | 42.5, -1.0 | 59.0, -0.7 | 31.5, -1.3 |
+| pump charge at 20, 40 and 70 ps, UP (fC) | 0.580, 1.340, 2.401 | 0.712, 1.548, 2.750 | 0.533, 1.296, 2.334 |
+| pump charge at 20, 40 and 70 ps, DN (fC) | 0.627, 1.363, 2.421 | 0.700, 1.518, 2.709 | 0.614, 1.343, 2.379 |
+| PFD reset, UP less DN skew (ps) | 39.8, -1.9 | 54.6, -3.2 | 29.6, -1.3 |
 | sampler offset (ps) | -0.002 | -0.003 | 0.000 |
 | divider delay (ps) | 17.1 | 23.0 | 13.0 |
-| net charge a cycle at fb 0 ps late, lock run and tables (fC) | -1.027, -0.059 | -0.798, +0.011 | -1.193, -0.103 |
-| overlap charge Q_ov (fC) | -0.970 | -0.814 | -1.089 |
-| sampler input jitter σ (ps) | 21.0 | 23.4 | 18.0 |
+| net charge a cycle at fb 0 ps late, lock run and tables (fC) | -1.027, -0.089 | -0.798, -0.087 | -1.193, -0.100 |
+| overlap charge Q_ov (fC) | -0.940 | -0.716 | -1.093 |
+| sampler input jitter σ (ps) | 20.9 | 23.4 | 17.4 |
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| g_min, g_max | | 0.1446, 0.1570 | 0.1503, 0.1690 | 0.1419, 0.1526 |
-| bandwidth_min_mhz | ≥ 3 | 6.26 | 6.58 | 6.12 |
-| bandwidth_max_mhz | ≤ 10 | 6.85 | 7.50 | 6.62 |
-| peaking_db | ≤ 2 | 0.026 | 0.023 | 0.033 |
-| relock_us | ≤ 2 | 0.320 | 0.292 | 0.400 |
-| cold_start_us | ≤ 10 | 3.41 | 3.86 | 3.15 |
-| jitter_ps | ≤ 5 | 21.0 | 23.4 | 18.0 |
-| bench wall time (min) | | 4.3 | 4.3 | 4.5 |
+| g_min, g_max | | 0.1457, 0.1582 | 0.1503, 0.1690 | 0.1510, 0.1623 |
+| bandwidth_min_mhz | ≥ 3 | 6.31 | 6.58 | 6.55 |
+| bandwidth_max_mhz | ≤ 10 | 6.91 | 7.50 | 7.08 |
+| peaking_db | ≤ 2 | 0.025 | 0.023 | 0.030 |
+| relock_us | ≤ 2 | 0.308 | 0.216 | 0.400 |
+| cold_start_us | ≤ 10 | 3.41 | 3.80 | 3.15 |
+| jitter_ps | ≤ 5 | 20.9 | 23.4 | 17.4 |
+| bench wall time (min) | | 4.2 | 4.0 | 4.3 |
 
 We note the following about these runs:
 
 - The ring's K_p/f times the absolute temperature is within 4 % over the corners, and the pump's charge slope at the lock widths is within a few percent of I_CP, so most of the remaining spread is K_p/f falling with f (about 8 % from N = 8 to 16).
-- We set I_CP (R_b = 13.1 kΩ) for g near 0.15 at tt. The slowest corner keeps 6.1 MHz, which leaves room for the ring's K_p/f to move by 10 % either way within 5 to 10 MHz.
-- The lock run gives 0.8 to 1.1 fC a cycle more DN charge than the single-pulse tables, against 0.18 to 0.44 fC with the earlier pump. With K_p near 0.7 f it moves the predicted code by about 2 LSB at tt, and the loop bench's prediction includes it. The tables are driven by ideal complementary levels and the lock run by the PFD, whose complementary outputs are not aligned. The cause is not yet confirmed.
-- Relock at ss now settles in 0.29 µs (2.21 µs before), because the loop's bandwidth there rose from 3.3 to 6.6 MHz and σ fell from 32.6 to 23.4 ps.
-- The jitter is over its limit at every corner, mostly from the bias generator, the band bank and the ring's mirror chain. It moved from 22.3, 32.6 and 15.4 ps to 21.0, 23.4 and 18.0 ps, with the bandwidths above.
-- The bench took 4.3 to 4.5 minutes a corner in these runs, against 11 to 13 minutes in the earlier runs beside a loop run.
+- We set I_CP (R_b = 13.1 kΩ) for g near 0.15 at tt. The slowest corner keeps 6.3 MHz, which leaves room for the ring's K_p/f to move by 10 % either way within 5 to 10 MHz.
+- The PFD's reset at ff (29.6 ps) lies below the table's old first width of 30 ps, where the model's slope runs straight from zero. That cut g at ff to 0.132 to 0.142 in a run before the 20 ps width was added.
+- The lock run gives 0.7 to 1.1 fC a cycle more DN charge than the single-pulse tables, against 0.18 to 0.44 fC with the earlier pump. With K_p near 0.7 f it moves the predicted code by about 2 LSB at tt, and the loop bench's prediction includes it. The tables are driven by ideal complementary levels and the lock run by the PFD. The cause is not yet confirmed.
+- Relock at ss now settles in 0.22 µs (2.21 µs before), because the loop's bandwidth there rose from 3.3 to 6.6 MHz and σ fell from 32.6 to 23.4 ps.
+- The jitter is over its limit at every corner, mostly from the bias generator, the band bank and the ring's mirror chain. It moved from 22.3, 32.6 and 15.4 ps to 20.9, 23.4 and 17.4 ps, with the bandwidths above.
+- The bench took 4.0 to 4.3 minutes a corner in these runs, against 11 to 13 minutes in the earlier runs beside a loop run.
