@@ -122,6 +122,7 @@ Over the three corners and N = 8 to 16, g runs from 0.146 to 0.169, which is wit
 | LSB as a share of f near 2 GHz and 4 GHz (%) | 0.0469, 0.0445 | 0.0589, 0.0484 | 0.0497, 0.0474 |
 | R_p (kΩ), C_p (fF), τ (ns) | 5.700, 177.9, 1.014 | 6.840, 212.7, 1.455 | 4.560, 143.4, 0.654 |
 | rest voltage (V) | 0.3350 | 0.3183 | 0.3518 |
+| I_CP, from a hand run of the bias and pump 380 to 400 ns after a start from zero (µA) | 34.3 | 38.8 | 33.6 |
 | pump charge at 20, 40 and 70 ps, UP (fC) | 0.580, 1.340, 2.401 | 0.712, 1.548, 2.750 | 0.533, 1.296, 2.334 |
 | pump charge at 20, 40 and 70 ps, DN (fC) | 0.627, 1.363, 2.421 | 0.700, 1.518, 2.709 | 0.614, 1.343, 2.379 |
 | PFD reset, UP less DN skew (ps) | 39.8, -1.9 | 54.6, -3.2 | 29.6, -1.3 |
@@ -144,7 +145,7 @@ Over the three corners and N = 8 to 16, g runs from 0.146 to 0.169, which is wit
 
 We note the following about these runs:
 
-- The ring's K_p/f times the absolute temperature is within 4 % over the corners, and the pump's charge slope at the lock widths is within a few percent of I_CP, so most of the remaining spread is K_p/f falling with f (about 8 % from N = 8 to 16).
+- The ring's K_p/f times the absolute temperature is within 4 % over the corners. The pump's charge slope at the lock widths is within 5 % of I_CP at tt and ss, and 17 % above it at ff, where the PFD's reset of 30 ps puts it on the table's 20 to 30 ps segment. The rest of the spread is K_p/f falling with f (about 8 % from N = 8 to 16).
 - We set I_CP (R_b = 13.1 kΩ) for g near 0.15 at tt. The slowest corner keeps 6.3 MHz, which leaves room for the ring's K_p/f to move by 10 % either way within 5 to 10 MHz.
 - The PFD's reset at ff (29.6 ps) lies below the table's old first width of 30 ps, where the model's slope runs straight from zero. That cut g at ff to 0.132 to 0.142 in a run before the 20 ps width was added.
 - The lock run gives 0.7 to 1.1 fC a cycle more DN charge than the single-pulse tables, against 0.18 to 0.44 fC with the earlier pump. With K_p near 0.7 f it moves the predicted code by about 2 LSB at tt, and the loop bench's prediction includes it. The tables are driven by ideal complementary levels and the lock run by the PFD. The cause is not yet confirmed.
