@@ -85,7 +85,7 @@ Note the following about these decks:
 
 - The ring bench deck feeds iunit from a source at the bias's law rather than from the bias cell (listed as ring-bench-bias in signoff/pending).
 - The divider bench has no mismatch draw. Its delay moves only the static phase, which the integral path removes, so the nominal delay serves every seed.
-- The PFD deck loads the PFD's outputs with copies of the pump's S2 and S3 devices, whose channels are held at the rest voltage. The sampler search still loads them with the earlier pump's S2 and S1 devices, which carry about 40 % of today's gate area.
+- The PFD deck loads the PFD's outputs with copies of the pump's S2 and S3 devices, whose channels are held at the rest voltage. The sampler search still loads them with the earlier pump's S2 and S1 devices, whose gates total 165 fins against 288 today.
 - The PFD deck ramps its supply from zero, because at ff and -40 °C ngspice finds no operating point for the latches with the supply up.
 
 ## Model bench
