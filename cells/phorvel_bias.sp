@@ -60,6 +60,7 @@ Cm2 vbn nrd {250f*cap_scale}
 * START-UP
 Nstp stp enb vdd vdd pmos_lvt l=20n nfin=1 $ switch for the 0.7 uA pull-up
 Rstp stp st {1000k*res_scale}
+Cst st vss {5f*cap_scale} $ slows the fall of st when Nstn turns on; without it a start from zero at ff stopped with 'timestep too small' at a 50 ps step
 Nstn st vt2 vss vss nmos_rvt l=20n nfin=4 $ clears st once the PMOS copies conduct (vbn can rise without current); rvt so hot leakage on vt2 cannot
 Nsten st enb vss vss nmos_lvt l=20n nfin=1 $ clears st while en is low
 Nstart vbp st vss vss nmos_lvt l=20n nfin=4 $ pulls the PMOS gate down while the cell rests at zero current
