@@ -141,7 +141,7 @@ Over the three corners and N = 8 to 16, g runs from 0.146 to 0.169, which is wit
 | relock_us | ≤ 2 | 0.308 | 0.216 | 0.400 |
 | cold_start_us | ≤ 10 | 3.41 | 3.80 | 3.15 |
 | jitter_ps | ≤ 5 | 20.9 | 23.4 | 17.4 |
-| bench wall time (min) | | 4.2 | 4.0 | 4.3 |
+| bench wall time (min) | | 4.3 | 4.5 | 5.4 |
 
 We note the following about these runs:
 
@@ -151,4 +151,4 @@ We note the following about these runs:
 - The lock run gives 0.7 to 1.1 fC a cycle more DN charge than the single-pulse tables, against 0.18 to 0.44 fC with the earlier pump. With K_p near 0.7 f it moves the predicted code by about 2 LSB at tt, and the loop bench's prediction includes it. The tables are driven by ideal complementary levels and the lock run by the PFD. The cause is not yet confirmed.
 - Relock at ss now settles in 0.22 µs (2.21 µs before), because the loop's bandwidth there rose from 3.3 to 6.6 MHz and σ fell from 32.6 to 23.4 ps.
 - The jitter is over its limit at every corner, mostly from the bias generator, the band bank and the ring's mirror chain. It moved from 22.3, 32.6 and 15.4 ps to 20.9, 23.4 and 17.4 ps, with the bandwidths above.
-- The bench took 4.0 to 4.3 minutes a corner in these runs, against 11 to 13 minutes in the earlier runs beside a loop run.
+- The bench took 4.3 to 5.4 minutes a corner in these runs, against 11 to 13 minutes in the earlier runs beside a loop run.
