@@ -74,7 +74,7 @@ The loop bench takes the interpolated code from the core's own transients with t
 | v_rest, R_p, C_p | benches/model_rcnode.sp | three drive levels of 2.5 ns through 1 kΩ, with the ring's proportional input device as load. The settled levels give R_p and the rest voltage, and the exponential after each step gives C_p (wire load and gate included) |
 | band_hz | ring bench deck (phorvel.ring_bench) | every band at codes 0 and 511, vprop held at the measured rest through 5 kΩ |
 | kp_hz_per_v, lsb_hz | ring bench deck | at the band that holds N f_ref nearest its middle (N = 8, 10, 12, 14 and 16), vprop 20 mV above and below rest at code 256 for K_p, and codes 224 and 288 at rest for the LSB |
-| charge_widths_s, charge_up_c, charge_dn_c | pump bench charge table (phorvel.pump_bench.charge_table) | UP alone and DN alone, 30 to 500 ps, into the node's rest voltage |
+| charge_widths_s, charge_up_c, charge_dn_c | pump bench charge table (phorvel.pump_bench.charge_table) | UP alone and DN alone, 20 to 500 ps, into the node's rest voltage |
 | lock_offsets_s, lock_charge_c | pump bench lock charge (phorvel.pump_bench.lock_charge) | the PLL's PFD and sampler driving the bias and pump into the RC node cell through an ammeter, ref and fb through 1 kΩ with 20 ps edges, fb -4, 0 and +4 ps late for three cycles each; the net charge of the last two cycles of each, less the pump's standing current before the PFD is enabled |
 | pfd_reset_s, pfd_skew_s | benches/model_pfd.sp | PFD and sampler with the pump's switch gates as load, ref and fb through 1 kΩ with 20 ps edges, fb at 0, +30, -30 and 0 ps. The UP less DN width against the arrival difference gives the skew, and the shorter width the reset |
 | sampler_offset_s | sampler bench search (phorvel.sampler_bench) | where bb decides evenly, nominal devices unless a seed is given |
@@ -85,15 +85,16 @@ Note the following about these decks:
 
 - The ring bench deck feeds iunit from a source at the bias's law rather than from the bias cell (listed as ring-bench-bias in signoff/pending).
 - The divider bench has no mismatch draw. Its delay moves only the static phase, which the integral path removes, so the nominal delay serves every seed.
-- The PFD deck and the sampler search load the PFD's outputs with copies of the pump's switch devices, whose channels are held at rest voltages.
+- The PFD deck loads the PFD's outputs with copies of the pump's S2 and S3 devices, whose channels are held at the rest voltage. The sampler search still loads them with the earlier pump's S2 and S1 devices, whose gates total 165 fins against 288 today.
 - The PFD deck ramps its supply from zero, because at ff and -40 °C ngspice finds no operating point for the latches with the supply up.
 
 ## Model bench
 
-The bench measures the blocks with three ngspice processes (3.0 to 3.4 minutes at the three corners), then makes the jitter estimate at N = 16 with the integral path left out, and takes its total as σ. Every source of the estimate is shaped by one of the two transfers, so if adding the integral path at σ moves |H|² by a share ε at most over 100 kHz to 125 MHz, the estimate's variance moves by ε at most. Above ε = 4 % (2 % in rms) the estimate is made again with σ in the transfer, while the logic runs go on the two other processes. The bandwidth and peaking are taken over N = 8 to 16 at σ. Relock covers every step of one in N, up and down (16 runs), and cold start every N (9 runs), each in cocotb around the model. A figure whose module or run fails is not printed, and the bench then exits non-zero. Without a jitter estimate the logic runs still go, with a noiseless sampler, but their figures are not printed either.
+The bench measures the blocks with three ngspice processes, prints the proportional gain a cycle g from `gains()` at every N, and then makes the jitter estimate at N = 16 with the integral path left out. Its total is taken as σ. Every source of the estimate is shaped by one of the two transfers, so if adding the integral path at σ moves |H|² by a share ε at most over 100 kHz to 125 MHz, the estimate's variance moves by ε at most. Above ε = 4 % (2 % in rms) the estimate is made again with σ in the transfer, while the logic runs go on the two other processes. The bandwidth and peaking are taken over N = 8 to 16 at σ. Relock covers every step of one in N, up and down (16 runs), and cold start every N (9 runs), each in cocotb around the model. A figure whose module or run fails is not printed, and the bench then exits non-zero. Without a jitter estimate the logic runs still go, with a noiseless sampler, but their figures are not printed either.
 
 | figure | meaning |
 |---|---|
+| g_min, g_max | least and largest proportional gain a cycle over N, from the measured blocks alone, so they are printed even without a jitter estimate |
 | bandwidth_min_mhz, bandwidth_max_mhz | least and largest -3 dB point of the reference-to-output transfer over N |
 | peaking_db | largest peaking over N |
 | relock_us | slowest relock to under 20 ps after a step of one in N |
@@ -102,7 +103,17 @@ The bench measures the blocks with three ngspice processes (3.0 to 3.4 minutes a
 
 ## Results
 
-The figures below come from one run of the model bench at each corner, outside sign-off, with the model built from the schematic and nominal devices (the three corners at once, beside a loop run). They are model figures, and the jitter is an estimate from the ISF and .noise.
+The figures below come from one model bench run at each corner (`signoff sim signoff/phorvel.toml model --corner X`), one corner at a time on a shared machine, with the model built from the schematic and nominal devices. They are model figures, and the jitter is an estimate from the ISF and .noise.
+
+The pump's currents come from a ΔV_GS reference in weak inversion, so I_CP·R_p follows kT/q, while the ring's proportional pair has g_m/I = 1/(n·kT/q). The pump steers M5's current into a dump node while a side is off, so its short-pulse charge follows I_CP·t. Both together hold g within 4 % of its middle at each N over the three corners.
+
+| corner | g at N = 8 | g at N = 16 | bandwidth over N (MHz) | peaking (dB) |
+|---|---|---|---|---|
+| tt, 25 °C | 0.1582 | 0.1457 | 6.31 to 6.91 | 0.025 |
+| ss, 125 °C | 0.1690 | 0.1503 | 6.58 to 7.50 | 0.023 |
+| ff, -40 °C | 0.1623 | 0.1510 | 6.55 to 7.08 | 0.030 |
+
+Over the three corners and N = 8 to 16, g runs from 0.146 to 0.169, which is within ±7.4 % of 0.157. The same bench on the earlier bias and pump gave 0.127 to 0.138 at tt, 0.079 to 0.089 at ss and 0.190 to 0.204 at ff.
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
@@ -111,27 +122,33 @@ The figures below come from one run of the model bench at each corner, outside s
 | LSB as a share of f near 2 GHz and 4 GHz (%) | 0.0469, 0.0445 | 0.0589, 0.0484 | 0.0497, 0.0474 |
 | R_p (kΩ), C_p (fF), τ (ns) | 5.700, 177.9, 1.014 | 6.840, 212.7, 1.455 | 4.560, 143.4, 0.654 |
 | rest voltage (V) | 0.3350 | 0.3183 | 0.3518 |
-| PFD reset, UP less DN skew (ps) | 42.5, -1.0 | 59.0, -0.7 | 31.5, -1.3 |
+| I_CP, from a hand run of the bias and pump 380 to 400 ns after a start from zero (µA) | 34.3 | 38.8 | 33.6 |
+| pump charge at 20, 40 and 70 ps, UP (fC) | 0.580, 1.340, 2.401 | 0.712, 1.548, 2.750 | 0.533, 1.296, 2.334 |
+| pump charge at 20, 40 and 70 ps, DN (fC) | 0.627, 1.363, 2.421 | 0.700, 1.518, 2.709 | 0.614, 1.343, 2.379 |
+| PFD reset, UP less DN skew (ps) | 39.8, -1.9 | 54.6, -3.2 | 29.6, -1.3 |
 | sampler offset (ps) | -0.002 | -0.003 | 0.000 |
 | divider delay (ps) | 17.1 | 23.0 | 13.0 |
-| net charge a cycle at fb 0 ps late, lock run and tables (fC) | -0.421, -0.150 | -0.387, +0.053 | -0.452, -0.278 |
-| overlap charge Q_ov (fC) | -0.277 | -0.440 | -0.176 |
-| g at N = 16 and N = 8 | 0.127, 0.138 | 0.079, 0.089 | 0.190, 0.204 |
-| sampler input jitter σ (ps) | 22.3 | 32.6 | 15.4 |
+| net charge a cycle at fb 0 ps late, lock run and tables (fC) | -1.027, -0.089 | -0.798, -0.087 | -1.193, -0.100 |
+| overlap charge Q_ov (fC) | -0.940 | -0.716 | -1.093 |
+| sampler input jitter σ (ps) | 20.9 | 23.4 | 17.4 |
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_min_mhz | ≥ 3 | 5.44 | 3.33 | 8.42 |
-| bandwidth_max_mhz | ≤ 10 | 5.95 | 3.77 | 9.13 |
-| peaking_db | ≤ 2 | 0.031 | 0.058 | 0.022 |
-| relock_us | ≤ 2 | 0.308 | 2.208 | 0.232 |
-| cold_start_us | ≤ 10 | 3.45 | 4.32 | 3.09 |
-| jitter_ps | ≤ 5 | 22.3 | 32.6 | 15.4 |
-| bench wall time (min) | | 11.0 | 12.0 | 12.6 |
+| g_min, g_max | | 0.1457, 0.1582 | 0.1503, 0.1690 | 0.1510, 0.1623 |
+| bandwidth_min_mhz | ≥ 3 | 6.31 | 6.58 | 6.55 |
+| bandwidth_max_mhz | ≤ 10 | 6.91 | 7.50 | 7.08 |
+| peaking_db | ≤ 2 | 0.025 | 0.023 | 0.030 |
+| relock_us | ≤ 2 | 0.308 | 0.216 | 0.400 |
+| cold_start_us | ≤ 10 | 3.41 | 3.80 | 3.15 |
+| jitter_ps | ≤ 5 | 20.9 | 23.4 | 17.4 |
+| bench wall time (min) | | 4.3 | 4.5 | 5.4 |
 
 We note the following about these runs:
 
-- The relock from N = 13 to 12 at ss takes 2.21 µs, over its limit. With σ at 33 ps the bang-bang gain is small, and the tracking gear takes the last LSB slowly.
-- The pump gives 0.18 to 0.44 fC a cycle more DN charge in lock than its single-pulse tables say. With K_p near 0.7 f it moves the predicted code by about 0.6 LSB at tt.
-- The jitter is over its limit at every corner, mostly from the bias generator, the band bank and the ring's mirror chain. Because σ is taken from it, the integral path's gain is small and the peaking is far below its limit.
-- The bench takes 11 to 13 minutes a corner here, of which the jitter estimate is about 6.5 and the block measurements 4 to 5.5 (the ring's band and gain points are about 8 of the 11 process-minutes, the pump's tables and lock run 1.6).
+- The ring's K_p/f times the absolute temperature is within 4 % over the corners. The pump's charge slope at the lock widths is within 5 % of I_CP at tt and ss, and 17 % above it at ff, where the PFD's reset of 30 ps puts it on the table's 20 to 30 ps segment. The rest of the spread is K_p/f falling with f (about 8 % from N = 8 to 16).
+- We set I_CP (R_b = 13.1 kΩ) for g near 0.15 at tt. The slowest corner keeps 6.3 MHz, which leaves room for the ring's K_p/f to move by 10 % either way within 5 to 10 MHz.
+- The PFD's reset at ff (29.6 ps) lies below the table's old first width of 30 ps, where the model's slope runs straight from zero. That cut g at ff to 0.132 to 0.142 in a run before the 20 ps width was added.
+- The lock run gives 0.7 to 1.1 fC a cycle more DN charge than the single-pulse tables, against 0.18 to 0.44 fC with the earlier pump. With K_p near 0.7 f it moves the predicted code by about 2 LSB at tt, and the loop bench's prediction includes it. The tables are driven by ideal complementary levels and the lock run by the PFD. The cause is not yet confirmed.
+- Relock at ss now settles in 0.22 µs (2.21 µs before), because the loop's bandwidth there rose from 3.3 to 6.6 MHz and σ fell from 32.6 to 23.4 ps.
+- The jitter is over its limit at every corner, mostly from the bias generator, the band bank and the ring's mirror chain. It moved from 22.3, 32.6 and 15.4 ps to 20.9, 23.4 and 17.4 ps, with the bandwidths above.
+- The bench took 4.3 to 5.4 minutes a corner in these runs, against 11 to 13 minutes in the earlier runs beside a loop run.
