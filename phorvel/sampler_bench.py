@@ -35,23 +35,18 @@ BLOCK_LINES = [
     "Xsampler ref fb up dn bb psign vdd vss phorvel_sampler",
 ]
 
-# The pump's switch gates, with their channels at rest voltages
+# The pump's switch gates. S2 and S3 join M5's drain to the output or to the dump node, all near the
+# output's rest voltage, so their channels are held there.
 PUMP_GATES = [
     "Vpump_out pump_out 0 {0.48*vdd}",
-    "Vpump_d5p pump_d5p 0 {vdd-0.1}",
-    "Vpump_d5n pump_d5n 0 0.1",
-    "Vpump_icpu pump_icpu 0 {vdd-0.274}",
-    "Vpump_gmp pump_gmp 0 {vdd-0.231}",
-    "Vpump_icpd pump_icpd 0 0.268",
-    "Vpump_gmn pump_gmn 0 0.243",
-    "Nload_s2np pump_out up pump_d5p vss nmos_lvt l=20n nfin=4 nf=6",
-    "Nload_s1pp pump_icpu up pump_gmp vdd pmos_lvt l=20n nfin=3",
-    "Nload_s2p pump_out upb pump_d5p vdd pmos_lvt l=20n nfin=4 nf=12",
-    "Nload_s1p pump_icpu upb pump_gmp vss nmos_lvt l=20n nfin=6",
-    "Nload_s2n pump_out dn pump_d5n vss nmos_lvt l=20n nfin=4 nf=12",
-    "Nload_s1n pump_icpd dn pump_gmn vdd pmos_lvt l=20n nfin=8",
-    "Nload_s2pn pump_out dnb pump_d5n vdd pmos_lvt l=20n nfin=4 nf=6",
-    "Nload_s1nn pump_icpd dnb pump_gmn vss nmos_lvt l=20n nfin=4",
+    "Nload_s2np pump_out up pump_out vss nmos_lvt l=20n nfin=4 nf=6",
+    "Nload_s3p pump_out up pump_out vdd pmos_lvt l=20n nfin=4 nf=12",
+    "Nload_s2p pump_out upb pump_out vdd pmos_lvt l=20n nfin=4 nf=12",
+    "Nload_s3np pump_out upb pump_out vss nmos_lvt l=20n nfin=4 nf=6",
+    "Nload_s2n pump_out dn pump_out vss nmos_lvt l=20n nfin=4 nf=12",
+    "Nload_s3pn pump_out dn pump_out vdd pmos_lvt l=20n nfin=4 nf=6",
+    "Nload_s2pn pump_out dnb pump_out vdd pmos_lvt l=20n nfin=4 nf=6",
+    "Nload_s3n pump_out dnb pump_out vss nmos_lvt l=20n nfin=4 nf=12",
 ]
 
 

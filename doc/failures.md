@@ -118,3 +118,42 @@ The filtered ring and the bench changes that it needed are not in cells/ and pho
 - **The loop bench's core sweep took 15.5 minutes with the filter.** Each of its five band steps waited 60 ns for the gate lines, and the first point of each sweep waited for a band step as well as for the operating point, so the bench would have passed 60 minutes at tt. Fix: one core run a band, side by side from their own operating points, and no band wait on a sweep's first point; the preset then took about 7 minutes of the 11 before the loop run.
 - **The first loop run with the filter slipped cycles at tt.** The ring ran at 3.65 to 3.84 GHz from the release on, about 6 % low, and the phase wrapped every 13 to 14 cycles. Cause: the run starts from an operating point with the band pins at 0, and the logic writes the preset band about 28 ns in, so the gate lines had about 20 ns with the bypass closed to follow seven bands before the release opened it, and then moved on with the filters' RC. Fix: the run's operating point takes the preset band, and the bench top holds the band pins at the preset until the logic's band write lands.
 - **The filtered ring lost the lock row at tt.** With the band pins held at the preset, the loop counted right, but the code fell about 2 LSB in the 0.5 µs after the step and the run held 36.1 ps (static phase 28.9 ps, model error 44.4 %). The ring alone drifts only 0.5 LSB a microsecond with the bypass open, so the loop itself moves the filtered lines, most likely through the proportional tail and the DAC's reference on gn. Not fixed: cells/ keeps the first-cut ring, and the filter waits for a change that takes those two off the filtered line.
+
+## Default tolerances
+
+- **The loop run stopped where ref and fb rise together.** With ngspice's default abstol and vntol, the loop run at tt (first-cut ring, seed 11) stopped at 430.012 ns with 'timestep too small, cause unrecorded', 12.5 ps into a ref edge with fb 3 ps behind it and 1,414 iterations on the last point. Method gear stopped earlier (19 edges). Fix: `cshunt=1e-17` in the loop deck, 0.01 fF from every node to ground. With it the same deck ran to its end at the default tolerances (hold 13.5 ps) and at the loose ones (14.5 ps); the default tolerances cost 6.5 % more Newton iterations (654,728 against 615,025) and 6 % more time for the same 150,200 accepted points.
+
+## Quiet ring current, second build
+
+The second filtered ring is not in cells/ (doc/jitter.md); the fixes below were made in its runs.
+
+- **The ring's band path was wired to an internal node.** No band current flowed. Fix: node name.
+- **Precharge too slow at ss.** gn took 467 ns and gp 712 ns at band 0, 125 °C, against the 288 ns before band search counts. Fix: the line diodes take 4 and 5 times the band current, gn has 10 pF, gp's capacitor goes to vss, and gp's diode has its own reference diode so that it does not wait for gn. Both lines are now within 1 % by 224 ns.
+- **K_p/f off by up to 27 %.** The copies of the differential proportional stage were first sized for the old ring. Fix: copy ratio 4/9, K_p/f 0.709 /V at tt against 0.712 /V for the first cut.
+- **Numerical drift of the filtered lines.** The ring alone with the bypass open drifted about 1 LSB a microsecond at the default reltol, and about 0.04 LSB a microsecond at reltol 1e-4. The drift deck uses reltol 1e-4. The loop run keeps the default reltol, and its code drift over the hold window is printed by the bench.
+- **Singular matrix at -40 °C.** Starting the ring bench from the ring's operating point failed the log check with every stepping strategy. Fix: every point starts from `.ic`, with the filtered lines set from an operating point of the band path alone.
+- **Reservoir capacitors on the stage supplies.** 30 fF slowed the ring to 0.73 GHz. Dropped.
+- **Precharge case at ss and -40 °C.** It stops with 'timestep too small' on iunit. Not fixed; the case runs at ss and 125 °C.
+- **integral_settles missed with the flat-gain pump.** At tt the loop held 7.9 ps, but the settled code stood 1.22 LSB above the prediction and was still rising at the tracking gear's full slew. Each change alone met the row (0.29 and 0.27 LSB). Not fixed; cells/ keeps the first-cut ring.
+- **DAC's reference filter held the DAC off in the ring bench.** The filter's capacitor goes to vdd, and with `uic` the DAC's supply node started at 0 V, so the capacitor started with the whole line voltage across it and the DAC gave no current (overlap read -8,500 %). Fix: the ring bench starts the DAC's supply at vdd and the line from the band path's operating point. The jitter estimate's ISF deck at ff then found no operating point with the filter. Not in cells/.
+- **Preset sweep with band steps.** A band step inside the loop bench's core sweep left the gate lines tens of ns behind even with the bypass closed, so the sweep read 3.32 to 3.66 GHz within one band's points and the single-code sweep then found 4.195 GHz where 4.0 GHz was expected. Fix: each band is its own transient from its own operating point, and the single-code sweep is centred between the codes for 4.0 GHz and for the shifted target.
+
+## Flat loop gain
+
+- **Pump tuning deck's operating point.** With R_b at 12.0 kOhm, and with a bias variant that used an amplifier, the jitter estimate's tuning deck found its operating point only by source stepping. R_b at 13.1 kOhm passes at all three corners, which is luck rather than margin. Open.
+- **Unit current reference at 2 µA.** It raised the jitter estimate at ff from 15.4 to 22.7 ps. Fix: back at 10 µA.
+- **Half-size steering switch S3.** The short-pulse charge error rose to 12.2 % at tt and -40 °C. Fix: S3 sized as S2.
+- **PFD reset below the charge table's first width at ff.** The reset pulse at ff is 29.6 ps and the table began at 30 ps, so the model's slope ran from zero and g fell to 0.13 at ff. Fix: the table starts at 20 ps.
+- **Start-up with en already high at ff.** 'timestep too small' at 0.6 ns, where the start-up node st fell in one step. Fix: 5 fF on st.
+- **Predicted code outside the single-code sweep.** With the steering pump, the lock run gives 0.7 to 1.1 fC a cycle more DN charge than the single-pulse tables, so the target moved 3.4 MHz, beyond the sweep's four codes either side of 4.0 GHz. Fix: the sweep spans the codes at 4.0 GHz and at the shifted target, with four codes beyond each. The cause of the extra DN charge is not found.
+
+## Unary DAC
+
+A DAC of 44 unary fine cells and 15 coarse cells of 32 LSB, source-switched pmos_sram sources on a filtered reference (500 kOhm, 14 pF, bypass on byp), with the logic's coarse and fine counts, was built and run in its own bench but is not in `cells/`:
+
+- **Reference diode out of saturation hot.** lvt and rvt diodes at 20 nm sat at V_SG near 0.02 V at 125 °C and the LSB came out about three times large. Fix: pmos_sram at 40 nm.
+- **-0.6 LSB at the coarse step.** Fine and coarse cells had different fins a finger and unequal switch drops. Fix: every source of 4-fin fingers, each coarse switch 32 fine switches' fins.
+- **Mismatch not drawn.** The mismatch draw skips an instance written on continuation lines, so the first DAC bench runs had none. Fix: Xdac on one line.
+- **Off cells' source nodes float.** The bench's operating points did not converge at -40 °C and at ss. Fix in the bench: 1 GOhm shunts, tighter gmin and DC sweeps with ramped lines.
+- **Turn-off settling of 336 to 771 ps.** The off cell's source node discharges through the cell itself.
+- **The loop's core operating point does not converge with it.** The core sweep's operating point failed gmin and source stepping, at tt, with the new DAC alone (old ring and bias) and with it beside the new ring and bias, with rshunt from 1e11 to 1e12 Ohm, with more iterations and without the latches' `.ic`. A DAC, band bank and diode load alone converge by gmin stepping with every cell on and only by source stepping with every cell off. The ring bench's uic start also leaves the DAC's filtered line at vdd for about 200 ns. Not fixed, so the binary DAC stays and the DAC's row is not in sign-off.

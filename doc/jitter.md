@@ -325,3 +325,67 @@ filtered gn line, which also holds the proportional tail and the DAC's reference
 the DAC's dither kick it every cycle, and with the bypass open only 2 MOhm returns it. This was not run down.
 The lock row is met with the first-cut ring, so cells/ keeps that ring, and the filtered ring waits for a
 change that takes the tail and the DAC's reference off the filtered line.
+
+### Second filtered ring, built and run
+
+The second filtered ring follows the rule that no gate whose current depends on the loop's state sits on a
+filtered line. It was built and run, and it is not in cells/ either, for the reason at the end of this
+section.
+
+- The band current alone reaches two gate lines through degenerated line diodes carrying 4 and 5 times the
+  band current: gn (stage sinks) behind 1.08 MOhm and 10 pF, and gp (stage sources) behind 270 kOhm and 20 pF
+  to vss, with its own reference diode so that it does not wait for gn. NMOS bypass switches on byp.
+- The DAC's and the proportional currents sum at a fine diode and enter each stage through its own fine sink
+  and source at 40 nm. The stage inverters are 1.2 times the first cut's, and 45 transistors in all.
+- The proportional stage is a differential pair of 64 slvt fins in weak inversion, with a 56-fin tail from a
+  small unfiltered band copy. The rest side is turned round, so the net current is zero at rest. K_p/f at tt
+  is 0.709 /V against 0.712 /V for the first cut.
+- The DAC's copy of the band current is twice the first cut's, and the fine mirror is 5.5, which cut the
+  DAC's, the fine path's and the proportional stage's noise by about a third.
+
+Ring bench runs (schematic, nominal devices) met the ring rows at tt, ss and ff at both temperature ends, the
+least overlap being 31.8 % at ss and -40 °C. The ring drew 0.897 mW at tt and 4 GHz. From power-up at ss and
+125 °C both lines came within 1 % by 224 ns, ahead of the band search at 288 ns. With a static code and the
+bypass opened, the ring alone drifted 0.134 LSB a µs at ss and 125 °C, and by under 0.005 LSB a µs more with
+vprop pulsed every 4 ns, so the lines no longer follow the loop's activity. The drift runs use reltol 1e-4,
+because at the default reltol the same ring drifted about 1 LSB a µs, which is numerical.
+
+Model bench runs with the flat-gain bias and pump (`signoff sim signoff/phorvel.toml model`, one a corner,
+outside sign-off; schematic, nominal devices; an estimate from the ISF and .noise):
+
+| source, ps rms | tt | ss | ff |
+|---|---|---|---|
+| ring stages | 3.73 | 3.68 | 3.61 |
+| ring coarse sources and sinks | 0.64 | 0.76 | 0.53 |
+| ring filter | 0.32 | 0.21 | 0.52 |
+| ring band path | 0.06 | 0.04 | 0.09 |
+| ring fine path | 1.52 | 1.65 | 1.52 |
+| ring proportional stage | 1.77 | 1.88 | 1.62 |
+| bias generator | 1.40 | 1.73 | 1.40 |
+| band bank | 1.09 | 1.24 | 1.21 |
+| DAC | 1.52 | 1.69 | 1.64 |
+| RC node | 0.62 | 0.60 | 0.60 |
+| pump | 0.23 | 0.26 | 0.19 |
+| bang-bang dither | 0.08 | 0.07 | 0.08 |
+| sigma-delta dither | 0.41 | 0.44 | 0.44 |
+| divider, PFD, sampler | 0.09, 0.07, 0.07 | 0.15, 0.10, 0.10 | 0.09, 0.05, 0.04 |
+| total (`jitter_ps`) | 5.10 | 5.34 | 5.02 |
+| g over N, bandwidth over N | 0.145 to 0.162, 6.34 to 7.13 MHz | 0.157 to 0.171, 6.95 to 7.64 MHz | 0.149 to 0.165, 6.51 to 7.27 MHz |
+
+The bias generator and band bank now arrive through the DAC's reference, which is not filtered. With that
+gate line filtered too (500 kOhm and 14 pF to vdd, a PMOS bypass on byp, the binary cells' gates on the
+line; the cells' gate current moves the line by 5.6 to 5.7 µV at tt from code 0 to 511) the same bench at tt
+gave 4.72 ps, with 0.15 ps from the bias generator and 0.10 ps from the band bank. At ff its ISF deck found
+no operating point, and ss was not finished.
+
+In the loop bench at tt with the flat-gain pump (schematic, the loop's mismatch sample, outside sign-off)
+the second filtered ring counted right and held 7.9 ps, with a static phase of 0.79 ps, a spur of
+-41.5 dBc, a model error of 11.6 % and 1.15 mW. The settled code stood 1.22 LSB above the prediction
+(254.40 against 253.18), with the accumulator still rising at the full slew of gear 2^-8 at the end of the
+run (0.28 LSB a µs), so integral_settles missed. The same ring with the first-cut pump met every loop row at
+tt (hold 13.4 ps, residue 0.29 LSB, model error 6.9 %), and the flat-gain pump with the first-cut ring met them
+too (hold 6.8 ps, residue 0.27 LSB, model error 10.3 %). The prediction includes the pump's net charge in
+lock, which with the steering pump is 1.05 fC a cycle, and the residue grows with it, so the shift it gives
+the new ring is the first suspect. It also lies beside the binary DAC's carry at 255 to 256. At ss the same
+pair held 18.0 ps with a static phase of 2.1 ps. Because integral_settles is met in cells/ and a met row may
+not be missed, cells/ keeps the first-cut ring until the residue is understood.
