@@ -375,8 +375,8 @@ outside sign-off; schematic, nominal devices; an estimate from the ISF and .nois
 The bias generator and band bank now arrive through the DAC's reference, which is not filtered. With that
 gate line filtered too (500 kOhm and 14 pF to vdd, a PMOS bypass on byp, the binary cells' gates on the
 line; the cells' gate current moves the line by 5.6 to 5.7 µV at tt from code 0 to 511) the same bench at tt
-gave 4.72 ps, with 0.15 ps from the bias generator and 0.10 ps from the band bank. At ff its ISF deck found
-no operating point, and ss was not finished.
+gave 4.72 ps, with 0.15 ps from the bias generator and 0.10 ps from the band bank, and at ss 4.81 ps. At ff
+its ISF deck found no operating point, so ff has no figure with it.
 
 In the loop bench at tt with the flat-gain pump (schematic, the loop's mismatch sample, outside sign-off)
 the second filtered ring counted right and held 7.9 ps, with a static phase of 0.79 ps, a spur of
@@ -387,5 +387,11 @@ tt (hold 13.4 ps, residue 0.29 LSB, model error 6.9 %), and the flat-gain pump w
 too (hold 6.8 ps, residue 0.27 LSB, model error 10.3 %). The prediction includes the pump's net charge in
 lock, which with the steering pump is 1.05 fC a cycle, and the residue grows with it, so the shift it gives
 the new ring is the first suspect. It also lies beside the binary DAC's carry at 255 to 256. At ss the same
-pair held 18.0 ps with a static phase of 2.1 ps. Because integral_settles is met in cells/ and a met row may
-not be missed, cells/ keeps the first-cut ring until the residue is understood.
+pair held 18.0 ps with a static phase of 2.1 ps.
+
+With the DAC's reference filtered as well, the loop at tt held 5.3 ps with a static phase of 0.80 ps, a model
+error of 6.4 % and a code drift of 0.096 LSB a µs over the hold window, and the code settled in gear 2^-10.
+It settled at 254.96 against a prediction of 252.74, so the residue of 2.22 LSB is in the prediction rather
+than in the integral path: the loop needs about 4 MHz more shift than the pump's net charge gives through the
+ring's K_p. Because integral_settles is met in cells/ and a met row may not be missed, cells/ keeps the
+first-cut ring until the prediction is understood.
