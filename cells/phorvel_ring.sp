@@ -1,36 +1,74 @@
 .subckt phorvel_ring iband idac vprop byp out vdd vss
 
-* BIAS
-Npband iband iband vdd vdd pmos_lvt l=40n nfin=8 nf=3 $ band diode, 1:1 with its copy
-Npbcopy idac iband vdd vdd pmos_lvt l=40n nfin=8 nf=3 $ band current into the sum node
-Nnsum idac idac vss vss nmos_lvt l=40n nfin=8 nf=4 $ sum diode, 1/8 of a stage's sink
-Nnpcopy vbp idac vss vss nmos_lvt l=40n nfin=8 nf=4 $ sum copy for the PMOS side, 1:1
-Npdiode vbp vbp vdd vdd pmos_lvt l=40n nfin=8 nf=6 $ 1/8 of a stage's source
+* BAND PATH
+Npband iband iband pbs vdd pmos_lvt l=20n nfin=7 nf=3 $ takes iband, 21 fins at the stage sources' density
+Rpband vdd pbs {1.6k*res_scale} $ g_m/I near 5 /V, so the lines' noise moves the ring less
+Npncopy nband iband pcs vdd pmos_lvt l=20n nfin=7 nf=6 $ twice iband into the NMOS side, for the precharge
+Rpncopy vdd pcs {800*res_scale} $ degeneration follows the current
+Nnband nband nband nbs vss nmos_lvt l=20n nfin=8 nf=4 $ drives gn, a quarter of a stage's coarse sink
+Rnband nbs vss {800*res_scale} $ as the coarse sinks
+Nnpcopy pgate nband ncs vss nmos_lvt l=20n nfin=8 nf=4 $ 1:1, feeds the PMOS line's own diode
+Rnpcopy ncs vss {800*res_scale} $ as the diode
+Npgate pgate pgate pgs vdd pmos_lvt l=20n nfin=7 nf=6 $ drives gp, a quarter of a stage's coarse source
+Rpgate vdd pgs {800*res_scale} $ as the coarse sources
 
-* PROPORTIONAL TRANSCONDUCTOR
+* LINE FILTERS
+* Only the coarse sources and sinks hang on gn and gp. Their gate current does not follow the loop, so the
+* leakage through the resistors is a static shift.
+Rfn nband gn {270k*res_scale} $ 30 kHz with Cfn
+Cfn gn vss {20p*cap_scale}
+Nbyn gn byp nband vss nmos_slvt l=20n nfin=8 nf=4 $ gn stays near 0.4 V, so an NMOS switch keeps 0.3 V of drive
+Rfp pgate gp {270k*res_scale} $ 30 kHz with Cfp
+Cfp gp vdd {20p*cap_scale} $ to vdd, so the sources' V_SG holds when vdd moves
+Nbyp gp byp pgate vss nmos_slvt l=20n nfin=8 nf=4 $ gp sits near 0.3 V
+
+* FINE PATH
+Nnfine idac idac vss vss nmos_lvt l=40n nfin=8 $ DAC and proportional currents, low impedance
+Nnfcopy pfine idac vss vss nmos_lvt l=40n nfin=8 $ 1:1 to the PMOS side
+Npfine pfine pfine vdd vdd pmos_lvt l=40n nfin=8 $ fine sources' diode
+
+* PROPORTIONAL STAGE
+Nptref tref iband pts vdd pmos_lvt l=20n nfin=2 $ tail follows the band current, unfiltered
+Rptref vdd pts {16.8k*res_scale} $ same drop as the band diode
+Nntref tref tref vss vss nmos_lvt l=40n nfin=8 nf=7 $ 56 fins for the tail's mismatch
+Nntail tail tref vss vss nmos_lvt l=40n nfin=8 nf=7 $ 1:1
 Rref_up vdd vref {24k*res_scale}
 Rref_dn vref vss {22.027k*res_scale}
 Cref vref vss {200f*cap_scale}
-Nntail tail idac vss vss nmos_lvt l=40n nfin=7 $ tail is 7/32 of the sum current, so K_p follows f
-Nnfast prop vprop tail vss nmos_slvt l=40n nfin=8 nf=8 $ weak inversion at every band, so gm/I is flat
+Nnfast prop vprop tail vss nmos_slvt l=40n nfin=8 nf=8 $ weak inversion at every band, so g_m/I is kT/q
 Nnrest dump vref tail vss nmos_slvt l=40n nfin=8 nf=8 $ matches the vprop side
-Npprop prop prop vdd vdd pmos_lvt l=40n nfin=8 $ fast-side diode
-Nppcopy idac prop vdd vdd pmos_lvt l=40n nfin=3 $ sets K_p/f, 3/8 of the fast-side current
-Npdump dump dump vdd vdd pmos_lvt l=40n nfin=8 $ keeps the pair's drains alike
+Npprop prop prop vdd vdd pmos_lvt l=40n nfin=8 nf=18 $ fast-side diode
+Nppcopy idac prop vdd vdd pmos_lvt l=40n nfin=8 nf=7 $ 7/18 of the fast side into the fine diode, sets K_p/f
+Npdump dump dump vdd vdd pmos_lvt l=40n nfin=8 nf=18 $ rest-side diode
+Nprcopy rsum dump vdd vdd pmos_lvt l=40n nfin=8 nf=7 $ as Nppcopy
+Nnrsum rsum rsum vss vss nmos_lvt l=40n nfin=8 nf=7 $ turns the rest side round
+Nnrcopy idac rsum vss vss nmos_lvt l=40n nfin=8 nf=7 $ takes the rest side out of the fine diode, so the tail cancels
 
 * RING
-Nps1 src1 vbp vdd vdd pmos_lvt l=40n nfin=8 nf=48 $ 8x the PMOS-side diode
-Npi1 ring2 ring1 src1 vdd pmos_lvt l=20n nfin=8 nf=70 $ stage load, about 70 GHz per mA of iband
-Nni1 ring2 ring1 snk1 vss nmos_lvt l=20n nfin=8 nf=35 $ stage load, and wide so f stays linear in current
-Nns1 snk1 idac vss vss nmos_lvt l=40n nfin=8 nf=32 $ 8x the sum diode
-Nps2 src2 vbp vdd vdd pmos_lvt l=40n nfin=8 nf=48 $ as stage 1
+Nps1 src1 gp ssp1 vdd pmos_lvt l=20n nfin=8 nf=25 $ coarse source, 4.8x Npgate
+Rps1 vdd ssp1 {167*res_scale}
+Npf1 src1 pfine vdd vdd pmos_lvt l=40n nfin=8 nf=10 $ fine source, 10x Npfine, as the band path
+Npi1 ring2 ring1 src1 vdd pmos_lvt l=20n nfin=8 nf=70 $ stage load, about 70 GHz per mA of band current
+Nni1 ring2 ring1 snk1 vss nmos_lvt l=20n nfin=8 nf=35 $ wide, so f stays linear in current
+Nnf1 snk1 idac vss vss nmos_lvt l=40n nfin=8 nf=10 $ fine sink, 10x Nnfine
+Nns1 snk1 gn sns1 vss nmos_lvt l=20n nfin=8 nf=19 $ coarse sink, 4.8x Nnband
+Rns1 sns1 vss {167*res_scale}
+Nps2 src2 gp ssp2 vdd pmos_lvt l=20n nfin=8 nf=25 $ as stage 1
+Rps2 vdd ssp2 {167*res_scale}
+Npf2 src2 pfine vdd vdd pmos_lvt l=40n nfin=8 nf=10 $ as stage 1
 Npi2 ring3 ring2 src2 vdd pmos_lvt l=20n nfin=8 nf=70 $ as stage 1
 Nni2 ring3 ring2 snk2 vss nmos_lvt l=20n nfin=8 nf=35 $ as stage 1
-Nns2 snk2 idac vss vss nmos_lvt l=40n nfin=8 nf=32 $ as stage 1
-Nps3 src3 vbp vdd vdd pmos_lvt l=40n nfin=8 nf=48 $ as stage 1
+Nnf2 snk2 idac vss vss nmos_lvt l=40n nfin=8 nf=10 $ as stage 1
+Nns2 snk2 gn sns2 vss nmos_lvt l=20n nfin=8 nf=19 $ as stage 1
+Rns2 sns2 vss {167*res_scale}
+Nps3 src3 gp ssp3 vdd pmos_lvt l=20n nfin=8 nf=25 $ as stage 1
+Rps3 vdd ssp3 {167*res_scale}
+Npf3 src3 pfine vdd vdd pmos_lvt l=40n nfin=8 nf=10 $ as stage 1
 Npi3 ring1 ring3 src3 vdd pmos_lvt l=20n nfin=8 nf=70 $ as stage 1
 Nni3 ring1 ring3 snk3 vss nmos_lvt l=20n nfin=8 nf=35 $ as stage 1
-Nns3 snk3 idac vss vss nmos_lvt l=40n nfin=8 nf=32 $ as stage 1
+Nnf3 snk3 idac vss vss nmos_lvt l=40n nfin=8 nf=10 $ as stage 1
+Nns3 snk3 gn sns3 vss nmos_lvt l=20n nfin=8 nf=19 $ as stage 1
+Rns3 sns3 vss {167*res_scale}
 
 * LEVEL RESTORE
 Npr1 mid ring1 vdd vdd pmos_lvt l=20n nfin=4 $ small, keeps ring1's load near the others
@@ -39,17 +77,35 @@ Npr2 out mid vdd vdd pmos_lvt l=20n nfin=8 $ 2 fF at 7 GHz
 Nnr2 out mid vss vss nmos_lvt l=20n nfin=4 $ trip near mid-rail
 
 * WIRE LOADS
-Cw_vbp vbp vss {0.15f*wire_scale}
-Cw_vref vref vss {0.15f*wire_scale}
+Cw_pbs pbs vss {0.15f*wire_scale}
+Cw_pcs pcs vss {0.15f*wire_scale}
+Cw_nband nband vss {0.15f*wire_scale}
+Cw_nbs nbs vss {0.15f*wire_scale}
+Cw_ncs ncs vss {0.15f*wire_scale}
+Cw_pgate pgate vss {0.15f*wire_scale}
+Cw_pgs pgs vss {0.15f*wire_scale}
+Cw_gn gn vss {0.15f*wire_scale}
+Cw_gp gp vss {0.15f*wire_scale}
+Cw_pfine pfine vss {0.15f*wire_scale}
+Cw_tref tref vss {0.15f*wire_scale}
+Cw_pts pts vss {0.15f*wire_scale}
 Cw_tail tail vss {0.15f*wire_scale}
+Cw_vref vref vss {0.15f*wire_scale}
 Cw_prop prop vss {0.15f*wire_scale}
 Cw_dump dump vss {0.15f*wire_scale}
+Cw_rsum rsum vss {0.15f*wire_scale}
 Cw_src1 src1 vss {0.15f*wire_scale}
 Cw_src2 src2 vss {0.15f*wire_scale}
 Cw_src3 src3 vss {0.15f*wire_scale}
+Cw_ssp1 ssp1 vss {0.15f*wire_scale}
+Cw_ssp2 ssp2 vss {0.15f*wire_scale}
+Cw_ssp3 ssp3 vss {0.15f*wire_scale}
 Cw_snk1 snk1 vss {0.15f*wire_scale}
 Cw_snk2 snk2 vss {0.15f*wire_scale}
 Cw_snk3 snk3 vss {0.15f*wire_scale}
+Cw_sns1 sns1 vss {0.15f*wire_scale}
+Cw_sns2 sns2 vss {0.15f*wire_scale}
+Cw_sns3 sns3 vss {0.15f*wire_scale}
 Cw_ring1 ring1 vss {0.15f*wire_scale}
 Cw_ring2 ring2 vss {0.15f*wire_scale}
 Cw_ring3 ring3 vss {0.15f*wire_scale}

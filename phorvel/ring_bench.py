@@ -1,5 +1,7 @@
 import argparse
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -17,80 +19,92 @@ KP_STEP_V = 0.02
 LSB_CODES = (256, 264)
 
 
-# BENCH SOURCES
+# DECK
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "benches" / "ring.sp"
+
 
 def iunit_amps(corner):
     return 20e-6 * (corner.vdd / 0.7) / corner.res_scale
-
-
-def iunit_line(corner):
-    """Replace this line with the bias cell once it is ready."""
-    return f"Iunit 0 iunit {iunit_amps(corner):.6e}"
 
 
 def rest_volts(corner):
     return REST_SHARE * corner.vdd
 
 
-# DECK
+def plan_hz(band, code):
+    return (1.4e9 + band * 0.23e9) * (1 + 0.25 * code / 511)
 
-TOP = [
-    "Xband b0 b1 b2 b3 iunit iband icopy vdd_band 0 phorvel_band",
-    f"Xdac {' '.join(dac.PINS)} icopy idac byp vdd_dac 0 phorvel_dac",
-    "Xring iband idac vprop byp out vdd_ring 0 phorvel_ring",
-]
+
+def _section(lines, title):
+    """Index range of the lines under comment TITLE, up to the next blank line."""
+    try:
+        start = lines.index(title) + 1
+    except ValueError:
+        raise spice.SimulationError(f"{TEMPLATE.name}: no '{title}' section") from None
+    stop = start
+    while stop < len(lines) and lines[stop].strip():
+        stop += 1
+    return start, stop
+
+
+def fill(template, corner, params, seed=None, prefix="", control=()):
+    """A deck from a template in benches/: the corner's header and cells in place of header.spice and
+    cells.spice, .param values set, the DAC's sources and instance from dac.PINS, CONTROL in place of the
+    '* POINTS' line, and with a seed the instances under '* BLOCKS' given their mismatch draw."""
+    text = Path(template).read_text()
+    for name, path in (("header.spice", corner.header), ("cells.spice", corner.netlist)):
+        text, count = re.subn(rf"^\.include {re.escape(name)}$", f".include {path}", text, flags=re.M)
+        if count != 1:
+            raise spice.SimulationError(f"{template}: '.include {name}' found {count} times")
+    for name, value in params.items():
+        text, count = re.subn(rf"^(\.param\b.*?\b{re.escape(name)}=)\S+",
+                              lambda match: match.group(1) + f"{value:.6g}", text, flags=re.M)
+        if count != 1:
+            raise spice.SimulationError(f"{template}: .param {name} found {count} times")
+
+    lines = text.splitlines()
+    start, stop = _section(lines, "* DAC CODE")
+    lines[start:stop] = [f"V{pin} {pin} 0 0" for pin in dac.PINS]
+    start, stop = _section(lines, "* BLOCKS")
+    dac_lines = [index for index in range(start, stop) if lines[index].lower().startswith("xdac ")]
+    if len(dac_lines) != 1:
+        raise spice.SimulationError(f"{template}: {len(dac_lines)} Xdac lines")
+    words = lines[dac_lines[0]].split()
+    lines[dac_lines[0]] = " ".join([words[0], *dac.PINS, *words[-6:]])
+    if seed is not None:
+        definitions, top = spice.Netlist(corner.netlist.read_text()).with_mismatch(lines[start:stop], seed, prefix)
+        lines[start:stop] = top
+        include = lines.index(f".include {corner.netlist}")
+        lines.insert(include + 1, definitions)
+    if control:
+        if lines.count("* POINTS") != 1:
+            raise spice.SimulationError(f"{template}: no single '* POINTS' line")
+        at = lines.index("* POINTS")
+        lines[at:at + 1] = list(control)
+    return "\n".join(lines) + "\n"
 
 
 def bit_levels(value, width, corner):
     return [corner.vdd if (value >> bit) & 1 else 0.0 for bit in range(width)]
 
 
-def plan_hz(band, code):
-    return (1.4e9 + band * 0.23e9) * (1 + 0.25 * code / 511)
-
-
 def deck(corner, points, seed=None, prefix="", cycles=14, steps=50):
     """POINTS is a list of (band, code, vprop); one transient each, every waveform to its own file.
     Each run lasts CYCLES at the slowest expected frequency, with STEPS a cycle at the fastest."""
-    top = list(TOP)
-    definitions = ""
-    if seed is not None:
-        netlist = spice.Netlist(corner.netlist.read_text())
-        definitions, top = netlist.with_mismatch(top, seed, prefix)
-    lines = [
-        "* ring, band bank and DAC: frequency at static band and code",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        definitions,
-        ".options method=trap",
-        f"Vring vdd_ring 0 {corner.vdd}",
-        f"Vband vdd_band 0 {corner.vdd}",
-        f"Vdac vdd_dac 0 {corner.vdd}",
-        iunit_line(corner),
-        f"Vrest rest 0 {rest_volts(corner):.6f}",
-        f"Rrest rest vprop {SOURCE_OHMS:g}",
-    ]
-    lines.append(f"Vbyp byp 0 {corner.vdd}")
-    lines += [f"Vb{bit} b{bit} 0 0" for bit in range(4)]
-    lines += [f"V{pin} {pin} 0 0" for pin in dac.PINS]
-    lines += top
-    # Each run starts from the initial conditions, not from an operating point: the ring's DC point is a
-    # metastable one, and ngspice's gmin stepping towards it can print singular-matrix warnings.
-    lines += [f"Cload out 0 {LOAD_FARADS:g}",
-              f".ic v(xring.ring1)=0 v(xring.vref)={rest_volts(corner):.6f} v(vprop)={rest_volts(corner):.6f}",
-              ".control", "set wr_singlescale"]
+    control = []
     for index, (band, code, vprop) in enumerate(points):
         for bit, level in enumerate(bit_levels(band, 4, corner)):
-            lines.append(f"alter vb{bit} dc = {level}")
+            control.append(f"alter vb{bit} dc = {level}")
         for pin, level in dac.levels(code).items():
-            lines.append(f"alter v{pin} dc = {level * corner.vdd}")
-        lines.append(f"alter vrest dc = {vprop:.6f}")
+            control.append(f"alter v{pin} dc = {level * corner.vdd}")
+        control.append(f"alter vrest dc = {vprop:.6f}")
         stop = SETTLE_NS * 1e-9 + cycles / (SLOWEST * plan_hz(band, code))
         step = 1 / (steps * FASTEST * plan_hz(band, code))
-        lines.append(f"tran {step:.3e} {stop:.4e} 0 {step:.3e} uic")
-        lines.append(f"wrdata point{index}.txt v(out) i(vring)")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+        control.append(f"tran {step:.3e} {stop:.4e} 0 {step:.3e}")
+        control.append(f"wrdata point{index}.txt v(out) i(vring)")
+    return fill(TEMPLATE, corner, {"rest": rest_volts(corner)}, seed, prefix, control)
 
 
 # MEASUREMENT
