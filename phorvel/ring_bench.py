@@ -18,6 +18,22 @@ TARGET_GHZ = 4.0
 KP_STEP_V = 0.02
 LSB_CODES = (256, 264)
 
+# Precharge from power-up at ss: the sequencer's 64-cycle settle, then the band search's own 8-cycle settle
+# before it counts, all from bias_en
+REF_NS = 4.0
+PRECHARGE_DEADLINE_NS = (64 + 8) * REF_NS
+BIAS_START_NS = 100.0  # the bias generator is up within 95 ns of bias_en at ss
+PRECHARGE_SHARE = 0.01
+PRECHARGE_BAND = 0  # the sequencer's band from reset
+PRECHARGE_CODE = 256
+LINES = ("gn", "gp")
+
+# Drift after the bypass opens (a hand run)
+DRIFT_OPEN_NS = 20.0
+DRIFT_SPAN_NS = 1000.0
+DRIFT_WINDOW_NS = 8.0  # two reference cycles, so a pulse pair falls in each window
+DRIFT_PULSE_V = 0.03
+
 
 # DECK
 
@@ -124,18 +140,131 @@ def frequency_and_power(path, corner):
     return (len(edges) - 1) / span, -charge / span * corner.vdd
 
 
+def settle_time(time, wave, share=PRECHARGE_SHARE, tail=100e-9):
+    """Time after which WAVE stays within SHARE of its final value. The final value is the last sample, and
+    WAVE must have moved less than a tenth of that band over the last TAIL seconds, else the run was too short."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 3 or not np.all(np.isfinite(wave)):
+        raise ValueError("a settling record needs matching, finite time and value arrays")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must rise")
+    if time[-1] - time[0] <= tail:
+        raise ValueError(f"record of {(time[-1] - time[0]) * 1e9:.1f} ns is not longer than its {tail * 1e9:g} ns tail")
+    final = wave[-1]
+    band = share * abs(final)
+    late = time >= time[-1] - tail
+    if np.ptp(wave[late]) > band / 10:
+        raise ValueError(f"not settled: moves {np.ptp(wave[late]):.3g} over the last {tail * 1e9:g} ns")
+    outside = np.nonzero(np.abs(wave - final) > band)[0]
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    # the crossing back into the band, between the last sample outside and the next
+    before, after = abs(wave[last] - final), abs(wave[last + 1] - final)
+    share_of_step = (before - band) / (before - after) if before != after else 0.0
+    return float(time[last] + share_of_step * (time[last + 1] - time[last]))
+
+
+def rising_edges(time, wave, level):
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    rising = np.nonzero((wave[:-1] < level) & (wave[1:] >= level))[0]
+    return time[rising] + (level - wave[rising]) * (time[rising + 1] - time[rising]) / (wave[rising + 1] - wave[rising])
+
+
+def drift_lsb_per_us(edges, start, span, window, lsb_hz):
+    """Slope of the ring's frequency over (START, START + SPAN), in LSB a microsecond, from the mean frequency
+    in each WINDOW of the rising EDGES."""
+    edges = np.asarray(edges, dtype=float)
+    if lsb_hz <= 0:
+        raise ValueError("the LSB must be positive")
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must rise")
+    if edges[0] > start or edges[-1] < start + span:
+        raise ValueError("the edges do not cover the drift span")
+    count = int(round(span / window))
+    if count < 3:
+        raise ValueError("at least three windows are needed for a slope")
+    centres, frequencies = [], []
+    for index in range(count):
+        low, high = start + index * window, start + (index + 1) * window
+        inside = edges[(edges >= low) & (edges < high)]
+        if inside.size < 3:
+            raise ValueError(f"{inside.size} edges in the window at {low * 1e9:.1f} ns")
+        centres.append((inside[0] + inside[-1]) / 2)
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    slope = np.polyfit(np.array(centres), np.array(frequencies), 1)[0]
+    return float(slope * 1e-6 / lsb_hz)
+
+
 def measure(corner, points, name, seed, prefix, **run):
     spice.run(deck(corner, points, seed, prefix, **run), corner.folder, name)
     return [frequency_and_power(corner.folder / f"point{index}.txt", corner) for index in range(len(points))]
+
+
+def precharge(corner):
+    """Time from bias_en at which each filtered line comes within 1 % of its final value, in seconds."""
+    folder = corner.folder / "precharge"
+    folder.mkdir(parents=True, exist_ok=True)
+    init = Path(corner.folder) / ".spiceinit"
+    if init.exists():
+        (folder / ".spiceinit").write_text(init.read_text())
+    control = [f"alter vb{bit} dc = {level}" for bit, level in enumerate(bit_levels(PRECHARGE_BAND, 4, corner))]
+    control += [f"alter v{pin} dc = {level * corner.vdd}" for pin, level in dac.levels(PRECHARGE_CODE).items()]
+    text = fill(TEMPLATE.parent / "ring_precharge.sp", corner,
+                {"rest": rest_volts(corner), "bias_start": BIAS_START_NS * 1e-9}, control=control)
+    spice.run(text, folder, "precharge")
+    return precharge_times(folder / "precharge.txt")
+
+
+def precharge_times(path):
+    """Settling time of each line in a wrdata file of (time, gn, time, gp) rows."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(LINES):
+        raise ValueError(f"{Path(path).name}: {data.shape[1]} columns, {2 * len(LINES)} expected")
+    return {line: settle_time(data[:, 2 * index], data[:, 2 * index + 1]) for index, line in enumerate(LINES)}
+
+
+def drift(corner, band, code, pulse, lsb_hz):
+    """Drift of the ring in LSB a microsecond over the span after the bypass opens."""
+    folder = corner.folder / f"drift_{band}_{code}_{'pulsed' if pulse else 'rest'}"
+    folder.mkdir(parents=True, exist_ok=True)
+    init = Path(corner.folder) / ".spiceinit"
+    if init.exists():
+        (folder / ".spiceinit").write_text(init.read_text())
+    control = [f"alter vb{bit} dc = {level}" for bit, level in enumerate(bit_levels(band, 4, corner))]
+    control += [f"alter v{pin} dc = {level * corner.vdd}" for pin, level in dac.levels(code).items()]
+    text = fill(TEMPLATE.parent / "ring_drift.sp", corner,
+                {"rest": rest_volts(corner), "pulse": pulse, "open": DRIFT_OPEN_NS * 1e-9}, control=control)
+    spice.run(text, folder, "drift")
+    data = np.loadtxt(folder / "drift.txt")
+    edges = rising_edges(data[:, 0], data[:, 1], corner.vdd / 2)
+    start = (DRIFT_OPEN_NS + 40.0) * 1e-9  # past the pulses' start at 50 ns
+    return drift_lsb_per_us(edges, start, (DRIFT_SPAN_NS - 40.0) * 1e-9, DRIFT_WINDOW_NS * 1e-9, lsb_hz)
+
+
+def bypass_offset(corner, band, code):
+    """Frequency with the bypass open less that with it closed, each from its own operating point, in Hz."""
+    points = [(band, code, rest_volts(corner))] * 2
+    text = deck(corner, points, cycles=40, steps=50)
+    # the second point opens the bypass before its operating point
+    text = text.replace("tran", "alter vbyp dc = 0\ntran", 2).replace("alter vbyp dc = 0\ntran", "tran", 1)
+    spice.run(text, corner.folder, "bypass_offset")
+    closed, opened = (frequency_and_power(corner.folder / f"point{index}.txt", corner)[0] for index in range(2))
+    return opened - closed
 
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m phorvel.ring_bench")
     parser.add_argument("--seed", type=int, help="draw mismatch with this seed (nominal devices without it)")
     parser.add_argument("--prefix", default="", help="hierarchical path above Xband, Xdac and Xring for the draw")
+    parser.add_argument("--drift", nargs=2, type=int, metavar=("BAND", "CODE"),
+                        help="only the drift after the bypass opens and the bypass offset, at BAND and CODE")
     args = parser.parse_args()
     corner = spice.corner_from_env()
     rest = rest_volts(corner)
+    if args.drift:
+        report_drift(corner, *args.drift)
+        return
 
     # Every band at both code ends
     points = [(band, code, rest) for band in range(16) for code in (0, 511)]
@@ -177,6 +306,38 @@ def main():
     print(f"ring_power_mw = {power * 1e3:.4f}")
     if not (np.all(np.diff(low) > 0) and np.all(np.diff(high) > 0)):
         print("bands are not monotonic", file=sys.stderr)
+
+    # Precharge from power-up
+    if corner.name == "ss":
+        try:
+            times = precharge(corner)
+        except (spice.SimulationError, ValueError) as error:
+            raise SystemExit(f"precharge: {error}")
+        print(f"precharge from bias_en, iunit on at {BIAS_START_NS:g} ns, band {PRECHARGE_BAND}, "
+              f"band search counts at {PRECHARGE_DEADLINE_NS:g} ns")
+        for line, moment in times.items():
+            print(f"precharge_{line}_ns = {moment * 1e9:.1f}")
+        late = [line for line, moment in times.items() if moment * 1e9 > PRECHARGE_DEADLINE_NS]
+        if late:
+            print("lines not within 1 % when the band search counts: " + ", ".join(late), file=sys.stderr)
+
+
+def report_drift(corner, band, code):
+    try:
+        (f_mid, _), (f_lsb, _) = measure(corner, [(band, LSB_CODES[0], rest_volts(corner)),
+                                                   (band, LSB_CODES[1], rest_volts(corner))],
+                                         "drift_lsb", None, "", cycles=20, steps=100)
+        lsb_hz = (f_lsb - f_mid) / (LSB_CODES[1] - LSB_CODES[0])
+        offset = bypass_offset(corner, band, code)
+        rest = drift(corner, band, code, 0.0, lsb_hz)
+        pulsed = drift(corner, band, code, DRIFT_PULSE_V, lsb_hz)
+    except (spice.SimulationError, ValueError) as error:
+        raise SystemExit(f"drift: {error}")
+    print(f"corner {corner.name}, {corner.vdd:.3f} V, {corner.temp:g} C, band {band}, code {code}, "
+          f"LSB {lsb_hz / 1e6:.4f} MHz")
+    print(f"bypass_offset_lsb = {offset / lsb_hz:.3f}")
+    print(f"drift_rest_lsb_per_us = {rest:.4f}")
+    print(f"drift_pulsed_lsb_per_us = {pulsed:.4f}")
 
 
 if __name__ == "__main__":
