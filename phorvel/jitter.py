@@ -499,8 +499,8 @@ def frequency_run(setup, points, name):
         lines += pwl_pin(pin, _steps(schedule, lambda point: dac.levels(point[1])[pin]), corner.vdd)
     extra = " ".join(f"{moment * 1e9:.4f}n {level:.4e}" for moment, level in _steps(schedule, lambda point: point[2]))
     lines.append(f"Isum 0 idac PWL({extra})")
-    start = ring_lines(setup, points[0][0], points[0][1])
-    lines += initial_conditions({**setup.bias, **start, **ring_start(corner.vdd, setup.bias)})
+    settled = ring_lines(setup, points[0][0], points[0][1])
+    lines += initial_conditions({**setup.bias, **settled, **ring_start(corner.vdd, setup.bias)})
     step = 1.0 / (TUNE_STEPS * 1.5 * F_TARGET)
     stop = schedule[-1][4]
     lines += [spice.TRANSIENT_OPTIONS, ".control", "save v(ring_out)",
@@ -592,8 +592,8 @@ def isf_run(setup, tuning):
     lines.append("Cstub clk_out 0 {25f*wire_scale}")
     for node in RING_NODES:
         lines.append(f"Ik_{node} 0 {node} PWL({kick_pwl([moment for one, moment in kicks if one == node])})")
-    start = ring_lines(setup, tuning.band, tuning.code)
-    lines += initial_conditions({**setup.bias, **start, **ring_start(corner.vdd, setup.bias)})
+    settled = ring_lines(setup, tuning.band, tuning.code)
+    lines += initial_conditions({**setup.bias, **settled, **ring_start(corner.vdd, setup.bias)})
     step = period / ISF_STEPS
     saves = " ".join(f"v({node})" for node in PROBE_PORTS)
     lines += [spice.TRANSIENT_OPTIONS, ".control", f"save v(ring_out) i(vs_ring) {saves}",
