@@ -1,26 +1,32 @@
 .subckt phorvel_ring iband idac vprop byp out vdd vss
 
 * BAND PATH
-Npband iband iband pbs vdd pmos_lvt l=20n nfin=7 nf=3 $ takes iband, 21 fins at the stage sources' density
-Rpband vdd pbs {1.6k*res_scale} $ g_m/I near 5 /V, so the lines' noise moves the ring less
-Npncopy nband iband pcs vdd pmos_lvt l=20n nfin=7 nf=6 $ twice iband into the NMOS side, for the precharge
-Rpncopy vdd pcs {800*res_scale} $ degeneration follows the current
-Nnband nband nband nbs vss nmos_lvt l=20n nfin=8 nf=4 $ drives gn, a quarter of a stage's coarse sink
-Rnband nbs vss {800*res_scale} $ as the coarse sinks
-Nnpcopy pgate nband ncs vss nmos_lvt l=20n nfin=8 nf=4 $ 1:1, feeds the PMOS line's own diode
-Rnpcopy ncs vss {800*res_scale} $ as the diode
-Npgate pgate pgate pgs vdd pmos_lvt l=20n nfin=7 nf=6 $ drives gp, a quarter of a stage's coarse source
-Rpgate vdd pgs {800*res_scale} $ as the coarse sources
+* Each degeneration resistor is 25.4 kOhm (NMOS) or 33.5 kOhm (PMOS) over its device's fin count, so every
+* copy matches its diode's density and drop.
+Npband iband iband pbs vdd pmos_lvt l=20n nfin=7 nf=3 $ takes iband
+Rpband vdd pbs {1.6k*res_scale} $ g_m/I near 5 /V at the top band
+Npncopy nband iband pcs vdd pmos_lvt l=20n nfin=7 nf=12 $ 4x iband into gn's diode, so 10 pF precharges in time
+Rpncopy vdd pcs {400*res_scale}
+Nnband nband nband nbs vss nmos_lvt l=20n nfin=8 nf=8 $ drives gn
+Rnband nbs vss {397*res_scale}
+Npnref nref iband prs vdd pmos_lvt l=20n nfin=7 nf=3 $ 1:1 into a diode off the lines, so gp need not wait for gn
+Rpnref vdd prs {1.6k*res_scale}
+Nnref nref nref nrs vss nmos_lvt l=20n nfin=8 nf=2 $ small and fast
+Rnref nrs vss {1.59k*res_scale}
+Nnpcopy pgate nref ncs vss nmos_lvt l=20n nfin=8 nf=10 $ 5x iband into gp's diode
+Rnpcopy ncs vss {318*res_scale}
+Npgate pgate pgate pgs vdd pmos_lvt l=20n nfin=8 nf=13 $ drives gp
+Rpgate vdd pgs {321*res_scale}
 
 * LINE FILTERS
 * Only the coarse sources and sinks hang on gn and gp. Their gate current does not follow the loop, so the
 * leakage through the resistors is a static shift.
-Rfn nband gn {270k*res_scale} $ 30 kHz with Cfn
-Cfn gn vss {20p*cap_scale}
-Nbyn gn byp nband vss nmos_slvt l=20n nfin=8 nf=4 $ gn stays near 0.4 V, so an NMOS switch keeps 0.3 V of drive
-Rfp pgate gp {270k*res_scale} $ 30 kHz with Cfp
-Cfp gp vdd {20p*cap_scale} $ to vdd, so the sources' V_SG holds when vdd moves
-Nbyp gp byp pgate vss nmos_slvt l=20n nfin=8 nf=4 $ gp sits near 0.3 V
+Rfn nband gn {1.08meg*res_scale} $ 15 kHz; gn's gates leak little, so C is small and R large
+Cfn gn vss {10p*cap_scale}
+Nbyn gn byp nband vss nmos_slvt l=20n nfin=8 nf=4 $ gn stays under 0.4 V, so an NMOS switch keeps 0.3 V of drive
+Rfp pgate gp {270k*res_scale} $ 30 kHz; the PMOS gates leak about 0.4 nA at 125 C, so R is small and C large
+Cfp gp vss {20p*cap_scale} $ to vss, so gp starts low at power-up and Npgate pulls it up at full strength
+Nbyp gp byp pgate vss nmos_slvt l=20n nfin=8 nf=4 $ gp sits near 0.4 V
 
 * FINE PATH
 Nnfine idac idac vss vss nmos_lvt l=40n nfin=8 $ DAC and proportional currents, low impedance
@@ -29,7 +35,7 @@ Npfine pfine pfine vdd vdd pmos_lvt l=40n nfin=8 $ fine sources' diode
 
 * PROPORTIONAL STAGE
 Nptref tref iband pts vdd pmos_lvt l=20n nfin=2 $ tail follows the band current, unfiltered
-Rptref vdd pts {16.8k*res_scale} $ same drop as the band diode
+Rptref vdd pts {16.8k*res_scale}
 Nntref tref tref vss vss nmos_lvt l=40n nfin=8 nf=7 $ 56 fins for the tail's mismatch
 Nntail tail tref vss vss nmos_lvt l=40n nfin=8 nf=7 $ 1:1
 Rref_up vdd vref {24k*res_scale}
@@ -45,13 +51,13 @@ Nnrsum rsum rsum vss vss nmos_lvt l=40n nfin=8 nf=7 $ turns the rest side round
 Nnrcopy idac rsum vss vss nmos_lvt l=40n nfin=8 nf=7 $ takes the rest side out of the fine diode, so the tail cancels
 
 * RING
-Nps1 src1 gp ssp1 vdd pmos_lvt l=20n nfin=8 nf=25 $ coarse source, 4.8x Npgate
+Nps1 src1 gp ssp1 vdd pmos_lvt l=20n nfin=8 nf=25 $ coarse source, 9.6x iband
 Rps1 vdd ssp1 {167*res_scale}
 Npf1 src1 pfine vdd vdd pmos_lvt l=40n nfin=8 nf=10 $ fine source, 10x Npfine, as the band path
 Npi1 ring2 ring1 src1 vdd pmos_lvt l=20n nfin=8 nf=70 $ stage load, about 70 GHz per mA of band current
 Nni1 ring2 ring1 snk1 vss nmos_lvt l=20n nfin=8 nf=35 $ wide, so f stays linear in current
 Nnf1 snk1 idac vss vss nmos_lvt l=40n nfin=8 nf=10 $ fine sink, 10x Nnfine
-Nns1 snk1 gn sns1 vss nmos_lvt l=20n nfin=8 nf=19 $ coarse sink, 4.8x Nnband
+Nns1 snk1 gn sns1 vss nmos_lvt l=20n nfin=8 nf=19 $ coarse sink, 9.5x iband
 Rns1 sns1 vss {167*res_scale}
 Nps2 src2 gp ssp2 vdd pmos_lvt l=20n nfin=8 nf=25 $ as stage 1
 Rps2 vdd ssp2 {167*res_scale}
@@ -83,6 +89,9 @@ Cw_nband nband vss {0.15f*wire_scale}
 Cw_nbs nbs vss {0.15f*wire_scale}
 Cw_ncs ncs vss {0.15f*wire_scale}
 Cw_pgate pgate vss {0.15f*wire_scale}
+Cw_nref nref vss {0.15f*wire_scale}
+Cw_nrs nrs vss {0.15f*wire_scale}
+Cw_prs prs vss {0.15f*wire_scale}
 Cw_pgs pgs vss {0.15f*wire_scale}
 Cw_gn gn vss {0.15f*wire_scale}
 Cw_gp gp vss {0.15f*wire_scale}

@@ -60,8 +60,8 @@ BIAS_PARTS = ("xbias.", "xpump.", "xrc.")
 BIAS_NETS = ("icp_up", "icp_dn", "iaux_up", "iaux_dn", "iunit", "vbn_casc", "vbp_casc", "vprop")
 
 # Source groups of the ring's supply of current, by device path
-RING_BAND_PATH = ("npband", "rpband", "npncopy", "rpncopy", "nnband", "rnband", "nnpcopy", "rnpcopy", "npgate",
-                  "rpgate")
+RING_BAND_PATH = ("npband", "rpband", "npncopy", "rpncopy", "nnband", "rnband", "npnref", "rpnref", "nnref", "rnref",
+                  "nnpcopy", "rnpcopy", "npgate", "rpgate")
 RING_FILTER = ("rfn", "rfp", "nbyn", "nbyp")
 RING_STAGE_SUPPLY = ("nps1", "nps2", "nps3", "rps1", "rps2", "rps3", "nns1", "nns2", "nns3", "rns1", "rns2", "rns3")
 RING_FINE = ("nnfine", "nnfcopy", "npfine", "npf1", "npf2", "npf3", "nnf1", "nnf2", "nnf3")

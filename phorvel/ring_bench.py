@@ -217,11 +217,11 @@ def precharge(corner):
 
 
 def precharge_times(path):
-    """Settling time of each line in a wrdata file of (time, gn, time, gp) rows."""
+    """Settling time of each line in a wrdata file of (time, gn, gp) rows."""
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(LINES):
-        raise ValueError(f"{Path(path).name}: {data.shape[1]} columns, {2 * len(LINES)} expected")
-    return {line: settle_time(data[:, 2 * index], data[:, 2 * index + 1]) for index, line in enumerate(LINES)}
+    if data.shape[1] != 1 + len(LINES):
+        raise ValueError(f"{Path(path).name}: {data.shape[1]} columns, {1 + len(LINES)} expected")
+    return {line: settle_time(data[:, 0], data[:, 1 + index]) for index, line in enumerate(LINES)}
 
 
 def drift(corner, band, code, pulse, lsb_hz):
