@@ -1,7 +1,9 @@
 * phorvel ring, band bank and DAC: drift of the ring after the bypass opens
 .include header.spice
 .include cells.spice
-.options method=trap klu
+* reltol is ten times tighter than the default: at the default the lines' large gate charge currents leave a
+* KCL error that moved gn by about 90 uV a microsecond at tt, most of the drift this deck measures.
+.options method=trap klu reltol=1e-4
 .param rest=0.335 pulse=0 open=20n
 
 * SUPPLIES
