@@ -1,7 +1,9 @@
 * phorvel ring, band bank and DAC: frequency and power at static band, code and vprop
 .include header.spice
 .include cells.spice
-.options method=trap klu
+* Each operating point goes straight to source stepping: at ss and -40 C the direct Newton step from the
+* last point's state hit singular matrices.
+.options method=trap klu noopiter gminsteps=0
 .param rest=0.335
 
 * SUPPLIES

@@ -3,7 +3,7 @@
 .include cells.spice
 * reltol is ten times tighter than the default: at the default the lines' large gate charge currents leave a
 * KCL error that moved gn by about 90 uV a microsecond at tt, most of the drift this deck measures.
-.options method=trap klu reltol=1e-4
+.options method=trap klu reltol=1e-4 noopiter gminsteps=0
 .param rest=0.335 pulse=0 open=20n
 
 * SUPPLIES

@@ -18,12 +18,15 @@ measures the block parameters first with `phorvel.blocks.measure`, as the model 
 
 The core runs as in the PLL: bias generator, pump and RC node, band bank, DAC, ring and buffer, under
 their PLL instance names, with the PFD, sampler and divider left out and the pump's switch inputs held off
-through 1 kOhm. Every run starts from the bias node voltages of one 150 ns start-up.
+through 1 kOhm. Every run starts from the bias node voltages of one 150 ns start-up. The ring's own nodes
+start from an operating point of the core at the run's band and code, found with the ring's stage nodes
+held, because the filtered gate lines take microseconds to settle from zero. The bypass is open (`byp`
+low) in every run, as in lock.
 
 Tuning. The band is the one whose middle code is nearest 4.0 GHz in the corner's band table. One short
 transient at that band (50 steps a cycle) measures the ring at codes 128, 384 and 256, and at code 256 with
-2 uA added to the ring's sum node (`idac`). The code is interpolated to 4.0 GHz, and the last point gives
-the sensitivity of frequency to the sum node's current, df/dI.
+2 uA added to the ring's fine diode (`idac`). The code is interpolated to 4.0 GHz, and the last point gives
+the sensitivity of frequency to the fine diode's current, df/dI.
 
 ISF. One transient at 200 steps a cycle puts 20 charge kicks of 0.5 fC (4 ps triangles) on each of the
 three ring nodes, 60 in all, four cycles apart. Each node's kicks step across the cycle by the golden
@@ -46,11 +49,19 @@ summed over the three nodes, with h the ISF at the same phase. White noise there
 ISF's rms and flicker through its mean, each weighted by the noise at that phase.
 
 Supply of current. With the stage sources and sinks held at their mean voltages over the cycle, one
-`.noise` gives the noise of the sum of the six stage currents, referred to the sum node by the gain that the
-same analysis measures from a test current there. Each device's share times (df/dI)^2 is frequency noise
-at the ring, grouped by block: bias generator, band bank, DAC, the ring's mirror chain (band diode and copy,
-sum diode, PMOS-side copy and diode), the stage sources and sinks, and the proportional stage. The RC node's
-resistors reach the ring through the proportional stage in the same analysis.
+`.noise` gives the noise of the sum of the six stage currents, referred to the fine diode by the gain that
+the same analysis measures from a test current there at 1 kHz. Each device's share times (df/dI)^2 is
+frequency noise at the ring. The filters on the gate lines are in this analysis, so every source upstream
+of them comes out with their roll-off. The ring's devices are grouped as:
+
+- band path: the band diode, the line diodes and the copies between them,
+- filter: the line resistors and the bypass switches,
+- coarse sources and sinks, with their degeneration resistors,
+- fine path: the fine diodes, their copy and the stages' fine sources and sinks,
+- proportional stage: tail and its reference, the pair, the rest divider and the mirrors to the fine diode.
+
+The bias generator, band bank, DAC, RC node and pump are each one group. The RC node's resistors reach the
+ring through the proportional stage in the same analysis.
 
 Pump. A second `.noise` with UP and DN both held on gives the pump's own devices. Their noise reaches
 vprop only while a pulse is on, so the white part is scaled by the duty (the PFD's reset width over T) and
