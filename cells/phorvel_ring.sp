@@ -29,13 +29,13 @@ Cfp gp vss {20p*cap_scale} $ to vss, so gp starts low at power-up and Npgate pul
 Nbyp gp byp pgate vss nmos_slvt l=20n nfin=8 nf=4 $ gp sits near 0.4 V
 
 * FINE PATH
-Nnfine idac idac vss vss nmos_lvt l=40n nfin=8 $ DAC and proportional currents, low impedance
-Nnfcopy pfine idac vss vss nmos_lvt l=40n nfin=8 $ 1:1 to the PMOS side
-Npfine pfine pfine vdd vdd pmos_lvt l=40n nfin=8 $ fine sources' diode
+Nnfine idac idac vss vss nmos_lvt l=40n nfin=8 nf=2 $ DAC and proportional currents, low impedance
+Nnfcopy pfine idac vss vss nmos_lvt l=40n nfin=8 nf=2 $ 1:1 to the PMOS side
+Npfine pfine pfine vdd vdd pmos_lvt l=40n nfin=8 nf=2 $ fine sources' diode
 
 * PROPORTIONAL STAGE
-Nptref tref iband pts vdd pmos_lvt l=20n nfin=2 $ tail follows the band current, unfiltered
-Rptref vdd pts {16.8k*res_scale}
+Nptref tref iband pts vdd pmos_lvt l=20n nfin=4 $ tail follows the band current, unfiltered
+Rptref vdd pts {8.4k*res_scale}
 Nntref tref tref vss vss nmos_lvt l=40n nfin=8 nf=7 $ 56 fins for the tail's mismatch
 Nntail tail tref vss vss nmos_lvt l=40n nfin=8 nf=7 $ 1:1
 Rref_up vdd vref {24k*res_scale}
@@ -51,30 +51,30 @@ Nnrsum rsum rsum vss vss nmos_lvt l=40n nfin=8 nf=7 $ turns the rest side round
 Nnrcopy idac rsum vss vss nmos_lvt l=40n nfin=8 nf=7 $ takes the rest side out of the fine diode, so the tail cancels
 
 * RING
-Nps1 src1 gp ssp1 vdd pmos_lvt l=20n nfin=8 nf=25 $ coarse source, 9.6x iband
-Rps1 vdd ssp1 {167*res_scale}
-Npf1 src1 pfine vdd vdd pmos_lvt l=40n nfin=8 nf=10 $ fine source, 10x Npfine, as the band path
-Npi1 ring2 ring1 src1 vdd pmos_lvt l=20n nfin=8 nf=70 $ stage load, about 70 GHz per mA of band current
-Nni1 ring2 ring1 snk1 vss nmos_lvt l=20n nfin=8 nf=35 $ wide, so f stays linear in current
-Nnf1 snk1 idac vss vss nmos_lvt l=40n nfin=8 nf=10 $ fine sink, 10x Nnfine
-Nns1 snk1 gn sns1 vss nmos_lvt l=20n nfin=8 nf=19 $ coarse sink, 9.5x iband
-Rns1 sns1 vss {167*res_scale}
-Nps2 src2 gp ssp2 vdd pmos_lvt l=20n nfin=8 nf=25 $ as stage 1
-Rps2 vdd ssp2 {167*res_scale}
-Npf2 src2 pfine vdd vdd pmos_lvt l=40n nfin=8 nf=10 $ as stage 1
-Npi2 ring3 ring2 src2 vdd pmos_lvt l=20n nfin=8 nf=70 $ as stage 1
-Nni2 ring3 ring2 snk2 vss nmos_lvt l=20n nfin=8 nf=35 $ as stage 1
-Nnf2 snk2 idac vss vss nmos_lvt l=40n nfin=8 nf=10 $ as stage 1
-Nns2 snk2 gn sns2 vss nmos_lvt l=20n nfin=8 nf=19 $ as stage 1
-Rns2 sns2 vss {167*res_scale}
-Nps3 src3 gp ssp3 vdd pmos_lvt l=20n nfin=8 nf=25 $ as stage 1
-Rps3 vdd ssp3 {167*res_scale}
-Npf3 src3 pfine vdd vdd pmos_lvt l=40n nfin=8 nf=10 $ as stage 1
-Npi3 ring1 ring3 src3 vdd pmos_lvt l=20n nfin=8 nf=70 $ as stage 1
-Nni3 ring1 ring3 snk3 vss nmos_lvt l=20n nfin=8 nf=35 $ as stage 1
-Nnf3 snk3 idac vss vss nmos_lvt l=40n nfin=8 nf=10 $ as stage 1
-Nns3 snk3 gn sns3 vss nmos_lvt l=20n nfin=8 nf=19 $ as stage 1
-Rns3 sns3 vss {167*res_scale}
+Nps1 src1 gp ssp1 vdd pmos_lvt l=20n nfin=8 nf=30 $ coarse source, 11.5x iband
+Rps1 vdd ssp1 {139*res_scale}
+Npf1 src1 pfine vdd vdd pmos_lvt l=40n nfin=8 nf=11 $ fine source, 5.5x Npfine
+Npi1 ring2 ring1 src1 vdd pmos_lvt l=20n nfin=8 nf=84 $ 1.2x the first cut, for the stages' own noise
+Nni1 ring2 ring1 snk1 vss nmos_lvt l=20n nfin=8 nf=42 $ as the PMOS
+Nnf1 snk1 idac vss vss nmos_lvt l=40n nfin=8 nf=11 $ fine sink, 5.5x Nnfine
+Nns1 snk1 gn sns1 vss nmos_lvt l=20n nfin=8 nf=23 $ coarse sink, 11.4x iband
+Rns1 sns1 vss {138*res_scale}
+Nps2 src2 gp ssp2 vdd pmos_lvt l=20n nfin=8 nf=30 $ as stage 1
+Rps2 vdd ssp2 {139*res_scale}
+Npf2 src2 pfine vdd vdd pmos_lvt l=40n nfin=8 nf=11 $ as stage 1
+Npi2 ring3 ring2 src2 vdd pmos_lvt l=20n nfin=8 nf=84 $ as stage 1
+Nni2 ring3 ring2 snk2 vss nmos_lvt l=20n nfin=8 nf=42 $ as stage 1
+Nnf2 snk2 idac vss vss nmos_lvt l=40n nfin=8 nf=11 $ as stage 1
+Nns2 snk2 gn sns2 vss nmos_lvt l=20n nfin=8 nf=23 $ as stage 1
+Rns2 sns2 vss {138*res_scale}
+Nps3 src3 gp ssp3 vdd pmos_lvt l=20n nfin=8 nf=30 $ as stage 1
+Rps3 vdd ssp3 {139*res_scale}
+Npf3 src3 pfine vdd vdd pmos_lvt l=40n nfin=8 nf=11 $ as stage 1
+Npi3 ring1 ring3 src3 vdd pmos_lvt l=20n nfin=8 nf=84 $ as stage 1
+Nni3 ring1 ring3 snk3 vss nmos_lvt l=20n nfin=8 nf=42 $ as stage 1
+Nnf3 snk3 idac vss vss nmos_lvt l=40n nfin=8 nf=11 $ as stage 1
+Nns3 snk3 gn sns3 vss nmos_lvt l=20n nfin=8 nf=23 $ as stage 1
+Rns3 sns3 vss {138*res_scale}
 
 * LEVEL RESTORE
 Npr1 mid ring1 vdd vdd pmos_lvt l=20n nfin=4 $ small, keeps ring1's load near the others
