@@ -44,11 +44,11 @@ Cref vref vss {200f*cap_scale}
 Nnfast prop vprop tail vss nmos_slvt l=40n nfin=8 nf=8 $ weak inversion at every band, so g_m/I is kT/q
 Nnrest dump vref tail vss nmos_slvt l=40n nfin=8 nf=8 $ matches the vprop side
 Npprop prop prop vdd vdd pmos_lvt l=40n nfin=8 nf=18 $ fast-side diode
-Nppcopy idac prop vdd vdd pmos_lvt l=40n nfin=8 nf=7 $ 7/18 of the fast side into the fine diode, sets K_p/f
+Nppcopy idac prop vdd vdd pmos_lvt l=40n nfin=8 nf=8 $ 4/9 of the fast side into the fine diode, sets K_p/f
 Npdump dump dump vdd vdd pmos_lvt l=40n nfin=8 nf=18 $ rest-side diode
-Nprcopy rsum dump vdd vdd pmos_lvt l=40n nfin=8 nf=7 $ as Nppcopy
-Nnrsum rsum rsum vss vss nmos_lvt l=40n nfin=8 nf=7 $ turns the rest side round
-Nnrcopy idac rsum vss vss nmos_lvt l=40n nfin=8 nf=7 $ takes the rest side out of the fine diode, so the tail cancels
+Nprcopy rsum dump vdd vdd pmos_lvt l=40n nfin=8 nf=8 $ as Nppcopy
+Nnrsum rsum rsum vss vss nmos_lvt l=40n nfin=8 nf=8 $ turns the rest side round
+Nnrcopy idac rsum vss vss nmos_lvt l=40n nfin=8 nf=8 $ takes the rest side out of the fine diode, so the tail cancels
 
 * RING
 Nps1 src1 gp ssp1 vdd pmos_lvt l=20n nfin=8 nf=30 $ coarse source, 11.5x iband
