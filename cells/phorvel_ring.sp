@@ -41,7 +41,7 @@ Nntail tail tref vss vss nmos_lvt l=40n nfin=8 nf=7 $ 1:1
 Rref_up vdd vref {24k*res_scale}
 Rref_dn vref vss {22.027k*res_scale}
 Cref vref vss {200f*cap_scale}
-Nnfast prop vprop tail vss nmos_slvt l=40n nfin=8 nf=8 $ weak inversion at every band, so g_m/I is kT/q
+Nnfast prop vprop tail vss nmos_slvt l=40n nfin=8 nf=8 $ weak inversion at every band, so g_m goes as I over kT/q
 Nnrest dump vref tail vss nmos_slvt l=40n nfin=8 nf=8 $ matches the vprop side
 Npprop prop prop vdd vdd pmos_lvt l=40n nfin=8 nf=18 $ fast-side diode
 Nppcopy idac prop vdd vdd pmos_lvt l=40n nfin=8 nf=8 $ 4/9 of the fast side into the fine diode, sets K_p/f

@@ -27,6 +27,7 @@ PRECHARGE_SHARE = 0.01
 PRECHARGE_BAND = 0  # the sequencer's band from reset
 PRECHARGE_CODE = 256
 LINES = ("gn", "gp")
+OP_STRATEGY = "noopiter gminsteps=0"  # as written in the decks' .options line
 
 # Drift after the bypass opens (a hand run)
 DRIFT_OPEN_NS = 20.0
@@ -196,8 +197,24 @@ def drift_lsb_per_us(edges, start, span, window, lsb_hz):
     return float(slope * 1e-6 / lsb_hz)
 
 
+def run_operating_points(text, folder, name):
+    """Run a deck whose transients start from operating points. The deck's own strategy goes straight to
+    source stepping; where that meets a singular matrix the deck runs again with gmin stepping, and then with
+    ngspice's default, and only a run that leaves no warning counts."""
+    strategies = [OP_STRATEGY, "noopiter", ""]
+    errors = []
+    for strategy in strategies:
+        try:
+            return spice.run(text.replace(OP_STRATEGY, strategy), folder, name)
+        except spice.SimulationError as error:
+            if "singular matrix" not in str(error):
+                raise
+            errors.append(f"{strategy or 'default'}: {error}")
+    raise spice.SimulationError("no operating point strategy ran clean: " + "; ".join(errors))
+
+
 def measure(corner, points, name, seed, prefix, **run):
-    spice.run(deck(corner, points, seed, prefix, **run), corner.folder, name)
+    run_operating_points(deck(corner, points, seed, prefix, **run), corner.folder, name)
     return [frequency_and_power(corner.folder / f"point{index}.txt", corner) for index in range(len(points))]
 
 
@@ -235,7 +252,7 @@ def drift(corner, band, code, pulse, lsb_hz):
     control += [f"alter v{pin} dc = {level * corner.vdd}" for pin, level in dac.levels(code).items()]
     text = fill(TEMPLATE.parent / "ring_drift.sp", corner,
                 {"rest": rest_volts(corner), "pulse": pulse, "open": DRIFT_OPEN_NS * 1e-9}, control=control)
-    spice.run(text, folder, "drift")
+    run_operating_points(text, folder, "drift")
     data = np.loadtxt(folder / "drift.txt")
     edges = rising_edges(data[:, 0], data[:, 1], corner.vdd / 2)
     start = (DRIFT_OPEN_NS + 40.0) * 1e-9  # past the pulses' start at 50 ns
@@ -248,7 +265,7 @@ def bypass_offset(corner, band, code):
     text = deck(corner, points, cycles=40, steps=50)
     # the second point opens the bypass before its operating point
     text = text.replace("tran", "alter vbyp dc = 0\ntran", 2).replace("alter vbyp dc = 0\ntran", "tran", 1)
-    spice.run(text, corner.folder, "bypass_offset")
+    run_operating_points(text, corner.folder, "bypass_offset")
     closed, opened = (frequency_and_power(corner.folder / f"point{index}.txt", corner)[0] for index in range(2))
     return opened - closed
 
