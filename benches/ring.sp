@@ -1,9 +1,7 @@
 * phorvel ring, band bank and DAC: frequency and power at static band, code and vprop
 .include header.spice
 .include cells.spice
-* Each operating point goes straight to source stepping: at ss and -40 C the direct Newton step from the
-* last point's state hit singular matrices.
-.options method=trap klu noopiter gminsteps=0
+.options method=trap klu
 .param rest=0.335
 
 * SUPPLIES
@@ -18,7 +16,7 @@ Vrest vrest 0 {rest}
 Rrest vrest vprop 5k
 
 * CONTROLS
-* byp is held high, so the filtered lines sit at their diodes' voltages in every operating point
+* byp is held high, so the filtered lines follow their diodes
 Vbyp byp 0 {vdd}
 Vb0 b0 0 0
 Vb1 b1 0 0
@@ -44,8 +42,10 @@ Xring iband idac vprop byp out vdd_ring 0 phorvel_ring
 * LOADS
 Cload out 0 2f
 
-* Each point starts from its operating point with ring1 held low, so the ring leaves its metastable
-* point at once and the 20 pF lines start settled.
+* Each point starts from these initial conditions, not from an operating point: the ring's operating point
+* is a metastable one, and at -40 C every stepping strategy met singular matrices on the way to it. The
+* command adds the lines' start at the point's band, from an operating point of the band path alone,
+* because the lines take microseconds to settle from zero.
 .ic v(xring.ring1)=0
 
 .control

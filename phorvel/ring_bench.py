@@ -107,11 +107,12 @@ def bit_levels(value, width, corner):
     return [corner.vdd if (value >> bit) & 1 else 0.0 for bit in range(width)]
 
 
-def deck(corner, points, seed=None, prefix="", cycles=14, steps=50):
-    """POINTS is a list of (band, code, vprop); one transient each, every waveform to its own file.
-    Each run lasts CYCLES at the slowest expected frequency, with STEPS a cycle at the fastest."""
+def deck(corner, points, seed=None, prefix="", cycles=14, steps=50, lines=None, first=0):
+    """POINTS is a list of (band, code, vprop); one transient each, every waveform to its own file, numbered
+    from FIRST. Each run lasts CYCLES at the slowest expected frequency, with STEPS a cycle at the fastest.
+    LINES gives the ring's slow nodes their start, from line_voltages at the points' one band."""
     control = []
-    for index, (band, code, vprop) in enumerate(points):
+    for index, (band, code, vprop) in enumerate(points, first):
         for bit, level in enumerate(bit_levels(band, 4, corner)):
             control.append(f"alter vb{bit} dc = {level}")
         for pin, level in dac.levels(code).items():
@@ -119,9 +120,81 @@ def deck(corner, points, seed=None, prefix="", cycles=14, steps=50):
         control.append(f"alter vrest dc = {vprop:.6f}")
         stop = SETTLE_NS * 1e-9 + cycles / (SLOWEST * plan_hz(band, code))
         step = 1 / (steps * FASTEST * plan_hz(band, code))
-        control.append(f"tran {step:.3e} {stop:.4e} 0 {step:.3e}")
+        control.append(f"tran {step:.3e} {stop:.4e} 0 {step:.3e} uic")
         control.append(f"wrdata point{index}.txt v(out) i(vring)")
-    return fill(TEMPLATE, corner, {"rest": rest_volts(corner)}, seed, prefix, control)
+    text = fill(TEMPLATE, corner, {"rest": rest_volts(corner)}, seed, prefix, control)
+    if lines:
+        start = " ".join(f"v(xring.{node})={value:.6f}" for node, value in sorted(lines.items()))
+        text = text.replace("\n.ic v(xring.ring1)=0\n", f"\n.ic v(xring.ring1)=0\n.ic {start}\n", 1)
+    return text
+
+
+# FILTERED LINES AT START
+
+BAND_PATH = ("npband", "rpband", "npncopy", "rpncopy", "nnband", "rnband", "npnref", "rpnref", "nnref", "rnref",
+             "nnpcopy", "rnpcopy", "npgate", "rpgate", "rfn", "cfn", "nbyn", "rfp", "cfp", "nbyp")
+SLOW_NODES = ("gn", "nband", "gp", "pgate", "nref")
+
+
+def band_path_only(text):
+    """TEXT with the ring instance's subcircuit cut down to its band path and line filters, whose operating
+    point has no ring in it. Gate leakage of the coarse devices is left out, a shift of microvolts."""
+    lines = text.splitlines()
+    instance = next(index for index, line in enumerate(lines) if line.lower().startswith("xring "))
+    master = lines[instance].split()[-1]
+    inside, body = False, []
+    for line in [*lines, *Path(_included_cells(text)).read_text().splitlines()]:
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == master.lower():
+            inside, body = True, [" ".join([words[0], words[1] + "_lines", *words[2:]])]
+            continue
+        if inside:
+            if words and words[0].lower() == ".ends":
+                body.append(f".ends {master}_lines")
+                break
+            if words and words[0].lower() in BAND_PATH:
+                body.append(line)
+    if not body or not body[-1].startswith(".ends"):
+        raise spice.SimulationError(f"no subcircuit {master} for the ring's band path")
+    # the fine diode loads the DAC, and out would float without the stages
+    body[-1:-1] = [line for line in Path(_included_cells(text)).read_text().splitlines()
+                   if line.split()[:1] and line.split()[0].lower() == "nnfine"][:1] + ["Rhold out vss 1meg"]
+    lines[instance] = lines[instance].rsplit(" ", 1)[0] + f" {master}_lines"
+    at = lines.index(next(line for line in lines if line.lower().startswith(".include ")
+                          and line.split(None, 1)[1] == _included_cells(text))) + 1
+    return "\n".join(lines[:at] + body + lines[at:]) + "\n"
+
+
+def _included_cells(text):
+    found = [line.split(None, 1)[1] for line in text.splitlines() if line.lower().startswith(".include ")]
+    if len(found) < 2:
+        raise spice.SimulationError("the deck includes no cells")
+    return found[1]
+
+
+def line_voltages(corner, bands, seed=None, prefix=""):
+    """Operating point of the ring's slow nodes at each of BANDS, with the bypass closed as in the bench."""
+    control = []
+    for band in bands:
+        control += [f"alter vb{bit} dc = {level}" for bit, level in enumerate(bit_levels(band, 4, corner))]
+        control += ["op", "print " + " ".join(f"v(xring.{node})" for node in SLOW_NODES)]
+    text = band_path_only(fill(TEMPLATE, corner, {"rest": rest_volts(corner)}, seed, prefix, control))
+    log = spice.run(text, corner.folder, "ring_lines")
+    return parse_line_voltages(log, bands)
+
+
+def parse_line_voltages(log, bands):
+    """The printed slow-node voltages of each operating point in LOG, in the order of BANDS."""
+    found = re.findall(r"^v\(xring\.(\w+)\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+    if len(found) != len(bands) * len(SLOW_NODES):
+        raise spice.SimulationError(f"ring_lines: {len(found)} node voltages, {len(bands) * len(SLOW_NODES)} expected")
+    result = {}
+    for index, band in enumerate(bands):
+        chunk = found[index * len(SLOW_NODES):(index + 1) * len(SLOW_NODES)]
+        if [node for node, _ in chunk] != list(SLOW_NODES):
+            raise spice.SimulationError(f"ring_lines: nodes out of order at band {band}")
+        result[band] = {node: float(value) for node, value in chunk}
+    return result
 
 
 # MEASUREMENT
@@ -214,8 +287,17 @@ def run_operating_points(text, folder, name):
 
 
 def measure(corner, points, name, seed, prefix, **run):
-    run_operating_points(deck(corner, points, seed, prefix, **run), corner.folder, name)
-    return [frequency_and_power(corner.folder / f"point{index}.txt", corner) for index in range(len(points))]
+    """Frequency and power of each point. The points run in one deck a band, because each band's deck starts
+    its filtered lines at their own operating point."""
+    bands = sorted({band for band, _, _ in points})
+    lines = line_voltages(corner, bands, seed, prefix)
+    for band in bands:
+        chosen = [index for index, point in enumerate(points) if point[0] == band]
+        text = deck(corner, [points[index] for index in chosen], seed, prefix, lines=lines[band], **run)
+        spice.run(text, corner.folder, f"{name}_band{band}")
+        for order, index in enumerate(chosen):
+            (corner.folder / f"point{order}.txt").replace(corner.folder / f"{name}_point{index}.txt")
+    return [frequency_and_power(corner.folder / f"{name}_point{index}.txt", corner) for index in range(len(points))]
 
 
 def precharge(corner):
@@ -262,7 +344,7 @@ def drift(corner, band, code, pulse, lsb_hz):
 def bypass_offset(corner, band, code):
     """Frequency with the bypass open less that with it closed, each from its own operating point, in Hz."""
     points = [(band, code, rest_volts(corner))] * 2
-    text = deck(corner, points, cycles=40, steps=50)
+    text = deck(corner, points, cycles=40, steps=50).replace(" uic\n", "\n")
     # the second point opens the bypass before its operating point
     text = text.replace("tran", "alter vbyp dc = 0\ntran", 2).replace("alter vbyp dc = 0\ntran", "tran", 1)
     run_operating_points(text, corner.folder, "bypass_offset")
