@@ -1023,7 +1023,8 @@ def plot(estimate_data, path):
     axes.semilogx(f, ssb_dbc(total), "k", lw=2, label=f"total ({estimate_data['total']:.2f} ps)")
     axes.set_xlabel("offset from 4.0 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Phase noise by source at {details['corner']}, 4.0 GHz, closed loop, schematic\n"
+    axes.set_title(f"Phase noise by source at {details['corner']}, 4.0 GHz, closed loop, schematic "
+                   "(python3 -m phorvel.jitter)\n"
                    "estimate from simulated ISF and .noise, not a simulated random jitter", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="lower left", ncol=2)
