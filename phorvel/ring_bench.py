@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from phorvel import dac, spice
+from phorvel import dac, rawfile, spice
 
 REST_SHARE = 0.335 / 0.7  # vprop rest as a share of vdd
 SOURCE_OHMS = 5e3
@@ -177,23 +177,16 @@ def line_voltages(corner, bands, seed=None, prefix=""):
     control = []
     for band in bands:
         control += [f"alter vb{bit} dc = {level}" for bit, level in enumerate(bit_levels(band, 4, corner))]
-        control += ["op", "print " + " ".join(f"v(xring.{node})" for node in SLOW_NODES)]
+        control += ["op", f"write ring_lines_{band}.raw " + " ".join(f"v(xring.{node})" for node in SLOW_NODES)]
     text = band_path_only(fill(TEMPLATE, corner, {"rest": rest_volts(corner)}, seed, prefix, control))
-    log = spice.run(text, corner.folder, "ring_lines")
-    return parse_line_voltages(log, bands)
-
-
-def parse_line_voltages(log, bands):
-    """The printed slow-node voltages of each operating point in LOG, in the order of BANDS."""
-    found = re.findall(r"^v\(xring\.(\w+)\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
-    if len(found) != len(bands) * len(SLOW_NODES):
-        raise spice.SimulationError(f"ring_lines: {len(found)} node voltages, {len(bands) * len(SLOW_NODES)} expected")
+    spice.run(text, corner.folder, "ring_lines")
     result = {}
-    for index, band in enumerate(bands):
-        chunk = found[index * len(SLOW_NODES):(index + 1) * len(SLOW_NODES)]
-        if [node for node, _ in chunk] != list(SLOW_NODES):
-            raise spice.SimulationError(f"ring_lines: nodes out of order at band {band}")
-        result[band] = {node: float(value) for node, value in chunk}
+    for band in bands:
+        data = rawfile.read(corner.folder / f"ring_lines_{band}.raw")
+        missing = [node for node in SLOW_NODES if f"v(xring.{node})" not in data]
+        if missing:
+            raise spice.SimulationError(f"ring_lines at band {band}: no " + ", ".join(missing))
+        result[band] = {node: float(np.real(data[f"v(xring.{node})"][-1])) for node in SLOW_NODES}
     return result
 
 
