@@ -11,8 +11,8 @@ Vdac vdd_dac 0 {vdd}
 
 * BIAS
 * iunit follows the bias generator's law (20 uA at 0.7 V over the corner's resistor) in place of the cell,
-* and steps on at bias_start after bias_en (t = 0), when the bias generator has started
-Iunit 0 iunit PWL(0 0 {bias_start} 0 {bias_start+1n} {20u*vdd/0.7/res_scale})
+* and ramps on over 10 ns from bias_start after bias_en (t = 0), when the bias generator has started
+Iunit 0 iunit PWL(0 0 {bias_start} 0 {bias_start+10n} {20u*vdd/0.7/res_scale})
 Vrest vrest 0 {rest}
 Rrest vrest vprop 5k
 
@@ -41,7 +41,13 @@ Xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 icopy idac byp vdd_dac 0 phorvel_dac
 Xring iband idac vprop byp out vdd_ring 0 phorvel_ring
 
 * LOADS
+* The PLL top's wire loads on the nets between the blocks: without them iunit had nothing but the ideal
+* source and the unit diode, and at ss and -40 C the run stopped there with a time step too small.
 Cload out 0 2f
+Cw_iunit iunit 0 {1f*wire_scale}
+Cw_iband iband 0 {0.5f*wire_scale}
+Cw_icopy icopy 0 {0.5f*wire_scale}
+Cw_idac idac 0 {0.5f*wire_scale}
 
 * Every node starts from zero, as at power-up, apart from ring1, which starts the ring.
 .ic v(xring.ring1)=0.6

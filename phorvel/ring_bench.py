@@ -124,6 +124,8 @@ def deck(corner, points, seed=None, prefix="", cycles=14, steps=50, lines=None, 
         control.append(f"wrdata point{index}.txt v(out) i(vring)")
     text = fill(TEMPLATE, corner, {"rest": rest_volts(corner)}, seed, prefix, control)
     if lines:
+        # vref starts at its divider's value too, because its 200 fF settles over 10 ns
+        lines = {**lines, "vref": rest_volts(corner)}
         start = " ".join(f"v(xring.{node})={value:.6f}" for node, value in sorted(lines.items()))
         text = text.replace("\n.ic v(xring.ring1)=0\n", f"\n.ic v(xring.ring1)=0\n.ic {start}\n", 1)
     return text
