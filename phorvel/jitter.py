@@ -447,7 +447,7 @@ def ring_lines(setup, band, code):
     lines.append("Cstub clk_out 0 {25f*wire_scale}")
     lines += [f"Vh_{node} {node} 0 {share * corner.vdd:.5f}" for node, share in LINE_HOLDS.items()]
     lines += initial_conditions(setup.bias, ".nodeset")
-    lines += [".options method=trap noopiter gminsteps=0", ".control", "op", "write lines.raw", ".endc", ".end"]
+    lines += [".options method=trap", ".control", "op", "write lines.raw", ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", folder, "lines")
     data = rawfile.read(folder / "lines.raw")
     values = {name[2:-1]: float(wave[-1]) for name, wave in data.items()

@@ -26,6 +26,7 @@ BIAS_START_NS = 100.0  # the bias generator is up within 95 ns of bias_en at ss
 PRECHARGE_SHARE = 0.01
 PRECHARGE_BAND = 0  # the sequencer's band from reset
 PRECHARGE_CODE = 256
+PRECHARGE_TEMP = 125.0
 LINES = ("gn", "gp")
 OP_STRATEGY = "noopiter gminsteps=0"  # as written in the decks' .options line
 
@@ -401,8 +402,8 @@ def main():
     if not (np.all(np.diff(low) > 0) and np.all(np.diff(high) > 0)):
         print("bands are not monotonic", file=sys.stderr)
 
-    # Precharge from power-up
-    if corner.name == "ss":
+    # Precharge from power-up, at the ss corner's own temperature
+    if corner.name == "ss" and corner.temp >= PRECHARGE_TEMP:
         try:
             times = precharge(corner)
         except (spice.SimulationError, ValueError) as error:
