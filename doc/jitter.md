@@ -65,12 +65,22 @@ tried.
 The sequencer holds `byp` high from reset through the 64-cycle bias settle, the band search and
 acquisition, and opens it before tracking (`rtl/phorvel_seq.sv`). The band search starts at band 0 and
 counts after its own 8-cycle settle, 72 reference cycles (288 ns) after `bias_en`. The ring bench's
-precharge case runs at ss from power-up: every node starts at zero, `iunit` steps on 100 ns after `bias_en`
+precharge case runs at ss from power-up: every node starts at zero, `iunit` ramps on over 10 ns from 100 ns after `bias_en`
 (the bias generator starts within 95 ns at ss), the band is 0 and the code 256. It prints the time after
 `bias_en` from which each line stays within 1 % of its final value, which the run's last 100 ns must hold
 to a tenth of that band.
 
-@PRECHARGE@
+| run | gn within 1 % | gp within 1 % | band search counts |
+|---|---|---|---|
+| ring bench, ss, 0.665 V, 125 °C | 197.2 ns | 216.4 ns | 288 ns |
+
+Both lines are settled about 70 ns before the band search counts. gn rises from zero on the four-fold copy
+into its diode and gp on its diode's full pull. At -40 °C the same case stopped with a time step too small
+on `iunit`, the bench's ideal source, so the bench runs it at the ss corner's own temperature only.
+
+During the band search the bypass stays closed and each band step has 8 reference cycles (32 ns) before
+the count. The lines follow a band step with C over the diode's g_m, about 10 to 30 ns at ss and band 0,
+so the first bands' counts can read a little low. This was not run.
 
 ### Bypass opening and drift
 
