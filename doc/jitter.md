@@ -38,7 +38,7 @@ noise of the DAC and the fine diodes falls by about a third in rms.
 The proportional stage is a differential pair of 64-fin slvt devices in weak inversion, with vprop on the
 fast side and the RC node's rest voltage (a resistive divider) on the other. Its tail is a 56-fin copy of a
 56-fin reference diode, fed by a small PMOS copy of the band diode, so the tail follows the band current and
-K_p/f stays flat over bands without touching a filtered line. Each side's 144-fin PMOS diode is copied 7/18
+K_p/f stays flat over bands without touching a filtered line. Each side's 144-fin PMOS diode is copied 4/9
 into the fine diode, the fast side directly and the rest side through an NMOS turn-round that takes its
 current out. The pair's net current into `idac` is zero at rest, so the tail's noise cancels there. Note
 that the fine diode then carries only the DAC's current at rest, and at the lowest codes a large negative
@@ -65,16 +65,16 @@ tried.
 The sequencer holds `byp` high from reset through the 64-cycle bias settle, the band search and
 acquisition, and opens it before tracking (`rtl/phorvel_seq.sv`). The band search starts at band 0 and
 counts after its own 8-cycle settle, 72 reference cycles (288 ns) after `bias_en`. The ring bench's
-precharge case runs at ss from power-up: every node starts at zero, `iunit` ramps on over 10 ns from 100 ns after `bias_en`
-(the bias generator starts within 95 ns at ss), the band is 0 and the code 256. It prints the time after
-`bias_en` from which each line stays within 1 % of its final value, which the run's last 100 ns must hold
-to a tenth of that band.
+precharge case runs at ss from power-up. Every node starts at zero, `iunit` ramps on over 10 ns from 100 ns
+after `bias_en` (the bias generator starts within 95 ns at ss), the band is 0 and the code 256. The case
+prints the time after `bias_en` from which each line stays within 1 % of its final value, which the run's
+last 100 ns must hold to a tenth of that band.
 
 | run | gn within 1 % | gp within 1 % | band search counts |
 |---|---|---|---|
-| ring bench, ss, 0.665 V, 125 °C | 197.2 ns | 216.4 ns | 288 ns |
+| ring bench, ss, 0.665 V, 125 °C | 201.6 ns | 223.7 ns | 288 ns |
 
-Both lines are settled about 70 ns before the band search counts. gn rises from zero on the four-fold copy
+Both lines are settled about 64 ns before the band search counts. gn rises from zero on the four-fold copy
 into its diode and gp on its diode's full pull. At -40 °C the same case stopped with a time step too small
 on `iunit`, the bench's ideal source, so the bench runs it at the ss corner's own temperature only.
 
@@ -85,9 +85,9 @@ so the first bands' counts can read a little low. This was not run.
 ### Bypass opening and drift
 
 With the bypass open, a line sits below or above its diode by its gate leakage times R, and it moves to that
-offset with the filter's time constant. We measured this outside the benches with the ring bench's decks
-(`python3 -m phorvel.ring_bench --drift BAND CODE` in a shell with a corner's SIGNOFF_* variables): the
-offset is the ring's frequency with the bypass open less that with it closed, each started from its own
+offset with the filter's time constant. We measured this outside the benches with the ring bench's drift
+case (`report_drift` in `phorvel/ring_bench.py`, which `python3 -m phorvel.ring_bench --drift BAND CODE` runs
+in a shell with a corner's SIGNOFF_* variables) and `benches/ring_drift.sp`. The offset is the ring's frequency with the bypass open less that with it closed, each started from its own
 operating point, and the drift is the slope of the ring's frequency over 1 us after the bypass opens at
 20 ns, from an operating point with it closed. vprop is either held at rest or pulsed +30 mV and -30 mV for
 150 ps in alternate 4 ns cycles, as the proportional path does in lock. The ring, band bank and DAC run at a
@@ -112,7 +112,22 @@ any deck that runs the filtered ring with the bypass open over microseconds need
 
 ### Ring rows
 
-@ROWS@
+Ring bench runs (`signoff sim signoff/phorvel.toml ring --corner ...`), schematic, nominal devices, at both
+temperature ends, and at tt also at 25 °C (`--at temp=25`). K_p/f and the power are at the bench's gain point
+near 4 GHz.
+
+| corner, temperature | low_ghz (≤ 2.0) | high_ghz (≥ 4.0) | overlap_pct (≥ 10) | K_p/f | LSB, % of f | ring power |
+|---|---|---|---|---|---|---|
+| tt, 25 °C | 1.489 | 6.514 | 37.57 | 0.709 /V | 0.0446 | 0.897 mW |
+| tt, -40 °C | 1.532 | 6.715 | 36.84 | 0.837 /V | 0.0426 | 0.798 mW |
+| tt, 125 °C | 1.483 | 6.273 | 49.87 | 0.596 /V | 0.0490 | 1.009 mW |
+| ss, -40 °C | 1.433 | 5.900 | 31.80 | 0.785 /V | 0.0398 | 0.638 mW |
+| ss, 125 °C | 1.357 | 5.582 | 46.58 | 0.576 /V | 0.0464 | 0.794 mW |
+@ROWS_FF@
+
+The first cut gave 0.712 /V at tt and 25 °C (0.840 and 0.585 /V at -40 and 125 °C), so K_p/f at tt is
+within 0.5 % of it. The power row is at tt, 25 °C and 4 GHz (0.897 mW against 1.0 mW). The pair's g_m goes
+as 1/(kT/q) as planned, and the model's g at ss is 0.056 to 0.075 until the pump's I_CP follows kT/q.
 
 ## Method
 
