@@ -123,10 +123,13 @@ near 4 GHz.
 | tt, 125 °C | 1.483 | 6.273 | 49.87 | 0.596 /V | 0.0490 | 1.009 mW |
 | ss, -40 °C | 1.433 | 5.900 | 31.80 | 0.785 /V | 0.0398 | 0.638 mW |
 | ss, 125 °C | 1.357 | 5.582 | 46.58 | 0.576 /V | 0.0464 | 0.794 mW |
-@ROWS_FF@
+| ff, -40 °C | 1.677 | 7.623 | 42.10 | 0.866 /V | 0.0460 | 1.077 mW |
+| ff, 125 °C | 1.655 | 7.102 | 52.57 | 0.608 /V | 0.0522 | 1.362 mW |
 
-The first cut gave 0.712 /V at tt and 25 °C (0.840 and 0.585 /V at -40 and 125 °C), so K_p/f at tt is
-within 0.5 % of it. The power row is at tt, 25 °C and 4 GHz (0.897 mW against 1.0 mW). The pair's g_m goes
+Every ring row is met at every corner and temperature end. The first cut gave 0.712 /V at tt and 25 °C
+(0.840 and 0.585 /V at -40 and 125 °C), so K_p/f at tt is within 0.5 % of it. The power row is at tt,
+25 °C and 4 GHz (0.897 mW against 1.0 mW). The bench's gain point at ff sits near 4.4 GHz, above the
+plan's point, so its power there is no row. The pair's g_m goes
 as 1/(kT/q) as planned, and the model's g at ss is 0.056 to 0.075 until the pump's I_CP follows kT/q.
 
 ## Method
@@ -225,10 +228,10 @@ which gave the same total.
 | | tt | ss | ff |
 |---|---|---|---|
 | corner | 0.70 V, 25 °C | 0.665 V, 125 °C | 0.735 V, -40 °C |
-| proportional gain g over N = 8 to 16 | 0.126 to 0.141 | 0.056 to 0.075 | @FF_G@ |
-| loop bandwidth over N (model) | 5.44 to 6.12 MHz | 2.42 to 3.18 MHz | @FF_BW@ |
-| sampler input jitter, second pass | 5.44 ps | 10.0 ps | @FF_JIT@ |
-| model bench wall time | 4.7 min | 4.5 min | @FF_WALL@ |
+| proportional gain g over N = 8 to 16 | 0.126 to 0.141 | 0.056 to 0.075 | 0.187 to 0.208 |
+| loop bandwidth over N (model) | 5.44 to 6.12 MHz | 2.42 to 3.18 MHz | 8.34 to 9.36 MHz |
+| sampler input jitter, second pass | 5.44 ps | 10.0 ps | 4.45 ps |
+| model bench wall time | 4.7 min | 4.5 min | 10.6 min |
 
 At tt the tuning run chose band 8 and code 200 (4.001 GHz). The ring drew 0.881 mW, df/dI at the fine
 diode was 36.4 MHz/uA, the ISF rms at the three nodes 3.23 to 3.31e13 rad/C, L(1 MHz) of the free-running
@@ -238,25 +241,25 @@ Jitter by source, ps rms from 100 kHz to 125 MHz:
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| ring stages | 4.00 | 5.98 | @FF_1@ |
-| ring coarse sources and sinks | 0.68 | 1.34 | @FF_2@ |
-| ring filter | 0.36 | 0.64 | @FF_3@ |
-| ring band path | 0.06 | 0.11 | @FF_4@ |
-| ring fine path | 1.62 | 3.23 | @FF_5@ |
-| ring proportional stage | 1.89 | 3.03 | @FF_6@ |
-| bias generator | 1.48 | 4.46 | @FF_7@ |
-| band bank | 1.16 | 3.00 | @FF_8@ |
-| DAC | 1.62 | 3.63 | @FF_9@ |
-| RC node | 0.66 | 0.94 | @FF_10@ |
-| pump | 0.26 | 0.40 | @FF_11@ |
-| bang-bang dither | 0.09 | 0.19 | @FF_12@ |
-| sigma-delta dither | 0.41 | 0.43 | @FF_13@ |
-| divider | 0.08 | 0.09 | @FF_14@ |
-| PFD | 0.06 | 0.06 | @FF_15@ |
-| sampler | 0.06 | 0.06 | @FF_16@ |
-| total (`jitter_ps`) | 5.44 | 10.05 | @FF_T@ |
+| ring stages | 4.00 | 5.98 | 3.24 |
+| ring coarse sources and sinks | 0.68 | 1.34 | 0.47 |
+| ring filter | 0.36 | 0.64 | 0.41 |
+| ring band path | 0.06 | 0.11 | 0.07 |
+| ring fine path | 1.62 | 3.23 | 1.35 |
+| ring proportional stage | 1.89 | 3.03 | 1.44 |
+| bias generator | 1.48 | 4.46 | 1.19 |
+| band bank | 1.16 | 3.00 | 1.07 |
+| DAC | 1.62 | 3.63 | 1.45 |
+| RC node | 0.66 | 0.94 | 0.53 |
+| pump | 0.26 | 0.40 | 0.19 |
+| bang-bang dither | 0.09 | 0.19 | 0.06 |
+| sigma-delta dither | 0.41 | 0.43 | 0.44 |
+| divider | 0.08 | 0.09 | 0.10 |
+| PFD | 0.06 | 0.06 | 0.05 |
+| sampler | 0.06 | 0.06 | 0.05 |
+| total (`jitter_ps`) | 5.44 | 10.05 | 4.47 |
 
-The row (5 ps) is met at @MET@, and the 3.2 ps target at no corner. The filter does its work: the ring's band
+The row (5 ps) is met at ff alone (4.47 ps), and the 3.2 ps target at no corner. The filter does its work: the ring's band
 path and the filter itself give under 0.7 ps at every corner, against 9.8 ps for the first cut's mirror
 chain at tt. What is left is unfiltered by design or by its place:
 
