@@ -128,8 +128,8 @@ near 4 GHz.
 
 Every ring row is met at every corner and temperature end. The first cut gave 0.712 /V at tt and 25 °C
 (0.840 and 0.585 /V at -40 and 125 °C), so K_p/f at tt is within 0.5 % of it. The power row is at tt,
-25 °C and 4 GHz (0.897 mW against 1.0 mW). The bench's gain point at ff sits near 4.4 GHz, above the
-plan's point, so its power there is no row. The pair's g_m goes
+25 °C and 4 GHz (0.897 mW against 1.0 mW). At ff the ring draws 1.08 mW at -40 °C and 1.36 mW at 125 °C
+(4.00 and 4.10 GHz), over the plan's 1.0 mW, which only tt is held to. The pair's g_m goes
 as 1/(kT/q) as planned, and the model's g at ss is 0.056 to 0.075 until the pump's I_CP follows kT/q.
 
 ## Method
