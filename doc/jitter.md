@@ -259,23 +259,24 @@ Jitter by source, ps rms from 100 kHz to 125 MHz:
 | sampler | 0.06 | 0.06 | 0.05 |
 | total (`jitter_ps`) | 5.44 | 10.05 | 4.47 |
 
-The row (5 ps) is met at ff alone (4.47 ps), and the 3.2 ps target at no corner. The filter does its work: the ring's band
-path and the filter itself give under 0.7 ps at every corner, against 9.8 ps for the first cut's mirror
-chain at tt. What is left is unfiltered by design or by its place:
+The row (5 ps) is met at ff alone (4.47 ps), and the 3.2 ps target at no corner. The filter does its
+work: the ring's band path and the filter itself give under 0.7 ps at every corner, against 9.8 ps for the
+first cut's mirror chain at tt. What is left is unfiltered by design or by its place:
 
 - The ring stages' own noise is the largest part everywhere. It falls with the loop bandwidth, which at ss
   is 2.4 to 3.2 MHz because the pair's g_m goes as 1/(kT/q) while the pump's I_CP does not yet follow kT/q.
   With I_CP proportional to kT/q and the nominal bandwidth set so that ss keeps 5 MHz, the ring stages
   would give about 4.2 ps at ss (white frequency noise scales as one over the square root of the
   bandwidth).
-- The bias generator and band bank reach the ring through the DAC's reference (`icopy`), which is not
-  filtered yet. The DAC's own reference filter removes them (4.5 and 3.0 ps at ss).
+- The bias generator and band bank still give 4.5 and 3.0 ps at ss. The gate lines are filtered and the
+  tail's share cancels at rest, so most of this should come through the DAC's reference (`icopy`), which
+  is not filtered yet. The DAC's own reference filter should remove it, which was not run.
 - The DAC, the fine path and the proportional stage are white current noise at the fine diode, which the
   fine mirror multiplies. Doubling the DAC's copy and halving the fine mirror cut them by about a third;
   another doubling would cut them by about as much again.
 
-At ss the total is 10.05 ps. With the DAC's reference filtered and the bandwidth at 5 MHz the same sources
-would add to about 6.0 ps, so the ss corner also needs a quieter fine path (more DAC current, or another
+At ss the total is 10.05 ps. With the DAC's reference filtered and the bandwidth at 5 MHz the other sources
+would add to about 6.0 ps by the same scaling, so the ss corner also needs a quieter fine path (more DAC current, or another
 halving of the fine mirror) or more ring power.
 
 The plot of phase noise by source at tt is doc/phase_noise_by_source.png (`python3 -m phorvel.jitter` on
