@@ -93,17 +93,20 @@ operating point, and the drift is the slope of the ring's frequency over 1 us af
 150 ps in alternate 4 ns cycles, as the proportional path does in lock. The ring, band bank and DAC run at a
 static code with `iunit` from the bench's ideal source.
 
-| corner | band, code | LSB | bypass offset | drift, vprop at rest | drift, vprop pulsed |
-|---|---|---|---|---|---|
-| tt, 0.70 V, 25 °C | 9, 220 | 2.15 MHz | -0.34 LSB | -0.042 LSB/us | -0.040 LSB/us |
-| ss, 0.665 V, 125 °C | 10, 200 | 2.27 MHz | -1.10 LSB | -0.079 LSB/us | -0.081 LSB/us |
+| ring | corner | band, code | LSB | bypass offset | drift, vprop at rest | drift, vprop pulsed |
+|---|---|---|---|---|---|---|
+| one step before | tt, 0.70 V, 25 °C | 9, 220 | 2.15 MHz | -0.34 LSB | -0.042 LSB/us | -0.040 LSB/us |
+| one step before | ss, 0.665 V, 125 °C | 10, 200 | 2.27 MHz | -1.10 LSB | -0.079 LSB/us | -0.081 LSB/us |
+| in `cells/` | ss, 0.665 V, 125 °C | 10, 200 | 1.88 MHz | -1.59 LSB | -0.133 LSB/us | @PULSED@ |
 
-These runs were made on the ring one step before the one in `cells/`, with the stage inverters, coarse
-devices and DAC copy at 1.0 times and the fine mirror at 10. The lines, their filters and the band path are
-the same, and the coarse PMOS gates now have 1.2 times the fins, so the ss offset and drift should grow by
-about a fifth. Both drifts stay under the 0.1 LSB a microsecond that the integral path follows while
-tracking, and the pulses on vprop change them by under 0.003 LSB a microsecond, so the lines no longer
-follow the loop's activity. At ss most of the offset is the PMOS gates' leakage through 270 kOhm.
+The ring one step before had the stage inverters, coarse devices and DAC copy at 1.0 times and the fine
+mirror at 10, with the same lines, filters and band path. In every run the pulses on vprop change the drift
+by under 0.003 LSB a microsecond, so the lines no longer follow the loop's activity. What is left is the
+lines settling to their leakage offset, most of it the PMOS gates' leakage on gp through 270 kOhm at
+125 °C. The ring in `cells/` has 1.2 times the coarse PMOS fins and a smaller LSB, and at ss it drifts
+0.133 LSB a microsecond, over the 0.1 LSB a microsecond that the integral path follows while tracking. A
+gp capacitor of 30 pF would bring it to about 0.09 by the same scaling, with the gp diode's current raised
+to keep the precharge. That change was not run. The tt case was not run on the ring in `cells/`.
 
 At ngspice's default reltol (1e-3) the same tt run drifted 0.89 LSB a microsecond at rest and 0.90 pulsed.
 gn then rose about 90 uV a microsecond, the KCL error that the lines' large gate charge currents leave at
