@@ -300,4 +300,4 @@ proportional tail and the DAC's reference on gn. It gave 4.81 ps at tt in the es
 bench at tt its code fell 2 LSB in the 0.5 us after the step, against 0.1 LSB a microsecond that the
 integral path can follow. Gate current that follows the loop, through 2 MOhm, and the loose tolerances of
 that time (abstol 1 nA) were both in that drift. Its netlist was not kept. The ring above keeps every
-loop-dependent gate off the lines and runs its long decks at tighter tolerances for that reason.
+loop-dependent gate off the lines, and its drift deck runs at reltol 1e-4, for those two reasons.
