@@ -104,7 +104,7 @@ mirror at 10, with the same lines, filters and band path. In every run the pulse
 by under 0.003 LSB a microsecond, so the lines no longer follow the loop's activity. What is left is the
 lines settling to their leakage offset, most of it the PMOS gates' leakage on gp through 270 kOhm at
 125 °C. The ring in `cells/` has 1.2 times the coarse PMOS fins and a smaller LSB, and at ss it drifts
-0.133 LSB a microsecond, over the 0.1 LSB a microsecond that the integral path follows while tracking. A
+0.133 LSB a microsecond, over the loop's target of 0.1 LSB a microsecond. A
 gp capacitor of 30 pF would bring it to about 0.09 by the same scaling, with the gp diode's current raised
 to keep the precharge. That change was not run. The tt case was not run on the ring in `cells/`.
 
@@ -297,7 +297,7 @@ f and its ring power 0.58 mW at the gain point.
 
 A second ring filtered the stage gate lines (gn 2 MOhm and 4.5 pF, gp 250 kOhm and 9 pF) but left the
 proportional tail and the DAC's reference on gn. It gave 4.81 ps at tt in the estimate, but in the loop
-bench at tt its code fell 2 LSB in the 0.5 us after the step, against 0.1 LSB a microsecond that the
-integral path can follow. Gate current that follows the loop, through 2 MOhm, and the loose tolerances of
+bench at tt its code fell 2 LSB in the 0.5 us after the step, against a target of 0.1 LSB a microsecond
+in the loop. Gate current that follows the loop, through 2 MOhm, and the loose tolerances of
 that time (abstol 1 nA) were both in that drift. Its netlist was not kept. The ring above keeps every
 loop-dependent gate off the lines, and its drift deck runs at reltol 1e-4, for those two reasons.
