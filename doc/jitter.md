@@ -97,14 +97,14 @@ static code with `iunit` from the bench's ideal source.
 |---|---|---|---|---|---|---|
 | one step before | tt, 0.70 V, 25 °C | 9, 220 | 2.15 MHz | -0.34 LSB | -0.042 LSB/us | -0.040 LSB/us |
 | one step before | ss, 0.665 V, 125 °C | 10, 200 | 2.27 MHz | -1.10 LSB | -0.079 LSB/us | -0.081 LSB/us |
-| in `cells/` | ss, 0.665 V, 125 °C | 10, 200 | 1.88 MHz | -1.59 LSB | -0.133 LSB/us | @PULSED@ |
+| in `cells/` | ss, 0.665 V, 125 °C | 10, 200 | 1.88 MHz | -1.59 LSB | -0.134 LSB/us | -0.130 LSB/us |
 
 The ring one step before had the stage inverters, coarse devices and DAC copy at 1.0 times and the fine
 mirror at 10, with the same lines, filters and band path. In every run the pulses on vprop change the drift
 by under 0.003 LSB a microsecond, so the lines no longer follow the loop's activity. What is left is the
 lines settling to their leakage offset, most of it the PMOS gates' leakage on gp through 270 kOhm at
 125 °C. The ring in `cells/` has 1.2 times the coarse PMOS fins and a smaller LSB, and at ss it drifts
-0.133 LSB a microsecond, over the loop's target of 0.1 LSB a microsecond. A
+0.134 LSB a microsecond, over the loop's target of 0.1 LSB a microsecond. A
 gp capacitor of 30 pF would bring it to about 0.09 by the same scaling, with the gp diode's current raised
 to keep the precharge. That change was not run. The tt case was not run on the ring in `cells/`.
 
