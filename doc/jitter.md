@@ -101,7 +101,7 @@ static code with `iunit` from the bench's ideal source.
 
 The ring one step before had the stage inverters, coarse devices and DAC copy at 1.0 times and the fine
 mirror at 10, with the same lines, filters and band path. In every run the pulses on vprop change the drift
-by under 0.003 LSB a microsecond, so the lines no longer follow the loop's activity. What is left is the
+by under 0.005 LSB a microsecond, so the lines no longer follow the loop's activity. What is left is the
 lines settling to their leakage offset, most of it the PMOS gates' leakage on gp through 270 kOhm at
 125 °C. The ring in `cells/` has 1.2 times the coarse PMOS fins and a smaller LSB, and at ss it drifts
 0.134 LSB a microsecond, over the loop's target of 0.1 LSB a microsecond. A
