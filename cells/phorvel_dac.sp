@@ -13,125 +13,125 @@ Nbypinvn bypn byp vss vss nmos_lvt l=20n nfin=1 $ smallest inverter, drives one 
 * FINE CELLS
 * Each cell is switched at its source, so its drain stays on idac and its gate current onto the filtered
 * line hardly moves with the code. The switch is long so that an off cell leaks under 1 % of an LSB hot.
-Nfs0 fs0 fn0 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs0 fs0 fn0 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc0 idac line fs0 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs1 fs1 fn1 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs1 fs1 fn1 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc1 idac line fs1 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs2 fs2 fn2 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs2 fs2 fn2 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc2 idac line fs2 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs3 fs3 fn3 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs3 fs3 fn3 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc3 idac line fs3 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs4 fs4 fn4 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs4 fs4 fn4 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc4 idac line fs4 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs5 fs5 fn5 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs5 fs5 fn5 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc5 idac line fs5 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs6 fs6 fn6 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs6 fs6 fn6 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc6 idac line fs6 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs7 fs7 fn7 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs7 fs7 fn7 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc7 idac line fs7 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs8 fs8 fn8 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs8 fs8 fn8 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc8 idac line fs8 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs9 fs9 fn9 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs9 fs9 fn9 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc9 idac line fs9 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs10 fs10 fn10 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs10 fs10 fn10 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc10 idac line fs10 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs11 fs11 fn11 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs11 fs11 fn11 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc11 idac line fs11 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs12 fs12 fn12 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs12 fs12 fn12 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc12 idac line fs12 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs13 fs13 fn13 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs13 fs13 fn13 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc13 idac line fs13 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs14 fs14 fn14 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs14 fs14 fn14 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc14 idac line fs14 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs15 fs15 fn15 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs15 fs15 fn15 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc15 idac line fs15 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs16 fs16 fn16 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs16 fs16 fn16 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc16 idac line fs16 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs17 fs17 fn17 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs17 fs17 fn17 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc17 idac line fs17 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs18 fs18 fn18 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs18 fs18 fn18 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc18 idac line fs18 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs19 fs19 fn19 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs19 fs19 fn19 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc19 idac line fs19 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs20 fs20 fn20 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs20 fs20 fn20 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc20 idac line fs20 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs21 fs21 fn21 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs21 fs21 fn21 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc21 idac line fs21 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs22 fs22 fn22 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs22 fs22 fn22 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc22 idac line fs22 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs23 fs23 fn23 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs23 fs23 fn23 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc23 idac line fs23 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs24 fs24 fn24 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs24 fs24 fn24 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc24 idac line fs24 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs25 fs25 fn25 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs25 fs25 fn25 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc25 idac line fs25 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs26 fs26 fn26 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs26 fs26 fn26 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc26 idac line fs26 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs27 fs27 fn27 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs27 fs27 fn27 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc27 idac line fs27 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs28 fs28 fn28 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs28 fs28 fn28 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc28 idac line fs28 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs29 fs29 fn29 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs29 fs29 fn29 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc29 idac line fs29 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs30 fs30 fn30 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs30 fs30 fn30 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc30 idac line fs30 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs31 fs31 fn31 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs31 fs31 fn31 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc31 idac line fs31 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs32 fs32 fn32 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs32 fs32 fn32 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc32 idac line fs32 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs33 fs33 fn33 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs33 fs33 fn33 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc33 idac line fs33 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs34 fs34 fn34 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs34 fs34 fn34 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc34 idac line fs34 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs35 fs35 fn35 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs35 fs35 fn35 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc35 idac line fs35 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs36 fs36 fn36 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs36 fs36 fn36 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc36 idac line fs36 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs37 fs37 fn37 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs37 fs37 fn37 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc37 idac line fs37 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs38 fs38 fn38 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs38 fs38 fn38 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc38 idac line fs38 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs39 fs39 fn39 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs39 fs39 fn39 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc39 idac line fs39 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs40 fs40 fn40 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs40 fs40 fn40 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc40 idac line fs40 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs41 fs41 fn41 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs41 fs41 fn41 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc41 idac line fs41 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs42 fs42 fn42 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs42 fs42 fn42 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc42 idac line fs42 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
-Nfs43 fs43 fn43 vdd vdd pmos_rvt l=300n nfin=1 $ source switch, low when on
+Nfs43 fs43 fn43 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc43 idac line fs43 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 
 * COARSE CELLS
-Ncs0 cs0 cn0 vdd vdd pmos_rvt l=300n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs0 cs0 cn0 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
 Ncc0 idac line cs0 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs1 cs1 cn1 vdd vdd pmos_rvt l=300n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs1 cs1 cn1 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
 Ncc1 idac line cs1 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs2 cs2 cn2 vdd vdd pmos_rvt l=300n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs2 cs2 cn2 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
 Ncc2 idac line cs2 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs3 cs3 cn3 vdd vdd pmos_rvt l=300n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs3 cs3 cn3 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
 Ncc3 idac line cs3 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs4 cs4 cn4 vdd vdd pmos_rvt l=300n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs4 cs4 cn4 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
 Ncc4 idac line cs4 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs5 cs5 cn5 vdd vdd pmos_rvt l=300n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs5 cs5 cn5 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
 Ncc5 idac line cs5 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs6 cs6 cn6 vdd vdd pmos_rvt l=300n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs6 cs6 cn6 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
 Ncc6 idac line cs6 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs7 cs7 cn7 vdd vdd pmos_rvt l=300n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs7 cs7 cn7 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
 Ncc7 idac line cs7 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs8 cs8 cn8 vdd vdd pmos_rvt l=300n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs8 cs8 cn8 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
 Ncc8 idac line cs8 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs9 cs9 cn9 vdd vdd pmos_rvt l=300n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs9 cs9 cn9 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
 Ncc9 idac line cs9 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs10 cs10 cn10 vdd vdd pmos_rvt l=300n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs10 cs10 cn10 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
 Ncc10 idac line cs10 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs11 cs11 cn11 vdd vdd pmos_rvt l=300n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs11 cs11 cn11 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
 Ncc11 idac line cs11 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs12 cs12 cn12 vdd vdd pmos_rvt l=300n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs12 cs12 cn12 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
 Ncc12 idac line cs12 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs13 cs13 cn13 vdd vdd pmos_rvt l=300n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs13 cs13 cn13 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
 Ncc13 idac line cs13 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs14 cs14 cn14 vdd vdd pmos_rvt l=300n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs14 cs14 cn14 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
 Ncc14 idac line cs14 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
 
 * WIRE LOADS
