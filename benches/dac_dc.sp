@@ -2,9 +2,11 @@
 .include header.spice
 .include cells.spice
 .param band=8 iunit=20u vfine=0.3 bypass=0 fine_coarse=7
-* Off cells' source nodes float, and at -40 C their only paths are leakage of a few fA. 100 GOhm from every
-* node gives them a path and takes under 10 pA from any node.
-.options rshunt=1e11
+* Off cells' source nodes float, and at -40 C their only paths are leakage of a few fA, where the operating
+* point search fails. 1 GOhm from every node gives them a path. The filtered line loses about 0.5 nA to it, a
+* gain error near 1 % that is common to every code and drops out of steps counted in the mean step. The
+* first point at -40 C also needs more iterations and a smaller gmin than the defaults.
+.options rshunt=1e9 itl1=500 gmin=1e-14
 
 * SOURCES
 Vdd vdd 0 {vdd}
@@ -18,68 +20,69 @@ Vb3 b3 0 {vdd*floor(band/8)}
 
 * CODE
 * The lines follow two count voltages, so that one DC sweep steps the code and each point starts from the
-* last one's solution.
+* last one's solution. A cell's line ramps while its count goes from k to k + 1, and the sweeps take half
+* steps, so that no point moves a gate by more than half the supply. Whole counts are read back.
 Vfcount fcount 0 0
 Vccount ccount 0 {fine_coarse}
-Bfn0 fn0 0 V={vdd*u(0 + 0.5 - v(fcount))}
-Bfn1 fn1 0 V={vdd*u(1 + 0.5 - v(fcount))}
-Bfn2 fn2 0 V={vdd*u(2 + 0.5 - v(fcount))}
-Bfn3 fn3 0 V={vdd*u(3 + 0.5 - v(fcount))}
-Bfn4 fn4 0 V={vdd*u(4 + 0.5 - v(fcount))}
-Bfn5 fn5 0 V={vdd*u(5 + 0.5 - v(fcount))}
-Bfn6 fn6 0 V={vdd*u(6 + 0.5 - v(fcount))}
-Bfn7 fn7 0 V={vdd*u(7 + 0.5 - v(fcount))}
-Bfn8 fn8 0 V={vdd*u(8 + 0.5 - v(fcount))}
-Bfn9 fn9 0 V={vdd*u(9 + 0.5 - v(fcount))}
-Bfn10 fn10 0 V={vdd*u(10 + 0.5 - v(fcount))}
-Bfn11 fn11 0 V={vdd*u(11 + 0.5 - v(fcount))}
-Bfn12 fn12 0 V={vdd*u(12 + 0.5 - v(fcount))}
-Bfn13 fn13 0 V={vdd*u(13 + 0.5 - v(fcount))}
-Bfn14 fn14 0 V={vdd*u(14 + 0.5 - v(fcount))}
-Bfn15 fn15 0 V={vdd*u(15 + 0.5 - v(fcount))}
-Bfn16 fn16 0 V={vdd*u(16 + 0.5 - v(fcount))}
-Bfn17 fn17 0 V={vdd*u(17 + 0.5 - v(fcount))}
-Bfn18 fn18 0 V={vdd*u(18 + 0.5 - v(fcount))}
-Bfn19 fn19 0 V={vdd*u(19 + 0.5 - v(fcount))}
-Bfn20 fn20 0 V={vdd*u(20 + 0.5 - v(fcount))}
-Bfn21 fn21 0 V={vdd*u(21 + 0.5 - v(fcount))}
-Bfn22 fn22 0 V={vdd*u(22 + 0.5 - v(fcount))}
-Bfn23 fn23 0 V={vdd*u(23 + 0.5 - v(fcount))}
-Bfn24 fn24 0 V={vdd*u(24 + 0.5 - v(fcount))}
-Bfn25 fn25 0 V={vdd*u(25 + 0.5 - v(fcount))}
-Bfn26 fn26 0 V={vdd*u(26 + 0.5 - v(fcount))}
-Bfn27 fn27 0 V={vdd*u(27 + 0.5 - v(fcount))}
-Bfn28 fn28 0 V={vdd*u(28 + 0.5 - v(fcount))}
-Bfn29 fn29 0 V={vdd*u(29 + 0.5 - v(fcount))}
-Bfn30 fn30 0 V={vdd*u(30 + 0.5 - v(fcount))}
-Bfn31 fn31 0 V={vdd*u(31 + 0.5 - v(fcount))}
-Bfn32 fn32 0 V={vdd*u(32 + 0.5 - v(fcount))}
-Bfn33 fn33 0 V={vdd*u(33 + 0.5 - v(fcount))}
-Bfn34 fn34 0 V={vdd*u(34 + 0.5 - v(fcount))}
-Bfn35 fn35 0 V={vdd*u(35 + 0.5 - v(fcount))}
-Bfn36 fn36 0 V={vdd*u(36 + 0.5 - v(fcount))}
-Bfn37 fn37 0 V={vdd*u(37 + 0.5 - v(fcount))}
-Bfn38 fn38 0 V={vdd*u(38 + 0.5 - v(fcount))}
-Bfn39 fn39 0 V={vdd*u(39 + 0.5 - v(fcount))}
-Bfn40 fn40 0 V={vdd*u(40 + 0.5 - v(fcount))}
-Bfn41 fn41 0 V={vdd*u(41 + 0.5 - v(fcount))}
-Bfn42 fn42 0 V={vdd*u(42 + 0.5 - v(fcount))}
-Bfn43 fn43 0 V={vdd*u(43 + 0.5 - v(fcount))}
-Bcn0 cn0 0 V={vdd*u(0 + 0.5 - v(ccount))}
-Bcn1 cn1 0 V={vdd*u(1 + 0.5 - v(ccount))}
-Bcn2 cn2 0 V={vdd*u(2 + 0.5 - v(ccount))}
-Bcn3 cn3 0 V={vdd*u(3 + 0.5 - v(ccount))}
-Bcn4 cn4 0 V={vdd*u(4 + 0.5 - v(ccount))}
-Bcn5 cn5 0 V={vdd*u(5 + 0.5 - v(ccount))}
-Bcn6 cn6 0 V={vdd*u(6 + 0.5 - v(ccount))}
-Bcn7 cn7 0 V={vdd*u(7 + 0.5 - v(ccount))}
-Bcn8 cn8 0 V={vdd*u(8 + 0.5 - v(ccount))}
-Bcn9 cn9 0 V={vdd*u(9 + 0.5 - v(ccount))}
-Bcn10 cn10 0 V={vdd*u(10 + 0.5 - v(ccount))}
-Bcn11 cn11 0 V={vdd*u(11 + 0.5 - v(ccount))}
-Bcn12 cn12 0 V={vdd*u(12 + 0.5 - v(ccount))}
-Bcn13 cn13 0 V={vdd*u(13 + 0.5 - v(ccount))}
-Bcn14 cn14 0 V={vdd*u(14 + 0.5 - v(ccount))}
+Bfn0 fn0 0 V={vdd*min(max(1 - v(fcount), 0), 1)}
+Bfn1 fn1 0 V={vdd*min(max(2 - v(fcount), 0), 1)}
+Bfn2 fn2 0 V={vdd*min(max(3 - v(fcount), 0), 1)}
+Bfn3 fn3 0 V={vdd*min(max(4 - v(fcount), 0), 1)}
+Bfn4 fn4 0 V={vdd*min(max(5 - v(fcount), 0), 1)}
+Bfn5 fn5 0 V={vdd*min(max(6 - v(fcount), 0), 1)}
+Bfn6 fn6 0 V={vdd*min(max(7 - v(fcount), 0), 1)}
+Bfn7 fn7 0 V={vdd*min(max(8 - v(fcount), 0), 1)}
+Bfn8 fn8 0 V={vdd*min(max(9 - v(fcount), 0), 1)}
+Bfn9 fn9 0 V={vdd*min(max(10 - v(fcount), 0), 1)}
+Bfn10 fn10 0 V={vdd*min(max(11 - v(fcount), 0), 1)}
+Bfn11 fn11 0 V={vdd*min(max(12 - v(fcount), 0), 1)}
+Bfn12 fn12 0 V={vdd*min(max(13 - v(fcount), 0), 1)}
+Bfn13 fn13 0 V={vdd*min(max(14 - v(fcount), 0), 1)}
+Bfn14 fn14 0 V={vdd*min(max(15 - v(fcount), 0), 1)}
+Bfn15 fn15 0 V={vdd*min(max(16 - v(fcount), 0), 1)}
+Bfn16 fn16 0 V={vdd*min(max(17 - v(fcount), 0), 1)}
+Bfn17 fn17 0 V={vdd*min(max(18 - v(fcount), 0), 1)}
+Bfn18 fn18 0 V={vdd*min(max(19 - v(fcount), 0), 1)}
+Bfn19 fn19 0 V={vdd*min(max(20 - v(fcount), 0), 1)}
+Bfn20 fn20 0 V={vdd*min(max(21 - v(fcount), 0), 1)}
+Bfn21 fn21 0 V={vdd*min(max(22 - v(fcount), 0), 1)}
+Bfn22 fn22 0 V={vdd*min(max(23 - v(fcount), 0), 1)}
+Bfn23 fn23 0 V={vdd*min(max(24 - v(fcount), 0), 1)}
+Bfn24 fn24 0 V={vdd*min(max(25 - v(fcount), 0), 1)}
+Bfn25 fn25 0 V={vdd*min(max(26 - v(fcount), 0), 1)}
+Bfn26 fn26 0 V={vdd*min(max(27 - v(fcount), 0), 1)}
+Bfn27 fn27 0 V={vdd*min(max(28 - v(fcount), 0), 1)}
+Bfn28 fn28 0 V={vdd*min(max(29 - v(fcount), 0), 1)}
+Bfn29 fn29 0 V={vdd*min(max(30 - v(fcount), 0), 1)}
+Bfn30 fn30 0 V={vdd*min(max(31 - v(fcount), 0), 1)}
+Bfn31 fn31 0 V={vdd*min(max(32 - v(fcount), 0), 1)}
+Bfn32 fn32 0 V={vdd*min(max(33 - v(fcount), 0), 1)}
+Bfn33 fn33 0 V={vdd*min(max(34 - v(fcount), 0), 1)}
+Bfn34 fn34 0 V={vdd*min(max(35 - v(fcount), 0), 1)}
+Bfn35 fn35 0 V={vdd*min(max(36 - v(fcount), 0), 1)}
+Bfn36 fn36 0 V={vdd*min(max(37 - v(fcount), 0), 1)}
+Bfn37 fn37 0 V={vdd*min(max(38 - v(fcount), 0), 1)}
+Bfn38 fn38 0 V={vdd*min(max(39 - v(fcount), 0), 1)}
+Bfn39 fn39 0 V={vdd*min(max(40 - v(fcount), 0), 1)}
+Bfn40 fn40 0 V={vdd*min(max(41 - v(fcount), 0), 1)}
+Bfn41 fn41 0 V={vdd*min(max(42 - v(fcount), 0), 1)}
+Bfn42 fn42 0 V={vdd*min(max(43 - v(fcount), 0), 1)}
+Bfn43 fn43 0 V={vdd*min(max(44 - v(fcount), 0), 1)}
+Bcn0 cn0 0 V={vdd*min(max(1 - v(ccount), 0), 1)}
+Bcn1 cn1 0 V={vdd*min(max(2 - v(ccount), 0), 1)}
+Bcn2 cn2 0 V={vdd*min(max(3 - v(ccount), 0), 1)}
+Bcn3 cn3 0 V={vdd*min(max(4 - v(ccount), 0), 1)}
+Bcn4 cn4 0 V={vdd*min(max(5 - v(ccount), 0), 1)}
+Bcn5 cn5 0 V={vdd*min(max(6 - v(ccount), 0), 1)}
+Bcn6 cn6 0 V={vdd*min(max(7 - v(ccount), 0), 1)}
+Bcn7 cn7 0 V={vdd*min(max(8 - v(ccount), 0), 1)}
+Bcn8 cn8 0 V={vdd*min(max(9 - v(ccount), 0), 1)}
+Bcn9 cn9 0 V={vdd*min(max(10 - v(ccount), 0), 1)}
+Bcn10 cn10 0 V={vdd*min(max(11 - v(ccount), 0), 1)}
+Bcn11 cn11 0 V={vdd*min(max(12 - v(ccount), 0), 1)}
+Bcn12 cn12 0 V={vdd*min(max(13 - v(ccount), 0), 1)}
+Bcn13 cn13 0 V={vdd*min(max(14 - v(ccount), 0), 1)}
+Bcn14 cn14 0 V={vdd*min(max(15 - v(ccount), 0), 1)}
 
 * LOADS
 * The band current goes to vdd through a resistor, as the ring's band diode would take it.
@@ -92,14 +95,14 @@ Xdac fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 fn10 fn11 fn12 fn13 fn14 fn15 fn16 
 .control
 set wr_singlescale
 * fine bank at the coarse count fine_coarse, from every cell on down to none
-dc vfcount 44 0 -1
+dc vfcount 44 0 -0.5
 wrdata fine.txt i(vfine)
 * coarse steps: coarse count c with fine count 38, then c + 1 with fine count 6
 alter vfcount dc = 38
-dc vccount 0 14 1
+dc vccount 0 14 0.5
 wrdata coarse_from.txt i(vfine)
 alter vfcount dc = 6
-dc vccount 1 15 1
+dc vccount 1 15 0.5
 wrdata coarse_to.txt i(vfine)
 .endc
 .end

@@ -11,7 +11,7 @@ DC_DECK = ROOT / "benches" / "dac_dc.sp"
 STEP_DECK = ROOT / "benches" / "dac_step.sp"
 
 SEEDS = range(1, 21)
-JOBS = 2
+JOBS = 1                                # each temperature end runs in its own process
 BAND = 8                                # a middle band
 FINE_COARSE = 7                         # coarse count held while the fine bank is swept
 FINE_VOLTS = 0.3                        # idac at the ring's fine diode, at 0.7 V
@@ -27,14 +27,18 @@ def params(corner, bypass=0):
 
 
 def read_sweep(path, count):
-    """Currents into the fine diode's stand-in from a wrdata file of COUNT points, in sweep order."""
+    """Currents into the fine diode's stand-in at the COUNT whole counts of a wrdata file, in sweep order.
+    Rows between whole counts are the sweep's half steps and are left out."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise ValueError(f"{Path(path).name}: {error}") from None
-    if data.shape != (count, 2) or not np.all(np.isfinite(data)):
-        raise ValueError(f"{Path(path).name}: {data.shape[0]} rows of {data.shape[1]}, {count} rows of 2 wanted")
-    return data[:, 1]
+    if data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{Path(path).name}: {data.shape[1]} columns or a value that is not a number")
+    whole = np.abs(data[:, 0] - np.round(data[:, 0])) < 1e-6
+    if np.count_nonzero(whole) != count:
+        raise ValueError(f"{Path(path).name}: {np.count_nonzero(whole)} whole counts, {count} wanted")
+    return data[whole, 1]
 
 
 def sweeps(corner, seed=None, bypass=0):
