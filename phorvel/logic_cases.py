@@ -649,8 +649,8 @@ async def drift_step_1p8(dut):
 # COARSE STEP IN LOCK
 
 COARSE_DRIFT_LSB = 0.0004               # code movement a cycle, under half the tracking gear's slew
-COARSE_MISMATCH_LSB = 2.0               # frequency step of the coarse swap, about 1.5 sigma at -40 C
-COARSE_PEAK_S = 20e-12
+COARSE_MISMATCH_LSB = 2.0               # frequency step of a coarse swap, about 1.2 sigma at -40 C
+COARSE_PEAK_S = harness.SETTLED_S
 
 
 @case

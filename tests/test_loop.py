@@ -64,10 +64,10 @@ def test_preset_bits_switch_between_points():
 
 def test_band_and_code_pins_are_told_apart_from_the_enables():
     assert loop.BAND_PINS == ["b0", "b1", "b2", "b3"]
-    assert loop.CODE_PINS == [f"d{bit}" for bit in range(9)]
+    assert loop.CODE_PINS == [f"fn{cell}" for cell in range(44)] + [f"cn{cell}" for cell in range(15)]
     held = [pin for pin in loop.LOGIC_PINS if pin not in loop.BAND_PINS + loop.CODE_PINS]
     assert {"byp", "bias_en", "buf_en", "div_en", "pfd_en"} <= set(held)
-    assert len(held) + 13 == len(loop.LOGIC_PINS)
+    assert len(held) + 4 + 59 == len(loop.LOGIC_PINS)
 
 
 class FakeClock:
