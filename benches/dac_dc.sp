@@ -20,8 +20,8 @@ Vb3 b3 0 {vdd*floor(band/8)}
 
 * CODE
 * The lines follow two count voltages, so that one DC sweep steps the code and each point starts from the
-* last one's solution. A cell's line ramps while its count goes from k to k + 1, and the sweeps take half
-* steps, so that no point moves a gate by more than half the supply. Whole counts are read back.
+* last one's solution. A cell's line ramps while its count goes from k to k + 1, and the sweeps take tenth
+* steps: with half steps a coarse cell's point at ss and -40 C did not converge. Whole counts are read back.
 Vfcount fcount 0 0
 Vccount ccount 0 {fine_coarse}
 Bfn0 fn0 0 V={vdd*min(max(1 - v(fcount), 0), 1)}
@@ -95,14 +95,15 @@ Xdac fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 fn10 fn11 fn12 fn13 fn14 fn15 fn16 
 .control
 set wr_singlescale
 * fine bank at the coarse count fine_coarse, from every cell on down to none
-dc vfcount 44 0 -0.5
+dc vfcount 44 -0.05 -0.1
 wrdata fine.txt i(vfine)
-* coarse steps: coarse count c with fine count 38, then c + 1 with fine count 6
+* coarse steps: coarse count c with fine count 38, then c + 1 with fine count 6 (each sweep ends half a
+* step past its last count, so that rounding of the sweep value cannot drop that count)
 alter vfcount dc = 38
-dc vccount 0 14 0.5
+dc vccount 0 14.05 0.1
 wrdata coarse_from.txt i(vfine)
 alter vfcount dc = 6
-dc vccount 1 15 0.5
+dc vccount 1 15.05 0.1
 wrdata coarse_to.txt i(vfine)
 .endc
 .end
