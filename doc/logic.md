@@ -172,6 +172,14 @@ These figures come from the model, with every block measured on the schematic at
 
 After a drift hop the error was back under 20 ps in 0.36 µs (band step 0.6 times nominal) and 0.37 µs (1.8 times), with peaks of 214 and 256 ps. The heated change to N = 8 took 5.45 µs, because the code first slews to the rail in acquisition before the band steps.
 
+With the DAC's lines, the cases were run outside sign-off around the model with the plan's figures typed in as blocks (0.23 GHz band steps, a 25 % DAC span, 40 µA into 5 kOhm and 200 fF, as in tests/test_harness.py), not with measured blocks. All 23 passed. In coarse_step the coarse count went from 11 to 10 at cycle 15,019 with a peak error of 17.5 ps and no loss. We also ran that case by hand in three variants:
+
+- without the regear, locked fell after the 2 LSB coarse step,
+- with 5 LSB of coarse mismatch (the worst coarse step of the DAC bench over 20 samples at -40 °C), locked held with no loss, but the error peaked at 49.6 ps,
+- with the same 5 LSB and the regear started four gears above tracking (2^-2), the peak was 56.8 ps, so three gears were kept.
+
+The sign-off logic bench at tt did not reach its cases in this change, because its block measurements stopped with "no band reaches 2.00 GHz for N = 8". The ring bench starts each point with uic and a 3 ns settle, and the DAC's filtered line then starts at vdd and needs about 200 ns to slew to its operating point, so the DAC gives almost no current at code 511 in those runs.
+
 phorvel/harness.py also gives cold_start, relock and phase_step for other benches, each run in its own process and build folder, with the cocotb process limited to 4 GB.
 
 ## Co-simulation
