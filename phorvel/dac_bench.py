@@ -1,4 +1,5 @@
 import argparse
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -48,6 +49,22 @@ def sweeps(corner, seed=None, bypass=0):
     before = read_sweep(corner.folder / "coarse_from.txt", dac.COARSE_CELLS)
     after = read_sweep(corner.folder / "coarse_to.txt", dac.COARSE_CELLS)
     return fine, before, after
+
+
+def reference_volts(corner, band, seed=None, prefix=""):
+    """(icopy, filtered line) voltages at BAND from an operating point, for the .ic of a deck that starts with
+    uic: the line holds 14 pF and needs about 200 ns to reach its point from vdd."""
+    text = blocks.fill(DC_DECK, corner, {**params(corner), "band": band}, seed, prefix=prefix)
+    control = re.compile(r"^\.control$.*?^\.endc$", re.M | re.S)
+    text, count = control.subn(".control\nop\nlet icopy_volts = v(icopy)\nlet line_volts = v(xdac.line)\n"
+                               "print icopy_volts line_volts\n.endc", text)
+    if count != 1:
+        raise blocks.MeasurementError(f"{DC_DECK}: no control section")
+    log = spice.run(text, corner.folder, f"dac_reference_band{band}")
+    found = spice.values(log)
+    if "icopy_volts" not in found or "line_volts" not in found:
+        raise spice.SimulationError("no reference voltages in the log")
+    return found["icopy_volts"], found["line_volts"]
 
 
 # MEASUREMENT
