@@ -4,7 +4,7 @@
 
 * REFERENCE AND FILTER
 Npref icopy icopy vdd vdd pmos_sram l=40n nfin=4 nf=1998 $ 666 LSB of 12 fins, so the full scale is 511/666 of icopy; the kit's highest Vt keeps its drop above 40 mV hot
-Rfilter icopy line {500k*res_scale} $ kT/C and the band copy's noise to about 0.6 ps, 23 kHz
+Rfilter icopy line {500k*res_scale} $ with 14 pF, 23 kHz and about 0.6 ps of kT/C jitter by hand estimate
 Cfilter line vdd {14p*cap_scale} $ to vdd, as the cells' sources
 Nbypass line bypn icopy vdd pmos_lvt l=20n nfin=8 nf=2 $ well under the diode's 1/gm, so byp precharges the line
 Nbypinvp bypn byp vdd vdd pmos_lvt l=20n nfin=1 $ smallest inverter, drives one gate
@@ -12,7 +12,8 @@ Nbypinvn bypn byp vss vss nmos_lvt l=20n nfin=1 $ smallest inverter, drives one 
 
 * FINE CELLS
 * Each cell is switched at its source, so its drain stays on idac and its gate current onto the filtered
-* line hardly moves with the code. The switch is long so that an off cell leaks under 1 % of an LSB hot.
+* line hardly moves with the code. The switches take the kit's highest Vt to keep an off cell's leakage low
+* when hot, and each coarse switch has 32 fine switches' fins, so fine and coarse cells see the same drop.
 Nfs0 fs0 fn0 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc0 idac line fs0 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs1 fs1 fn1 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
@@ -103,35 +104,35 @@ Nfs43 fs43 fn43 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
 Nfc43 idac line fs43 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 
 * COARSE CELLS
-Ncs0 cs0 cn0 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs0 cs0 cn0 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
 Ncc0 idac line cs0 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs1 cs1 cn1 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs1 cs1 cn1 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
 Ncc1 idac line cs1 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs2 cs2 cn2 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs2 cs2 cn2 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
 Ncc2 idac line cs2 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs3 cs3 cn3 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs3 cs3 cn3 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
 Ncc3 idac line cs3 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs4 cs4 cn4 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs4 cs4 cn4 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
 Ncc4 idac line cs4 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs5 cs5 cn5 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs5 cs5 cn5 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
 Ncc5 idac line cs5 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs6 cs6 cn6 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs6 cs6 cn6 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
 Ncc6 idac line cs6 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs7 cs7 cn7 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs7 cs7 cn7 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
 Ncc7 idac line cs7 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs8 cs8 cn8 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs8 cs8 cn8 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
 Ncc8 idac line cs8 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs9 cs9 cn9 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs9 cs9 cn9 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
 Ncc9 idac line cs9 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs10 cs10 cn10 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs10 cs10 cn10 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
 Ncc10 idac line cs10 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs11 cs11 cn11 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs11 cs11 cn11 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
 Ncc11 idac line cs11 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs12 cs12 cn12 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs12 cs12 cn12 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
 Ncc12 idac line cs12 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs13 cs13 cn13 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs13 cs13 cn13 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
 Ncc13 idac line cs13 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
-Ncs14 cs14 cn14 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' width, same drop
+Ncs14 cs14 cn14 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
 Ncc14 idac line cs14 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
 
 * WIRE LOADS
