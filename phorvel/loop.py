@@ -162,6 +162,19 @@ def ring_start(vdd, bias):
     return {"xpll.xring.ring1": vdd, "xpll.xring.ring2": 0.0, "xpll.xring.vref": bias["xpll.vprop"]}
 
 
+def dac_sources(pins, vdd):
+    """.ic values of the DAC cells' source nodes for the pin voltages PINS. An off cell's source sits between
+    two cut-off devices, and the whole core's operating point search fails with those nodes free, so each is
+    held for the operating point: at vdd for an on cell, and at vdd/2, below the filtered line at every corner,
+    for an off cell, which then starts cut off and drifts up on its switch's leakage once released."""
+    values = {}
+    for bank, count, node in (("fn", dac.FINE_CELLS, "fs"), ("cn", dac.COARSE_CELLS, "cs")):
+        for cell in range(count):
+            on = pins[f"{bank}{cell}"] < vdd / 2
+            values[f"xpll.xdac.{node}{cell}"] = vdd if on else vdd / 2
+    return values
+
+
 # BIAS START (once a corner)
 
 def settled_bias(corner, folder):
@@ -264,7 +277,8 @@ def core_sweep(corner, folder, bias, held, bands, codes, name, settle_ns=PRESET_
     for pin in CODE_PINS:
         lines += pwl_pin(pin, level_steps(schedule, lambda point: dac.levels(point[1])[pin]), corner.vdd)
     divider = {node: value for node, value in held.items() if node == "fb" or node.startswith("xpll.xdiv.")}
-    lines += initial_conditions({**bias, **divider, **ring_start(corner.vdd, bias)})
+    first = {pin: corner.vdd * level for pin, level in dac.levels(schedule[0][1]).items()}
+    lines += initial_conditions({**bias, **divider, **ring_start(corner.vdd, bias), **dac_sources(first, corner.vdd)})
     stop = schedule[-1][3]
     lines += [OPTIONS, ".control", "save v(clk_out)"]
     for band in bands:
@@ -354,7 +368,7 @@ def start_state(corner, bias, held, band):
     pins.update({f"b{bit}": corner.vdd * ((band >> bit) & 1) for bit in range(4)})
     pins.update({f"n{bit}": corner.vdd * ((N_DIV >> bit) & 1) for bit in range(5)})
     pins.update({"bias_en": corner.vdd, "byp": corner.vdd, "ref": 0.0})
-    return {**bias, **held, **pins, **ring_start(corner.vdd, bias)}
+    return {**bias, **held, **pins, **ring_start(corner.vdd, bias), **dac_sources(pins, corner.vdd)}
 
 
 def loop_deck(corner, cells, top, start, stop, name):
