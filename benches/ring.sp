@@ -44,8 +44,8 @@ Cload out 0 2f
 
 * Each point starts from these initial conditions, not from an operating point: the ring's operating point
 * is a metastable one, and at -40 C every stepping strategy met singular matrices on the way to it. The
-* command adds the lines' start at the point's band, from an operating point of the band path alone,
-* because the lines take microseconds to settle from zero.
+* command adds the lines' start at the point's band, from an operating point of the band path and DAC
+* alone, because the ring's lines take microseconds to settle from zero and the DAC's line 200 ns from vdd.
 .ic v(xring.ring1)=0
 
 .control

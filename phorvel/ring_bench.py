@@ -111,7 +111,7 @@ def bit_levels(value, width, corner):
 def deck(corner, points, seed=None, prefix="", cycles=14, steps=50, lines=None, first=0):
     """POINTS is a list of (band, code, vprop); one transient each, every waveform to its own file, numbered
     from FIRST. Each run lasts CYCLES at the slowest expected frequency, with STEPS a cycle at the fastest.
-    LINES gives the ring's slow nodes their start, from line_voltages at the points' one band."""
+    LINES gives the ring's and the DAC's slow nodes their start, from line_voltages at the points' one band."""
     control = []
     for index, (band, code, vprop) in enumerate(points, first):
         for bit, level in enumerate(bit_levels(band, 4, corner)):
@@ -126,8 +126,8 @@ def deck(corner, points, seed=None, prefix="", cycles=14, steps=50, lines=None, 
     text = fill(TEMPLATE, corner, {"rest": rest_volts(corner)}, seed, prefix, control)
     if lines:
         # vref starts at its divider's value too, because its 200 fF settles over 10 ns
-        lines = {**lines, "vref": rest_volts(corner)}
-        start = " ".join(f"v(xring.{node})={value:.6f}" for node, value in sorted(lines.items()))
+        lines = {**lines, "xring.vref": rest_volts(corner)}
+        start = " ".join(f"v({node})={value:.6f}" for node, value in sorted(lines.items()))
         text = text.replace("\n.ic v(xring.ring1)=0\n", f"\n.ic v(xring.ring1)=0\n.ic {start}\n", 1)
     return text
 
@@ -137,6 +137,7 @@ def deck(corner, points, seed=None, prefix="", cycles=14, steps=50, lines=None, 
 BAND_PATH = ("npband", "rpband", "npncopy", "rpncopy", "nnband", "rnband", "npnref", "rpnref", "nnref", "rnref",
              "nnpcopy", "rnpcopy", "npgate", "rpgate", "rfn", "cfn", "nbyn", "rfp", "cfp", "nbyp")
 SLOW_NODES = ("gn", "nband", "gp", "pgate", "nref")
+DAC_NODES = ("icopy", "xdac.line")  # the DAC's 14 pF line takes about 200 ns from vdd
 
 
 def band_path_only(text):
@@ -176,20 +177,22 @@ def _included_cells(text):
 
 
 def line_voltages(corner, bands, seed=None, prefix=""):
-    """Operating point of the ring's slow nodes at each of BANDS, with the bypass closed as in the bench."""
+    """Operating point of the ring's and the DAC's slow nodes at each of BANDS, with the bypass closed as in
+    the bench, keyed by node path."""
+    nodes = [f"xring.{node}" for node in SLOW_NODES] + list(DAC_NODES)
     control = []
     for band in bands:
         control += [f"alter vb{bit} dc = {level}" for bit, level in enumerate(bit_levels(band, 4, corner))]
-        control += ["op", f"write ring_lines_{band}.raw " + " ".join(f"v(xring.{node})" for node in SLOW_NODES)]
+        control += ["op", f"write ring_lines_{band}.raw " + " ".join(f"v({node})" for node in nodes)]
     text = band_path_only(fill(TEMPLATE, corner, {"rest": rest_volts(corner)}, seed, prefix, control))
     spice.run(text, corner.folder, "ring_lines")
     result = {}
     for band in bands:
         data = rawfile.read(corner.folder / f"ring_lines_{band}.raw")
-        missing = [node for node in SLOW_NODES if f"v(xring.{node})" not in data]
+        missing = [node for node in nodes if f"v({node})" not in data]
         if missing:
             raise spice.SimulationError(f"ring_lines at band {band}: no " + ", ".join(missing))
-        result[band] = {node: float(np.real(data[f"v(xring.{node})"][-1])) for node in SLOW_NODES}
+        result[band] = {node: float(np.real(data[f"v({node})"][-1])) for node in nodes}
     return result
 
 
