@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import dac, measure, rawfile, spice
-from .loop import held_pins, pwl_pin, supplies
+from .loop import dac_sources, held_pins, pwl_pin, supplies
 
 ROOT = Path(__file__).resolve().parent.parent
 PLL_TOP = ROOT / "cells" / "phorvel_pll.sp"
@@ -434,6 +434,10 @@ def ring_start(vdd, bias):
     return {"r1": vdd, "r2": 0.0, "xring.vref": bias["vprop"]}
 
 
+def dac_start(code, vdd):
+    return dac_sources({pin: level * vdd for pin, level in dac.levels(code).items()}, vdd, prefix="")
+
+
 def ring_lines(setup, band, code):
     """Voltages of the ring's own nodes at its operating point for BAND and CODE, with the probe ports held.
     The transients start from them because the filtered lines take microseconds to settle from zero."""
@@ -451,7 +455,7 @@ def ring_lines(setup, band, code):
     spice.run("\n".join(lines) + "\n", folder, "lines")
     data = rawfile.read(folder / "lines.raw")
     values = {name[2:-1]: float(wave[-1]) for name, wave in data.items()
-              if name.startswith("v(xring.") and name.endswith(")")}
+              if name.startswith(("v(xring.", "v(xdac.line)", "v(icopy)")) and name.endswith(")")}
     if not any(node in values for node in ("xring.gn", "xring.gp")):
         raise spice.SimulationError(f"{folder}: no filtered line in the operating point")
     setup.lines[key] = values
@@ -500,7 +504,8 @@ def frequency_run(setup, points, name):
     extra = " ".join(f"{moment * 1e9:.4f}n {level:.4e}" for moment, level in _steps(schedule, lambda point: point[2]))
     lines.append(f"Isum 0 idac PWL({extra})")
     settled = ring_lines(setup, points[0][0], points[0][1])
-    lines += initial_conditions({**setup.bias, **settled, **ring_start(corner.vdd, setup.bias)})
+    lines += initial_conditions({**setup.bias, **settled, **ring_start(corner.vdd, setup.bias),
+                                 **dac_start(points[0][1], corner.vdd)})
     step = 1.0 / (TUNE_STEPS * 1.5 * F_TARGET)
     stop = schedule[-1][4]
     lines += [spice.TRANSIENT_OPTIONS, ".control", "save v(ring_out)",
@@ -593,7 +598,8 @@ def isf_run(setup, tuning):
     for node in RING_NODES:
         lines.append(f"Ik_{node} 0 {node} PWL({kick_pwl([moment for one, moment in kicks if one == node])})")
     settled = ring_lines(setup, tuning.band, tuning.code)
-    lines += initial_conditions({**setup.bias, **settled, **ring_start(corner.vdd, setup.bias)})
+    lines += initial_conditions({**setup.bias, **settled, **ring_start(corner.vdd, setup.bias),
+                                 **dac_start(tuning.code, corner.vdd)})
     step = period / ISF_STEPS
     saves = " ".join(f"v({node})" for node in PROBE_PORTS)
     lines += [spice.TRANSIENT_OPTIONS, ".control", f"save v(ring_out) i(vs_ring) {saves}",

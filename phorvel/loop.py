@@ -162,7 +162,7 @@ def ring_start(vdd, bias):
     return {"xpll.xring.ring1": vdd, "xpll.xring.ring2": 0.0, "xpll.xring.vref": bias["xpll.vprop"]}
 
 
-def dac_sources(pins, vdd):
+def dac_sources(pins, vdd, prefix="xpll."):
     """.ic values of the DAC cells' source nodes for the pin voltages PINS. An off cell's source sits between
     two cut-off devices, and the whole core's operating point search fails with those nodes free, so each is
     held for the operating point: at vdd for an on cell, and at vdd/2, below the filtered line at every corner,
@@ -171,7 +171,7 @@ def dac_sources(pins, vdd):
     for bank, count, node in (("fn", dac.FINE_CELLS, "fs"), ("cn", dac.COARSE_CELLS, "cs")):
         for cell in range(count):
             on = pins[f"{bank}{cell}"] < vdd / 2
-            values[f"xpll.xdac.{node}{cell}"] = vdd if on else vdd / 2
+            values[f"{prefix}xdac.{node}{cell}"] = vdd if on else vdd / 2
     return values
 
 
