@@ -125,8 +125,11 @@ def deck(corner, points, seed=None, prefix="", cycles=14, steps=50, lines=None, 
         control.append(f"wrdata point{index}.txt v(out) i(vring)")
     text = fill(TEMPLATE, corner, {"rest": rest_volts(corner)}, seed, prefix, control)
     if lines:
-        # vref starts at its divider's value too, because its 200 fF settles over 10 ns
-        lines = {**lines, "xring.vref": rest_volts(corner)}
+        # vref starts at its divider's value too, because its 200 fF settles over 10 ns. The supplies are
+        # given their value as well: with uic they would start at zero, and the DAC's line capacitor, which
+        # is tied to vdd, would then carry the line's whole start voltage and put the line near 1.2 V.
+        supplies = {node: corner.vdd for node in ("vdd_ring", "vdd_band", "vdd_dac")}
+        lines = {**lines, **supplies, "xring.vref": rest_volts(corner)}
         start = " ".join(f"v({node})={value:.6f}" for node, value in sorted(lines.items()))
         text = text.replace("\n.ic v(xring.ring1)=0\n", f"\n.ic v(xring.ring1)=0\n.ic {start}\n", 1)
     return text
