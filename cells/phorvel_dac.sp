@@ -3,7 +3,9 @@
 + cn0 cn1 cn2 cn3 cn4 cn5 cn6 cn7 cn8 cn9 cn10 cn11 cn12 cn13 cn14 icopy idac byp vdd vss
 
 * REFERENCE AND FILTER
-Npref icopy icopy vdd vdd pmos_sram l=40n nfin=4 nf=1998 $ 666 LSB of 12 fins, so the full scale is 511/666 of icopy; the kit's highest Vt keeps its drop above 40 mV hot
+* The reference is 267 LSB wide, so the full scale is 511/267 of icopy. At 666 LSB the full scale at band 3
+* was 13.4 uA against 29.4 uA of band current, and the span of 11 % of f left gaps between the bands.
+Npref icopy icopy vdd vdd pmos_sram l=40n nfin=4 nf=801 $ 267 LSB of 12 fins for about 25 % of f; the kit's highest Vt keeps its drop above 40 mV hot
 Rfilter icopy line {500k*res_scale} $ with 14 pF, 23 kHz and about 0.6 ps of kT/C jitter by hand estimate
 Cfilter line vdd {14p*cap_scale} $ to vdd, as the cells' sources
 Nbypass line bypn icopy vdd pmos_lvt l=20n nfin=8 nf=2 $ well under the diode's 1/gm, so byp precharges the line
