@@ -141,7 +141,9 @@ The core runs as in the PLL: bias generator, pump and RC node, band bank, DAC, r
 their PLL instance names, with the PFD, sampler and divider left out and the pump's switch inputs held off
 through 1 kOhm. Every run starts from the bias node voltages of one 150 ns start-up. The ring's own nodes
 start from an operating point of the core at the run's band and code, found with the ring's stage nodes
-held, because the filtered gate lines take microseconds to settle from zero. The bypass is open (`byp`
+held, because the filtered gate lines take microseconds to settle from zero. The DAC's filtered line and
+reference start from the same operating point, and the DAC cells' source nodes are held by `.ic` while the
+transients solve their own. The bypass is open (`byp`
 low) in every run, as in lock.
 
 Tuning. The band is the one whose middle code is nearest 4.0 GHz in the corner's band table. One short
