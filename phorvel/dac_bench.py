@@ -18,6 +18,10 @@ FINE_COARSE = 7                         # coarse count held while the fine bank 
 FINE_VOLTS = 0.3                        # idac at the ring's fine diode, at 0.7 V
 STEP_FROM = (FINE_COARSE, 21)           # the fine step of the settling and tail figures
 SETTLED_LSB = 0.5
+DC_OPTIONS = ".options rshunt=1e9 itl1=500 gmin=1e-14"  # as written in dac_dc.sp
+# With the 267 LSB reference, gmin stepping failed on one sample at tt and 125 C and source stepping alone on
+# others, so a run whose operating point fails is made again with the search going straight to source stepping.
+DC_STRATEGIES = ("", " noopiter gminsteps=0")
 
 
 # DECK
@@ -42,9 +46,22 @@ def read_sweep(path, count):
     return data[whole, 1]
 
 
+def run_dc(text, folder, name):
+    """Run a deck made from dac_dc.sp with each operating point strategy in turn; only a clean log counts."""
+    if text.count(DC_OPTIONS + "\n") != 1:
+        raise spice.SimulationError(f"{DC_DECK.name}: no single '{DC_OPTIONS}' line")
+    errors = []
+    for extra in DC_STRATEGIES:
+        try:
+            return spice.run(text.replace(DC_OPTIONS + "\n", DC_OPTIONS + extra + "\n"), folder, name)
+        except spice.SimulationError as error:
+            errors.append(f"{extra.strip() or 'default'}: {error}")
+    raise spice.SimulationError("no operating point strategy ran clean: " + "; ".join(errors))
+
+
 def sweeps(corner, seed=None, bypass=0):
     """(fine sweep from no cell to every cell, currents before and after each coarse step) of one run."""
-    spice.run(blocks.fill(DC_DECK, corner, params(corner, bypass), seed, prefix=""), corner.folder, "dac_dc")
+    run_dc(blocks.fill(DC_DECK, corner, params(corner, bypass), seed, prefix=""), corner.folder, "dac_dc")
     fine = read_sweep(corner.folder / "fine.txt", dac.FINE_CELLS + 1)[::-1]
     before = read_sweep(corner.folder / "coarse_from.txt", dac.COARSE_CELLS)
     after = read_sweep(corner.folder / "coarse_to.txt", dac.COARSE_CELLS)
@@ -60,7 +77,7 @@ def reference_volts(corner, band, seed=None, prefix=""):
                                "print icopy_volts line_volts\n.endc", text)
     if count != 1:
         raise blocks.MeasurementError(f"{DC_DECK}: no control section")
-    log = spice.run(text, corner.folder, f"dac_reference_band{band}")
+    log = run_dc(text, corner.folder, f"dac_reference_band{band}")
     found = spice.values(log)
     if "icopy_volts" not in found or "line_volts" not in found:
         raise spice.SimulationError("no reference voltages in the log")

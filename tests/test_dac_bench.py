@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from phorvel import dac, dac_bench
+from phorvel import dac, dac_bench, spice
 
 CASES = Path(__file__).parent / "cases"
 LSB = 20e-9
@@ -114,3 +114,35 @@ def test_fine_sweep_file_reads_in_sweep_order():
 def test_cut_or_missing_sweep_file_fails(name):
     with pytest.raises(ValueError):
         dac_bench.read_sweep(CASES / name, dac.FINE_CELLS + 1)
+
+
+# OPERATING POINT STRATEGIES
+
+def test_run_dc_retries_with_source_stepping(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(deck, folder, name):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise spice.SimulationError("Warning: singular matrix:  check node xdac.bypn")
+        return "clean"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    text = "title\n" + dac_bench.DC_OPTIONS + "\n.end\n"
+    assert dac_bench.run_dc(text, tmp_path, "dac_dc") == "clean"
+    assert decks[0] == text
+    assert dac_bench.DC_OPTIONS + " noopiter gminsteps=0\n" in decks[1]
+
+
+def test_run_dc_fails_when_every_strategy_fails(monkeypatch, tmp_path):
+    def fake_run(deck, folder, name):
+        raise spice.SimulationError("Error: Transient op failed, timestep too small")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError, match="default.*noopiter"):
+        dac_bench.run_dc("title\n" + dac_bench.DC_OPTIONS + "\n.end\n", tmp_path, "dac_dc")
+
+
+def test_run_dc_needs_the_options_line(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        dac_bench.run_dc("title\n.options method=trap\n.end\n", tmp_path, "dac_dc")
