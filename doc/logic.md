@@ -178,7 +178,7 @@ With the DAC's lines, the cases were run outside sign-off around the model with 
 - with 5 LSB of coarse mismatch (the worst coarse step of the DAC bench over 20 samples at -40 °C), locked held with no loss, but the error peaked at 49.6 ps,
 - with the same 5 LSB and the regear started four gears above tracking (2^-2), the peak was 56.8 ps, so three gears were kept.
 
-The sign-off logic bench at tt did not reach its cases in this change, because its block measurements stopped with "no band reaches 2.00 GHz for N = 8". The ring bench starts each point with uic and a 3 ns settle, and the DAC's filtered line then starts at vdd and needs about 200 ns to slew to its operating point, so the DAC gives almost no current at code 511 in those runs.
+The sign-off logic bench at tt first stopped in its block measurements with "no band reaches 2.00 GHz for N = 8". The ring bench started each point with uic and a 3 ns settle, and the DAC's filtered line then started at vdd and needed about 200 ns to reach its operating point, so the DAC gave almost no current at code 511. The ring bench now starts the line and the DAC's reference from an operating point of the band path, with the supplies at vdd. With that start and the 267 LSB reference, the same block measurements in the loop bench at tt gave bands from 1.484 to 6.718 GHz, which every N reaches. The logic bench itself has not been run again.
 
 phorvel/harness.py also gives cold_start, relock and phase_step for other benches, each run in its own process and build folder, with the cocotb process limited to 4 GB.
 
