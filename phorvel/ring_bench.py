@@ -140,9 +140,10 @@ def deck(corner, points, seed=None, prefix="", cycles=14, steps=50, lines=None, 
 BAND_PATH = ("npband", "rpband", "npncopy", "rpncopy", "nnband", "rnband", "npnref", "rpnref", "nnref", "rnref",
              "nnpcopy", "rnpcopy", "npgate", "rpgate", "rfn", "cfn", "nbyn", "rfp", "cfp", "nbyp")
 SLOW_NODES = ("gn", "nband", "gp", "pgate", "nref")
-# At tt and -40 C the band path with the DAC found no operating point at 3 of the 16 bands by ngspice's
-# default search, so these go straight to source stepping, with the DAC bench's 1 GOhm shunts.
-LINE_OPTIONS = ".options rshunt=1e9 itl1=500 gmin=1e-14 noopiter gminsteps=0"
+# With the DAC in the band path, ngspice's default search found no operating point at 3 of the 16 bands at tt
+# and -40 C, and source stepping alone failed at 2 at ff and -40 C. Each band therefore has its own deck, with
+# the DAC bench's 1 GOhm shunts, tried first by source stepping and then by gmin stepping.
+LINE_OPTIONS = (".options rshunt=1e9 itl1=500 gmin=1e-14 noopiter gminsteps=0", ".options rshunt=1e9 itl1=500 gmin=1e-14")
 DAC_NODES = ("icopy", "xdac.line")  # the DAC's 14 pF line takes about 200 ns from vdd
 
 
@@ -186,15 +187,22 @@ def line_voltages(corner, bands, seed=None, prefix=""):
     """Operating point of the ring's and the DAC's slow nodes at each of BANDS, with the bypass closed as in
     the bench, keyed by node path."""
     nodes = [f"xring.{node}" for node in SLOW_NODES] + list(DAC_NODES)
-    control = []
     for band in bands:
-        control += [f"alter vb{bit} dc = {level}" for bit, level in enumerate(bit_levels(band, 4, corner))]
+        control = [f"alter vb{bit} dc = {level}" for bit, level in enumerate(bit_levels(band, 4, corner))]
         control += ["op", f"write ring_lines_{band}.raw " + " ".join(f"v({node})" for node in nodes)]
-    text = band_path_only(fill(TEMPLATE, corner, {"rest": rest_volts(corner)}, seed, prefix, control))
-    text, count = re.subn(r"^\.control$", LINE_OPTIONS + "\n.control", text, count=1, flags=re.M)
-    if count != 1:
-        raise spice.SimulationError(f"{TEMPLATE.name}: no .control line")
-    spice.run(text, corner.folder, "ring_lines")
+        text = band_path_only(fill(TEMPLATE, corner, {"rest": rest_volts(corner)}, seed, prefix, control))
+        errors = []
+        for options in LINE_OPTIONS:
+            deck, count = re.subn(r"^\.control$", options + "\n.control", text, count=1, flags=re.M)
+            if count != 1:
+                raise spice.SimulationError(f"{TEMPLATE.name}: no .control line")
+            try:
+                spice.run(deck, corner.folder, f"ring_lines_{band}")
+                break
+            except spice.SimulationError as error:
+                errors.append(f"{options}: {error}")
+        else:
+            raise spice.SimulationError(f"ring_lines at band {band}: " + "; ".join(errors))
     result = {}
     for band in bands:
         data = rawfile.read(corner.folder / f"ring_lines_{band}.raw")
