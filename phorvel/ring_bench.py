@@ -126,8 +126,8 @@ def deck(corner, points, seed=None, prefix="", cycles=14, steps=50, lines=None, 
     text = fill(TEMPLATE, corner, {"rest": rest_volts(corner)}, seed, prefix, control)
     if lines:
         # vref starts at its divider's value too, because its 200 fF settles over 10 ns
-        lines = {**lines, "vref": rest_volts(corner)}
-        start = " ".join(f"v(xring.{node})={value:.6f}" for node, value in sorted(lines.items()))
+        lines = {**lines, "xring.vref": rest_volts(corner)}
+        start = " ".join(f"v({node})={value:.6f}" for node, value in sorted(lines.items()))
         text = text.replace("\n.ic v(xring.ring1)=0\n", f"\n.ic v(xring.ring1)=0\n.ic {start}\n", 1)
     return text
 
@@ -136,7 +136,7 @@ def deck(corner, points, seed=None, prefix="", cycles=14, steps=50, lines=None, 
 
 BAND_PATH = ("npband", "rpband", "npncopy", "rpncopy", "nnband", "rnband", "npnref", "rpnref", "nnref", "rnref",
              "nnpcopy", "rnpcopy", "npgate", "rpgate", "rfn", "cfn", "nbyn", "rfp", "cfp", "nbyp")
-SLOW_NODES = ("gn", "nband", "gp", "pgate", "nref")
+SLOW_NODES = ("xring.gn", "xring.nband", "xring.gp", "xring.pgate", "xring.nref", "xdac.line")
 
 
 def band_path_only(text):
@@ -180,16 +180,16 @@ def line_voltages(corner, bands, seed=None, prefix=""):
     control = []
     for band in bands:
         control += [f"alter vb{bit} dc = {level}" for bit, level in enumerate(bit_levels(band, 4, corner))]
-        control += ["op", f"write ring_lines_{band}.raw " + " ".join(f"v(xring.{node})" for node in SLOW_NODES)]
+        control += ["op", f"write ring_lines_{band}.raw " + " ".join(f"v({node})" for node in SLOW_NODES)]
     text = band_path_only(fill(TEMPLATE, corner, {"rest": rest_volts(corner)}, seed, prefix, control))
     spice.run(text, corner.folder, "ring_lines")
     result = {}
     for band in bands:
         data = rawfile.read(corner.folder / f"ring_lines_{band}.raw")
-        missing = [node for node in SLOW_NODES if f"v(xring.{node})" not in data]
+        missing = [node for node in SLOW_NODES if f"v({node})" not in data]
         if missing:
             raise spice.SimulationError(f"ring_lines at band {band}: no " + ", ".join(missing))
-        result[band] = {node: float(np.real(data[f"v(xring.{node})"][-1])) for node in SLOW_NODES}
+        result[band] = {node: float(np.real(data[f"v({node})"][-1])) for node in SLOW_NODES}
     return result
 
 
