@@ -125,8 +125,10 @@ def deck(corner, points, seed=None, prefix="", cycles=14, steps=50, lines=None, 
         control.append(f"wrdata point{index}.txt v(out) i(vring)")
     text = fill(TEMPLATE, corner, {"rest": rest_volts(corner)}, seed, prefix, control)
     if lines:
-        # vref starts at its divider's value too, because its 200 fF settles over 10 ns
-        lines = {**lines, "xring.vref": rest_volts(corner)}
+        # vref starts at its divider's value too, because its 200 fF settles over 10 ns. The DAC's supply is
+        # named as well: with uic a node without .ic starts at 0 V, and the DAC's filter capacitor, which goes
+        # to vdd, would then start with the whole line voltage across it and hold the DAC off for 200 ns.
+        lines = {**lines, "xring.vref": rest_volts(corner), "vdd_dac": corner.vdd}
         start = " ".join(f"v({node})={value:.6f}" for node, value in sorted(lines.items()))
         text = text.replace("\n.ic v(xring.ring1)=0\n", f"\n.ic v(xring.ring1)=0\n.ic {start}\n", 1)
     return text
