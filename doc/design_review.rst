@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by readers who had only the specification and the plan. They
 worked concrete cases by arithmetic and with a small sampled model of the plan's equations; no circuit was
 simulated in the review. A second reading of the plan later added cases S1 to S6. The first landing was reviewed
-in turn (cases Q1 to Q12): its cells, benches and logic were read and parts of them run. Each row below gives the
+in turn (cases Q1 to Q12): its cells, benches and logic were read and parts of them run. The logic, the model and
+the jitter estimate were reviewed next (cases V1 to V8), with loop runs at tt and ss. Each row below gives the
 failing case, its severity, the fix taken into the design, the test or run that covers it, and whether that test
 exists yet.
 Rows whose test does not exist yet stand in ``signoff/pending``.
@@ -274,3 +275,75 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - Loop bench cost slice at ss and ff, and its wall time and accepted points at every corner.
      - yes (the cost a point was measured on slices at tt and ss before the run was settled; the bench
        projects each corner's run 30 cycles after the release)
+   * - V1
+     - blocking
+     - The ring's current is not filtered (22 ps at tt), and the filtered ring of the first try lost the lock
+       because the proportional tail and the DAC's reference gates sat on the filtered sink line, where 0.8 nA
+       moves the ring by tens of LSB.
+     - Only the band current reaches the two filtered gate lines (gn 1.08 MOhm and 10 pF, gp 270 kOhm and
+       20 pF, bypass on byp); the DAC's and the proportional currents enter each stage through its own fine
+       devices; the proportional stage is differential with its tail on an unfiltered band copy; the DAC's
+       reference has its own 500 kOhm and 14 pF filter with a bypass.
+     - Jitter estimate at every corner; loop at tt with the bypass opened by the sequencer and the code's
+       drift printed; precharge case at ss in the ring bench.
+     - yes (loop bench at tt and ss; jitter estimate in the model bench at tt, ss and ff; precharge at ss and
+       125 °C; drift of the ring alone in doc/jitter.md)
+   * - V2
+     - serious
+     - The binary DAC of one-fin sources in weak inversion is not monotonic: -4.7 MHz and +6.8 MHz steps around
+       the lock code at ss, where the LSB is 1.7 MHz.
+     - A unary fine bank with a coarse unary bank frozen in tracking, split by the logic.
+     - DAC bench with 20 mismatch samples at every corner (no negative step); loop at ss with seed 11.
+     - no (a unary DAC of 44 fine and 15 coarse cells met the row in its own bench at every corner and both
+       temperature ends, but the loop's operating point did not converge with it; listed as
+       ``dac-dnl-mismatch``)
+   * - V3
+     - serious
+     - The proportional gain spreads 2.4 times over the corners (0.08 at ss to 0.19 at ff), so ss nears the
+       3 MHz row and one LSB stands as 29 ps of phase there.
+     - I_CP from a delta-V_GS cell over a resistor of R_p's kind, so g goes as R_p/R_b; proportional tail of
+       56 fins; a steering pump whose short pulses carry I_CP·t; g near 0.15 at every corner.
+     - Model bench prints g at every corner and N beside the bandwidth.
+     - yes (model bench at tt, ss and ff)
+   * - V4
+     - serious
+     - Each gear starts from the peak of the limit cycle, so the next gear inherits up to K(1/g + 2) codes of
+       error.
+     - End each gear at its second bb reversal and preset the accumulator to the mean of the last two
+       extremes.
+     - Logic-bench case printing the code error at every gear change; the ss loop's phase before the step.
+     - no (not built)
+   * - V5
+     - serious
+     - The model cannot agree with the transistors at ss: straight bands in code, a gear change at the step,
+       a circuit off lock at the step, and the ring's noise entered as white sampler noise.
+     - A per-code frequency table, the model started from the circuit's state at the step, the ring's noise
+       entered as frequency noise.
+     - model_agreement at every corner; relock and peaking with the noise entered that way.
+     - no (not built; model_agreement at ss stays listed)
+   * - V6
+     - minor
+     - The benches are Python string builders that a designer cannot rerun by hand.
+     - Each bench's deck is a plain ngspice file in ``benches/`` that its command fills.
+     - The decks in ``benches/``.
+     - partly (the ring bench, its precharge and drift decks, and the model bench's PFD and RC node decks;
+       the pump, sampler, divider and loop decks are still built in Python)
+   * - V7
+     - serious
+     - The ff corner stops in the loop bench's core sweep with 'timestep too small' on the bias's enable node.
+     - Find the cause at the node and mend the circuit or the deck's start.
+     - The loop at ff to its end.
+     - no (with the new bias the stop is at 0.181 ns; it goes away without the divider or with a 4 ps
+       maximum step, and the divider's dynamic nodes rise 40 to 50 mV above vdd at the failing step)
+   * - V8
+     - serious
+     - The shared transient options set abstol to 1 nA, which turned a filtered line's current error into a
+       drift of about 11 LSB in 0.5 µs.
+     - ngspice's default abstol and vntol in every deck with a filtered line or a nA-level current; the loop
+       deck adds a 0.01 fF shunt on every node, which the default tolerances need where ref and fb rise
+       together.
+     - Cost a point at both tolerances on one loop run; the filtered ring's drift measured again.
+     - yes (the loop run at tt with the first-cut ring ran at both: 6.5 % more iterations at the defaults.
+       The ring alone, bypass open, drifted about 1 LSB a µs at the default reltol and 0.04 LSB a µs at
+       reltol 1e-4 at tt, and 0.13 LSB a µs at ss and 125 °C with the final sizing, so that drift is partly
+       numerical; the loop bench prints the code's drift over its hold window at the default reltol)
