@@ -17,9 +17,9 @@ Nden7 ob en vdd vdd pmos_lvt l=20n nfin=2 $ drain amplifier load off, else it fe
 * I*R_b = n*kT/q*ln(8) with n near 1, and I_CP*R_p follows kT/q and loses the resistor spread and the supply.
 * The ring's proportional pair has g_m/I = 1/(n*kT/q), so the loop gain a cycle then goes as R_p/R_b.
 Nq1 na vbp sq1 vdd pmos_rvt l=60n nfin=4 nf=125 $ 4.3 uA at tt, near 10 nA a fin like every copy
-Rq1 vdd sq1 {20k*res_scale}
+Rq1 vdd sq1 {20k*res_scale} $ 86 mV of degeneration, so the PMOS pair mismatch moves I_CP less
 Nqd vbp vbp sqd vdd pmos_rvt l=60n nfin=4 nf=125 $ diode of the cell, matches Nq1
-Rqd vdd sqd {20k*res_scale}
+Rqd vdd sqd {20k*res_scale} $ matches Rq1
 Nm1 na na vss vss nmos_rvt l=60n nfin=4 nf=25 $ under 60 nA a fin, still weak inversion (n within 4 % of 1 at every corner)
 Nm2 vbp na sb vss nmos_rvt l=60n nfin=4 nf=200 $ 8x Nm1
 Rb sb vss {13.1k*res_scale} $ sets I_CP, so g near 0.15 at tt

@@ -57,8 +57,8 @@ Ra2p sa2p vss {37.5k*res_scale}
 
 * DUMP NODE
 * Same divider ratio as the RC node, at 3.5 times its resistance.
-Rdu vdd dump {41.685k*res_scale}
-Rdd dump vss {38.262k*res_scale}
+Rdu vdd dump {41.685k*res_scale} $ with Rdd, the RC node's ratio, so the dump node rests where the output does
+Rdd dump vss {38.262k*res_scale} $ 20 kOhm Thevenin with Rdu, small against M5's output
 Cdump dump vss {200f*cap_scale} $ holds the node within 15 mV over a 60 ps pulse of one side
 
 * WIRE LOADS

@@ -136,6 +136,8 @@ The second filtered ring is not in cells/ (doc/jitter.md); the fixes below were 
 - **Precharge case at ss and -40 °C.** It stops with 'timestep too small' on iunit. Not fixed; the case runs at ss and 125 °C.
 - **integral_settles missed with the flat-gain pump.** At tt the loop held 7.9 ps, but the settled code stood 1.22 LSB above the prediction and was still rising at the tracking gear's full slew. Each change alone met the row (0.29 and 0.27 LSB). Not fixed; cells/ keeps the first-cut ring.
 - **DAC's reference filter held the DAC off in the ring bench.** The filter's capacitor goes to vdd, and with `uic` the DAC's supply node started at 0 V, so the capacitor started with the whole line voltage across it and the DAC gave no current (overlap read -8,500 %). Fix: the ring bench starts the DAC's supply at vdd and the line from the band path's operating point. The jitter estimate's ISF deck at ff then found no operating point with the filter. Not in cells/.
+- **A dropped instance left its continuation lines behind.** The loop bench's reduced tops dropped instances by their first line, and a DAC instance written on continuation lines left its pins joined to the line before, so ngspice read too few nodes. Fix: continuation lines go with their instance, with a test.
+- **Source stepping's own completion was read as no recovery.** The log check looked for a word before "stepping completed", which "Note: Source stepping completed" lacks, and it stopped at the first failed stepping although ngspice hands on to the next method; the per-band core sweeps found their operating points that way and were rejected. Fix: the line is read, and a singular matrix counts as recovered when a later stepping completes; a failed last stepping still fails.
 - **Preset sweep with band steps.** A band step inside the loop bench's core sweep left the gate lines tens of ns behind even with the bypass closed, so the sweep read 3.32 to 3.66 GHz within one band's points and the single-code sweep then found 4.195 GHz where 4.0 GHz was expected. Fix: each band is its own transient from its own operating point, and the single-code sweep is centred between the codes for 4.0 GHz and for the shifted target.
 
 ## Flat loop gain
@@ -156,4 +158,5 @@ A DAC of 44 unary fine cells and 15 coarse cells of 32 LSB, source-switched pmos
 - **Mismatch not drawn.** The mismatch draw skips an instance written on continuation lines, so the first DAC bench runs had none. Fix: Xdac on one line.
 - **Off cells' source nodes float.** The bench's operating points did not converge at -40 °C and at ss. Fix in the bench: 1 GOhm shunts, tighter gmin and DC sweeps with ramped lines.
 - **Turn-off settling of 336 to 771 ps.** The off cell's source node discharges through the cell itself.
-- **The loop's core operating point does not converge with it.** The core sweep's operating point failed gmin and source stepping, at tt, with the new DAC alone (old ring and bias) and with it beside the new ring and bias, with rshunt from 1e11 to 1e12 Ohm, with more iterations and without the latches' `.ic`. A DAC, band bank and diode load alone converge by gmin stepping with every cell on and only by source stepping with every cell off. The ring bench's uic start also leaves the DAC's filtered line at vdd for about 200 ns. Not fixed, so the binary DAC stays and the DAC's row is not in sign-off.
+- **The loop's core operating point did not converge with it.** The core sweep's operating point failed gmin and source stepping, at tt, with the new DAC alone (old ring and bias) and with it beside the new ring and bias, with rshunt from 1e11 to 1e12 Ohm, with more iterations and without the latches' `.ic`. A DAC, band bank and diode load alone converge by gmin stepping with every cell on and only by source stepping with every cell off. Fix tried: the off cells' source nodes held by `.ic` at vdd/2 during the operating point, which converged by gmin stepping. The ring bench's uic start also left the DAC's filtered line at vdd for about 200 ns. Fix tried: the supplies and the line start from the band path's operating point.
+- **The loop's logic stalled with the DAC's 74 lines.** With the core converged, the whole-PLL run's logic trace stayed empty after 50 minutes at tt, as the behavioural loop's had with the same 74-wide d_cosim vector. Not found, so the binary DAC stays and the DAC's row is not in sign-off.
