@@ -21,8 +21,8 @@
 // and the element order of the SPICE instance is the index order here.
 module loop_logic (
     input  logic [0:3]  inputs,         // ref, fb, bb, psign
-    output logic [0:23] outputs         // band[0:3], dac[0:8], n[0:4], pfd_en, div_en, buf_en, bias_en, byp,
-                                        // released
+    output logic [0:73] outputs         // band[0:3], fine_n[0:43], coarse_n[0:14], n[0:4], pfd_en, div_en,
+                                        // buf_en, bias_en, byp, released
 );
 
     localparam int RESET_CYCLES = 4;
@@ -45,7 +45,8 @@ module loop_logic (
     logic        released = 1'b0;
     logic [15:0] prdata;
     logic [3:0]  band;
-    logic [8:0]  dac;
+    logic [14:0] coarse_n;
+    logic [43:0] fine_n;
     logic [4:0]  n;
     logic        pfd_en, div_en, buf_en, bias_en, byp;
 
@@ -64,7 +65,8 @@ module loop_logic (
         .pwdata  (pwdata),
         .prdata  (prdata),
         .band    (band),
-        .dac     (dac),
+        .coarse_n(coarse_n),
+        .fine_n  (fine_n),
         .n       (n),
         .pfd_en  (pfd_en),
         .div_en  (div_en),
@@ -87,16 +89,18 @@ module loop_logic (
     always_comb begin
         for (int i = 0; i < 4; i++)
             outputs[i] = band_written ? band[i] : START_BAND[i];
-        for (int i = 0; i < 9; i++)
-            outputs[4 + i] = dac[i];
+        for (int i = 0; i < 44; i++)
+            outputs[4 + i] = fine_n[i];
+        for (int i = 0; i < 15; i++)
+            outputs[48 + i] = coarse_n[i];
         for (int i = 0; i < 5; i++)
-            outputs[13 + i] = n[i];
-        outputs[18] = pfd_en;
-        outputs[19] = div_en;
-        outputs[20] = buf_en;
-        outputs[21] = 1'b1;             // the run starts from a settled bias, enabled long before
-        outputs[22] = byp;
-        outputs[23] = released;
+            outputs[63 + i] = n[i];
+        outputs[68] = pfd_en;
+        outputs[69] = div_en;
+        outputs[70] = buf_en;
+        outputs[71] = 1'b1;             // the run starts from a settled bias, enabled long before
+        outputs[72] = byp;
+        outputs[73] = released;
     end
 
     // WRITE SEQUENCE
@@ -116,8 +120,8 @@ module loop_logic (
 
     // TRACE
 
-    // One row a rising edge of ref, taken before the edge's own update: edge, phase, shift, DAC code and
-    // the accumulator with its 10 fraction bits.
+    // One row a rising edge of ref, taken before the edge's own update: edge, phase, shift, the DAC's
+    // nominal code (32 * coarse + fine) and the accumulator with its 10 fraction bits.
     int edge_count = 0;
     int trace_file;
 
@@ -127,8 +131,8 @@ module loop_logic (
     end
 
     always @(posedge ref_clk) begin
-        $fdisplay(trace_file, "%0d %0d %0d %0d %0d", edge_count, dut.integ.phase, dut.integ.shift, dut.integ.dac,
-                  dut.integ.acc);
+        $fdisplay(trace_file, "%0d %0d %0d %0d %0d", edge_count, dut.integ.phase, dut.integ.shift,
+                  32 * dut.integ.coarse + dut.integ.fine, dut.integ.acc);
         $fflush(trace_file);
         edge_count <= edge_count + 1;
     end

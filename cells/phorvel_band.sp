@@ -16,16 +16,16 @@ Nnb3 sb3 iunit vss vss nmos_lvt l=40n nfin=8 nf=8 $ binary
 Nsb3 iband b3 sb3 vss nmos_lvt l=20n nfin=8 nf=8 $ binary
 
 * DAC REFERENCE COPY
-Ncbase cbase iunit vss vss nmos_lvt l=40n nfin=11 $ a quarter of the band branch
-Nscbase icopy vdd cbase vss nmos_lvt l=20n nfin=11 $ always on
-Ncb0 cb0 iunit vss vss nmos_lvt l=40n nfin=2 $ a quarter of bit 0
-Nscb0 icopy b0 cb0 vss nmos_lvt l=20n nfin=2 $ switch scales with its branch
-Ncb1 cb1 iunit vss vss nmos_lvt l=40n nfin=4 $ binary
-Nscb1 icopy b1 cb1 vss nmos_lvt l=20n nfin=4 $ binary
-Ncb2 cb2 iunit vss vss nmos_lvt l=40n nfin=8 $ binary
-Nscb2 icopy b2 cb2 vss nmos_lvt l=20n nfin=8 $ binary
-Ncb3 cb3 iunit vss vss nmos_lvt l=40n nfin=8 nf=2 $ binary
-Nscb3 icopy b3 cb3 vss nmos_lvt l=20n nfin=8 nf=2 $ binary
+Ncbase cbase iunit vss vss nmos_lvt l=40n nfin=11 nf=2 $ half the band branch, so the fine path carries more current and less noise
+Nscbase icopy vdd cbase vss nmos_lvt l=20n nfin=11 nf=2 $ always on
+Ncb0 cb0 iunit vss vss nmos_lvt l=40n nfin=4 $ half of bit 0
+Nscb0 icopy b0 cb0 vss nmos_lvt l=20n nfin=4 $ switch scales with its branch
+Ncb1 cb1 iunit vss vss nmos_lvt l=40n nfin=8 $ binary
+Nscb1 icopy b1 cb1 vss nmos_lvt l=20n nfin=8 $ binary
+Ncb2 cb2 iunit vss vss nmos_lvt l=40n nfin=8 nf=2 $ binary
+Nscb2 icopy b2 cb2 vss nmos_lvt l=20n nfin=8 nf=2 $ binary
+Ncb3 cb3 iunit vss vss nmos_lvt l=40n nfin=8 nf=4 $ binary
+Nscb3 icopy b3 cb3 vss nmos_lvt l=20n nfin=8 nf=4 $ binary
 
 * WIRE LOADS
 Cw_sbase sbase vss {0.15f*wire_scale}

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import dac, measure, rawfile, spice
-from .loop import held_pins, pwl_pin, supplies
+from .loop import dac_sources, held_pins, pwl_pin, supplies
 
 ROOT = Path(__file__).resolve().parent.parent
 PLL_TOP = ROOT / "cells" / "phorvel_pll.sp"
@@ -60,13 +60,22 @@ BIAS_PARTS = ("xbias.", "xpump.", "xrc.")
 BIAS_NETS = ("icp_up", "icp_dn", "iaux_up", "iaux_dn", "iunit", "vbn_casc", "vbp_casc", "vprop")
 
 # Source groups of the ring's supply of current, by device path
-RING_CHAIN = ("npband", "npbcopy", "nnsum", "nnpcopy", "npdiode")
-RING_STAGE_SUPPLY = ("nps1", "nps2", "nps3", "nns1", "nns2", "nns3")
-RING_PROPORTIONAL = ("rref_up", "rref_dn", "nntail", "nnfast", "nnrest", "npprop", "nppcopy", "npdump")
+RING_BAND_PATH = ("npband", "rpband", "npncopy", "rpncopy", "nnband", "rnband", "npnref", "rpnref", "nnref", "rnref",
+                  "nnpcopy", "rnpcopy", "npgate", "rpgate")
+RING_FILTER = ("rfn", "rfp", "nbyn", "nbyp")
+RING_STAGE_SUPPLY = ("nps1", "nps2", "nps3", "rps1", "rps2", "rps3", "nns1", "nns2", "nns3", "rns1", "rns2", "rns3")
+RING_FINE = ("nnfine", "nnfcopy", "npfine", "npf1", "npf2", "npf3", "nnf1", "nnf2", "nnf3")
+RING_PROPORTIONAL = ("nptref", "rptref", "nntref", "nntail", "rref_up", "rref_dn", "nnfast", "nnrest", "npprop",
+                     "nppcopy", "npdump", "nprcopy", "nnrsum", "nnrcopy")
+RING_GROUPS = {"ring band path": RING_BAND_PATH, "ring filter": RING_FILTER,
+               "ring coarse sources and sinks": RING_STAGE_SUPPLY, "ring fine path": RING_FINE,
+               "ring proportional stage": RING_PROPORTIONAL}
+LINE_HOLDS = {"r1": 1.0, "r2": 0.0, "r3": 0.5, "s1": 0.85, "s2": 0.85, "s3": 0.85, "k1": 0.15, "k2": 0.15,
+              "k3": 0.15}  # share of vdd at the probe ports while the lines' operating point is found
 
-SOURCES = ["ring stages", "ring stage sources and sinks", "ring mirror chain", "ring proportional stage",
-           "bias generator", "band bank", "DAC", "RC node", "pump", "bang-bang dither", "sigma-delta dither",
-           "divider", "PFD", "sampler"]
+SOURCES = ["ring stages", "ring coarse sources and sinks", "ring filter", "ring band path", "ring fine path",
+           "ring proportional stage", "bias generator", "band bank", "DAC", "RC node", "pump", "bang-bang dither",
+           "sigma-delta dither", "divider", "PFD", "sampler"]
 REFERENCE_SIDE = ("divider", "PFD", "sampler")
 PASSES = 2
 
@@ -363,6 +372,7 @@ class Setup:
     folder: Path
     cells: Path
     bias: dict = field(default_factory=dict)
+    lines: dict = field(default_factory=dict)  # (band, code) -> ring node voltages
 
 
 def run_folder(corner, folder):
@@ -424,6 +434,34 @@ def ring_start(vdd, bias):
     return {"r1": vdd, "r2": 0.0, "xring.vref": bias["vprop"]}
 
 
+def dac_start(code, vdd):
+    return dac_sources({pin: level * vdd for pin, level in dac.levels(code).items()}, vdd, prefix="")
+
+
+def ring_lines(setup, band, code):
+    """Voltages of the ring's own nodes at its operating point for BAND and CODE, with the probe ports held.
+    The transients start from them because the filtered lines take microseconds to settle from zero."""
+    key = (band, code)
+    if key in setup.lines:
+        return setup.lines[key]
+    corner = setup.corner
+    folder = run_folder(corner, setup.folder / f"lines_{band}_{code}")
+    lines = deck_head(setup, f"Phorvel ring lines at band {band}, code {code}")
+    lines += held_pins({**static_levels(), **code_levels(band, code)}, corner.vdd)
+    lines.append("Cstub clk_out 0 {25f*wire_scale}")
+    lines += [f"Vh_{node} {node} 0 {share * corner.vdd:.5f}" for node, share in LINE_HOLDS.items()]
+    lines += initial_conditions(setup.bias, ".nodeset")
+    lines += [".options method=trap", ".control", "op", "write lines.raw", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, "lines")
+    data = rawfile.read(folder / "lines.raw")
+    values = {name[2:-1]: float(wave[-1]) for name, wave in data.items()
+              if name.startswith(("v(xring.", "v(xdac.line)", "v(icopy)")) and name.endswith(")")}
+    if not any(node in values for node in ("xring.gn", "xring.gp")):
+        raise spice.SimulationError(f"{folder}: no filtered line in the operating point")
+    setup.lines[key] = values
+    return values
+
+
 # TUNING TO 4.0 GHZ
 
 def _schedule(points):
@@ -453,6 +491,8 @@ def _steps(schedule, pick):
 def frequency_run(setup, points, name):
     """Ring frequency at each (band, code, extra current into the sum node) in one transient."""
     corner = setup.corner
+    if len({band for band, _, _ in points}) != 1:
+        raise ValueError("one band a run: the filtered lines settle over microseconds after a band change")
     schedule = _schedule(points)
     lines = deck_head(setup, "Phorvel ring tuning for the jitter estimate")
     lines += held_pins(static_levels(), corner.vdd)
@@ -463,7 +503,9 @@ def frequency_run(setup, points, name):
         lines += pwl_pin(pin, _steps(schedule, lambda point: dac.levels(point[1])[pin]), corner.vdd)
     extra = " ".join(f"{moment * 1e9:.4f}n {level:.4e}" for moment, level in _steps(schedule, lambda point: point[2]))
     lines.append(f"Isum 0 idac PWL({extra})")
-    lines += initial_conditions({**setup.bias, **ring_start(corner.vdd, setup.bias)})
+    settled = ring_lines(setup, points[0][0], points[0][1])
+    lines += initial_conditions({**setup.bias, **settled, **ring_start(corner.vdd, setup.bias),
+                                 **dac_start(points[0][1], corner.vdd)})
     step = 1.0 / (TUNE_STEPS * 1.5 * F_TARGET)
     stop = schedule[-1][4]
     lines += [spice.TRANSIENT_OPTIONS, ".control", "save v(ring_out)",
@@ -499,7 +541,7 @@ def tune(setup, band_hz=None):
         swept = [low + (high - low) * TUNE_CODE / 511 for low, high in band_hz]
     else:
         bands = list(TUNE_BANDS)
-        swept = frequency_run(setup, [(band, TUNE_CODE, 0.0) for band in bands], "tune_bands")
+        swept = [frequency_run(setup, [(band, TUNE_CODE, 0.0)], f"tune_band{band}")[0] for band in bands]
     band = bands[int(np.argmin(np.abs(np.array(swept) - F_TARGET)))]
     points = [(band, TUNE_CODES[0], 0.0), (band, TUNE_CODES[1], 0.0), (band, TUNE_CODE, 0.0),
               (band, TUNE_CODE, SUM_STEP_A)]
@@ -555,7 +597,9 @@ def isf_run(setup, tuning):
     lines.append("Cstub clk_out 0 {25f*wire_scale}")
     for node in RING_NODES:
         lines.append(f"Ik_{node} 0 {node} PWL({kick_pwl([moment for one, moment in kicks if one == node])})")
-    lines += initial_conditions({**setup.bias, **ring_start(corner.vdd, setup.bias)})
+    settled = ring_lines(setup, tuning.band, tuning.code)
+    lines += initial_conditions({**setup.bias, **settled, **ring_start(corner.vdd, setup.bias),
+                                 **dac_start(tuning.code, corner.vdd)})
     step = period / ISF_STEPS
     saves = " ".join(f"v({node})" for node in PROBE_PORTS)
     lines += [spice.TRANSIENT_OPTIONS, ".control", f"save v(ring_out) i(vs_ring) {saves}",
@@ -637,7 +681,7 @@ def supply_noise(setup, tuning, record, pump_on):
     holds.update({node: float(np.mean([point[node] for point in record.bias_points]))
                   for node in STAGE_SOURCES + STAGE_SINKS})
     terms = [(node, 1) for node in STAGE_SOURCES] + [(node, -1) for node in STAGE_SINKS]
-    devices = (ring_devices(netlist, RING_CHAIN + RING_STAGE_SUPPLY + RING_PROPORTIONAL)
+    devices = (ring_devices(netlist, sum(RING_GROUPS.values(), ()))
                + block_devices(netlist, "phorvel_bias", "xbias") + block_devices(netlist, "phorvel_band", "xband")
                + block_devices(netlist, "phorvel_dac", "xdac") + block_devices(netlist, "phorvel_rcnode", "xrc")
                + block_devices(netlist, "phorvel_pump", "xpump"))
@@ -654,11 +698,10 @@ def supply_noise(setup, tuning, record, pump_on):
 def group_of(device):
     block, name = device.split(".", 1)
     if block == "xring":
-        if name in RING_CHAIN:
-            return "ring mirror chain"
-        if name in RING_STAGE_SUPPLY:
-            return "ring stage sources and sinks"
-        return "ring proportional stage"
+        for group, names in RING_GROUPS.items():
+            if name in names:
+                return group
+        raise NoiseTableError(f"{device} is in no source group")
     return {"xbias": "bias generator", "xband": "band bank", "xdac": "DAC", "xrc": "RC node", "xpump": "pump"}[block]
 
 
@@ -764,7 +807,7 @@ def estimate(corner, folder, blocks, n=16, timing=None):
     result = {source: jitter_rms(f, output[source], f_out) * 1e12 for source in SOURCES}
     result["total"] = float(np.sqrt(sum(value ** 2 for value in result.values())))
 
-    ring_own = free["ring stages"] + free["ring stage sources and sinks"]
+    ring_own = free["ring stages"] + free["ring coarse sources and sinks"]
     at_1mhz = float(ssb_dbc(np.interp(1e6, f, ring_own)))
     split = {part: jitter_rms(f, shaped(h_vco, psd), f_out) * 1e12 for part, psd in ring_split.items()}
     details = {"corner": corner.name, "band": tuning.band, "code": tuning.code, "lsb_hz": lsb_hz,
@@ -986,7 +1029,8 @@ def plot(estimate_data, path):
     axes.semilogx(f, ssb_dbc(total), "k", lw=2, label=f"total ({estimate_data['total']:.2f} ps)")
     axes.set_xlabel("offset from 4.0 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Phase noise by source at {details['corner']}, 4.0 GHz, closed loop, schematic\n"
+    axes.set_title(f"Phase noise by source at {details['corner']}, 4.0 GHz, closed loop, schematic "
+                   "(python3 -m phorvel.jitter)\n"
                    "estimate from simulated ISF and .noise, not a simulated random jitter", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="lower left", ncol=2)

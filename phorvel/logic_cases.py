@@ -10,7 +10,7 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadOnly, Timer
 
-from phorvel import harness, model
+from phorvel import dac, harness, model
 
 PERIOD_PS = 4000
 HALF_PS = PERIOD_PS // 2
@@ -25,7 +25,7 @@ ACQUIRE, GEAR, TRACK = range(3)
 DRIFT_LSB = 0.04                        # code movement a cycle in the drift cases
 MAX_FB_EDGES = 8                        # fb up to 2 GHz, twice the fastest ring over 8
 
-OUTPUTS = ("prdata", "band", "dac", "n", "pfd_en", "div_en", "buf_en", "bias_en", "byp")
+OUTPUTS = ("prdata", "band", "fine_n", "coarse_n", "n", "pfd_en", "div_en", "buf_en", "bias_en", "byp")
 
 
 class CaseFailure(AssertionError):
@@ -76,6 +76,7 @@ class Bench:
         self.read_value = None
         self.records = []
         self.cycle_hooks = []
+        self.coarse_mismatch = None     # (coarse count it is measured from, LSB a coarse step)
         self.fb_level = 0
 
     # Time
@@ -183,7 +184,9 @@ class Bench:
             hook(self)
 
     def outputs(self):
-        return {name: resolved(getattr(self.dut, name).value) for name in OUTPUTS}
+        outputs = {name: resolved(getattr(self.dut, name).value) for name in OUTPUTS}
+        outputs["dac"], outputs["coarse"] = dac_code(outputs["fine_n"], outputs["coarse_n"])
+        return outputs
 
     def monitor(self, outputs, cycle):
         dut = self.dut
@@ -200,7 +203,11 @@ class Bench:
     def model_cycle(self, outputs, edge_ps):
         if self.loop is None or None in (outputs["band"], outputs["dac"], outputs["n"], outputs["pfd_en"]):
             return None
-        cycle = self.loop.cycle(outputs["band"], outputs["dac"], outputs["pfd_en"], outputs["n"],
+        code = outputs["dac"]
+        if self.coarse_mismatch is not None:
+            reference, lsb = self.coarse_mismatch
+            code = min(max(code + lsb * (outputs["coarse"] - reference), 0), dac.CODES - 1)
+        cycle = self.loop.cycle(outputs["band"], code, outputs["pfd_en"], outputs["n"],
                                 self.ref_shift_ps * PS, divider_en=bool(outputs["div_en"]))
         check(len(cycle.fb_rise_s) <= MAX_FB_EDGES, f"the model gave {len(cycle.fb_rise_s)} fb edges in one cycle")
         if outputs["div_en"]:
@@ -218,7 +225,7 @@ class Bench:
         return cycle
 
     def write_trace(self, name):
-        columns = ("edge", "band", "dac", "code", "n", "pfd_en", "div_en", "buf_en", "byp", "phase", "locked",
+        columns = ("edge", "band", "dac", "coarse", "code", "n", "pfd_en", "div_en", "buf_en", "byp", "phase", "locked",
                    "error_s")
         path = Path(job()["results"]).parent / f"trace_{name}.txt"
         with open(path, "w") as file:
@@ -239,6 +246,19 @@ class Bench:
 
 def finite(value):
     return None if value is None or math.isnan(value) else value
+
+
+def dac_code(fine_n, coarse_n):
+    """(nominal code, coarse count) of the DAC's lines, or (None, None) while any bit is unknown."""
+    if fine_n is None or coarse_n is None:
+        return None, None
+    levels = {pin: (fine_n >> cell) & 1 for cell, pin in enumerate(dac.FINE_PINS)}
+    levels.update({pin: (coarse_n >> cell) & 1 for cell, pin in enumerate(dac.COARSE_PINS)})
+    try:
+        coarse, fine = dac.counts(levels)
+    except ValueError as error:
+        raise CaseFailure(f"DAC lines: {error}") from None
+    return dac.nominal(coarse, fine), coarse
 
 
 def resolved(value):
@@ -624,6 +644,60 @@ async def drift_step_0p6(dut):
 @case
 async def drift_step_1p8(dut):
     return await drift_case(dut, 1.8)
+
+
+# COARSE STEP IN LOCK
+
+COARSE_DRIFT_LSB = 0.0004               # code movement a cycle, under half the tracking gear's slew
+COARSE_MISMATCH_LSB = 2.0               # frequency step of a coarse swap, about 1.2 sigma at -40 C
+COARSE_PEAK_S = harness.SETTLED_S
+
+
+@case
+async def coarse_step(dut):
+    n = 12
+    blocks = job_blocks()
+    bench = Bench(dut, make_loop(blocks, n))
+    lock_edge = await locked_start(bench, n)
+    await bench.run(harness.HOLD_CYCLES)
+    start = bench.records[-1]
+    coarse = start["coarse"]
+    fine = start["dac"] - dac.COARSE_STEP * coarse
+    band = start["band"]
+    bench.coarse_mismatch = (coarse, COARSE_MISMATCH_LSB)
+
+    # A slower ring raises the code. The drift goes towards the nearer end of the fine count's middle.
+    upward = fine >= dac.FINE_CELLS // 2
+    low, high = blocks.band_hz[band]
+    rate = COARSE_DRIFT_LSB * (high - low) / ((low + high) / 2) / 511 * (1 if upward else -1)
+    limit = round(dac.FINE_CELLS / COARSE_DRIFT_LSB)
+    start_edge = bench.edge
+
+    def drift(b):
+        b.loop.blocks = scaled(blocks, 1 - rate * (b.edge - start_edge))
+
+    bench.cycle_hooks.append(drift)
+    stepped = await bench.run(limit, until=lambda b: b.records[-1]["coarse"] != coarse)
+    check(stepped, f"no coarse step while the code drifted from fine count {fine}")
+    step_edge = bench.edge
+    await bench.run(harness.HOLD_CYCLES * 2)
+    bench.cycle_hooks.clear()
+
+    after = bench.records[step_edge - 1:]
+    check(all(record["coarse"] in (coarse, coarse + (1 if upward else -1)) for record in after),
+          f"coarse count left {coarse} by more than one")
+    check(bench.records[-1]["coarse"] == coarse + (1 if upward else -1), "the coarse step did not hold")
+    check(all(record["band"] == band for record in after), "the band hopped")
+    check(all(record["locked"] == 1 for record in bench.records[lock_edge:]), "locked fell")
+    no_loss(bench, lock_edge)
+    errors = [record["error_s"] for record in after if record["error_s"] is not None]
+    peak = abs(harness.worst(errors))
+    check(peak < COARSE_PEAK_S, f"phase error reached {peak / PS:.1f} ps after the coarse step")
+    state = await status(bench)
+    check(not state & LOST_LOCK, "lost_lock set")
+    return {"message": f"coarse {coarse} -> {bench.records[-1]['coarse']} at cycle {step_edge} with "
+                       f"{COARSE_MISMATCH_LSB:g} LSB of mismatch, peak {peak / PS:.1f} ps, no loss",
+            "peak_s": peak}
 
 
 # FB DITHER IN LOCK (R9)

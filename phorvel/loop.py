@@ -54,6 +54,7 @@ PRESET_START_NS = 1.0
 FINE_MARGIN = 4  # codes beyond the first interpolations at F_TARGET and at the shifted target
 FINE_SETTLE_NS = 3.0  # after a few codes' step the ring's current has a tail of a few ns
 FINE_MEASURE_NS = 4.5  # N_DIV periods are timed, a whole fb cycle, so the divider's load averages out
+FINE_SLIDES = 2  # further single-code sweeps beside the first when it misses a target
 
 # At the default tolerances the loop run stopped with 'timestep too small' where ref and fb rise together in
 # lock; 0.01 fF from every node to ground, a fifteenth of a local wire load, lets it through.
@@ -162,6 +163,19 @@ def ring_start(vdd, bias):
     return {"xpll.xring.ring1": vdd, "xpll.xring.ring2": 0.0, "xpll.xring.vref": bias["xpll.vprop"]}
 
 
+def dac_sources(pins, vdd, prefix="xpll."):
+    """.ic values of the DAC cells' source nodes for the pin voltages PINS. An off cell's source sits between
+    two cut-off devices, and the whole core's operating point search fails with those nodes free, so each is
+    held for the operating point: at vdd for an on cell, and at vdd/2, below the filtered line at every corner,
+    for an off cell, which then starts cut off and drifts up on its switch's leakage once released."""
+    values = {}
+    for bank, count, node in (("fn", dac.FINE_CELLS, "fs"), ("cn", dac.COARSE_CELLS, "cs")):
+        for cell in range(count):
+            on = pins[f"{bank}{cell}"] < vdd / 2
+            values[f"{prefix}xdac.{node}{cell}"] = vdd if on else vdd / 2
+    return values
+
+
 # BIAS START (once a corner)
 
 def settled_bias(corner, folder):
@@ -264,7 +278,8 @@ def core_sweep(corner, folder, bias, held, bands, codes, name, settle_ns=PRESET_
     for pin in CODE_PINS:
         lines += pwl_pin(pin, level_steps(schedule, lambda point: dac.levels(point[1])[pin]), corner.vdd)
     divider = {node: value for node, value in held.items() if node == "fb" or node.startswith("xpll.xdiv.")}
-    lines += initial_conditions({**bias, **divider, **ring_start(corner.vdd, bias)})
+    first = {pin: corner.vdd * level for pin, level in dac.levels(schedule[0][1]).items()}
+    lines += initial_conditions({**bias, **divider, **ring_start(corner.vdd, bias), **dac_sources(first, corner.vdd)})
     stop = schedule[-1][3]
     lines += [OPTIONS, ".control", "save v(clk_out)"]
     for band in bands:
@@ -287,6 +302,27 @@ def core_sweep(corner, folder, bias, held, bands, codes, name, settle_ns=PRESET_
     return points
 
 
+def slide_window(codes, frequencies, targets):
+    """Codes of the next single-code sweep, as many as CODES and just beside them, on the side where a
+    frequency of TARGETS lies beyond the swept FREQUENCIES, or None when the sweep brackets every target."""
+    codes = sorted(int(code) for code in codes)
+    if len(codes) != len(frequencies) or len(codes) < 2 or not targets:
+        raise ValueError("a window needs at least two codes, one frequency a code and a target")
+    if not np.all(np.isfinite(frequencies)) or not np.all(np.isfinite(targets)):
+        raise ValueError("frequencies and targets must be finite")
+    width = len(codes)
+    if min(frequencies) > min(targets):
+        window = range(codes[0] - width, codes[0])
+    elif max(frequencies) < max(targets):
+        window = range(codes[-1] + 1, codes[-1] + 1 + width)
+    else:
+        return None
+    window = [code for code in window if 0 <= code <= model.CODE_MAX]
+    if not window:
+        raise ValueError(f"no code left beside {codes[0]} to {codes[-1]} for a target")
+    return window
+
+
 def find_preset(corner, folder, bias, held, shift_of):
     """Band and (fractional) code at which the core runs at F_TARGET: a sweep of bands and codes picks the band
     and a first code, and a second sweep of single codes about it gives the code. The second sweep is centred
@@ -306,13 +342,24 @@ def find_preset(corner, folder, bias, held, shift_of):
 
     codes = [code for one, code, _ in points if one == band]
     frequencies = [frequency for one, _, frequency in points if one == band]
-    shifted = float(np.interp(F_TARGET - shift_of(), frequencies, codes))
+    shift = shift_of()
+    shifted = float(np.interp(F_TARGET - shift, frequencies, codes))
     low = min(candidates[band], shifted)
     high = max(candidates[band], shifted)
     fine_codes = range(int(np.floor(low)) - FINE_MARGIN, int(np.ceil(high)) + FINE_MARGIN + 1)
     fine_codes = sorted({min(max(code, 0), model.CODE_MAX) for code in fine_codes})
     fine = core_sweep(corner, folder, bias, held, [band], fine_codes, "core_fine", FINE_SETTLE_NS, FINE_MEASURE_NS,
                       periods=N_DIV)
+
+    # The band sweep's 96-code steps kick the DAC's filtered line, which recovers over about 13 ns through the
+    # bypass, so its first code can be several codes off. A sweep that misses a target is joined by one beside it.
+    for slide in range(FINE_SLIDES):
+        window = slide_window([point[1] for point in fine], [point[2] for point in fine], [F_TARGET, F_TARGET - shift])
+        if window is None:
+            break
+        fine += core_sweep(corner, folder, bias, held, [band], window, f"core_fine{slide + 1}", FINE_SETTLE_NS,
+                           FINE_MEASURE_NS, periods=N_DIV)
+    fine.sort(key=lambda point: point[1])
     code = measure.crossing_code([point[1] for point in fine], [point[2] for point in fine], F_TARGET,
                                  candidates[band])
     return Preset(band, code, points + fine, fine)
@@ -354,7 +401,7 @@ def start_state(corner, bias, held, band):
     pins.update({f"b{bit}": corner.vdd * ((band >> bit) & 1) for bit in range(4)})
     pins.update({f"n{bit}": corner.vdd * ((N_DIV >> bit) & 1) for bit in range(5)})
     pins.update({"bias_en": corner.vdd, "byp": corner.vdd, "ref": 0.0})
-    return {**bias, **held, **pins, **ring_start(corner.vdd, bias)}
+    return {**bias, **held, **pins, **ring_start(corner.vdd, bias), **dac_sources(pins, corner.vdd)}
 
 
 def loop_deck(corner, cells, top, start, stop, name):

@@ -16,7 +16,8 @@ module phorvel_ctrl (
 
     // Analog controls
     output logic [3:0]  band,
-    output logic [8:0]  dac,
+    output logic [14:0] coarse_n,       // DAC thermometer lines, low turns a cell on
+    output logic [43:0] fine_n,
     output logic [4:0]  n,
     output logic        pfd_en,
     output logic        div_en,
@@ -142,6 +143,10 @@ module phorvel_ctrl (
     logic [3:0] seq_band;
     logic [4:0] seq_n;
     logic [8:0] seq_code, integ_dac;
+    logic [3:0] integ_coarse, sweep_coarse;
+    logic [5:0] integ_fine, sweep_fine;
+    logic [14:0] integ_coarse_n, sweep_coarse_n;
+    logic [43:0] integ_fine_n, sweep_fine_n;
 
     phorvel_seq seq (
         .clk               (ref_clk),
@@ -230,7 +235,23 @@ module phorvel_ctrl (
     assign byp     = override ? !loop_closed : seq_byp;
     assign band    = override ? band_setting : seq_band;
     assign n       = override ? ndiv : seq_n;
-    assign dac     = (!override && sweep_dac) ? sweep_code : integ_dac;
+    assign coarse_n = (!override && sweep_dac) ? sweep_coarse_n : integ_coarse_n;
+    assign fine_n   = (!override && sweep_dac) ? sweep_fine_n : integ_fine_n;
+
+    // SWEEP CODE ON THE DAC
+
+    phorvel_split split_sweep (
+        .code   (sweep_code),
+        .coarse (sweep_coarse),
+        .fine   (sweep_fine)
+    );
+
+    always_comb begin
+        for (int i = 0; i < 15; i++)
+            sweep_coarse_n[i] = !(4'(i) < sweep_coarse);
+        for (int i = 0; i < 44; i++)
+            sweep_fine_n[i] = !(6'(i) < sweep_fine);
+    end
 
     // INTEGRAL PATH
 
@@ -247,6 +268,10 @@ module phorvel_ctrl (
         .track_shift    (track_shift),
         .code           (code),
         .dac            (integ_dac),
+        .coarse         (integ_coarse),
+        .fine           (integ_fine),
+        .coarse_n       (integ_coarse_n),
+        .fine_n         (integ_fine_n),
         .acquiring      (acquiring),
         .tracking       (tracking),
         .bb_sample      (bb_sample),

@@ -11,7 +11,11 @@ module phorvel_integ (
     input  logic [3:0] acquire_shift,
     input  logic [3:0] track_shift,
     output logic [8:0] code,            // integer part of the accumulator
-    output logic [8:0] dac,
+    output logic [8:0] dac,             // code on the DAC, 32 * coarse + fine
+    output logic [3:0] coarse,
+    output logic [5:0] fine,
+    output logic [14:0] coarse_n,       // thermometer lines, low turns a cell on
+    output logic [43:0] fine_n,
     output logic       acquiring,
     output logic       tracking,
     output logic       bb_sample,       // bb and psign as captured
@@ -22,6 +26,10 @@ module phorvel_integ (
     localparam int GEAR_CYCLES = 32;
     localparam int BLIND_CYCLES = 8;    // psign changes ignored after entering acquisition
     localparam logic [FRACTION-1:0] HALF = 1'b1 << (FRACTION - 1);
+    localparam int FINE_CELLS = 44;
+    localparam int COARSE_CELLS = 15;
+    localparam int FINE_LOW = 3;        // the fine count leaves its middle below this or above FINE_HIGH
+    localparam int FINE_HIGH = 41;
 
     typedef enum logic [1:0] {ACQUIRE, GEAR, TRACK} phase_t;
 
@@ -102,21 +110,95 @@ module phorvel_integ (
     assign residue_sum = {1'b0, residue} + {1'b0, acc[FRACTION-1:0]};
     assign code_sum    = {1'b0, code} + 10'(residue_sum[FRACTION]);
 
+    // COARSE AND FINE
+
+    // The coarse count follows the code in acquisition. From the first gear on it is frozen, and steps by one
+    // only when the fine count leaves [FINE_LOW, FINE_HIGH], with the fine count moved 32 the other way, so
+    // the nominal code is unchanged and the coarse cells never toggle on the dither.
+    logic [8:0]  dac_next;
+    logic [3:0]  static_coarse, preset_coarse, coarse_next;
+    logic [5:0]  preset_fine;
+    logic [9:0]  fine_held;
+    logic        coarse_down, coarse_up;
+
+    assign dac_next = code_sum[9] ? 9'd511 : code_sum[8:0];
+
+    phorvel_split split_code (
+        .code   (code),
+        .coarse (static_coarse),
+        .fine   ()
+    );
+
+    phorvel_split split_preset (
+        .code   (preset_code),
+        .coarse (preset_coarse),
+        .fine   (preset_fine)
+    );
+
+    assign fine_held   = {1'b0, code} - {1'b0, coarse, 5'd0};
+    assign coarse_down = fine_held[9] || (fine_held < 10'(FINE_LOW));
+    assign coarse_up   = !fine_held[9] && (fine_held > 10'(FINE_HIGH));
+
+    always_comb begin
+        if (phase == ACQUIRE)
+            coarse_next = static_coarse;
+        else if (coarse_down && coarse != '0)
+            coarse_next = coarse - 4'd1;
+        else if (coarse_up && coarse != 4'(COARSE_CELLS))
+            coarse_next = coarse + 4'd1;
+        else
+            coarse_next = coarse;
+    end
+
+    function automatic logic [5:0] fine_of(input logic [8:0] value, input logic [3:0] count);
+        logic [9:0] rest;
+        rest = {1'b0, value} - {1'b0, count, 5'd0};
+        if (rest[9])
+            return '0;
+        else if (rest > 10'(FINE_CELLS))
+            return 6'(FINE_CELLS);
+        else
+            return rest[5:0];
+    endfunction
+
+    function automatic logic [43:0] fine_lines(input logic [5:0] count);
+        for (int i = 0; i < FINE_CELLS; i++)
+            fine_lines[i] = !(6'(i) < count);
+    endfunction
+
+    function automatic logic [14:0] coarse_lines(input logic [3:0] count);
+        for (int i = 0; i < COARSE_CELLS; i++)
+            coarse_lines[i] = !(4'(i) < count);
+    endfunction
+
     // UPDATE
 
     // A cold start can leave psign late for many cycles while the proportional path pulls fb in, and the
     // code error at hand-over must stay within what the gears remove. psign is therefore ignored for the
     // first cycles of acquisition, and a gear ends only at the first bb reversal after its dwell.
-    logic handover, gear_done;
+    logic handover, gear_done, regear;
 
     assign handover  = (phase == ACQUIRE) && (blind == '0) && (psign_q != psign_last);
     assign gear_done = (dwell == 5'(GEAR_CYCLES - 1)) && (bb_q != bb_last);
+
+    // A coarse step swaps 32 fine cells for one coarse cell, and their mismatch (sigma about 1.3 LSB at tt)
+    // is a frequency step that the tracking gear would take thousands of cycles to remove, long enough for a
+    // false loss of lock. The step therefore restarts the gear shift three gears above tracking.
+    localparam int REGEAR_GEARS = 3;
+    logic [3:0] regear_shift;
+
+    assign regear       = (phase == TRACK) && (coarse_next != coarse);
+    assign regear_shift = (track_gain > 4'(2 * REGEAR_GEARS)) ? track_gain - 4'(2 * REGEAR_GEARS) : first_gear;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             acc        <= '0;
             residue    <= '0;
             dac        <= '0;
+            coarse     <= '0;
+            fine       <= '0;
+            coarse_n   <= '1;
+            fine_n     <= '1;
             phase      <= TRACK;
             gear       <= '0;
             dwell      <= '0;
@@ -127,6 +209,10 @@ module phorvel_integ (
             acc        <= {preset_code, HALF};
             residue    <= '0;
             dac        <= preset_code;
+            coarse     <= preset_coarse;
+            fine       <= preset_fine;
+            coarse_n   <= coarse_lines(preset_coarse);
+            fine_n     <= fine_lines(preset_fine);
             dwell      <= '0;
             blind      <= 4'(BLIND_CYCLES);
             gear       <= first_gear;
@@ -139,14 +225,22 @@ module phorvel_integ (
         end else if (!hold) begin
             acc        <= acc_next;
             residue    <= residue_sum[FRACTION-1:0];
-            dac        <= code_sum[9] ? 9'd511 : code_sum[8:0];
+            dac        <= dac_next;
+            coarse     <= coarse_next;
+            fine       <= fine_of(dac_next, coarse_next);
+            coarse_n   <= coarse_lines(coarse_next);
+            fine_n     <= fine_lines(fine_of(dac_next, coarse_next));
             psign_last <= psign_q;
             bb_last    <= bb_q;
             if (blind != '0)
                 blind <= blind - 4'd1;
 
             // Gear shift
-            if (handover) begin
+            if (regear) begin
+                gear  <= regear_shift;
+                dwell <= '0;
+                phase <= GEAR;
+            end else if (handover) begin
                 gear  <= first_gear;
                 dwell <= '0;
                 if (first_is_track)

@@ -247,3 +247,17 @@ def test_expose_lists_internal_nodes():
     assert ports == ["a", "y", "vdd", "vss"]
     assert internal == ["x"]
     assert text.splitlines()[0] == ".subckt inv_exposed a y vdd vss x"
+
+
+def test_ring_devices_fall_in_their_groups():
+    assert jitter.group_of("xring.nns2") == "ring coarse sources and sinks"
+    assert jitter.group_of("xring.rfp") == "ring filter"
+    assert jitter.group_of("xring.nnpcopy") == "ring band path"
+    assert jitter.group_of("xring.npf3") == "ring fine path"
+    assert jitter.group_of("xring.nnrcopy") == "ring proportional stage"
+    assert jitter.group_of("xdac.npc0") == "DAC"
+
+
+def test_ring_device_outside_every_group_fails():
+    with pytest.raises(jitter.NoiseTableError):
+        jitter.group_of("xring.nni1")

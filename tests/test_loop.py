@@ -84,10 +84,10 @@ def test_preset_schedule_times_each_point():
 
 def test_band_and_code_pins_are_told_apart_from_the_enables():
     assert loop.BAND_PINS == ["b0", "b1", "b2", "b3"]
-    assert loop.CODE_PINS == [f"d{bit}" for bit in range(9)]
+    assert loop.CODE_PINS == [f"fn{cell}" for cell in range(44)] + [f"cn{cell}" for cell in range(15)]
     held = [pin for pin in loop.LOGIC_PINS if pin not in loop.BAND_PINS + loop.CODE_PINS]
     assert {"byp", "bias_en", "buf_en", "div_en", "pfd_en"} <= set(held)
-    assert len(held) + 13 == len(loop.LOGIC_PINS)
+    assert len(held) + 4 + 59 == len(loop.LOGIC_PINS)
 
 
 class FakeClock:
@@ -152,3 +152,58 @@ def test_reduced_top_drops_continued_instances(monkeypatch):
     text = loop.reduced_top("phorvel_pll_core", ("xdrop",), ["Rtie c vss 1k"])
     assert text.splitlines() == [".subckt phorvel_pll_core a b c", "+ d vss", "Xkeep a b vss keep", "Rtie c vss 1k",
                                  "Xalso c d vss keep", ".ends phorvel_pll_core"]
+
+
+# SINGLE-CODE SWEEP WINDOW
+
+def test_slide_window_below_when_every_code_is_fast():
+    codes = list(range(344, 358))
+    frequencies = [4.008e9 + 1e6 * index for index in range(len(codes))]
+    assert loop.slide_window(codes, frequencies, [4.0e9, 3.999e9]) == list(range(330, 344))
+
+
+def test_slide_window_above_when_every_code_is_slow():
+    codes = [100, 101, 102, 103]
+    frequencies = [3.990e9, 3.991e9, 3.992e9, 3.993e9]
+    assert loop.slide_window(codes, frequencies, [4.0e9]) == [104, 105, 106, 107]
+
+
+def test_slide_window_none_when_both_targets_are_inside():
+    codes = [10, 11, 12, 13]
+    frequencies = [3.997e9, 3.999e9, 4.001e9, 4.003e9]
+    assert loop.slide_window(codes, frequencies, [4.0e9, 3.998e9]) is None
+
+
+def test_slide_window_follows_the_shifted_target_in_either_order():
+    codes = [10, 11, 12, 13]
+    frequencies = [3.999e9, 4.000e9, 4.001e9, 4.002e9]
+    assert loop.slide_window(codes, frequencies, [4.0e9, 3.995e9]) == [6, 7, 8, 9]
+    assert loop.slide_window(codes, frequencies, [3.995e9, 4.0e9]) == [6, 7, 8, 9]
+    assert loop.slide_window(codes, frequencies, [4.0e9, 4.005e9]) == [14, 15, 16, 17]
+
+
+def test_slide_window_stops_at_the_code_range():
+    assert loop.slide_window([2, 3, 4], [4.1e9, 4.2e9, 4.3e9], [4.0e9]) == [0, 1]
+    with pytest.raises(ValueError):
+        loop.slide_window([0, 1, 2], [4.1e9, 4.2e9, 4.3e9], [4.0e9])
+
+
+@pytest.mark.parametrize("codes, frequencies, targets", [
+    ([10, 11, 12], [4.0e9, 4.1e9], [4.0e9]),
+    ([10], [4.0e9], [4.0e9]),
+    ([10, 11], [4.0e9, float("nan")], [4.0e9]),
+    ([10, 11], [4.0e9, 4.1e9], []),
+])
+def test_slide_window_refuses_bad_input(codes, frequencies, targets):
+    with pytest.raises(ValueError):
+        loop.slide_window(codes, frequencies, targets)
+
+
+def test_dac_sources_hold_on_cells_at_vdd_and_off_cells_at_half():
+    pins = {pin: 0.7 * level for pin, level in loop.dac.levels(96).items()}
+    values = loop.dac_sources(pins, 0.7)
+    assert len(values) == 59
+    assert values["xpll.xdac.fs0"] == 0.7 and values["xpll.xdac.fs31"] == 0.7
+    assert values["xpll.xdac.fs32"] == 0.35 and values["xpll.xdac.fs43"] == 0.35
+    assert values["xpll.xdac.cs1"] == 0.7 and values["xpll.xdac.cs2"] == 0.35
+    assert set(loop.dac_sources(pins, 0.7, prefix="")) == {name[5:] for name in values}
