@@ -17,12 +17,14 @@
 `define ACQUIRE_SHIFT 0
 `endif
 
-// d_cosim maps element k of each vector to the k-th bit from the left, so both vectors count up from 0
-// and the element order of the SPICE instance is the index order here.
+// d_cosim maps element k of each vector to the k-th bit from the left, so every vector counts up from 0
+// and the element order of the SPICE instance is the index order here. The Icarus shim keeps one 32-bit
+// word a port, and a wider port hung its output loop, so the outputs leave in ports of at most 32.
 module loop_logic (
     input  logic [0:3]  inputs,         // ref, fb, bb, psign
-    output logic [0:73] outputs         // band[0:3], fine_n[0:43], coarse_n[0:14], n[0:4], pfd_en, div_en,
-                                        // buf_en, bias_en, byp, released
+    output logic [0:31] outputs_low,    // outputs[0:31]
+    output logic [0:31] outputs_mid,    // outputs[32:63]
+    output logic [0:9]  outputs_high    // outputs[64:73]
 );
 
     localparam int RESET_CYCLES = 4;
@@ -49,6 +51,12 @@ module loop_logic (
     logic [43:0] fine_n;
     logic [4:0]  n;
     logic        pfd_en, div_en, buf_en, bias_en, byp;
+    logic [0:73] outputs;               // band[0:3], fine_n[0:43], coarse_n[0:14], n[0:4], pfd_en, div_en,
+                                        // buf_en, bias_en, byp, released
+
+    assign outputs_low  = outputs[0:31];
+    assign outputs_mid  = outputs[32:63];
+    assign outputs_high = outputs[64:73];
 
     assign {ref_clk, fb, bb, psign} = inputs;
 
