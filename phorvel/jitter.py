@@ -451,10 +451,14 @@ def ring_lines(setup, band, code):
     lines.append("Cstub clk_out 0 {25f*wire_scale}")
     lines += [f"Vh_{node} {node} 0 {share * corner.vdd:.5f}" for node, share in LINE_HOLDS.items()]
     lines += initial_conditions(setup.bias, ".nodeset")
-    lines += [".options method=trap", ".control", "op", "write lines.raw", ".endc", ".end"]
+
+    # The DAC's off cells leave their source nodes between two cut-off devices, so the operating point is
+    # found by a transient's, with those nodes held by .ic as in the loop bench's core.
+    lines += initial_conditions(dac_start(code, corner.vdd))
+    lines += [".options method=trap", ".control", "tran 1p 1p", "write lines.raw", ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", folder, "lines")
     data = rawfile.read(folder / "lines.raw")
-    values = {name[2:-1]: float(wave[-1]) for name, wave in data.items()
+    values = {name[2:-1]: float(wave[0]) for name, wave in data.items()
               if name.startswith(("v(xring.", "v(xdac.line)", "v(icopy)")) and name.endswith(")")}
     if not any(node in values for node in ("xring.gn", "xring.gp")):
         raise spice.SimulationError(f"{folder}: no filtered line in the operating point")

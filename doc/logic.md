@@ -8,7 +8,8 @@ The logic runs the PLL from reset to lock and keeps it there. It is SystemVerilo
 | phorvel_seq | phorvel_seq.sv | start-up, change of N, band hops, recalibration, buf_en and byp |
 | phorvel_bandcal | phorvel_bandcal.sv | band sweep, DAC span, the table of band and starting code for each N, band-step arithmetic |
 | phorvel_lockdet | phorvel_lockdet.sv | lock and loss of lock over 64-cycle windows |
-| phorvel_integ | phorvel_integ.sv | accumulator, gear shift, sigma-delta |
+| phorvel_integ | phorvel_integ.sv | accumulator, gear shift, sigma-delta, the DAC's coarse and fine counts and their lines |
+| phorvel_split | phorvel_split.sv | static split of a code into coarse and fine counts |
 | phorvel_regs | phorvel_regs.sv | register block on an APB-style port |
 
 ## Ports
@@ -23,7 +24,8 @@ The logic runs the PLL from reset to lock and keeps it there. It is SystemVerilo
 | paddr | in | 4 | register index (not a byte address) |
 | pwdata, prdata | in, out | 16 | write and read data |
 | band | out | 4 | band bank select |
-| dac | out | 9 | DAC code |
+| fine_n | out | 44 | DAC fine bank, one line a cell, low turns the cell on |
+| coarse_n | out | 15 | DAC coarse bank, one line a cell of 32 LSB, low turns the cell on |
 | n | out | 5 | divider modulus |
 | pfd_en | out | 1 | PFD enable, low holds both flops in reset |
 | div_en | out | 1 | divider enable, the divider restarts on its rise |
@@ -31,9 +33,9 @@ The logic runs the PLL from reset to lock and keeps it there. It is SystemVerilo
 | bias_en | out | 1 | bias generator enable |
 | byp | out | 1 | 1 closes the bypass of the ring-current filter |
 
-Every output is known after reset: band 0, dac 0, n 16, byp 1 and every enable low.
+Every output is known after reset: band 0, every DAC line high (code 0), n 16, byp 1 and every enable low.
 
-The sweep counts fb with the PFD held, so cells/phorvel_pll.sp takes div_en as the divider's own enable. It takes byp too, which reaches no block until the ring has its current filter. In override, div_en equals pfd_en and byp is high until the loop is closed.
+The sweep counts fb with the PFD held, so cells/phorvel_pll.sp takes div_en as the divider's own enable. It takes byp too, which closes the bypass of the DAC's reference filter, and of the ring's once it has one. In override, div_en equals pfd_en and byp is high until the loop is closed.
 
 ## Registers
 
@@ -88,6 +90,16 @@ The accumulator has 9 integer and 10 fraction bits and saturates at 0 and 511 + 
 
 The DAC code is the integer part plus the carry of a first-order sigma-delta on the 10-bit fraction, clipped to 511. Its mean over 1024 cycles equals the accumulator exactly. The code is registered, so it changes just after ref's rising edge.
 
+### DAC lines
+
+The DAC has a unary fine bank of 44 cells of one LSB and a unary coarse bank of 15 cells of 32 LSB, so a code stands as 32 × coarse + fine. Each bank gets a thermometer line a cell, active low because each cell is switched at its source by a PMOS. The lines are registered with the code, so they move on the same edge and add no cycle to the integral path.
+
+- In acquisition, in the band sweep and at a preset, the coarse count is the static split of the code: (code - 6) / 32 rounded down, so the fine count lies in [6, 38) except within 6 codes of 0 and at the top, where code 511 is coarse 15 and fine 31.
+- From the first gear on, the coarse count is frozen and the sigma-delta dithers only fine cells. When the integer code leaves fine counts [3, 41], the coarse count steps by one and the fine count moves 32 the other way, so the nominal code does not change. The step lands 7 codes inside the other threshold, which gives room for the limit cycle.
+- A coarse step swaps 32 fine cells for one coarse cell, and their mismatch (sigma about 1.3 LSB at tt) is a frequency step. At the tracking shift of 10 the integral path would need thousands of cycles to remove 2 LSB, with bb one-sided long enough for a loss of lock. A coarse step in tracking therefore restarts the gear shift three gears above tracking (2^-4 with the reset GAIN). locked stays set through it.
+
+The same split is in phorvel/dac.py (split, levels), which every bench uses to set a static code.
+
 bb and psign change just after fb's rising edge, which in lock sits near ref's rising edge. They are therefore captured on ref's falling edge and used on the next rising edge. Note that the capture flops are clocked on the falling edge, so the paths from them are half-cycle paths (2 ns).
 
 ## Lock detection
@@ -136,10 +148,11 @@ Perturbed runs use copies of the measured Blocks. Every case uses fixed seeds.
 | late_release | cold start with fb 2 ns late after the divider's restart: settled within 10 µs |
 | heated_change | locked at N = 9, the ring 20 % slower, lock again at 9, then N = 8: the band steps in acquisition and the loop locks |
 | long_lock | 100,000 cycles in lock at 3.2 ps rms sampler input jitter (the jitter budget's total): no loss |
+| coarse_step | locked at N = 12, the ring slowed (or sped up) at 0.0004 LSB a cycle at the reset GAIN until the fine count leaves its middle, with 2 LSB of mismatch given to the model at each coarse step: one coarse step, no band hop, locked held, no lost_lock, \|error\| under 20 ps after the step |
 | bypass_settle | byp 1 until the release, opened before tracking, never closed in lock, locked only after it opens, \|error\| settled after it opens |
 | relock_steps | every step of one in N, 8 up to 16 and back down to 8: each settled within 2 µs |
 
-The drift cases run at a tracking shift of 3, with the code moving 0.04 LSB a cycle, a third of that gear's slew. At the reset shift of 10 the same drift would need millions of cycles to reach the hop. The model has no bypass input, so bypass_settle checks the logic's timing and the loop's settling after the bypass opens, not the filter itself.
+The drift cases run at a tracking shift of 3, with the code moving 0.04 LSB a cycle, a third of that gear's slew. At the reset shift of 10 the same drift would need millions of cycles to reach the hop. The model takes the nominal code 32 × coarse + fine, read back from the lines, which must be thermometer lines. Only coarse_step adds a coarse-step error to it. The model has no bypass input, so bypass_settle checks the logic's timing and the loop's settling after the bypass opens, not the filter itself.
 
 ### Results at tt
 
@@ -159,11 +172,19 @@ These figures come from the model, with every block measured on the schematic at
 
 After a drift hop the error was back under 20 ps in 0.36 µs (band step 0.6 times nominal) and 0.37 µs (1.8 times), with peaks of 214 and 256 ps. The heated change to N = 8 took 5.45 µs, because the code first slews to the rail in acquisition before the band steps.
 
+With the DAC's lines, the cases were run outside sign-off around the model with the plan's figures typed in as blocks (0.23 GHz band steps, a 25 % DAC span, 40 µA into 5 kOhm and 200 fF, as in tests/test_harness.py), not with measured blocks. All 23 passed. In coarse_step the coarse count went from 11 to 10 at cycle 15,019 with a peak error of 17.5 ps and no loss. We also ran that case by hand in three variants:
+
+- without the regear, locked fell after the 2 LSB coarse step,
+- with 5 LSB of coarse mismatch (the worst coarse step of the DAC bench over 20 samples at -40 °C), locked held with no loss, but the error peaked at 49.6 ps,
+- with the same 5 LSB and the regear started four gears above tracking (2^-2), the peak was 56.8 ps, so three gears were kept.
+
+The sign-off logic bench at tt first stopped in its block measurements with "no band reaches 2.00 GHz for N = 8". The ring bench started each point with uic and a 3 ns settle, and the DAC's filtered line then started at vdd and needed about 200 ns to reach its operating point, so the DAC gave almost no current at code 511. The ring bench now starts the line and the DAC's reference from an operating point of the band path, with the supplies at vdd. With that start and the 267 LSB reference, the same block measurements in the loop bench at tt gave bands from 1.484 to 6.718 GHz, which every N reaches. The logic bench itself has not been run again.
+
 phorvel/harness.py also gives cold_start, relock and phase_step for other benches, each run in its own process and build folder, with the cocotb process limited to 4 GB.
 
 ## Co-simulation
 
-benches/loop_logic.sv wraps phorvel_ctrl for ngspice's d_cosim with Icarus (ivlng). It resets the logic until the first falling edge of ref, writes CTRL, GAIN (only when ACQUIRE_SHIFT is not 0), BAND, CODE and NDIV, and times the release write so that pfd_en rises on reference edge RELEASE_EDGE (counted from 0, 12 by default). The defines NDIV, PRESET_BAND, PRESET_CODE, ACQUIRE_SHIFT, RELEASE_EDGE and NO_RELEASE set it. The loop bench sets ACQUIRE_SHIFT to 2, so its override starts in gear 2^-4: with the proportional gain of the reworked pump, a start in 2^-2 wound the code up by 7 LSB while the release phase of about -140 ps was pulled in, and the step came in 2^-4. The flag released rises with pfd_en. bias_en is driven high from the start, because the loop bench starts from a settled bias. On every rising edge of ref it writes a row of logic_trace.txt (edge, phase, shift in force, DAC code), from which the loop bench reads the gear and the code.
+benches/loop_logic.sv wraps phorvel_ctrl for ngspice's d_cosim with Icarus (ivlng). It resets the logic until the first falling edge of ref, writes CTRL, GAIN (only when ACQUIRE_SHIFT is not 0), BAND, CODE and NDIV, and times the release write so that pfd_en rises on reference edge RELEASE_EDGE (counted from 0, 12 by default). The defines NDIV, PRESET_BAND, PRESET_CODE, ACQUIRE_SHIFT, RELEASE_EDGE and NO_RELEASE set it. The loop bench sets ACQUIRE_SHIFT to 2, so its override starts in gear 2^-4: with the proportional gain of the reworked pump, a start in 2^-2 wound the code up by 7 LSB while the release phase of about -140 ps was pulled in, and the step came in 2^-4. The flag released rises with pfd_en. bias_en is driven high from the start, because the loop bench starts from a settled bias. On every rising edge of ref it writes a row of logic_trace.txt (edge, phase, shift in force, and the DAC's nominal code 32 × coarse + fine), from which the loop bench reads the gear and the code.
 
 ref reaches the logic as unknown and steps to 0 at time 0, which Icarus takes as a falling edge. The reset therefore ends on the first falling edge after a rising one. phorvel.cosim.build_logic compiles it into phorvel_logic.vvp, which ngspice loads from its working directory.
 
@@ -172,10 +193,11 @@ d_cosim maps element k of each vector to the k-th bit from the left of the Veril
 | element | input | element | output |
 |---|---|---|---|
 | 0 | ref | 0 to 3 | band[0] to band[3] |
-| 1 | fb | 4 to 12 | dac[0] to dac[8] |
-| 2 | bb | 13 to 17 | n[0] to n[4] |
-| 3 | psign | 18, 19, 20 | pfd_en, buf_en, bias_en |
-| | | 21 | released |
+| 1 | fb | 4 to 47 | fine_n[0] to fine_n[43] |
+| 2 | bb | 48 to 62 | coarse_n[0] to coarse_n[14] |
+| 3 | psign | 63 to 67 | n[0] to n[4] |
+| | | 68 to 72 | pfd_en, div_en, buf_en, bias_en, byp |
+| | | 73 | released |
 
 The subcircuit phorvel_logic_cosim in benches/phorvel_logic_cosim.sp adds the bridges: adc_bridge at vdd/2 with 1 ps delays, d_cosim with a 30 ps output delay, and dac_bridge to 0 and vdd with 20 ps edges, driving each block's input through 1 kOhm. An output therefore moves about 41 ps after the ref edge that causes it (1 ps in, 30 ps in the logic, half the 20 ps edge). A run can hold one instance and one analysis, because the Icarus shim runs a single VVP simulation a process. The transistor loop run holds the logic's fb and psign inputs low, because d_cosim is irreversible and ngspice ends a time step at every event on its inputs; neither is read in an override run.
 

@@ -87,6 +87,8 @@ Note the following about these decks:
 - The divider bench has no mismatch draw. Its delay moves only the static phase, which the integral path removes, so the nominal delay serves every seed.
 - The PFD deck loads the PFD's outputs with copies of the pump's S2 and S3 devices, whose channels are held at the rest voltage. The sampler search still loads them with the earlier pump's S2 and S1 devices, whose gates total 165 fins against 288 today.
 - The PFD deck ramps its supply from zero, because at ff and -40 °C ngspice finds no operating point for the latches with the supply up.
+- The ring bench deck starts every point with uic from an operating point of the band path and DAC alone, which gives the ring's gate lines, the DAC's reference (icopy) and its filtered line. The supplies start at vdd too, because the line's 14 pF capacitor is tied to vdd and would otherwise put the line near 1.2 V.
+- The core and loop runs hold the DAC cells' source nodes by `.ic` while ngspice solves their operating point, on cells at vdd and off cells at vdd/2. With those nodes free, every stepping strategy failed on the core at tt. An off cell then starts cut off and its source drifts up on the switch's leakage.
 
 ## Model bench
 
