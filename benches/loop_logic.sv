@@ -85,22 +85,44 @@ module loop_logic (
 
     // OUTPUT VECTOR
 
-    // The run starts from an operating point at the preset band, so the band pins hold the preset until the
-    // logic's band write lands, and the ring sees no band step before the release.
+    // The run starts from an operating point at the preset band and code, so the band and DAC pins hold the
+    // preset until the logic's writes land. The filtered gate lines would otherwise carry the kick of a band
+    // or code step through the release, when their bypass opens.
     localparam logic [3:0] START_BAND = 4'(`PRESET_BAND);
     logic band_written = 1'b0;
+    logic code_written = 1'b0;
+    logic [3:0]  start_coarse;
+    logic [5:0]  start_fine;
+    logic [14:0] start_coarse_n;
+    logic [43:0] start_fine_n;
 
-    always @(posedge ref_clk)
+    phorvel_split start_split (
+        .code  (9'(`PRESET_CODE)),
+        .coarse(start_coarse),
+        .fine  (start_fine)
+    );
+
+    always_comb begin
+        for (int i = 0; i < 15; i++)
+            start_coarse_n[i] = !(4'(i) < start_coarse);
+        for (int i = 0; i < 44; i++)
+            start_fine_n[i] = !(6'(i) < start_fine);
+    end
+
+    always @(posedge ref_clk) begin
         if (band == START_BAND)
             band_written <= 1'b1;
+        if (coarse_n == start_coarse_n && fine_n == start_fine_n)
+            code_written <= 1'b1;
+    end
 
     always_comb begin
         for (int i = 0; i < 4; i++)
             outputs[i] = band_written ? band[i] : START_BAND[i];
         for (int i = 0; i < 44; i++)
-            outputs[4 + i] = fine_n[i];
+            outputs[4 + i] = code_written ? fine_n[i] : start_fine_n[i];
         for (int i = 0; i < 15; i++)
-            outputs[48 + i] = coarse_n[i];
+            outputs[48 + i] = code_written ? coarse_n[i] : start_coarse_n[i];
         for (int i = 0; i < 5; i++)
             outputs[63 + i] = n[i];
         outputs[68] = pfd_en;

@@ -393,12 +393,13 @@ def reference_pwl(stop, step_edge=None, shift=0.0):
 
 # LOOP RUN
 
-def start_state(corner, bias, held, band):
+def start_state(corner, bias, held, band, code):
     """Initial conditions of the loop run: the settled bias, the held PFD, sampler and divider, the logic
-    pins at their values after reset with the band pins at BAND (the bench top holds them there until the
-    logic's band write lands), and the ring started off its metastable point."""
+    pins at their values after reset with the band and DAC pins at BAND and CODE (the bench top holds them
+    there until the logic's writes land), and the ring started off its metastable point."""
     pins = {pin: 0.0 for pin in LOGIC_PINS}
     pins.update({f"b{bit}": corner.vdd * ((band >> bit) & 1) for bit in range(4)})
+    pins.update({pin: corner.vdd * level for pin, level in dac.levels(code).items()})
     pins.update({f"n{bit}": corner.vdd * ((N_DIV >> bit) & 1) for bit in range(5)})
     pins.update({"bias_en": corner.vdd, "byp": corner.vdd, "ref": 0.0})
     return {**bias, **held, **pins, **ring_start(corner.vdd, bias), **dac_sources(pins, corner.vdd)}
@@ -656,7 +657,6 @@ def main(argv=None):
         held = held_logic_state(corner, folder)
         preset = find_preset(corner, folder, bias, held,
                              lambda: model.frequency_shift(measuring.result(), N_DIV))
-        start = start_state(corner, bias, held, preset.band)
         blocks = measuring.result()
     blocks.to_json(folder / "blocks.json")
     print(f"block measurements: {(clock.monotonic() - started) / 60:.1f} min from the start")
@@ -671,6 +671,7 @@ def main(argv=None):
           f"{blocks.sampler_offset_s * 1e12:.2f} ps shifts the ring by {shift / 1e6:+.3f} MHz; "
           f"written {preset_code(predicted)}")
 
+    start = start_state(corner, bias, held, preset.band, preset_code(predicted))
     defines = {"NDIV": N_DIV, "PRESET_BAND": preset.band, "PRESET_CODE": preset_code(predicted),
                "RELEASE_EDGE": RELEASE_EDGE, "ACQUIRE_SHIFT": ACQUIRE_SHIFT}
     cosim.build_logic(folder, defines)
