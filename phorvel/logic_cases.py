@@ -887,5 +887,86 @@ async def relock_steps(dut):
     return {"message": f"16 steps, slowest {slowest} in {times[slowest] * 1e6:.2f} us", "seconds": times}
 
 
+
+# GEAR HAND-OVER
+
+HANDOVER_N = tuple(range(8, 17))
+HANDOVER_TRACK_CYCLES = 3072            # tracking run on after the hand-over
+SETTLED_CYCLES = 1024                   # the settled code is the accumulator's mean over the last of these
+
+
+def limit_cycle_lsb(blocks, n, shift):
+    """Peak code excursion of a gear's limit cycle: bb turns 1/g cycles after the code crosses its settled value,
+    and the turn reaches the code INTEGRAL_DELAY cycles later, at 2^-shift LSB a cycle."""
+    g = model.gains(blocks, n)["g"]
+    return 2.0 ** -shift * (1 / g + model.INTEGRAL_DELAY)
+
+
+def handover_bound(blocks, n, shift):
+    """Largest code error that the mean of a maximum and a minimum can leave, when neither lies beyond the
+    peak excursion: half of it. A hand-over at one extreme can leave the whole peak."""
+    return limit_cycle_lsb(blocks, n, shift) / 2
+
+
+def gear_changes(records):
+    """(shift before, record) for every edge, after the release, on which a gear or tracking started."""
+    changes = []
+    for before, record in zip(records, records[1:]):
+        started = record["phase"] in (GEAR, TRACK)
+        if before["pfd_en"] and started and (record["phase"], record["shift"]) != (before["phase"], before["shift"]):
+            changes.append((before["shift"], record))
+    return changes
+
+
+async def handover_errors(dut, blocks, n):
+    """Cold start without sampler jitter, then a long stretch of tracking. Returns the settled code, the
+    accumulator's error from it at every gear change as (shift before, shift after, LSB), and the drift of the
+    mean between the last two SETTLED_CYCLES."""
+    bench = Bench(dut, make_loop(blocks, n, jitter_s=0.0))
+
+    def note_accumulator(b):
+        b.records[-1]["acc"] = resolved(dut.integ.acc.value) / 2 ** model.TRACK_SHIFT
+
+    bench.cycle_hooks.append(note_accumulator)
+    await start(bench, n)
+    tracking = await bench.run(harness.COLD_START_LIMIT,
+                               until=lambda b: b.records[-1]["pfd_en"] == 1 and b.records[-1]["phase"] == TRACK)
+    check(tracking, f"N = {n}: no tracking within {harness.COLD_START_LIMIT} cycles")
+    await bench.run(HANDOVER_TRACK_CYCLES)
+
+    records = bench.records
+    tail = records[-2 * SETTLED_CYCLES:]
+    check(all(record["phase"] == TRACK and record["acc"] is not None for record in tail),
+          f"N = {n}: tracking left, or the accumulator unknown, while it settled")
+    earlier = sum(record["acc"] for record in tail[:SETTLED_CYCLES]) / SETTLED_CYCLES
+    settled = sum(record["acc"] for record in tail[SETTLED_CYCLES:]) / SETTLED_CYCLES
+    changes = [(before, record["shift"], record["acc"] - settled) for before, record in gear_changes(records)]
+    return settled, changes, settled - earlier
+
+
+@case
+async def gear_handover(dut):
+    blocks = job_blocks()
+    rows = []
+    misses = []
+    worst = None
+    for n in HANDOVER_N:
+        settled, changes, drift = await handover_errors(dut, blocks, n)
+        check(changes and changes[-1][1] == model.TRACK_SHIFT, f"N = {n}: no hand-over to tracking")
+        last_gear, _, error = changes[-1]
+        bound = handover_bound(blocks, n, last_gear)
+        check(abs(drift) < bound / 4, f"N = {n}: the settled code still moved {drift:+.4f} LSB")
+        rows.append(f"N={n} " + " ".join(f"{after}:{error:+.4f}" for _, after, error in changes))
+        if abs(error) > bound:
+            misses.append(f"N = {n} {error:+.4f} LSB")
+        if worst is None or abs(error) / bound > worst[0]:
+            worst = (abs(error) / bound, n, error, bound)
+    _, n, error, bound = worst
+    summary = (f"error into tracking worst at N = {n}, {error:+.4f} LSB against {bound:.4f}; "
+               "code error at each gear's start (shift:LSB) " + ", ".join(rows))
+    check(not misses, "error into tracking beyond half the last gear's peak: " + "; ".join(misses) + "; " + summary)
+    return {"message": summary, "worst_lsb": abs(error), "bound_lsb": bound}
+
+
 CASE_NAMES = [name for name in CASES]
 assert CASE_NAMES == harness.CASE_NAMES, "the harness lists the cases in another order"

@@ -175,11 +175,33 @@ module phorvel_integ (
 
     // A cold start can leave psign late for many cycles while the proportional path pulls fb in, and the
     // code error at hand-over must stay within what the gears remove. psign is therefore ignored for the
-    // first cycles of acquisition, and a gear ends only at the first bb reversal after its dwell.
-    logic handover, gear_done, regear;
+    // first cycles of acquisition.
+    logic handover, regear;
 
-    assign handover  = (phase == ACQUIRE) && (blind == '0) && (psign_q != psign_last);
-    assign gear_done = (dwell == 5'(GEAR_CYCLES - 1)) && (bb_q != bb_last);
+    assign handover = (phase == ACQUIRE) && (blind == '0) && (psign_q != psign_last);
+
+    // GEAR HAND-OVER
+
+    // At a bb reversal the accumulator sits at an extreme of the limit cycle, so a gear that ended there would
+    // hand the next one the whole excursion. A gear therefore ends at its second reversal after the dwell, and
+    // the accumulator is preset to the mean of the last two extremes, fraction included.
+    //
+    // Near an extreme the phase error crosses zero slowly, and the sigma-delta's dither can flip bb back and
+    // forth for a few cycles. The second reversal must therefore come at least APART_CYCLES after the first,
+    // so that the two extremes are a maximum and a minimum of the limit cycle rather than one chatter.
+    localparam int APART_CYCLES = 8;
+
+    logic        reversal, dwell_over, gear_done;
+    logic [3:0]  apart;                 // cycles since the first reversal after the dwell, 0 before it
+    logic [18:0] extreme;               // accumulator at the last bb reversal
+    logic [19:0] extreme_sum;
+    logic [18:0] centre;
+
+    assign reversal    = bb_q != bb_last;
+    assign dwell_over  = dwell == 5'(GEAR_CYCLES - 1);
+    assign gear_done   = (phase == GEAR) && (apart == 4'(APART_CYCLES)) && reversal;
+    assign extreme_sum = {1'b0, extreme} + {1'b0, acc};
+    assign centre      = extreme_sum[19:1];
 
     // A coarse step swaps 32 fine cells for one coarse cell, and their mismatch (sigma about 1.3 LSB at tt)
     // is a frequency step that the tracking gear would take thousands of cycles to remove, long enough for a
@@ -205,6 +227,8 @@ module phorvel_integ (
             blind      <= '0;
             psign_last <= 1'b0;
             bb_last    <= 1'b0;
+            extreme    <= '0;
+            apart      <= '0;
         end else if (preset) begin
             acc        <= {preset_code, HALF};
             residue    <= '0;
@@ -214,6 +238,7 @@ module phorvel_integ (
             coarse_n   <= coarse_lines(preset_coarse);
             fine_n     <= fine_lines(preset_fine);
             dwell      <= '0;
+            apart      <= '0;
             blind      <= 4'(BLIND_CYCLES);
             gear       <= first_gear;
             if (preset_acquire)
@@ -223,7 +248,7 @@ module phorvel_integ (
             else
                 phase <= GEAR;
         end else if (!hold) begin
-            acc        <= acc_next;
+            acc        <= gear_done ? centre : acc_next;
             residue    <= residue_sum[FRACTION-1:0];
             dac        <= dac_next;
             coarse     <= coarse_next;
@@ -232,29 +257,38 @@ module phorvel_integ (
             fine_n     <= fine_lines(fine_of(dac_next, coarse_next));
             psign_last <= psign_q;
             bb_last    <= bb_q;
+            if (reversal)
+                extreme <= acc;
             if (blind != '0)
                 blind <= blind - 4'd1;
 
             // Gear shift
             if (regear) begin
-                gear  <= regear_shift;
-                dwell <= '0;
-                phase <= GEAR;
+                gear   <= regear_shift;
+                dwell  <= '0;
+                apart  <= '0;
+                phase  <= GEAR;
             end else if (handover) begin
-                gear  <= first_gear;
-                dwell <= '0;
+                gear   <= first_gear;
+                dwell  <= '0;
+                apart  <= '0;
                 if (first_is_track)
                     phase <= TRACK;
                 else
                     phase <= GEAR;
             end else if (phase == GEAR) begin
                 if (gear_done) begin
-                    gear  <= next_gear;
-                    dwell <= '0;
+                    gear   <= next_gear;
+                    dwell  <= '0;
+                    apart  <= '0;
                     if (next_is_track)
                         phase <= TRACK;
-                end else if (dwell != 5'(GEAR_CYCLES - 1)) begin
+                end else if (!dwell_over) begin
                     dwell <= dwell + 5'd1;
+                end else if (apart != '0 && apart != 4'(APART_CYCLES)) begin
+                    apart <= apart + 4'd1;
+                end else if (apart == '0 && reversal) begin
+                    apart <= 4'd1;
                 end
             end
         end
