@@ -73,6 +73,78 @@ def worst(values):
     return max(values, key=abs)
 
 
+# GEAR HAND-OVER
+
+ACQUIRE, GEAR, TRACK = range(3)         # the integral path's phase as the logic encodes it
+HANDOVER_FIELDS = ("pfd_en", "phase", "shift", "acc")
+
+
+def _known(record, fields=HANDOVER_FIELDS):
+    for name in fields:
+        value = record.get(name)
+        if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"edge record {name} is {value!r}, not a number")
+
+
+def gear_starts(records):
+    """(shift before, shift after, accumulator) at every edge, with the loop closed, on which a gear or tracking
+    started. The accumulator is in LSB, fraction included, as it stood just after that edge."""
+    if len(records) < 2:
+        raise ValueError("fewer than two edge records")
+    starts = []
+    for before, record in zip(records, records[1:]):
+        if not before.get("pfd_en"):
+            continue
+        _known(before)
+        _known(record)
+        if record["phase"] in (GEAR, TRACK) and (record["phase"], record["shift"]) != (before["phase"], before["shift"]):
+            starts.append((before["shift"], record["shift"], record["acc"]))
+    return starts
+
+
+def settled_code(records, cycles):
+    """Mean accumulator over the last `cycles` records, and its change from the mean over the `cycles` before.
+    Every one of those records must be in tracking."""
+    if cycles < 1 or len(records) < 2 * cycles:
+        raise ValueError(f"{len(records)} edge records, {2 * cycles} needed")
+    tail = records[-2 * cycles:]
+    for record in tail:
+        _known(record, ("phase", "acc"))
+        if record["phase"] != TRACK:
+            raise ValueError("the integral path left tracking while the code settled")
+    earlier = sum(record["acc"] for record in tail[:cycles]) / cycles
+    settled = sum(record["acc"] for record in tail[cycles:]) / cycles
+    return settled, settled - earlier
+
+
+def limit_cycle_lsb(g, shift, delay=None):
+    """Peak code excursion of a gear's limit cycle: bb turns 1/g cycles after the code crosses its settled value,
+    and the turn reaches the code `delay` cycles later, at 2^-shift LSB a cycle."""
+    from phorvel import model
+
+    if not (isinstance(g, (int, float)) and 0 < g <= 1):
+        raise ValueError(f"proportional gain {g!r} outside (0, 1]")
+    delay = model.INTEGRAL_DELAY if delay is None else delay
+    return 2.0 ** -shift * (1 / g + delay)
+
+
+def handover_bound(g, shift):
+    """Largest code error that the mean of a maximum and a minimum can leave when neither lies beyond the limit
+    cycle's peak: half the peak. A hand-over at one extreme can leave the whole peak."""
+    return limit_cycle_lsb(g, shift) / 2
+
+
+def worst_share(rows):
+    """The (label, error, bound) row whose error is the largest share of its bound."""
+    if len(rows) == 0:
+        raise ValueError("no rows")
+    for label, error, bound in rows:
+        if not (isinstance(error, (int, float)) and math.isfinite(error)) or not (isinstance(bound, (int, float))
+                                                                                  and bound > 0):
+            raise ValueError(f"row {label!r}: error {error!r}, bound {bound!r}")
+    return max(rows, key=lambda row: abs(row[1]) / row[2])
+
+
 # RUNS
 
 def run(tests, blocks, folder, settings=None):

@@ -895,37 +895,13 @@ HANDOVER_TRACK_CYCLES = 3072            # tracking run on after the hand-over
 SETTLED_CYCLES = 1024                   # the settled code is the accumulator's mean over the last of these
 
 
-def limit_cycle_lsb(blocks, n, shift):
-    """Peak code excursion of a gear's limit cycle: bb turns 1/g cycles after the code crosses its settled value,
-    and the turn reaches the code INTEGRAL_DELAY cycles later, at 2^-shift LSB a cycle."""
-    g = model.gains(blocks, n)["g"]
-    return 2.0 ** -shift * (1 / g + model.INTEGRAL_DELAY)
-
-
-def handover_bound(blocks, n, shift):
-    """Largest code error that the mean of a maximum and a minimum can leave, when neither lies beyond the
-    peak excursion: half of it. A hand-over at one extreme can leave the whole peak."""
-    return limit_cycle_lsb(blocks, n, shift) / 2
-
-
-def gear_changes(records):
-    """(shift before, record) for every edge, after the release, on which a gear or tracking started."""
-    changes = []
-    for before, record in zip(records, records[1:]):
-        started = record["phase"] in (GEAR, TRACK)
-        if before["pfd_en"] and started and (record["phase"], record["shift"]) != (before["phase"], before["shift"]):
-            changes.append((before["shift"], record))
-    return changes
-
-
-async def handover_errors(dut, blocks, n):
-    """Cold start without sampler jitter, then a long stretch of tracking. Returns the settled code, the
-    accumulator's error from it at every gear change as (shift before, shift after, LSB), and the drift of the
-    mean between the last two SETTLED_CYCLES."""
+async def handover_records(dut, blocks, n):
+    """Cold start without sampler jitter, then a long stretch of tracking, with the accumulator on each record."""
     bench = Bench(dut, make_loop(blocks, n, jitter_s=0.0))
 
     def note_accumulator(b):
-        b.records[-1]["acc"] = resolved(dut.integ.acc.value) / 2 ** model.TRACK_SHIFT
+        acc = resolved(dut.integ.acc.value)
+        b.records[-1]["acc"] = None if acc is None else acc / 2 ** model.TRACK_SHIFT
 
     bench.cycle_hooks.append(note_accumulator)
     await start(bench, n)
@@ -933,37 +909,28 @@ async def handover_errors(dut, blocks, n):
                                until=lambda b: b.records[-1]["pfd_en"] == 1 and b.records[-1]["phase"] == TRACK)
     check(tracking, f"N = {n}: no tracking within {harness.COLD_START_LIMIT} cycles")
     await bench.run(HANDOVER_TRACK_CYCLES)
-
-    records = bench.records
-    tail = records[-2 * SETTLED_CYCLES:]
-    check(all(record["phase"] == TRACK and record["acc"] is not None for record in tail),
-          f"N = {n}: tracking left, or the accumulator unknown, while it settled")
-    earlier = sum(record["acc"] for record in tail[:SETTLED_CYCLES]) / SETTLED_CYCLES
-    settled = sum(record["acc"] for record in tail[SETTLED_CYCLES:]) / SETTLED_CYCLES
-    changes = [(before, record["shift"], record["acc"] - settled) for before, record in gear_changes(records)]
-    return settled, changes, settled - earlier
+    return bench.records
 
 
 @case
 async def gear_handover(dut):
     blocks = job_blocks()
     rows = []
-    misses = []
-    worst = None
+    table = []
     for n in HANDOVER_N:
-        settled, changes, drift = await handover_errors(dut, blocks, n)
-        check(changes and changes[-1][1] == model.TRACK_SHIFT, f"N = {n}: no hand-over to tracking")
-        last_gear, _, error = changes[-1]
-        bound = handover_bound(blocks, n, last_gear)
+        records = await handover_records(dut, blocks, n)
+        settled, drift = harness.settled_code(records, SETTLED_CYCLES)
+        starts = harness.gear_starts(records)
+        check(starts and starts[-1][1] == model.TRACK_SHIFT, f"N = {n}: no hand-over to tracking")
+        last_gear, _, acc = starts[-1]
+        bound = harness.handover_bound(model.gains(blocks, n)["g"], last_gear)
         check(abs(drift) < bound / 4, f"N = {n}: the settled code still moved {drift:+.4f} LSB")
-        rows.append(f"N={n} " + " ".join(f"{after}:{error:+.4f}" for _, after, error in changes))
-        if abs(error) > bound:
-            misses.append(f"N = {n} {error:+.4f} LSB")
-        if worst is None or abs(error) / bound > worst[0]:
-            worst = (abs(error) / bound, n, error, bound)
-    _, n, error, bound = worst
-    summary = (f"error into tracking worst at N = {n}, {error:+.4f} LSB against {bound:.4f}; "
-               "code error at each gear's start (shift:LSB) " + ", ".join(rows))
+        rows.append((n, acc - settled, bound))
+        table.append(f"N={n} " + " ".join(f"{after}:{acc - settled:+.4f}" for _, after, acc in starts))
+    n, error, bound = harness.worst_share(rows)
+    summary = (f"error into tracking worst at N = {n}, {error:+.4f} LSB against {bound:.4f}; code error at "
+               "each gear's start (shift:LSB) " + ", ".join(table))
+    misses = [f"N = {n} {error:+.4f} LSB" for n, error, bound in rows if abs(error) > bound]
     check(not misses, "error into tracking beyond half the last gear's peak: " + "; ".join(misses) + "; " + summary)
     return {"message": summary, "worst_lsb": abs(error), "bound_lsb": bound}
 

@@ -70,6 +70,95 @@ def test_worst_refuses_garbled_values(values):
         harness.worst(values)
 
 
+# GEAR HAND-OVER
+
+def edge(pfd_en, phase, shift, acc):
+    return {"pfd_en": pfd_en, "phase": phase, "shift": shift, "acc": acc}
+
+
+def start_up_records():
+    """A sweep with the loop open, acquisition, gears 2^-2 to 2^-8 and tracking, the accumulator in LSB."""
+    records = [edge(0, harness.TRACK, 10, 0.0)] * 3 + [edge(0, harness.GEAR, 4, 256.0)]
+    records += [edge(1, harness.ACQUIRE, 0, 200.0 - cycle) for cycle in range(5)]
+    for shift, acc in ((2, 190.5), (4, 201.25), (6, 199.875), (8, 200.0625)):
+        records += [edge(1, harness.GEAR, shift, acc)] * 4
+    records += [edge(1, harness.TRACK, 10, 199.9921875)] * 8
+    return records
+
+
+def test_gear_starts_give_each_gear_and_tracking_with_its_accumulator():
+    starts = harness.gear_starts(start_up_records())
+    assert starts == [(0, 2, 190.5), (2, 4, 201.25), (4, 6, 199.875), (6, 8, 200.0625), (8, 10, 199.9921875)]
+
+
+def test_gear_starts_skip_changes_with_the_loop_open():
+    assert harness.gear_starts(start_up_records()[:5]) == []
+
+
+@pytest.mark.parametrize("name, value", [("acc", None), ("shift", None), ("acc", math.nan), ("phase", "2")])
+def test_gear_starts_refuse_an_unknown_field(name, value):
+    records = start_up_records()
+    records[12] = dict(records[12], **{name: value})
+    with pytest.raises(ValueError):
+        harness.gear_starts(records)
+
+
+def test_gear_starts_refuse_a_missing_field():
+    records = start_up_records()
+    records[12] = {key: value for key, value in records[12].items() if key != "acc"}
+    with pytest.raises(ValueError):
+        harness.gear_starts(records)
+    with pytest.raises(ValueError):
+        harness.gear_starts(records[:1])
+
+
+def test_settled_code_is_the_last_mean_and_its_rise():
+    records = [edge(1, harness.TRACK, 10, value) for value in [100.25, 100.75] * 4 + [101.0, 102.0] * 4]
+    settled, drift = harness.settled_code(records, 8)
+    assert settled == pytest.approx(101.5)
+    assert drift == pytest.approx(1.0)
+    settled, drift = harness.settled_code(records[::-1], 8)
+    assert settled == pytest.approx(100.5)
+    assert drift == pytest.approx(-1.0)
+
+
+def test_settled_code_needs_tracking_and_enough_records():
+    records = [edge(1, harness.TRACK, 10, 100.0)] * 16
+    with pytest.raises(ValueError):
+        harness.settled_code(records[:15], 8)
+    records[3] = edge(1, harness.GEAR, 8, 100.0)
+    with pytest.raises(ValueError):
+        harness.settled_code(records, 8)
+    records[3] = edge(1, harness.TRACK, 10, None)
+    with pytest.raises(ValueError):
+        harness.settled_code(records, 8)
+
+
+def test_limit_cycle_peak_and_bound():
+    # 2^-8 LSB a cycle for 1/0.25 + 2 cycles
+    assert harness.limit_cycle_lsb(0.25, 8) == pytest.approx(6 / 256)
+    assert harness.handover_bound(0.25, 8) == pytest.approx(3 / 256)
+    assert harness.handover_bound(0.125, 6) == pytest.approx(5 / 64)
+
+
+@pytest.mark.parametrize("g", [0.0, -0.1, 1.5, None, math.nan])
+def test_limit_cycle_refuses_a_gain_out_of_range(g):
+    with pytest.raises(ValueError):
+        harness.limit_cycle_lsb(g, 8)
+
+
+@pytest.mark.parametrize("rows", [[(9, 0.014, 0.028), (10, -0.012, 0.015)], [(10, -0.012, 0.015), (9, 0.014, 0.028)]])
+def test_worst_share_picks_the_largest_share_in_either_order(rows):
+    # The larger error is not the larger share: 0.014 of 0.028 against 0.012 of 0.015.
+    assert harness.worst_share(rows) == (10, -0.012, 0.015)
+
+
+@pytest.mark.parametrize("rows", [[], [(9, None, 0.02)], [(9, 0.01, 0.0)], [(9, math.inf, 0.02)]])
+def test_worst_share_refuses_garbled_rows(rows):
+    with pytest.raises(ValueError):
+        harness.worst_share(rows)
+
+
 # RUNS AROUND THE MODEL
 
 def test_cold_start_at_n16_settles_within_the_plan(blocks, tmp_path):
