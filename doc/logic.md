@@ -63,10 +63,10 @@ After reset the firmware writes NDIV and GAIN if it wants other than their reset
 | table entry of the requested N | 29 | the other eight N are filled after it, 29 cycles each, while the loop acquires |
 | load | 2 | band and code from the table, divider held for one cycle |
 | acquisition | about the code error in LSB, at least 9 | pfd_en high, psign at one LSB a cycle, byp 1 |
-| gear shift | at least 4 × 32 | bb at 2^-2, 2^-4, 2^-6, 2^-8, byp 0 |
+| gear shift | at least 4 × 40 | bb at 2^-2, 2^-4, 2^-6, 2^-8, byp 0 |
 | lock window | 64 | locked at the first window end in tracking, then buf_en |
 
-With the sweep at its longest, 40 cycles of acquisition and no wait for a bb reversal at the gear ends, lock comes 1,336 cycles (5.3 µs) after the enable write, inside the plan's 1,600 cycles and the 10 µs allowed. The lock window can end up to 63 cycles after tracking starts, because windows are counted from the release. At tt the sweep counts 10 bands, because band 9 at code 256 is already past 4.0 GHz.
+With the sweep at its longest, 40 cycles of acquisition and the shortest gears, lock comes 1,368 cycles (5.5 µs) after the enable write, inside the plan's 1,600 cycles and the 10 µs allowed. The lock window can end up to 63 cycles after tracking starts, because windows are counted from the release. At tt the sweep counts 10 bands, because band 9 at code 256 is already past 4.0 GHz.
 
 A calibrate write runs the sweep again from any running state, with buf_en cleared first. A later enable after the table is complete goes from the bias settle straight to the load.
 
@@ -85,10 +85,18 @@ where c_b is the chosen band's count, c_s the count of the band whose span was m
 The accumulator has 9 integer and 10 fraction bits and saturates at 0 and 511 + 1023/1024. Each reference cycle it moves by 2^-shift LSB, up when the sign bit is 1 (fb late, so the ring must run faster) and down otherwise. Shifts above 10 are taken as 10.
 
 - Acquisition uses psign and the acquisition shift (0, one LSB a cycle). The first change of psign after the first 8 cycles hands over to the gear shift. Those 8 cycles are ignored because a cold start can leave psign pointing one way while the proportional path is still pulling fb in.
-- The gear shift uses bb. It starts at the acquisition shift plus 2 and adds 2 after each gear while the result is below the tracking shift. A gear lasts 32 cycles and then ends at the first reversal of bb, so a gear never ends while the loop is still slewing. With the reset GAIN this gives 2^-2, 2^-4, 2^-6 and 2^-8, at least 128 cycles in all.
+- The gear shift uses bb. It starts at the acquisition shift plus 2 and adds 2 after each gear while the result is below the tracking shift. A gear dwells 32 cycles and then ends at its second bb reversal, which must come at least 8 cycles after the first. The next gear starts from the mean of the last two extremes (see below). With the reset GAIN this gives 2^-2, 2^-4, 2^-6 and 2^-8, at least 160 cycles in all.
 - Tracking uses bb and the tracking shift (10). A GAIN write takes effect at once in acquisition and tracking.
 
 The DAC code is the integer part plus the carry of a first-order sigma-delta on the 10-bit fraction, clipped to 511. Its mean over 1024 cycles equals the accumulator exactly. The code is registered, so it changes just after ref's rising edge.
+
+### Gear hand-over
+
+At a bb reversal the accumulator sits at an extreme of the gear's limit cycle. bb turns about 1/g cycles after the code crosses its settled value, and the turn reaches the code two cycles later, so an extreme can lie up to P = 2^-shift · (1/g + 2) LSB from the settled code. With g near 0.15 that is 2.2 LSB at 2^-2 and 0.035 LSB at 2^-8. A gear that ended at a single reversal would hand the next gear up to P.
+
+The accumulator, fraction included, is therefore recorded at every bb reversal. Once a gear has dwelt 32 cycles, it waits for a reversal and then ends at the first reversal at least 8 cycles later. On that edge the accumulator is preset to the mean of the last two extremes (its value there and at the reversal before) instead of taking its step, and the next gear starts from there. The sigma-delta's residue is kept. The 8 cycles are needed because the phase error crosses zero slowly near an extreme, and the sigma-delta's dither can flip bb for a few cycles there. Two reversals of such chatter lie at the same extreme, and their mean would be that extreme. The regear after a coarse step ends its gears in the same way.
+
+From 2^-6 on, the limit cycle's phase excursion is smaller than the dither's, so bb follows the dither. The code then closes in on its settled value at a fraction of the gear's slew, and what is left at the hand-over is the part not yet removed rather than an extreme.
 
 ### DAC lines
 
@@ -151,6 +159,7 @@ Perturbed runs use copies of the measured Blocks. Every case uses fixed seeds.
 | coarse_step | locked at N = 12, the ring slowed (or sped up) at 0.0004 LSB a cycle at the reset GAIN until the fine count leaves its middle, with 2 LSB of mismatch given to the model at each coarse step: one coarse step, no band hop, locked held, no lost_lock, \|error\| under 20 ps after the step |
 | bypass_settle | byp 1 until the release, opened before tracking, never closed in lock, locked only after it opens, \|error\| settled after it opens |
 | relock_steps | every step of one in N, 8 up to 16 and back down to 8: each settled within 2 µs |
+| gear_handover | a cold start at every N from 8 to 16 without sampler jitter, then 3,072 cycles of tracking: the accumulator at each gear's start less the settled code, and the error handed to tracking within half the last gear's P |
 
 The drift cases run at a tracking shift of 3, with the code moving 0.04 LSB a cycle, a third of that gear's slew. At the reset shift of 10 the same drift would need millions of cycles to reach the hop. The model takes the nominal code 32 × coarse + fine, read back from the lines, which must be thermometer lines. Only coarse_step adds a coarse-step error to it. The model has no bypass input, so bypass_settle checks the logic's timing and the loop's settling after the bypass opens, not the filter itself.
 
@@ -181,6 +190,33 @@ With the DAC's lines, the cases were run outside sign-off around the model with 
 The sign-off logic bench at tt first stopped in its block measurements with "no band reaches 2.00 GHz for N = 8". The ring bench started each point with uic and a 3 ns settle, and the DAC's filtered line then started at vdd and needed about 200 ns to reach its operating point, so the DAC gave almost no current at code 511. The ring bench now starts the line and the DAC's reference from an operating point of the band path, with the supplies at vdd. With that start and the 267 LSB reference, the same block measurements in the loop bench at tt gave bands from 1.484 to 6.718 GHz, which every N reaches. The logic bench itself has not been run again.
 
 phorvel/harness.py also gives cold_start, relock and phase_step for other benches, each run in its own process and build folder, with the cocotb process limited to 4 GB.
+
+### Gear hand-over figures
+
+gear_handover compares the accumulator at each gear's start with the settled code, which is the accumulator's mean over the last 1,024 cycles of tracking. The case fails if that mean moved by more than a quarter of the bound from the mean over the 1,024 cycles before. The settled code is measured rather than taken from model.predicted_code, because model.Loop injects only the pump's single-pulse charges and leaves out the overlap charge that predicted_code adds. At tt and N = 16 the two differ by 1.33 LSB (242.72 settled, 244.05 predicted).
+
+If the maximum lies a above the settled code and the minimum b below it, with neither beyond P, their mean is within |a - b|/2 ≤ P/2 of it. A hand-over at one extreme can leave the whole P. The case therefore fails when the error handed to tracking exceeds P/2 of the 2^-8 gear at any N, with g from model.gains at that N (0.016 to 0.018 LSB with the blocks below).
+
+These runs were made outside sign-off with phorvel.harness.run, on the block parameters that the model bench (nominal devices) and the loop bench (mismatch seed 11) measured on the schematic in their sign-off runs of this design. Each took 14 to 19 s. The figures are from the model.
+
+| blocks | hand-over | largest error into tracking (P/2) | N beyond P/2 |
+|---|---|---|---|
+| ss, model bench | first reversal, as before | +0.0304 LSB at N = 12 (0.0166) | 8, 9, 11, 12, 13, 15 |
+| ss, model bench | mean of the last two extremes | +0.0091 LSB at N = 16 (0.0171) | none |
+| ss, loop bench | first reversal | -0.0183 LSB at N = 13 (0.0171) | 13 |
+| ss, loop bench | mean | -0.0052 LSB at N = 8 (0.0165) | none |
+| tt, model bench | first reversal | -0.0527 LSB at N = 11 (0.0172) | 8, 9, 10, 11 |
+| tt, model bench | mean | +0.0043 LSB at N = 16 (0.0180) | none |
+| tt, loop bench | first reversal | +0.0242 LSB at N = 10 (0.0177) | 10, 14 |
+| tt, loop bench | mean | +0.0140 LSB at N = 9 (0.0176) | none |
+| plan figures of tests/test_harness.py | first reversal | +0.0156 LSB at N = 13 (0.0179) | none |
+| plan figures | mean | -0.0121 LSB at N = 9 (0.0179) | none |
+
+The faster gears gain most. With the ss model-bench blocks the largest error over the nine N at the start of 2^-4 fell from 1.86 to 0.25 LSB, at 2^-6 from 0.46 to 0.073 LSB and at 2^-8 from 0.109 to 0.025 LSB. Acquisition still hands 2^-2 up to 9.0 LSB, because psign is ignored for its first 8 cycles.
+
+The error into tracking reached 0.80 of P/2 (tt loop-bench blocks, N = 9), so the case has little margin there. In the dither regime that error depends on how far the 2^-8 gear got before its reversals. With the plan figures, a spacing of 4 or 16 cycles instead of 8 left -0.0200 and -0.0181 LSB at N = 9, both beyond the 0.0179 LSB bound. Taking the second reversal with no spacing left -0.0254 LSB at N = 14 with the tt loop-bench blocks.
+
+We also ran the loop bench's start in the model (phase_step in phorvel.harness, preset 2 LSB above the settled code at N = 16, first gear 2^-4, step 100 cycles after the release) on the loop-bench blocks. The step still came in 2^-8. The mean phase over the 10 cycles before it went from -2.23 to -0.88 ps at tt and from -1.60 to -0.69 ps at ss.
 
 ## Co-simulation
 
