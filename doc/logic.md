@@ -187,7 +187,9 @@ With the DAC's lines, the cases were run outside sign-off around the model with 
 - with 5 LSB of coarse mismatch (the worst coarse step of the DAC bench over 20 samples at -40 °C), locked held with no loss, but the error peaked at 49.6 ps,
 - with the same 5 LSB and the regear started four gears above tracking (2^-2), the peak was 56.8 ps, so three gears were kept.
 
-The sign-off logic bench at tt first stopped in its block measurements with "no band reaches 2.00 GHz for N = 8". The ring bench started each point with uic and a 3 ns settle, and the DAC's filtered line then started at vdd and needed about 200 ns to reach its operating point, so the DAC gave almost no current at code 511. The ring bench now starts the line and the DAC's reference from an operating point of the band path, with the supplies at vdd. With that start and the 267 LSB reference, the same block measurements in the loop bench at tt gave bands from 1.484 to 6.718 GHz, which every N reaches. The logic bench itself has not been run again.
+The sign-off logic bench at tt first stopped in its block measurements with "no band reaches 2.00 GHz for N = 8". The ring bench started each point with uic and a 3 ns settle, and the DAC's filtered line then started at vdd and needed about 200 ns to reach its operating point, so the DAC gave almost no current at code 511. The ring bench now starts the line and the DAC's reference from an operating point of the band path, with the supplies at vdd. With that start and the 267 LSB reference, the same block measurements in the loop bench at tt gave bands from 1.484 to 6.718 GHz, which every N reaches.
+
+The sign-off logic bench was then run at tt with the gear hand-over described above (`signoff sim signoff/phorvel.toml logic --corner tt`, 623 s with the block measurements held to one core while other benches shared the machine). Its block measurements gave bands from 1.491 to 7.318 GHz. It printed `cases = 24`, `failures = 1`, `unknown_outputs = 0` and `latches = 0`. Cold starts settled in 2.82 to 2.94 µs and locked at cycle 859 to 923, the slowest step of one in N (12 to 13) settled in 0.29 µs, and after a drift hop the error was back under 20 ps in 0.24 µs (band step 0.6 times nominal) and 0.31 µs (1.8 times), with peaks of 205 and 469 ps. The failure is coarse_step, whose phase error reached 28.7 ps after the coarse step against 20 ps. The unchanged RTL gives the same 28.7 ps on these blocks, because the peak comes about 10 cycles after the step, before the regear's gears end. The 2 LSB of coarse mismatch is a 5.5 MHz step, which the proportional path alone would hold at about 39 ps. A regear from 2^-2 instead of 2^-4 still peaked at 23.1 ps in a run outside sign-off, so it was not kept.
 
 phorvel/harness.py also gives cold_start, relock and phase_step for other benches, each run in its own process and build folder, with the cocotb process limited to 4 GB.
 
@@ -197,7 +199,7 @@ gear_handover compares the accumulator at each gear's start with the settled cod
 
 If the maximum lies a above the settled code and the minimum b below it, with neither beyond P, their mean is within |a - b|/2 ≤ P/2 of it. A hand-over at one extreme can leave the whole P. The case therefore fails when the error handed to tracking exceeds P/2 of the 2^-8 gear at any N, with g from model.gains at that N (0.016 to 0.018 LSB with the blocks below).
 
-These runs were made outside sign-off with phorvel.harness.run, on the block parameters that the model bench (nominal devices) and the loop bench (mismatch seed 11) measured on the schematic in their sign-off runs of this design. Each took 14 to 19 s. The figures are from the model.
+These runs were made outside sign-off with phorvel.harness.run, on the block parameters that the model bench (nominal devices) and the loop bench (mismatch seed 11) measured on the schematic in their sign-off runs of this design. Each took 14 to 19 s. The figures are from the model. The logic bench at tt measured the same tt blocks as the model bench, and its gear_handover line matched the tt row below.
 
 | blocks | hand-over | largest error into tracking (P/2) | N beyond P/2 |
 |---|---|---|---|
@@ -205,8 +207,8 @@ These runs were made outside sign-off with phorvel.harness.run, on the block par
 | ss, model bench | mean of the last two extremes | +0.0091 LSB at N = 16 (0.0171) | none |
 | ss, loop bench | first reversal | -0.0183 LSB at N = 13 (0.0171) | 13 |
 | ss, loop bench | mean | -0.0052 LSB at N = 8 (0.0165) | none |
-| tt, model bench | first reversal | -0.0527 LSB at N = 11 (0.0172) | 8, 9, 10, 11 |
-| tt, model bench | mean | +0.0043 LSB at N = 16 (0.0180) | none |
+| tt, model and logic benches | first reversal | -0.0527 LSB at N = 11 (0.0172) | 8, 9, 10, 11 |
+| tt, model and logic benches | mean | +0.0043 LSB at N = 16 (0.0180) | none |
 | tt, loop bench | first reversal | +0.0242 LSB at N = 10 (0.0177) | 10, 14 |
 | tt, loop bench | mean | +0.0140 LSB at N = 9 (0.0176) | none |
 | plan figures of tests/test_harness.py | first reversal | +0.0156 LSB at N = 13 (0.0179) | none |
