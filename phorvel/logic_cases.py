@@ -887,7 +887,6 @@ async def relock_steps(dut):
     return {"message": f"16 steps, slowest {slowest} in {times[slowest] * 1e6:.2f} us", "seconds": times}
 
 
-
 # GEAR HAND-OVER
 
 HANDOVER_N = tuple(range(8, 17))
@@ -930,7 +929,7 @@ async def gear_handover(dut):
     n, error, bound = harness.worst_share(rows)
     summary = (f"error into tracking worst at N = {n}, {error:+.4f} LSB against {bound:.4f}; code error at "
                "each gear's start (shift:LSB) " + ", ".join(table))
-    misses = [f"N = {n} {error:+.4f} LSB" for n, error, bound in rows if abs(error) > bound]
+    misses = [f"N = {row_n} {row_error:+.4f} LSB" for row_n, row_error, row_bound in rows if abs(row_error) > row_bound]
     check(not misses, "error into tracking beyond half the last gear's peak: " + "; ".join(misses) + "; " + summary)
     return {"message": summary, "worst_lsb": abs(error), "bound_lsb": bound}
 
