@@ -887,5 +887,52 @@ async def relock_steps(dut):
     return {"message": f"16 steps, slowest {slowest} in {times[slowest] * 1e6:.2f} us", "seconds": times}
 
 
+# GEAR HAND-OVER
+
+HANDOVER_N = tuple(range(8, 17))
+HANDOVER_TRACK_CYCLES = 3072            # tracking run on after the hand-over
+SETTLED_CYCLES = 1024                   # the settled code is the accumulator's mean over the last of these
+
+
+async def handover_records(dut, blocks, n):
+    """Cold start without sampler jitter, then a long stretch of tracking, with the accumulator on each record."""
+    bench = Bench(dut, make_loop(blocks, n, jitter_s=0.0))
+
+    def note_accumulator(b):
+        acc = resolved(dut.integ.acc.value)
+        b.records[-1]["acc"] = None if acc is None else acc / 2 ** model.TRACK_SHIFT
+
+    bench.cycle_hooks.append(note_accumulator)
+    await start(bench, n)
+    tracking = await bench.run(harness.COLD_START_LIMIT,
+                               until=lambda b: b.records[-1]["pfd_en"] == 1 and b.records[-1]["phase"] == TRACK)
+    check(tracking, f"N = {n}: no tracking within {harness.COLD_START_LIMIT} cycles")
+    await bench.run(HANDOVER_TRACK_CYCLES)
+    return bench.records
+
+
+@case
+async def gear_handover(dut):
+    blocks = job_blocks()
+    rows = []
+    table = []
+    for n in HANDOVER_N:
+        records = await handover_records(dut, blocks, n)
+        settled, drift = harness.settled_code(records, SETTLED_CYCLES)
+        starts = harness.gear_starts(records)
+        check(starts and starts[-1][1] == model.TRACK_SHIFT, f"N = {n}: no hand-over to tracking")
+        last_gear, _, acc = starts[-1]
+        bound = harness.handover_bound(model.gains(blocks, n)["g"], last_gear)
+        check(abs(drift) < bound / 4, f"N = {n}: the settled code still moved {drift:+.4f} LSB")
+        rows.append((n, acc - settled, bound))
+        table.append(f"N={n} " + " ".join(f"{after}:{acc - settled:+.4f}" for _, after, acc in starts))
+    n, error, bound = harness.worst_share(rows)
+    summary = (f"error into tracking worst at N = {n}, {error:+.4f} LSB against {bound:.4f}; code error at "
+               "each gear's start (shift:LSB) " + ", ".join(table))
+    misses = [f"N = {row_n} {row_error:+.4f} LSB" for row_n, row_error, row_bound in rows if abs(row_error) > row_bound]
+    check(not misses, "error into tracking beyond half the last gear's peak: " + "; ".join(misses) + "; " + summary)
+    return {"message": summary, "worst_lsb": abs(error), "bound_lsb": bound}
+
+
 CASE_NAMES = [name for name in CASES]
 assert CASE_NAMES == harness.CASE_NAMES, "the harness lists the cases in another order"
