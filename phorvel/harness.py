@@ -145,6 +145,33 @@ def worst_share(rows):
     return max(rows, key=lambda row: abs(row[1]) / row[2])
 
 
+# COARSE SWAP
+
+def coarse_swap(counts, before):
+    """(first, end, after) of a coarse swap in a coarse count a cycle that starts at `before`: the index of the
+    first other count, the index just past the last count of `before`, and the count moved to, which must be
+    one away and the only other count. None if the count never moves."""
+    if len(counts) == 0:
+        raise ValueError("no coarse counts")
+    for count in counts:
+        if count is None or isinstance(count, bool) or not isinstance(count, int):
+            raise ValueError(f"coarse count {count!r} is not a whole number")
+    if counts[0] != before:
+        raise ValueError(f"the coarse count starts at {counts[0]}, not {before}")
+    moved = [index for index, count in enumerate(counts) if count != before]
+    if not moved:
+        return None
+    first = moved[0]
+    after = counts[first]
+    if abs(after - before) != 1:
+        raise ValueError(f"the coarse count went {before} -> {after}")
+    others = sorted({count for count in counts} - {before, after})
+    if others:
+        raise ValueError(f"the coarse count took {others} besides {before} and {after}")
+    end = max(index for index, count in enumerate(counts) if count == before) + 1
+    return first, end, after
+
+
 # RUNS
 
 def run(tests, blocks, folder, settings=None):

@@ -651,6 +651,7 @@ async def drift_step_1p8(dut):
 COARSE_DRIFT_LSB = 0.0004               # code movement a cycle, under half the tracking gear's slew
 COARSE_MISMATCH_LSB = 2.0               # frequency step of a coarse swap, about 1.2 sigma at -40 C
 COARSE_PEAK_S = harness.SETTLED_S
+COARSE_SWAP_LIMIT = 4096               # cycles from the step's start for the new count to hold
 
 
 @case
@@ -679,25 +680,41 @@ async def coarse_step(dut):
     bench.cycle_hooks.append(drift)
     stepped = await bench.run(limit, until=lambda b: b.records[-1]["coarse"] != coarse)
     check(stepped, f"no coarse step while the code drifted from fine count {fine}")
-    step_edge = bench.edge
-    await bench.run(harness.HOLD_CYCLES * 2)
-    bench.cycle_hooks.clear()
+    step_edge = bench.records[-1]["edge"]
+    target = bench.records[-1]["coarse"]
+    held = 0
 
-    after = bench.records[step_edge - 1:]
-    check(all(record["coarse"] in (coarse, coarse + (1 if upward else -1)) for record in after),
-          f"coarse count left {coarse} by more than one")
-    check(bench.records[-1]["coarse"] == coarse + (1 if upward else -1), "the coarse step did not hold")
+    # The swap is dithered in, so the step is over only once the new count has held for a while.
+    def settled(b):
+        nonlocal held
+        held = held + 1 if b.records[-1]["coarse"] == target else 0
+        return held >= harness.HOLD_CYCLES * 2
+
+    ended = await bench.run(COARSE_SWAP_LIMIT, until=settled)
+    bench.cycle_hooks.clear()
+    check(ended, f"the coarse count did not settle at {target} within {COARSE_SWAP_LIMIT} cycles")
+
+    after = bench.records[step_edge:]
+    try:
+        first, end, moved_to = harness.coarse_swap([record["coarse"] for record in bench.records[step_edge - 1:]],
+                                                   coarse)
+    except ValueError as error:
+        raise CaseFailure(str(error)) from None
+    check(moved_to == coarse + (1 if upward else -1), f"coarse count went {coarse} -> {moved_to} against the drift")
     check(all(record["band"] == band for record in after), "the band hopped")
     check(all(record["locked"] == 1 for record in bench.records[lock_edge:]), "locked fell")
     no_loss(bench, lock_edge)
-    errors = [record["error_s"] for record in after if record["error_s"] is not None]
-    peak = abs(harness.worst(errors))
-    check(peak < COARSE_PEAK_S, f"phase error reached {peak / PS:.1f} ps after the coarse step")
+    errors = [(abs(record["error_s"]), record["edge"]) for record in after if record["error_s"] is not None]
+    check(errors, "no phase error recorded after the coarse step")
+    peak, peak_edge = max(errors)
+    swap_cycles = end - first
+    check(peak < COARSE_PEAK_S, f"phase error reached {peak / PS:.1f} ps at cycle {peak_edge}, "
+                                f"{peak_edge - step_edge} after the first swap (dithered over {swap_cycles} cycles)")
     state = await status(bench)
     check(not state & LOST_LOCK, "lost_lock set")
-    return {"message": f"coarse {coarse} -> {bench.records[-1]['coarse']} at cycle {step_edge} with "
-                       f"{COARSE_MISMATCH_LSB:g} LSB of mismatch, peak {peak / PS:.1f} ps, no loss",
-            "peak_s": peak}
+    return {"message": f"coarse {coarse} -> {moved_to} from cycle {step_edge}, dithered over {swap_cycles} cycles, with "
+                       f"{COARSE_MISMATCH_LSB:g} LSB of mismatch, peak {peak / PS:.1f} ps at cycle {peak_edge}, "
+                       "no loss", "peak_s": peak, "swap_cycles": swap_cycles}
 
 
 # FB DITHER IN LOCK (R9)

@@ -115,11 +115,23 @@ module phorvel_integ (
     // The coarse count follows the code in acquisition. From the first gear on it is frozen, and steps by one
     // only when the fine count leaves [FINE_LOW, FINE_HIGH], with the fine count moved 32 the other way, so
     // the nominal code is unchanged and the coarse cells never toggle on the dither.
+    localparam int SWAP_BITS = 9;
+    localparam int SWAP_GEARS = 2;      // gears above tracking that the swap runs in
+
+    logic                 swapping, swap_soft, swap_carry, old_fits, new_fits, use_new, swap_done;
+    logic [3:0]           base;         // coarse count before the swap, or the settled one
+    logic [3:0]           target;       // coarse count the swap moves to
+    logic [3:0]           swap_shift;
+    logic [SWAP_BITS-1:0] blend;        // cycles into the swap, the sigma-delta's input
+    logic [SWAP_BITS-1:0] swap_residue;
+    logic [SWAP_BITS:0]   swap_sum;
+    logic [9:0]           old_rest, new_rest;
+
     logic [8:0]  dac_next;
-    logic [3:0]  static_coarse, preset_coarse, coarse_next;
+    logic [3:0]  static_coarse, preset_coarse, base_next, stepped, line_coarse;
     logic [5:0]  preset_fine;
     logic [9:0]  fine_held;
-    logic        coarse_down, coarse_up;
+    logic        coarse_down, coarse_up, step_wanted;
 
     assign dac_next = code_sum[9] ? 9'd511 : code_sum[8:0];
 
@@ -135,20 +147,49 @@ module phorvel_integ (
         .fine   (preset_fine)
     );
 
-    assign fine_held   = {1'b0, code} - {1'b0, coarse, 5'd0};
-    assign coarse_down = fine_held[9] || (fine_held < 10'(FINE_LOW));
-    assign coarse_up   = !fine_held[9] && (fine_held > 10'(FINE_HIGH));
+    assign fine_held   = {1'b0, code} - {1'b0, base, 5'd0};
+    assign coarse_down = (fine_held[9] || (fine_held < 10'(FINE_LOW))) && base != '0;
+    assign coarse_up   = !fine_held[9] && (fine_held > 10'(FINE_HIGH)) && base != 4'(COARSE_CELLS);
+    assign stepped     = coarse_up ? base + 4'd1 : base - 4'd1;
+    assign step_wanted = (phase != ACQUIRE) && !swapping && (coarse_down || coarse_up);
+
+    // SOFT HAND-OVER
+
+    // A coarse step swaps 32 fine cells for one coarse cell, and their mismatch (sigma about 1.3 LSB at tt)
+    // is a frequency step. Taken at once, 2 LSB of it moves the phase by more than 20 ps before any gear can
+    // follow. The swap is therefore dithered in by a first-order sigma-delta whose duty rises from 0 to 1 over
+    // SWAP_CYCLES, so the mismatch arrives as a ramp that the swap gear follows at a quarter of its slew.
+    // The gear is held through the ramp and then ends as any other gear.
+    //
+    // A gear faster than the swap gear absorbs the step within a few cycles, so there the step is taken at
+    // once, as in the early gears after acquisition.
+    assign swap_shift = (track_gain >= first_gear + 4'(2 * SWAP_GEARS)) ? track_gain - 4'(2 * SWAP_GEARS)
+                                                                        : first_gear;
+    assign swap_soft  = step_wanted && (phase == TRACK || gear >= swap_shift);
+    assign swap_sum   = {1'b0, swap_residue} + {1'b0, blend};
+    assign swap_carry = swap_sum[SWAP_BITS];
+
+    // Should the code run out of the old count's cells, the swap ends there and the new count is kept,
+    // so the nominal code never clips.
+    assign old_rest  = {1'b0, dac_next} - {1'b0, base, 5'd0};
+    assign new_rest  = {1'b0, dac_next} - {1'b0, target, 5'd0};
+    assign old_fits  = !old_rest[9] && old_rest <= 10'(FINE_CELLS);
+    assign new_fits  = !new_rest[9] && new_rest <= 10'(FINE_CELLS);
+    assign swap_done = swapping && (blend == '1 || !old_fits);
+    assign use_new   = swapping && new_fits && (swap_carry || swap_done);
 
     always_comb begin
         if (phase == ACQUIRE)
-            coarse_next = static_coarse;
-        else if (coarse_down && coarse != '0)
-            coarse_next = coarse - 4'd1;
-        else if (coarse_up && coarse != 4'(COARSE_CELLS))
-            coarse_next = coarse + 4'd1;
+            base_next = static_coarse;
+        else if (step_wanted && !swap_soft)
+            base_next = stepped;
+        else if (swap_done)
+            base_next = target;
         else
-            coarse_next = coarse;
+            base_next = base;
     end
+
+    assign line_coarse = use_new ? target : base_next;
 
     function automatic logic [5:0] fine_of(input logic [8:0] value, input logic [3:0] count);
         logic [9:0] rest;
@@ -176,7 +217,7 @@ module phorvel_integ (
     // A cold start can leave psign late for many cycles while the proportional path pulls fb in, and the
     // code error at hand-over must stay within what the gears remove. psign is therefore ignored for the
     // first cycles of acquisition.
-    logic handover, regear;
+    logic handover;
 
     assign handover = (phase == ACQUIRE) && (blind == '0) && (psign_q != psign_last);
 
@@ -203,15 +244,6 @@ module phorvel_integ (
     assign extreme_sum = {1'b0, extreme} + {1'b0, acc};
     assign centre      = extreme_sum[19:1];
 
-    // A coarse step swaps 32 fine cells for one coarse cell, and their mismatch (sigma about 1.3 LSB at tt)
-    // is a frequency step that the tracking gear would take thousands of cycles to remove, long enough for a
-    // false loss of lock. The step therefore restarts the gear shift three gears above tracking.
-    localparam int REGEAR_GEARS = 3;
-    logic [3:0] regear_shift;
-
-    assign regear       = (phase == TRACK) && (coarse_next != coarse);
-    assign regear_shift = (track_gain > 4'(2 * REGEAR_GEARS)) ? track_gain - 4'(2 * REGEAR_GEARS) : first_gear;
-
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             acc        <= '0;
@@ -221,6 +253,11 @@ module phorvel_integ (
             fine       <= '0;
             coarse_n   <= '1;
             fine_n     <= '1;
+            base       <= '0;
+            target     <= '0;
+            swapping   <= 1'b0;
+            blend      <= '0;
+            swap_residue <= '0;
             phase      <= TRACK;
             gear       <= '0;
             dwell      <= '0;
@@ -237,6 +274,9 @@ module phorvel_integ (
             fine       <= preset_fine;
             coarse_n   <= coarse_lines(preset_coarse);
             fine_n     <= fine_lines(preset_fine);
+            base       <= preset_coarse;
+            target     <= preset_coarse;
+            swapping   <= 1'b0;
             dwell      <= '0;
             apart      <= '0;
             blind      <= 4'(BLIND_CYCLES);
@@ -251,10 +291,11 @@ module phorvel_integ (
             acc        <= gear_done ? centre : acc_next;
             residue    <= residue_sum[FRACTION-1:0];
             dac        <= dac_next;
-            coarse     <= coarse_next;
-            fine       <= fine_of(dac_next, coarse_next);
-            coarse_n   <= coarse_lines(coarse_next);
-            fine_n     <= fine_lines(fine_of(dac_next, coarse_next));
+            coarse     <= line_coarse;
+            fine       <= fine_of(dac_next, line_coarse);
+            coarse_n   <= coarse_lines(line_coarse);
+            fine_n     <= fine_lines(fine_of(dac_next, line_coarse));
+            base       <= base_next;
             psign_last <= psign_q;
             bb_last    <= bb_q;
             if (reversal)
@@ -262,9 +303,22 @@ module phorvel_integ (
             if (blind != '0)
                 blind <= blind - 4'd1;
 
+            // Coarse swap
+            if (swap_soft) begin
+                target       <= stepped;
+                swapping     <= 1'b1;
+                blend        <= '0;
+                swap_residue <= '0;
+            end else if (swap_done) begin
+                swapping     <= 1'b0;
+            end else if (swapping) begin
+                blend        <= blend + 1'b1;
+                swap_residue <= swap_sum[SWAP_BITS-1:0];
+            end
+
             // Gear shift
-            if (regear) begin
-                gear   <= regear_shift;
+            if (swap_soft) begin
+                gear   <= swap_shift;
                 dwell  <= '0;
                 apart  <= '0;
                 phase  <= GEAR;
@@ -283,6 +337,8 @@ module phorvel_integ (
                     apart  <= '0;
                     if (next_is_track)
                         phase <= TRACK;
+                end else if (swapping) begin
+                    dwell <= '0;
                 end else if (!dwell_over) begin
                     dwell <= dwell + 5'd1;
                 end else if (apart != '0 && apart != 4'(APART_CYCLES)) begin
