@@ -29,7 +29,7 @@ module phorvel_integ (
     localparam int FINE_CELLS = 44;
     localparam int COARSE_CELLS = 15;
     localparam int FINE_LOW = 3;        // the fine count leaves its middle below this or above FINE_HIGH
-    localparam int FINE_HIGH = 41;
+    localparam int FINE_HIGH = 39;
 
     typedef enum logic [1:0] {ACQUIRE, GEAR, TRACK} phase_t;
 
@@ -114,24 +114,12 @@ module phorvel_integ (
 
     // The coarse count follows the code in acquisition. From the first gear on it is frozen, and steps by one
     // only when the fine count leaves [FINE_LOW, FINE_HIGH], with the fine count moved 32 the other way, so
-    // the nominal code is unchanged and the coarse cells never toggle on the dither.
-    localparam int SWAP_BITS = 9;
-    localparam int SWAP_GEARS = 2;      // gears above tracking that the swap runs in
-
-    logic                 swapping, swap_soft, swap_carry, old_fits, new_fits, use_new, swap_done;
-    logic [3:0]           base;         // coarse count before the swap, or the settled one
-    logic [3:0]           target;       // coarse count the swap moves to
-    logic [3:0]           swap_shift;
-    logic [SWAP_BITS-1:0] blend;        // cycles into the swap, the sigma-delta's input
-    logic [SWAP_BITS-1:0] swap_residue;
-    logic [SWAP_BITS:0]   swap_sum;
-    logic [9:0]           old_rest, new_rest;
-
+    // the nominal code is unchanged and the coarse cells never toggle on the code's own dither.
     logic [8:0]  dac_next;
-    logic [3:0]  static_coarse, preset_coarse, base_next, stepped, line_coarse;
+    logic [3:0]  static_coarse, preset_coarse, base, base_next, stepped, line_coarse;
     logic [5:0]  preset_fine;
     logic [9:0]  fine_held;
-    logic        coarse_down, coarse_up, step_wanted;
+    logic        coarse_down, coarse_up, step_wanted, swapping;
 
     assign dac_next = code_sum[9] ? 9'd511 : code_sum[8:0];
 
@@ -153,30 +141,41 @@ module phorvel_integ (
     assign stepped     = coarse_up ? base + 4'd1 : base - 4'd1;
     assign step_wanted = (phase != ACQUIRE) && !swapping && (coarse_down || coarse_up);
 
-    // SOFT HAND-OVER
+    // COARSE SWAP
 
     // A coarse step swaps 32 fine cells for one coarse cell, and their mismatch (sigma about 1.3 LSB at tt)
-    // is a frequency step. Taken at once, 2 LSB of it moves the phase by more than 20 ps before any gear can
-    // follow. The swap is therefore dithered in by a first-order sigma-delta whose duty rises from 0 to 1 over
-    // SWAP_CYCLES, so the mismatch arrives as a ramp that the swap gear follows at a quarter of its slew.
-    // The gear is held through the ramp and then ends as any other gear.
+    // is a frequency step. Taken at once, 2 LSB of it move the phase by more than 20 ps before any gear can
+    // follow. The swap is therefore dithered in by a first-order sigma-delta whose duty rises from 0 to 1
+    // over SWAP_CYCLES, and the gear shift restarts at the swap gear and is held there until the swap ends.
+    // The mismatch then arrives as a ramp, 2 LSB at a quarter of that gear's slew, and the dither itself moves
+    // the phase by at most what the whole mismatch does in one cycle.
     //
-    // A gear faster than the swap gear absorbs the step within a few cycles, so there the step is taken at
-    // once, as in the early gears after acquisition.
+    // Gears faster than the swap gear absorb a step within a few cycles, so there it is taken at once.
+    localparam int SWAP_BITS = 9;
+    localparam int SWAP_CYCLES = 1 << SWAP_BITS;
+    localparam int SWAP_GEARS = 2;      // gears above tracking
+
+    logic                 swap_soft, swap_carry, old_fits, use_new, swap_done;
+    logic [3:0]           target;       // coarse count the swap moves to
+    logic [3:0]           swap_shift;
+    logic [SWAP_BITS-1:0] blend;        // cycles into the swap, the sigma-delta's input
+    logic [SWAP_BITS-1:0] swap_residue;
+    logic [SWAP_BITS:0]   swap_sum;
+    logic [9:0]           old_rest;
+
     assign swap_shift = (track_gain >= first_gear + 4'(2 * SWAP_GEARS)) ? track_gain - 4'(2 * SWAP_GEARS)
                                                                         : first_gear;
     assign swap_soft  = step_wanted && (phase == TRACK || gear >= swap_shift);
     assign swap_sum   = {1'b0, swap_residue} + {1'b0, blend};
     assign swap_carry = swap_sum[SWAP_BITS];
+    assign swap_done  = swapping && blend == SWAP_BITS'(SWAP_CYCLES - 1);
 
-    // Should the code run out of the old count's cells, the swap ends there and the new count is kept,
-    // so the nominal code never clips.
-    assign old_rest  = {1'b0, dac_next} - {1'b0, base, 5'd0};
-    assign new_rest  = {1'b0, dac_next} - {1'b0, target, 5'd0};
-    assign old_fits  = !old_rest[9] && old_rest <= 10'(FINE_CELLS);
-    assign new_fits  = !new_rest[9] && new_rest <= 10'(FINE_CELLS);
-    assign swap_done = swapping && (blend == '1 || !old_fits);
-    assign use_new   = swapping && new_fits && (swap_carry || swap_done);
+    // A mismatch of the other sign moves the code towards the end of the old count's cells. Once the code
+    // no longer fits there, the new count is taken, so the nominal code never clips. FINE_HIGH and FINE_LOW
+    // leave 3 and 2 codes for this, and put the step 5 codes inside the other threshold.
+    assign old_rest = {1'b0, dac_next} - {1'b0, base, 5'd0};
+    assign old_fits = !old_rest[9] && old_rest <= 10'(FINE_CELLS);
+    assign use_new  = swapping && (swap_carry || !old_fits);
 
     always_comb begin
         if (phase == ACQUIRE)

@@ -1,9 +1,11 @@
 import math
+from pathlib import Path
 
 import pytest
 
 from phorvel import harness, model
 
+CASES = Path(__file__).parent / "cases"
 PS = 1e-12
 WIDTHS = [30e-12, 50e-12, 100e-12, 200e-12, 500e-12]
 
@@ -199,3 +201,45 @@ def test_unsettled_run_reports_its_reach():
     assert raised.value.reach_s == pytest.approx(2.4e-6)
     with pytest.raises(harness.HarnessError):
         harness.figure({"passed": False, "message": "crash", "figures": {}}, "seconds")
+
+
+# COARSE SWAP
+
+def swap_counts(name):
+    text = (CASES / name).read_text().split()
+    return [int(word) if word.isdigit() else None for word in text]
+
+
+def test_coarse_swap_spans_the_dither_upward():
+    counts = swap_counts("coarse_swap_up.txt")
+    assert harness.coarse_swap(counts, 6) == (5, 13, 7)
+
+
+def test_coarse_swap_spans_the_dither_downward():
+    counts = [13 - count for count in swap_counts("coarse_swap_up.txt")]
+    assert harness.coarse_swap(counts, 7) == (5, 13, 6)
+
+
+def test_coarse_swap_at_once_has_no_span():
+    assert harness.coarse_swap([4, 4, 5, 5, 5], 4) == (2, 2, 5)
+    assert harness.coarse_swap([4, 4, 4], 4) is None
+
+
+@pytest.mark.parametrize("counts, before", [
+    ([6, 6, 8, 8], 6),
+    ([6, 7, 6, 5], 6),
+    ([7, 6, 6], 6),
+    ([], 6),
+    ([6, True, 7], 6),
+    ([6, 6.5, 7], 6),
+])
+def test_coarse_swap_refuses_a_bad_trace(counts, before):
+    with pytest.raises(ValueError):
+        harness.coarse_swap(counts, before)
+
+
+def test_coarse_swap_refuses_a_garbled_file():
+    counts = swap_counts("coarse_swap_garbled.txt")
+    assert None in counts
+    with pytest.raises(ValueError):
+        harness.coarse_swap(counts, 6)
