@@ -94,7 +94,7 @@ The DAC code is the integer part plus the carry of a first-order sigma-delta on 
 
 At a bb reversal the accumulator sits at an extreme of the gear's limit cycle. bb turns about 1/g cycles after the code crosses its settled value, and the turn reaches the code two cycles later, so an extreme can lie up to P = 2^-shift · (1/g + 2) LSB from the settled code. With g near 0.15 that is 2.2 LSB at 2^-2 and 0.035 LSB at 2^-8. A gear that ended at a single reversal would hand the next gear up to P.
 
-The accumulator, fraction included, is therefore recorded at every bb reversal. Once a gear has dwelt 32 cycles, it waits for a reversal and then ends at the first reversal at least 8 cycles later. On that edge the accumulator is preset to the mean of the last two extremes (its value there and at the reversal before) instead of taking its step, and the next gear starts from there. The sigma-delta's residue is kept. The 8 cycles are needed because the phase error crosses zero slowly near an extreme, and the sigma-delta's dither can flip bb for a few cycles there. Two reversals of such chatter lie at the same extreme, and their mean would be that extreme. The regear after a coarse step ends its gears in the same way.
+The accumulator, fraction included, is therefore recorded at every bb reversal. Once a gear has dwelt 32 cycles, it waits for a reversal and then ends at the first reversal at least 8 cycles later. On that edge the accumulator is preset to the mean of the last two extremes (its value there and at the reversal before) instead of taking its step, and the next gear starts from there. The sigma-delta's residue is kept. The 8 cycles are needed because the phase error crosses zero slowly near an extreme, and the sigma-delta's dither can flip bb for a few cycles there. Two reversals of such chatter lie at the same extreme, and their mean would be that extreme. After a coarse swap the swap gear ends in the same way.
 
 From 2^-6 on, the limit cycle's phase excursion is smaller than the dither's, so bb follows the dither. The code then closes in on its settled value at a fraction of the gear's slew, and what is left at the hand-over is the part not yet removed rather than an extreme.
 
@@ -103,10 +103,18 @@ From 2^-6 on, the limit cycle's phase excursion is smaller than the dither's, so
 The DAC has a unary fine bank of 44 cells of one LSB and a unary coarse bank of 15 cells of 32 LSB, so a code stands as 32 × coarse + fine. Each bank gets a thermometer line a cell, active low because each cell is switched at its source by a PMOS. The lines are registered with the code, so they move on the same edge and add no cycle to the integral path.
 
 - In acquisition, in the band sweep and at a preset, the coarse count is the static split of the code: (code - 6) / 32 rounded down, so the fine count lies in [6, 38) except within 6 codes of 0 and at the top, where code 511 is coarse 15 and fine 31.
-- From the first gear on, the coarse count is frozen and the sigma-delta dithers only fine cells. When the integer code leaves fine counts [3, 41], the coarse count steps by one and the fine count moves 32 the other way, so the nominal code does not change. The step lands 7 codes inside the other threshold, which gives room for the limit cycle.
-- A coarse step swaps 32 fine cells for one coarse cell, and their mismatch (sigma about 1.3 LSB at tt) is a frequency step. At the tracking shift of 10 the integral path would need thousands of cycles to remove 2 LSB, with bb one-sided long enough for a loss of lock. A coarse step in tracking therefore restarts the gear shift three gears above tracking (2^-4 with the reset GAIN). locked stays set through it.
+- From the first gear on, the coarse count is frozen and the sigma-delta dithers only fine cells. When the integer code leaves fine counts [3, 39], the coarse count steps by one and the fine count moves 32 the other way, so the nominal code does not change. The step lands 5 codes inside the other threshold, so a coarse mismatch of up to 5 LSB cannot send the count straight back.
+- A coarse step swaps 32 fine cells for one coarse cell, and their mismatch (sigma about 1.3 LSB at tt) is a frequency step. Taken at once, 2 LSB of it (5.5 MHz at N = 12) drove the phase error to 28.7 ps within about 10 cycles, before a gear could follow. In tracking, and in gears no faster than the swap gear, the step is therefore dithered in, as described below. In faster gears it is taken at once, because they remove it within a few cycles. locked stays set through it.
 
 The same split is in phorvel/dac.py (split, levels), which every bench uses to set a static code.
+
+### Coarse swap
+
+When the fine count leaves its middle in tracking, the gear shift restarts two gears above tracking (2^-6 with the reset GAIN) and holds that gear for 512 cycles. Through them a first-order sigma-delta picks the coarse count each cycle, either the old one or the new one (coarse ± 1 with fine ∓ 32). Its input rises by one a cycle from 0 to 511 out of 512, so the new count is first used about 32 cycles in and is used on every cycle by the end. After the 512 cycles the new count stays, and the swap gear ends at its second bb reversal like any other gear.
+
+Both counts give the same nominal code, so only the mismatch sees the dither. It enters as a ramp of a 512th of the mismatch a cycle, which for 2 LSB is a quarter of the swap gear's slew, so the integral path follows it. The sigma-delta's running error stays within one swapped cycle, so the dither moves the phase by at most what the whole mismatch does in one cycle (about 3.7 ps per LSB at N = 12).
+
+The integral path moves the code to make up for the mismatch. When the new count gives less current than the old one on a step up, or more on a step down, the code moves towards the end of the old count's cells. Once the code no longer fits in the old count's 44 fine cells, the new count is used on every cycle, so the nominal code never clips, but the rest of the mismatch then enters faster. The thresholds leave 3 codes for this going up and 2 going down. A wider threshold would have cut the hysteresis below the worst coarse step that the DAC bench measured (5 LSB), and a mismatch beyond the hysteresis would swap the count back and forth.
 
 bb and psign change just after fb's rising edge, which in lock sits near ref's rising edge. They are therefore captured on ref's falling edge and used on the next rising edge. Note that the capture flops are clocked on the falling edge, so the paths from them are half-cycle paths (2 ns).
 
@@ -156,7 +164,7 @@ Perturbed runs use copies of the measured Blocks. Every case uses fixed seeds.
 | late_release | cold start with fb 2 ns late after the divider's restart: settled within 10 µs |
 | heated_change | locked at N = 9, the ring 20 % slower, lock again at 9, then N = 8: the band steps in acquisition and the loop locks |
 | long_lock | 100,000 cycles in lock at 3.2 ps rms sampler input jitter (the jitter budget's total): no loss |
-| coarse_step | locked at N = 12, the ring slowed (or sped up) at 0.0004 LSB a cycle at the reset GAIN until the fine count leaves its middle, with 2 LSB of mismatch given to the model at each coarse step: one coarse step, no band hop, locked held, no lost_lock, \|error\| under 20 ps after the step |
+| coarse_step | locked at N = 12, the ring slowed (or sped up) at 0.0004 LSB a cycle at the reset GAIN until the fine count leaves its middle, with 2 LSB of mismatch given to the model on every cycle at the new coarse count: one coarse step in the drift's direction, the new count held for 400 cycles within 4,096 of the first swap, no band hop, locked held, no lost_lock, \|error\| under 20 ps from the first swap; the peak and the span of the dither are printed |
 | bypass_settle | byp 1 until the release, opened before tracking, never closed in lock, locked only after it opens, \|error\| settled after it opens |
 | relock_steps | every step of one in N, 8 up to 16 and back down to 8: each settled within 2 µs |
 | gear_handover | a cold start at every N from 8 to 16 without sampler jitter, then 3,072 cycles of tracking: the accumulator at each gear's start less the settled code, and the error handed to tracking within half the last gear's P |
@@ -183,13 +191,17 @@ After a drift hop the error was back under 20 ps in 0.36 µs (band step 0.6 time
 
 With the DAC's lines, the cases were run outside sign-off around the model with the plan's figures typed in as blocks (0.23 GHz band steps, a 25 % DAC span, 40 µA into 5 kOhm and 200 fF, as in tests/test_harness.py), not with measured blocks. All 23 passed. In coarse_step the coarse count went from 11 to 10 at cycle 15,019 with a peak error of 17.5 ps and no loss. We also ran that case by hand in three variants:
 
-- without the regear, locked fell after the 2 LSB coarse step,
+- without a regear after the coarse step, locked fell after the 2 LSB coarse step,
 - with 5 LSB of coarse mismatch (the worst coarse step of the DAC bench over 20 samples at -40 °C), locked held with no loss, but the error peaked at 49.6 ps,
 - with the same 5 LSB and the regear started four gears above tracking (2^-2), the peak was 56.8 ps, so three gears were kept.
 
+Those runs took the coarse step at once and then restarted the gear shift at 2^-4, which the coarse swap has since replaced.
+
 The sign-off logic bench at tt first stopped in its block measurements with "no band reaches 2.00 GHz for N = 8". The ring bench started each point with uic and a 3 ns settle, and the DAC's filtered line then started at vdd and needed about 200 ns to reach its operating point, so the DAC gave almost no current at code 511. The ring bench now starts the line and the DAC's reference from an operating point of the band path, with the supplies at vdd. With that start and the 267 LSB reference, the same block measurements in the loop bench at tt gave bands from 1.484 to 6.718 GHz, which every N reaches.
 
-The sign-off logic bench was then run at tt with the gear hand-over described above (`signoff sim signoff/phorvel.toml logic --corner tt`, 623 s with the block measurements held to one core while other benches shared the machine). Its block measurements gave bands from 1.491 to 7.318 GHz. It printed `cases = 24`, `failures = 1`, `unknown_outputs = 0` and `latches = 0`. Cold starts settled in 2.82 to 2.94 µs and locked at cycle 859 to 923, the slowest step of one in N (12 to 13) settled in 0.29 µs, and after a drift hop the error was back under 20 ps in 0.24 µs (band step 0.6 times nominal) and 0.31 µs (1.8 times), with peaks of 205 and 469 ps. The failure is coarse_step, whose phase error reached 28.7 ps after the coarse step against 20 ps. The unchanged RTL gives the same 28.7 ps on these blocks, because the peak comes about 10 cycles after the step, before the regear's gears end. The 2 LSB of coarse mismatch is a 5.5 MHz step, which the proportional path alone would hold at about 39 ps. A regear from 2^-2 instead of 2^-4 still peaked at 23.1 ps in a run outside sign-off, so it was not kept.
+The sign-off logic bench was then run at tt with the gear hand-over described above (`signoff sim signoff/phorvel.toml logic --corner tt`, 623 s with the block measurements held to one core while other benches shared the machine). Its block measurements gave bands from 1.491 to 7.318 GHz. It printed `cases = 24`, `failures = 1`, `unknown_outputs = 0` and `latches = 0`. Cold starts settled in 2.82 to 2.94 µs and locked at cycle 859 to 923, the slowest step of one in N (12 to 13) settled in 0.29 µs, and after a drift hop the error was back under 20 ps in 0.24 µs (band step 0.6 times nominal) and 0.31 µs (1.8 times), with peaks of 205 and 469 ps. The failure was coarse_step, whose phase error reached 28.7 ps after the coarse step against 20 ps. The earlier gear hand-over gave the same 28.7 ps on these blocks, because the peak came about 10 cycles after the step, before the regear's gears ended. The 2 LSB of coarse mismatch is a 5.5 MHz step, which the proportional path alone would hold at about 39 ps. A regear from 2^-2 instead of 2^-4 still peaked at 23.1 ps in a run outside sign-off, so it was not kept, and the coarse swap above was built instead.
+
+The sign-off logic bench was run again at tt with the coarse swap (`signoff sim signoff/phorvel.toml logic --corner tt --out build/signoff/logic_tt`, 674 s with the bench held to one core). Its block measurements gave the same bands, from 1.491 to 7.318 GHz. It printed `cases = 24`, `failures = 0`, `unknown_outputs = 0` and `latches = 0`. Cold starts and the steps of one in N gave the figures above. After a drift hop the error was back under 20 ps in 0.28 µs (band step 0.6 times nominal) and 0.31 µs (1.8 times), with peaks of 205 and 488 ps. In coarse_step the coarse count went from 6 to 7, the dither spanned 458 cycles from the first swap at cycle 46,219, and the error peaked at 7.0 ps two cycles after that first swap.
 
 phorvel/harness.py also gives cold_start, relock and phase_step for other benches, each run in its own process and build folder, with the cocotb process limited to 4 GB.
 
@@ -219,6 +231,33 @@ The faster gears gain most. With the ss model-bench blocks the largest error ove
 The error into tracking reached 0.80 of P/2 (tt loop-bench blocks, N = 9), so the case has little margin there. In the dither regime that error depends on how far the 2^-8 gear got before its reversals. With the plan figures, a spacing of 4 or 16 cycles instead of 8 left -0.0200 and -0.0181 LSB at N = 9, both beyond the 0.0179 LSB bound. Taking the second reversal with no spacing left -0.0254 LSB at N = 14 with the tt loop-bench blocks.
 
 We also ran the loop bench's start in the model (phase_step in phorvel.harness, preset 2 LSB above the settled code at N = 16, first gear 2^-4, step 100 cycles after the release) on the loop-bench blocks. The step still came in 2^-8. The mean phase over the 10 cycles before it went from -2.23 to -0.88 ps at tt and from -1.60 to -0.69 ps at ss.
+
+### Coarse swap figures
+
+coarse_step was run outside sign-off with phorvel.harness.run on the tt blocks of the logic bench (the model bench's tt blocks, which are the same) and on the ss blocks of the model bench's sign-off run. Each run took 20 to 38 s. The figures are from the model. The earlier RTL was run with the present case, which waits for the new count to hold.
+
+| blocks | coarse step | peak error | cycles from the first swap to the peak | dither span |
+|---|---|---|---|---|
+| tt | at once, then 2^-4 | 28.7 ps | 12 | none |
+| tt | swap | 7.0 ps | 2 | 458 cycles |
+| ss | at once, then 2^-4 | 27.8 ps | 9 | none |
+| ss | swap | 9.1 ps | 253 | 458 cycles |
+
+At tt the error over the 2,000 cycles of tracking before the swap peaked at 2.6 ps (0.86 ps rms). Through the dither it reached 7.0 ps (2.0 ps rms), and over the 640 cycles after it 3.0 ps. The peak at the first swap is the kick of one swapped cycle. The whole swap, from the gear's restart to tracking, took 592 cycles.
+
+We also ran the case at tt with the mismatch's size and sign changed, and with the drift reversed so that the count steps down, in copies of the case. A positive mismatch is the one the case uses, in which the new count gives more current than nominal on a step up and less on a step down.
+
+| step | mismatch | peak error | dither span |
+|---|---|---|---|
+| up | +5 LSB | 15.6 ps | 458 cycles |
+| up | -2 LSB | 6.2 ps | 458 cycles |
+| up | -5 LSB | 16.4 ps | 458 cycles |
+| down | +2 LSB | 4.8 ps | 458 cycles |
+| down | -2 LSB | 8.7 ps | 458 cycles |
+| down | +5 LSB | 14.2 ps | 458 cycles |
+| down | -5 LSB | 24.9 ps (missed) | 347 cycles |
+
+A step down has only 2 codes of room, so with -5 LSB the code left the old count's cells after 347 cycles of dither, and the rest of the mismatch came in at once. Two earlier forms of the swap were run with the fine count stepping at 41 rather than 39, step up, -5 LSB. Ending the swap where the code left the old count's cells gave 53.4 ps, and using the new count on those cycles while the ramp went on gave 40.8 ps.
 
 ## Co-simulation
 
