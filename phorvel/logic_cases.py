@@ -651,7 +651,7 @@ async def drift_step_1p8(dut):
 COARSE_DRIFT_LSB = 0.0004               # code movement a cycle, under half the tracking gear's slew
 COARSE_MISMATCH_LSB = 2.0               # frequency step of a coarse swap, about 1.2 sigma at -40 C
 COARSE_PEAK_S = harness.SETTLED_S
-COARSE_SWAP_LIMIT = 4096               # cycles from the step's start for the new count to hold
+COARSE_SWAP_LIMIT = 4096                # cycles from the first swap for the new count to hold
 
 
 @case
@@ -712,8 +712,8 @@ async def coarse_step(dut):
                                 f"{peak_edge - step_edge} after the first swap (dithered over {swap_cycles} cycles)")
     state = await status(bench)
     check(not state & LOST_LOCK, "lost_lock set")
-    return {"message": f"coarse {coarse} -> {moved_to} from cycle {step_edge}, dithered over {swap_cycles} cycles, with "
-                       f"{COARSE_MISMATCH_LSB:g} LSB of mismatch, peak {peak / PS:.1f} ps at cycle {peak_edge}, "
+    return {"message": f"coarse {coarse} -> {moved_to} from cycle {step_edge}, dithered over {swap_cycles} cycles, "
+                       f"with {COARSE_MISMATCH_LSB:g} LSB of mismatch, peak {peak / PS:.1f} ps at cycle {peak_edge}, "
                        "no loss", "peak_s": peak, "swap_cycles": swap_cycles}
 
 
