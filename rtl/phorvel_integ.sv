@@ -170,9 +170,10 @@ module phorvel_integ (
     assign swap_carry = swap_sum[SWAP_BITS];
     assign swap_done  = swapping && blend == SWAP_BITS'(SWAP_CYCLES - 1);
 
-    // A mismatch of the other sign moves the code towards the end of the old count's cells. Once the code
-    // no longer fits there, the new count is taken, so the nominal code never clips. FINE_HIGH and FINE_LOW
-    // leave 3 and 2 codes for this, and put the step 5 codes inside the other threshold.
+    // When the new count gives less current than the old one on a step up, or more on a step down, the
+    // integral path moves the code towards the end of the old count's cells. Once the code no longer fits
+    // there, the new count is taken, so the nominal code never clips. FINE_HIGH and FINE_LOW leave 3 and 2
+    // codes for this, and put the step 5 codes inside the other threshold.
     assign old_rest = {1'b0, dac_next} - {1'b0, base, 5'd0};
     assign old_fits = !old_rest[9] && old_rest <= 10'(FINE_CELLS);
     assign use_new  = swapping && (swap_carry || !old_fits);
