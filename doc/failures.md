@@ -151,7 +151,7 @@ The second filtered ring is not in cells/ (doc/jitter.md); the fixes below were 
 
 ## Unary DAC
 
-A DAC of 44 unary fine cells and 15 coarse cells of 32 LSB, source-switched pmos_sram sources on a filtered reference (500 kOhm, 14 pF, bypass on byp), with the logic's coarse and fine counts, was built and run in its own bench but is not in `cells/`:
+The DAC of 44 unary fine cells and 15 coarse cells of 32 LSB, source-switched pmos_sram sources on a filtered reference (500 kOhm, 14 pF, bypass on byp), with the logic's coarse and fine counts:
 
 - **Reference diode out of saturation hot.** lvt and rvt diodes at 20 nm sat at V_SG near 0.02 V at 125 °C and the LSB came out about three times large. Fix: pmos_sram at 40 nm.
 - **-0.6 LSB at the coarse step.** Fine and coarse cells had different fins a finger and unequal switch drops. Fix: every source of 4-fin fingers, each coarse switch 32 fine switches' fins.
@@ -159,4 +159,7 @@ A DAC of 44 unary fine cells and 15 coarse cells of 32 LSB, source-switched pmos
 - **Off cells' source nodes float.** The bench's operating points did not converge at -40 °C and at ss. Fix in the bench: 1 GOhm shunts, tighter gmin and DC sweeps with ramped lines.
 - **Turn-off settling of 336 to 771 ps.** The off cell's source node discharges through the cell itself.
 - **The loop's core operating point did not converge with it.** The core sweep's operating point failed gmin and source stepping, at tt, with the new DAC alone (old ring and bias) and with it beside the new ring and bias, with rshunt from 1e11 to 1e12 Ohm, with more iterations and without the latches' `.ic`. A DAC, band bank and diode load alone converge by gmin stepping with every cell on and only by source stepping with every cell off. Fix tried: the off cells' source nodes held by `.ic` at vdd/2 during the operating point, which converged by gmin stepping. The ring bench's uic start also left the DAC's filtered line at vdd for about 200 ns. Fix tried: the supplies and the line start from the band path's operating point.
-- **The loop's logic stalled with the DAC's 74 lines.** With the core converged, the whole-PLL run's logic trace stayed empty after 50 minutes at tt, as the behavioural loop's had with the same 74-wide d_cosim vector. Not found, so the binary DAC stays and the DAC's row is not in sign-off.
+- **The loop's logic stalled with the DAC's 74 lines.** With the core converged, the whole-PLL run's logic trace stayed empty after 50 minutes at tt, as the behavioural loop's had with the same 74-wide d_cosim vector. Cause: the Icarus shim keeps one 32-bit word for each port of the Verilog top and walks a port's changed bits with a 32-bit mask, which never clears the bits of a wider port, so it loops for ever on the first output change. Fix: the bench top's outputs leave in three ports of 32, 32 and 10 bits. The behavioural loop then ran 800 ns in 22 s.
+- **The jitter estimate's line operating point failed.** Its `op` deck met a singular matrix at a coarse pin's node and every stepping failed, because the off cells' source nodes float there as they did in the core. Fix: the lines' operating point is the first point of a 1 ps transient, whose operating point holds those nodes by `.ic` as the loop bench's core does.
+- **The settled code stood 2.15 LSB above the prediction at tt.** With the DAC in the loop, the run locked (9.97 ps) but the ring ran 10.5 MHz slower at the release than the core's single-code sweep at the same code. The loop run started from an operating point with every DAC pin low (all cells on), and the logic wrote the preset code about 8 ns before the release. That step kicked the DAC's filtered reference by 0.3 mV and the ring's lines gn and gp by 0.1 mV each, all three towards a slower ring, and the bypass opened before they had settled, after which they move with the filters' time constants of 5 to 11 µs. Fix: the run starts at the preset code, and the bench top holds the DAC pins there until the logic's code write lands, as it already did for the band pins.
+- **Coarse step out of the lock window.** With the blocks measured at tt, a coarse step with 2 LSB of mismatch (5.5 MHz) peaked at 28.7 ps in the logic bench's coarse_step case against 20 ps, because the proportional path alone holds such a step at about 39 ps until the integral path follows.
