@@ -657,9 +657,9 @@ def noise_deck(setup, tuning, holds, outputs, title, held=HELD_PFD, per_device=T
     lines += initial_conditions(dac_start(tuning.code, corner.vdd), ".nodeset")
 
     # The DAC's off cells leave their source nodes between two cut-off devices, and at ff every stepping
-    # failed there. A 100 GOhm shunt on every node gives them a DC path, and moves the filtered lines by a
-    # few uV.
-    lines += [".options method=trap rshunt=1e11", ".control"]
+    # failed there, with shunts of 100 GOhm too at one phase. A 1 GOhm shunt on every node gives them a DC
+    # path. It moves gn by about 0.4 mV and the DAC's line by 0.2 mV in this small-signal deck alone.
+    lines += [".options method=trap rshunt=1e9", ".control"]
     for index, terms in enumerate(outputs):
         lines += [f"noise v(o{index}_{len(terms) - 1}) iinj {NOISE_SWEEP}{' 1' if per_device else ''}",
                   f"setplot noise{2 * index + 1}", f"write noise{index}.raw"]
