@@ -286,29 +286,29 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        reference has its own 500 kOhm and 14 pF filter with a bypass.
      - Jitter estimate at every corner; loop at tt with the bypass opened by the sequencer and the code's
        drift printed; precharge case at ss in the ring bench.
-     - partly (the second filtered ring was built and run: jitter 4.72 ps at tt and 4.81 ps at ss with the
-       DAC's reference filtered, precharge within 1 % by 224 ns at ss and 125 °C, loop at tt held 5.3 ps with a
-       code drift of 0.096 LSB a µs; but its settled code missed the prediction by 2.22 LSB, so it is not in
-       ``cells/``; listed as ``ring-quiet-current`` and ``dac-reference-filter``)
+     - yes (model bench at tt, ss and ff: jitter 4.79, 4.78 and 4.48 ps; precharge within 1 % by 224 ns at
+       ss and 125 °C; loop at tt with the bypass opened at the release: hold 8.3 ps, settled code 0.09 LSB from
+       the prediction, code drift -0.06 LSB a µs over the hold window)
    * - V2
      - serious
      - The binary DAC of one-fin sources in weak inversion is not monotonic: -4.7 MHz and +6.8 MHz steps around
        the lock code at ss, where the LSB is 1.7 MHz.
      - A unary fine bank with a coarse unary bank frozen in tracking, split by the logic.
      - DAC bench with 20 mismatch samples at every corner (no negative step); loop at ss with seed 11.
-     - no (a unary DAC of 44 fine and 15 coarse cells met the row in its own bench at every corner and both
-       temperature ends, but the loop's operating point did not converge with it; listed as
-       ``dac-dnl-mismatch``)
+     - yes (DAC bench, row dac_monotonic: no negative step over 20 samples at every corner and both
+       temperature ends, smallest step 0.54 LSB, DNL -0.46 to +0.74 LSB; loop at ss with seed 11 held 5.8 ps
+       and settled 0.55 LSB from the prediction; logic-bench case ``coarse_step`` crosses a coarse swap while
+       locked, 7.0 ps at tt with 2 LSB of mismatch)
    * - V3
      - serious
      - The proportional gain spreads 2.4 times over the corners (0.08 at ss to 0.19 at ff), so ss nears the
        3 MHz row and one LSB stands as 29 ps of phase there.
      - I_CP from a delta-V_GS cell over a resistor of R_p's kind, so g goes as R_p/R_b; a steering pump whose
-       short pulses carry I_CP·t; g near 0.15 at every corner. The 56-fin proportional tail is in the second
-       filtered ring, which is not in ``cells/``.
+       short pulses carry I_CP·t; a differential proportional pair with a 56-fin tail; g near 0.15 at every
+       corner.
      - Model bench prints g at every corner and N beside the bandwidth.
-     - yes (model bench at tt, ss and ff: g 0.146 to 0.169, within ±7.4 % of 0.157, bandwidth 6.3 to
-       7.5 MHz)
+     - yes (model bench at tt, ss and ff: g 0.139 to 0.161, within ±7.3 % of 0.150, bandwidth 6.1 to
+       7.2 MHz)
    * - V4
      - serious
      - Each gear starts from the peak of the limit cycle, so the next gear inherits up to K(1/g + 2) codes of
@@ -316,7 +316,10 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - End each gear at its second bb reversal and preset the accumulator to the mean of the last two
        extremes.
      - Logic-bench case printing the code error at every gear change; the ss loop's phase before the step.
-     - no (not built; listed as ``gear-handover-mean``)
+     - yes (logic-bench case ``gear_handover``: worst error handed to tracking +0.004 LSB at tt against a
+       bound of 0.018 LSB; the earlier hand-over failed it with 0.053 LSB; the second reversal must come at
+       least 8 cycles after the first, because the dither can flip bb at one extreme. The ss loop's phase
+       before the step was not compared)
    * - V5
      - serious
      - The model cannot agree with the transistors at ss: straight bands in code, a gear change at the step,
@@ -330,15 +333,16 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - The benches are Python string builders that a designer cannot rerun by hand.
      - Each bench's deck is a plain ngspice file in ``benches/`` that its command fills.
      - The decks in ``benches/``.
-     - partly (the model bench's PFD and RC node decks; the ring bench's decks were written with the second
-       filtered ring, which is not in ``cells/``; listed as ``bench-decks-python``)
+     - partly (the model bench's PFD and RC node decks, the ring bench's and the DAC bench's; the pump,
+       sampler and loop benches still build theirs; listed as ``bench-decks-python``)
    * - V7
      - serious
      - The ff corner stops in the loop bench's core sweep with 'timestep too small' on the bias's enable node.
      - Find the cause at the node and mend the circuit or the deck's start.
      - The loop at ff to its end.
-     - no (with the new bias the stop is at 0.181 ns; it goes away without the divider or with a 4 ps
-       maximum step, and the divider's dynamic nodes rise 40 to 50 mV above vdd at the failing step)
+     - no (the stop is a Newton failure on a clock edge inside the divider, whose floating dynamic nodes
+       are kicked up to 0.33 V above vdd; a divider with 0.3 fF storage on every node, run off the tree, let
+       the core sweep at ff through, but the loop run then stopped at the first fb edge after the release)
    * - V8
      - serious
      - The shared transient options set abstol to 1 nA, which turned a filtered line's current error into a
@@ -349,5 +353,7 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - Cost a point at both tolerances on one loop run; the filtered ring's drift measured again.
      - yes (the loop run at tt with the first-cut ring ran at both: 6.5 % more iterations at the defaults.
        The second filtered ring alone, bypass open, drifted about 1 LSB a µs at the default reltol and
-       0.04 LSB a µs at reltol 1e-4 at tt, and 0.13 LSB a µs at ss and 125 °C with its final sizing, so that
-       drift is partly numerical; the loop bench prints the code's drift over its hold window)
+       0.04 LSB a µs at reltol 1e-4 at tt. In the loop at tt the code drifted -0.06 LSB a µs over the hold
+       window at the default reltol, once the run started at the preset code; its earlier -0.9 LSB a µs was
+       the lines carrying the kick of a code step through the release. The loop's operating point failed
+       every stepping at reltol 1e-4)

@@ -125,7 +125,7 @@ The filtered ring and the bench changes that it needed are not in cells/ and pho
 
 ## Quiet ring current, second build
 
-The second filtered ring is not in cells/ (doc/jitter.md); the fixes below were made in its runs.
+The second filtered ring is the ring in cells/ (doc/jitter.md); the fixes below were made in its runs.
 
 - **The ring's band path was wired to an internal node.** No band current flowed. Fix: node name.
 - **Precharge too slow at ss.** gn took 467 ns and gp 712 ns at band 0, 125 °C, against the 288 ns before band search counts. Fix: the line diodes take 4 and 5 times the band current, gn has 10 pF, gp's capacitor goes to vss, and gp's diode has its own reference diode so that it does not wait for gn. Both lines are now within 1 % by 224 ns.
@@ -134,8 +134,8 @@ The second filtered ring is not in cells/ (doc/jitter.md); the fixes below were 
 - **Singular matrix at -40 °C.** Starting the ring bench from the ring's operating point failed the log check with every stepping strategy. Fix: every point starts from `.ic`, with the filtered lines set from an operating point of the band path alone.
 - **Reservoir capacitors on the stage supplies.** 30 fF slowed the ring to 0.73 GHz. Dropped.
 - **Precharge case at ss and -40 °C.** It stops with 'timestep too small' on iunit. Not fixed; the case runs at ss and 125 °C.
-- **integral_settles missed with the flat-gain pump.** At tt the loop held 7.9 ps, but the settled code stood 1.22 LSB above the prediction and was still rising at the tracking gear's full slew. Each change alone met the row (0.29 and 0.27 LSB). Not fixed; cells/ keeps the first-cut ring.
-- **DAC's reference filter held the DAC off in the ring bench.** The filter's capacitor goes to vdd, and with `uic` the DAC's supply node started at 0 V, so the capacitor started with the whole line voltage across it and the DAC gave no current (overlap read -8,500 %). Fix: the ring bench starts the DAC's supply at vdd and the line from the band path's operating point. The jitter estimate's ISF deck at ff then found no operating point with the filter. Not in cells/.
+- **integral_settles missed with the flat-gain pump.** At tt the loop held 7.9 ps, but the settled code stood 1.22 LSB above the prediction and was still rising at the tracking gear's full slew, and 2.22 LSB above with the binary DAC's reference filtered. Each change alone met the row (0.29 and 0.27 LSB). Cause: the binary DAC's carry at 255/256 was an 11.5 MHz step with seed 11 at tt, against about 1 MHz a code around it, and the loop sat in it, while the start's code step (see Unary DAC) shifted the lines. Fix: the unary DAC and the start at the preset code; the row then read 0.09 LSB.
+- **DAC's reference filter held the DAC off in the ring bench.** The filter's capacitor goes to vdd, and with `uic` the DAC's supply node started at 0 V, so the capacitor started with the whole line voltage across it and the DAC gave no current (overlap read -8,500 %). Fix: the ring bench starts the DAC's supply at vdd and the line from the band path's operating point. With the binary DAC the jitter estimate's ISF deck at ff then found no operating point; the unary DAC's decks meet that as described under Unary DAC.
 - **A dropped instance left its continuation lines behind.** The loop bench's reduced tops dropped instances by their first line, and a DAC instance written on continuation lines left its pins joined to the line before, so ngspice read too few nodes. Fix: continuation lines go with their instance, with a test.
 - **Source stepping's own completion was read as no recovery.** The log check looked for a word before "stepping completed", which "Note: Source stepping completed" lacks, and it stopped at the first failed stepping although ngspice hands on to the next method; the per-band core sweeps found their operating points that way and were rejected. Fix: the line is read, and a singular matrix counts as recovered when a later stepping completes; a failed last stepping still fails.
 - **Preset sweep with band steps.** A band step inside the loop bench's core sweep left the gate lines tens of ns behind even with the bypass closed, so the sweep read 3.32 to 3.66 GHz within one band's points and the single-code sweep then found 4.195 GHz where 4.0 GHz was expected. Fix: each band is its own transient from its own operating point, and the single-code sweep is centred between the codes for 4.0 GHz and for the shifted target.
@@ -162,4 +162,14 @@ The DAC of 44 unary fine cells and 15 coarse cells of 32 LSB, source-switched pm
 - **The loop's logic stalled with the DAC's 74 lines.** With the core converged, the whole-PLL run's logic trace stayed empty after 50 minutes at tt, as the behavioural loop's had with the same 74-wide d_cosim vector. Cause: the Icarus shim keeps one 32-bit word for each port of the Verilog top and walks a port's changed bits with a 32-bit mask, which never clears the bits of a wider port, so it loops for ever on the first output change. Fix: the bench top's outputs leave in three ports of 32, 32 and 10 bits. The behavioural loop then ran 800 ns in 22 s.
 - **The jitter estimate's line operating point failed.** Its `op` deck met a singular matrix at a coarse pin's node and every stepping failed, because the off cells' source nodes float there as they did in the core. Fix: the lines' operating point is the first point of a 1 ps transient, whose operating point holds those nodes by `.ic` as the loop bench's core does.
 - **The settled code stood 2.15 LSB above the prediction at tt.** With the DAC in the loop, the run locked (9.97 ps) but the ring ran 10.5 MHz slower at the release than the core's single-code sweep at the same code. The loop run started from an operating point with every DAC pin low (all cells on), and the logic wrote the preset code about 8 ns before the release. That step kicked the DAC's filtered reference by 0.3 mV and the ring's lines gn and gp by 0.1 mV each, all three towards a slower ring, and the bypass opened before they had settled, after which they move with the filters' time constants of 5 to 11 µs. Fix: the run starts at the preset code, and the bench top holds the DAC pins there until the logic's code write lands, as it already did for the band pins.
-- **Coarse step out of the lock window.** With the blocks measured at tt, a coarse step with 2 LSB of mismatch (5.5 MHz) peaked at 28.7 ps in the logic bench's coarse_step case against 20 ps, because the proportional path alone holds such a step at about 39 ps until the integral path follows.
+- **Coarse step out of the lock window.** With the blocks measured at tt, a coarse step with 2 LSB of mismatch (5.5 MHz) peaked at 28.7 ps in the logic bench's coarse_step case against 20 ps (27.8 ps with the ss blocks), because the proportional path alone holds such a step at about 39 ps until the integral path follows. A regear from 2^-2 still peaked at 23.1 ps. Fix: the swap is dithered in over 512 cycles by a first-order sigma-delta in gear 2^-6, so the mismatch arrives as a ramp under the gear's slew (7.0 ps at tt, 9.1 ps at ss).
+- **The dithered swap ended early.** The first version stopped the dither once the code ran past the old count's cells, and a mismatch of the unhelpful sign then came as a hard step (53.4 ps for -5 LSB on a step up). Fix: those cycles use the new count. With the step-up threshold at 41 only about one code of room was left (40.8 ps); at 39 it gave 16.4 ps. A step down with -5 LSB of unhelpful mismatch still reaches 24.9 ps, because only 2 codes of room are left; more room needs more fine cells or less hysteresis (5 codes, against the worst coarse swap of 4.9 LSB).
+- **Handover at the second reversal alone.** Two reversals close together are the dither's chatter at one extreme, and their mean handed +0.28 LSB to gear 2^-6 at N = 14 with the ss blocks. Fix: the second reversal must come at least 8 cycles after the first.
+- **Noise decks' operating point at ff.** With the off cells' source nodes floating, every stepping failed in the jitter estimate's `.noise` decks at ff, with a nodeset from the held values too, and with a 100 GOhm shunt at one of ten phases. Fix: a 1 GOhm shunt on every node of those decks, as the DAC bench's DC deck has.
+
+## Divider at ff
+
+Built and run off the tree (the divider in `cells/` is unchanged):
+
+- **Newton failure on a clock edge at ff.** The divider bench stopped with 'timestep too small' at a 5 ps step at ff, and the loop bench's core sweep at ff stopped in band 7 naming xbias.enb. The named node was only the first free node in ngspice's list. With the 0.15 fF wire load alone, floating nodes were kicked up to 0.33 V above vdd and 0.1 V below vss, and rshunt, itl4, trtol, lvltim, gear and Sparse all stopped at the same point, while a 4 ps step ran. Removing one of cell 0's end-of-cycle flop devices let it through. Fix tried: 0.3 fF storage on each of the divider's 53 internal nodes (overshoot then at most 0.19 V), with which the divider bench ran at 5 ps with no rerun at every corner and the core sweep at ff ran through. Storage on cell 0 alone moved the stop to cell 2. The divider's power at ff rose from 9.6 to 15.1 µW.
+- **Loop run at ff stops at the first fb edge after the release.** With that divider, the loop run at ff stopped at 53.954 ns with 'timestep too small, cause unrecorded', 4 ns after pfd_en rose. A gear method or a 4 ps step run past it, and a larger cshunt does not. Not found; the divider stays as it was until the loop runs at ff.

@@ -63,7 +63,7 @@ With the PFD driving the pump, both pulses come every cycle and overlap, and the
 
 The loop bench reads the predicted code off its own single-code sweep instead of through ΔF_LSB: it is the code at which the swept frequency rises through n f_ref - ΔF. With the loop's mismatch sample the DAC's step beside the lock code can be a fifth of an LSB or five LSB (see dac-dnl-mismatch in signoff/pending), and a mean LSB would then put the prediction a whole code off.
 
-The loop bench takes the interpolated code from the core's own transients with the loop's mismatch sample: a sweep of bands at codes 96 to 384 picks the band, and a second sweep of single codes about the first estimate gives the code at which the frequency rises through the target. A straight line across the first sweep's 96-code steps was 1.3 LSB off at tt, because with this sample the DAC's steps at its carries are far from one LSB (the ring fell 4 MHz from code 222 to 225 and rose 9.5 MHz from 227 to 229).
+The loop bench takes the interpolated code from the core's own transients with the loop's mismatch sample: a sweep of bands at codes 96 to 384 picks the band, and a second sweep of single codes about the first estimate gives the code at which the frequency rises through the target. With the binary DAC, a straight line across the first sweep's 96-code steps was 1.3 LSB off at tt, because with this sample that DAC's steps at its carries were far from one LSB (the ring fell 4 MHz from code 222 to 225 and rose 9.5 MHz from 227 to 229).
 
 ## Block parameters
 
@@ -105,52 +105,49 @@ The bench measures the blocks with three ngspice processes, prints the proportio
 
 ## Results
 
-The figures below come from one model bench run at each corner (`signoff sim signoff/phorvel.toml model --corner X`), one corner at a time on a shared machine, with the model built from the schematic and nominal devices. They are model figures, and the jitter is an estimate from the ISF and .noise.
+The figures below come from one model bench run at each corner (`signoff sim signoff/phorvel.toml model --corner X`), on a machine shared with loop and ring bench runs, with the model built from the schematic and nominal devices: the second filtered ring, the unary DAC and the flat-gain bias and pump. They are model figures, and the jitter is an estimate from the ISF and .noise.
 
-The pump's currents come from a ΔV_GS reference in weak inversion, so I_CP·R_p follows kT/q, while the ring's proportional pair has g_m/I = 1/(n·kT/q). The pump steers M5's current into a dump node while a side is off, so its short-pulse charge follows I_CP·t. Both together hold g within 4 % of its middle at each N over the three corners.
+The pump's currents come from a ΔV_GS reference in weak inversion, so I_CP·R_p follows kT/q, while the ring's proportional pair has g_m/I = 1/(n·kT/q). The pump steers M5's current into a dump node while a side is off, so its short-pulse charge follows I_CP·t. Both together hold g within ±7.3 % of 0.150 over the three corners and N = 8 to 16.
 
 | corner | g at N = 8 | g at N = 16 | bandwidth over N (MHz) | peaking (dB) |
 |---|---|---|---|---|
-| tt, 25 °C | 0.1582 | 0.1457 | 6.31 to 6.91 | 0.025 |
-| ss, 125 °C | 0.1690 | 0.1503 | 6.58 to 7.50 | 0.023 |
-| ff, -40 °C | 0.1623 | 0.1510 | 6.55 to 7.08 | 0.030 |
+| tt, 25 °C | 0.1511 | 0.1388 | 6.08 to 6.65 | 0.168 |
+| ss, 125 °C | 0.1613 | 0.1478 | 6.55 to 7.20 | 0.162 |
+| ff, -40 °C | 0.1597 | 0.1452 | 6.35 to 7.03 | 0.154 |
 
-Over the three corners and N = 8 to 16, g runs from 0.146 to 0.169, which is within ±7.4 % of 0.157. The same bench on the earlier bias and pump gave 0.127 to 0.138 at tt, 0.079 to 0.089 at ss and 0.190 to 0.204 at ff.
+With the first-cut ring and the binary DAC the same bench gave g of 0.146 to 0.169 and 6.31 to 7.50 MHz, and on the earlier bias and pump 0.127 to 0.138 at tt, 0.079 to 0.089 at ss and 0.190 to 0.204 at ff.
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
-| band 0 at code 0, band 15 at code 511 (GHz) | 1.372, 6.232 | 1.221, 5.551 | 1.568, 7.162 |
-| K_p / f near 2 GHz and 4 GHz (/V) | 0.774, 0.711 | 0.623, 0.549 | 0.940, 0.874 |
-| LSB as a share of f near 2 GHz and 4 GHz (%) | 0.0469, 0.0445 | 0.0589, 0.0484 | 0.0497, 0.0474 |
+| band 0 at code 0, band 15 at code 511 (GHz) | 1.491, 7.318 | 1.356, 6.395 | 1.681, 8.286 |
+| K_p / f near 2 GHz and 4 GHz (/V) | 0.739, 0.679 | 0.593, 0.543 | 0.924, 0.840 |
+| LSB as a share of f near 2 GHz and 4 GHz (%) | 0.0684, 0.0677 | 0.0750, 0.0734 | 0.0633, 0.0634 |
 | R_p (kΩ), C_p (fF), τ (ns) | 5.700, 177.9, 1.014 | 6.840, 212.7, 1.455 | 4.560, 143.4, 0.654 |
 | rest voltage (V) | 0.3350 | 0.3183 | 0.3518 |
-| I_CP, from a hand run of the bias and pump 380 to 400 ns after a start from zero (µA) | 34.3 | 38.8 | 33.6 |
 | pump charge at 20, 40 and 70 ps, UP (fC) | 0.580, 1.340, 2.401 | 0.712, 1.548, 2.750 | 0.533, 1.296, 2.334 |
 | pump charge at 20, 40 and 70 ps, DN (fC) | 0.627, 1.363, 2.421 | 0.700, 1.518, 2.709 | 0.614, 1.343, 2.379 |
-| PFD reset, UP less DN skew (ps) | 39.8, -1.9 | 54.6, -3.2 | 29.6, -1.3 |
+| PFD reset, UP less DN skew (ps) | 39.8, -1.9 | 54.6, -3.1 | 29.6, -1.3 |
 | sampler offset (ps) | -0.002 | -0.003 | 0.000 |
-| divider delay (ps) | 17.1 | 23.0 | 13.0 |
+| divider delay (ps) | 17.0 | 23.0 | 13.0 |
 | net charge a cycle at fb 0 ps late, lock run and tables (fC) | -1.027, -0.089 | -0.798, -0.087 | -1.193, -0.100 |
 | overlap charge Q_ov (fC) | -0.940 | -0.716 | -1.093 |
-| sampler input jitter σ (ps) | 20.9 | 23.4 | 17.4 |
+| sampler input jitter σ (ps) | 4.79 | 4.77 | 4.50 |
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| g_min, g_max | | 0.1457, 0.1582 | 0.1503, 0.1690 | 0.1510, 0.1623 |
-| bandwidth_min_mhz | ≥ 3 | 6.31 | 6.58 | 6.55 |
-| bandwidth_max_mhz | ≤ 10 | 6.91 | 7.50 | 7.08 |
-| peaking_db | ≤ 2 | 0.025 | 0.023 | 0.030 |
-| relock_us | ≤ 2 | 0.308 | 0.216 | 0.400 |
-| cold_start_us | ≤ 10 | 3.41 | 3.80 | 3.15 |
-| jitter_ps | ≤ 5 | 20.9 | 23.4 | 17.4 |
-| bench wall time (min) | | 4.3 | 4.5 | 5.4 |
+| g_min, g_max | | 0.1388, 0.1511 | 0.1478, 0.1613 | 0.1452, 0.1597 |
+| bandwidth_min_mhz | ≥ 3 | 6.08 | 6.55 | 6.35 |
+| bandwidth_max_mhz | ≤ 10 | 6.65 | 7.20 | 7.03 |
+| peaking_db | ≤ 2 | 0.168 | 0.162 | 0.154 |
+| relock_us | ≤ 2 | 0.292 | 0.316 | 0.296 |
+| cold_start_us | ≤ 10 | 2.96 | 3.37 | 2.73 |
+| jitter_ps | ≤ 5 | 4.79 | 4.78 | 4.48 |
+| bench wall time (min) | | 10.4 | 10.6 | 10.2 |
 
 We note the following about these runs:
 
-- The ring's K_p/f times the absolute temperature is within 4 % over the corners. The pump's charge slope at the lock widths is within 5 % of I_CP at tt and ss, and 17 % above it at ff, where the PFD's reset of 30 ps puts it on the table's 20 to 30 ps segment. The rest of the spread is K_p/f falling with f (about 8 % from N = 8 to 16).
-- We set I_CP (R_b = 13.1 kΩ) for g near 0.15 at tt. The slowest corner keeps 6.3 MHz, which leaves room for the ring's K_p/f to move by 10 % either way within 5 to 10 MHz.
-- The PFD's reset at ff (29.6 ps) lies below the table's old first width of 30 ps, where the model's slope runs straight from zero. That cut g at ff to 0.132 to 0.142 in a run before the 20 ps width was added.
-- The lock run gives 0.7 to 1.1 fC a cycle more DN charge than the single-pulse tables, against 0.18 to 0.44 fC with the earlier pump. With K_p near 0.7 f it moves the predicted code by about 2 LSB at tt, and the loop bench's prediction includes it. The tables are driven by ideal complementary levels and the lock run by the PFD. The cause is not yet confirmed.
-- Relock at ss now settles in 0.22 µs (2.21 µs before), because the loop's bandwidth there rose from 3.3 to 6.6 MHz and σ fell from 32.6 to 23.4 ps.
-- The jitter is over its limit at every corner, mostly from the bias generator, the band bank and the ring's mirror chain. It moved from 22.3, 32.6 and 15.4 ps to 20.9, 23.4 and 17.4 ps, with the bandwidths above.
-- The bench took 4.3 to 5.4 minutes a corner in these runs, against 11 to 13 minutes in the earlier runs beside a loop run.
+- The ring's K_p/f times the absolute temperature is within 5 % over the corners. The rest of g's spread is K_p/f falling with f (about 8 % from N = 8 to 16) and the pump's charge slope at ff, where the PFD's reset of 30 ps puts it on the table's 20 to 30 ps segment.
+- We set I_CP (R_b = 13.1 kΩ) for g near 0.15 at tt. The slowest corner keeps 6.1 MHz.
+- The lock run gives 0.7 to 1.1 fC a cycle more DN charge than the single-pulse tables. With K_p near 0.7 f it moves the predicted code by about 1.4 LSB at tt, and the loop bench's prediction includes it. In the loop at tt the RC node's mean stood 1.43 mV below its rest against 1.38 mV from this charge (a loop run at tt with the second filtered ring and the binary DAC). The tables are driven by ideal complementary levels and the lock run by the PFD; the cause of the extra charge is not yet confirmed.
+- The jitter is met at every corner. The sampler's input jitter σ fell from 17 to 23 ps to under 5 ps, so the bang-bang gain is several times higher than with the first-cut ring, and the peaking rose from 0.03 dB to 0.17 dB.
+- The bench took about 10.5 minutes a corner beside other runs, against the 5 aimed at (model-bench-time in signoff/pending). The jitter estimate is most of it.
