@@ -316,15 +316,26 @@ def measure(corner, points, name, seed, prefix, **run):
     return [frequency_and_power(corner.folder / f"{name}_point{index}.txt", corner) for index in range(len(points))]
 
 
-def precharge(corner):
-    """Time from bias_en at which each filtered line comes within 1 % of its final value, in seconds."""
-    folder = corner.folder / "precharge"
+def case_folder(corner, name):
+    """A run folder of its own under the corner's, with the corner's .spiceinit where there is one."""
+    folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     init = Path(corner.folder) / ".spiceinit"
     if init.exists():
         (folder / ".spiceinit").write_text(init.read_text())
-    control = [f"alter vb{bit} dc = {level}" for bit, level in enumerate(bit_levels(PRECHARGE_BAND, 4, corner))]
-    control += [f"alter v{pin} dc = {level * corner.vdd}" for pin, level in dac.levels(PRECHARGE_CODE).items()]
+    return folder
+
+
+def static_controls(corner, band, code):
+    """alter lines that set the band and DAC pins of a static-code deck."""
+    control = [f"alter vb{bit} dc = {level}" for bit, level in enumerate(bit_levels(band, 4, corner))]
+    return control + [f"alter v{pin} dc = {level * corner.vdd}" for pin, level in dac.levels(code).items()]
+
+
+def precharge(corner):
+    """Time from bias_en at which each filtered line comes within 1 % of its final value, in seconds."""
+    folder = case_folder(corner, "precharge")
+    control = static_controls(corner, PRECHARGE_BAND, PRECHARGE_CODE)
     text = fill(TEMPLATE.parent / "ring_precharge.sp", corner,
                 {"rest": rest_volts(corner), "bias_start": BIAS_START_NS * 1e-9}, control=control)
     spice.run(text, folder, "precharge")
@@ -341,13 +352,8 @@ def precharge_times(path):
 
 def drift(corner, band, code, pulse, lsb_hz):
     """Drift of the ring in LSB a microsecond over the span after the bypass opens."""
-    folder = corner.folder / f"drift_{band}_{code}_{'pulsed' if pulse else 'rest'}"
-    folder.mkdir(parents=True, exist_ok=True)
-    init = Path(corner.folder) / ".spiceinit"
-    if init.exists():
-        (folder / ".spiceinit").write_text(init.read_text())
-    control = [f"alter vb{bit} dc = {level}" for bit, level in enumerate(bit_levels(band, 4, corner))]
-    control += [f"alter v{pin} dc = {level * corner.vdd}" for pin, level in dac.levels(code).items()]
+    folder = case_folder(corner, f"drift_{band}_{code}_{'pulsed' if pulse else 'rest'}")
+    control = static_controls(corner, band, code)
     text = fill(TEMPLATE.parent / "ring_drift.sp", corner,
                 {"rest": rest_volts(corner), "pulse": pulse, "open": DRIFT_OPEN_NS * 1e-9}, control=control)
     run_operating_points(text, folder, "drift")
