@@ -37,9 +37,9 @@ first-cut ring and the binary DAC. The table of record is `signoff run`'s own re
 
 | figure | limit | value | run |
 |---|---|---|---|
-| lowest band, code 0 | ≤ 2.0 GHz | 1.54 GHz at tt, 1.68 GHz worst (ff, -40 °C) | ring bench, schematic, all corners and both temperature ends |
-| highest band, code 511 | ≥ 4.0 GHz | 7.11 GHz at tt, 6.40 GHz worst (ss, 125 °C) | ring bench, schematic |
-| band overlap | ≥ 10 % | 56.4 % at tt, 55.3 % worst (ff, -40 °C) | ring bench, schematic |
+| lowest band, code 0 | ≤ 2.0 GHz | 1.49 GHz at tt, 1.68 GHz worst (ff, -40 °C) | ring bench, schematic, tt at 25 °C, every corner at both temperature ends |
+| highest band, code 511 | ≥ 4.0 GHz | 7.32 GHz at tt, 6.40 GHz worst (ss, 125 °C) | ring bench, schematic |
+| band overlap | ≥ 10 % | 59.2 % at tt, 55.3 % worst (ff, -40 °C) | ring bench, schematic |
 | DAC, negative steps over the fine bank, 20 samples | 0 | 0 at tt, ss and ff, both temperature ends; smallest step 0.54 LSB | DAC bench, schematic |
 | pump current error, 0.17 to 0.50 V | ≤ 10 % | 1.66 % at tt, 1.71 % worst (ss) | pump bench, schematic, nominal and 20 seeds, both temperature ends |
 | pump UP/DN mismatch, untrimmed | ≤ 5 % | 3.31 % at tt, 3.42 % worst (ss) | pump bench, schematic, 20 seeds, both temperature ends |

@@ -123,10 +123,12 @@ any deck that runs the filtered ring with the bypass open over microseconds need
 ### Ring rows
 
 Ring bench runs (`signoff sim signoff/phorvel.toml ring --corner ...`), schematic, nominal devices, with the
-unary DAC, at both temperature ends. K_p/f and the power are at the bench's gain point near 4 GHz.
+unary DAC, at both temperature ends, and at tt also at 25 °C (`--at temp=25`). K_p/f and the power are at
+the bench's gain point near 4 GHz.
 
 | corner, temperature | low_ghz (≤ 2.0) | high_ghz (≥ 4.0) | overlap_pct (≥ 10) | K_p/f | LSB, % of f | ring power |
 |---|---|---|---|---|---|---|
+| tt, 25 °C | 1.491 | 7.318 | 59.20 | 0.678 /V | 0.0675 | 0.885 mW |
 | tt, -40 °C | 1.536 | 7.422 | 56.35 | 0.784 /V | 0.0629 | 0.833 mW |
 | tt, 125 °C | 1.483 | 7.109 | 64.04 | 0.573 /V | 0.0747 | 0.997 mW |
 | ss, -40 °C | 1.437 | 6.610 | 57.35 | 0.729 /V | 0.0620 | 0.632 mW |
@@ -135,8 +137,8 @@ unary DAC, at both temperature ends. K_p/f and the power are at the bench's gain
 | ff, 125 °C | 1.655 | 7.935 | 63.19 | 0.595 /V | 0.0722 | 1.331 mW |
 
 Every ring row is met at every corner and temperature end. With the unary DAC the LSB is about 0.07 % of f, against 0.045 % with the binary DAC, so
-the code spans more of a band and the bands overlap by more than half. At tt and 25 °C the jitter estimate's tuning run put the ring at 0.864 mW at 4.0 GHz, under
-the plan's 1.0 mW. At ff the ring draws 1.12 to 1.33 mW, over the plan's 1.0 mW, which only tt is held to.
+the code spans more of a band and the bands overlap by more than half. At tt and 25 °C the ring draws 0.885 mW at the gain point and 0.864 mW at 4.0 GHz in the
+jitter estimate's tuning run, under the plan's 1.0 mW. At ff the ring draws 1.12 to 1.33 mW, over the plan's 1.0 mW, which only tt is held to.
 The precharge case at ss and 125 °C gave gn within 1 % at 201.6 ns and gp at 223.6 ns.
 
 ## DAC
@@ -274,8 +276,7 @@ from simulated sensitivities and device noise.
 At tt the tuning run chose band 7 and code 197 (4.003 GHz). The ring drew 0.864 mW, df/dI at the fine
 diode was 33.3 MHz/uA, the ISF rms at the three nodes 3.02 to 3.13e13 rad/C, L(1 MHz) of the free-running
 ring's own devices -78.5 dBc/Hz and the FOM -151.2 dBc/Hz (from `python3 -m phorvel.jitter` on the same
-corner's blocks, with the lines' operating point taken before the noise decks' shunts were added; its total
-was 4.78 ps).
+corner's blocks, which gave the same 4.79 ps total).
 
 Jitter by source, ps rms from 100 kHz to 125 MHz:
 
