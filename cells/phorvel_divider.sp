@@ -175,4 +175,30 @@ Cw_v_x v_x vss {0.15f*wire_scale}
 Cw_v_z v_z vss {0.15f*wire_scale}
 Cw_v_s v_s vss {0.15f*wire_scale}
 Cw_f2 f2 vss {0.15f*wire_scale}
+
+* STORAGE ON CELL 0
+* Cell 0 switches at the full input rate. With the wire load alone, clock and gate overlap kicked its floating
+* nodes up to 0.33 V beyond the rails at ff and -40 C, and ngspice's Newton iteration failed at a falling input edge at
+* every step size. 0.25 fF on each node keeps them within 0.2 V of the rails.
+Cs_q0 q0 vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_q0_a q0_a vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_q0_b q0_b vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_q0_w q0_w vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_q0_x q0_x vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_q0_y q0_y vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_q0_z q0_z vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_q0_s q0_s vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_q0_f q0_f vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_m0 m0 vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_m0b m0b vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_m0_a m0_a vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_m0_b m0_b vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_m0_w m0_w vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_m0_x m0_x vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_m0_y m0_y vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_m0_s m0_s vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_m0_f m0_f vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_gb gb vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_fb_x fb_x vss {0.25f*cap_scale} $ storage against clock feedthrough
+Cs_enb enb vss {0.25f*cap_scale} $ storage against clock feedthrough
 .ends phorvel_divider
