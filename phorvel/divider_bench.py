@@ -1,24 +1,22 @@
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from phorvel import measure, rawfile, spice
 
+TEMPLATE = Path(__file__).resolve().parent.parent / "benches" / "divider.sp"
 FREQUENCIES_GHZ = (0.9, 2.0, 4.0, 5.0, 6.5)
 MODULI = (8, 9, 15, 16)
 PERIODS = 3  # fb periods a point, the restart's first included
 HOLD_CYCLES = 3  # input cycles with en low before each restart
 RUN_EXTRA = 0.25  # each run goes on for this share of N past the last expected fb edge
 EN_PHASE = 0.25  # en rises and falls this share of an input period after an input rising edge
-STEPS = 50  # time steps an input cycle, at most the first of MAX_STEPS_PS
-# At -40 C ngspice can stop with 'timestep too small' as cell 0's end-of-cycle flop switches, at steps that
-# run clean at 125 C. Such a transient is rerun at the next finer step, and only a clean run is measured.
-MAX_STEPS_PS = (5.0, 3.0, 1.5)
-CLOCK_EDGE_PS = 15.0
+STEPS = 50  # time steps an input cycle
+MAX_STEP_PS = 5.0
 PIN_EDGE_PS = 20.0
-RAMP_PS = 100.0
-SOURCE_OHMS = 1e3
-FB_FARADS = 3e-15
+RAMP_PS = 100.0  # the template's supply ramp
 KEY_POINT = (4.0, 16)  # restart, delay and power
 
 
@@ -69,62 +67,47 @@ def pin_levels(changes, high, edge):
     return points
 
 
-def deck(corner, ghz, stem, max_step_ps=MAX_STEPS_PS[0]):
+def _replace_section(lines, title, body):
+    """LINES with the block under the comment TITLE, up to the next blank line, replaced by BODY."""
+    if lines.count(title) != 1:
+        raise ValueError(f"no single '{title}' section in the template")
+    start = lines.index(title) + 1
+    stop = start
+    while stop < len(lines) and lines[stop].strip():
+        stop += 1
+    return lines[:start] + body + lines[stop:]
+
+
+def fill(template, corner, ghz, stem):
+    """The template with the corner's header and cells, the input period and first edge, the en and n
+    schedule of all moduli and a run that writes STEM.raw."""
     points, words, first, stop = schedule(ghz)
     period = 1e-9 / ghz
+    step = min(period / STEPS, MAX_STEP_PS * 1e-12)
+    text = Path(template).read_text()
+    for name, path in (("header.spice", corner.header), ("cells.spice", corner.netlist)):
+        text, count = re.subn(rf"^\.include {re.escape(name)}$", f".include {path}", text, flags=re.M)
+        if count != 1:
+            raise ValueError(f"{template}: '.include {name}' found {count} times")
+    for name, value in (("period", period), ("first", first)):
+        text, count = re.subn(rf"^(\.param\b.*?\b{name}=)\S+", lambda match: match.group(1) + f"{value:.6e}", text,
+                              flags=re.M)
+        if count != 1:
+            raise ValueError(f"{template}: .param {name} found {count} times")
+
     vdd = f"{corner.vdd:g}"
     edge = PIN_EDGE_PS * 1e-12
-    step = min(period / STEPS, max_step_ps * 1e-12)
     en_changes = [(0.0, 0)] + sorted([(point.start, 1) for point in points] + [(point.stop, 0) for point in points])
-    lines = [
-        f"* divider bench {corner.name} {ghz:g} GHz",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        spice.SWITCHING_OPTIONS,
-        "",
-        "* SUPPLIES",
-        f"Vdiv vdd_div 0 PWL(0 0 {RAMP_PS:g}p {vdd})",
-        f"Vdrv vdd_drv 0 PWL(0 0 {RAMP_PS:g}p {vdd})",
-        "",
-        "* INPUT, AS THE RING'S LEVEL-RESTORE STAGE",
-        # The source falls at each scheduled edge, so the divider's input rises there plus the stage delay.
-        f"Vclk clk_src 0 PULSE({vdd} 0 {first:.6e} {CLOCK_EDGE_PS:g}p {CLOCK_EDGE_PS:g}p "
-        f"{period / 2 - CLOCK_EDGE_PS * 1e-12:.6e} {period:.6e})",
-        f"Rclk clk_src clk_gate {SOURCE_OHMS:g}",
-        "Cw_clk_gate clk_gate 0 {0.5f*wire_scale}",
-        "Ndrv_p in clk_gate vdd_drv vdd_drv pmos_lvt l=20n nfin=8",
-        "Ndrv_n in clk_gate 0 0 nmos_lvt l=20n nfin=4",
-        "Cw_in in 0 {1f*wire_scale}",
-        "* output buffer's input gate",
-        "Nbuf_p buf_x in vdd_drv vdd_drv pmos_rvt l=20n nfin=2",
-        "Nbuf_n buf_x in 0 0 nmos_rvt l=20n nfin=3",
-        "Cbuf_x buf_x 0 {0.15f*wire_scale}",
-        "",
-        "* LOGIC PINS THROUGH 1 KOHM",
-        f"Ven en_src 0 PWL({_pwl(pin_levels(en_changes, vdd, edge))})",
-        f"Ren en_src en {SOURCE_OHMS:g}",
-        "Cw_en en 0 {0.5f*wire_scale}",
-    ]
+    pins = [f"Ven en_src 0 PWL({_pwl(pin_levels(en_changes, vdd, edge))})", "Ren en_src en 1k",
+            "Cw_en en 0 {0.5f*wire_scale}"]
     for bit in range(5):
         changes = [(time, (word >> bit) & 1) for time, word in words]
-        lines += [f"Vn{bit} n{bit}_src 0 PWL({_pwl(pin_levels(changes, vdd, edge))})",
-                  f"Rn{bit} n{bit}_src n{bit} {SOURCE_OHMS:g}",
-                  f"Cw_n{bit} n{bit} 0 {{0.5f*wire_scale}}"]
-    lines += [
-        "",
-        "* DIVIDER AND LOAD",
-        "Xdiv in n0 n1 n2 n3 n4 en fb vdd_div 0 phorvel_divider",
-        f"Cfb fb 0 {FB_FARADS:g}",
-        "",
-        ".control",
-        "set filetype=binary",
-        f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-        f"write {stem}.raw v(in) v(fb) v(en) i(vdiv)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines), points, first
+        pins += [f"Vn{bit} n{bit}_src 0 PWL({_pwl(pin_levels(changes, vdd, edge))})", f"Rn{bit} n{bit}_src n{bit} 1k",
+                 f"Cw_n{bit} n{bit} 0 {{0.5f*wire_scale}}"]
+    lines = _replace_section(text.splitlines(), "* LOGIC PINS THROUGH 1 KOHM", pins)
+    lines = _replace_section(lines, "* RUN", [f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+                                              f"write {stem}.raw v(in) v(fb) v(en) i(vdiv)"])
+    return "\n".join(lines) + "\n", points, first
 
 
 # MEASUREMENT
@@ -220,20 +203,12 @@ def analyse(wave, vdd, moduli, first, period):
 
 def run_frequency(corner, ghz):
     stem = f"divider_{ghz:g}ghz".replace(".", "p")
-    for attempt, max_step_ps in enumerate(MAX_STEPS_PS):
-        text, points, first = deck(corner, ghz, stem, max_step_ps)
-        try:
-            spice.run(text, corner.folder, stem)
-            break
-        except spice.SimulationError as error:
-            log = (corner.folder / f"{stem}.log").read_text(errors="replace")
-            if attempt == len(MAX_STEPS_PS) - 1 or "timestep too small" not in log.lower():
-                raise SystemExit(f"{stem}: {error}")
-            print(f"{stem}: time step too small at {max_step_ps:g} ps, rerun at {MAX_STEPS_PS[attempt + 1]:g} ps")
     try:
+        text, points, first = fill(TEMPLATE, corner, ghz, stem)
+        spice.run(text, corner.folder, stem)
         wave = rawfile.read(corner.folder / f"{stem}.raw")
         run = analyse(wave, corner.vdd, [point.modulus for point in points], first, 1e-9 / ghz)
-    except (ValueError, OSError) as error:
+    except (spice.SimulationError, ValueError, OSError) as error:
         raise SystemExit(f"{stem}: {error}")
     return dict(run, time=wave["time"], current=wave["i(vdiv)"])
 

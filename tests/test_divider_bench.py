@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from phorvel import divider_bench as bench
+from phorvel import spice
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.7
@@ -160,3 +161,71 @@ def test_schedule_runs_each_modulus_for_its_periods():
         assert before.stop < time < point.start
         assert word == point.modulus
     assert stop > points[-1].stop + bench.HOLD_CYCLES * period / 2
+
+
+# DECK
+
+def corner(tmp_path):
+    return spice.Corner("ff", 0.735, -40.0, 0.8, 0.8, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice",
+                        tmp_path)
+
+
+def pwl(text, source):
+    """(time, level) pairs of the PWL source SOURCE in a filled deck."""
+    line = next(line for line in text.splitlines() if line.split()[:1] == [source])
+    values = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    return [(float(time.rstrip("p")) * 1e-12, float(level)) for time, level in zip(values[::2], values[1::2])]
+
+
+def test_fill_sets_the_input_period_and_first_edge(tmp_path):
+    text, points, first = bench.fill(bench.TEMPLATE, corner(tmp_path), 4.0, "divider_4ghz")
+    assert f".include {tmp_path / 'header.spice'}" in text and f".include {tmp_path / 'cells.spice'}" in text
+    assert ".param period=2.500000e-10 first=3.500000e-10" in text
+    assert first == pytest.approx(0.35e-9, abs=1e-15)
+    assert "tran 5.0000e-12 4.335000e-08 0 5.0000e-12" in text
+    assert "write divider_4ghz.raw v(in) v(fb) v(en) i(vdiv)" in text
+    assert text.rstrip().endswith(".endc\n.end")
+
+
+def test_fill_keeps_fifty_steps_a_cycle_above_4_ghz(tmp_path):
+    text, _, _ = bench.fill(bench.TEMPLATE, corner(tmp_path), 6.5, "divider_6p5ghz")
+    assert "tran 3.0769e-12 " in text
+
+
+def test_fill_pulses_en_once_a_modulus(tmp_path):
+    text, points, first = bench.fill(bench.TEMPLATE, corner(tmp_path), 4.0, "divider_4ghz")
+    levels = pwl(text, "Ven")
+    rises = [time for (time, level), (_, before) in zip(levels[1:], levels) if level > before]
+    falls = [time for (time, level), (_, before) in zip(levels[1:], levels) if level < before]
+    assert levels[1] == (pytest.approx(0.1e-9, abs=1e-15), 0.0)  # en stays low through the supply ramp
+    centres = [time - bench.PIN_EDGE_PS * 0.5e-12 for time in rises]
+    assert centres == pytest.approx([point.start for point in points], abs=1e-15)
+    assert [time - bench.PIN_EDGE_PS * 0.5e-12 for time in falls] == pytest.approx([point.stop for point in points],
+                                                                                  abs=1e-15)
+    assert points[0].start == pytest.approx(first + 3.25 * 0.25e-9, abs=1e-15)
+
+
+def test_fill_writes_the_modulus_on_the_n_pins(tmp_path):
+    text, points, _ = bench.fill(bench.TEMPLATE, corner(tmp_path), 4.0, "divider_4ghz")
+    for point in points:
+        moment = point.start
+        word = 0
+        for bit in range(5):
+            level = [level for time, level in pwl(text, f"Vn{bit}") if time <= moment][-1]
+            word |= (level > 0.3) << bit
+        assert word == point.modulus
+
+
+@pytest.mark.parametrize("old, new", [
+    ("* RUN\n", "* SIMULATION\n"),
+    ("* LOGIC PINS THROUGH 1 KOHM\n", "* LOGIC PINS\n"),
+    (".include header.spice\n", ""),
+    (".param period=250p first=350p\n", ".param first=350p\n"),
+])
+def test_fill_rejects_a_broken_template(tmp_path, old, new):
+    template = tmp_path / "divider.sp"
+    text = bench.TEMPLATE.read_text()
+    assert old in text
+    template.write_text(text.replace(old, new))
+    with pytest.raises(ValueError):
+        bench.fill(template, corner(tmp_path), 4.0, "divider_4ghz")
