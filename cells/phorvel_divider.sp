@@ -176,29 +176,61 @@ Cw_v_z v_z vss {0.15f*wire_scale}
 Cw_v_s v_s vss {0.15f*wire_scale}
 Cw_f2 f2 vss {0.15f*wire_scale}
 
-* STORAGE ON CELL 0
-* Cell 0 switches at the full input rate. With the wire load alone, clock and gate overlap kicked its floating
-* nodes up to 0.33 V beyond the rails at ff and -40 C, and ngspice's Newton iteration failed at a falling input edge at
-* every step size. 0.25 fF on each node keeps them within 0.2 V of the rails.
-Cs_q0 q0 vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_q0_a q0_a vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_q0_b q0_b vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_q0_w q0_w vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_q0_x q0_x vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_q0_y q0_y vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_q0_z q0_z vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_q0_s q0_s vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_q0_f q0_f vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_m0 m0 vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_m0b m0b vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_m0_a m0_a vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_m0_b m0_b vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_m0_w m0_w vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_m0_x m0_x vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_m0_y m0_y vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_m0_s m0_s vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_m0_f m0_f vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_gb gb vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_fb_x fb_x vss {0.25f*cap_scale} $ storage against clock feedthrough
-Cs_enb enb vss {0.25f*cap_scale} $ storage against clock feedthrough
+* STORAGE
+* With the wire load alone, clock and gate overlap kicked the floating nodes up to 0.33 V beyond the rails at ff
+* and -40 C, and ngspice's Newton iteration failed at every step size on the clock edge that followed, in cell 0
+* and, once cell 0 had storage, in cell 2. 0.3 fF on every node keeps them within 0.19 V of the rails.
+Cs_q0 q0 vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_q0_a q0_a vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_q0_b q0_b vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_q0_w q0_w vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_q0_x q0_x vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_q0_y q0_y vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_q0_z q0_z vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_q0_s q0_s vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_q0_f q0_f vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_m0_f m0_f vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_m0 m0 vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_m0b m0b vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_m0_a m0_a vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_m0_b m0_b vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_m0_w m0_w vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_m0_x m0_x vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_m0_y m0_y vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_m0_s m0_s vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_gb gb vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_fb_x fb_x vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_enb enb vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_q1 q1 vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_q1_a q1_a vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_q1_b q1_b vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_q1_w q1_w vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_q1_x q1_x vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_q1_y q1_y vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_q1_s q1_s vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_f1 f1 vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_m1 m1 vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_m1b m1b vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_m1_a m1_a vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_m1_b m1_b vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_m1_w m1_w vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_m1_x m1_x vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_m1_s m1_s vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_m1_t m1_t vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_u u vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_ub ub vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_u_a u_a vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_u_b u_b vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_u_w u_w vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_u_x u_x vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_u_z u_z vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_u_s u_s vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_v v vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_v_a v_a vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_v_b v_b vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_v_w v_w vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_v_x v_x vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_v_z v_z vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_v_s v_s vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
+Cs_f2 f2 vss {0.3f*cap_scale} $ storage against clock and gate feedthrough
 .ends phorvel_divider
