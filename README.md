@@ -95,6 +95,9 @@ model bench run at tt above, and `doc/lock_transient.png` from the loop bench ru
   take the specification's two-run form, which is not built.
 - A behavioural loop (`make loop-behavioural`, behavioural blocks with the real logic co-simulated) locks at
   N = 16 from a preset 2 LSB off. It is no sign-off bench.
+- Faults: `signoff run` applies each planted bug in `tests/faults/` to a copy of the project and expects a row
+  to fail: psign captured with its sense inverted (logic bench), the RC node's two resistors a decade low (the
+  model bench's bandwidth) and the divider's swallow control taken from n1 instead of n0 (divider bench).
 - Everything not met or not built is listed in `signoff/pending`.
 
 ## Getting started

@@ -173,3 +173,8 @@ Built and run off the tree (the divider in `cells/` is unchanged):
 
 - **Newton failure on a clock edge at ff.** The divider bench stopped with 'timestep too small' at a 5 ps step at ff, and the loop bench's core sweep at ff stopped in band 7 naming xbias.enb. The named node was only the first free node in ngspice's list. With the 0.15 fF wire load alone, floating nodes were kicked up to 0.33 V above vdd and 0.1 V below vss, and rshunt, itl4, trtol, lvltim, gear and Sparse all stopped at the same point, while a 4 ps step ran. Removing one of cell 0's end-of-cycle flop devices let it through. Fix tried: 0.3 fF storage on each of the divider's 53 internal nodes (overshoot then at most 0.19 V), with which the divider bench ran at 5 ps with no rerun at every corner and the core sweep at ff ran through. Storage on cell 0 alone moved the stop to cell 2. The divider's power at ff rose from 9.6 to 15.1 µW.
 - **Loop run at ff stops at the first fb edge after the release.** With that divider, the loop run at ff stopped at 53.954 ns with 'timestep too small, cause unrecorded', 4 ns after pfd_en rose. A gear method or a 4 ps step run past it, and a larger cshunt does not. Not found; the divider stays as it was until the loop runs at ff.
+
+## Planted faults
+
+- **Pump faults stopped the pump bench.** With the drive of S2's NMOS half swapped to upb, or M4p at half its fingers, the pump's current error read 100 % and 16 %, but the bench's charge table then stopped (an output that had not settled, a charge of the wrong sign), so its rows read as not measured, which is no catch. The block fault is the divider's swallow control on the wrong bit instead, which the divider bench counts cleanly (15 wrong periods at tt).
+- **An RC node capacitor a decade off moved no row.** In the model at tt, C_p ten times larger gave 7.8 to 8.6 MHz and 0.18 dB, inside every limit. The model fault is the node's two resistors a decade low, which gave 1.4 MHz and 5.3 to 5.8 dB in the model at every corner.

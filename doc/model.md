@@ -59,7 +59,7 @@ The net charge is that of the single-pulse tables, Q_up(w_up) - Q_dn(w_dn), plus
 
     Q_net(e) = Q_up(w_up(e)) - Q_dn(w_dn(e)) + Q_ov
 
-With the PFD driving the pump, both pulses come every cycle and overlap, and the pump then gives a net charge that the tables of UP alone and DN alone do not hold. At tt with the loop's mismatch sample the loop bench's blocks gave -0.43 fC a cycle at the sampler's offset, against -0.14 fC from the tables. Q_ov is the mean, over the lock-charge run's offsets, of its measured net charge less the tables' own at the same offset, and the model's every cycle carries it.
+With the PFD driving the pump, both pulses come every cycle and overlap, and the pump then gives a net charge that the tables of UP alone and DN alone do not hold. At tt with the loop's mismatch sample the loop bench's blocks gave -0.43 fC a cycle at the sampler's offset, against -0.14 fC from the tables. Q_ov is the mean, over the lock-charge run's offsets, of its measured net charge less the tables' own at the same offset. The predicted code includes it, but `Loop` injects only the tables' charges each cycle, so the model settles about 1.3 LSB from its own prediction at tt and N = 16 (244.05 against 242.72 in a logic-bench run of the model). The logic bench's gear_handover case therefore takes the model's settled code. Its effect on the loop bench's model comparison was not measured.
 
 The loop bench reads the predicted code off its own single-code sweep instead of through ΔF_LSB: it is the code at which the swept frequency rises through n f_ref - ΔF. With the loop's mismatch sample the DAC's step beside the lock code can be a fifth of an LSB or five LSB (see dac-dnl-mismatch in signoff/pending), and a mean LSB would then put the prediction a whole code off.
 
