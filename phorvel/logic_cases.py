@@ -935,6 +935,9 @@ async def gear_handover(dut):
     table = []
     for n in HANDOVER_N:
         records = await handover_records(dut, blocks, n)
+        tail = records[-2 * SETTLED_CYCLES:]
+        check(len(tail) == 2 * SETTLED_CYCLES and all(record.get("phase") == TRACK for record in tail),
+              f"N = {n}: the integral path is not tracking over the last {2 * SETTLED_CYCLES} cycles")
         settled, drift = harness.settled_code(records, SETTLED_CYCLES)
         starts = harness.gear_starts(records)
         check(starts and starts[-1][1] == model.TRACK_SHIFT, f"N = {n}: no hand-over to tracking")
