@@ -178,3 +178,4 @@ Built and run off the tree (the divider in `cells/` is unchanged):
 
 - **Pump faults stopped the pump bench.** With the drive of S2's NMOS half swapped to upb, or M4p at half its fingers, the pump's current error read 100 % and 16 %, but the bench's charge table then stopped (an output that had not settled, a charge of the wrong sign), so its rows read as not measured, which is no catch. The block fault is the divider's swallow control on the wrong bit instead, which the divider bench counts cleanly (15 wrong periods at tt).
 - **An RC node capacitor a decade off moved no row.** In the model at tt, C_p ten times larger gave 7.8 to 8.6 MHz and 0.18 dB, inside every limit. The model fault is the node's two resistors a decade low, which gave 1.4 MHz and 5.3 to 5.8 dB in the model at every corner.
+- **The psign fault stopped catching.** In the first clean-clone sign-off run with the gear hand-over case, the psign fault made that case stop with an error (the integral path never reached tracking, so the settled code could not be read), and the logic bench then gave no value, which is no catch. Fix: the case first checks that the loop is tracking over its last cycles and fails with that message; with the fault, 23 of 24 cases then failed.
