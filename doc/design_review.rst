@@ -270,8 +270,8 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - serious
      - The loop bench's time budget had no margin: 13 ms a point at 350 transistors gives about 30 minutes.
      - Under 350 transistors (divider ≤ 100, sampler ≤ 40, PFD ≤ 30); the cost a point is measured on a locked
-       slice at ss first; the bench allows 60 minutes against a 30-minute target; a corner projected past
-       50 minutes takes the specification's two-run form while tt keeps the full run.
+       slice at ss first; the bench allows 60 minutes against a 30-minute target; every corner runs the full
+       run (the two-run form is not used, and no run is stopped by its wall time).
      - Loop bench cost slice at ss and ff, and its wall time and accepted points at every corner.
      - yes (the cost a point was measured on slices at tt and ss before the run was settled; the bench
        projects each corner's run 30 cycles after the release)

@@ -40,7 +40,6 @@ MODEL_SETTLE_CYCLES = 400  # model run from its preset to the step
 MEASURE_JOBS = 2  # block measurements for the model run beside the bias start and the core sweep
 
 # COST
-BUDGET_MINUTES = 50.0  # a corner projected past this takes the two-run form
 PROJECT_CYCLES = 30  # cycles after the release on which the projection is made
 
 # PRESET SWEEP
@@ -448,11 +447,10 @@ def run_cost(log, wall):
 
 class Projection:
     """Projects the wall time of the whole run from the logic trace, once the loop has run PROJECT_CYCLES
-    past the release, and stops a run projected past the budget."""
+    past the release. It only prints: a run is never stopped by its wall time."""
 
-    def __init__(self, trace, budget_minutes):
+    def __init__(self, trace):
         self.trace = Path(trace)
-        self.budget = budget_minutes
         self.started = clock.monotonic()
         self.released = None
         self.minutes = None
@@ -473,15 +471,12 @@ class Projection:
         rate = (edges - first) / (now - moment)
         self.minutes = (now - self.started + (RELEASE_EDGE + RUN_CYCLES + 1 - edges) / rate) / 60
         print(f"projected run: {self.minutes:.1f} min, from {edges - first} cycles after the release", flush=True)
-        if self.budget is not None and self.minutes > self.budget:
-            return (f"the full run is projected at {self.minutes:.0f} min, past {self.budget:.0f}: this corner "
-                    "takes the two-run form, which is not built yet")
         return None
 
 
-def run_loop(corner, folder, cells, top, start, stop, name, budget_minutes=None):
+def run_loop(corner, folder, cells, top, start, stop, name):
     started = clock.monotonic()
-    projection = Projection(folder / "logic_trace.txt", budget_minutes)
+    projection = Projection(folder / "logic_trace.txt")
     log = spice.run(loop_deck(corner, cells, top, start, stop, name), folder, name, watch=projection)
     cost = run_cost(log, clock.monotonic() - started)
     print(f"{name}: {cost['wall_s'] / 60:.1f} min wall, {cost['accepted']} accepted points of {cost['points']}, "
@@ -678,9 +673,7 @@ def main(argv=None):
     cells, top = cells_with_mismatch(corner, folder, PLL_TOP.read_text(), "phorvel_pll", "cells_pll.sp")
     full_stop = (RELEASE_EDGE + RUN_CYCLES + 1) * T_REF
 
-    # The full run stays at tt; another corner projected past the budget takes the two-run form.
-    budget = None if corner.name == "tt" else BUDGET_MINUTES
-    cost = run_loop(corner, folder, cells, top, start, full_stop, "loop", budget)
+    cost = run_loop(corner, folder, cells, top, start, full_stop, "loop")
     data = rawfile.read(folder / "loop.raw")
     trace = read_trace(folder / "logic_trace.txt")
     fins, capacitance, resistance = passives(corner)

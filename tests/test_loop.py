@@ -98,12 +98,12 @@ class FakeClock:
         return self.now
 
 
-@pytest.mark.parametrize("seconds_a_cycle, stops", [(1.0, False), (60.0, True)])
-def test_projection_stops_past_budget(tmp_path, monkeypatch, seconds_a_cycle, stops):
+@pytest.mark.parametrize("seconds_a_cycle", [1.0, 60.0])
+def test_projection_prints_and_never_stops(tmp_path, monkeypatch, seconds_a_cycle):
     fake = FakeClock()
     monkeypatch.setattr(loop, "clock", fake)
     trace = tmp_path / "trace.txt"
-    projection = loop.Projection(trace, budget_minutes=50)
+    projection = loop.Projection(trace)
     assert projection() is None
 
     fake.now = 100.0
@@ -113,23 +113,9 @@ def test_projection_stops_past_budget(tmp_path, monkeypatch, seconds_a_cycle, st
     cycles = loop.PROJECT_CYCLES
     fake.now = 100.0 + cycles * seconds_a_cycle
     write_trace(trace, [(edge, 1, 2, 230) for edge in range(loop.RELEASE_EDGE + 1 + cycles)])
-    reason = projection()
+    assert projection() is None
     left = loop.RUN_CYCLES - cycles
     assert projection.minutes == pytest.approx((fake.now + left * seconds_a_cycle) / 60)
-    assert (reason is not None) == stops
-
-
-def test_projection_without_budget_never_stops(tmp_path, monkeypatch):
-    fake = FakeClock()
-    monkeypatch.setattr(loop, "clock", fake)
-    trace = tmp_path / "trace.txt"
-    projection = loop.Projection(trace, budget_minutes=None)
-    write_trace(trace, [(edge, 1, 2, 230) for edge in range(loop.RELEASE_EDGE + 1)])
-    projection()
-    fake.now = 1e6
-    write_trace(trace, [(edge, 1, 2, 230) for edge in range(loop.RELEASE_EDGE + 1 + loop.PROJECT_CYCLES)])
-    assert projection() is None
-    assert projection.minutes > 50
 
 
 def test_predicted_code_reads_the_sweep_at_the_shifted_target():

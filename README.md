@@ -91,8 +91,8 @@ model bench run at tt above, and `doc/lock_transient.png` from the loop bench ru
   12 in gear 2^-4, steps every reference edge 60 ps late 100 cycles later, and ends 165 cycles after the release.
   The bench prints the gear at the step, the 40-cycle step table beside the model's, the figures over the last
   50 cycles with the accumulator's drift over them, the transistor count and its wall time. Its decks keep
-  ngspice's default abstol and vntol, with a 0.01 fF shunt on every node in the loop run. At ss and ff a run projected past 50 minutes stops, because those corners then
-  take the specification's two-run form, which is not built.
+  ngspice's default abstol and vntol, with a 0.01 fF shunt on every node in the loop run. Every corner runs the full
+  run; the bench prints a projection of its wall time 30 cycles after the release and is never stopped by it.
 - A behavioural loop (`make loop-behavioural`, behavioural blocks with the real logic co-simulated) locks at
   N = 16 from a preset 2 LSB off. It is no sign-off bench.
 - Faults: `signoff run` applies each planted bug in `tests/faults/` to a copy of the project and expects a row
