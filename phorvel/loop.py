@@ -59,6 +59,10 @@ FINE_SLIDES = 2  # further single-code sweeps beside the first when it misses a 
 # lock; 0.01 fF from every node to ground, a fifteenth of a local wire load, lets it through.
 OPTIONS = spice.TRANSIENT_OPTIONS + " cshunt=1e-17"
 
+# The loop run follows the filtered lines for 0.66 us, and at reltol 1e-3 its KCL error alone drifted the code by
+# up to 1 LSB a us at ss, so the whole-PLL transient runs at 1e-4.
+LOOP_OPTIONS = OPTIONS + " reltol=1e-4"
+
 BLOCK_SUPPLIES = ["bias", "pfd", "pump", "rc", "sampler", "ring", "band", "dac", "div", "buf"]
 BAND_PINS = [f"b{bit}" for bit in range(4)]
 CODE_PINS = list(dac.PINS)
@@ -420,7 +424,7 @@ def loop_deck(corner, cells, top, start, stop, name):
     lines.append(f"Vs_logic vdd_logic 0 {corner.vdd:.4f}")
     lines += initial_conditions(start)
     saves = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vprop)", "v(pfd_en)", "v(bb)", "v(psign)"]
-    lines += [OPTIONS, ".control", "save " + " ".join(saves) + " " + supply_saves(),
+    lines += [LOOP_OPTIONS, ".control", "save " + " ".join(saves) + " " + supply_saves(),
               f"tran {MAX_STEP:.3e} {stop * 1e9:.3f}n 0 {MAX_STEP:.3e}", "rusage everything",
               f"write {name}.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
