@@ -28,8 +28,8 @@ module phorvel_integ (
     localparam logic [FRACTION-1:0] HALF = 1'b1 << (FRACTION - 1);
     localparam int FINE_CELLS = 44;
     localparam int COARSE_CELLS = 15;
-    localparam int FINE_LOW = 3;        // the fine count leaves its middle below this or above FINE_HIGH
-    localparam int FINE_HIGH = 39;
+    localparam int FINE_LOW = 2;        // the fine count leaves its middle below this or above FINE_HIGH
+    localparam int FINE_HIGH = 40;
 
     typedef enum logic [1:0] {ACQUIRE, GEAR, TRACK} phase_t;
 
@@ -115,6 +115,9 @@ module phorvel_integ (
     // The coarse count follows the code in acquisition. From the first gear on it is frozen, and steps by one
     // only when the fine count leaves [FINE_LOW, FINE_HIGH], with the fine count moved 32 the other way, so
     // the nominal code is unchanged and the coarse cells never toggle on the code's own dither.
+    //
+    // The step lands 7 codes inside the other threshold, so a coarse error of up to 7 LSB cannot send the
+    // count straight back. That leaves 3 codes above and 1 below before the old count clips during a swap.
     logic [8:0]  dac_next;
     logic [3:0]  static_coarse, preset_coarse, base, base_next, stepped, line_coarse;
     logic [5:0]  preset_fine;
@@ -143,40 +146,44 @@ module phorvel_integ (
 
     // COARSE SWAP
 
-    // A coarse step swaps 32 fine cells for one coarse cell, and their mismatch (sigma about 1.3 LSB at tt)
-    // is a frequency step. Taken at once, 2 LSB of it move the phase by more than 20 ps before any gear can
-    // follow. The swap is therefore dithered in by a first-order sigma-delta whose duty rises from 0 to 1
-    // over SWAP_CYCLES, and the gear shift restarts at the swap gear and is held there until the swap ends.
-    // The mismatch then arrives as a ramp, 2 LSB at a quarter of that gear's slew, and the dither itself moves
-    // the phase by at most what the whole mismatch does in one cycle.
+    // A coarse step swaps 32 fine cells for one coarse cell, and their mismatch (up to 4.85 LSB in the DAC
+    // bench's samples) is a frequency step that the proportional path alone would hold at about 20 ps a LSB.
+    // The swap is therefore dithered in by a first-order sigma-delta whose duty rises from 0 to 1, with the
+    // gear shift restarted at the swap gear and held there until the swap ends. The swap lasts as many cycles
+    // as that gear takes to slew 64 LSB (4,096 at 2^-6), so the ramp of the worst mismatch takes under a
+    // tenth of its slew. The dither moves the phase by at most what the whole mismatch does in one cycle.
     //
     // Gears faster than the swap gear absorb a step within a few cycles, so there it is taken at once.
-    localparam int SWAP_BITS = 9;
-    localparam int SWAP_CYCLES = 1 << SWAP_BITS;
+    localparam int SWAP_BITS = 12;      // longest swap, 2^12 cycles
+    localparam int SWAP_SLEW_BITS = 6;  // a swap lasts 2^6 steps of the swap gear
     localparam int SWAP_GEARS = 2;      // gears above tracking
 
-    logic                 swap_soft, swap_carry, old_fits, use_new, swap_done;
+    logic                 swap_soft, swap_carry, use_new, swap_done;
     logic [3:0]           target;       // coarse count the swap moves to
     logic [3:0]           swap_shift;
-    logic [SWAP_BITS-1:0] blend;        // cycles into the swap, the sigma-delta's input
+    logic [4:0]           swap_bits;    // the swap lasts 2^swap_bits cycles
+    logic [SWAP_BITS-1:0] swap_rate;    // duty step a cycle, in 2^-SWAP_BITS
+    logic [SWAP_BITS-1:0] blend;        // duty, the sigma-delta's input
     logic [SWAP_BITS-1:0] swap_residue;
-    logic [SWAP_BITS:0]   swap_sum;
-    logic [9:0]           old_rest;
+    logic [SWAP_BITS:0]   swap_sum, blend_next;
 
     assign swap_shift = (track_gain >= first_gear + 4'(2 * SWAP_GEARS)) ? track_gain - 4'(2 * SWAP_GEARS)
                                                                         : first_gear;
+    assign swap_bits  = (5'(swap_shift) + 5'(SWAP_SLEW_BITS) > 5'(SWAP_BITS)) ? 5'(SWAP_BITS)
+                                                                              : 5'(swap_shift) + 5'(SWAP_SLEW_BITS);
+    assign swap_rate  = SWAP_BITS'(1) << (5'(SWAP_BITS) - swap_bits);
     assign swap_soft  = step_wanted && (phase == TRACK || gear >= swap_shift);
     assign swap_sum   = {1'b0, swap_residue} + {1'b0, blend};
     assign swap_carry = swap_sum[SWAP_BITS];
-    assign swap_done  = swapping && blend == SWAP_BITS'(SWAP_CYCLES - 1);
+    assign blend_next = {1'b0, blend} + {1'b0, swap_rate};
+    assign swap_done  = swapping && blend_next[SWAP_BITS];
 
     // When the new count gives less current than the old one on a step up, or more on a step down, the
-    // integral path moves the code towards the end of the old count's cells. Once the code no longer fits
-    // there, the new count is taken, so the nominal code never clips. FINE_HIGH and FINE_LOW leave 3 and 2
-    // codes for this, and put the step 5 codes inside the other threshold.
-    assign old_rest = {1'b0, dac_next} - {1'b0, base, 5'd0};
-    assign old_fits = !old_rest[9] && old_rest <= 10'(FINE_CELLS);
-    assign use_new  = swapping && (swap_carry || !old_fits);
+    // integral path moves the code past the end of the old count's cells. The old count's cycles then keep
+    // its fine bank clipped full or empty rather than switching to the new count, so the mismatch still
+    // enters at the ramp's rate. While clipped, only the new count's cycles follow the code, which cuts the
+    // integral gain to the duty.
+    assign use_new = swapping && swap_carry;
 
     always_comb begin
         if (phase == ACQUIRE)
@@ -312,7 +319,7 @@ module phorvel_integ (
             end else if (swap_done) begin
                 swapping     <= 1'b0;
             end else if (swapping) begin
-                blend        <= blend + 1'b1;
+                blend        <= blend_next[SWAP_BITS-1:0];
                 swap_residue <= swap_sum[SWAP_BITS-1:0];
             end
 
