@@ -172,6 +172,32 @@ def coarse_swap(counts, before):
     return first, end, after
 
 
+def coarse_error_code(code, coarse, reference, error_lsb):
+    """The code that the DAC's current stands for at coarse count `coarse`, when each coarse count above
+    `reference` adds error_lsb. The sign is the DAC bench's: a coarse step up with the fine count 32 lower gives
+    error_lsb more current, so a negative error gives less on a step up and more on a step down."""
+    for name, value in (("code", code), ("error", error_lsb)):
+        if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} {value!r} is not a number")
+    for name, value in (("coarse count", coarse), ("reference count", reference)):
+        if value is None or isinstance(value, bool) or not isinstance(value, int):
+            raise ValueError(f"{name} {value!r} is not a whole number")
+    return code + error_lsb * (coarse - reference)
+
+
+def past_old_cells(error_lsb, upward):
+    """True when a coarse error (the DAC bench's sign) makes the integral path move the code past the end of
+    the old count's fine cells, which is the direction of the step: less current on a step up, more on a
+    step down. The other sign moves the code back towards the other threshold instead."""
+    if error_lsb is None or isinstance(error_lsb, bool) or not isinstance(error_lsb, (int, float)) \
+            or not math.isfinite(error_lsb) or error_lsb == 0:
+        raise ValueError(f"coarse error {error_lsb!r} is not a non-zero number")
+    if not isinstance(upward, bool):
+        raise ValueError(f"step direction {upward!r} is not a bool")
+    code_move = -error_lsb if upward else error_lsb
+    return (code_move > 0) == upward
+
+
 # RUNS
 
 def run(tests, blocks, folder, settings=None):

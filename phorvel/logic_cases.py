@@ -76,7 +76,7 @@ class Bench:
         self.read_value = None
         self.records = []
         self.cycle_hooks = []
-        self.coarse_mismatch = None     # (coarse count it is measured from, LSB a coarse step)
+        self.coarse_mismatch = None     # (coarse count it is measured from, error of a step up in LSB)
         self.fb_level = 0
 
     # Time
@@ -205,8 +205,8 @@ class Bench:
             return None
         code = outputs["dac"]
         if self.coarse_mismatch is not None:
-            reference, lsb = self.coarse_mismatch
-            code = min(max(code + lsb * (outputs["coarse"] - reference), 0), dac.CODES - 1)
+            reference, error = self.coarse_mismatch
+            code = min(max(harness.coarse_error_code(code, outputs["coarse"], reference, error), 0), dac.CODES - 1)
         cycle = self.loop.cycle(outputs["band"], code, outputs["pfd_en"], outputs["n"],
                                 self.ref_shift_ps * PS, divider_en=bool(outputs["div_en"]))
         check(len(cycle.fb_rise_s) <= MAX_FB_EDGES, f"the model gave {len(cycle.fb_rise_s)} fb edges in one cycle")
@@ -649,15 +649,21 @@ async def drift_step_1p8(dut):
 # COARSE STEP IN LOCK
 
 COARSE_DRIFT_LSB = 0.0004               # code movement a cycle, under half the tracking gear's slew
-COARSE_MISMATCH_LSB = 2.0               # frequency step of a coarse swap, about 1.2 sigma at -40 C
 COARSE_PEAK_S = harness.SETTLED_S
-COARSE_SWAP_LIMIT = 4096                # cycles from the first swap for the new count to hold
+COARSE_SWAP_LIMIT = 8192                # cycles from the first swap for the new count to hold
+
+# Worst coarse swap of the DAC bench over its 20 mismatch samples, schematic, at -40 C (the worse end), in the
+# DAC bench's sign: signoff sim signoff/phorvel.toml dac --corner tt, ss and ff.
+COARSE_WORST_LSB = (
+    ("tt", -4.84),
+    ("ss", -4.82),
+    ("ff", -4.85),
+)
 
 
-@case
-async def coarse_step(dut):
-    n = 12
-    blocks = job_blocks()
+async def coarse_swap_run(dut, blocks, n, error_lsb, upward):
+    """Locks at n, drifts the ring until the fine count leaves its middle upward or downward, and checks the
+    dithered coarse swap with error_lsb (the DAC bench's sign) on the step."""
     bench = Bench(dut, make_loop(blocks, n))
     lock_edge = await locked_start(bench, n)
     await bench.run(harness.HOLD_CYCLES)
@@ -665,10 +671,9 @@ async def coarse_step(dut):
     coarse = start["coarse"]
     fine = start["dac"] - dac.COARSE_STEP * coarse
     band = start["band"]
-    bench.coarse_mismatch = (coarse, COARSE_MISMATCH_LSB)
+    bench.coarse_mismatch = (coarse, error_lsb)
 
-    # A slower ring raises the code. The drift goes towards the nearer end of the fine count's middle.
-    upward = fine >= dac.FINE_CELLS // 2
+    # A slower ring raises the code.
     low, high = blocks.band_hz[band]
     rate = COARSE_DRIFT_LSB * (high - low) / ((low + high) / 2) / 511 * (1 if upward else -1)
     limit = round(dac.FINE_CELLS / COARSE_DRIFT_LSB)
@@ -704,17 +709,43 @@ async def coarse_step(dut):
     check(all(record["band"] == band for record in after), "the band hopped")
     check(all(record["locked"] == 1 for record in bench.records[lock_edge:]), "locked fell")
     no_loss(bench, lock_edge)
+    state = await status(bench)
+    check(not state & LOST_LOCK, "lost_lock set")
     errors = [(abs(record["error_s"]), record["edge"]) for record in after if record["error_s"] is not None]
     check(errors, "no phase error recorded after the coarse step")
     peak, peak_edge = max(errors)
-    swap_cycles = end - first
-    check(peak < COARSE_PEAK_S, f"phase error reached {peak / PS:.1f} ps at cycle {peak_edge}, "
-                                f"{peak_edge - step_edge} after the first swap (dithered over {swap_cycles} cycles)")
-    state = await status(bench)
-    check(not state & LOST_LOCK, "lost_lock set")
-    return {"message": f"coarse {coarse} -> {moved_to} from cycle {step_edge}, dithered over {swap_cycles} cycles, "
-                       f"with {COARSE_MISMATCH_LSB:g} LSB of mismatch, peak {peak / PS:.1f} ps at cycle {peak_edge}, "
-                       "no loss", "peak_s": peak, "swap_cycles": swap_cycles}
+    return {"from": coarse, "to": moved_to, "step_edge": step_edge, "swap_cycles": end - first,
+            "peak_s": peak, "peak_after": peak_edge - step_edge}
+
+
+@case
+async def coarse_step(dut):
+    n = 12
+    blocks = job_blocks()
+    runs = job()["settings"].get("coarse_runs")
+    if runs is None:
+        # The sign that hurts drives the code past the old count's cells, which in the DAC bench's sign is a
+        # negative error on a step either way.
+        runs = [[corner, -abs(worst), upward] for corner, worst in COARSE_WORST_LSB for upward in (True, False)]
+        check(all(harness.past_old_cells(error, upward) for _, error, upward in runs), "a run's sign does not hurt")
+    results = []
+    peaks = []
+    misses = []
+    for corner, error, upward in runs:
+        label = f"{corner} {error:+.2f} LSB {'up' if upward else 'down'}"
+        try:
+            run = await coarse_swap_run(dut, blocks, n, error, upward)
+        except CaseFailure as failure:
+            misses.append(f"{label}: {failure}")
+            continue
+        results.append(f"{label}: coarse {run['from']} -> {run['to']} at cycle {run['step_edge']}, dithered over "
+                       f"{run['swap_cycles']} cycles, peak {run['peak_s'] / PS:.1f} ps {run['peak_after']} cycles "
+                       "after the first swap")
+        peaks.append(run["peak_s"])
+        if run["peak_s"] >= COARSE_PEAK_S:
+            misses.append(results[-1])
+    check(not misses, "; ".join(misses))
+    return {"message": "; ".join(results) + "; no loss", "peak_s": max(peaks)}
 
 
 # FB DITHER IN LOCK (R9)

@@ -243,3 +243,39 @@ def test_coarse_swap_refuses_a_garbled_file():
     assert None in counts
     with pytest.raises(ValueError):
         harness.coarse_swap(counts, 6)
+
+
+# COARSE ERROR AND ITS SIGN
+
+@pytest.mark.parametrize("coarse, expected", [(7, 95.15), (5, 104.85), (6, 100.0), (8, 90.3)])
+def test_coarse_error_follows_the_dac_bench_sign(coarse, expected):
+    assert harness.coarse_error_code(100, coarse, 6, -4.85) == pytest.approx(expected)
+
+
+def test_coarse_error_of_either_sign_moves_the_code_apart():
+    up_less = harness.coarse_error_code(200, 7, 6, -2.0)
+    up_more = harness.coarse_error_code(200, 7, 6, 3.0)
+    assert (up_less, up_more) == pytest.approx((198.0, 203.0))
+
+
+@pytest.mark.parametrize("code, coarse, reference, error", [
+    (None, 7, 6, -4.85), (100, 7.0, 6, -4.85), (100, 7, None, -4.85), (100, 7, 6, math.nan), (100, True, 6, 1.0),
+    ("100", 7, 6, 1.0),
+])
+def test_coarse_error_refuses_garbled_input(code, coarse, reference, error):
+    with pytest.raises(ValueError):
+        harness.coarse_error_code(code, coarse, reference, error)
+
+
+@pytest.mark.parametrize("error, upward, expected", [
+    (-4.85, True, True), (-4.85, False, True), (4.85, True, False), (4.85, False, False),
+    (-0.5, True, True), (2.0, False, False),
+])
+def test_sign_that_drives_the_code_past_the_old_cells(error, upward, expected):
+    assert harness.past_old_cells(error, upward) is expected
+
+
+@pytest.mark.parametrize("error, upward", [(0.0, True), (None, True), (math.inf, False), (-4.85, 1), (-4.85, None)])
+def test_past_old_cells_refuses_garbled_input(error, upward):
+    with pytest.raises(ValueError):
+        harness.past_old_cells(error, upward)
