@@ -652,12 +652,11 @@ COARSE_DRIFT_LSB = 0.0004               # code movement a cycle, under half the 
 COARSE_PEAK_S = harness.SETTLED_S
 COARSE_SWAP_LIMIT = 8192                # cycles from the first swap for the new count to hold
 
-# Worst coarse swap of the DAC bench over its 20 mismatch samples, schematic, at -40 C (the worse end), in the
-# DAC bench's sign: signoff sim signoff/phorvel.toml dac --corner tt, ss and ff.
+# Worst coarse error of the DAC bench over its 20 mismatch samples, schematic, at -40 C, in the DAC bench's sign
 COARSE_WORST_LSB = (
-    ("tt", -4.84),
-    ("ss", -4.82),
-    ("ff", -4.85),
+    ("tt", -4.8427),                    # signoff sim signoff/phorvel.toml dac --corner tt --at temp=-40
+    ("ss", -4.815),                     # signoff sim signoff/phorvel.toml dac --corner ss --at temp=-40
+    ("ff", -4.8511),                    # signoff sim signoff/phorvel.toml dac --corner ff --at temp=-40
 )
 
 
