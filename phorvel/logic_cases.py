@@ -723,15 +723,16 @@ async def coarse_step(dut):
     blocks = job_blocks()
     runs = job()["settings"].get("coarse_runs")
     if runs is None:
-        # The sign that hurts drives the code past the old count's cells, which in the DAC bench's sign is a
-        # negative error on a step either way.
-        runs = [[corner, -abs(worst), upward] for corner, worst in COARSE_WORST_LSB for upward in (True, False)]
-        check(all(harness.past_old_cells(error, upward) for _, error, upward in runs), "a run's sign does not hurt")
+        runs = [[corner, sign * abs(worst), upward] for corner, worst in COARSE_WORST_LSB for upward in (True, False)
+                for sign in (-1, 1)]
     results = []
     peaks = []
     misses = []
     for corner, error, upward in runs:
-        label = f"{corner} {error:+.2f} LSB {'up' if upward else 'down'}"
+        # A negative error drives the code past the old count's cells, where the old count clips. A positive one
+        # moves it back towards the other threshold instead.
+        side = "past the old cells" if harness.past_old_cells(error, upward) else "towards the other threshold"
+        label = f"{corner} {error:+.2f} LSB {'up' if upward else 'down'}, {side}"
         try:
             run = await coarse_swap_run(dut, blocks, n, error, upward)
         except CaseFailure as failure:
@@ -744,7 +745,8 @@ async def coarse_step(dut):
         if run["peak_s"] >= COARSE_PEAK_S:
             misses.append(results[-1])
     check(not misses, "; ".join(misses))
-    return {"message": "; ".join(results) + "; no loss", "peak_s": max(peaks)}
+    worst = max(range(len(peaks)), key=peaks.__getitem__)
+    return {"message": f"worst {results[worst]}; " + "; ".join(results) + "; no loss", "peak_s": peaks[worst]}
 
 
 # FB DITHER IN LOCK (R9)

@@ -103,18 +103,23 @@ From 2^-6 on, the limit cycle's phase excursion is smaller than the dither's, so
 The DAC has a unary fine bank of 44 cells of one LSB and a unary coarse bank of 15 cells of 32 LSB, so a code stands as 32 × coarse + fine. Each bank gets a thermometer line a cell, active low because each cell is switched at its source by a PMOS. The lines are registered with the code, so they move on the same edge and add no cycle to the integral path.
 
 - In acquisition, in the band sweep and at a preset, the coarse count is the static split of the code: (code - 6) / 32 rounded down, so the fine count lies in [6, 38) except within 6 codes of 0 and at the top, where code 511 is coarse 15 and fine 31.
-- From the first gear on, the coarse count is frozen and the sigma-delta dithers only fine cells. When the integer code leaves fine counts [3, 39], the coarse count steps by one and the fine count moves 32 the other way, so the nominal code does not change. The step lands 5 codes inside the other threshold, so a coarse mismatch of up to 5 LSB cannot send the count straight back.
+- From the first gear on, the coarse count is frozen and the sigma-delta dithers only fine cells. When the integer code leaves fine counts [2, 40], the coarse count steps by one and the fine count moves 32 the other way, so the nominal code does not change. The step lands 7 codes inside the other threshold, so a coarse error of up to 7 LSB cannot send the count straight back.
 - A coarse step swaps 32 fine cells for one coarse cell, and their mismatch (sigma about 1.3 LSB at tt) is a frequency step. Taken at once, 2 LSB of it (5.5 MHz at N = 12) drove the phase error to 28.7 ps within about 10 cycles, before a gear could follow. In tracking, and in gears no faster than the swap gear, the step is therefore dithered in, as described below. In faster gears it is taken at once, because they remove it within a few cycles. locked stays set through it.
 
 The same split is in phorvel/dac.py (split, levels), which every bench uses to set a static code.
 
 ### Coarse swap
 
-When the fine count leaves its middle in tracking, the gear shift restarts two gears above tracking (2^-6 with the reset GAIN) and holds that gear for 512 cycles. Through them a first-order sigma-delta picks the coarse count each cycle, either the old one or the new one (coarse ± 1 with fine ∓ 32). Its input rises by one a cycle from 0 to 511 out of 512, so the new count is first used about 32 cycles in and is used on every cycle by the end. After the 512 cycles the new count stays, and the swap gear ends at its second bb reversal like any other gear.
+When the fine count leaves its middle in tracking, the gear shift restarts two gears above tracking (2^-6 with the reset GAIN) and holds that gear while the swap runs. A swap lasts as many cycles as the swap gear takes to slew 64 LSB, which is 4,096 cycles at 2^-6 and 256 at 2^-2 (tracking shift 3, as in the drift cases). Through them a first-order sigma-delta picks the coarse count each cycle, either the old one or the new one (coarse ± 1 with fine ∓ 32). Its input rises evenly from 0 to 1 over the swap, so the new count is used on more cycles as the swap goes on and on every cycle by its end. The new count then stays, and the swap gear ends at its second bb reversal like any other gear.
 
-Both counts give the same nominal code, so only the mismatch sees the dither. It enters as a ramp of a 512th of the mismatch a cycle, which for 2 LSB is a quarter of the swap gear's slew, so the integral path follows it. The sigma-delta's running error stays within one swapped cycle, so the dither moves the phase by at most what the whole mismatch does in one cycle (about 3.7 ps per LSB at N = 12).
+Both counts give the same nominal code, so only the coarse error sees the dither. It enters as a ramp, which for the DAC bench's worst error (4.85 LSB over 4,096 cycles) takes under a tenth of the swap gear's slew. The sigma-delta's running error stays within one swapped cycle, so the dither moves the phase by at most what the whole error does in one cycle. That kick sets the peak error through a swap, about 3 ps per LSB of error at N = 12 with the tt blocks.
 
-The integral path moves the code to make up for the mismatch. When the new count gives less current than the old one on a step up, or more on a step down, the code moves towards the end of the old count's cells. Once the code no longer fits in the old count's 44 fine cells, the new count is used on every cycle, so the nominal code never clips, but the rest of the mismatch then enters faster. The thresholds leave 3 codes for this going up and 2 going down. A wider threshold would have cut the hysteresis below the worst coarse step that the DAC bench measured (5 LSB), and a mismatch beyond the hysteresis would swap the count back and forth.
+The integral path moves the code to make up for the error. When the new count gives less current than the old one on a step up, or more on a step down, the code moves past the end of the old count's cells. The thresholds leave 3 codes for this going up and 1 going down. Beyond them the old count's cycles keep its fine bank full or empty, so the error still enters at the ramp's rate. While the old count is clipped, only the new count's cycles follow the code, which cuts the integral path's gain to the duty. The ramp and any drift must therefore stay within the swap gear's slew times the duty. With 1 code of room the clip starts near a duty of 0.2, where 2^-6 still has twice the slew that the worst ramp and the coarse_step case's drift of 0.0004 LSB a cycle need.
+
+The 512-cycle swap that this replaces failed at the DAC bench's worst error because of the room, not the slew. It used the new count on every cycle once the code left the old count's cells, and with 2 codes of room a step down with -4.84 LSB sent about 60 % of the error in as a step (24.1 ps, see the figures below). We kept the regear and did not take either of the other ways of meeting that error:
+
+- A swap in the tracking gear would need at least twice 4.85 / 2^-10 cycles (about 10,000). The ramp and the case's drift would then take 0.9 of the tracking gear's slew, and more once the old count clips.
+- Coarse weights learned from the accumulator's settled jump would remove the kick at later swaps of a cell. The first swap of each cell after a start or a recalibration still carries the whole error, so the swap must meet the lock window without them.
 
 bb and psign change just after fb's rising edge, which in lock sits near ref's rising edge. They are therefore captured on ref's falling edge and used on the next rising edge. Note that the capture flops are clocked on the falling edge, so the paths from them are half-cycle paths (2 ns).
 
@@ -164,12 +169,12 @@ Perturbed runs use copies of the measured Blocks. Every case uses fixed seeds.
 | late_release | cold start with fb 2 ns late after the divider's restart: settled within 10 µs |
 | heated_change | locked at N = 9, the ring 20 % slower, lock again at 9, then N = 8: the band steps in acquisition and the loop locks |
 | long_lock | 100,000 cycles in lock at 3.2 ps rms sampler input jitter (the jitter budget's total): no loss |
-| coarse_step | locked at N = 12, the ring slowed (or sped up) at 0.0004 LSB a cycle at the reset GAIN until the fine count leaves its middle, with 2 LSB of mismatch given to the model on every cycle at the new coarse count: one coarse step in the drift's direction, the new count held for 400 cycles within 4,096 of the first swap, no band hop, locked held, no lost_lock, \|error\| under 20 ps from the first swap; the peak and the span of the dither are printed |
+| coarse_step | six runs, each locked at N = 12 with the ring slowed or sped up at 0.0004 LSB a cycle at the reset GAIN until the fine count leaves its middle, once upward and once downward for the DAC bench's worst coarse error at tt, ss and ff (-4.8427, -4.815 and -4.8511 LSB at -40 °C), given to the model on every cycle at the new coarse count in the sign that drives the code past the old count's cells: one coarse step in the drift's direction, the new count held for 400 cycles within 8,192 of the first swap, no band hop, locked held, no lost_lock, \|error\| under 20 ps from the first swap; each run's peak and dither span are printed |
 | bypass_settle | byp 1 until the release, opened before tracking, never closed in lock, locked only after it opens, \|error\| settled after it opens |
 | relock_steps | every step of one in N, 8 up to 16 and back down to 8: each settled within 2 µs |
 | gear_handover | a cold start at every N from 8 to 16 without sampler jitter, then 3,072 cycles of tracking: the accumulator at each gear's start less the settled code, and the error handed to tracking within half the last gear's P |
 
-The drift cases run at a tracking shift of 3, with the code moving 0.04 LSB a cycle, a third of that gear's slew. At the reset shift of 10 the same drift would need millions of cycles to reach the hop. The model takes the nominal code 32 × coarse + fine, read back from the lines, which must be thermometer lines. Only coarse_step adds a coarse-step error to it. The model has no bypass input, so bypass_settle checks the logic's timing and the loop's settling after the bypass opens, not the filter itself.
+The drift cases run at a tracking shift of 3, with the code moving 0.04 LSB a cycle, a third of that gear's slew. At the reset shift of 10 the same drift would need millions of cycles to reach the hop. The model takes the nominal code 32 × coarse + fine, read back from the lines, which must be thermometer lines. Only coarse_step adds a coarse error to it, through harness.coarse_error_code in the DAC bench's sign (a negative error gives less current on a step up and more on a step down). The model has no bypass input, so bypass_settle checks the logic's timing and the loop's settling after the bypass opens, not the filter itself.
 
 ### Results at tt
 
