@@ -5,7 +5,8 @@ The plan was reviewed before any design work by readers who had only the specifi
 worked concrete cases by arithmetic and with a small sampled model of the plan's equations; no circuit was
 simulated in the review. A second reading of the plan later added cases S1 to S6. The first landing was reviewed
 in turn (cases Q1 to Q12): its cells, benches and logic were read and parts of them run. The logic, the model and
-the jitter estimate were reviewed next (cases V1 to V8), with loop runs at tt and ss. Each row below gives the
+the jitter estimate were reviewed next (cases V1 to V8), with loop runs at tt and ss. The quiet ring, the
+unary DAC and the flat loop gain were reviewed after that (cases W1 to W7). Each row below gives the
 failing case, its severity, the fix taken into the design, the test or run that covers it, and whether that test
 exists yet.
 Rows whose test does not exist yet stand in ``signoff/pending``.
@@ -357,3 +358,15 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        window at the default reltol, once the run started at the preset code; its earlier -0.9 LSB a µs was
        the lines carrying the kick of a code step through the release. The loop's operating point failed
        every stepping at reltol 1e-4)
+   * - W3
+     - serious
+     - A coarse swap at the DAC bench's worst coarse error (-4.85 LSB) leaves the lock window. coarse_step ran
+       with 2 LSB, and with -5 LSB on a step down the phase error reached 24.9 ps against 20 ps, because the
+       code ran out of the old count's 2 codes of room and the rest of the error came in as a step.
+     - The old count's fine bank clips full or empty on its cycles instead of giving way to the new count,
+       the swap lasts 4,096 cycles in gear 2^-6, and the fine thresholds at 2 and 40 give 7 codes of
+       hysteresis.
+     - Logic-bench case ``coarse_step`` at each corner's worst error from the DAC bench, in both signs,
+       stepping up and down, peak under 20 ps.
+     - yes (``coarse_step``, 12 runs on the tt blocks: 14.1 to 16.1 ps, worst at +4.84 LSB stepping down;
+       the 512-cycle swap gave 24.1 ps at -4.84 LSB stepping down. The case runs on the tt blocks only, with the ss and ff errors typed in)

@@ -117,7 +117,7 @@ module phorvel_integ (
     // the nominal code is unchanged and the coarse cells never toggle on the code's own dither.
     //
     // The step lands 7 codes inside the other threshold, so a coarse error of up to 7 LSB cannot send the
-    // count straight back. That leaves 3 codes above and 1 below before the old count clips during a swap.
+    // count straight back. That leaves 2 codes above and 1 below before the old count clips during a swap.
     logic [8:0]  dac_next;
     logic [3:0]  static_coarse, preset_coarse, base, base_next, stepped, line_coarse;
     logic [5:0]  preset_fine;

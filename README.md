@@ -60,7 +60,7 @@ first-cut ring and the binary DAC. The table of record is `signoff run`'s own re
 | relock after a step of one in N | ≤ 2 µs | 0.29 µs at tt, 0.32 µs at ss, 0.30 µs at ff | model bench (doc/model.md), model with the logic in cocotb |
 | cold start with band search, every N | ≤ 10 µs | 2.96 µs at tt, 3.37 µs at ss, 2.73 µs at ff | model bench (doc/model.md), model with the logic in cocotb |
 | integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.79 ps at tt, 4.78 ps at ss, 4.48 ps at ff | model bench (doc/jitter.md), estimate from the ISF and .noise |
-| logic bench | no failure | 24 cases run, none failed; no unknown output after reset; no latch | logic bench, model at tt |
+| logic bench | no failure | 24 cases run, none failed; no unknown output after reset; no latch; coarse swap at each corner's worst DAC error, both signs, peak 16.1 ps | logic bench's cases and synthesis on the blocks of its tt run, model |
 | analog area, from fins and passives | reported | 25,579 µm², most of it the filters' 44 pF | loop bench, estimate with no layout |
 
 The jitter figures are estimates from simulated sensitivities and device noise, not a simulated random jitter.
@@ -78,7 +78,7 @@ model bench run at tt above, and `doc/lock_transient.png` from the loop bench ru
   blocks through 1 kOhm with 20 ps edges.
 - Logic: the sequencer, band search, lock detector, integral path, DAC split and register block are in `rtl/`
   (see `doc/logic.md`). Each gear ends at its second bb reversal and hands over at the mean of the last two
-  extremes, and a coarse DAC swap is dithered in over 512 cycles. The logic bench runs 24 cases around the
+  extremes, and a coarse DAC swap is dithered in over 4,096 cycles at gear 2^-6. The logic bench runs 24 cases around the
   model in cocotb, with a reset test in Icarus and a Yosys synthesis that must infer no latch.
 - Model: `phorvel/model.py` is the sampled loop, built by `phorvel/blocks.py` from transistor decks at the corner
   (`doc/model.md`). The model bench prints the proportional gain g at every N, bandwidth, peaking, relock, cold

@@ -164,6 +164,7 @@ The DAC of 44 unary fine cells and 15 coarse cells of 32 LSB, source-switched pm
 - **The settled code stood 2.15 LSB above the prediction at tt.** With the DAC in the loop, the run locked (9.97 ps) but the ring ran 10.5 MHz slower at the release than the core's single-code sweep at the same code. The loop run started from an operating point with every DAC pin low (all cells on), and the logic wrote the preset code about 8 ns before the release. That step kicked the DAC's filtered reference by 0.3 mV and the ring's lines gn and gp by 0.1 mV each, all three towards a slower ring, and the bypass opened before they had settled, after which they move with the filters' time constants of 5 to 11 µs. Fix: the run starts at the preset code, and the bench top holds the DAC pins there until the logic's code write lands, as it already did for the band pins.
 - **Coarse step out of the lock window.** With the blocks measured at tt, a coarse step with 2 LSB of mismatch (5.5 MHz) peaked at 28.7 ps in the logic bench's coarse_step case against 20 ps (27.8 ps with the ss blocks), because the proportional path alone holds such a step at about 39 ps until the integral path follows. A regear from 2^-2 still peaked at 23.1 ps. Fix: the swap is dithered in over 512 cycles by a first-order sigma-delta in gear 2^-6, so the mismatch arrives as a ramp under the gear's slew (7.0 ps at tt, 9.1 ps at ss).
 - **The dithered swap ended early.** The first version stopped the dither once the code ran past the old count's cells, and a mismatch of the unhelpful sign then came as a hard step (53.4 ps for -5 LSB on a step up). Fix: those cycles use the new count. With the step-up threshold at 41 only about one code of room was left (40.8 ps); at 39 it gave 16.4 ps. A step down with -5 LSB of unhelpful mismatch still reaches 24.9 ps, because only 2 codes of room are left; more room needs more fine cells or less hysteresis (5 codes, against the worst coarse swap of 4.9 LSB).
+- **Coarse swap at the DAC's worst error left the lock window.** With the DAC bench's worst coarse error (-4.84 LSB at tt and -40 °C) in the sign that drives the code past the old count's cells, a step down in coarse_step peaked at 24.1 ps with the tt blocks. Cause: the 512-cycle swap had 2 codes of room below, and once the code left the old count's cells every cycle took the new count, so about 60 % of the error came in as a step. Fix: the old count's fine bank clips full or empty on its cycles instead, the swap lasts 4,096 cycles at 2^-6 so that the ramp stays within the slew left while clipped, and the thresholds moved to 2 and 40 for 7 codes of hysteresis. The 12 runs of coarse_step, at each corner's worst error in both signs and both directions, then peaked at 14.1 to 16.1 ps with the tt blocks.
 - **Handover at the second reversal alone.** Two reversals close together are the dither's chatter at one extreme, and their mean handed +0.28 LSB to gear 2^-6 at N = 14 with the ss blocks. Fix: the second reversal must come at least 8 cycles after the first.
 - **Noise decks' operating point at ff.** With the off cells' source nodes floating, every stepping failed in the jitter estimate's `.noise` decks at ff, with a nodeset from the held values too, and with a 100 GOhm shunt at one of ten phases. Fix: a 1 GOhm shunt on every node of those decks, as the DAC bench's DC deck has.
 

@@ -114,7 +114,7 @@ When the fine count leaves its middle in tracking, the gear shift restarts two g
 
 Both counts give the same nominal code, so only the coarse error sees the dither. It enters as a ramp, which for the DAC bench's worst error (4.85 LSB over 4,096 cycles) takes under a tenth of the swap gear's slew. The sigma-delta's running error stays within one swapped cycle, so the dither moves the phase by at most what the whole error does in one cycle. That kick sets the peak error through a swap, about 3 ps per LSB of error at N = 12 with the tt blocks.
 
-The integral path moves the code to make up for the error. When the new count gives less current than the old one on a step up, or more on a step down, the code moves past the end of the old count's cells. The thresholds leave 3 codes for this going up and 1 going down. Beyond them the old count's cycles keep its fine bank full or empty, so the error still enters at the ramp's rate. While the old count is clipped, only the new count's cycles follow the code, which cuts the integral path's gain to the duty. The ramp and any drift must therefore stay within the swap gear's slew times the duty. With 1 code of room the clip starts near a duty of 0.2, where 2^-6 still has twice the slew that the worst ramp and the coarse_step case's drift of 0.0004 LSB a cycle need.
+The integral path moves the code to make up for the error. When the new count gives less current than the old one on a step up, or more on a step down, the code moves past the end of the old count's cells. The thresholds leave 2 codes for this going up and 1 going down. Beyond them the old count's cycles keep its fine bank full or empty, so the error still enters at the ramp's rate. While the old count is clipped, only the new count's cycles follow the code, which cuts the integral path's gain to the duty. The ramp and any drift must therefore stay within the swap gear's slew times the duty. With 1 code of room the clip starts near a duty of 0.2, where 2^-6 still has twice the slew that the worst ramp and the coarse_step case's drift of 0.0004 LSB a cycle need.
 
 The 512-cycle swap that this replaces failed at the DAC bench's worst error because of the room, not the slew. It used the new count on every cycle once the code left the old count's cells, and with 2 codes of room a step down with -4.84 LSB sent about 60 % of the error in as a step (24.1 ps, see the figures below). We kept the regear and did not take either of the other ways of meeting that error:
 
@@ -169,7 +169,7 @@ Perturbed runs use copies of the measured Blocks. Every case uses fixed seeds.
 | late_release | cold start with fb 2 ns late after the divider's restart: settled within 10 µs |
 | heated_change | locked at N = 9, the ring 20 % slower, lock again at 9, then N = 8: the band steps in acquisition and the loop locks |
 | long_lock | 100,000 cycles in lock at 3.2 ps rms sampler input jitter (the jitter budget's total): no loss |
-| coarse_step | six runs, each locked at N = 12 with the ring slowed or sped up at 0.0004 LSB a cycle at the reset GAIN until the fine count leaves its middle, once upward and once downward for the DAC bench's worst coarse error at tt, ss and ff (-4.8427, -4.815 and -4.8511 LSB at -40 °C), given to the model on every cycle at the new coarse count in the sign that drives the code past the old count's cells: one coarse step in the drift's direction, the new count held for 400 cycles within 8,192 of the first swap, no band hop, locked held, no lost_lock, \|error\| under 20 ps from the first swap; each run's peak and dither span are printed |
+| coarse_step | 12 runs, each locked at N = 12 with the ring slowed or sped up at 0.0004 LSB a cycle at the reset GAIN until the fine count leaves its middle, upward and downward with the DAC bench's worst coarse error at tt, ss and ff (-4.8427, -4.815 and -4.8511 LSB at -40 °C) in both signs, given to the model on every cycle at the new coarse count: one coarse step in the drift's direction, the new count held for 400 cycles within 8,192 of the first swap, no band hop, locked held, no lost_lock, \|error\| under 20 ps from the first swap; each run's peak and dither span are printed |
 | bypass_settle | byp 1 until the release, opened before tracking, never closed in lock, locked only after it opens, \|error\| settled after it opens |
 | relock_steps | every step of one in N, 8 up to 16 and back down to 8: each settled within 2 µs |
 | gear_handover | a cold start at every N from 8 to 16 without sampler jitter, then 3,072 cycles of tracking: the accumulator at each gear's start less the settled code, and the error handed to tracking within half the last gear's P |
@@ -208,6 +208,8 @@ The sign-off logic bench was then run at tt with the gear hand-over described ab
 
 The sign-off logic bench was run again at tt with the coarse swap (`signoff sim signoff/phorvel.toml logic --corner tt --out build/signoff/logic_tt`, 674 s with the bench held to one core). Its block measurements gave the same bands, from 1.491 to 7.318 GHz. It printed `cases = 24`, `failures = 0`, `unknown_outputs = 0` and `latches = 0`. Cold starts and the steps of one in N gave the figures above. After a drift hop the error was back under 20 ps in 0.28 µs (band step 0.6 times nominal) and 0.31 µs (1.8 times), with peaks of 205 and 488 ps. In coarse_step the coarse count went from 6 to 7, the dither spanned 458 cycles from the first swap at cycle 46,219, and the error peaked at 7.0 ps two cycles after that first swap.
 
+With the 4,096-cycle swap, the logic bench's synthesis, reset test and cases were run at tt on the blocks that a `signoff sim signoff/phorvel.toml logic --corner tt` run of this design measured (bands from 1.491 to 7.318 GHz). That run was stopped once its blocks were measured, and the rest was run on them with phorvel.logic_bench.count_latches and phorvel.harness outside sign-off, in 786 s. It gave `cases = 24`, `failures = 0`, `unknown_outputs = 0` and `latches = 0`. Cold starts settled in 2.82 to 2.94 µs and locked at cycle 859 to 923, the slowest step of one in N (12 to 13) settled in 0.29 µs, and after a drift hop the error was back under 20 ps in 0.24 µs (band step 0.6 times nominal) and 0.30 µs (1.8 times), with peaks of 217 and 474 ps. coarse_step's 12 runs peaked at 14.1 to 16.1 ps, the worst with +4.84 LSB on a step down at the last cycle of the old count. A negative error, which drives the code past the old count's cells, peaked at 14.1 to 15.1 ps.
+
 phorvel/harness.py also gives cold_start, relock and phase_step for other benches, each run in its own process and build folder, with the cocotb process limited to 4 GB.
 
 ### Gear hand-over figures
@@ -239,7 +241,7 @@ We also ran the loop bench's start in the model (phase_step in phorvel.harness, 
 
 ### Coarse swap figures
 
-coarse_step was run outside sign-off with phorvel.harness.run on the tt blocks of the logic bench (the model bench's tt blocks, which are the same) and on the ss blocks of the model bench's sign-off run. Each run took 20 to 38 s. The figures are from the model. The earlier RTL was run with the present case, which waits for the new count to hold.
+coarse_step was run outside sign-off with phorvel.harness.run on the tt blocks of the logic bench (the model bench's tt blocks, which are the same) and on the ss blocks of the model bench's sign-off run. Each run took 20 to 38 s. The figures are from the model. The earlier RTL was run with the case as it then stood (2 LSB, one run), which waits for the new count to hold.
 
 | blocks | coarse step | peak error | cycles from the first swap to the peak | dither span |
 |---|---|---|---|---|
@@ -263,6 +265,26 @@ We also ran the case at tt with the mismatch's size and sign changed, and with t
 | down | -5 LSB | 24.9 ps (missed) | 347 cycles |
 
 A step down has only 2 codes of room, so with -5 LSB the code left the old count's cells after 347 cycles of dither, and the rest of the mismatch came in at once. Two earlier forms of the swap were run with the fine count stepping at 41 rather than 39, step up, -5 LSB. Ending the swap where the code left the old count's cells gave 53.4 ps, and using the new count on those cycles while the ramp went on gave 40.8 ps.
+
+### Coarse swap at the worst error
+
+These runs were made outside sign-off with phorvel.harness.run on the tt blocks that the logic bench measured in a `signoff sim signoff/phorvel.toml logic --corner tt` run of this design (bands from 1.491 to 7.318 GHz). The figures are from the model. Each run locks at N = 12 and drifts to the threshold, which takes 46,000 to 54,000 cycles and about 50 s. The errors are the DAC bench's worst at tt (-4.84 LSB) with either sign, and 6.5 LSB to find the margin.
+
+| swap | step | error | peak error | cycles from the first swap to the peak | dither span |
+|---|---|---|---|---|---|
+| 512 cycles, new count once the code leaves the old cells, thresholds 3 and 39 | down | -4.84 LSB | 24.1 ps (missed) | 362 | 347 cycles |
+| 4,096 cycles, old count clipped, thresholds 3 and 39 | up | -4.84 LSB | 14.7 ps | 1 | 3,942 cycles |
+| 4,096 cycles, old count clipped, thresholds 3 and 39 | down | -4.84 LSB | 14.4 ps | 1 | 3,942 cycles |
+| 4,096 cycles, old count clipped, thresholds 2 and 40 | up | -4.84 LSB | 14.2 ps | 38 | 3,942 cycles |
+| 4,096 cycles, old count clipped, thresholds 2 and 40 | down | -4.84 LSB | 15.1 ps | 2 | 3,942 cycles |
+| 4,096 cycles, old count clipped, thresholds 2 and 40 | up | +4.84 LSB | 15.4 ps | 3,942 | 3,942 cycles |
+| 4,096 cycles, old count clipped, thresholds 2 and 40 | down | +4.84 LSB | 15.9 ps | 3,942 | 3,942 cycles |
+| 4,096 cycles, old count clipped, thresholds 2 and 40 | up | -6.5 LSB | 18.9 ps | 38 | 3,942 cycles |
+| 4,096 cycles, old count clipped, thresholds 2 and 40 | down | -6.5 LSB | 19.2 ps | 2 | 3,942 cycles |
+| 4,096 cycles, old count clipped, thresholds 2 and 40 | up | +6.5 LSB | 19.8 ps | 1 | 3,942 cycles |
+| 4,096 cycles, old count clipped, thresholds 2 and 40 | down | +6.5 LSB | 19.1 ps | 38 | 3,942 cycles |
+
+Every peak lies at one of the first two cycles of the new count or at the last cycle of the old one, where a swapped cycle stands alone. It grows by about 3 ps per LSB of error, and the sign moves it by about 1 ps. A coarse error beyond about 6.5 LSB (5 sigma at 1.3 LSB) would therefore leave the lock window through the dither's kick alone, which a longer swap does not reduce. The 7 codes of hysteresis cover that error too, and every run held the new count.
 
 ## Co-simulation
 
