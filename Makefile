@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/phorvel.toml
 LOOP_RUN := build/signoff/phorvel.sim.loop/spec/loop/tt
 
-.PHONY: setup lock check test loop-behavioural plots clean
+.PHONY: setup lock loop-slice check test loop-behavioural plots clean
 
 setup: build/.setup
 
@@ -15,6 +15,10 @@ build/.setup: pyproject.toml
 lock: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m phorvel.plots lock $(LOOP_RUN) doc/lock_transient.png
+
+# cost of a time point at reltol 1e-3 and 1e-4 on a slice in lock, after make lock
+loop-slice: setup
+	$(PYTHON) -m phorvel.loop_slice $(LOOP_RUN) build/loop_slice
 
 test: setup
 	$(PYTHON) -m pytest -q tests
