@@ -449,6 +449,15 @@ def run_cost(log, wall):
     return cost
 
 
+_STEPPING = re.compile(r"^\s*Note:\s*(.+?) stepping completed", re.M | re.I)
+
+
+def operating_point_method(log):
+    """'Newton' when the operating point came straight, otherwise the last stepping that completed."""
+    done = _STEPPING.findall(log)
+    return done[-1].lower() + " stepping" if done else "Newton"
+
+
 class Projection:
     """Projects the wall time of the whole run from the logic trace, once the loop has run PROJECT_CYCLES
     past the release. It only prints: a run is never stopped by its wall time."""
@@ -483,6 +492,7 @@ def run_loop(corner, folder, cells, top, start, stop, name):
     projection = Projection(folder / "logic_trace.txt")
     log = spice.run(loop_deck(corner, cells, top, start, stop, name), folder, name, watch=projection)
     cost = run_cost(log, clock.monotonic() - started)
+    print(f"{name}: operating point by {operating_point_method(log)}")
     print(f"{name}: {cost['wall_s'] / 60:.1f} min wall, {cost['accepted']} accepted points of {cost['points']}, "
           f"{cost['iterations'] / cost['points']:.2f} iterations a point, {cost['ms_per_point']:.2f} ms a point")
     return cost

@@ -59,6 +59,15 @@ def test_run_cost_missing_line_fails():
         loop.run_cost(RUSAGE.replace("Accepted timepoints = 990\n", ""), wall=1.0)
 
 
+def test_operating_point_method_from_the_log():
+    assert loop.operating_point_method("Initial Transient Solution\n") == "Newton"
+    log = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xpll.ring_out\n"
+           "Note: Dynamic gmin stepping completed\n")
+    assert loop.operating_point_method(log) == "dynamic gmin stepping"
+    log = "Note: Starting dynamic gmin stepping\nNote: Starting source stepping\nNote: Source stepping completed\n"
+    assert loop.operating_point_method(log) == "source stepping"
+
+
 def test_reference_steps_late_from_its_edge():
     points = loop.reference_pwl(6 * loop.T_REF, step_edge=3, shift=60e-12)
     rises = [time for (time, level), (_, before) in zip(points[1:], points) if level == 1.0 and before == 0.0]
