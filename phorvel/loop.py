@@ -60,8 +60,10 @@ FINE_SLIDES = 2  # further single-code sweeps beside the first when it misses a 
 OPTIONS = spice.TRANSIENT_OPTIONS + " cshunt=1e-17"
 
 # The loop run follows the filtered lines for 0.66 us, and at reltol 1e-3 its KCL error alone drifted the code by
-# up to 1 LSB a us at ss, so the whole-PLL transient runs at 1e-4.
-LOOP_OPTIONS = OPTIONS + " reltol=1e-4"
+# up to 1 LSB a us at ss, so the whole-PLL transient runs at 1e-4. Its operating point then failed every stepping
+# at tt, even with every node clamped to the 1e-3 solution, because nodes between cut-off devices leave the DC
+# matrix nearly singular; 1 TOhm from every node to ground lets it converge and leaks at most 0.7 pA a node.
+LOOP_OPTIONS = OPTIONS + " reltol=1e-4 rshunt=1e12"
 
 BLOCK_SUPPLIES = ["bias", "pfd", "pump", "rc", "sampler", "ring", "band", "dac", "div", "buf"]
 BAND_PINS = [f"b{bit}" for bit in range(4)]
