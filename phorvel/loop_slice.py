@@ -14,7 +14,6 @@ from . import dac, loop, measure, rawfile, spice
 RELEASE_EDGE = 2  # the bias and the held blocks start settled, so the enables rise early
 WARM_CYCLES = 40
 SLICE_CYCLES = 20
-TOLERANCES = (1e-3, 1e-4)
 SAVES = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vprop)"]
 
 # Nodes tied straight to a source, or inside a device model, take no .ic
@@ -51,14 +50,16 @@ def deck_parts(deck_text):
     return parts
 
 
-def settled_pins(trace, start, vdd):
-    """Logic pins in lock: the band of the loop deck's start, the settled code over the last window, the
-    enables high and the filter bypass low."""
+def settled_code(trace):
     last = loop.RELEASE_EDGE + loop.RUN_CYCLES
     rows = trace[(trace[:, 0] >= last - loop.WINDOW_CYCLES) & (trace[:, 0] < last)]
     if len(rows) < loop.WINDOW_CYCLES:
         raise spice.SimulationError(f"only {len(rows)} trace rows in the last {loop.WINDOW_CYCLES} cycles")
-    code = int(round(float(np.mean(rows[:, 3]))))
+    return int(round(float(np.mean(rows[:, 3]))))
+
+
+def settled_pins(code, start, vdd):
+    """Logic pins in lock: the band of the loop deck's start, CODE, the enables high and the filter bypass low."""
     band = sum(1 << bit for bit in range(4) if start[f"b{bit}"] > vdd / 2)
     levels = {pin: 0 for pin in loop.LOGIC_PINS}
     levels.update({f"b{bit}": (band >> bit) & 1 for bit in range(4)})
@@ -137,14 +138,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="run folder of the loop bench (loop.sp and logic_trace.txt)")
     parser.add_argument("folder", type=Path, help="folder for the slice's decks and raw files")
+    parser.add_argument("--code", type=int, help="code to hold, instead of the settled code of the run's trace")
     args = parser.parse_args(argv)
     os.environ.setdefault("SPICE_USERINIT_DIR", str(args.run.resolve().parents[2] / "spice"))
     args.folder.mkdir(parents=True, exist_ok=True)
 
     parts = deck_parts((args.run / "loop.sp").read_text())
-    trace = loop.read_trace(args.run / "logic_trace.txt")
     vdd = float(parts["supplies"][0].split()[3])
-    band, code, levels = settled_pins(trace, parts["start"], vdd)
+    code = args.code if args.code is not None else settled_code(loop.read_trace(args.run / "logic_trace.txt"))
+    band, code, levels = settled_pins(code, parts["start"], vdd)
     start = dict(parts["start"])
     start.update({pin: vdd * level for pin, level in levels.items() if pin in dac.PINS})
     start.update(loop.dac_sources({pin: vdd * level for pin, level in levels.items()}, vdd))
@@ -164,13 +166,13 @@ def main(argv=None):
     slice_stop = SLICE_CYCLES * loop.T_REF
     reference = reference_from(warm_stop, slice_stop)
     print("reltol  accepted  iterations_a_point  ms_a_point  wall_min  static_ps  hold_ps")
-    for tolerance in TOLERANCES:
-        name = f"slice_{tolerance:.0e}"
-        text = deck(f"Phorvel loop slice at reltol {tolerance:g}", parts, vdd, loop.held_pins(levels, vdd), state,
-                    reference, slice_stop, loop.OPTIONS + f" reltol={tolerance:g}")
+    for tolerance, options in (("1e-3", loop.OPTIONS), ("1e-4", loop.LOOP_OPTIONS)):
+        name = f"slice_{tolerance}"
+        text = deck(f"Phorvel loop slice at reltol {tolerance}", parts, vdd, loop.held_pins(levels, vdd), state,
+                    reference, slice_stop, options)
         cost = run(text, args.folder, name)
         static, hold = lock_figures(rawfile.read(args.folder / f"{name}.raw"), vdd)
-        print(f"{tolerance:6.0e}  {cost['accepted']:8d}  {cost['iterations'] / cost['points']:18.2f}  "
+        print(f"{tolerance:>6}  {cost['accepted']:8d}  {cost['iterations'] / cost['points']:18.2f}  "
               f"{cost['ms_per_point']:10.2f}  {cost['wall_s'] / 60:8.2f}  {static:9.2f}  {hold:7.2f}")
     return 0
 

@@ -37,20 +37,19 @@ def test_garbled_or_short_deck_fails(change):
 
 def test_settled_pins_from_the_last_window():
     start = loop_slice.deck_parts(short_deck())["start"]
-    band, code, levels = loop_slice.settled_pins(window_trace([241, 243], 200), start, 0.7)
+    assert loop_slice.settled_code(window_trace([241, 243], 200)) == 242
+    band, code, levels = loop_slice.settled_pins(242, start, 0.7)
     assert (band, code) == (9, 242)
     assert levels["b0"] == 1 and levels["b1"] == 0 and levels["b3"] == 1
     assert levels["n4"] == 1 and levels["n0"] == 0
     assert levels["pfd_en"] == 1 and levels["div_en"] == 1 and levels["byp"] == 0
     assert loop.dac.counts({pin: levels[pin] for pin in loop.CODE_PINS}) == loop.dac.split(242)
-    _, low, _ = loop_slice.settled_pins(window_trace([240, 241, 240, 240], 300), start, 0.7)
-    assert low == 240
+    assert loop_slice.settled_code(window_trace([240, 241, 240, 240], 300)) == 240
 
 
-def test_settled_pins_short_trace_fails():
-    start = loop_slice.deck_parts(short_deck())["start"]
+def test_settled_code_short_trace_fails():
     with pytest.raises(spice.SimulationError):
-        loop_slice.settled_pins(window_trace([242], 242)[:100], start, 0.7)
+        loop_slice.settled_code(window_trace([242], 242)[:100])
 
 
 def test_final_state_takes_the_last_point_of_free_nodes():
