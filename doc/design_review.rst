@@ -357,3 +357,15 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        window at the default reltol, once the run started at the preset code; its earlier -0.9 LSB a µs was
        the lines carrying the kick of a code step through the release. The loop's operating point failed
        every stepping at reltol 1e-4)
+   * - W2
+     - serious
+     - The loop run's transient is at the default reltol, whose KCL error drifts the filtered lines. At ss the
+       code moved +0.78 LSB a µs over the hold window with seed 11 and +0.98 with another seed, which fell to
+       -0.06 at reltol 1e-4, so integral_settles sits at the solver's accuracy.
+     - The loop run at reltol 1e-4, with 1 TOhm from every node to ground so that its operating point converges
+       at tt; the cost a point measured at both tolerances on one slice in lock.
+     - Loop bench at tt and ss with the code drift printed; ``make loop-slice`` on the tt run.
+     - partly (the operating point at 1e-4 converges at tt with the shunts and at ss without them. On the
+       slice at tt, 1e-4 took 17,337 accepted points and 78,741 Newton iterations against 16,248 and 65,989.
+       Neither loop bench finished within its 60 minutes on a machine shared by about 11 ngspice runs, so no
+       figure at 1e-4 exists from this design; listed as make-lock-time)

@@ -46,13 +46,13 @@ first-cut ring and the binary DAC. The table of record is `signoff run`'s own re
 | pump charge, 30 to 100 ps pulses, against I_CP·t | within 20 % (plan) | 7.8 % at tt, 8.5 % worst (ss) | pump bench, schematic, nominal devices |
 | sampler offset, untrimmed | ≤ 10 ps | 0.73 ps at tt; 1.14 ps worst (ss) in the last sign-off run | sampler bench, schematic, 20 seeds |
 | divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends | divider bench in the last sign-off run, schematic |
-| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 8.3 ps at tt, 5.8 ps at ss; ff not run (simulator stop in the core sweep) | loop bench, schematic |
-| output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss | loop bench, schematic |
-| static phase error, one mismatch sample | ≤ 10 ps | 2.7 ps at tt, 0.7 ps at ss | loop bench, schematic |
-| reference spur | ≤ -30 dBc | -41.1 dBc at tt, -46.4 dBc at ss | loop bench, schematic |
-| settled code less the model's predicted code | ≤ 1 LSB | 0.09 LSB at tt (241.98 against 242.06), 0.55 LSB at ss | loop bench, schematic against model |
-| code drift over the last 50 cycles | (aimed at under 0.1 LSB/µs) | -0.06 LSB/µs at tt; 0.78 LSB/µs at ss, whose window still holds gear 2^-6's limit cycle | loop bench, schematic |
-| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 9.7 % at tt, 9.3 % at ss | loop bench, model against schematic |
+| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 8.3 ps at tt, 5.8 ps at ss; ff not run (simulator stop in the core sweep) | loop bench at reltol 1e-3, schematic |
+| output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss | loop bench at reltol 1e-3, schematic |
+| static phase error, one mismatch sample | ≤ 10 ps | 2.7 ps at tt, 0.7 ps at ss | loop bench at reltol 1e-3, schematic |
+| reference spur | ≤ -30 dBc | -41.1 dBc at tt, -46.4 dBc at ss | loop bench at reltol 1e-3, schematic |
+| settled code less the model's predicted code | ≤ 1 LSB | 0.09 LSB at tt (241.98 against 242.06), 0.55 LSB at ss | loop bench at reltol 1e-3, schematic against model |
+| code drift over the last 50 cycles | (aimed at under 0.1 LSB/µs) | -0.06 LSB/µs at tt and +0.78 LSB/µs at ss at reltol 1e-3; at 1e-4 neither corner finished within the bench's 60 minutes | loop bench, schematic |
+| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 9.7 % at tt, 9.3 % at ss | loop bench at reltol 1e-3, model against schematic |
 | power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 1.13 mW (ring 0.88, bias 0.07, pump 0.06, buffer 0.06, DAC 0.03, RC node 0.02, divider 0.008) | loop bench, schematic |
 | bandwidth over N = 8 to 16 | 3 to 10 MHz | 6.08 to 6.65 MHz at tt, 6.55 to 7.20 MHz at ss, 6.35 to 7.03 MHz at ff | model bench (doc/model.md), model |
 | proportional gain a cycle g over N = 8 to 16 | (plan 0.15 ± 15 %) | 0.139 to 0.151 at tt, 0.148 to 0.161 at ss, 0.145 to 0.160 at ff | model bench (doc/model.md), model |
@@ -91,7 +91,8 @@ model bench run at tt above, and `doc/lock_transient.png` from the loop bench ru
   12 in gear 2^-4, steps every reference edge 60 ps late 100 cycles later, and ends 165 cycles after the release.
   The bench prints the gear at the step, the 40-cycle step table beside the model's, the figures over the last
   50 cycles with the accumulator's drift over them, the transistor count and its wall time. Its decks keep
-  ngspice's default abstol and vntol, with a 0.01 fF shunt on every node in the loop run. Every corner runs the full
+  ngspice's default abstol and vntol. The loop run adds a 0.01 fF shunt and a 1 TOhm shunt on every node and runs
+  at reltol 1e-4, because at 1e-3 the solver's own error drifted the filtered lines. Every corner runs the full
   run; the bench prints a projection of its wall time 30 cycles after the release and is never stopped by it.
 - A behavioural loop (`make loop-behavioural`, behavioural blocks with the real logic co-simulated) locks at
   N = 16 from a preset 2 LSB off. It is no sign-off bench.
@@ -112,11 +113,43 @@ make check    # the tests, then signoff run on signoff/phorvel.toml
 ```
 
 Both install the Python packages they need (numpy, scipy, matplotlib, pytest, cocotb) first; Icarus Verilog
-and Yosys must be on the path. CI runs `.ci/run`, which calls `make check`. Run through `signoff sim` while other benches and
-estimates shared the machine, the loop bench took 35.0 minutes at tt (23.9 for the loop run, 150,143 accepted
-points, 9.6 ms a point with 433 transistors) and 28.5 minutes at ss (22.6 for the loop run, 145,179 points),
-against the 30 minutes aimed at. The model, logic and sampler benches run below the loop bench's
-priority.
+and Yosys must be on the path. CI runs `.ci/run`, which calls `make check`. The model, logic and sampler benches
+run below the loop bench's priority.
+
+## Loop bench run time
+
+The loop bench has 60 minutes at each corner, and we aim at 30. At reltol 1e-3, run through `signoff sim` while
+other benches shared the machine, it took 35.0 minutes at tt (23.9 for the loop run, 150,143 accepted points,
+9.6 ms a point with 433 transistors) and 28.5 minutes at ss (22.6 for the loop run, 145,179 points).
+
+At reltol 1e-4 neither corner finished within the 60 minutes on a machine shared by about 11 ngspice runs (load
+average 8 to 11 on 8 cores):
+
+| corner | before the loop run | loop run when stopped | reference edge reached | whole bench, projected |
+|---|---|---|---|---|
+| ss | 16 min | 43.5 min | 112 of 177 | about 85 min |
+| tt | 20 min | 39.6 min | 81 of 177 | about 110 min |
+
+The ss run had no 1 TOhm shunts, and the tt run had them. When they were stopped, the ss run had reached the step
+at edge 112 in gear 2^-6 with its code at 213.04 over edges 62 to 111 (212.79 predicted), and the tt run was in
+gear 2^-6 at code 242 (242.07 predicted). Most of the time goes to the loop run, whose cost a time point we
+measured on one slice in lock (`make loop-slice`, after `make lock`). The slice holds the logic's pins at the tt
+run's band 8 and code 242 (the settled code at reltol 1e-3), runs 40 reference cycles at 1e-3 to lock on the
+proportional path, and then runs the same 20 cycles from that state with the loop run's options before and after
+the change:
+
+| loop run's options | accepted points | rejected points | Newton iterations | iterations a point | ms a point | wall time | static phase | largest phase error |
+|---|---|---|---|---|---|---|---|---|
+| reltol 1e-3 | 16,248 | 0 | 65,989 | 4.06 | 15.7 | 4.25 min | 0.95 ps | 1.85 ps |
+| reltol 1e-4 with 1 TOhm shunts | 17,337 | 1,430 | 78,741 | 4.20 | 17.7 | 5.12 min | 0.79 ps | 1.16 ps |
+
+Iterations a point count rejected points, and ms a point is the wall time over the accepted points. In lock the
+tighter tolerance costs 6.7 % more accepted points and 19 % more Newton iterations, which matches the 20 % more
+wall time because device evaluation sets the cost. Whole runs with other mismatch seeds took 187,781 accepted
+points at ss and 233,989 at tt at 1e-4, against 145,161 and 150,238 at 1e-3, so most of the extra points come
+before lock and after the step. The rest of the loss is the shared machine: the ss run at 1e-4 took 23 s a
+reference cycle against 7.6 s at 1e-3, and the slice ran at 15.7 to 17.7 ms a point against the 9.6 ms of the
+tt run at 1e-3.
 
 ## Layout of the repository
 

@@ -123,6 +123,9 @@ The filtered ring and the bench changes that it needed are not in cells/ and pho
 
 - **The loop run stopped where ref and fb rise together.** With ngspice's default abstol and vntol, the loop run at tt (first-cut ring, seed 11) stopped at 430.012 ns with 'timestep too small, cause unrecorded', 12.5 ps into a ref edge with fb 3 ps behind it and 1,414 iterations on the last point. Method gear stopped earlier (19 edges). Fix: `cshunt=1e-17` in the loop deck, 0.01 fF from every node to ground. With it the same deck ran to its end at the default tolerances (hold 13.5 ps) and at the loose ones (14.5 ps); the default tolerances cost 6.5 % more Newton iterations (654,728 against 615,025) and 6 % more time for the same 150,200 accepted points.
 
+- **Operating point at reltol 1e-4.** With the loop run's transient at reltol 1e-4, its operating point at tt (seed 11) failed dynamic and true gmin stepping, source stepping and the transient ramp. It failed the same way with every free node clamped by `.ic` to the converged solution at 1e-3, with the logic replaced by held pins, and with 1,000 DC iterations. Cause: nodes between cut-off devices leave the DC matrix nearly singular, which the looser tolerance hides. Fix: `rshunt=1e12` in the loop run's options, 1 TOhm from every node to ground, after which dynamic gmin stepping converges in about 10 s. A node then leaks at most 0.7 pA, which moves a line behind 2 MOhm by 1.4 µV.
+- **Loop bench past its time-out at reltol 1e-4.** On a machine shared by about 11 ngspice runs, the loop bench at ss (without the 1 TOhm shunts) was stopped at its 60 minutes with the loop run 43.5 minutes in and at reference edge 112 of 177, so no figure came out. At tt, with the shunts, it was stopped 39.6 minutes into the loop run at reference edge 81, after projecting 97.6 minutes for the loop run. The bench spent 16 minutes at ss and 20 at tt on the block measurements and core sweep before the loop run. Not fixed (see `make-lock-time` in `signoff/pending`).
+
 ## Quiet ring current, second build
 
 The second filtered ring is the ring in cells/ (doc/jitter.md); the fixes below were made in its runs.
@@ -130,7 +133,7 @@ The second filtered ring is the ring in cells/ (doc/jitter.md); the fixes below 
 - **The ring's band path was wired to an internal node.** No band current flowed. Fix: node name.
 - **Precharge too slow at ss.** gn took 467 ns and gp 712 ns at band 0, 125 °C, against the 288 ns before band search counts. Fix: the line diodes take 4 and 5 times the band current, gn has 10 pF, gp's capacitor goes to vss, and gp's diode has its own reference diode so that it does not wait for gn. Both lines are now within 1 % by 224 ns.
 - **K_p/f off by up to 27 %.** The copies of the differential proportional stage were first sized for the old ring. Fix: copy ratio 4/9, K_p/f 0.709 /V at tt against 0.712 /V for the first cut.
-- **Numerical drift of the filtered lines.** The ring alone with the bypass open drifted about 1 LSB a microsecond at the default reltol, and about 0.04 LSB a microsecond at reltol 1e-4. The drift deck uses reltol 1e-4. The loop run keeps the default reltol, and its code drift over the hold window is printed by the bench.
+- **Numerical drift of the filtered lines.** The ring alone with the bypass open drifted about 1 LSB a microsecond at the default reltol, and about 0.04 LSB a microsecond at reltol 1e-4. The drift deck uses reltol 1e-4, and so does the loop run, whose code drift over the hold window is printed by the bench.
 - **Singular matrix at -40 °C.** Starting the ring bench from the ring's operating point failed the log check with every stepping strategy. Fix: every point starts from `.ic`, with the filtered lines set from an operating point of the band path alone.
 - **Reservoir capacitors on the stage supplies.** 30 fF slowed the ring to 0.73 GHz. Dropped.
 - **Precharge case at ss and -40 °C.** It stops with 'timestep too small' on iunit. Not fixed; the case runs at ss and 125 °C.
