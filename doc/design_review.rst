@@ -358,6 +358,20 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        window at the default reltol, once the run started at the preset code; its earlier -0.9 LSB a µs was
        the lines carrying the kick of a code step through the release. The loop's operating point failed
        every stepping at reltol 1e-4)
+   * - W2
+     - serious
+     - The loop run's transient is at the default reltol, whose KCL error drifts the filtered lines. At ss the
+       code moved +0.78 LSB a µs over the hold window with seed 11 and +0.98 with another seed, which fell to
+       -0.06 at reltol 1e-4, so integral_settles sits at the solver's accuracy.
+     - Not taken into sign-off. A loop run at reltol 1e-4 needs 1 TOhm from every node to ground for its
+       operating point at tt, and on a shared machine it projected 58 to 98 minutes for the loop run alone, past
+       the bench's 60 minutes. The sign-off loop stays at 1e-3 and ``make lock-fine`` runs it at 1e-4.
+     - Loop bench at tt and ss with the code drift printed; ``make loop-slice`` on the tt run; ``make
+       lock-fine`` outside sign-off.
+     - partly (on the slice at tt, 1e-4 took 17,337 accepted points and 78,741 Newton iterations against
+       16,248 and 65,989, 20 % more wall time in lock. Neither 1e-4 loop bench finished within 60 minutes on a
+       machine shared by about 11 ngspice runs, so no loop figure at 1e-4 exists from this design; listed as
+       loop-tolerance)
    * - W3
      - serious
      - A coarse swap at the DAC bench's worst coarse error (-4.85 LSB) leaves the lock window. coarse_step ran

@@ -1,6 +1,7 @@
 """The closed loop on transistors at 4.0 GHz, with the logic co-simulated (bench command 'loop')."""
 
 import argparse
+import os
 import re
 import sys
 import time as clock
@@ -59,9 +60,13 @@ FINE_SLIDES = 2  # further single-code sweeps beside the first when it misses a 
 # lock; 0.01 fF from every node to ground, a fifteenth of a local wire load, lets it through.
 OPTIONS = spice.TRANSIENT_OPTIONS + " cshunt=1e-17"
 
-# The loop run follows the filtered lines for 0.66 us, and at reltol 1e-3 its KCL error alone drifted the code by
-# up to 1 LSB a us at ss, so the whole-PLL transient runs at 1e-4.
-LOOP_OPTIONS = OPTIONS + " reltol=1e-4"
+# At reltol 1e-3 the KCL error alone drifts a line behind 1 MOhm by about 90 uV a us, so the loop run over 0.66 us
+# is also run at 1e-4 (make lock-fine). That run's operating point failed every stepping at tt, even with every
+# node clamped to the 1e-3 solution, because nodes between cut-off devices leave the DC matrix nearly singular;
+# 1 TOhm from every node to ground lets it converge and leaks at most 0.7 pA a node. It does not fit the bench's
+# 60 minutes on a shared machine, so sign-off keeps 1e-3.
+FINE_OPTIONS = OPTIONS + " reltol=1e-4 rshunt=1e12"
+LOOP_OPTIONS = FINE_OPTIONS if os.environ.get("PHORVEL_LOOP_FINE") == "1" else OPTIONS
 
 BLOCK_SUPPLIES = ["bias", "pfd", "pump", "rc", "sampler", "ring", "band", "dac", "div", "buf"]
 BAND_PINS = [f"b{bit}" for bit in range(4)]
@@ -449,6 +454,15 @@ def run_cost(log, wall):
     return cost
 
 
+_STEPPING = re.compile(r"^\s*Note:\s*(.+?) stepping completed", re.M | re.I)
+
+
+def operating_point_method(log):
+    """'Newton' when the operating point came straight, otherwise the last stepping that completed."""
+    done = _STEPPING.findall(log)
+    return done[-1].lower() + " stepping" if done else "Newton"
+
+
 class Projection:
     """Projects the wall time of the whole run from the logic trace, once the loop has run PROJECT_CYCLES
     past the release. It only prints: a run is never stopped by its wall time."""
@@ -483,6 +497,7 @@ def run_loop(corner, folder, cells, top, start, stop, name):
     projection = Projection(folder / "logic_trace.txt")
     log = spice.run(loop_deck(corner, cells, top, start, stop, name), folder, name, watch=projection)
     cost = run_cost(log, clock.monotonic() - started)
+    print(f"{name}: operating point by {operating_point_method(log)}")
     print(f"{name}: {cost['wall_s'] / 60:.1f} min wall, {cost['accepted']} accepted points of {cost['points']}, "
           f"{cost['iterations'] / cost['points']:.2f} iterations a point, {cost['ms_per_point']:.2f} ms a point")
     return cost
