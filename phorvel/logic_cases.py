@@ -208,7 +208,7 @@ class Bench:
             reference, lsb = self.coarse_mismatch
             code = min(max(code + lsb * (outputs["coarse"] - reference), 0), dac.CODES - 1)
         cycle = self.loop.cycle(outputs["band"], code, outputs["pfd_en"], outputs["n"],
-                                self.ref_shift_ps * PS, divider_en=bool(outputs["div_en"]))
+                                self.ref_shift_ps * PS, divider_en=bool(outputs["div_en"]), byp=outputs["byp"])
         check(len(cycle.fb_rise_s) <= MAX_FB_EDGES, f"the model gave {len(cycle.fb_rise_s)} fb edges in one cycle")
         if outputs["div_en"]:
             high_ps = max(1, round(outputs["n"] / cycle.f_out_hz / PS / 2))
@@ -952,6 +952,43 @@ async def gear_handover(dut):
     misses = [f"N = {row_n} {row_error:+.4f} LSB" for row_n, row_error, row_bound in rows if abs(row_error) > row_bound]
     check(not misses, "error into tracking beyond half the last gear's peak: " + "; ".join(misses) + "; " + summary)
     return {"message": summary, "worst_lsb": abs(error), "bound_lsb": bound}
+
+
+# N CHANGE WITH THE LINES SETTLING (W1)
+
+SETTLING_N = (16, 15)
+SETTLING_TRACK_CYCLES = 7500            # 30 us
+SETTLING_CORNER = "ss"                  # the largest move of the three
+
+
+@case
+async def settling_n_change(dut):
+    blocks = job_blocks()
+    settling = model.LINE_SETTLING[SETTLING_CORNER]
+    n_from, n_to = SETTLING_N
+    bench = Bench(dut, model.Loop(blocks, n=n_from, settling=settling))
+    await locked_start(bench, n_from)
+    await bench.run(harness.HOLD_CYCLES)
+    written = bench.edge
+    await bench.write(NDIV, n_to)
+    lock_edge = await run_to_lock(bench, harness.COLD_START_LIMIT, fresh=True)
+    check(lock_edge is not None, f"no lock at N = {n_to} within {harness.COLD_START_LIMIT} cycles")
+    opened = first(bench.records, lambda record: record["byp"] == 0 and record["pfd_en"] == 1, written)
+    check(opened is not None, "bypass not opened after the change")
+    start = bench.edge
+    await bench.run(SETTLING_TRACK_CYCLES)
+    tracked = bench.records[start:]
+    check(all(record["phase"] == TRACK for record in tracked), "the integral path left tracking")
+    dropped = first(tracked, lambda record: not record["locked"])
+    check(dropped is None, f"locked fell at edge {dropped['edge'] if dropped else 0}")
+    no_loss(bench, written)
+    state = await status(bench)
+    check(not state & LOST_LOCK, "lost_lock set")
+    shift = model.settling_shift_lsb(settling, (bench.edge - opened["edge"]) * PERIOD_PS * PS)
+    move = tracked[-1]["code"] - tracked[0]["code"]
+    return {"message": f"N = {n_from} to {n_to}, {SETTLING_CORNER} settling, bypass opened at cycle {opened['edge']}, "
+                       f"{SETTLING_TRACK_CYCLES} cycles tracked in lock, lines moved the ring {shift:+.2f} LSB, "
+                       f"code {move:+d} over the run", "shift_lsb": shift}
 
 
 CASE_NAMES = [name for name in CASES]

@@ -273,6 +273,35 @@ def _slope(widths, charges, width):
 
 # SAMPLED LOOP
 
+# LINE SETTLING
+
+@dataclass(frozen=True)
+class LineSettling:
+    kick_lsb: float     # the bypass switch's charge, at once
+    move_lsb: float     # the whole move, kick included
+    tau_s: float
+
+    def shift_lsb(self, elapsed_s):
+        if elapsed_s < 0:
+            return 0.0
+        return self.move_lsb - (self.move_lsb - self.kick_lsb) * math.exp(-elapsed_s / self.tau_s)
+
+
+# The ring's move in LSB as each filtered line settles after the bypass opens, at band 9 and code 230 and the
+# corner's own temperature: settling bench, `signoff sim signoff/phorvel.toml settle --corner X`, schematic,
+# ring stages held at vdd/2.
+LINE_SETTLING = {
+    "tt": {"gn": LineSettling(0.0, 0.0, 1e-6), "gp": LineSettling(0.0, 0.0, 1e-6),
+           "dac_line": LineSettling(0.0, 0.0, 1e-6)},
+    "ss": {"gn": LineSettling(-0.11, -0.196, 15.6e-6), "gp": LineSettling(0.058, -0.548, 7.8e-6),
+           "dac_line": LineSettling(-0.079, 0.017, 8.4e-6)},
+}
+
+
+def settling_shift_lsb(lines, elapsed_s):
+    return sum(line.shift_lsb(elapsed_s) for line in lines.values())
+
+
 @dataclass
 class Cycle:
     fb_rise_s: list     # fb rising edges, seconds after this reference edge (negative before it)
@@ -286,9 +315,11 @@ class Loop:
     """The analog part of the loop, one reference cycle a call. The caller supplies what the logic drives
     (band, code, pfd_en, n) and gets back what the logic sees (fb edges, bb, psign)."""
 
-    def __init__(self, blocks, n=16, seed=0, jitter_s=None):
+    def __init__(self, blocks, n=16, seed=0, jitter_s=None, settling=None):
         blocks.check()
         self.blocks = blocks
+        self.settling = settling        # LINE_SETTLING entry; byp then moves the ring as the lines settle
+        self.opened_at = None
         self.period = blocks.period
         self.jitter = blocks.sampler_jitter_s if jitter_s is None else _number("jitter_s", jitter_s)
         self.jitter = self.jitter or 0.0
@@ -452,10 +483,11 @@ class Loop:
 
     # ONE REFERENCE CYCLE
 
-    def cycle(self, band, code, pfd_en, n, ref_shift_s=0.0, divider_en=True):
+    def cycle(self, band, code, pfd_en, n, ref_shift_s=0.0, divider_en=True, byp=None):
         """Run from this reference edge, moved REF_SHIFT_S late from its place k*T, to the next one. The DAC
         code, band and n take effect at this edge. pfd_en rising restarts the divider on this edge, and the
-        PFD ignores the edge itself. divider_en low holds the divider."""
+        PFD ignores the edge itself. divider_en low holds the divider. With a settling table, byp low starts
+        the lines' settling and byp high puts them back on their diodes."""
         blocks = self.blocks
         start = self.index * self.period + _number("ref_shift_s", ref_shift_s)
         stop = start + self.period
@@ -474,6 +506,14 @@ class Loop:
         # Settings from the logic
         self.n = _modulus(n)
         self.f_static = blocks.frequency(band, code)
+        if self.settling is not None and byp is not None:
+            if byp:
+                self.opened_at = None
+            elif self.opened_at is None:
+                self.opened_at = start
+            if self.opened_at is not None:
+                shift = settling_shift_lsb(self.settling, start - self.opened_at)
+                self.f_static += shift * blocks.lsb(self.f_static)
         self.k_p = blocks.kp(self.f_static)
         restart = bool(pfd_en) and not self.enabled
         if not pfd_en and self.enabled:

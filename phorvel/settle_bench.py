@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from phorvel import ring_bench, spice
 
@@ -182,6 +183,32 @@ def worst_drift(grid, move, window_s=DRIFT_WINDOW_US * 1e-6, skip_s=DRIFT_SKIP_U
     return worst
 
 
+def window_shares(grid, moves, sensitivities, lsb, start, window_s=DRIFT_WINDOW_US * 1e-6):
+    """Each line's part of the ring's slope over (START, START + WINDOW_S), in LSB a microsecond."""
+    inside = (grid >= start) & (grid <= start + window_s)
+    if inside.sum() < 3:
+        raise ValueError(f"{inside.sum()} points in the window at {start * 1e6:.2f} us")
+    return {name: float(np.polyfit(grid[inside], move[inside], 1)[0] * 1e-6 * sensitivities[name] / lsb)
+            for name, move in moves.items()}
+
+
+def time_constant(grid, move, skip_s=DRIFT_SKIP_US * 1e-6, least=1e-7):
+    """Time constant of a fit of MOVE to a + b exp(-t/tau) from SKIP_S on. NaN when the line moves by less
+    than LEAST volts or the fit does not converge."""
+    grid, move = np.asarray(grid, dtype=float), np.asarray(move, dtype=float)
+    inside = grid >= grid[0] + skip_s
+    time, wave = grid[inside] - grid[0], move[inside]
+    if time.size < 5 or np.ptp(wave) < least:
+        return float("nan")
+    guess = (wave[-1], wave[0] - wave[-1], (time[-1] - time[0]) / 4)
+    try:
+        (_, _, tau), _ = optimize.curve_fit(lambda t, a, b, tau: a + b * np.exp(-t / tau), time, wave, p0=guess,
+                                            maxfev=2000)
+    except RuntimeError:
+        return float("nan")
+    return float(tau) if tau > 0 else float("nan")
+
+
 def line_slope(time, wave, start, stop):
     """Straight-line slope of WAVE over (START, STOP), a microsecond. The grid is 1 ps, so the ring's ripple on
     a line does not alias into the fit."""
@@ -271,16 +298,23 @@ def main():
     print(f"corner {corner.name}, {corner.vdd:.3f} V, {corner.temp:g} C, band {BAND}, code {CODE}, "
           f"{f_base / 1e9:.4f} GHz, LSB {lsb / 1e6:.4f} MHz, ring held at {corner.vdd / 2:.4f} V")
     print(f"bypass opens at {OPEN_NS:g} ns, record {span * 1e6:.1f} us after it")
-    print("line       start V     move mV   leakage nA   MHz/mV   move LSB")
+    print("line       start V   move mV   tau us   leakage nA   MHz/mV   kick LSB   move LSB")
     contributions = {}
+    kick = np.searchsorted(grid, grid[0] + DRIFT_SKIP_US * 1e-6)
     for name, line in LINES.items():
         contributions[name] = moves[name][-1] * sensitivities[name] / lsb
-        print(f"{name:9s}  {start[line.node]:.5f}  {moves[name][-1] * 1e3:8.4f}  {currents[name] * 1e9:10.4f}"
-              f"  {sensitivities[name] * 1e-9:7.3f}  {contributions[name]:9.3f}")
-    main_line = max(contributions, key=lambda name: abs(contributions[name]))
-    print(f"cause: {main_line} moves the ring by {contributions[main_line]:.3f} LSB, "
-          f"{abs(currents[main_line]) * 1e9:.3f} nA of gate leakage from {LINES[main_line].gates} "
-          f"{'drawn from' if currents[main_line] > 0 else 'into'} the line through its resistor")
+        tau = time_constant(grid, moves[name])
+        print(f"{name:9s}  {start[line.node]:.5f}  {moves[name][-1] * 1e3:7.4f}  {tau * 1e6:7.2f}"
+              f"  {currents[name] * 1e9:10.4f}  {sensitivities[name] * 1e-9:7.3f}"
+              f"  {moves[name][kick] * sensitivities[name] / lsb:8.3f}  {contributions[name]:9.3f}")
+    shares = window_shares(grid, moves, sensitivities, lsb, at)
+    cause = max(shares, key=lambda name: abs(shares[name]))
+    direction = "drawn from" if currents[cause] > 0 else "into"
+    print(f"cause: {cause} gives {shares[cause]:+.4f} of the worst window's {slope:+.4f} LSB/us, settling to "
+          f"{abs(currents[cause]) * 1e9:.3f} nA of gate leakage from {LINES[cause].gates} {direction} the line")
+    kicked = sum(moves[name][kick] * sensitivities[name] / lsb for name in LINES)
+    print(f"move: {kicked:+.3f} LSB at once from the bypass switches' charge, {total[-1] - kicked:+.3f} LSB as the "
+          "lines settle to their leakage")
     print(f"worst drift {slope:.4f} LSB/us over the microsecond from {(at - open_s) * 1e6:.2f} us after opening")
     print(f"settle_drift_lsb_per_us = {abs(slope):.4f}")
     print(f"settle_move_lsb = {total[-1]:.4f}")

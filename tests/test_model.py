@@ -457,3 +457,36 @@ def test_bench_prints_every_figure(monkeypatch, tmp_path, capsys, total, passes)
     assert f"relock_us = {1.6:.6g}" in out
     # a small sampler jitter makes the integral path matter, so the estimate is made again with it
     assert jitter.calls == [None, total * 1e-12][:passes]
+
+
+# LINE SETTLING
+
+def test_line_settling_kick_then_move():
+    line = model.LineSettling(kick_lsb=-0.1, move_lsb=-0.6, tau_s=8e-6)
+    assert line.shift_lsb(-1e-9) == 0.0
+    assert line.shift_lsb(0.0) == pytest.approx(-0.1)
+    assert line.shift_lsb(8e-6) == pytest.approx(-0.6 + 0.5 * math.exp(-1))
+    assert line.shift_lsb(1.0) == pytest.approx(-0.6)
+
+
+def test_loop_follows_the_lines_after_the_bypass_opens():
+    blocks = plan_blocks()
+    settling = {"gp": model.LineSettling(0.0, -2.0, 4e-6), "gn": model.LineSettling(0.5, 0.5, 1e-6)}
+    loop = model.Loop(blocks, 16, jitter_s=0, settling=settling)
+    f_static = blocks.frequency(11, 200)
+    lsb = blocks.lsb(f_static)
+    closed = [loop.cycle(11, 200, 0, 16, byp=1) for _ in range(3)]
+    opened = [loop.cycle(11, 200, 0, 16, byp=0) for _ in range(1001)]
+    again = loop.cycle(11, 200, 0, 16, byp=1)
+    assert closed[-1].f_out_hz == pytest.approx(f_static, rel=1e-9)
+    assert opened[0].f_out_hz == pytest.approx(f_static + 0.5 * lsb, rel=1e-9)
+    expected = f_static + (0.5 - 2.0 * (1 - math.exp(-1000 * T_REF / 4e-6))) * lsb
+    assert opened[-1].f_out_hz == pytest.approx(expected, rel=1e-9)
+    assert again.f_out_hz == pytest.approx(f_static, rel=1e-9)
+
+
+def test_loop_without_settling_ignores_the_bypass():
+    blocks = plan_blocks()
+    loop = model.Loop(blocks, 16, jitter_s=0)
+    cycles = [loop.cycle(11, 200, 0, 16, byp=0) for _ in range(100)]
+    assert cycles[-1].f_out_hz == pytest.approx(blocks.frequency(11, 200), rel=1e-9)

@@ -153,11 +153,39 @@ def test_held_ring_copies_the_cell_with_its_holds():
     assert lines[start - 1] == ".include /run/cells.spice"
     assert lines[start + 1].startswith("Nni1 ")
     assert [line for line in lines if line.startswith("Vhold_")] == [
-        "Vhold_ring1 ring1 vss PWL(0 0 {ramp} {hold})", "Vhold_ring2 ring2 vss PWL(0 0 {ramp} {hold})",
-        "Vhold_ring3 ring3 vss PWL(0 0 {ramp} {hold})"]
+        "Vhold_ring1 ring1 vss {hold}", "Vhold_ring2 ring2 vss {hold}", "Vhold_ring3 ring3 vss {hold}"]
     assert lines[start + 5] == ".ends phorvel_ring_held"
 
 
 def test_held_ring_without_the_cell_fails():
     with pytest.raises(Exception, match="phorvel_ring"):
         settle_bench.held_ring(DECK, NETLIST.replace("phorvel_ring", "nokit_ring"))
+
+
+# TIME CONSTANT
+
+def test_time_constant_after_a_step():
+    grid = np.arange(0, 60e-6, 10e-9)
+    move = -30e-6 + 140e-6 * (1 - np.exp(-grid / 7.8e-6))
+    assert settle_bench.time_constant(grid, move) == pytest.approx(7.8e-6, rel=0.02)
+
+
+def test_time_constant_of_a_falling_line():
+    grid = np.arange(0, 60e-6, 10e-9)
+    move = -20e-6 * (1 - np.exp(-grid / 15e-6))
+    assert settle_bench.time_constant(grid, move) == pytest.approx(15e-6, rel=0.05)
+
+
+def test_time_constant_of_a_still_line_is_nan():
+    grid = np.arange(0, 60e-6, 10e-9)
+    assert np.isnan(settle_bench.time_constant(grid, np.zeros_like(grid)))
+
+
+def test_window_shares_name_the_steeper_line():
+    grid = np.arange(0, 5e-6, 10e-9)
+    moves = {"gn": 2e-6 * grid / 1e-6, "gp": -1e-5 * grid / 1e-6}
+    sensitivities = {"gn": 1e10, "gp": 5e9}
+    # 2 uV/us x 10 MHz/mV = 0.02 MHz/us, -10 uV/us x 5 MHz/mV = -0.05 MHz/us, over an LSB of 0.01 MHz
+    shares = settle_bench.window_shares(grid, moves, sensitivities, 1e4, 1e-6)
+    assert shares["gn"] == pytest.approx(2.0)
+    assert shares["gp"] == pytest.approx(-5.0)
