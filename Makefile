@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/phorvel.toml
 LOOP_RUN := build/signoff/phorvel.sim.loop/spec/loop/tt
 
-.PHONY: setup lock check test loop-behavioural plots clean
+.PHONY: setup lock check test loop-behavioural settle-check plots clean
 
 setup: build/.setup
 
@@ -21,6 +21,11 @@ test: setup
 
 check: test
 	$(SIGNOFF) run $(CONFIG)
+
+# settling bench at ss and 125 C with its held ring checked against one oscillating microsecond
+settle-check: setup
+	PHORVEL_SETTLE_CHECK=1 $(SIGNOFF) sim -j 1 $(CONFIG) settle --corner ss --at temp=125
+	grep -h "^check_" build/signoff/phorvel.sim.settle/spec/settle/ss*/command.log
 
 loop-behavioural: setup
 	$(PYTHON) -m phorvel.behavioural

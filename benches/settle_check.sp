@@ -2,7 +2,7 @@
 .include header.spice
 .include cells.spice
 .options method=trap klu reltol=1e-4 noopiter gminsteps=0
-.param rest=0.335 open=20n stop=1.05u
+.param rest=0.335 open=400n stop=1.45u
 
 * SUPPLIES
 Vring vdd_ring 0 {vdd}
@@ -33,7 +33,8 @@ Xring iband idac vprop byp out vdd_ring 0 phorvel_ring
 Cload out 0 2f
 
 * The operating point is taken with ring1 held low, so the ring leaves its metastable point at once. The
-* bypass stays closed for the first 20 ns, so the lines take the running ring's leakage before they open.
+* bypass stays closed for 400 ns, because the ring's start kicks gn and gp through the coarse devices'
+* gate-drain capacitance, and the switches need a few hundred ns to pull that kick back to the diodes.
 .ic v(xring.ring1)=0
 .tran 5p {stop} 0 5p
 

@@ -293,8 +293,10 @@ class LineSettling:
 LINE_SETTLING = {
     "tt": {"gn": LineSettling(0.0, 0.0, 1e-6), "gp": LineSettling(0.0, 0.0, 1e-6),
            "dac_line": LineSettling(0.0, 0.0, 1e-6)},
-    "ss": {"gn": LineSettling(-0.11, -0.196, 15.6e-6), "gp": LineSettling(0.058, -0.548, 7.8e-6),
-           "dac_line": LineSettling(-0.079, 0.017, 8.4e-6)},
+    "ss": {"gn": LineSettling(-0.111, -0.196, 15.56e-6), "gp": LineSettling(0.055, -0.548, 7.79e-6),
+           "dac_line": LineSettling(-0.079, 0.017, 9.83e-6)},
+    "ff": {"gn": LineSettling(-0.381, -0.214, 6.94e-6), "gp": LineSettling(0.170, -0.152, 3.47e-6),
+           "dac_line": LineSettling(-0.207, -0.132, 4.33e-6)},
 }
 
 

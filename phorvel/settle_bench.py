@@ -23,9 +23,9 @@ DRIFT_WINDOW_US = 1.0
 DRIFT_SKIP_US = 0.05     # the switch's edge and the diodes' recovery
 GRID_NS = 10.0
 
-# Stand-in check: one oscillating run of 1 us after the bypass opens at 20 ns
-CHECK_OPEN_NS = 20.0
-CHECK_STOP_NS = 1050.0
+# Stand-in check: one oscillating run of 1 us after the bypass opens at 400 ns
+CHECK_OPEN_NS = 400.0
+CHECK_STOP_NS = 1450.0
 CHECK_WINDOW_NS = 8.0   # frequency windows for the oscillating ring's own drift
 CHECK_ENV = "PHORVEL_SETTLE_CHECK"
 
@@ -259,17 +259,23 @@ def stand_in_check(corner, sensitivities, lsb):
     """Line slopes over the microsecond after the bypass opens, oscillating ring against the held one."""
     folder = ring_bench.case_folder(corner, "check")
     ring_bench.run_operating_points(check_deck(corner), folder, "settle_check")
-    time, volts = read_record(folder / "settle_check.txt", (*SLOW_NODES, "out"))
-    skip, span = DRIFT_SKIP_US * 1e-6, (CHECK_STOP_NS - CHECK_OPEN_NS) * 1e-9 - skip - 1e-9
+    running = read_record(folder / "settle_check.txt", (*SLOW_NODES, "out"))
+    open_s = OPEN_NS * 1e-9
+    held = run_settle(corner, open_s, open_s + (CHECK_STOP_NS - CHECK_OPEN_NS) * 1e-9, "check_held")
+    report_check(corner, running, held, sensitivities, lsb)
+
+
+def report_check(corner, running, held, sensitivities, lsb):
+    skip = DRIFT_SKIP_US * 1e-6
+    span = (CHECK_STOP_NS - CHECK_OPEN_NS) * 1e-9 - skip - 1e-9
+    time, volts = running
     start = CHECK_OPEN_NS * 1e-9 + skip
     edges = ring_bench.rising_edges(time, volts["out"], corner.vdd / 2)
     ring = ring_bench.drift_lsb_per_us(edges, start, span, CHECK_WINDOW_NS * 1e-9, lsb)
-    open_s = OPEN_NS * 1e-9
-    held = run_settle(corner, open_s, open_s + skip + span + 2e-9, "check_held")
     print("stand-in check, line slopes over the microsecond after the bypass opens (uV/us)")
     print("line       oscillating    held")
     totals = []
-    for (time, volts), opened in (((time, volts), start), (held, open_s + skip)):
+    for (time, volts), opened in ((running, start), (held, OPEN_NS * 1e-9 + skip)):
         slopes = {name: line_slope(time, volts[line.node], opened, opened + span) for name, line in LINES.items()}
         totals.append((slopes, frequency_move(slopes, sensitivities, lsb)))
     for name in LINES:
