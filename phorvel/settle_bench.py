@@ -227,9 +227,18 @@ def leakage(volts, corner_res_scale):
 # RUNS
 
 def run_settle(corner, open_s, stop_s, name):
+    """The settling record, started from the operating point with the bypass closed. Where no operating point
+    converges, the run starts from the band path's lines by uic instead."""
     folder = ring_bench.case_folder(corner, name)
     lines = ring_bench.line_voltages(corner, [BAND])[BAND]
-    spice.run(settle_deck(corner, open_s, stop_s, lines), folder, "settle")
+    text = settle_deck(corner, open_s, stop_s, lines)
+    from_point = re.sub(r"^\.ic .*\n", "", text, count=1, flags=re.M).replace(" 20n uic\n", " 20n\n")
+    try:
+        spice.run(from_point, folder, "settle")
+        print("start: operating point")
+    except spice.SimulationError as error:
+        print(f"start: initial conditions, the operating point failed ({error})")
+        spice.run(text, folder, "settle")
     return read_record(folder / "settle.txt", SLOW_NODES)
 
 
