@@ -357,3 +357,19 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        window at the default reltol, once the run started at the preset code; its earlier -0.9 LSB a µs was
        the lines carrying the kick of a code step through the release. The loop's operating point failed
        every stepping at reltol 1e-4)
+   * - W1
+     - serious
+     - After the bypass opens the filtered lines settle over 5 to 16 µs, which no bench and no model followed,
+       and the ring bench's drift case read 0.43 LSB/µs at ss, 125 °C, over tracking gear 2^-10's slew of
+       0.244 LSB/µs.
+     - A settling bench follows gn, gp and the DAC's line over four of gn's time constants with the ring's
+       stages held at vdd/2, and turns their moves into the ring's drift through its measured sensitivity to
+       each line. The worst drift is 0.069 LSB/µs (ss, 125 °C), from the coarse sources' gate leakage on gp,
+       so neither the circuit nor the sequencer was changed. The 0.43 LSB/µs was the KCL error of reltol 1e-4
+       in the oscillating ring (0.0005 LSB/µs at reltol 1e-5). The model takes each line's kick, move and
+       time constant from the bench at tt, ss and ff, and applies them while ``byp`` is low.
+     - Row settle_drift at every corner and both temperature ends; the held ring against oscillating runs at
+       ss, 125 °C (``make settle-check``); logic-bench case ``settling_n_change``.
+     - partly (the row and the logic case exist; the check opening at 400 ns was not run as committed, the
+       model bench's relock and the jitter estimate do not take the settling yet, and the bench runs one band
+       and code; listed as ``settle-relock-jitter``)

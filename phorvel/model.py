@@ -288,11 +288,12 @@ class LineSettling:
 
 
 # The ring's move in LSB as each filtered line settles after the bypass opens, at band 9 and code 230 and the
-# corner's own temperature: settling bench, `signoff sim signoff/phorvel.toml settle --corner X`, schematic,
-# ring stages held at vdd/2.
+# corner's own temperature, from the settling bench (schematic, ring stages held at vdd/2): ss and ff from
+# `signoff sim signoff/phorvel.toml settle --corner X`, tt at 25 C from the bench's command run with the tt
+# corner's SIGNOFF_* settings. The DAC line's 1.83 us at tt is the fit to a move of 0.03 LSB after its kick.
 LINE_SETTLING = {
-    "tt": {"gn": LineSettling(0.0, 0.0, 1e-6), "gp": LineSettling(0.0, 0.0, 1e-6),
-           "dac_line": LineSettling(0.0, 0.0, 1e-6)},
+    "tt": {"gn": LineSettling(-0.192, -0.183, 11.01e-6), "gp": LineSettling(0.099, -0.301, 5.42e-6),
+           "dac_line": LineSettling(-0.120, -0.088, 1.83e-6)},
     "ss": {"gn": LineSettling(-0.111, -0.196, 15.56e-6), "gp": LineSettling(0.055, -0.548, 7.79e-6),
            "dac_line": LineSettling(-0.079, 0.017, 9.83e-6)},
     "ff": {"gn": LineSettling(-0.381, -0.214, 6.94e-6), "gp": LineSettling(0.170, -0.152, 3.47e-6),

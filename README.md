@@ -51,6 +51,7 @@ first-cut ring and the binary DAC. The table of record is `signoff run`'s own re
 | static phase error, one mismatch sample | ≤ 10 ps | 2.7 ps at tt, 0.7 ps at ss | loop bench, schematic |
 | reference spur | ≤ -30 dBc | -41.1 dBc at tt, -46.4 dBc at ss | loop bench, schematic |
 | settled code less the model's predicted code | ≤ 1 LSB | 0.09 LSB at tt (241.98 against 242.06), 0.55 LSB at ss | loop bench, schematic against model |
+| ring drift after the bypass opens, steepest 1 µs | ≤ 0.122 LSB/µs | 0.0666 at tt, 0.0688 at ss, 0.0559 at ff, each at 125 °C (0.0521, 0.0525 and 0.0426 at -40 °C) | settling bench, schematic, ring stages held at vdd/2 |
 | code drift over the last 50 cycles | (aimed at under 0.1 LSB/µs) | -0.06 LSB/µs at tt; 0.78 LSB/µs at ss, whose window still holds gear 2^-6's limit cycle | loop bench, schematic |
 | model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 9.7 % at tt, 9.3 % at ss | loop bench, model against schematic |
 | power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 1.13 mW (ring 0.88, bias 0.07, pump 0.06, buffer 0.06, DAC 0.03, RC node 0.02, divider 0.008) | loop bench, schematic |

@@ -179,3 +179,10 @@ Built and run off the tree (the divider in `cells/` is unchanged):
 - **Pump faults stopped the pump bench.** With the drive of S2's NMOS half swapped to upb, or M4p at half its fingers, the pump's current error read 100 % and 16 %, but the bench's charge table then stopped (an output that had not settled, a charge of the wrong sign), so its rows read as not measured, which is no catch. The block fault is the divider's swallow control on the wrong bit instead, which the divider bench counts cleanly (15 wrong periods at tt).
 - **An RC node capacitor a decade off moved no row.** In the model at tt, C_p ten times larger gave 7.8 to 8.6 MHz and 0.18 dB, inside every limit. The model fault is the node's two resistors a decade low, which gave 1.4 MHz and 5.3 to 5.8 dB in the model at every corner.
 - **The psign fault stopped catching.** In the first clean-clone sign-off run with the gear hand-over case, the psign fault made that case stop with an error (the integral path never reached tracking, so the settled code could not be read), and the logic bench then gave no value, which is no catch. Fix: the case first checks that the loop is tracking over its last cycles and fails with that message; with the fault, 23 of 24 cases then failed.
+
+## Settling after the bypass opens
+
+- **The ring drifted 0.43 LSB/µs after the bypass opened at ss.** The ring bench's drift case at 125 °C, band 9 and code 230 (reltol 1e-4) gave 1.8 times the slew of tracking gear 2^-10. Cause: the KCL error that reltol 1e-4 leaves under the coarse devices' gate charge currents while the ring switches, about 0.9 nA into gn. The same deck at reltol 1e-5 drifted 0.0005 LSB/µs. Fix: the settling bench holds the ring's stages at vdd/2, and the lines' own settling gives at most 0.069 LSB/µs.
+- **Trap rang on the diodes in the held deck.** With 20 ns steps pgate moved ±190 µV from point to point at tt, and the lines averaged that. Fix: Gear in the settling deck.
+- **No operating point at -40 °C.** At tt, ss and ff the settling deck's operating point failed every stepping, and a start from zero with ramped sources met a singular matrix on the devices' internal nodes. Fix: there the deck starts from the band path's lines and the supplies by uic, with a 10 ps first step.
+- **The uic start moved the DAC's line at 25 °C.** Started by uic at tt and 25 °C, the bench read 0.26 LSB/µs, with the DAC's line rising 73 µV at a 3.7 µs time constant against its 7 µs RC. Cause: the DAC's off cells' floating source nodes started at zero and charged by leakage during the record. Fix: the deck starts from its operating point, and by uic only where none converges, which gave 0.054 LSB/µs. At -40 °C the uic starts show the lines' own RC time constants.

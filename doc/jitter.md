@@ -120,6 +120,93 @@ gn then rose about 90 uV a microsecond, the KCL error that the lines' large gate
 every step, and at reltol 1e-4 it rose 5 uV a microsecond. The drift deck therefore uses reltol 1e-4, and
 any deck that runs the filtered ring with the bypass open over microseconds needs it too.
 
+### Settling bench
+
+The settling bench (`signoff sim signoff/phorvel.toml settle --corner X`, `phorvel/settle_bench.py` with
+`benches/settle.sp`) follows gn, gp and the DAC's line from the moment the bypass opens over four of gn's time
+constants at the corner (43 µs at tt, 62 µs at ss, 28 µs at ff). The band bank, DAC and ring run at band 9 and
+code 230, the plan's 4.0 GHz point, with `iunit` from the bench's ideal source. The deck starts from its
+operating point with the bypass closed and opens it 2 µs later. At -40 °C no operating point converged at any
+corner, and the deck then starts from the band path's lines by uic. Those runs still show each line's own RC
+time constant, which a start that had left a node unsettled would not.
+
+The ring's stages stand still in this bench. A copy of the ring cell holds ring1, ring2 and ring3 at vdd/2,
+the mean of a full swing, so every stage carries its starved current and the run can take 20 ns steps. It
+uses Gear integration, because trap at such steps rang from point to point on the diodes (about 190 µV on
+pgate at tt), and reltol 1e-4 with the default abstol and vntol.
+
+The ring's sensitivity to each line comes from short oscillating runs with that line started 2 mV above and
+below its value and the bypass open, and the LSB from codes 230 and 238. The bench turns the lines' moves into
+the ring's frequency in LSB, fits a straight line over every 1 µs window from 50 ns after the opening in steps
+of 0.1 µs, and prints the steepest slope as `settle_drift_lsb_per_us`. Row settle_drift holds it under
+0.122 LSB/µs, half the slew of tracking gear 2^-10, at both temperature ends. The bench also prints each
+line's move, its fitted time constant, the leakage through its resistor at the end of the run, the kick that
+the bypass switches' charge gives at once, and the line that gives most of the worst window.
+
+Results of `signoff sim ... settle --corner X` at both temperature ends, and at tt and 25 °C of the bench's
+command run with the tt corner's SIGNOFF_* settings, schematic, ring held. The drift's part from each line is
+in LSB/µs.
+
+| corner, temperature | LSB | worst drift | move | of it at once | line giving most of the worst window | gp leakage |
+|---|---|---|---|---|---|---|
+| tt, -40 °C | 2.99 MHz | -0.0521 LSB/µs | -0.55 LSB | -0.25 LSB | gp (-0.051) | 0.15 nA |
+| tt, 25 °C | 3.15 MHz | -0.0538 LSB/µs | -0.57 LSB | -0.21 LSB | gp (-0.067) | 0.24 nA |
+| tt, 125 °C | 3.29 MHz | -0.0666 LSB/µs | -0.58 LSB | -0.21 LSB | gp (-0.087) | 0.42 nA |
+| ss, -40 °C | 2.78 MHz | -0.0525 LSB/µs | -0.63 LSB | -0.15 LSB | gp (-0.039) | 0.16 nA |
+| ss, 125 °C | 3.07 MHz | -0.0688 LSB/µs | -0.73 LSB | -0.14 LSB | gp (-0.073) | 0.43 nA |
+| ff, -40 °C | 3.10 MHz | -0.0426 LSB/µs | -0.50 LSB | -0.42 LSB | gp (-0.081) | 0.14 nA |
+| ff, 125 °C | 3.49 MHz | -0.0559 LSB/µs | -0.47 LSB | -0.35 LSB | gp (-0.115) | 0.40 nA |
+
+- The worst window is the first one after the opening at every corner, and gp gives most of it. The coarse
+  sources' PMOS gates leak 0.14 nA cold and 0.40 to 0.43 nA hot into gp, which rises towards pgate plus
+  that current times 270 kOhm. The slope at the start is the leakage over C (about 18 µV/µs at ss and
+  125 °C), so a larger R would not change it.
+- gn's NMOS gates draw 0.024 to 0.043 nA, and the DAC's line moves by under 20 µV. The DAC's 6,300 fins of
+  pmos_sram gate draw under 0.03 nA at either temperature end.
+- The bypass switches' channel charge moves the ring by 0.14 to 0.42 LSB at once, most of it from gn's
+  switch. The loop takes that as a frequency step.
+- The fitted time constants agree with the filters' RC (at ss: gn 15.6 µs, gp 7.8 µs, the DAC's line 9.8 µs,
+  against 15.6, 7.8 and 10.1 µs).
+
+No circuit or logic change was needed for the row. The sequencer still closes the bypass on every change of
+N, band hop and reacquisition, so the loop meets this settling after each of them.
+
+The model takes each line's kick, whole move and time constant at the corner's own temperature from these
+runs (`LINE_SETTLING` in `phorvel/model.py`), and a `Loop` given that table moves the ring by their sum while
+`byp` is low. The logic-bench case `settling_n_change` locks at N = 16, changes to 15 and tracks for 7,500
+cycles (30 µs) with the ss table, and must keep `locked` and clear `lost_lock`. It was run once by hand with the
+plan's blocks from the model's tests, not with measured ones, and passed: the lines moved the ring by
+-0.71 LSB and the code by +1 over the run. It has not been run in the logic bench at a corner.
+
+### Held ring against an oscillating one
+
+The held stand-in was checked at ss and 125 °C against oscillating runs of the same ring, band bank and DAC
+(`benches/settle_check.sp`, 5 ps steps, the operating point taken with ring1 held low). Line slopes over
+the time after the opening, from the bench's check code, with the bench's own sensitivities at that corner:
+
+| run | gn | gp | DAC line | lines as ring drift | ring's own drift |
+|---|---|---|---|---|---|
+| held, 1 µs from 50 ns after the opening | -1.3 µV/µs | +18.5 µV/µs | -1.45 µV/µs | -0.069 LSB/µs | - |
+| oscillating, reltol 1e-4, opened at 20 ns, 70 to 1,049 ns | +76.3 µV/µs | -28.0 µV/µs | -1.52 µV/µs | +0.432 LSB/µs | +0.426 LSB/µs |
+| oscillating, reltol 1e-5, opened at 60 ns, 110 to 459 ns | +16.1 µV/µs | +19.5 µV/µs | -1.63 µV/µs | +0.000 LSB/µs | +0.0005 LSB/µs |
+
+- At reltol 1e-4 the oscillating run repeats the ring bench's drift case (0.43 LSB/µs), and the lines'
+  slopes account for the ring's own drift. gn's slope holds from the first 0.35 µs (77.9 µV/µs) to the last
+  0.63 µs (75.5 µV/µs), so it is not the kick of the ring's start, which the bypass pulled back within about
+  16 ns. As a current it is 0.9 nA into gn, 25 times the gate leakage on gn and of the other sign.
+- At reltol 1e-5 gp and the DAC's line follow the held run within 5 and 12 %, and the ring drifted
+  0.0005 LSB/µs. The 0.43 LSB/µs is therefore the KCL error that reltol 1e-4 leaves under the coarse
+  devices' gate charge currents at the ring's frequency, not the lines' leakage. The held ring has no such
+  currents.
+- gn still rose 16 µV/µs at reltol 1e-5 against -1.3 in the held run. Whether that is the same error, five
+  times smaller, or an effect of the switching drains was not found. In that run it cancels gp's part.
+- The check as committed (`make settle-check`) opens the bypass at 400 ns at reltol 1e-4. It was not run in
+  that form. The two rows above come from the same deck opened at 20 ns, and from a hand run of it at
+  reltol 1e-5 and 0.46 µs, which took 19 minutes.
+
+Any bench that runs the oscillating ring with the bypass open over microseconds needs reltol 1e-5 or a
+held ring, because the error at 1e-4 is larger than the drift that the row bounds.
+
 ### Ring rows
 
 Ring bench runs (`signoff sim signoff/phorvel.toml ring --corner ...`), schematic, nominal devices, with the
