@@ -1,8 +1,10 @@
 * phorvel ring, band bank and DAC: filtered lines after the bypass opens, ring oscillating
 .include header.spice
 .include cells.spice
-.options method=trap klu reltol=1e-4 noopiter gminsteps=0
-.param rest=0.335 open=400n stop=1.45u
+* reltol is 1e-5, because at 1e-4 the KCL error under the coarse devices' gate charge currents drove gn up
+* about 76 uV a microsecond at ss and 125 C, six times the lines' own settling.
+.options method=trap klu reltol=1e-5 noopiter gminsteps=0
+.param rest=0.335 open=60n stop=460n
 
 * SUPPLIES
 Vring vdd_ring 0 {vdd}
@@ -33,8 +35,8 @@ Xring iband idac vprop byp out vdd_ring 0 phorvel_ring
 Cload out 0 2f
 
 * The operating point is taken with ring1 held low, so the ring leaves its metastable point at once. The
-* bypass stays closed for 400 ns, because the ring's start kicks gn and gp through the coarse devices'
-* gate-drain capacitance, and the switches need a few hundred ns to pull that kick back to the diodes.
+* bypass stays closed for 60 ns, because the ring's start kicks gn by about 30 uV through the coarse sinks'
+* gate-drain capacitance, and the switches pull that back with about 16 ns.
 .ic v(xring.ring1)=0
 .tran 5p {stop} 0 5p
 

@@ -370,6 +370,6 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        time constant from the bench at tt, ss and ff, and applies them while ``byp`` is low.
      - Row settle_drift at every corner and both temperature ends; the held ring against oscillating runs at
        ss, 125 °C (``make settle-check``); logic-bench case ``settling_n_change``.
-     - partly (the row and the logic case exist; the check opening at 400 ns was not run as committed, the
-       model bench's relock and the jitter estimate do not take the settling yet, and the bench runs one band
-       and code; listed as ``settle-relock-jitter``)
+     - partly (the row and the logic case exist; ``make settle-check`` was run only as a hand script with its
+       settings, the logic case only with the plan's blocks, the model bench's relock and the jitter estimate
+       do not take the settling yet, and the bench runs one band and code; listed as ``settle-relock-jitter``)

@@ -16,16 +16,16 @@ CHECK_TEMPLATE = ROOT / "benches" / "settle_check.sp"
 BAND = 9                 # the plan's 4.0 GHz point
 CODE = 230
 LSB_CODES = (CODE, CODE + 8)
-OPEN_NS = 2000.0          # after the supplies' ramp and the lines' precharge
+OPEN_NS = 2000.0         # a uic start settles on the diodes first
 TIME_CONSTANTS = 4.0     # run length after the bypass opens, in gn's nominal RC at the corner
 PROBE_V = 2e-3           # line offset for the ring's sensitivity
 DRIFT_WINDOW_US = 1.0
 DRIFT_SKIP_US = 0.05     # the switch's edge and the diodes' recovery
 GRID_NS = 10.0
 
-# Stand-in check: one oscillating run of 1 us after the bypass opens at 400 ns
-CHECK_OPEN_NS = 400.0
-CHECK_STOP_NS = 1450.0
+# Stand-in check: one oscillating run of 0.4 us after the bypass opens at 60 ns
+CHECK_OPEN_NS = 60.0
+CHECK_STOP_NS = 460.0
 CHECK_WINDOW_NS = 8.0   # frequency windows for the oscillating ring's own drift
 CHECK_ENV = "PHORVEL_SETTLE_CHECK"
 

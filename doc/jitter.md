@@ -186,23 +186,25 @@ the time after the opening, from the bench's check code, with the bench's own se
 
 | run | gn | gp | DAC line | lines as ring drift | ring's own drift |
 |---|---|---|---|---|---|
-| held, 1 µs from 50 ns after the opening | -1.3 µV/µs | +18.5 µV/µs | -1.45 µV/µs | -0.069 LSB/µs | - |
+| held, 0.98 µs from 50 ns after the opening | -1.3 µV/µs | +18.5 µV/µs | -1.45 µV/µs | -0.069 LSB/µs | - |
+| held, 0.35 µs from 50 ns after the opening | -1.3 µV/µs | +19.3 µV/µs | -1.49 µV/µs | -0.072 LSB/µs | - |
 | oscillating, reltol 1e-4, opened at 20 ns, 70 to 1,049 ns | +76.3 µV/µs | -28.0 µV/µs | -1.52 µV/µs | +0.432 LSB/µs | +0.426 LSB/µs |
-| oscillating, reltol 1e-5, opened at 60 ns, 110 to 459 ns | +16.1 µV/µs | +19.5 µV/µs | -1.63 µV/µs | +0.000 LSB/µs | +0.0005 LSB/µs |
+| oscillating, reltol 1e-5, opened at 60 ns, 110 to 459 ns | +16.1 µV/µs | +19.5 µV/µs | -1.63 µV/µs | 0.000 LSB/µs | +0.0005 LSB/µs |
 
 - At reltol 1e-4 the oscillating run repeats the ring bench's drift case (0.43 LSB/µs), and the lines'
   slopes account for the ring's own drift. gn's slope holds from the first 0.35 µs (77.9 µV/µs) to the last
   0.63 µs (75.5 µV/µs), so it is not the kick of the ring's start, which the bypass pulled back within about
   16 ns. As a current it is 0.9 nA into gn, 25 times the gate leakage on gn and of the other sign.
-- At reltol 1e-5 gp and the DAC's line follow the held run within 5 and 12 %, and the ring drifted
-  0.0005 LSB/µs. The 0.43 LSB/µs is therefore the KCL error that reltol 1e-4 leaves under the coarse
+- At reltol 1e-5 gp and the DAC's line follow the held run over the same 0.35 µs within 1 and 10 %, and
+  the ring drifted 0.0005 LSB/µs. The 0.43 LSB/µs is therefore the KCL error that reltol 1e-4 leaves under the coarse
   devices' gate charge currents at the ring's frequency, not the lines' leakage. The held ring has no such
   currents.
-- gn still rose 16 µV/µs at reltol 1e-5 against -1.3 in the held run. Whether that is the same error, five
+- gn still rose 16 µV/µs at reltol 1e-5 against -1.3 µV/µs in the held run. Whether that is the same error, five
   times smaller, or an effect of the switching drains was not found. In that run it cancels gp's part.
-- The check as committed (`make settle-check`) opens the bypass at 400 ns at reltol 1e-4. It was not run in
-  that form. The two rows above come from the same deck opened at 20 ns, and from a hand run of it at
-  reltol 1e-5 and 0.46 µs, which took 19 minutes.
+- The check as committed (`make settle-check`) is the reltol 1e-5 run: the deck opened at 60 ns and run to
+  0.46 µs, compared with the held ring over the same 0.35 µs. That row came from a hand script through the
+  bench's own functions, with the bench's sensitivities typed in, and took 19 minutes. `make settle-check`
+  itself was not run. The reltol 1e-4 row is the same deck opened at 20 ns.
 
 Any bench that runs the oscillating ring with the bypass open over microseconds needs reltol 1e-5 or a
 held ring, because the error at 1e-4 is larger than the drift that the row bounds.
