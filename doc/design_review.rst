@@ -5,9 +5,9 @@ The plan was reviewed before any design work by readers who had only the specifi
 worked concrete cases by arithmetic and with a small sampled model of the plan's equations; no circuit was
 simulated in the review. A second reading of the plan later added cases S1 to S6. The first landing was reviewed
 in turn (cases Q1 to Q12): its cells, benches and logic were read and parts of them run. The logic, the model and
-the jitter estimate were reviewed next (cases V1 to V8), with loop runs at tt and ss. Each row below gives the
-failing case, its severity, the fix taken into the design, the test or run that covers it, and whether that test
-exists yet.
+the jitter estimate were reviewed next (cases V1 to V8), with loop runs at tt and ss, and a third review of the
+whole design added cases W1 to W7. Each row below gives the failing case, its severity, the fix taken into the
+design, the test or run that covers it, and whether that test exists yet.
 Rows whose test does not exist yet stand in ``signoff/pending``.
 
 .. list-table::
@@ -340,9 +340,9 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - The ff corner stops in the loop bench's core sweep with 'timestep too small' on the bias's enable node.
      - Find the cause at the node and mend the circuit or the deck's start.
      - The loop at ff to its end.
-     - no (the stop is a Newton failure on a clock edge inside the divider, whose floating dynamic nodes
-       are kicked up to 0.33 V above vdd; a divider with 0.3 fF storage on every node, run off the tree, let
-       the core sweep at ff through, but the loop run then stopped at the first fb edge after the release)
+     - partly (the stop was a Newton failure on a clock edge inside the divider, mended by the diffusion
+       estimate of W6. The core sweep at ff and the first 30 cycles of the loop run after the release now run
+       without a stop, but the loop run at ff did not finish within the bench's 60 minutes, see W6)
    * - V8
      - serious
      - The shared transient options set abstol to 1 nA, which turned a filtered line's current error into a
@@ -357,3 +357,17 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        window at the default reltol, once the run started at the preset code; its earlier -0.9 LSB a µs was
        the lines carrying the kick of a code step through the release. The loop's operating point failed
        every stepping at reltol 1e-4)
+   * - W6
+     - serious
+     - The ff stop is trap ringing at a fixed 5 ps step on the divider's sub-femtofarad nodes, because the
+       kit's cards carry no junction or fringe capacitance (cfs = cfd = 0). The same step reads the ring up to
+       0.3 % slow.
+     - Every node of the divider, sampler and PFD carries its source and drain diffusion as an estimate of
+       0.05 fF a fin, about one fin's gate capacitance in these cards. The ring bench states its step's error
+       against a 1 ps run.
+     - The loop at ff through ``signoff run``, its five rows met or pending with the new attempts; the divider
+       bench at every corner with no rerun; the sampler bench at ff.
+     - partly (divider bench with no rerun and no wrong count at tt, ss and ff, both temperature ends; core
+       sweep at ff through all six bands; the loop run at ff passed the old stop at 53.954 ns and ran 30 cycles
+       after the release, then was stopped at a projection of 110.9 minutes against the bench's 60, so the
+       five ff rows stay listed. The ring bench's step error is not stated here)

@@ -45,14 +45,14 @@ first-cut ring and the binary DAC. The table of record is `signoff run`'s own re
 | pump UP/DN mismatch, untrimmed | ≤ 5 % | 3.31 % at tt, 3.42 % worst (ss) | pump bench, schematic, 20 seeds, both temperature ends |
 | pump charge, 30 to 100 ps pulses, against I_CP·t | within 20 % (plan) | 7.8 % at tt, 8.5 % worst (ss) | pump bench, schematic, nominal devices |
 | sampler offset, untrimmed | ≤ 10 ps | 0.73 ps at tt; 1.14 ps worst (ss) in the last sign-off run | sampler bench, schematic, 20 seeds |
-| divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends | divider bench in the last sign-off run, schematic |
-| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 8.3 ps at tt, 5.8 ps at ss; ff not run (simulator stop in the core sweep) | loop bench, schematic |
-| output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss | loop bench, schematic |
-| static phase error, one mismatch sample | ≤ 10 ps | 2.7 ps at tt, 0.7 ps at ss | loop bench, schematic |
-| reference spur | ≤ -30 dBc | -41.1 dBc at tt, -46.4 dBc at ss | loop bench, schematic |
+| divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends, at a 5 ps step with no rerun | divider bench, schematic |
+| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 8.3 ps at tt, 5.8 ps at ss; ff not finished (loop run projected at 110.9 minutes against the bench's 60) | loop bench, schematic |
+| output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss; ff not finished | loop bench, schematic |
+| static phase error, one mismatch sample | ≤ 10 ps | 2.7 ps at tt, 0.7 ps at ss; ff not finished | loop bench, schematic |
+| reference spur | ≤ -30 dBc | -41.1 dBc at tt, -46.4 dBc at ss; ff not finished | loop bench, schematic |
 | settled code less the model's predicted code | ≤ 1 LSB | 0.09 LSB at tt (241.98 against 242.06), 0.55 LSB at ss | loop bench, schematic against model |
 | code drift over the last 50 cycles | (aimed at under 0.1 LSB/µs) | -0.06 LSB/µs at tt; 0.78 LSB/µs at ss, whose window still holds gear 2^-6's limit cycle | loop bench, schematic |
-| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 9.7 % at tt, 9.3 % at ss | loop bench, model against schematic |
+| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 9.7 % at tt, 9.3 % at ss; ff not finished | loop bench, model against schematic |
 | power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 1.13 mW (ring 0.88, bias 0.07, pump 0.06, buffer 0.06, DAC 0.03, RC node 0.02, divider 0.008) | loop bench, schematic |
 | bandwidth over N = 8 to 16 | 3 to 10 MHz | 6.08 to 6.65 MHz at tt, 6.55 to 7.20 MHz at ss, 6.35 to 7.03 MHz at ff | model bench (doc/model.md), model |
 | proportional gain a cycle g over N = 8 to 16 | (plan 0.15 ± 15 %) | 0.139 to 0.151 at tt, 0.148 to 0.161 at ss, 0.145 to 0.160 at ff | model bench (doc/model.md), model |

@@ -70,7 +70,7 @@ Each entry gives what failed, its cause and the fix. Entries are in the order th
 - **First period N - n0 after the restart.** Releasing the held chain let fb rise early. Fix: while en is low the chain is held in the state it has just after an fb edge, and a small latch (gb) keeps fb low, so the first period is N at every N.
 - **fb jumped 230 mV when en fell.** gb was still being set when m0b dropped. Fix: gb's set device is stronger than its weak clear.
 - **m0b dipped on every input edge.** The two flops of cell 0 shared their evaluate foot. Fix: a foot for each, a wider evaluate and a smaller output stage.
-- **'Timestep too small' at a 5 ps maximum step, mainly at ff.** The divider bench stopped at the clock gate of cell 0's end-of-cycle flop. The solver, integration method, tolerances, gmin, rshunt and the stimulus made no difference; stopping the clock into that flop did. Open: the bench reruns a transient at 3 ps, then 1.5 ps, when ngspice stops this way, and measures only a run that finished.
+- **'Timestep too small' at a 5 ps maximum step, mainly at ff.** The divider bench stopped at the clock gate of cell 0's end-of-cycle flop. The solver, integration method, tolerances, gmin, rshunt and the stimulus made no difference; stopping the clock into that flop did. The bench was made to rerun a transient at 3 ps, then 1.5 ps, when ngspice stops this way, and to measure only a run that finished. Fixed later by the diffusion estimate (see Divider at ff), after which no rerun was needed at any corner.
 
 ## Co-simulation in the loop
 
@@ -169,10 +169,9 @@ The DAC of 44 unary fine cells and 15 coarse cells of 32 LSB, source-switched pm
 
 ## Divider at ff
 
-Built and run off the tree (the divider in `cells/` is unchanged):
-
-- **Newton failure on a clock edge at ff.** The divider bench stopped with 'timestep too small' at a 5 ps step at ff, and the loop bench's core sweep at ff stopped in band 7 naming xbias.enb. The named node was only the first free node in ngspice's list. With the 0.15 fF wire load alone, floating nodes were kicked up to 0.33 V above vdd and 0.1 V below vss, and rshunt, itl4, trtol, lvltim, gear and Sparse all stopped at the same point, while a 4 ps step ran. Removing one of cell 0's end-of-cycle flop devices let it through. Fix tried: 0.3 fF storage on each of the divider's 53 internal nodes (overshoot then at most 0.19 V), with which the divider bench ran at 5 ps with no rerun at every corner and the core sweep at ff ran through. Storage on cell 0 alone moved the stop to cell 2. The divider's power at ff rose from 9.6 to 15.1 µW.
-- **Loop run at ff stops at the first fb edge after the release.** With that divider, the loop run at ff stopped at 53.954 ns with 'timestep too small, cause unrecorded', 4 ns after pfd_en rose. A gear method or a 4 ps step run past it, and a larger cshunt does not. Not found; the divider stays as it was until the loop runs at ff.
+- **Newton failure on a clock edge at ff.** The divider bench stopped with 'timestep too small' at a 5 ps step at ff, and the loop bench's core sweep at ff stopped in band 7 naming xbias.enb. The named node was only the first free node in ngspice's list. With the 0.15 fF wire load alone, floating nodes were kicked up to 0.33 V above vdd and 0.1 V below vss, and rshunt, itl4, trtol, lvltim, gear and Sparse all stopped at the same point, while a 4 ps step ran. Removing one of cell 0's end-of-cycle flop devices let it through. Storage on cell 0 alone moved the stop to cell 2, and 0.3 fF on each of the divider's 53 internal nodes, tried off the tree, let the divider bench and the core sweep through. Cause: the kit's BSIM-CMG cards carry no junction or fringe capacitance, so on these sub-fF nodes trap rang from point to point at the fixed 5 ps step. Fix: every node of the divider, sampler and PFD carries its source and drain diffusion at 0.05 fF a fin (0.1 to 0.9 fF a node). The divider bench then counted right at tt, ss and ff at both temperature ends with no rerun, and the core sweep at ff ran through all six bands. The divider bench reads 14.8 µW at ff and -40 °C and 17.2 µW at 125 °C, against 9.6 µW at ff before any storage.
+- **Loop run at ff stops at the first fb edge after the release.** With the 0.3 fF divider alone, the loop run at ff stopped at 53.954 ns with 'timestep too small, cause unrecorded', 4 ns after pfd_en rose. A gear method or a 4 ps step ran past it, and a larger cshunt did not. With the diffusion on the sampler and PFD as well, the loop run went past that edge and ran 30 cycles after the release in gear 2^-4 (code 170 to 172) with no stop.
+- **Loop run at ff too slow for its bench.** At reltol 1e-4, with other loop benches on the machine (load about 8 on 8 cores), the loop run covered about 7 ns of circuit time a minute, and the bench projected 110.9 minutes for the loop run alone from 30 cycles after the release, against the bench's 60-minute allowance, of which 17 minutes had gone to the block measurements and core sweep. The run was stopped there. Open.
 
 ## Planted faults
 
