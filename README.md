@@ -34,6 +34,8 @@ transistors in the whole PLL, 122 of them in the DAC. Figures are from the schem
 the loop model built from the corner's schematic benches, as each row says. They come from `signoff sim` runs
 of this design, one bench at one corner, except where a row names the last sign-off run on record, which had the
 first-cut ring and the binary DAC. The table of record is `signoff run`'s own report in `build/signoff/phorvel/`.
+The kit's cards carry no source or drain junction capacitance, so every node of the divider, sampler and PFD
+carries an estimate of it (0.05 fF a fin). The loop figures at tt and ss were taken before it was added.
 
 | figure | limit | value | run |
 |---|---|---|---|
