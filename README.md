@@ -46,7 +46,7 @@ carries an estimate of it (0.05 fF a fin). The loop figures at tt and ss were ta
 | pump current error, 0.17 to 0.50 V | ≤ 10 % | 1.66 % at tt, 1.71 % worst (ss) | pump bench, schematic, nominal and 20 seeds, both temperature ends |
 | pump UP/DN mismatch, untrimmed | ≤ 5 % | 3.31 % at tt, 3.42 % worst (ss) | pump bench, schematic, 20 seeds, both temperature ends |
 | pump charge, 30 to 100 ps pulses, against I_CP·t | within 20 % (plan) | 7.8 % at tt, 8.5 % worst (ss) | pump bench, schematic, nominal devices |
-| sampler offset, untrimmed | ≤ 10 ps | 0.73 ps at tt; 1.14 ps worst (ss) in the last sign-off run | sampler bench, schematic, 20 seeds |
+| sampler offset, untrimmed | ≤ 10 ps | 0.73 ps at tt; 1.14 ps worst (ss) in the last sign-off run; 0.72 ps at ff with the diffusion estimate, no wrong sign over ±T | sampler bench, schematic, 20 seeds |
 | divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends, at a 5 ps step with no rerun | divider bench, schematic |
 | lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 8.3 ps at tt, 5.8 ps at ss; ff not finished (loop run projected at 110.9 minutes against the bench's 60) | loop bench, schematic |
 | output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss; ff not finished | loop bench, schematic |
