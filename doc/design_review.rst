@@ -367,7 +367,9 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        against a 1 ps run.
      - The loop at ff through ``signoff run``, its five rows met or pending with the new attempts; the divider
        bench at every corner with no rerun; the sampler bench at ff.
-     - partly (divider bench with no rerun and no wrong count at tt, ss and ff, both temperature ends; core
-       sweep at ff through all six bands; the loop run at ff passed the old stop at 53.954 ns and ran 30 cycles
-       after the release, then was stopped at a projection of 110.9 minutes against the bench's 60, so the
-       five ff rows stay listed. The ring bench's step error is not stated here)
+     - partly (divider bench with no rerun and no wrong count at tt, ss and ff, both temperature ends; sampler
+       bench at ff with a 0.72 ps worst offset over 20 seeds and no wrong sign; core sweep at ff through all six
+       bands. The second stop was at the PFD's da node, kicked 57 mV above vdd by the first fb edge after the
+       release with only its wire load. The loop run at ff passed that edge and ran 30 cycles after the
+       release, then was stopped at a projection of 110.9 minutes against the bench's 60, so the five ff rows
+       stay listed. The ring bench's step error is not stated here)
