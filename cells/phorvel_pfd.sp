@@ -63,6 +63,8 @@ Cw_rstb rstb vss {0.15f*wire_scale}
 
 * DIFFUSION
 * Source and drain diffusion at 0.05 fF a fin, counted as in the divider, because the kit's cards leave it out.
+* With its wire load alone, da was kicked 57 mV above vdd through Nda_fb's gate by fb's first edge after the
+* release, and the loop run at ff stopped on that edge.
 Cd_ua_x ua_x vss {2*0.05f*cap_scale} $ 2 fins
 Cd_ua ua vss {3*0.05f*cap_scale} $ 3 fins
 Cd_upn upn vss {8*0.05f*cap_scale} $ 8 fins
