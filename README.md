@@ -34,6 +34,8 @@ transistors in the whole PLL, 122 of them in the DAC. Figures are from the schem
 the loop model built from the corner's schematic benches, as each row says. They come from `signoff sim` runs
 of this design, one bench at one corner, except where a row names the last sign-off run on record, which had the
 first-cut ring and the binary DAC. The table of record is `signoff run`'s own report in `build/signoff/phorvel/`.
+The kit's cards carry no source or drain junction capacitance, so every node of the divider, sampler and PFD
+carries an estimate of it (0.05 fF a fin). The loop figures at tt and ss were taken before it was added.
 
 | figure | limit | value | run |
 |---|---|---|---|
@@ -44,16 +46,16 @@ first-cut ring and the binary DAC. The table of record is `signoff run`'s own re
 | pump current error, 0.17 to 0.50 V | ≤ 10 % | 1.66 % at tt, 1.71 % worst (ss) | pump bench, schematic, nominal and 20 seeds, both temperature ends |
 | pump UP/DN mismatch, untrimmed | ≤ 5 % | 3.31 % at tt, 3.42 % worst (ss) | pump bench, schematic, 20 seeds, both temperature ends |
 | pump charge, 30 to 100 ps pulses, against I_CP·t | within 20 % (plan) | 7.8 % at tt, 8.5 % worst (ss) | pump bench, schematic, nominal devices |
-| sampler offset, untrimmed | ≤ 10 ps | 0.73 ps at tt; 1.14 ps worst (ss) in the last sign-off run | sampler bench, schematic, 20 seeds |
-| divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends | divider bench in the last sign-off run, schematic |
-| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 8.3 ps at tt, 5.8 ps at ss; ff not run (simulator stop in the core sweep) | loop bench at reltol 1e-3, schematic |
-| output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss | loop bench at reltol 1e-3, schematic |
-| static phase error, one mismatch sample | ≤ 10 ps | 2.7 ps at tt, 0.7 ps at ss | loop bench at reltol 1e-3, schematic |
-| reference spur | ≤ -30 dBc | -41.1 dBc at tt, -46.4 dBc at ss | loop bench at reltol 1e-3, schematic |
+| sampler offset, untrimmed | ≤ 10 ps | 0.73 ps at tt; 1.14 ps worst (ss) in the last sign-off run; 0.72 ps at ff with the diffusion estimate, no wrong sign over ±T | sampler bench, schematic, 20 seeds |
+| divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends, at a 5 ps step with no rerun | divider bench, schematic |
+| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 8.3 ps at tt, 5.8 ps at ss; ff not finished (loop run projected at 110.9 minutes against the bench's 60) | loop bench, schematic |
+| output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss; ff not finished | loop bench, schematic |
+| static phase error, one mismatch sample | ≤ 10 ps | 2.7 ps at tt, 0.7 ps at ss; ff not finished | loop bench, schematic |
+| reference spur | ≤ -30 dBc | -41.1 dBc at tt, -46.4 dBc at ss; ff not finished | loop bench, schematic |
 | settled code less the model's predicted code | ≤ 1 LSB | 0.09 LSB at tt (241.98 against 242.06), 0.55 LSB at ss | loop bench at reltol 1e-3, schematic against model |
 | ring drift after the bypass opens, steepest 1 µs | ≤ 0.122 LSB/µs | 0.0666 at tt, 0.0688 at ss, 0.0559 at ff, each at 125 °C (0.0521, 0.0525 and 0.0426 at -40 °C) | settling bench, schematic, ring stages held at vdd/2 |
 | code drift over the last 50 cycles | (aimed at under 0.1 LSB/µs) | -0.06 LSB/µs at tt and +0.78 LSB/µs at ss at reltol 1e-3; at 1e-4 neither corner finished within the bench's 60 minutes | loop bench, schematic |
-| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 9.7 % at tt, 9.3 % at ss | loop bench at reltol 1e-3, model against schematic |
+| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 9.7 % at tt, 9.3 % at ss; ff not finished | loop bench, model against schematic |
 | power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 1.13 mW (ring 0.88, bias 0.07, pump 0.06, buffer 0.06, DAC 0.03, RC node 0.02, divider 0.008) | loop bench, schematic |
 | bandwidth over N = 8 to 16 | 3 to 10 MHz | 6.08 to 6.65 MHz at tt, 6.55 to 7.20 MHz at ss, 6.35 to 7.03 MHz at ff | model bench (doc/model.md), model |
 | proportional gain a cycle g over N = 8 to 16 | (plan 0.15 ± 15 %) | 0.139 to 0.151 at tt, 0.148 to 0.161 at ss, 0.145 to 0.160 at ff | model bench (doc/model.md), model |
