@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/phorvel.toml
 LOOP_RUN := build/signoff/phorvel.sim.loop/spec/loop/tt
 
-.PHONY: setup lock check test loop-behavioural plots clean
+.PHONY: setup lock lock-seed41 check test loop-behavioural plots clean
 
 setup: build/.setup
 
@@ -15,6 +15,10 @@ build/.setup: pyproject.toml
 lock: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m phorvel.plots lock $(LOOP_RUN) doc/lock_transient.png
+
+# the same loop run on mismatch sample 41, whose bands sit high; it leaves its run where lock leaves its own
+lock-seed41: setup
+	PHORVEL_MISMATCH_SEED=41 $(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 test: setup
 	$(PYTHON) -m pytest -q tests

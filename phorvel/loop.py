@@ -1,6 +1,7 @@
 """The closed loop on transistors at 4.0 GHz, with the logic co-simulated (bench command 'loop')."""
 
 import argparse
+import os
 import re
 import sys
 import time as clock
@@ -24,7 +25,7 @@ STEPS_PER_CYCLE = 50
 MAX_STEP = 1.0 / (F_TARGET * STEPS_PER_CYCLE)
 EDGE_PS = 20.0
 SOURCE_OHMS = 1000
-MISMATCH_SEED = 11  # one fixed mismatch sample for every run of this bench
+MISMATCH_SEED = int(os.environ.get("PHORVEL_MISMATCH_SEED", "11"))  # one fixed sample a run, 11 unless set
 
 # RUN PLAN, in reference cycles
 RELEASE_EDGE = 12  # reference edge on which pfd_en rises and the divider restarts
@@ -45,8 +46,11 @@ PROJECT_CYCLES = 30  # cycles after the release on which the projection is made
 # PRESET SWEEP
 BIAS_NS = 150.0  # the bias starts within 95 ns of en at ss
 BIAS_STEP_PS = 50.0
-PRESET_BANDS = range(7, 13)
-PRESET_CODES = (96, 192, 288, 384)
+SEARCH_N = 8  # the band search counts fb at N = 8 with the PFD held
+SEARCH_CYCLES = 48
+SEARCH_STOP = 96  # 4.0 GHz at N = 8 over the count
+SEARCH_CODE = 256
+PRESET_CODES = (0, 128, 256, 384, 511)
 PRESET_SETTLE_NS = 0.5  # after a code step
 PRESET_MEASURE_NS = 2.4
 PRESET_START_NS = 1.0
@@ -326,35 +330,57 @@ def slide_window(codes, frequencies, targets):
     return window
 
 
-def find_preset(corner, folder, bias, held, shift_of):
-    """Band and (fractional) code at which the core runs at F_TARGET: a sweep of bands and codes picks the band
-    and a first code, and a second sweep of single codes about it gives the code. The second sweep is centred
-    on the code for F_TARGET less the shift that SHIFT_OF() gives, the RC node's mean offset in lock, so that it
-    holds both that code and F_TARGET's."""
-    points = core_sweep(corner, folder, bias, held, list(PRESET_BANDS), list(PRESET_CODES), "core")
-    candidates = {}
-    for band in PRESET_BANDS:
-        codes = [code for one, code, _ in points if one == band]
-        frequencies = [frequency for one, _, frequency in points if one == band]
-        if min(frequencies) <= F_TARGET <= max(frequencies):
-            candidates[band] = measure.interpolate_code(codes, frequencies, F_TARGET)
-    if not candidates:
-        raise spice.SimulationError(f"no band of {list(PRESET_BANDS)} reaches {F_TARGET / 1e9:.1f} GHz between codes "
-                                    f"{PRESET_CODES[0]} and {PRESET_CODES[-1]}")
-    band = min(candidates, key=lambda one: abs(candidates[one] - 256))
+def search_counts(frequencies):
+    """fb counts of the band search at code 256, one a band from band 0, up to the first band that counts past
+    SEARCH_STOP, where the search stops. A window of SEARCH_CYCLES reference cycles holds the whole periods that
+    fit in it, so the count is rounded down."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size == 0 or not np.all(np.isfinite(frequencies)):
+        raise ValueError("the band search needs a finite frequency for each band from band 0")
+    if np.any(frequencies <= 0):
+        raise ValueError("frequencies must be positive")
+    counts = []
+    for frequency in frequencies:
+        counts.append(int(np.floor(frequency * SEARCH_CYCLES * T_REF / SEARCH_N)))
+        if counts[-1] > SEARCH_STOP:
+            break
+    return counts
 
-    codes = [code for one, code, _ in points if one == band]
-    frequencies = [frequency for one, _, frequency in points if one == band]
+
+def search_band(frequencies, ndiv=N_DIV):
+    """Band that the logic's band search writes for NDIV: of the bands it counts, the one whose count at code 256
+    lies nearest 6 NDIV, the lower band on a tie."""
+    counts = search_counts(frequencies)
+    target = SEARCH_CYCLES // SEARCH_N * ndiv
+    return min(range(len(counts)), key=lambda band: (abs(counts[band] - target), band))
+
+
+def find_preset(corner, folder, bias, held, shift_of):
+    """Band and (fractional) code at which the core runs at F_TARGET. The band is the one the band search takes,
+    from a sweep of every band at code 256; a sweep over the whole code range in that band gives a first code,
+    and a second sweep of single codes about it gives the code. The second sweep is centred on the code for
+    F_TARGET less the shift that SHIFT_OF() gives, the RC node's mean offset in lock, so that it holds both that
+    code and F_TARGET's."""
+    searched = core_sweep(corner, folder, bias, held, list(range(16)), [SEARCH_CODE], "core_search")
+    band = search_band([frequency for _, _, frequency in searched])
+    points = core_sweep(corner, folder, bias, held, [band], list(PRESET_CODES), "core")
+    codes = [code for _, code, _ in points]
+    frequencies = [frequency for _, _, frequency in points]
+    if not min(frequencies) <= F_TARGET <= max(frequencies):
+        raise spice.SimulationError(f"band {band}, which the band search takes, spans {min(frequencies) / 1e9:.3f} "
+                                    f"to {max(frequencies) / 1e9:.3f} GHz between codes {PRESET_CODES[0]} and "
+                                    f"{PRESET_CODES[-1]}, not {F_TARGET / 1e9:.1f} GHz")
+    first = measure.crossing_code(codes, frequencies, F_TARGET, SEARCH_CODE)
+
     shift = shift_of()
-    shifted = float(np.interp(F_TARGET - shift, frequencies, codes))
-    low = min(candidates[band], shifted)
-    high = max(candidates[band], shifted)
+    shifted = measure.crossing_code(codes, frequencies, F_TARGET - shift, first)
+    low, high = min(first, shifted), max(first, shifted)
     fine_codes = range(int(np.floor(low)) - FINE_MARGIN, int(np.ceil(high)) + FINE_MARGIN + 1)
     fine_codes = sorted({min(max(code, 0), model.CODE_MAX) for code in fine_codes})
     fine = core_sweep(corner, folder, bias, held, [band], fine_codes, "core_fine", FINE_SETTLE_NS, FINE_MEASURE_NS,
                       periods=N_DIV)
 
-    # The band sweep's 96-code steps kick the DAC's filtered line, which recovers over about 13 ns through the
+    # The coarse sweep's 128-code steps kick the DAC's filtered line, which recovers over about 13 ns through the
     # bypass, so its first code can be several codes off. A sweep that misses a target is joined by one beside it.
     for slide in range(FINE_SLIDES):
         window = slide_window([point[1] for point in fine], [point[2] for point in fine], [F_TARGET, F_TARGET - shift])
@@ -363,9 +389,8 @@ def find_preset(corner, folder, bias, held, shift_of):
         fine += core_sweep(corner, folder, bias, held, [band], window, f"core_fine{slide + 1}", FINE_SETTLE_NS,
                            FINE_MEASURE_NS, periods=N_DIV)
     fine.sort(key=lambda point: point[1])
-    code = measure.crossing_code([point[1] for point in fine], [point[2] for point in fine], F_TARGET,
-                                 candidates[band])
-    return Preset(band, code, points + fine, fine)
+    code = measure.crossing_code([point[1] for point in fine], [point[2] for point in fine], F_TARGET, first)
+    return Preset(band, code, searched + points + fine, fine)
 
 
 def predicted_from_sweep(preset, shift_hz):

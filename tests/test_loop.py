@@ -193,3 +193,50 @@ def test_dac_sources_hold_on_cells_at_vdd_and_off_cells_at_half():
     assert values["xpll.xdac.fs32"] == 0.35 and values["xpll.xdac.fs43"] == 0.35
     assert values["xpll.xdac.cs1"] == 0.7 and values["xpll.xdac.cs2"] == 0.35
     assert set(loop.dac_sources(pins, 0.7, prefix="")) == {name[5:] for name in values}
+
+
+# BAND SEARCH
+
+def hertz_for_count(count):
+    return (count + 0.5) * loop.SEARCH_N / (loop.SEARCH_CYCLES * loop.T_REF)
+
+
+def test_search_counts_whole_periods_and_stops_past_four_gigahertz():
+    frequencies = [3.0e9, 3.55e9, 4.0e9, 4.2e9, 4.9e9]
+    assert loop.search_counts(frequencies) == [72, 85, 96, 100]
+
+
+def test_search_band_takes_the_nearest_count_below_or_above():
+    below = [hertz_for_count(count) for count in (80, 90, 95, 104, 110)]
+    above = [hertz_for_count(count) for count in (80, 90, 94, 97, 110)]
+    assert loop.search_band(below) == 2
+    assert loop.search_band(above) == 3
+
+
+def test_search_band_ignores_bands_past_the_stop():
+    # band 3 counts past 96 and ends the search, so band 4, nearer in frequency, is never counted
+    frequencies = [hertz_for_count(count) for count in (60, 70, 80, 100, 96)]
+    assert loop.search_band(frequencies) == 3
+
+
+def test_search_band_tie_goes_to_the_lower_band():
+    frequencies = [hertz_for_count(count) for count in (80, 94, 98, 110)]
+    assert loop.search_band(frequencies) == 1
+
+
+def test_search_band_follows_n():
+    frequencies = [hertz_for_count(count) for count in range(40, 136, 6)]
+    assert loop.search_band(frequencies, ndiv=8) == 1
+    assert loop.search_band(frequencies, ndiv=16) == 9
+
+
+def test_search_band_takes_the_top_band_when_none_reaches_the_stop():
+    frequencies = [hertz_for_count(count) for count in range(50, 66)]
+    assert loop.search_counts(frequencies) == list(range(50, 66))
+    assert loop.search_band(frequencies) == 15
+
+
+@pytest.mark.parametrize("frequencies", [[], [4.0e9, float("nan")], [[4.0e9, 4.1e9]], [4.0e9, -1.0]])
+def test_search_band_refuses_bad_input(frequencies):
+    with pytest.raises(ValueError):
+        loop.search_band(frequencies)
