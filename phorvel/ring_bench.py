@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import re
 import sys
 from pathlib import Path
@@ -17,6 +18,8 @@ FASTEST = 1.5  # highest corner frequency as a share of the plan's, sets each ru
 TARGET_GHZ = 4.0
 KP_STEP_V = 0.02
 LSB_CODES = (256, 264)
+RES_ENDS = (0.8, 1.2)  # the resistors' own spread, taken at every device corner
+FINE_STEP_S = 1e-12  # reference step for the step-error figure
 
 # Precharge from power-up at ss: the sequencer's 64-cycle settle, then the band search's own 8-cycle settle
 # before it counts, all from bias_en
@@ -104,14 +107,19 @@ def fill(template, corner, params, seed=None, prefix="", control=()):
     return "\n".join(lines) + "\n"
 
 
+def bench_step(band, code, steps=50):
+    return 1 / (steps * FASTEST * plan_hz(band, code))
+
+
 def bit_levels(value, width, corner):
     return [corner.vdd if (value >> bit) & 1 else 0.0 for bit in range(width)]
 
 
-def deck(corner, points, seed=None, prefix="", cycles=14, steps=50, lines=None, first=0):
+def deck(corner, points, seed=None, prefix="", cycles=14, steps=50, lines=None, first=0, step=None):
     """POINTS is a list of (band, code, vprop); one transient each, every waveform to its own file, numbered
-    from FIRST. Each run lasts CYCLES at the slowest expected frequency, with STEPS a cycle at the fastest.
-    LINES gives the ring's and the DAC's slow nodes their start, from line_voltages at the points' one band."""
+    from FIRST. Each run lasts CYCLES at the slowest expected frequency, with STEPS a cycle at the fastest, or
+    a fixed STEP. LINES gives the ring's and the DAC's slow nodes their start, from line_voltages at the points'
+    one band."""
     control = []
     for index, (band, code, vprop) in enumerate(points, first):
         for bit, level in enumerate(bit_levels(band, 4, corner)):
@@ -120,8 +128,8 @@ def deck(corner, points, seed=None, prefix="", cycles=14, steps=50, lines=None, 
             control.append(f"alter v{pin} dc = {level * corner.vdd}")
         control.append(f"alter vrest dc = {vprop:.6f}")
         stop = SETTLE_NS * 1e-9 + cycles / (SLOWEST * plan_hz(band, code))
-        step = 1 / (steps * FASTEST * plan_hz(band, code))
-        control.append(f"tran {step:.3e} {stop:.4e} 0 {step:.3e} uic")
+        point_step = step or bench_step(band, code, steps)
+        control.append(f"tran {point_step:.3e} {stop:.4e} 0 {point_step:.3e} uic")
         control.append(f"wrdata point{index}.txt v(out) i(vring)")
     text = fill(TEMPLATE, corner, {"rest": rest_volts(corner)}, seed, prefix, control)
     if lines:
@@ -133,6 +141,44 @@ def deck(corner, points, seed=None, prefix="", cycles=14, steps=50, lines=None, 
         start = " ".join(f"v({node})={value:.6f}" for node, value in sorted(lines.items()))
         text = text.replace("\n.ic v(xring.ring1)=0\n", f"\n.ic v(xring.ring1)=0\n.ic {start}\n", 1)
     return text
+
+
+def resistor_end(corner, scale):
+    """CORNER with every resistor at SCALE in place of the corner's own res_scale, in a run folder of its own.
+    The bench's iunit source and the ring's resistors both read res_scale from the header."""
+    folder = case_folder(corner, f"res_{scale:g}")
+    text, count = re.subn(r"^(\.param\s+res_scale\s*=\s*)\S+", lambda match: f"{match.group(1)}{scale:g}",
+                          Path(corner.header).read_text(), flags=re.M)
+    if count != 1:
+        raise spice.SimulationError(f"{Path(corner.header).name}: .param res_scale found {count} times")
+    header = folder / "header.spice"
+    header.write_text(text)
+    return dataclasses.replace(corner, res_scale=scale, header=header, folder=folder)
+
+
+def range_over_spread(ends):
+    """Worst lowest and highest frequency of ENDS, a map from res_scale to (band 0 at code 0, band 15 at
+    code 511): the highest band 0 and the lowest band 15."""
+    if not ends:
+        raise ValueError("no resistor end measured")
+    figures = np.array([ends[scale] for scale in sorted(ends)], dtype=float)
+    if figures.ndim != 2 or figures.shape[1] != 2 or not np.all(np.isfinite(figures)) or np.any(figures <= 0):
+        raise ValueError("each resistor end needs a positive, finite lowest and highest frequency")
+    return float(figures[:, 0].max()), float(figures[:, 1].min())
+
+
+def spread_ends(corner, seed, prefix, own):
+    """(band 0 at code 0, band 15 at code 511) at each of RES_ENDS, with OWN, the corner's own table's pair,
+    standing for the end that the corner already carries."""
+    ends = {corner.res_scale: own}
+    rest = rest_volts(corner)
+    for scale in RES_ENDS:
+        if abs(scale - corner.res_scale) < 1e-9:
+            continue
+        end = resistor_end(corner, scale)
+        (low, _), (high, _) = measure(end, [(0, 0, rest), (15, 511, rest)], "ends", seed, prefix)
+        ends[scale] = (low, high)
+    return ends
 
 
 # FILTERED LINES AT START
@@ -183,10 +229,10 @@ def _included_cells(text):
     return found[1]
 
 
-def line_voltages(corner, bands, seed=None, prefix=""):
-    """Operating point of the ring's and the DAC's slow nodes at each of BANDS, with the bypass closed as in
-    the bench, keyed by node path."""
-    nodes = [f"xring.{node}" for node in SLOW_NODES] + list(DAC_NODES)
+def line_voltages(corner, bands, seed=None, prefix="", extra=()):
+    """Operating point of the ring's and the DAC's slow nodes, and of the EXTRA nodes, at each of BANDS, with
+    the bypass closed as in the bench, keyed by node path."""
+    nodes = [f"xring.{node}" for node in SLOW_NODES] + list(DAC_NODES) + list(extra)
     for band in bands:
         control = [f"alter vb{bit} dc = {level}" for bit, level in enumerate(bit_levels(band, 4, corner))]
         control += ["op", f"write ring_lines_{band}.raw " + " ".join(f"v({node})" for node in nodes)]
@@ -397,6 +443,21 @@ def main():
     high = np.array([results[2 * band + 1][0] for band in range(16)])
     overlap = min((high[band] - low[band + 1]) / (high[band] - low[band]) * 100 for band in range(15))
 
+    # Range over the resistors' spread
+    try:
+        ends = spread_ends(corner, args.seed, args.prefix, (low[0], high[15]))
+    except spice.SimulationError as error:
+        raise SystemExit(f"ring_ends: {error}")
+    lowest, highest = range_over_spread(ends)
+
+    # Step error at band 0, code 0, at the typical corner alone to save the 1 ps run elsewhere
+    fine = None
+    if corner.name == "tt":
+        try:
+            (fine, _), = measure(corner, [(0, 0, rest)], "step_fine", args.seed, args.prefix, step=FINE_STEP_S)
+        except spice.SimulationError as error:
+            raise SystemExit(f"ring_step: {error}")
+
     # Gain and LSB near the target
     middle = (low + high) / 2
     chosen = int(np.argmin(abs(middle - TARGET_GHZ * 1e9)))
@@ -419,8 +480,19 @@ def main():
     (corner.folder / "tuning.csv").write_text("band,code_0_hz,code_511_hz\n" + "".join(
         f"{band},{low[band]:.6e},{high[band]:.6e}\n" for band in range(16)))
     print(f"gain point: band {chosen}, code {LSB_CODES[0]}, {f_mid / 1e9:.3f} GHz")
-    print(f"low_ghz = {low[0] / 1e9:.4f}")
-    print(f"high_ghz = {high[15] / 1e9:.4f}")
+    print("band 0 at code 0 and band 15 at code 511 over the resistors' spread")
+    print("res_scale   band 0 GHz   band 15 GHz")
+    for scale in sorted(ends):
+        note = "   corner's own" if abs(scale - corner.res_scale) < 1e-9 else ""
+        print(f"{scale:9.2f}   {ends[scale][0] / 1e9:10.4f}   {ends[scale][1] / 1e9:11.4f}{note}")
+    print(f"low_ghz is the highest band 0 and high_ghz the lowest band 15 over res_scale "
+          + ", ".join(f"{scale:g}" for scale in sorted(ends)))
+    print(f"low_ghz = {lowest / 1e9:.4f}")
+    print(f"high_ghz = {highest / 1e9:.4f}")
+    if fine is not None:
+        print(f"step error at band 0, code 0: {bench_step(0, 0) * 1e12:.2f} ps step {low[0] / 1e9:.5f} GHz, "
+              f"{FINE_STEP_S * 1e12:g} ps step {fine / 1e9:.5f} GHz")
+        print(f"step_error_pct = {(low[0] - fine) / fine * 100:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
     print(f"kp_per_v = {kp:.4f}")
     print(f"lsb_pct = {lsb:.5f}")
