@@ -4,8 +4,8 @@
 Nnunit iunit iunit vss vss nmos_lvt l=40n nfin=47 $ 47 fins carry iunit
 
 * BAND CURRENT
-Nnbase sbase iunit vss vss nmos_lvt l=40n nfin=4 nf=11 $ 44 fins, band 0 at 1.4 GHz
-Nsbase iband vdd sbase vss nmos_lvt l=20n nfin=4 nf=11 $ always on, matches the bit switches' drop
+Nnbase sbase iunit vss vss nmos_lvt l=40n nfin=4 nf=9 $ 36 fins, so band 0 at code 0 stays under 2.0 GHz with ss devices and resistors 20 % low
+Nsbase iband vdd sbase vss nmos_lvt l=20n nfin=4 nf=9 $ always on, matches the bit switches' drop
 Nnb0 sb0 iunit vss vss nmos_lvt l=40n nfin=8 $ 8 fins a band step
 Nsb0 iband b0 sb0 vss nmos_lvt l=20n nfin=8 $ switch scales with its branch
 Nnb1 sb1 iunit vss vss nmos_lvt l=40n nfin=8 nf=2 $ binary
@@ -16,8 +16,8 @@ Nnb3 sb3 iunit vss vss nmos_lvt l=40n nfin=8 nf=8 $ binary
 Nsb3 iband b3 sb3 vss nmos_lvt l=20n nfin=8 nf=8 $ binary
 
 * DAC REFERENCE COPY
-Ncbase cbase iunit vss vss nmos_lvt l=40n nfin=11 nf=2 $ half the band branch, so the fine path carries more current and less noise
-Nscbase icopy vdd cbase vss nmos_lvt l=20n nfin=11 nf=2 $ always on
+Ncbase cbase iunit vss vss nmos_lvt l=40n nfin=9 nf=2 $ half the band branch, so the fine path carries more current and less noise
+Nscbase icopy vdd cbase vss nmos_lvt l=20n nfin=9 nf=2 $ always on
 Ncb0 cb0 iunit vss vss nmos_lvt l=40n nfin=4 $ half of bit 0
 Nscb0 icopy b0 cb0 vss nmos_lvt l=20n nfin=4 $ switch scales with its branch
 Ncb1 cb1 iunit vss vss nmos_lvt l=40n nfin=8 $ binary
