@@ -38,7 +38,7 @@ WINDOW_CYCLES = 50
 SLOWEST_STEP_GEAR = 6  # the step must come in gear 2^-6 or slower
 PRESET_OFFSET = 2  # LSB the preset is put above the model's predicted code, for the integral path to remove
 MODEL_SETTLE_CYCLES = 400  # model run from its preset to the step
-MEASURE_JOBS = 2  # block measurements for the model run beside the bias start and the core sweep
+MEASURE_JOBS = int(os.environ.get("PHORVEL_MEASURE_JOBS", "2"))  # block measurements beside the bias start and core sweep
 
 # COST
 PROJECT_CYCLES = 30  # cycles after the release on which the projection is made
