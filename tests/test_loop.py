@@ -240,3 +240,9 @@ def test_search_band_takes_the_top_band_when_none_reaches_the_stop():
 def test_search_band_refuses_bad_input(frequencies):
     with pytest.raises(ValueError):
         loop.search_band(frequencies)
+
+
+def test_search_band_of_the_sample_whose_bands_sit_high():
+    frequencies = np.loadtxt(Path(__file__).parent / "cases" / "search_seed41.txt")
+    assert loop.search_counts(frequencies) == [55, 65, 71, 81, 86, 96, 102]
+    assert loop.search_band(frequencies) == 5
