@@ -57,7 +57,7 @@ PRESET_START_NS = 1.0
 FINE_MARGIN = 4  # codes beyond the first interpolations at F_TARGET and at the shifted target
 FINE_SETTLE_NS = 3.0  # after a few codes' step the ring's current has a tail of a few ns
 FINE_MEASURE_NS = 4.5  # N_DIV periods are timed, a whole fb cycle, so the divider's load averages out
-FINE_SLIDES = 2  # further single-code sweeps beside the first when it misses a target
+FINE_SLIDES = 3  # further single-code sweeps beside the first when it misses a target
 
 # At the default tolerances the loop run stopped with 'timestep too small' where ref and fb rise together in
 # lock; 0.01 fF from every node to ground, a fifteenth of a local wire load, lets it through.
