@@ -357,3 +357,26 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        window at the default reltol, once the run started at the preset code; its earlier -0.9 LSB a µs was
        the lines carrying the kick of a code step through the release. The loop's operating point failed
        every stepping at reltol 1e-4)
+   * - W4
+     - serious
+     - The band table is never run with mismatch. In the binary band bank, mismatch sample 41 has a step from
+       band 7 to band 8 about twice the nominal, and the loop bench's preset search, which looked only at bands
+       7 to 12 between codes 96 and 384, found no band for 4.0 GHz.
+     - A band bench draws the bank's currents over 20 fixed mismatch samples (an operating point a band and a
+       sample) and reads the band edges off the nominal ring's frequency against band current at the corner and
+       temperature, with coverage and the least overlap on the worst sample as rows. The loop bench's preset
+       takes the band that the logic's band search takes, over codes 0 to 511.
+     - Band bench rows ``band_coverage_low``, ``band_coverage_high`` and ``band_overlap_worst`` at every corner
+       and both temperature ends; ``make lock-seed41``.
+     - partly (the band bench's least overlap on the worst sample is 6.66 % at ss and -40 °C against 25 %, at
+       the bottom bands, listed pending; seed 41 runs through the loop bench)
+   * - W7
+     - serious
+     - The ring's range follows the resistors' spread, which the corners tie to the devices'. With ss devices
+       and resistors 20 % low, band 0 at code 0 ran at 2.14 GHz at -40 °C against 2.0 GHz.
+     - The ring bench takes ring_low at res_scale 0.8 and ring_high at 1.2 at every device corner and prints
+       both ends. The band bank's base branch went from 44 to 36 fins and the DAC reference copy's base from
+       22 to 18.
+     - Ring bench rows ``ring_low``, ``ring_high`` and ``ring_overlap`` at every corner and both temperature
+       ends.
+     - yes

@@ -34,12 +34,18 @@ transistors in the whole PLL, 122 of them in the DAC. Figures are from the schem
 the loop model built from the corner's schematic benches, as each row says. They come from `signoff sim` runs
 of this design, one bench at one corner, except where a row names the last sign-off run on record, which had the
 first-cut ring and the binary DAC. The table of record is `signoff run`'s own report in `build/signoff/phorvel/`.
+The ring and band rows are from the 36-fin base branch of the band bank. The DAC, loop, model and jitter rows,
+whose benches include the band bank, were taken with the earlier 44-fin base and have not been run again since,
+apart from the loop on mismatch sample 41 below.
 
 | figure | limit | value | run |
 |---|---|---|---|
-| lowest band, code 0 | ≤ 2.0 GHz | 1.49 GHz at tt, 1.68 GHz worst (ff, -40 °C) | ring bench, schematic, tt at 25 °C, every corner at both temperature ends |
-| highest band, code 511 | ≥ 4.0 GHz | 7.32 GHz at tt, 6.40 GHz worst (ss, 125 °C) | ring bench, schematic |
-| band overlap | ≥ 10 % | 59.2 % at tt, 55.3 % worst (ff, -40 °C) | ring bench, schematic |
+| lowest band, code 0, resistors 20 % low | ≤ 2.0 GHz | 1.574 GHz at tt, 1.757 GHz worst (ss, -40 °C) | ring bench, schematic, every corner at both temperature ends |
+| highest band, code 511, resistors 20 % high | ≥ 4.0 GHz | 5.859 GHz at tt, 5.284 GHz worst (ff, 125 °C) | ring bench, schematic |
+| band overlap | ≥ 10 % | 47.2 % at tt, 47.2 % worst (tt, -40 °C) | ring bench, schematic |
+| lowest band, code 0, worst of 20 mismatch samples | ≤ 2.0 GHz | 1.316 GHz at ss, -40 °C | band bench, schematic |
+| highest band, code 511, worst of 20 mismatch samples | ≥ 4.0 GHz | 5.613 GHz at ss, -40 °C | band bench, schematic |
+| band overlap, worst of 20 mismatch samples | ≥ 25 % | 6.66 % at ss, -40 °C (seed 2, bands 0 to 1), not met | band bench, schematic |
 | DAC, negative steps over the fine bank, 20 samples | 0 | 0 at tt, ss and ff, both temperature ends; smallest step 0.54 LSB | DAC bench, schematic |
 | pump current error, 0.17 to 0.50 V | ≤ 10 % | 1.66 % at tt, 1.71 % worst (ss) | pump bench, schematic, nominal and 20 seeds, both temperature ends |
 | pump UP/DN mismatch, untrimmed | ≤ 5 % | 3.31 % at tt, 3.42 % worst (ss) | pump bench, schematic, 20 seeds, both temperature ends |
@@ -63,12 +69,26 @@ first-cut ring and the binary DAC. The table of record is `signoff run`'s own re
 | logic bench | no failure | 24 cases run, none failed; no unknown output after reset; no latch | logic bench, model at tt |
 | analog area, from fins and passives | reported | 25,579 µm², most of it the filters' 44 pF | loop bench, estimate with no layout |
 
+The ring rows hold over the resistors' own spread at every device corner. The ring bench runs band 0 at code 0
+and band 15 at code 511 with res_scale 0.8 and 1.2, whatever the corner pairs with its devices, and prints the
+worse end under the row's name with both ends beside it. At tt and -40 °C band 0 runs at 1.056 to 1.574 GHz over
+the spread and band 15 at 6.11 to 8.54 GHz. The bench's step at band 0 (9.5 ps, 50 steps a cycle at 1.5 times
+the planned frequency) reads the ring 0.017 % slow against a 1 ps step at tt and -40 °C, and 0.010 % fast at
+125 °C.
+
+The band bench draws the band bank's currents over 20 fixed mismatch samples (seeds 1 to 20, σ = 15 mV/√fins,
+drawn under `xpll` as the loop bench draws them). It takes one operating point a band and sample, with iband and
+icopy held at the voltages of the nominal ring's band path and DAC. Each band's edges are read off the nominal
+ring's frequency against band current at codes 0 and 511, measured in the same bench at bands 0, 5, 10 and 15,
+and each span is scaled by the sample's copy-to-band current ratio. The least overlap misses 25 % at the bottom
+bands, where bit 0's 8-fin branch sets the step and the copy's 18-fin base the span (`doc/failures.md`).
+
 The jitter figures are estimates from simulated sensitivities and device noise, not a simulated random jitter.
 The ring stages' own noise is the largest part at every corner (3.45 to 3.60 ps), then the DAC, the fine path and
 the proportional stage; the bias generator and band bank, which gave 15.4 and 10.4 ps of the first-cut ring's
 21 ps at tt, give under 0.3 ps behind the filters (`doc/jitter.md`). The ring bench feeds `iunit` from an ideal
 source that follows the bias's law (20 µA × vdd/0.7 / res_scale). `doc/tuning_curves.png` comes from the ring
-bench at tt, `doc/phase_noise_by_source.png` from `python3 -m phorvel.jitter` on the block parameters of the
+bench at tt with the earlier 44-fin base branch (band 0 at 1.49 GHz), `doc/phase_noise_by_source.png` from `python3 -m phorvel.jitter` on the block parameters of the
 model bench run at tt above, and `doc/lock_transient.png` from the loop bench run at tt above.
 
 ## Status
@@ -84,7 +104,9 @@ model bench run at tt above, and `doc/lock_transient.png` from the loop bench ru
   (`doc/model.md`). The model bench prints the proportional gain g at every N, bandwidth, peaking, relock, cold
   start and the jitter estimate by source (`doc/jitter.md`).
 - Loop on transistors (`python3 -m phorvel.loop`, run by `make lock` at tt): the blocks are measured for the model
-  with the loop's mismatch sample while the bias starts and the core sweeps its bands and codes; the predicted code
+  with the loop's mismatch sample while the bias starts and the core sweeps every band at code 256, takes the band
+  that the band search would take (of the bands it counts, the one whose count lies nearest 6N) and sweeps codes
+  0 to 511 in it; the predicted code
   is read off the core's single-code sweep at 4.0 GHz less the shift from the pump's net charge in lock, and the
   preset is put 2 LSB above it; one whole-PLL run from the settled bias, with the band and DAC pins at the
   preset until the logic's writes land, then releases on reference edge
@@ -108,6 +130,7 @@ of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every fail
 
 ```
 make lock     # the loop at 4.0 GHz at the typical corner, its table and the lock-transient plot
+make lock-seed41  # the same loop run on mismatch sample 41, outside CI
 make check    # the tests, then signoff run on signoff/phorvel.toml
 ```
 

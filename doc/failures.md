@@ -179,3 +179,9 @@ Built and run off the tree (the divider in `cells/` is unchanged):
 - **Pump faults stopped the pump bench.** With the drive of S2's NMOS half swapped to upb, or M4p at half its fingers, the pump's current error read 100 % and 16 %, but the bench's charge table then stopped (an output that had not settled, a charge of the wrong sign), so its rows read as not measured, which is no catch. The block fault is the divider's swallow control on the wrong bit instead, which the divider bench counts cleanly (15 wrong periods at tt).
 - **An RC node capacitor a decade off moved no row.** In the model at tt, C_p ten times larger gave 7.8 to 8.6 MHz and 0.18 dB, inside every limit. The model fault is the node's two resistors a decade low, which gave 1.4 MHz and 5.3 to 5.8 dB in the model at every corner.
 - **The psign fault stopped catching.** In the first clean-clone sign-off run with the gear hand-over case, the psign fault made that case stop with an error (the integral path never reached tracking, so the settled code could not be read), and the logic bench then gave no value, which is no catch. Fix: the case first checks that the loop is tracking over its last cycles and fails with that message; with the fault, 23 of 24 cases then failed.
+
+## Band range over the resistors' spread and mismatch
+
+- **Band 0 above 2.0 GHz with ss devices and low resistors.** The band current goes as 1/res_scale, and the corners pair ss devices with resistors 20 % high, so no corner ran ss devices with resistors 20 % low. There band 0 at code 0 read 2.14 GHz at -40 °C and 2.01 GHz at 125 °C with the 44-fin base branch, against 2.0 GHz. At a given iunit the ring runs faster with ss devices than with ff, so the slow devices do not bring the lowest band down. Fix: the ring bench takes ring_low at res_scale 0.8 and ring_high at 1.2 at every device corner, and the base branch went from 44 to 36 fins, with the DAC reference copy's base from 22 to 18 fins so that it stays half of it.
+- **Loop preset search gave up on mismatch sample 41.** The search looked at bands 7 to 12 between codes 96 and 384. In sample 41 the step from band 7 to band 8 is about twice the nominal (4.68 and 5.43 GHz at code 256, tt, 44-fin base), and 4.0 GHz fell in band 7 below code 96. Fix: the preset takes the band that the band search takes, the counted band whose code-256 count lies nearest 6N, and looks for 4.0 GHz over codes 0 to 511 in it. That is band 5 on the 44-fin bank and band 6 (3.90 GHz at code 256) on the 36-fin bank.
+- **Band overlap on the worst mismatch sample.** The band bench's least overlap over 20 samples is 6.66 % at ss and -40 °C (seed 2, bands 0 to 1), against 25 %. Every sample's least overlap falls below band 5, where each step swaps the small branches (8, 16 and 32 fins) and the span follows the DAC reference copy's 18-fin base, and none at the carry from band 7 to 8. A thermometer bank of 8-fin units keeps those steps, so it is not the fix. Tried off the tree at ss and -40 °C, with the bench's voltages and frequency curve: every device of the bank at 4 times its fins gave 24.3 %, at 8 times 30.9 %. Not mended.
