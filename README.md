@@ -42,7 +42,7 @@ apart from the loop on mismatch sample 41 below.
 |---|---|---|---|
 | lowest band, code 0, resistors 20 % low | ≤ 2.0 GHz | 1.574 GHz at tt, 1.757 GHz worst (ss, -40 °C) | ring bench, schematic, every corner at both temperature ends |
 | highest band, code 511, resistors 20 % high | ≥ 4.0 GHz | 5.859 GHz at tt, 5.284 GHz worst (ff, 125 °C) | ring bench, schematic |
-| band overlap | ≥ 10 % | 47.2 % at tt, 47.2 % worst (tt, -40 °C) | ring bench, schematic |
+| band overlap | ≥ 10 % | 47.2 % at tt, 45.3 % worst (ff, -40 °C) | ring bench, schematic |
 | lowest band, code 0, worst of 20 mismatch samples | ≤ 2.0 GHz | 1.316 GHz at ss, -40 °C | band bench, schematic |
 | highest band, code 511, worst of 20 mismatch samples | ≥ 4.0 GHz | 5.613 GHz at ss, -40 °C | band bench, schematic |
 | band overlap, worst of 20 mismatch samples | ≥ 25 % | 6.66 % at ss, -40 °C (seed 2, bands 0 to 1), not met | band bench, schematic |
