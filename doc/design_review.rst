@@ -368,7 +368,7 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        takes the band that the logic's band search takes, over codes 0 to 511.
      - Band bench rows ``band_coverage_low``, ``band_coverage_high`` and ``band_overlap_worst`` at every corner
        and both temperature ends; ``make lock-seed41``.
-     - partly (the band bench's least overlap on the worst sample is 6.66 % at ss and -40 °C against 25 %, at
+     - partly (the band bench's least overlap on the worst sample is 4.96 % at tt and -40 °C against 25 %, at
        the bottom bands, listed pending; seed 41 passes the preset search, band 6 and code 293, but its loop run
        has no recorded figures yet)
    * - W7
