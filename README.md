@@ -43,9 +43,9 @@ apart from the loop on mismatch sample 41 below.
 | lowest band, code 0, resistors 20 % low | ≤ 2.0 GHz | 1.574 GHz at tt, 1.757 GHz worst (ss, -40 °C) | ring bench, schematic, every corner at both temperature ends |
 | highest band, code 511, resistors 20 % high | ≥ 4.0 GHz | 5.859 GHz at tt, 5.284 GHz worst (ff, 125 °C) | ring bench, schematic |
 | band overlap | ≥ 10 % | 47.2 % at tt, 45.3 % worst (ff, -40 °C) | ring bench, schematic |
-| lowest band, code 0, worst of 20 mismatch samples | ≤ 2.0 GHz | 1.406 GHz at tt and 1.316 GHz at ss (both -40 °C), 1.475 GHz at ff (125 °C); not measured at ff and -40 °C or ss and 125 °C | band bench, schematic |
-| highest band, code 511, worst of 20 mismatch samples | ≥ 4.0 GHz | 6.170 GHz at tt and 5.613 GHz at ss (both -40 °C), 6.952 GHz at ff (125 °C); not measured at ff and -40 °C or ss and 125 °C | band bench, schematic |
-| band overlap, worst of 20 mismatch samples | ≥ 25 % | 4.96 % at tt and 6.66 % at ss (both -40 °C, seed 2, bands 0 to 1), not met; 34.9 % at ff (125 °C); not measured at ff and -40 °C or ss and 125 °C | band bench, schematic |
+| lowest band, code 0, worst of 20 mismatch samples | ≤ 2.0 GHz | 1.406 GHz at tt and 1.316 GHz at ss (both -40 °C), 1.475 GHz at ff (125 °C); not measured at ff and -40 °C, tt and 125 °C, or ss and 125 °C | band bench, schematic |
+| highest band, code 511, worst of 20 mismatch samples | ≥ 4.0 GHz | 6.170 GHz at tt and 5.613 GHz at ss (both -40 °C), 6.952 GHz at ff (125 °C); not measured at ff and -40 °C, tt and 125 °C, or ss and 125 °C | band bench, schematic |
+| band overlap, worst of 20 mismatch samples | ≥ 25 % | 4.96 % at tt and 6.66 % at ss (both -40 °C, seed 2, bands 0 to 1), not met; 34.9 % at ff (125 °C); not measured at ff and -40 °C, tt and 125 °C, or ss and 125 °C | band bench, schematic |
 | DAC, negative steps over the fine bank, 20 samples | 0 | 0 at tt, ss and ff, both temperature ends; smallest step 0.54 LSB | DAC bench, schematic |
 | pump current error, 0.17 to 0.50 V | ≤ 10 % | 1.66 % at tt, 1.71 % worst (ss) | pump bench, schematic, nominal and 20 seeds, both temperature ends |
 | pump UP/DN mismatch, untrimmed | ≤ 5 % | 3.31 % at tt, 3.42 % worst (ss) | pump bench, schematic, 20 seeds, both temperature ends |
