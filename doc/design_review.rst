@@ -370,7 +370,7 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        and both temperature ends; ``make lock-seed41``.
      - partly (the band bench's least overlap on the worst sample is 4.96 % at tt and -40 °C against 25 %, at
        the bottom bands, listed pending; seed 41 passes the preset search, band 6 and code 293, but its loop run
-       has no recorded figures yet)
+       was stopped by the bench's 60-minute limit before any figure)
    * - W7
      - serious
      - The ring's range follows the resistors' spread, which the corners tie to the devices'. With ss devices

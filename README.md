@@ -87,7 +87,8 @@ bands, where bit 0's 8-fin branch sets the step and the copy's 18-fin base the s
 twice the nominal. On the 36-fin base the band search takes band 6 (3.90 GHz at code 256, a count of 93 against
 96), the core reaches 4.0 GHz at code 289.57 and the bench writes code 293. Its block measurements took 30.0
 minutes with `PHORVEL_MEASURE_JOBS=1` beside other runs, and the loop run was projected at 87.0 minutes 30 cycles
-after the release, so its figures are not recorded here (`signoff/pending`, `loop-seed41`).
+after the release. signoff stopped the bench at its 60-minute limit at reference edge 60 of 178, still in gear
+2^-4 at code 291, so it gave no figures (`signoff/pending`, `loop-seed41`).
 
 The jitter figures are estimates from simulated sensitivities and device noise, not a simulated random jitter.
 The ring stages' own noise is the largest part at every corner (3.45 to 3.60 ps), then the DAC, the fine path and
