@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/phorvel.toml
 LOOP_RUN := build/signoff/phorvel.sim.loop/spec/loop/tt
 
-.PHONY: setup lock lock-fine loop-slice check test loop-behavioural settle-check plots clean
+.PHONY: setup lock lock-fine lock-seed41 loop-slice check test loop-behavioural settle-check plots clean
 
 setup: build/.setup
 
@@ -24,6 +24,10 @@ lock-fine: setup
 # cost of a time point at reltol 1e-3 and 1e-4 on a slice in lock, after make lock
 loop-slice: setup
 	$(PYTHON) -m phorvel.loop_slice $(LOOP_RUN) build/loop_slice
+
+# the same loop run on mismatch sample 41, whose bands sit high; it leaves its run where lock leaves its own
+lock-seed41: setup
+	PHORVEL_MISMATCH_SEED=41 $(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 test: setup
 	$(PYTHON) -m pytest -q tests

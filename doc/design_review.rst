@@ -399,6 +399,30 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        stepping up and down, peak under 20 ps.
      - yes (``coarse_step``, 12 runs on the tt blocks: 14.1 to 16.1 ps, worst at +4.84 LSB stepping down;
        the 512-cycle swap gave 24.1 ps at -4.84 LSB stepping down. The case runs on the tt blocks only, with the ss and ff errors typed in)
+   * - W4
+     - serious
+     - The band table is never run with mismatch. In the binary band bank, mismatch sample 41 has a step from
+       band 7 to band 8 about twice the nominal, and the loop bench's preset search, which looked only at bands
+       7 to 12 between codes 96 and 384, found no band for 4.0 GHz.
+     - A band bench draws the bank's currents over 20 fixed mismatch samples (an operating point a band and a
+       sample) and reads the band edges off the nominal ring's frequency against band current at the corner and
+       temperature, with coverage and the least overlap on the worst sample as rows. The loop bench's preset
+       takes the band that the logic's band search takes, over codes 0 to 511.
+     - Band bench rows ``band_coverage_low``, ``band_coverage_high`` and ``band_overlap_worst`` at every corner
+       and both temperature ends; ``make lock-seed41``.
+     - partly (the band bench's least overlap on the worst sample is 4.96 % at tt and -40 °C against 25 %, at
+       the bottom bands, listed pending; seed 41 passes the preset search, band 6 and code 293, but its loop run
+       was stopped by the bench's 60-minute limit before any figure)
+   * - W7
+     - serious
+     - The ring's range follows the resistors' spread, which the corners tie to the devices'. With ss devices
+       and resistors 20 % low, band 0 at code 0 ran at 2.14 GHz at -40 °C against 2.0 GHz.
+     - The ring bench takes ring_low at res_scale 0.8 and ring_high at 1.2 at every device corner and prints
+       both ends. The band bank's base branch went from 44 to 36 fins and the DAC reference copy's base from
+       22 to 18.
+     - Ring bench rows ``ring_low``, ``ring_high`` and ``ring_overlap`` at every corner and both temperature
+       ends.
+     - yes
    * - W6
      - serious
      - The ff stop is trap ringing at a fixed 5 ps step on the divider's sub-femtofarad nodes, because the
