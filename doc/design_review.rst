@@ -413,16 +413,16 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - partly (the band bench's least overlap on the worst sample is 4.96 % at tt and -40 °C against 25 %, at
        the bottom bands, listed pending; seed 41 passes the preset search, band 6 and code 293, but its loop run
        was stopped by the bench's 60-minute limit before any figure)
-   * - W7
-     - serious
-     - The ring's range follows the resistors' spread, which the corners tie to the devices'. With ss devices
-       and resistors 20 % low, band 0 at code 0 ran at 2.14 GHz at -40 °C against 2.0 GHz.
-     - The ring bench takes ring_low at res_scale 0.8 and ring_high at 1.2 at every device corner and prints
-       both ends. The band bank's base branch went from 44 to 36 fins and the DAC reference copy's base from
-       22 to 18.
-     - Ring bench rows ``ring_low``, ``ring_high`` and ``ring_overlap`` at every corner and both temperature
-       ends.
-     - yes
+   * - W5
+     - budget
+     - The analog area is 25,579 µm² by the project's estimate from fins and passives, most of it the 44 pF of
+       the two ring lines and the DAC's filter, against a budget of 1,500 µm² without the filters and 5,000 µm²
+       of filters.
+     - None yet. The README states the area against the budget as a miss. A denser capacitor would put its own
+       gate leakage on the lines, so the choice waits for the settling bench's figures and the rest of the
+       specification.
+     - Loop bench's area estimate against the budget.
+     - no (listed as ``area-budget``)
    * - W6
      - serious
      - The ff stop is trap ringing at a fixed 5 ps step on the divider's sub-femtofarad nodes, because the
@@ -437,5 +437,16 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        bench at ff with a 0.72 ps worst offset over 20 seeds and no wrong sign; core sweep at ff through all six
        bands. The second stop was at the PFD's da node, kicked 57 mV above vdd by the first fb edge after the
        release with only its wire load. The loop run at ff passed that edge and ran 30 cycles after the
-       release, then was stopped at a projection of 110.9 minutes against the bench's 60, so the five ff rows
-       stay listed. The ring bench's step error is not stated here)
+       release, then was stopped at a projection of 110.9 minutes at reltol 1e-4 against the bench's 60, so the five ff rows
+       stay listed. The ring bench's 9.5 ps step at band 0 reads the ring 0.017 % slow against a 1 ps step at tt and
+       -40 °C, and 0.010 % fast at 125 °C)
+   * - W7
+     - serious
+     - The ring's range follows the resistors' spread, which the corners tie to the devices'. With ss devices
+       and resistors 20 % low, band 0 at code 0 ran at 2.14 GHz at -40 °C against 2.0 GHz.
+     - The ring bench takes ring_low at res_scale 0.8 and ring_high at 1.2 at every device corner and prints
+       both ends. The band bank's base branch went from 44 to 36 fins and the DAC reference copy's base from
+       22 to 18.
+     - Ring bench rows ``ring_low``, ``ring_high`` and ``ring_overlap`` at every corner and both temperature
+       ends.
+     - yes

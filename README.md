@@ -53,7 +53,7 @@ base, and have not been run again since, apart from the loop on mismatch sample 
 | pump charge, 30 to 100 ps pulses, against I_CP·t | within 20 % (plan) | 7.8 % at tt, 8.5 % worst (ss) | pump bench, schematic, nominal devices |
 | sampler offset, untrimmed | ≤ 10 ps | 0.73 ps at tt; 1.14 ps worst (ss) in the last sign-off run; 0.72 ps at ff with the diffusion estimate, no wrong sign over ±T | sampler bench, schematic, 20 seeds |
 | divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends, at a 5 ps step with no rerun | divider bench, schematic |
-| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 8.3 ps at tt, 5.8 ps at ss; ff not finished (loop run projected at 110.9 minutes against the bench's 60) | loop bench, schematic |
+| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 8.3 ps at tt, 5.8 ps at ss; ff not finished (at reltol 1e-4 its loop run was projected at 110.9 minutes against the bench's 60) | loop bench, schematic |
 | output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss; ff not finished | loop bench, schematic |
 | static phase error, one mismatch sample | ≤ 10 ps | 2.7 ps at tt, 0.7 ps at ss; ff not finished | loop bench, schematic |
 | reference spur | ≤ -30 dBc | -41.1 dBc at tt, -46.4 dBc at ss; ff not finished | loop bench, schematic |
@@ -69,7 +69,7 @@ base, and have not been run again since, apart from the loop on mismatch sample 
 | cold start with band search, every N | ≤ 10 µs | 2.96 µs at tt, 3.37 µs at ss, 2.73 µs at ff | model bench (doc/model.md), model with the logic in cocotb |
 | integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.79 ps at tt, 4.78 ps at ss, 4.48 ps at ff | model bench (doc/jitter.md), estimate from the ISF and .noise |
 | logic bench | no failure | 24 cases run, none failed; no unknown output after reset; no latch; coarse swap at each corner's worst DAC error, both signs, peak 16.1 ps | logic bench's cases and synthesis on the blocks of its tt run, model |
-| analog area, from fins and passives | reported | 25,579 µm², most of it the filters' 44 pF | loop bench, estimate with no layout |
+| analog area, from fins and passives | reported (budget: 1,500 µm² without the filters, 5,000 µm² of filters) | 25,579 µm², most of it the filters' 44 pF; the budget is missed | loop bench, estimate with no layout |
 
 The ring rows hold over the resistors' own spread at every device corner. The ring bench runs band 0 at code 0
 and band 15 at code 511 with res_scale 0.8 and 1.2, whatever the corner pairs with its devices, and prints the
@@ -88,8 +88,8 @@ bands, where bit 0's 8-fin branch sets the step and the copy's 18-fin base the s
 `make lock-seed41` runs the loop bench at tt on mismatch sample 41, whose step from band 7 to band 8 is about
 twice the nominal. On the 36-fin base the band search takes band 6 (3.90 GHz at code 256, a count of 93 against
 96), the core reaches 4.0 GHz at code 289.57 and the bench writes code 293. Its block measurements took 30.0
-minutes with `PHORVEL_MEASURE_JOBS=1` beside other runs, and the loop run was projected at 87.0 minutes 30 cycles
-after the release. signoff stopped the bench at its 60-minute limit at reference edge 60 of 178, still in gear
+minutes with `PHORVEL_MEASURE_JOBS=1` beside other runs, and the loop run, then at reltol 1e-4, was projected at
+87.0 minutes 30 cycles after the release. signoff stopped the bench at its 60-minute limit at reference edge 60 of 178, still in gear
 2^-4 at code 291, so it gave no figures (`signoff/pending`, `loop-seed41`).
 
 The jitter figures are estimates from simulated sensitivities and device noise, not a simulated random jitter.
@@ -126,6 +126,8 @@ model bench run at tt above, and `doc/lock_transient.png` from the loop bench ru
   `make lock-fine` runs the loop at reltol 1e-4 with a 1 TOhm shunt on every node as well, because at 1e-3 the
   solver's own error can drift the filtered lines; it does not fit the bench's 60 minutes. Every corner runs the full
   run; the bench prints a projection of its wall time 30 cycles after the release and is never stopped by it.
+  The logic runs in override with fb and psign held low at its inputs, so on transistors the lock detector, the
+  sequencer's bypass and buf_en are not closed with the logic; the logic bench covers them around the model.
 - A behavioural loop (`make loop-behavioural`, behavioural blocks with the real logic co-simulated) locks at
   N = 16 from a preset 2 LSB off. It is no sign-off bench.
 - Faults: `signoff run` applies each planted bug in `tests/faults/` to a copy of the project and expects a row
