@@ -50,6 +50,7 @@ SEARCH_N = 8  # the band search counts fb at N = 8 with the PFD held
 SEARCH_CYCLES = 48
 SEARCH_STOP = 96  # 4.0 GHz at N = 8 over the count
 SEARCH_CODE = 256
+SEARCH_MEASURE_NS = 6.0  # band 0 at code 256 runs near 1.2 GHz, and a frequency needs 4 edges
 PRESET_CODES = (0, 128, 256, 384, 511)
 PRESET_SETTLE_NS = 0.5  # after a code step
 PRESET_MEASURE_NS = 2.4
@@ -365,7 +366,8 @@ def find_preset(corner, folder, bias, held, shift_of):
     and a second sweep of single codes about it gives the code. The second sweep is centred on the code for
     F_TARGET less the shift that SHIFT_OF() gives, the RC node's mean offset in lock, so that it holds both that
     code and F_TARGET's."""
-    searched = core_sweep(corner, folder, bias, held, list(range(16)), [SEARCH_CODE], "core_search")
+    searched = core_sweep(corner, folder, bias, held, list(range(16)), [SEARCH_CODE], "core_search",
+                          measure_ns=SEARCH_MEASURE_NS)
     band = search_band([frequency for _, _, frequency in searched])
     points = core_sweep(corner, folder, bias, held, [band], list(PRESET_CODES), "core")
     codes = [code for _, code, _ in points]

@@ -255,3 +255,17 @@ def test_search_band_of_the_sample_whose_bands_sit_high():
     frequencies = np.loadtxt(Path(__file__).parent / "cases" / "search_seed41.txt")
     assert loop.search_counts(frequencies) == [55, 65, 71, 81, 86, 96, 102]
     assert loop.search_band(frequencies) == 5
+
+
+def rising_edges_in_window(frequency, measure_ns):
+    (_, _, start, stop), = loop.preset_schedule([(0, loop.SEARCH_CODE)], measure_ns)
+    time = np.linspace(0.0, stop + 1e-9, 200001)
+    edges = loop.measure.crossings(time, np.sin(2 * np.pi * frequency * time + 0.3), 0.0, "rise")
+    return int(np.sum((edges >= start) & (edges < stop)))
+
+
+def test_search_window_times_the_slowest_band():
+    # band 0 at code 256 ran at 1.41 GHz at tt, where the 2.4 ns code window held only 3 rising edges
+    assert rising_edges_in_window(1.41e9, loop.PRESET_MEASURE_NS) == 3
+    assert rising_edges_in_window(1.41e9, loop.SEARCH_MEASURE_NS) == 8
+    assert rising_edges_in_window(0.9e9, loop.SEARCH_MEASURE_NS) >= 4
