@@ -128,6 +128,7 @@ def worst_over_samples(edges):
 
 def main():
     corner = spice.corner_from_env()
+    spice.below_loop()
     try:
         voltages = output_voltages(corner)
         nominal_band, nominal_copy = band_currents(corner, voltages)

@@ -171,6 +171,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice processes at once")
     args = parser.parse_args()
     corner = spice.corner_from_env()
+    spice.below_loop()
 
     try:
         nominal = run_nominal(corner)

@@ -240,6 +240,7 @@ def run_frequency(corner, ghz):
 
 def main():
     corner = spice.corner_from_env()
+    spice.below_loop()
     corner.folder.mkdir(parents=True, exist_ok=True)
 
     print(f"corner {corner.name}, {corner.vdd:.3f} V, {corner.temp:g} C: input cycles per fb period, the first "

@@ -633,6 +633,7 @@ def charge_error_pct(widths_s, q_up, q_dn, current, shortest=SHORT_PULSES_S[0], 
 
 def main():
     corner = spice.corner_from_env()
+    spice.below_loop()
     netlist_text = corner.netlist.read_text()
     corner.folder.mkdir(parents=True, exist_ok=True)
 

@@ -428,6 +428,7 @@ def main():
                         help="only the drift after the bypass opens and the bypass offset, at BAND and CODE")
     args = parser.parse_args()
     corner = spice.corner_from_env()
+    spice.below_loop()
     rest = rest_volts(corner)
     if args.drift:
         report_drift(corner, *args.drift)

@@ -297,6 +297,7 @@ def report_check(corner, running, held, sensitivities, lsb):
 def main():
     argparse.ArgumentParser(prog="python3 -m phorvel.settle_bench").parse_args()
     corner = spice.corner_from_env()
+    spice.below_loop()
     open_s = OPEN_NS * 1e-9
     span = TIME_CONSTANTS * LINES["gn"].ohms * LINES["gn"].farads * corner.res_scale * corner.cap_scale
     try:

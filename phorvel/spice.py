@@ -26,7 +26,7 @@ LOOP_PRIORITY_GAP = 10  # niceness of the other long benches against the loop be
 
 def below_loop():
     """Lower this process and its simulations below the loop bench, whose run is the longest in sign-off and has
-    a time-out, while the model, logic and sampler benches share the machine with it."""
+    a time-out, while every other bench shares the machine with it."""
     os.nice(LOOP_PRIORITY_GAP)
 
 

@@ -148,8 +148,8 @@ make check    # the tests, then signoff run on signoff/phorvel.toml
 ```
 
 Both install the Python packages they need (numpy, scipy, matplotlib, pytest, cocotb) first; Icarus Verilog
-and Yosys must be on the path. CI runs `.ci/run`, which calls `make check`. The model, logic and sampler benches
-run below the loop bench's priority.
+and Yosys must be on the path. CI runs `.ci/run`, which calls `make check`. Every bench but the loop bench runs
+below the loop bench's priority.
 
 ## Loop bench run time
 
