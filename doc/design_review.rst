@@ -340,9 +340,9 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - The ff corner stops in the loop bench's core sweep with 'timestep too small' on the bias's enable node.
      - Find the cause at the node and mend the circuit or the deck's start.
      - The loop at ff to its end.
-     - partly (the stop was a Newton failure on a clock edge inside the divider, mended by the diffusion
-       estimate of W6. The core sweep at ff and the first 30 cycles of the loop run after the release now run
-       without a stop, but the loop run at ff did not finish within the bench's 60 minutes, see W6)
+     - partly (the stop was a Newton failure on a clock edge inside the divider. The diffusion estimate of W6
+       lets the core sweep at ff and the loop run past both stops, but with it the ff loop bench ran into its
+       60 minutes in a sign-off run, so the estimate is kept out of ``cells/`` and ff still stops, see W6)
    * - V8
      - serious
      - The shared transient options set abstol to 1 nA, which turned a filtered line's current error into a
@@ -437,8 +437,10 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        bench at ff with a 0.72 ps worst offset over 20 seeds and no wrong sign; core sweep at ff through all six
        bands. The second stop was at the PFD's da node, kicked 57 mV above vdd by the first fb edge after the
        release with only its wire load. The loop run at ff passed that edge and ran 30 cycles after the
-       release, then was stopped at a projection of 110.9 minutes at reltol 1e-4 against the bench's 60, so the five ff rows
-       stay listed. The ring bench's 9.5 ps step at band 0 reads the ring 0.017 % slow against a 1 ps step at tt and
+       release, then was stopped at a projection of 110.9 minutes at reltol 1e-4 against the bench's 60. In a
+       clean-clone sign-off run at reltol 1e-3 tt and ss met every loop row with the estimate, but the ff bench
+       reached its 60 minutes at reference edge 145 of 178. The estimate is kept out of ``cells/`` until the
+       bench's cost fits, and the five ff rows stay listed. The ring bench's 9.5 ps step at band 0 reads the ring 0.017 % slow against a 1 ps step at tt and
        -40 °C, and 0.010 % fast at 125 °C)
    * - W7
      - serious

@@ -34,10 +34,11 @@ transistors in the whole PLL, 122 of them in the DAC. Figures are from the schem
 the loop model built from the corner's schematic benches, as each row says. They come from `signoff sim` runs
 of this design, one bench at one corner, except where a row names the last sign-off run on record, which had the
 first-cut ring and the binary DAC. The table of record is `signoff run`'s own report in `build/signoff/phorvel/`.
-The kit's cards carry no source or drain junction capacitance, so every node of the divider, sampler and PFD
-carries an estimate of it (0.05 fF a fin). The ring and band rows are from the 36-fin base branch of the band
-bank. The DAC, loop, model and jitter rows were taken before the diffusion estimate and with the earlier 44-fin
-base, and have not been run again since, apart from the loop on mismatch sample 41 below.
+The ring and band rows are from the 36-fin base branch of the band bank. Rows that name the sign-off run of
+4ab695d come from a clean-clone `signoff run` of that commit, with the 36-fin base and a diffusion estimate on
+every node of the divider, sampler and PFD (0.05 fF a fin). That estimate is kept out of `cells/`, because with it
+the loop bench at ff ran into its 60-minute limit (`doc/failures.md`). The DAC rows were taken with the earlier
+44-fin base.
 
 | figure | limit | value | run |
 |---|---|---|---|
@@ -51,24 +52,24 @@ base, and have not been run again since, apart from the loop on mismatch sample 
 | pump current error, 0.17 to 0.50 V | ≤ 10 % | 1.66 % at tt, 1.71 % worst (ss) | pump bench, schematic, nominal and 20 seeds, both temperature ends |
 | pump UP/DN mismatch, untrimmed | ≤ 5 % | 3.31 % at tt, 3.42 % worst (ss) | pump bench, schematic, 20 seeds, both temperature ends |
 | pump charge, 30 to 100 ps pulses, against I_CP·t | within 20 % (plan) | 7.8 % at tt, 8.5 % worst (ss) | pump bench, schematic, nominal devices |
-| sampler offset, untrimmed | ≤ 10 ps | 0.73 ps at tt; 1.14 ps worst (ss) in the last sign-off run; 0.72 ps at ff with the diffusion estimate, no wrong sign over ±T | sampler bench, schematic, 20 seeds |
-| divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends, at a 5 ps step with no rerun | divider bench, schematic |
-| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 8.3 ps at tt, 5.8 ps at ss; ff not finished (at reltol 1e-4 its loop run was projected at 110.9 minutes against the bench's 60) | loop bench, schematic |
-| output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss; ff not finished | loop bench, schematic |
-| static phase error, one mismatch sample | ≤ 10 ps | 2.7 ps at tt, 0.7 ps at ss; ff not finished | loop bench, schematic |
-| reference spur | ≤ -30 dBc | -41.1 dBc at tt, -46.4 dBc at ss; ff not finished | loop bench, schematic |
-| settled code less the model's predicted code | ≤ 1 LSB | 0.09 LSB at tt (241.98 against 242.06), 0.55 LSB at ss | loop bench at reltol 1e-3, schematic against model |
-| ring drift after the bypass opens, steepest 1 µs | ≤ 0.122 LSB/µs | 0.0666 at tt, 0.0688 at ss, 0.0559 at ff, each at 125 °C (0.0521, 0.0525 and 0.0426 at -40 °C) | settling bench, schematic, ring stages held at vdd/2 |
-| code drift over the last 50 cycles | (aimed at under 0.1 LSB/µs) | -0.06 LSB/µs at tt and +0.78 LSB/µs at ss at reltol 1e-3; at 1e-4 neither corner finished within the bench's 60 minutes | loop bench, schematic |
-| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 9.7 % at tt, 9.3 % at ss; ff not finished | loop bench, model against schematic |
-| power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 1.13 mW (ring 0.88, bias 0.07, pump 0.06, buffer 0.06, DAC 0.03, RC node 0.02, divider 0.008) | loop bench, schematic |
-| bandwidth over N = 8 to 16 | 3 to 10 MHz | 6.08 to 6.65 MHz at tt, 6.55 to 7.20 MHz at ss, 6.35 to 7.03 MHz at ff | model bench (doc/model.md), model |
+| sampler offset, untrimmed | ≤ 10 ps | 1.07 ps at tt, 1.51 ps worst (ss), 0.72 ps at ff, with the diffusion estimate | sampler bench in the sign-off run of 4ab695d, schematic, 20 seeds |
+| divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends, with the diffusion estimate (no rerun at a finer step) and without it (with reruns) | divider bench, sign-off run of 4ab695d, schematic and the one before |
+| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 12.7 ps at tt, 5.95 ps at ss; ff not measured (see `signoff/pending`) | loop bench in the sign-off run of 4ab695d, schematic |
+| output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss | loop bench in the sign-off run of 4ab695d, schematic |
+| static phase error, one mismatch sample | ≤ 10 ps | 7.08 ps at tt, 0.71 ps at ss | loop bench in the sign-off run of 4ab695d, schematic |
+| reference spur | ≤ -30 dBc | -40.9 dBc at tt, -48.9 dBc at ss | loop bench in the sign-off run of 4ab695d, schematic |
+| settled code less the model's predicted code | ≤ 1 LSB | 0.01 LSB at tt (236.10 against 236.11), 0.54 LSB at ss (291.86 against 291.32) | loop bench in the sign-off run of 4ab695d, schematic against the model |
+| ring drift after the bypass opens, steepest 1 µs | ≤ 0.122 LSB/µs | 0.0615 at tt, 0.0653 at ss, 0.0468 at ff, each at 125 °C (0.0472, 0.0501 and 0.0338 at -40 °C) | settling bench in the sign-off run of 4ab695d, schematic, ring stages held at vdd/2 |
+| code drift over the last 50 cycles | (aimed at under 0.1 LSB/µs) | -0.98 LSB/µs at tt (gear 2^-8 at the step), +1.25 LSB/µs at ss, at reltol 1e-3; at 1e-4 neither corner finished within the bench's 60 minutes | loop bench in the sign-off run of 4ab695d, schematic |
+| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 15.7 % at tt, 6.5 % at ss | loop bench in the sign-off run of 4ab695d, schematic, model against schematic |
+| power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 1.14 mW | loop bench in the sign-off run of 4ab695d, schematic |
+| bandwidth over N = 8 to 16 | 3 to 10 MHz | 5.97 to 6.52 MHz at tt, 6.53 to 7.18 MHz at ss, 5.98 to 6.57 MHz at ff | model bench in the sign-off run of 4ab695d, model |
 | proportional gain a cycle g over N = 8 to 16 | (plan 0.15 ± 15 %) | 0.139 to 0.151 at tt, 0.148 to 0.161 at ss, 0.145 to 0.160 at ff | model bench (doc/model.md), model |
-| peaking over N = 8 to 16 | ≤ 2 dB | 0.17 dB worst (tt) | model bench (doc/model.md), model |
-| relock after a step of one in N | ≤ 2 µs | 0.29 µs at tt, 0.32 µs at ss, 0.30 µs at ff | model bench (doc/model.md), model with the logic in cocotb |
-| cold start with band search, every N | ≤ 10 µs | 2.96 µs at tt, 3.37 µs at ss, 2.73 µs at ff | model bench (doc/model.md), model with the logic in cocotb |
-| integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.79 ps at tt, 4.78 ps at ss, 4.48 ps at ff | model bench (doc/jitter.md), estimate from the ISF and .noise |
-| logic bench | no failure | 24 cases run, none failed; no unknown output after reset; no latch; coarse swap at each corner's worst DAC error, both signs, peak 16.1 ps | logic bench's cases and synthesis on the blocks of its tt run, model |
+| peaking over N = 8 to 16 | ≤ 2 dB | 0.17 dB worst (tt) | model bench in the sign-off run of 4ab695d, model |
+| relock after a step of one in N | ≤ 2 µs | 0.34 µs at tt, 0.28 µs at ss, 0.32 µs at ff | model bench in the sign-off run of 4ab695d, model with the logic in cocotb |
+| cold start with band search, every N | ≤ 10 µs | 3.18 µs at tt, 3.60 µs at ss, 2.99 µs at ff | model bench in the sign-off run of 4ab695d, model with the logic in cocotb |
+| integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.84 ps at tt, 4.79 ps at ss, 4.61 ps at ff | model bench in the sign-off run of 4ab695d, estimate from the ISF and .noise |
+| logic bench | no failure | 25 cases run, none failed (coarse swap at each corner's worst DAC error, both signs, peak 16.1 ps in its own run; N change tracked 30 µs with the lines' settling); no unknown output after reset; no latch | logic bench in the sign-off run of 4ab695d, model |
 | analog area, from fins and passives | reported (budget: 1,500 µm² without the filters, 5,000 µm² of filters) | 25,579 µm², most of it the filters' 44 pF; the budget is missed | loop bench, estimate with no layout |
 
 The ring rows hold over the resistors' own spread at every device corner. The ring bench runs band 0 at code 0
