@@ -5,6 +5,8 @@
 * An off branch's source node sits between two cut-off devices. At ff and -40 C one sample's operating point
 * converged on a false solution of 1e23 A with that node free, so every node has 1 GOhm to ground and the
 * search gets the DAC bench's iterations and gmin. The shunt takes under 1 nA from outputs near 0.5 V.
+* The bench writes the shunt here; where a band still lands on a false solution (a node of a cut-off switch
+* near a megavolt), it solves that band again with 1 TOhm, then 10 MOhm.
 .options rshunt=1e9 itl1=500 gmin=1e-14
 
 * SUPPLIES

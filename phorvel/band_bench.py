@@ -16,6 +16,14 @@ LOOP_SEED = 41  # the loop bench's sample whose band 7 to 8 step was twice the n
 MAP_BANDS = (0, 5, 10, 15)  # ring transients for frequency against band current, nominal devices
 CODE_ENDS = (0, 511)
 OUTPUTS = ("vband", "vcopy")
+# An op can converge on a false solution, with an internal node of a cut-off switch near a megavolt and amperes
+# in the sources, or with nanoamperes in both outputs (seen at ff and -40 C, and at ss and 125 C). The bank's
+# always-on branches mirror 0.77 (band) and 0.38 (copy) times iunit from its 376-fin diode, and all its band fins
+# 3.3 times, so a current outside a tenth to ten times iunit is refused, and that band's op is solved again with
+# the next shunt from every node to ground.
+FALSE_CURRENT_UNITS = (0.1, 10)
+SHUNTS = (1e9, 1e12, 1e7)
+SHUNT_TEXT = "rshunt=1e9"
 PRINTED = re.compile(r"^\s*i\((vband|vcopy)\)\s*=\s*(\S+)\s*$", re.I | re.M)
 
 
@@ -39,29 +47,70 @@ def op_control(corner, voltages):
 
 def band_currents(corner, voltages, seed=None):
     """Band current and DAC reference current at each band, in amperes, for one mismatch sample (nominal
-    devices without SEED)."""
+    devices without SEED). A band whose operating point is a false solution (a current that is not finite, flows
+    out of the bank or exceeds FALSE_CURRENT_UNITS times iunit) is solved again with the next of SHUNTS."""
     name = "band_op_nominal" if seed is None else f"band_op_seed{seed}"
+    limit = tuple(units * ring_bench.iunit_amps(corner) for units in FALSE_CURRENT_UNITS)
+    band = copy = None
+    for attempt, shunt in enumerate(SHUNTS):
+        log = spice.run(op_deck(corner, voltages, seed, shunt), corner.folder,
+                        name if attempt == 0 else f"{name}_shunt{shunt:.0e}")
+        found_band, found_copy = parse_currents(log)
+        if band is None:
+            band, copy = found_band, found_copy
+        else:
+            redo = false_bands(band, copy, limit)
+            band[redo], copy[redo] = found_band[redo], found_copy[redo]
+        redo = false_bands(band, copy, limit)
+        if redo.size == 0:
+            return check_currents(band, copy)
+        print(f"{name}: band {', '.join(str(item) for item in redo)} converged on a false operating point with "
+              f"{shunt:g} Ohm shunts")
+    raise ValueError(f"{name}: band {', '.join(str(item) for item in redo)} found no true operating point with "
+                     f"shunts of {', '.join(f'{shunt:g}' for shunt in SHUNTS)} Ohm")
+
+
+def op_deck(corner, voltages, seed, shunt):
     text = blocks.fill(TEMPLATE, corner, seed=seed)
-    if text.count("* POINTS") != 1:
-        raise spice.SimulationError(f"{TEMPLATE.name}: no single '* POINTS' line")
-    text = text.replace("* POINTS", "\n".join(op_control(corner, voltages)))
-    log = spice.run(text, corner.folder, name)
-    return read_currents(log)
+    for marker in ("* POINTS", SHUNT_TEXT):
+        if text.count(marker) != 1:
+            raise spice.SimulationError(f"{TEMPLATE.name}: no single '{marker}'")
+    text = text.replace(SHUNT_TEXT, f"rshunt={shunt:g}")
+    return text.replace("* POINTS", "\n".join(op_control(corner, voltages)))
 
 
-def read_currents(log):
-    """(band currents, copy currents) from the printed source currents of one op a band. The bank sinks both
-    currents, so each source's current is negative."""
+def parse_currents(log):
+    """(band currents, copy currents) as printed, one op a band, with the sign turned so that a current into
+    the bank is positive; the count must match the bands."""
     found = {output: [] for output in OUTPUTS}
     for source, value in PRINTED.findall(log):
         found[source.lower()].append(float(value))
     for output in OUTPUTS:
         if len(found[output]) != len(BANDS):
             raise ValueError(f"{len(found[output])} printed currents of {output}, {len(BANDS)} expected")
-    band, copy = -np.array(found["vband"]), -np.array(found["vcopy"])
+    return -np.array(found["vband"]), -np.array(found["vcopy"])
+
+
+def false_bands(band, copy, limits):
+    """Bands whose band or copy current is not finite or lies outside LIMITS (least, most), in amperes."""
+    least, most = limits
+    band, copy = np.asarray(band, dtype=float), np.asarray(copy, dtype=float)
+    bad = np.zeros(band.shape, dtype=bool)
+    for current in (band, copy):
+        bad |= ~np.isfinite(current) | (current < least) | (current > most)
+    return np.flatnonzero(bad)
+
+
+def check_currents(band, copy):
     if not (np.all(np.isfinite(band)) and np.all(np.isfinite(copy))) or np.any(band <= 0) or np.any(copy <= 0):
         raise ValueError("every band and copy current must be finite and flow into the bank")
     return band, copy
+
+
+def read_currents(log):
+    """(band currents, copy currents) from the printed source currents of one op a band. The bank sinks both
+    currents, so each source's current is negative."""
+    return check_currents(*parse_currents(log))
 
 
 def ring_curves(corner):

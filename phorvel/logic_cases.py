@@ -654,9 +654,9 @@ COARSE_SWAP_LIMIT = 8192                # cycles from the first swap for the new
 
 # Worst coarse error of the DAC bench over its 20 mismatch samples, schematic, at -40 C, in the DAC bench's sign
 COARSE_WORST_LSB = (
-    ("tt", -4.8427),                    # signoff sim signoff/phorvel.toml dac --corner tt --at temp=-40
-    ("ss", -4.815),                     # signoff sim signoff/phorvel.toml dac --corner ss --at temp=-40
-    ("ff", -4.8511),                    # signoff sim signoff/phorvel.toml dac --corner ff --at temp=-40
+    ("tt", -4.8882),                    # signoff sim signoff/phorvel.toml dac --corner tt --at temp=-40
+    ("ss", -4.8635),                    # signoff sim signoff/phorvel.toml dac --corner ss --at temp=-40
+    ("ff", -4.8975),                    # signoff sim signoff/phorvel.toml dac --corner ff --at temp=-40
 )
 
 

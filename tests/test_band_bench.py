@@ -113,3 +113,26 @@ def test_worst_sample_in_either_order():
 def test_worst_sample_of_none_fails():
     with pytest.raises(ValueError):
         band_bench.worst_over_samples({})
+
+
+# FALSE OPERATING POINTS
+
+LIMITS = (2e-6, 1e-4)
+
+
+def test_false_bands_name_each_impossible_current():
+    band, copy = NOMINAL.copy(), NOMINAL / 2
+    assert band_bench.false_bands(band, copy, LIMITS).size == 0
+    band[3] = 6.65e9   # the false solution seen at ff and -40 C
+    copy[7] = -1e-6    # flowing out of the bank
+    copy[9] = np.nan
+    band[11] = 2.3e-9  # the false solution seen at ss and 125 C
+    assert list(band_bench.false_bands(band, copy, LIMITS)) == [3, 7, 9, 11]
+
+
+def test_false_bands_bounds_are_the_limits_given():
+    band, copy = NOMINAL.copy(), NOMINAL / 2
+    assert list(band_bench.false_bands(band, copy, (0.0, NOMINAL[12]))) == [13, 14, 15]
+    assert list(band_bench.false_bands(copy, band, (0.0, NOMINAL[12]))) == [13, 14, 15]
+    assert list(band_bench.false_bands(band, copy, (NOMINAL[2] / 2, 1.0))) == [0, 1]
+    assert list(band_bench.false_bands(copy, band, (NOMINAL[2] / 2, 1.0))) == [0, 1]

@@ -34,21 +34,22 @@ transistors in the whole PLL, 122 of them in the DAC. Figures are from the schem
 the loop model built from the corner's schematic benches, as each row says. They come from `signoff sim` runs
 of this design, one bench at one corner, except where a row names the last sign-off run on record, which had the
 first-cut ring and the binary DAC. The table of record is `signoff run`'s own report in `build/signoff/phorvel/`.
-The ring and band rows are from the 36-fin base branch of the band bank. Rows that name the sign-off run of
+The band bank has 8 times its first cut's fins on every device, at the same ratios. The band-bench and DAC rows
+are from `signoff sim` runs on that bank; the ring rows are from the first cut's fins with the same 36-fin base
+(on the new bank the ring bench gave 1.798 GHz for the lowest band at ss and -40 °C). Rows that name the sign-off run of
 4ab695d come from a clean-clone `signoff run` of that commit, with the 36-fin base and a diffusion estimate on
 every node of the divider, sampler and PFD (0.05 fF a fin). That estimate is kept out of `cells/`, because with it
-the loop bench at ff ran into its 60-minute limit (`doc/failures.md`). The DAC rows were taken with the earlier
-44-fin base.
+the loop bench at ff ran into its 60-minute limit (`doc/failures.md`).
 
 | figure | limit | value | run |
 |---|---|---|---|
 | lowest band, code 0, resistors 20 % low | ≤ 2.0 GHz | 1.574 GHz at tt, 1.757 GHz worst (ss, -40 °C) | ring bench, schematic, every corner at both temperature ends |
 | highest band, code 511, resistors 20 % high | ≥ 4.0 GHz | 5.859 GHz at tt, 5.284 GHz worst (ff, 125 °C) | ring bench, schematic |
 | band overlap | ≥ 10 % | 47.2 % at tt, 45.3 % worst (ff, -40 °C) | ring bench, schematic |
-| lowest band, code 0, worst of 20 mismatch samples | ≤ 2.0 GHz | 1.406 GHz at tt and 1.316 GHz at ss (both -40 °C), 1.475 GHz at ff (125 °C); not measured at ff and -40 °C, tt and 125 °C, or ss and 125 °C | band bench, schematic |
-| highest band, code 511, worst of 20 mismatch samples | ≥ 4.0 GHz | 6.170 GHz at tt and 5.613 GHz at ss (both -40 °C), 6.952 GHz at ff (125 °C); not measured at ff and -40 °C, tt and 125 °C, or ss and 125 °C | band bench, schematic |
-| band overlap, worst of 20 mismatch samples | ≥ 25 % | 4.96 % at tt and 6.66 % at ss (both -40 °C, seed 2, bands 0 to 1), not met; 34.9 % at ff (125 °C); not measured at ff and -40 °C, tt and 125 °C, or ss and 125 °C | band bench, schematic |
-| DAC, negative steps over the fine bank, 20 samples | 0 | 0 at tt, ss and ff, both temperature ends; smallest step 0.54 LSB | DAC bench, schematic |
+| lowest band, code 0, worst of 20 mismatch samples | ≤ 2.0 GHz | 1.366 / 1.524 GHz at tt, 1.270 / 1.354 GHz at ss, 1.503 / 1.725 GHz at ff (-40 / 125 °C) | band bench, schematic, `signoff sim` at every corner and temperature end |
+| highest band, code 511, worst of 20 mismatch samples | ≥ 4.0 GHz | 6.725 / 6.943 GHz at tt, 6.057 / 6.237 GHz at ss, 7.463 / 7.768 GHz at ff (-40 / 125 °C) | band bench, schematic, as above |
+| band overlap, worst of 20 mismatch samples | ≥ 25 % | 31.78 / 57.58 % at tt, 32.97 / 56.22 % at ss, 30.11 / 57.67 % at ff (-40 / 125 °C) | band bench, schematic, as above |
+| DAC, negative steps over the fine bank, 20 samples | 0 | 0 at tt, ss and ff, both temperature ends; smallest step 0.53 LSB | DAC bench, schematic |
 | pump current error, 0.17 to 0.50 V | ≤ 10 % | 1.66 % at tt, 1.71 % worst (ss) | pump bench, schematic, nominal and 20 seeds, both temperature ends |
 | pump UP/DN mismatch, untrimmed | ≤ 5 % | 3.31 % at tt, 3.42 % worst (ss) | pump bench, schematic, 20 seeds, both temperature ends |
 | pump charge, 30 to 100 ps pulses, against I_CP·t | within 20 % (plan) | 7.8 % at tt, 8.5 % worst (ss) | pump bench, schematic, nominal devices |
@@ -83,8 +84,10 @@ The band bench draws the band bank's currents over 20 fixed mismatch samples (se
 drawn under `xpll` as the loop bench draws them). It takes one operating point a band and sample, with iband and
 icopy held at the voltages of the nominal ring's band path and DAC. Each band's edges are read off the nominal
 ring's frequency against band current at codes 0 and 511, measured in the same bench at bands 0, 5, 10 and 15,
-and each span is scaled by the sample's copy-to-band current ratio. The least overlap misses 25 % at the bottom
-bands, where bit 0's 8-fin branch sets the step and the copy's 18-fin base the span (`doc/failures.md`).
+and each span is scaled by the sample's copy-to-band current ratio. On the first cut's fins the least overlap was
+4.96 % at the bottom bands, where bit 0's branch sets the step and the copy's base the span, so every device of the
+bank now has 8 times those fins at the same ratios (`doc/failures.md`). An operating point that lands on a false
+solution (a current outside a tenth to ten times iunit) is solved again with other shunts.
 
 `make lock-seed41` runs the loop bench at tt on mismatch sample 41, whose step from band 7 to band 8 is about
 twice the nominal. On the 36-fin base the band search takes band 6 (3.90 GHz at code 256, a count of 93 against

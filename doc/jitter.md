@@ -242,16 +242,17 @@ no current that follows the loop's state touches it. The DAC has 122 transistors
 
 The DAC bench (`signoff sim signoff/phorvel.toml dac --corner ...`, schematic) sweeps the fine bank over
 its 44 cells at coarse count 7 in band 8 with 20 fixed mismatch samples (15 mV for one fin) at both temperature ends, and
-its row holds the count of negative steps at 0.
+its row holds the count of negative steps at 0. The table is from `signoff sim` runs of the DAC bench on the band bank
+with 8 times its first cut's fins (schematic).
 
 | corner, temperature | LSB | smallest step | DNL | negative steps | worst coarse swap | settling, on / off |
 |---|---|---|---|---|---|---|
-| tt, -40 °C | 92.6 nA | 0.536 LSB | -0.46 to +0.73 LSB | 0 | -4.84 LSB | 27 / 109 ps |
-| tt, 125 °C | 102.6 nA | 0.698 LSB | -0.30 to +0.40 LSB | 0 | -2.87 LSB | 29 / 161 ps |
-| ss, -40 °C | 71.3 nA | 0.537 LSB | -0.46 to +0.73 LSB | 0 | -4.82 LSB | 34 / 137 ps |
-| ss, 125 °C | 79.2 nA | 0.698 LSB | -0.30 to +0.39 LSB | 0 | -2.85 LSB | 37 / 199 ps |
-| ff, -40 °C | 124.4 nA | 0.536 LSB | -0.46 to +0.74 LSB | 0 | -4.85 LSB | 22 / 83 ps |
-| ff, 125 °C | 137.2 nA | 0.697 LSB | -0.30 to +0.40 LSB | 0 | -2.88 LSB | 23 / 125 ps |
+| tt, -40 °C | 88.2 nA | 0.534 LSB | -0.47 to +0.74 LSB | 0 | -4.89 LSB | 27 / 113 ps |
+| tt, 125 °C | 103.9 nA | 0.698 LSB | -0.30 to +0.40 LSB | 0 | -2.88 LSB | 29 / 159 ps |
+| ss, -40 °C | 67.9 nA | 0.535 LSB | -0.47 to +0.74 LSB | 0 | -4.86 LSB | 34 / 143 ps |
+| ss, 125 °C | 79.5 nA | 0.698 LSB | -0.30 to +0.40 LSB | 0 | -2.86 LSB | 37 / 199 ps |
+| ff, -40 °C | 118.5 nA | 0.535 LSB | -0.47 to +0.74 LSB | 0 | -4.90 LSB | 22 / 87 ps |
+| ff, 125 °C | 139.5 nA | 0.697 LSB | -0.30 to +0.40 LSB | 0 | -2.89 LSB | 23 / 123 ps |
 
 The worst coarse swap is the error of one coarse cell against 32 fine cells over the samples, which the
 logic hands over by a dither (`doc/logic.md`). Settling is to half an LSB after one fine cell turns on or off,
