@@ -175,4 +175,64 @@ Cw_v_x v_x vss {0.15f*wire_scale}
 Cw_v_z v_z vss {0.15f*wire_scale}
 Cw_v_s v_s vss {0.15f*wire_scale}
 Cw_f2 f2 vss {0.15f*wire_scale}
+
+* DIFFUSION
+* The kit's BSIM-CMG cards give no junction or fringe capacitance (cfs = cfd = 0), and with only their wire load
+* these dynamic nodes made trap ring from point to point at a 5 ps step, so the divider stopped at ff. Each node
+* carries its source and drain diffusion as an estimate of 0.05 fF a fin, about one fin's gate capacitance in
+* these cards (0.043 fF at mid-rail, tt), counted over every device terminal on the node.
+Cd_q0_x q0_x vss {9*0.05f*cap_scale} $ 9 fins
+Cd_q0_y q0_y vss {9*0.05f*cap_scale} $ 9 fins
+Cd_q0_z q0_z vss {6*0.05f*cap_scale} $ 6 fins
+Cd_q0_a q0_a vss {8*0.05f*cap_scale} $ 8 fins
+Cd_q0_s q0_s vss {5*0.05f*cap_scale} $ 5 fins
+Cd_q0_b q0_b vss {5*0.05f*cap_scale} $ 5 fins
+Cd_q0_f q0_f vss {6*0.05f*cap_scale} $ 6 fins
+Cd_q0 q0 vss {6*0.05f*cap_scale} $ 6 fins
+Cd_q0_w q0_w vss {6*0.05f*cap_scale} $ 6 fins
+Cd_m0_x m0_x vss {7*0.05f*cap_scale} $ 7 fins
+Cd_m0_y m0_y vss {6*0.05f*cap_scale} $ 6 fins
+Cd_m0_a m0_a vss {6*0.05f*cap_scale} $ 6 fins
+Cd_m0_s m0_s vss {4*0.05f*cap_scale} $ 4 fins
+Cd_m0_b m0_b vss {6*0.05f*cap_scale} $ 6 fins
+Cd_m0_f m0_f vss {8*0.05f*cap_scale} $ 8 fins
+Cd_m0b m0b vss {5*0.05f*cap_scale} $ 5 fins
+Cd_m0_w m0_w vss {6*0.05f*cap_scale} $ 6 fins
+Cd_m0 m0 vss {3*0.05f*cap_scale} $ 3 fins
+Cd_gb gb vss {3*0.05f*cap_scale} $ 3 fins
+Cd_fb_x fb_x vss {20*0.05f*cap_scale} $ 20 fins
+Cd_fb fb vss {14*0.05f*cap_scale} $ 14 fins
+Cd_enb enb vss {4*0.05f*cap_scale} $ 4 fins
+Cd_q1_x q1_x vss {6*0.05f*cap_scale} $ 6 fins
+Cd_q1_y q1_y vss {6*0.05f*cap_scale} $ 6 fins
+Cd_q1_a q1_a vss {4*0.05f*cap_scale} $ 4 fins
+Cd_q1_s q1_s vss {2*0.05f*cap_scale} $ 2 fins
+Cd_q1_b q1_b vss {3*0.05f*cap_scale} $ 3 fins
+Cd_f1 f1 vss {7*0.05f*cap_scale} $ 7 fins
+Cd_q1 q1 vss {5*0.05f*cap_scale} $ 5 fins
+Cd_q1_w q1_w vss {4*0.05f*cap_scale} $ 4 fins
+Cd_m1_x m1_x vss {5*0.05f*cap_scale} $ 5 fins
+Cd_m1_a m1_a vss {4*0.05f*cap_scale} $ 4 fins
+Cd_m1_s m1_s vss {4*0.05f*cap_scale} $ 4 fins
+Cd_m1_t m1_t vss {4*0.05f*cap_scale} $ 4 fins
+Cd_m1_b m1_b vss {3*0.05f*cap_scale} $ 3 fins
+Cd_m1b m1b vss {3*0.05f*cap_scale} $ 3 fins
+Cd_m1_w m1_w vss {2*0.05f*cap_scale} $ 2 fins
+Cd_m1 m1 vss {2*0.05f*cap_scale} $ 2 fins
+Cd_u_x u_x vss {3*0.05f*cap_scale} $ 3 fins
+Cd_u_z u_z vss {2*0.05f*cap_scale} $ 2 fins
+Cd_u_a u_a vss {2*0.05f*cap_scale} $ 2 fins
+Cd_u_s u_s vss {3*0.05f*cap_scale} $ 3 fins
+Cd_u_b u_b vss {2*0.05f*cap_scale} $ 2 fins
+Cd_f2 f2 vss {4*0.05f*cap_scale} $ 4 fins
+Cd_u u vss {3*0.05f*cap_scale} $ 3 fins
+Cd_u_w u_w vss {2*0.05f*cap_scale} $ 2 fins
+Cd_ub ub vss {2*0.05f*cap_scale} $ 2 fins
+Cd_v_x v_x vss {3*0.05f*cap_scale} $ 3 fins
+Cd_v_z v_z vss {2*0.05f*cap_scale} $ 2 fins
+Cd_v_a v_a vss {3*0.05f*cap_scale} $ 3 fins
+Cd_v_s v_s vss {3*0.05f*cap_scale} $ 3 fins
+Cd_v_b v_b vss {2*0.05f*cap_scale} $ 2 fins
+Cd_v v vss {3*0.05f*cap_scale} $ 3 fins
+Cd_v_w v_w vss {2*0.05f*cap_scale} $ 2 fins
 .ends phorvel_divider

@@ -60,4 +60,25 @@ Cw_rst rst vss {0.15f*wire_scale}
 Cw_rst_x rst_x vss {0.15f*wire_scale}
 Cw_rst_y rst_y vss {0.15f*wire_scale}
 Cw_rstb rstb vss {0.15f*wire_scale}
+
+* DIFFUSION
+* Source and drain diffusion at 0.05 fF a fin, counted as in the divider, because the kit's cards leave it out.
+* With its wire load alone, da was kicked 57 mV above vdd through Nda_fb's gate by fb's first edge after the
+* release, and the loop run at ff stopped on that edge.
+Cd_ua_x ua_x vss {2*0.05f*cap_scale} $ 2 fins
+Cd_ua ua vss {3*0.05f*cap_scale} $ 3 fins
+Cd_upn upn vss {8*0.05f*cap_scale} $ 8 fins
+Cd_upn_x upn_x vss {7*0.05f*cap_scale} $ 7 fins
+Cd_da_x da_x vss {2*0.05f*cap_scale} $ 2 fins
+Cd_da da vss {3*0.05f*cap_scale} $ 3 fins
+Cd_dnn dnn vss {9*0.05f*cap_scale} $ 9 fins
+Cd_dnn_x dnn_x vss {7*0.05f*cap_scale} $ 7 fins
+Cd_rst_x rst_x vss {2*0.05f*cap_scale} $ 2 fins
+Cd_rst rst vss {4*0.05f*cap_scale} $ 4 fins
+Cd_rst_y rst_y vss {4*0.05f*cap_scale} $ 4 fins
+Cd_rstb rstb vss {3*0.05f*cap_scale} $ 3 fins
+Cd_up up vss {7*0.05f*cap_scale} $ 7 fins
+Cd_upb upb vss {13*0.05f*cap_scale} $ 13 fins
+Cd_dn dn vss {9*0.05f*cap_scale} $ 9 fins
+Cd_dnb dnb vss {7*0.05f*cap_scale} $ 7 fins
 .ends phorvel_pfd

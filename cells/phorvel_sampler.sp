@@ -71,4 +71,25 @@ Cw_nd_x nd_x vss {0.15f*wire_scale}
 Cw_psn psn vss {0.15f*wire_scale}
 Cw_ps_x ps_x vss {0.15f*wire_scale}
 Cw_psn_x psn_x vss {0.15f*wire_scale}
+
+* DIFFUSION
+* Source and drain diffusion at 0.05 fF a fin, counted as in the divider, because the kit's cards leave it out.
+Cd_refb refb vss {4*0.05f*cap_scale} $ 4 fins
+Cd_fbb fbb vss {4*0.05f*cap_scale} $ 4 fins
+Cd_gr_x gr_x vss {4*0.05f*cap_scale} $ 4 fins
+Cd_gr gr vss {4*0.05f*cap_scale} $ 4 fins
+Cd_gf_x gf_x vss {4*0.05f*cap_scale} $ 4 fins
+Cd_gf gf vss {4*0.05f*cap_scale} $ 4 fins
+Cd_bbn bbn vss {4*0.05f*cap_scale} $ 4 fins
+Cd_bb_x bb_x vss {4*0.05f*cap_scale} $ 4 fins
+Cd_bb bb vss {4*0.05f*cap_scale} $ 4 fins
+Cd_bbn_x bbn_x vss {4*0.05f*cap_scale} $ 4 fins
+Cd_nu nu vss {4*0.05f*cap_scale} $ 4 fins
+Cd_nu_x nu_x vss {4*0.05f*cap_scale} $ 4 fins
+Cd_nd nd vss {4*0.05f*cap_scale} $ 4 fins
+Cd_nd_x nd_x vss {4*0.05f*cap_scale} $ 4 fins
+Cd_psn psn vss {4*0.05f*cap_scale} $ 4 fins
+Cd_ps_x ps_x vss {4*0.05f*cap_scale} $ 4 fins
+Cd_psign psign vss {4*0.05f*cap_scale} $ 4 fins
+Cd_psn_x psn_x vss {4*0.05f*cap_scale} $ 4 fins
 .ends phorvel_sampler
