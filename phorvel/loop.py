@@ -39,6 +39,7 @@ SLOWEST_STEP_GEAR = 6  # the step must come in gear 2^-6 or slower
 PRESET_OFFSET = 2  # LSB the preset is put above the model's predicted code, for the integral path to remove
 MODEL_SETTLE_CYCLES = 400  # model run from its preset to the step
 MEASURE_JOBS = int(os.environ.get("PHORVEL_MEASURE_JOBS", "2"))  # block measurements beside the bias start and core sweep
+TWO_RUN_CORNERS = ("ff",)  # ff's full run: 25 min of block measurements and sweeps, then 48.8 min projected
 
 # COST
 PROJECT_CYCLES = 30  # cycles after the release on which the projection is made
@@ -97,9 +98,11 @@ HELD_FB = ["Rheld_fb fb vss 1k"]
 @dataclass
 class Preset:
     band: int
-    code: float   # interpolated at F_TARGET with vprop at rest
-    points: list  # (band, code, frequency) of both sweeps
-    fine: list    # (band, code, frequency) of the single-code sweep about the first estimate
+    code: float          # interpolated at F_TARGET with vprop at rest
+    points: list         # (band, code, frequency) of both sweeps
+    fine: list           # (band, code, frequency) of the single-code sweep about the first estimate
+    search: list = None  # (band, code, frequency) of the band search's sweep at code 256
+    coarse: list = None  # (band, code, frequency) of the sweep over the whole code range
 
 
 # NETLISTS
@@ -396,7 +399,7 @@ def find_preset(corner, folder, bias, held, shift_of):
                            FINE_MEASURE_NS, periods=N_DIV)
     fine.sort(key=lambda point: point[1])
     code = measure.crossing_code([point[1] for point in fine], [point[2] for point in fine], F_TARGET, first)
-    return Preset(band, code, searched + points + fine, fine)
+    return Preset(band, code, searched + points + fine, fine, searched, points)
 
 
 def predicted_from_sweep(preset, shift_hz):
@@ -710,6 +713,10 @@ def main(argv=None):
           f"(overlap {blocks.overlap_charge * 1e15:+.3f} fC) at the sampler's offset of "
           f"{blocks.sampler_offset_s * 1e12:.2f} ps shifts the ring by {shift / 1e6:+.3f} MHz; "
           f"written {preset_code(predicted)}")
+
+    if corner.name in TWO_RUN_CORNERS:
+        from . import loop_split
+        return loop_split.two_runs(corner, folder, blocks, bias, held, preset, predicted, started)
 
     start = start_state(corner, bias, held, preset.band, preset_code(predicted))
     defines = {"NDIV": N_DIV, "PRESET_BAND": preset.band, "PRESET_CODE": preset_code(predicted),
