@@ -16,9 +16,9 @@ SETTLING_NAME = "settling run, behavioural ring and divider fitted at {corner}"
 TEN_NAME = "ten reference cycles on transistors at {corner}, started in lock"
 
 # SETTLING RUN
-# The full run's step. At 10 to 20 ps the run stopped with 'timestep too small' at ff at the first pump pulse
-# after the release, and next to a reference edge once 1 pF on copies of fb, up and dn let the truncation error
-# shorten the step on their edges.
+# The full run's step. At 10 to 20 ps the run stopped with 'timestep too small' at ff at the release or the first
+# pump pulse, and next to a reference edge once 1 pF on copies of fb, up and dn let the truncation error shorten
+# the step on their edges.
 SETTLING_MAX_STEP = full.MAX_STEP
 SETTLING_DROPS = ("xdac", "xring", "xdiv", "xbuf")
 FB_SLOPE = 32  # fb rises over T_REF / (2 pi FB_SLOPE), 20 ps

@@ -36,9 +36,9 @@ of this design, one bench at one corner, except where a row names the last sign-
 first-cut ring and the binary DAC. The table of record is `signoff run`'s own report in `build/signoff/phorvel/`.
 The ring and band rows are from the 36-fin base branch of the band bank. Rows that name the sign-off run of
 4ab695d come from a clean-clone `signoff run` of that commit, with the 36-fin base and a diffusion estimate on
-every node of the divider, sampler and PFD (0.05 fF a fin). That estimate is kept out of `cells/`, because with it
-the loop bench at ff ran into its 60-minute limit (`doc/failures.md`). The DAC rows were taken with the earlier
-44-fin base.
+every node of the divider, sampler and PFD (0.05 fF a fin), which is now in `cells/`. With it the full loop run at
+ff ran into the loop bench's 60-minute limit (`doc/failures.md`), so the ff loop rows come from the specification's
+two-run form, run through `signoff sim` on this design. The DAC rows were taken with the earlier 44-fin base.
 
 | figure | limit | value | run |
 |---|---|---|---|
@@ -54,14 +54,15 @@ the loop bench at ff ran into its 60-minute limit (`doc/failures.md`). The DAC r
 | pump charge, 30 to 100 ps pulses, against I_CP·t | within 20 % (plan) | 7.8 % at tt, 8.5 % worst (ss) | pump bench, schematic, nominal devices |
 | sampler offset, untrimmed | ≤ 10 ps | 1.07 ps at tt, 1.51 ps worst (ss), 0.72 ps at ff, with the diffusion estimate | sampler bench in the sign-off run of 4ab695d, schematic, 20 seeds |
 | divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends, with the diffusion estimate (no rerun at a finer step) and without it (with reruns) | divider bench, sign-off run of 4ab695d, schematic and the one before |
-| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 12.7 ps at tt, 5.95 ps at ss; ff not measured (see `signoff/pending`) | loop bench in the sign-off run of 4ab695d, schematic |
-| output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss | loop bench in the sign-off run of 4ab695d, schematic |
-| static phase error, one mismatch sample | ≤ 10 ps | 7.08 ps at tt, 0.71 ps at ss | loop bench in the sign-off run of 4ab695d, schematic |
-| reference spur | ≤ -30 dBc | -40.9 dBc at tt, -48.9 dBc at ss | loop bench in the sign-off run of 4ab695d, schematic |
-| settled code less the model's predicted code | ≤ 1 LSB | 0.01 LSB at tt (236.10 against 236.11), 0.54 LSB at ss (291.86 against 291.32) | loop bench in the sign-off run of 4ab695d, schematic against the model |
+| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 12.7 ps at tt, 5.95 ps at ss, 7.95 ps at ff | loop bench in the sign-off run of 4ab695d, schematic; at ff the settling run, behavioural ring and divider fitted at ff |
+| output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss; 0 at ff over ten cycles, no output edge within 16.5 ps of the window's ends | loop bench in the sign-off run of 4ab695d, schematic; at ff ten reference cycles on transistors started in lock |
+| static phase error, one mismatch sample | ≤ 10 ps | 7.08 ps at tt, 0.71 ps at ss, 2.64 ps at ff | loop bench in the sign-off run of 4ab695d, schematic; at ff the settling run |
+| reference spur | ≤ -30 dBc | -40.9 dBc at tt, -48.9 dBc at ss, -40.1 dBc at ff | loop bench in the sign-off run of 4ab695d, schematic; at ff the settling run, from the behavioural ring's phase |
+| correction after a 10 ps reference offset, both signs | right sign | 0 wrong signs of phase error, pump charge and bb over 6 moved cycles at ff | ten reference cycles on transistors at ff, started in lock |
+| settled code less the model's predicted code | ≤ 1 LSB | 0.01 LSB at tt (236.10 against 236.11), 0.54 LSB at ss (291.86 against 291.32), 0.24 LSB at ff (302.60 against 302.84) | loop bench in the sign-off run of 4ab695d, schematic against the model; at ff the settling run |
 | ring drift after the bypass opens, steepest 1 µs | ≤ 0.122 LSB/µs | 0.0615 at tt, 0.0653 at ss, 0.0468 at ff, each at 125 °C (0.0472, 0.0501 and 0.0338 at -40 °C) | settling bench in the sign-off run of 4ab695d, schematic, ring stages held at vdd/2 |
-| code drift over the last 50 cycles | (aimed at under 0.1 LSB/µs) | -0.98 LSB/µs at tt (gear 2^-8 at the step), +1.25 LSB/µs at ss, at reltol 1e-3; at 1e-4 neither corner finished within the bench's 60 minutes | loop bench in the sign-off run of 4ab695d, schematic |
-| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 15.7 % at tt, 6.5 % at ss | loop bench in the sign-off run of 4ab695d, schematic, model against schematic |
+| code drift over the last 50 cycles | (aimed at under 0.1 LSB/µs) | -0.98 LSB/µs at tt (gear 2^-8 at the step), +1.25 LSB/µs at ss, at reltol 1e-3, +2.30 LSB/µs at ff (settling run); at 1e-4 neither tt nor ss finished within the bench's 60 minutes | loop bench in the sign-off run of 4ab695d, schematic |
+| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 15.7 % at tt, 6.5 % at ss, 11.3 % at ff | loop bench in the sign-off run of 4ab695d, schematic, model against schematic; at ff against the settling run |
 | power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 1.14 mW | loop bench in the sign-off run of 4ab695d, schematic |
 | bandwidth over N = 8 to 16 | 3 to 10 MHz | 5.97 to 6.52 MHz at tt, 6.53 to 7.18 MHz at ss, 5.98 to 6.57 MHz at ff | model bench in the sign-off run of 4ab695d, model |
 | proportional gain a cycle g over N = 8 to 16 | (plan 0.15 ± 15 %) | 0.139 to 0.151 at tt, 0.148 to 0.161 at ss, 0.145 to 0.160 at ff | model bench (doc/model.md), model |
@@ -125,10 +126,34 @@ model bench run at tt above, and `doc/lock_transient.png` from the loop bench ru
   50 cycles with the accumulator's drift over them, the transistor count and its wall time. Its decks keep
   ngspice's default abstol and vntol, with a 0.01 fF shunt on every node in the loop run, at reltol 1e-3.
   `make lock-fine` runs the loop at reltol 1e-4 with a 1 TOhm shunt on every node as well, because at 1e-3 the
-  solver's own error can drift the filtered lines; it does not fit the bench's 60 minutes. Every corner runs the full
-  run; the bench prints a projection of its wall time 30 cycles after the release and is never stopped by it.
+  solver's own error can drift the filtered lines; it does not fit the bench's 60 minutes. tt and ss run the full
+  run, and ff the two-run form below; the bench prints a projection of its wall time 30 cycles after the release
+  and is never stopped by it.
   The logic runs in override with fb and psign held low at its inputs, so on transistors the lock detector, the
   sequencer's bypass and buf_en are not closed with the logic; the logic bench covers them around the model.
+- Loop at ff in two runs (`phorvel/loop_split.py`): the full run at ff was projected past the bench's 60 minutes,
+  so ff takes the specification's two-run form after the same block measurements, core sweeps and preset. Each
+  figure line names its run.
+  - The settling run keeps the full run's plan, step and options, with the bias, PFD, pump, RC node, sampler
+    and band bank (the bias's load) on transistors and the logic co-simulated. The DAC, ring, divider and buffer
+    are replaced by a phase integrator. Its frequency follows the core's single-code sweep in the preset band, the
+    coarse sweep outside it, the band search's sweep for another band, and K_p from the block measurements times
+    vprop's move from its level in the sweeps. The divider counts N ring cycles from div_en's rise and adds the
+    divider bench's delay at 4 GHz, and vprop keeps the ring's input device as its load. The spur is read off the
+    ring edges of the integrator's phase. The run prints the hold, static phase, spur, code residue and drift,
+    the gear at the step and the model comparison. It leaves out the filtered lines' move after the bypass opens
+    (0.034 LSB/µs at ff and -40 °C in the settling bench) and takes K_p as a straight line.
+  - Ten reference cycles then run on the whole PLL on transistors, with every logic pin from a source: the preset
+    band, the settling run's last eleven DAC codes on its coarse count, and div_en, buf_en and the bypass switched
+    as the release does. A short run finds the restarted divider's first fb edge, and the reference is placed on
+    it less the settling run's mean phase error. Edges 1 to 4 keep that alignment, edges 5 to 7 come 10 ps late
+    and edges 8 to 10 come 10 ps early. The run prints count_error over the ten cycles with the least distance of
+    an output edge from the window's ends, and counts the moved cycles in which the phase error, the pump's net
+    charge or bb moved against the offset. The charge is read from vprop with the RC node's measured R and C, and
+    phase and charge are taken against the mean of the first four cycles.
+  - A larger step does not run: at 10 to 20 ps the settling run stopped with 'timestep too small' after the
+    release (`doc/failures.md`). With the fit's points rounded to 0.1 MHz the same settling run gave 9.09 ps hold,
+    3.30 ps static phase and 14.6 % model error, so those figures move by about a picosecond with the fit.
 - A behavioural loop (`make loop-behavioural`, behavioural blocks with the real logic co-simulated) locks at
   N = 16 from a preset 2 LSB off. It is no sign-off bench.
 - Faults: `signoff run` applies each planted bug in `tests/faults/` to a copy of the project and expects a row
@@ -157,6 +182,12 @@ below the loop bench's priority.
 The loop bench has 60 minutes at each corner, and we aim at 30. At reltol 1e-3, run through `signoff sim` while
 other benches shared the machine, it took 35.0 minutes at tt (23.9 for the loop run, 150,143 accepted points,
 9.6 ms a point with 433 transistors) and 28.5 minutes at ss (22.6 for the loop run, 145,179 points).
+
+At ff the bench takes the two-run form. Through `signoff sim -j 1` with a load average of 2 to 6 on 8 cores, it
+took 18.2 minutes: 12.5 for the block measurements beside the bias start and core sweeps, 4.3 for the settling
+run (144,869 accepted points, 1.78 ms a point with 161 transistors), and 0.2 and 1.2 minutes for the alignment
+and ten-cycle runs (1,454 and 9,622 points), with the model's step response beside them. The full run at ff had
+spent 25 minutes before its loop run in a sign-off run and projected 48.8 minutes for the loop run.
 
 At reltol 1e-4 (now `make lock-fine`, outside sign-off) neither corner finished within the 60 minutes on a
 machine shared by about 11 ngspice runs (load average 8 to 11 on 8 cores), so sign-off keeps the loop run at 1e-3:
