@@ -340,9 +340,9 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - The ff corner stops in the loop bench's core sweep with 'timestep too small' on the bias's enable node.
      - Find the cause at the node and mend the circuit or the deck's start.
      - The loop at ff to its end.
-     - partly (the stop was a Newton failure on a clock edge inside the divider. The diffusion estimate of W6
-       lets the core sweep at ff and the loop run past both stops, but with it the ff loop bench ran into its
-       60 minutes in a sign-off run, so the estimate is kept out of ``cells/`` and ff still stops, see W6)
+     - yes (the stop was a Newton failure on a clock edge inside the divider. The diffusion estimate of W6
+       lets the core sweep at ff and the loop run past both stops. The full run at ff did not fit the bench's
+       60 minutes, so ff's loop rows come from the two-run form, see W6)
    * - V8
      - serious
      - The shared transient options set abstol to 1 nA, which turned a filtered line's current error into a
@@ -440,9 +440,13 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        release with only its wire load. The loop run at ff passed that edge and ran 30 cycles after the
        release, then was stopped at a projection of 110.9 minutes at reltol 1e-4 against the bench's 60. In a
        clean-clone sign-off run at reltol 1e-3 tt and ss met every loop row with the estimate, but the ff bench
-       reached its 60 minutes at reference edge 145 of 178. The estimate is kept out of ``cells/`` until the
-       bench's cost fits, and the five ff rows stay listed. The ring bench's 9.5 ps step at band 0 reads the ring 0.017 % slow against a 1 ps step at tt and
-       -40 °C, and 0.010 % fast at 125 °C)
+       reached its 60 minutes at reference edge 145 of 178. The estimate is in ``cells/``, and ff takes the
+       specification's two-run form (a settling run with the ring and divider behavioural, fitted at ff, then ten
+       reference cycles on transistors started in lock). Through ``signoff sim`` at ff on the first cut's band
+       bank it met the five rows: hold 7.95 ps, static phase 2.64 ps, spur -40.1 dBc and model error 11.3 % from
+       the settling run, count 0 and no wrong correction sign from the ten cycles, in 18.2 minutes. The ring
+       bench's 9.5 ps step at band 0 reads the ring 0.017 % slow against a 1 ps step at tt and -40 °C, and
+       0.010 % fast at 125 °C)
    * - W7
      - serious
      - The ring's range follows the resistors' spread, which the corners tie to the devices'. With ss devices

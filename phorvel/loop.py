@@ -670,6 +670,16 @@ def model_step(blocks, band, gear, folder):
     return np.asarray(errors, dtype=float)
 
 
+def step_table(folder, table, modelled):
+    """Prints the step response beside the model's and writes it to step_response.csv."""
+    print("cycle  phase_ps  change_ps  model_ps")
+    for (cycle, error, change), other in zip(table, modelled):
+        print(f"{cycle:5d}  {error * 1e12:8.2f}  {change * 1e12:9.2f}  {other * 1e12:8.2f}")
+    (folder / "step_response.csv").write_text("cycle,phase_ps,change_ps,model_ps\n" + "".join(
+        f"{cycle},{error * 1e12:.4f},{change * 1e12:.4f},{other * 1e12:.4f}\n"
+        for (cycle, error, change), other in zip(table, modelled)))
+
+
 def pll_text(corner):
     return corner.netlist.read_text() + "\n" + PLL_TOP.read_text()
 
@@ -741,12 +751,7 @@ def main(argv=None):
                                                                   STEP_PS * 1e-12)
     else:
         modelled = np.full(TABLE_CYCLES, np.nan)
-    print("cycle  phase_ps  change_ps  model_ps")
-    for (cycle, error, change), other in zip(table, modelled):
-        print(f"{cycle:5d}  {error * 1e12:8.2f}  {change * 1e12:9.2f}  {other * 1e12:8.2f}")
-    (folder / "step_response.csv").write_text("cycle,phase_ps,change_ps,model_ps\n" + "".join(
-        f"{cycle},{error * 1e12:.4f},{change * 1e12:.4f},{other * 1e12:.4f}\n"
-        for (cycle, error, change), other in zip(table, modelled)))
+    step_table(folder, table, modelled)
     print("power by block (uW): " + ", ".join(f"{name} {value * 1e6:.1f}" for name, value in power.items()))
     print(f"wall time: {(clock.monotonic() - started) / 60:.1f} min for the bench, {cost['wall_s'] / 60:.1f} min and "
           f"{cost['accepted']} accepted points for the loop run, {transistors(corner)} transistors in the PLL")

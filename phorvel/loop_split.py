@@ -530,12 +530,7 @@ def two_runs(corner, folder, blocks, bias, held, preset, predicted, started):
                                                                   full.STEP_PS * 1e-12)
 
     print(f"{settling}: step response, transistors' PFD, pump and sampler against the model")
-    print("cycle  phase_ps  change_ps  model_ps")
-    for (cycle, error, change), other in zip(table, modelled):
-        print(f"{cycle:5d}  {error * 1e12:8.2f}  {change * 1e12:9.2f}  {other * 1e12:8.2f}")
-    (folder / "step_response.csv").write_text("cycle,phase_ps,change_ps,model_ps\n" + "".join(
-        f"{cycle},{error * 1e12:.4f},{change * 1e12:.4f},{other * 1e12:.4f}\n"
-        for (cycle, error, change), other in zip(table, modelled)))
+    full.step_table(folder, table, modelled)
 
     print(f"{ten}: the restarted divider's first fb edge came {first_fb * 1e9:.4f} ns after div_en, and the "
           f"reference was placed {lock_phase * 1e12:.2f} ps before it, the settling run's mean phase error")
