@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/phorvel.toml
 LOOP_RUN := build/signoff/phorvel.sim.loop/spec/loop/tt
 
-.PHONY: setup lock lock-fine lock-seed41 loop-slice check test loop-behavioural settle-check plots clean
+.PHONY: setup lock lock-fine lock-seed41 loop-slice check test loop-behavioural settle-check wire-study crossings plots clean
 
 setup: build/.setup
 
@@ -39,6 +39,15 @@ check: test
 settle-check: setup
 	PHORVEL_SETTLE_CHECK=1 $(SIGNOFF) sim -j 1 $(CONFIG) settle --corner ss --at temp=125
 	grep -h "^check_" build/signoff/phorvel.sim.settle/spec/settle/ss*/command.log
+
+# doubled wire loads and the crossings, outside check; a run already copied out is kept unless WIRE_STUDY_FRESH=1
+WIRE_STUDY := $(PYTHON) -m phorvel.wire_study --signoff $(SIGNOFF) $(if $(filter 1,$(WIRE_STUDY_FRESH)),--fresh)
+
+wire-study: setup
+	$(WIRE_STUDY)
+
+crossings: setup
+	$(WIRE_STUDY) --crossings
 
 loop-behavioural: setup
 	$(PYTHON) -m phorvel.behavioural

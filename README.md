@@ -175,11 +175,20 @@ of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every fail
 make lock     # the loop at 4.0 GHz at the typical corner, its table and the lock-transient plot
 make lock-seed41  # the same loop run on mismatch sample 41, outside CI
 make check    # the tests, then signoff run on signoff/phorvel.toml
+make wire-study   # every bench at 1x and 2x wire loads, and the block benches at the crossings, outside CI
 ```
 
 Both install the Python packages they need (numpy, scipy, matplotlib, pytest, cocotb) first; Icarus Verilog
 and Yosys must be on the path. CI runs `.ci/run`, which calls `make check`. Every bench but the loop bench runs
 below the loop bench's priority.
+
+`make wire-study` is the doubled-wire-load study. It runs every block bench at tt, ss and ff with wire_scale 1 and
+2 and at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V), then the model and loop benches at tt, ss and ff
+with wire_scale 1 and 2, one bench at one corner at a time through `signoff sim -j 1`. Each run's folder is copied
+to `build/wire_study/BENCH/LABEL/` (such as `tt_wire2` or `ff_temp125_vdd0.665`), and a run that already has its
+values.csv there is kept unless `WIRE_STUDY_FRESH=1` is given. The table of figures, worst margins and margin moved is printed and written to
+`doc/wire_study.md` with every run's command, and a run that failed or was not run is marked there.
+`make crossings` runs the crossings alone.
 
 ## Loop bench run time
 
