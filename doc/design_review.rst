@@ -442,9 +442,9 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        clean-clone sign-off run at reltol 1e-3 tt and ss met every loop row with the estimate, but the ff bench
        reached its 60 minutes at reference edge 145 of 178. The estimate is in ``cells/``, and ff takes the
        specification's two-run form (a settling run with the ring and divider behavioural, fitted at ff, then ten
-       reference cycles on transistors started in lock). Through ``signoff sim`` at ff on the first cut's band
-       bank it met the five rows: hold 7.95 ps, static phase 2.64 ps, spur -40.1 dBc and model error 11.3 % from
-       the settling run, count 0 and no wrong correction sign from the ten cycles, in 18.2 minutes. The ring
+       reference cycles on transistors started in lock). Through ``signoff sim`` at ff it met the five rows: hold
+       9.49 ps, static phase 3.23 ps, spur -40.7 dBc and model error 12.8 % from the settling run, count 0 and no
+       wrong correction sign from the ten cycles, in 21.1 minutes. The ring
        bench's 9.5 ps step at band 0 reads the ring 0.017 % slow against a 1 ps step at tt and -40 °C, and
        0.010 % fast at 125 °C)
    * - W7

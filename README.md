@@ -40,7 +40,7 @@ are from `signoff sim` runs on that bank; the ring rows are from the first cut's
 4ab695d come from a clean-clone `signoff run` of that commit, with the 36-fin base and a diffusion estimate on
 every node of the divider, sampler and PFD (0.05 fF a fin), which is now in `cells/`. With it the full loop run at
 ff ran into the loop bench's 60-minute limit (`doc/failures.md`), so the ff loop rows come from the specification's
-two-run form, run through `signoff sim` with the first cut's band bank.
+two-run form, run through `signoff sim` on this design.
 
 | figure | limit | value | run |
 |---|---|---|---|
@@ -56,15 +56,15 @@ two-run form, run through `signoff sim` with the first cut's band bank.
 | pump charge, 30 to 100 ps pulses, against I_CP·t | within 20 % (plan) | 7.8 % at tt, 8.5 % worst (ss) | pump bench, schematic, nominal devices |
 | sampler offset, untrimmed | ≤ 10 ps | 1.07 ps at tt, 1.51 ps worst (ss), 0.72 ps at ff, with the diffusion estimate | sampler bench in the sign-off run of 4ab695d, schematic, 20 seeds |
 | divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends, with the diffusion estimate (no rerun at a finer step) and without it (with reruns) | divider bench, sign-off run of 4ab695d, schematic and the one before |
-| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 12.7 ps at tt, 5.95 ps at ss, 7.95 ps at ff | loop bench in the sign-off run of 4ab695d, schematic; at ff the settling run, behavioural ring and divider fitted at ff |
-| output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss; 0 at ff over ten cycles, no output edge within 16.5 ps of the window's ends | loop bench in the sign-off run of 4ab695d, schematic; at ff ten reference cycles on transistors started in lock |
-| static phase error, one mismatch sample | ≤ 10 ps | 7.08 ps at tt, 0.71 ps at ss, 2.64 ps at ff | loop bench in the sign-off run of 4ab695d, schematic; at ff the settling run |
-| reference spur | ≤ -30 dBc | -40.9 dBc at tt, -48.9 dBc at ss, -40.1 dBc at ff | loop bench in the sign-off run of 4ab695d, schematic; at ff the settling run, from the behavioural ring's phase |
+| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 12.7 ps at tt, 5.95 ps at ss, 9.49 ps at ff | loop bench in the sign-off run of 4ab695d, schematic; at ff the settling run, behavioural ring and divider fitted at ff, `signoff sim` on this design |
+| output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss; 0 at ff over ten cycles, no output edge within 17.5 ps of the window's ends | loop bench in the sign-off run of 4ab695d, schematic; at ff ten reference cycles on transistors started in lock |
+| static phase error, one mismatch sample | ≤ 10 ps | 7.08 ps at tt, 0.71 ps at ss, 3.23 ps at ff | loop bench in the sign-off run of 4ab695d, schematic; at ff the settling run |
+| reference spur | ≤ -30 dBc | -40.9 dBc at tt, -48.9 dBc at ss, -40.7 dBc at ff | loop bench in the sign-off run of 4ab695d, schematic; at ff the settling run, from the behavioural ring's phase |
 | correction after a 10 ps reference offset, both signs | right sign | 0 wrong signs of phase error, pump charge and bb over 6 moved cycles at ff | ten reference cycles on transistors at ff, started in lock |
-| settled code less the model's predicted code | ≤ 1 LSB | 0.01 LSB at tt (236.10 against 236.11), 0.54 LSB at ss (291.86 against 291.32), 0.24 LSB at ff (302.60 against 302.84) | loop bench in the sign-off run of 4ab695d, schematic against the model; at ff the settling run |
+| settled code less the model's predicted code | ≤ 1 LSB | 0.01 LSB at tt (236.10 against 236.11), 0.54 LSB at ss (291.86 against 291.32), 0.25 LSB at ff (188.90 against 189.15) | loop bench in the sign-off run of 4ab695d, schematic against the model; at ff the settling run |
 | ring drift after the bypass opens, steepest 1 µs | ≤ 0.122 LSB/µs | 0.0615 at tt, 0.0653 at ss, 0.0468 at ff, each at 125 °C (0.0472, 0.0501 and 0.0338 at -40 °C) | settling bench in the sign-off run of 4ab695d, schematic, ring stages held at vdd/2 |
-| code drift over the last 50 cycles | (aimed at under 0.1 LSB/µs) | -0.98 LSB/µs at tt (gear 2^-8 at the step), +1.25 LSB/µs at ss, at reltol 1e-3, +2.30 LSB/µs at ff (settling run); at 1e-4 neither tt nor ss finished within the bench's 60 minutes | loop bench in the sign-off run of 4ab695d, schematic |
-| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 15.7 % at tt, 6.5 % at ss, 11.3 % at ff | loop bench in the sign-off run of 4ab695d, schematic, model against schematic; at ff against the settling run |
+| code drift over the last 50 cycles | (aimed at under 0.1 LSB/µs) | -0.98 LSB/µs at tt (gear 2^-8 at the step), +1.25 LSB/µs at ss, at reltol 1e-3, +2.49 LSB/µs at ff (settling run); at 1e-4 neither tt nor ss finished within the bench's 60 minutes | loop bench in the sign-off run of 4ab695d, schematic |
+| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 15.7 % at tt, 6.5 % at ss, 12.8 % at ff | loop bench in the sign-off run of 4ab695d, schematic, model against schematic; at ff against the settling run |
 | power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 1.14 mW | loop bench in the sign-off run of 4ab695d, schematic |
 | bandwidth over N = 8 to 16 | 3 to 10 MHz | 5.97 to 6.52 MHz at tt, 6.53 to 7.18 MHz at ss, 5.98 to 6.57 MHz at ff | model bench in the sign-off run of 4ab695d, model |
 | proportional gain a cycle g over N = 8 to 16 | (plan 0.15 ± 15 %) | 0.139 to 0.151 at tt, 0.148 to 0.161 at ss, 0.145 to 0.160 at ff | model bench (doc/model.md), model |
@@ -156,8 +156,9 @@ model bench run at tt above, and `doc/lock_transient.png` from the loop bench ru
     charge or bb moved against the offset. The charge is read from vprop with the RC node's measured R and C, and
     phase and charge are taken against the mean of the first four cycles.
   - A larger step does not run: at 10 to 20 ps the settling run stopped with 'timestep too small' after the
-    release (`doc/failures.md`). With the fit's points rounded to 0.1 MHz the same settling run gave 9.09 ps hold,
-    3.30 ps static phase and 14.6 % model error, so those figures move by about a picosecond with the fit.
+    release (`doc/failures.md`). On the first cut's band bank, the settling run gave 7.95 ps hold, 2.64 ps static
+    phase and 11.3 % model error, and 9.09 ps, 3.30 ps and 14.6 % with the fit's points rounded to 0.1 MHz, so
+    those figures move by about a picosecond with the fit.
 - A behavioural loop (`make loop-behavioural`, behavioural blocks with the real logic co-simulated) locks at
   N = 16 from a preset 2 LSB off. It is no sign-off bench.
 - Faults: `signoff run` applies each planted bug in `tests/faults/` to a copy of the project and expects a row
@@ -197,9 +198,9 @@ other benches shared the machine, it took 35.0 minutes at tt (23.9 for the loop 
 9.6 ms a point with 433 transistors) and 28.5 minutes at ss (22.6 for the loop run, 145,179 points).
 
 At ff the bench takes the two-run form. Through `signoff sim -j 1` with a load average of 2 to 6 on 8 cores, it
-took 18.2 minutes: 12.5 for the block measurements beside the bias start and core sweeps, 4.3 for the settling
-run (144,869 accepted points, 1.78 ms a point with 161 transistors), and 0.2 and 1.2 minutes for the alignment
-and ten-cycle runs (1,454 and 9,622 points), with the model's step response beside them. The full run at ff had
+took 21.1 minutes: 14.1 for the block measurements beside the bias start and core sweeps, 5.4 for the settling
+run (144,783 accepted points, 2.26 ms a point with 161 transistors), and 0.2 and 1.4 minutes for the alignment
+and ten-cycle runs (1,454 and 9,604 points), with the model's step response beside them. The full run at ff had
 spent 25 minutes before its loop run in a sign-off run and projected 48.8 minutes for the loop run.
 
 At reltol 1e-4 (now `make lock-fine`, outside sign-off) neither corner finished within the 60 minutes on a

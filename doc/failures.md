@@ -176,7 +176,7 @@ The DAC of 44 unary fine cells and 15 coarse cells of 32 LSB, source-switched pm
 - **Newton failure on a clock edge at ff.** The divider bench stopped with 'timestep too small' at a 5 ps step at ff, and the loop bench's core sweep at ff stopped in band 7 naming xbias.enb. The named node was only the first free node in ngspice's list. With the 0.15 fF wire load alone, floating nodes were kicked up to 0.33 V above vdd and 0.1 V below vss, and rshunt, itl4, trtol, lvltim, gear and Sparse all stopped at the same point, while a 4 ps step ran. Removing one of cell 0's end-of-cycle flop devices let it through. Storage on cell 0 alone moved the stop to cell 2, and 0.3 fF on each of the divider's 53 internal nodes, tried off the tree, let the divider bench and the core sweep through. Cause: the kit's BSIM-CMG cards carry no junction or fringe capacitance, so on these sub-fF nodes trap rang from point to point at the fixed 5 ps step. Fix: every node of the divider, sampler and PFD carries its source and drain diffusion at 0.05 fF a fin (0.1 to 1.0 fF a node). The divider bench then counted right at tt, ss and ff at both temperature ends with no rerun, and the core sweep at ff ran through all six bands. The divider bench reads 14.8 µW at ff and -40 °C and 17.2 µW at 125 °C, against 9.6 µW at ff before any storage.
 - **Loop run at ff stops at the first fb edge after the release.** With the 0.3 fF divider alone, the loop run at ff stopped at 53.954 ns with 'timestep too small, cause unrecorded', 4 ns after pfd_en rose. A gear method or a 4 ps step ran past it, and a larger cshunt did not. The loop deck of this design, rebuilt with that divider and no diffusion on the sampler and PFD and run by hand at the loop's earlier reltol of 1e-3 with every node saved, stopped the same way at 53.875 ns, as fb rose for the first time after the release (0.2 to 0.6 V in one 5 ps step). The PFD's dn arming node (xpfd.da) stood furthest beyond a rail, 57 mV above vdd, kicked by fb through the gate of its 1-fin switch, and reversed direction on 57 % of the steps in the 0.9 ns before the edge. It carried only its wire load. The same state run with chgtol=1e-18 at reltol 1e-4 went through the edge to 60 ns with no stop, at 147,322 accepted points (about twelve times the 5 ps step's) in 50.6 minutes, so that run named no node. Fix: the same diffusion estimate on the sampler and PFD (0.15 fF on da). The same hand run with the cells as they are now went through 60 ns at reltol 1e-3 (da still rose 54 mV above vdd, but reversed on 25 % of those steps), and so did the loop bench's run at reltol 1e-4, for 30 cycles after the release in gear 2^-4 (code 170 to 172).
 - **Loop run at ff too slow for its bench.** At reltol 1e-4, with other loop benches on the machine (load about 8 on 8 cores), the loop run covered about 7 ns of circuit time a minute, and the bench projected 110.9 minutes for the loop run alone from 30 cycles after the release, against the bench's 60-minute allowance, of which 17 minutes had gone to the block measurements and core sweep. The run was stopped there. The same deck, run by hand in its own folder, went 72 cycles past the release with no stop (code 171 down to 168, still in gear 2^-4) before it was stopped for time. Open.
-- **Loop bench at ff at its 60-minute limit.** In a clean-clone sign-off run at reltol 1e-3 with the diffusion estimate, the ff loop bench spent 25 minutes on the block measurements and core sweep beside the other benches, and its loop run (projected at 48.8 minutes) was at reference edge 145 of 178 when the bench reached 60 minutes. With the other benches lowered below the loop bench's priority the same run would end near the limit, so whether ff is measured would depend on the load. The estimate was kept out of `cells/` until the loop bench's cost fits, and the ff rows stayed listed with the core sweep's stop. Fix: the estimate is back in `cells/`, and ff takes the specification's two-run form, a settling run with the ring and divider behavioural and ten reference cycles on transistors started in lock. The bench then took 18.2 minutes at ff through `signoff sim`.
+- **Loop bench at ff at its 60-minute limit.** In a clean-clone sign-off run at reltol 1e-3 with the diffusion estimate, the ff loop bench spent 25 minutes on the block measurements and core sweep beside the other benches, and its loop run (projected at 48.8 minutes) was at reference edge 145 of 178 when the bench reached 60 minutes. With the other benches lowered below the loop bench's priority the same run would end near the limit, so whether ff is measured would depend on the load. The estimate was kept out of `cells/` until the loop bench's cost fits, and the ff rows stayed listed with the core sweep's stop. Fix: the estimate is back in `cells/`, and ff takes the specification's two-run form, a settling run with the ring and divider behavioural and ten reference cycles on transistors started in lock. The bench then took 18.2 minutes at ff through `signoff sim` on the first cut's band bank, and 21.1 minutes with the bank at 8 times its fins, with all five ff rows met.
 - **Settling run at a longer step.** With the ring and divider behavioural, the settling run was first set to a 20 ps maximum step, so that the PFD's and pump's edges would set the step. At 20 ps it stopped with 'timestep too small' at ff as pfd_en rose at the release, beside singular-matrix warnings on the pump's internal nodes (xpump.na1p, xpump.nm3p), and at 10 and 15 ps 4 ns later, on the first pump pulse. With 1 pF on fb's source and on voltage copies of up and dn, so that the truncation-error control shortens the step on their edges, the 20 ps run passed the release but stopped at 98 ns and the 10 ps run at 108 ns, each just before a reference edge, cause unrecorded. A 5 ps run went to its end. Fix: the settling run keeps the full run's 5 ps step, which costs 4.3 minutes with the ring's, DAC's and divider's transistors gone.
 
 ## Planted faults
