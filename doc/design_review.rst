@@ -410,10 +410,11 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        takes the band that the logic's band search takes, over codes 0 to 511.
      - Band bench rows ``band_coverage_low``, ``band_coverage_high`` and ``band_overlap_worst`` at every corner
        and both temperature ends; ``make lock-seed41``.
-     - partly (with 8 times the fins on every device of the bank, the band bench's least overlap on the worst
+     - yes (with 8 times the fins on every device of the bank, the band bench's least overlap on the worst
        of 20 samples is 30.1 % at ff, 31.8 % at tt and 33.0 % at ss at -40 °C, and 56 to 58 % at 125 °C, with
        band 0 at most 1.73 GHz and band 15 at least 6.06 GHz, in `signoff sim` runs at every corner and both
-       temperature ends; on the first cut's fins it was 4.96 %. Seed 41's loop figures are listed pending)
+       temperature ends; on the first cut's fins it was 4.96 %. ``make lock-seed41`` met every loop row at tt:
+       band 6, hold 5.57 ps, static phase 0.10 ps, residue 0.14 LSB, model error 6.4 %)
    * - W5
      - budget
      - The analog area is 25,579 µm² by the project's estimate from fins and passives, most of it the 44 pF of

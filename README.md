@@ -73,7 +73,7 @@ two-run form, run through `signoff sim` on this design.
 | cold start with band search, every N | ≤ 10 µs | 3.18 µs at tt, 3.60 µs at ss, 2.99 µs at ff | model bench in the sign-off run of 4ab695d, model with the logic in cocotb |
 | integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.84 ps at tt, 4.79 ps at ss, 4.61 ps at ff | model bench in the sign-off run of 4ab695d, estimate from the ISF and .noise |
 | logic bench | no failure | 25 cases run, none failed (coarse swap at each corner's worst DAC error, both signs, peak 16.1 ps in its own run; N change tracked 30 µs with the lines' settling); no unknown output after reset; no latch | logic bench in the sign-off run of 4ab695d, model |
-| analog area, from fins and passives | reported (budget: 1,500 µm² without the filters, 5,000 µm² of filters) | 25,579 µm², most of it the filters' 44 pF; the budget is missed | loop bench, estimate with no layout |
+| analog area, from fins and passives | reported (budget: 1,500 µm² without the filters, 5,000 µm² of filters) | 25,605 µm² (25,579 before the band bank took 8 times its fins), most of it the filters' 44 pF; the budget is missed | loop bench, estimate with no layout |
 
 The ring rows hold over the resistors' own spread at every device corner. The ring bench runs band 0 at code 0
 and band 15 at code 511 with res_scale 0.8 and 1.2, whatever the corner pairs with its devices, and prints the
@@ -91,12 +91,12 @@ and each span is scaled by the sample's copy-to-band current ratio. On the first
 bank now has 8 times those fins at the same ratios (`doc/failures.md`). An operating point that lands on a false
 solution (a current outside a tenth to ten times iunit) is solved again with other shunts.
 
-`make lock-seed41` runs the loop bench at tt on mismatch sample 41, whose step from band 7 to band 8 is about
-twice the nominal. On the 36-fin base the band search takes band 6 (3.90 GHz at code 256, a count of 93 against
-96), the core reaches 4.0 GHz at code 289.57 and the bench writes code 293. Its block measurements took 30.0
-minutes with `PHORVEL_MEASURE_JOBS=1` beside other runs, and the loop run, then at reltol 1e-4, was projected at
-87.0 minutes 30 cycles after the release. signoff stopped the bench at its 60-minute limit at reference edge 60 of 178, still in gear
-2^-4 at code 291, so it gave no figures (`signoff/pending`, `loop-seed41`).
+`make lock-seed41` runs the loop bench at tt on mismatch sample 41, whose step from band 7 to band 8 was about
+twice the nominal on the first cut's band bank. On this design the band search takes band 6, the core reaches
+4.0 GHz at code 285.23 and the bench writes code 289. The loop run met every row: hold 5.57 ps, count 0, static
+phase 0.10 ps, spur -40.9 dBc, settled code 287.02 against 287.16 predicted (residue 0.14 LSB), code drift
+-0.11 LSB/µs, gear 2^-6 at the step and model error 6.4 %. The bench took 39.4 minutes through `signoff sim`
+(26.0 for the loop run, 150,060 accepted points) beside the band, DAC and loop runs of other corners.
 
 The jitter figures are estimates from simulated sensitivities and device noise, not a simulated random jitter.
 The ring stages' own noise is the largest part at every corner (3.45 to 3.60 ps), then the DAC, the fine path and
