@@ -385,8 +385,9 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        lock-fine`` outside sign-off.
      - partly (on the slice at tt, 1e-4 took 17,337 accepted points and 78,741 Newton iterations against
        16,248 and 65,989, 20 % more wall time in lock. Neither 1e-4 loop bench finished within 60 minutes on a
-       machine shared by about 11 ngspice runs, so no loop figure at 1e-4 exists from this design; listed as
-       loop-tolerance)
+       machine shared by about 11 ngspice runs. The loop bench's command run by hand at 1e-4 with no time limit
+       met every loop row at tt and ss, with code drift +0.57 and +1.59 LSB a µs and residue 0.39 and 0.25 LSB,
+       so the ss drift is not the solver's alone; the tt bench took 56.4 minutes; listed as loop-tolerance)
    * - W3
      - serious
      - A coarse swap at the DAC bench's worst coarse error (-4.85 LSB) leaves the lock window. coarse_step ran

@@ -211,7 +211,16 @@ machine shared by about 11 ngspice runs (load average 8 to 11 on 8 cores), so si
 | ss | 16 min | 43.5 min | 112 of 177 | about 85 min |
 | tt | 20 min | 39.6 min | 81 of 177 | about 110 min |
 
-The ss run had no 1 TOhm shunts, and the tt run had them. When they were stopped, the ss run had reached the step
+On this design we ran the loop bench's command by hand at 1e-4 with the corner settings that signoff hands it and
+no time limit (seed 11, load average 4 to 7 on 8 cores). Every loop row was met:
+
+| corner | hold | static phase | spur | residue | code drift | model error | accepted points | loop run | bench |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.74 ps | 0.44 ps | -42.1 dBc | 0.39 LSB | +0.57 LSB/µs | 7.7 % | 231,786 | 47.1 min | 56.4 min |
+| ss | 6.78 ps | 0.24 ps | -48.1 dBc | 0.25 LSB | +1.59 LSB/µs | 10.6 % | 188,000 | 36.3 min | 45.4 min |
+
+The ss code still drifts over the hold window at 1e-4, so that drift is not the solver's alone. In the stopped
+runs above, the ss run had no 1 TOhm shunts, and the tt run had them. When they were stopped, the ss run had reached the step
 at edge 112 in gear 2^-6 with its code at 213.04 over edges 62 to 111 (212.79 predicted), and the tt run was in
 gear 2^-6 at code 242 (242.07 predicted). Most of the time goes to the loop run, whose cost a time point we
 measured on one slice in lock (`make loop-slice`, after `make lock`). The slice holds the logic's pins at the tt
