@@ -442,10 +442,14 @@ def start_state(corner, bias, held, band, code):
     return {**bias, **held, **pins, **ring_start(corner.vdd, bias), **dac_sources(pins, corner.vdd)}
 
 
-def loop_deck(corner, cells, top, start, stop, name):
-    lines = [f"Phorvel loop at {F_TARGET / 1e9:.1f} GHz on transistors, logic co-simulated",
-             f".include {corner.header}", f".include {cells}", f".include {ROOT / 'benches' / 'phorvel_logic_cosim.sp'}",
-             *supplies(corner.vdd), top, "Cstub clk_out 0 {25f*wire_scale}"]
+LOOP_SAVES = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vprop)", "v(pfd_en)", "v(bb)", "v(psign)"]
+
+
+def loop_deck(corner, cells, top, start, stop, name,
+              title=f"Phorvel loop at {F_TARGET / 1e9:.1f} GHz on transistors, logic co-simulated",
+              loads=("Cstub clk_out 0 {25f*wire_scale}",), saves=LOOP_SAVES, with_supplies=True):
+    lines = [title, f".include {corner.header}", f".include {cells}",
+             f".include {ROOT / 'benches' / 'phorvel_logic_cosim.sp'}", *supplies(corner.vdd), top, *loads]
     body = " ".join(f"{moment * 1e9:.6f}n {level * corner.vdd:.4f}"
                     for moment, level in reference_pwl(stop, RELEASE_EDGE + STEP_AFTER, STEP_PS * 1e-12))
     lines += [f"Vref refsrc 0 PWL({body})", f"Rref refsrc ref {SOURCE_OHMS}"]
@@ -457,8 +461,8 @@ def loop_deck(corner, cells, top, start, stop, name):
     lines.append("Xlogic refsrc 0 bb 0 " + " ".join(LOGIC_PINS) + " released vdd_logic 0 phorvel_logic_cosim")
     lines.append(f"Vs_logic vdd_logic 0 {corner.vdd:.4f}")
     lines += initial_conditions(start)
-    saves = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vprop)", "v(pfd_en)", "v(bb)", "v(psign)"]
-    lines += [LOOP_OPTIONS, ".control", "save " + " ".join(saves) + " " + supply_saves(),
+    saved = " ".join(saves) + (" " + supply_saves() if with_supplies else "")
+    lines += [LOOP_OPTIONS, ".control", "save " + saved,
               f"tran {MAX_STEP:.3e} {stop * 1e9:.3f}n 0 {MAX_STEP:.3e}", "rusage everything",
               f"write {name}.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -587,13 +591,10 @@ def release_check(ref, data, vdd):
                                     f"{RELEASE_EDGE}")
 
 
-def figures(data, corner, preset, predicted, trace, fins, capacitance, resistance):
-    vdd = corner.vdd
-    time = data["time"]
-    ref = rising(data, "v(ref)", vdd)
-    release_check(ref, data, vdd)
-    fb = rising(data, "v(fb)", vdd)
-    out = rising(data, "v(clk_out)", vdd)
+def phase_figures(ref, fb, out, trace, preset, predicted):
+    """Figures from the phase error of FB against REF over the last WINDOW_CYCLES and the step table, with the
+    output's edges OUT for the spur. Returns the figures, the held errors, the window's reference edges and the
+    table."""
     last = RELEASE_EDGE + RUN_CYCLES
     if len(ref) <= last:
         raise spice.SimulationError(f"only {len(ref)} reference edges, {last + 1} needed")
@@ -616,26 +617,43 @@ def figures(data, corner, preset, predicted, trace, fins, capacitance, resistanc
     table = [(edge - step_edge, per_edge[edge], per_edge[edge] - before)
              for edge in range(step_edge, step_edge + TABLE_CYCLES)]
 
-    gear = gear_at(trace, step_edge)
     window_rows = trace[(trace[:, 0] >= last - WINDOW_CYCLES) & (trace[:, 0] < last)]
     settled = float(np.mean(window_rows[:, 3]))
-    power = {name: measure.mean_power(time, data[f"i(vs_{name})"], vdd, start, stop) for name in BLOCK_SUPPLIES}
-
     result = {
         "hold_phase_ps": measure.hold_phase(held) * 1e12,
-        "count_error": measure.count_error(out, window_ref, N_DIV),
         "static_phase_ps": measure.static_phase(held) * 1e12,
         "spur_dbc": measure.spur_dbc(out, T_REF, start, stop),
-        "power_mw": sum(power.values()) * 1e3,
-        "analog_area_um2": measure.area_um2(fins, capacitance, resistance),
         "release_phase_ps": per_edge[RELEASE_EDGE + 1] * 1e12 if RELEASE_EDGE + 1 in per_edge else float("nan"),
-        "gear_at_step": gear,
+        "gear_at_step": gear_at(trace, step_edge),
         "preset_code": preset_code(predicted),
         "interpolated_code": preset.code,
         "predicted_code": predicted,
         "settled_code": settled,
         "code_residue_lsb": abs(settled - predicted),
         "code_drift_lsb_per_us": code_drift(trace, last - WINDOW_CYCLES, last),
+    }
+    return result, held, window_ref, table
+
+
+def figures(data, corner, preset, predicted, trace, fins, capacitance, resistance):
+    vdd = corner.vdd
+    ref = rising(data, "v(ref)", vdd)
+    release_check(ref, data, vdd)
+    fb = rising(data, "v(fb)", vdd)
+    out = rising(data, "v(clk_out)", vdd)
+    phase, _, window_ref, table = phase_figures(ref, fb, out, trace, preset, predicted)
+    start, stop = window_ref[0], window_ref[-1]
+    power = {name: measure.mean_power(data["time"], data[f"i(vs_{name})"], vdd, start, stop)
+             for name in BLOCK_SUPPLIES}
+
+    result = {
+        "hold_phase_ps": phase.pop("hold_phase_ps"),
+        "count_error": measure.count_error(out, window_ref, N_DIV),
+        "static_phase_ps": phase.pop("static_phase_ps"),
+        "spur_dbc": phase.pop("spur_dbc"),
+        "power_mw": sum(power.values()) * 1e3,
+        "analog_area_um2": measure.area_um2(fins, capacitance, resistance),
+        **phase,
     }
     return result, power, table
 

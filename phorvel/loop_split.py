@@ -16,10 +16,9 @@ SETTLING_NAME = "settling run, behavioural ring and divider fitted at {corner}"
 TEN_NAME = "ten reference cycles on transistors at {corner}, started in lock"
 
 # SETTLING RUN
-# The full run's step. At 10 to 20 ps the run stopped with 'timestep too small' at ff at the release or the first
-# pump pulse, and next to a reference edge once 1 pF on copies of fb, up and dn let the truncation error shorten
-# the step on their edges.
-SETTLING_MAX_STEP = full.MAX_STEP
+# The settling deck keeps the full run's step. At 10 to 20 ps the run stopped with 'timestep too small' at ff at
+# the release or the first pump pulse, and next to a reference edge once 1 pF on copies of fb, up and dn let the
+# truncation error shorten the step on their edges.
 SETTLING_DROPS = ("xdac", "xring", "xdiv", "xbuf")
 FB_SLOPE = 32  # fb rises over T_REF / (2 pi FB_SLOPE), 20 ps
 FB_GATE = 0.75  # fb stays low until the divider is three quarters through its first period after the restart
@@ -293,22 +292,15 @@ def step_points(moments, levels, first):
 
 # SETTLING RUN
 
+SETTLING_SAVES = ["v(ref)", "v(fb)", "v(xpll.vprop)", "v(pfd_en)", "v(bb)", "v(psign)", "v(xpll.divphase)",
+                  "v(xpll.code)", "v(xpll.coarse)", "v(xpll.freq)"]
+
+
 def settling_deck(corner, cells, top, start, stop, name):
-    lines = [f"Phorvel loop at {F_TARGET / 1e9:.1f} GHz, behavioural ring and divider fitted at {corner.name}, "
-             "logic co-simulated", f".include {corner.header}", f".include {cells}",
-             f".include {full.ROOT / 'benches' / 'phorvel_logic_cosim.sp'}", *full.supplies(corner.vdd), top]
-    body = " ".join(f"{moment * 1e9:.6f}n {level * corner.vdd:.4f}" for moment, level in
-                    full.reference_pwl(stop, full.RELEASE_EDGE + full.STEP_AFTER, full.STEP_PS * 1e-12))
-    lines += [f"Vref refsrc 0 PWL({body})", f"Rref refsrc ref {full.SOURCE_OHMS}"]
-    lines.append("Xlogic refsrc 0 bb 0 " + " ".join(full.LOGIC_PINS) + " released vdd_logic 0 phorvel_logic_cosim")
-    lines.append(f"Vs_logic vdd_logic 0 {corner.vdd:.4f}")
-    lines += full.initial_conditions(start)
-    saves = ["v(ref)", "v(fb)", "v(xpll.vprop)", "v(pfd_en)", "v(bb)", "v(psign)", "v(xpll.divphase)",
-             "v(xpll.code)", "v(xpll.coarse)", "v(xpll.freq)"]
-    lines += [full.LOOP_OPTIONS, ".control", "save " + " ".join(saves),
-              f"tran {SETTLING_MAX_STEP:.3e} {stop * 1e9:.3f}n 0 {SETTLING_MAX_STEP:.3e}", "rusage everything",
-              f"write {name}.raw", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return full.loop_deck(corner, cells, top, start, stop, name,
+                          title=f"Phorvel loop at {F_TARGET / 1e9:.1f} GHz, behavioural ring and divider fitted at "
+                                f"{corner.name}, logic co-simulated",
+                          loads=(), saves=SETTLING_SAVES, with_supplies=False)
 
 
 def settling_figures(data, corner, preset, predicted, trace):
@@ -317,41 +309,7 @@ def settling_figures(data, corner, preset, predicted, trace):
     full.release_check(ref, data, vdd)
     fb = full.rising(data, "v(fb)", vdd)
     out = divider_edges(data["time"], data["v(xpll.divphase)"], N_DIV)
-    last = full.RELEASE_EDGE + full.RUN_CYCLES
-    if len(ref) <= last:
-        raise spice.SimulationError(f"only {len(ref)} reference edges, {last + 1} needed")
-
-    ref_times, errors = measure.phase_errors(ref[full.RELEASE_EDGE + 1:last + 1], fb, T_REF)
-    per_edge = dict(zip(np.searchsorted(ref, ref_times), errors))
-    window_ref = ref[last - full.WINDOW_CYCLES:last + 1]
-    start, stop = window_ref[0], window_ref[-1]
-    held = measure.window(ref_times, errors, start - T_REF / 2, stop - T_REF / 2)
-    if len(held) < full.WINDOW_CYCLES:
-        raise spice.SimulationError(f"only {len(held)} phase errors in the last {full.WINDOW_CYCLES} cycles")
-
-    step_edge = full.RELEASE_EDGE + full.STEP_AFTER
-    missing = [edge for edge in range(step_edge - 10, step_edge + full.TABLE_CYCLES) if edge not in per_edge]
-    if missing:
-        raise spice.SimulationError(f"no phase error at reference edges {missing[:5]}")
-    before = np.mean([per_edge[edge] for edge in range(step_edge - 10, step_edge)])
-    table = [(edge - step_edge, per_edge[edge], per_edge[edge] - before)
-             for edge in range(step_edge, step_edge + full.TABLE_CYCLES)]
-
-    window_rows = trace[(trace[:, 0] >= last - full.WINDOW_CYCLES) & (trace[:, 0] < last)]
-    settled = float(np.mean(window_rows[:, 3]))
-    result = {
-        "hold_phase_ps": measure.hold_phase(held) * 1e12,
-        "static_phase_ps": measure.static_phase(held) * 1e12,
-        "spur_dbc": measure.spur_dbc(out, T_REF, start, stop),
-        "release_phase_ps": per_edge.get(full.RELEASE_EDGE + 1, float("nan")) * 1e12,
-        "gear_at_step": full.gear_at(trace, step_edge),
-        "preset_code": full.preset_code(predicted),
-        "interpolated_code": preset.code,
-        "predicted_code": predicted,
-        "settled_code": settled,
-        "code_residue_lsb": abs(settled - predicted),
-        "code_drift_lsb_per_us": full.code_drift(trace, last - full.WINDOW_CYCLES, last),
-    }
+    result, held, _, table = full.phase_figures(ref, fb, out, trace, preset, predicted)
     return result, float(np.mean(held)), table
 
 
