@@ -35,8 +35,7 @@ the loop model built from the corner's schematic benches, as each row says. They
 of this design, one bench at one corner, except where a row names the last sign-off run on record, which had the
 first-cut ring and the binary DAC. The table of record is `signoff run`'s own report in `build/signoff/phorvel/`.
 The band bank has 8 times its first cut's fins on every device, at the same ratios. The band-bench and DAC rows
-are from `signoff sim` runs on that bank; the ring rows are from the first cut's fins with the same 36-fin base
-(on the new bank the ring bench gave 1.798 GHz for the lowest band at ss and -40 °C). Rows that name the sign-off run of
+are from `signoff sim` runs on that bank, and the ring rows from the CI sign-off run of 72778e5 on it. Rows that name the sign-off run of
 4ab695d come from a clean-clone `signoff run` of that commit, with the 36-fin base and a diffusion estimate on
 every node of the divider, sampler and PFD (0.05 fF a fin), which is now in `cells/`. With it the full loop run at
 ff ran into the loop bench's 60-minute limit (`doc/failures.md`), so the ff loop rows come from the specification's
@@ -44,9 +43,9 @@ two-run form, run through `signoff sim` on this design.
 
 | figure | limit | value | run |
 |---|---|---|---|
-| lowest band, code 0, resistors 20 % low | ≤ 2.0 GHz | 1.574 GHz at tt, 1.757 GHz worst (ss, -40 °C) | ring bench, schematic, every corner at both temperature ends |
-| highest band, code 511, resistors 20 % high | ≥ 4.0 GHz | 5.859 GHz at tt, 5.284 GHz worst (ff, 125 °C) | ring bench, schematic |
-| band overlap | ≥ 10 % | 47.2 % at tt, 45.3 % worst (ff, -40 °C) | ring bench, schematic |
+| lowest band, code 0, resistors 20 % low | ≤ 2.0 GHz | 1.618 GHz at tt (-40 °C), 1.876 GHz worst (ss, 125 °C) | ring bench in the CI sign-off run of 72778e5, schematic, every corner at both temperature ends |
+| highest band, code 511, resistors 20 % high | ≥ 4.0 GHz | 6.143 GHz at tt (-40 °C), 5.518 GHz worst (ff, -40 °C) | ring bench in the CI sign-off run of 72778e5, schematic |
+| band overlap | ≥ 10 % | 48.7 % at tt (-40 °C), 47.0 % worst (ff, -40 °C) | ring bench in the CI sign-off run of 72778e5, schematic |
 | lowest band, code 0, worst of 20 mismatch samples | ≤ 2.0 GHz | 1.366 / 1.524 GHz at tt, 1.270 / 1.354 GHz at ss, 1.503 / 1.725 GHz at ff (-40 / 125 °C) | band bench, schematic, `signoff sim` at every corner and temperature end |
 | highest band, code 511, worst of 20 mismatch samples | ≥ 4.0 GHz | 6.725 / 6.943 GHz at tt, 6.057 / 6.237 GHz at ss, 7.463 / 7.768 GHz at ff (-40 / 125 °C) | band bench, schematic, as above |
 | band overlap, worst of 20 mismatch samples | ≥ 25 % | 31.78 / 57.58 % at tt, 32.97 / 56.22 % at ss, 30.11 / 57.67 % at ff (-40 / 125 °C) | band bench, schematic, as above |
@@ -66,12 +65,12 @@ two-run form, run through `signoff sim` on this design.
 | code drift over the last 50 cycles | (aimed at under 0.1 LSB/µs) | -0.98 LSB/µs at tt (gear 2^-8 at the step), +1.25 LSB/µs at ss, at reltol 1e-3, +2.49 LSB/µs at ff (settling run); at 1e-4 neither tt nor ss finished within the bench's 60 minutes | loop bench in the sign-off run of 4ab695d, schematic |
 | model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 15.7 % at tt, 6.5 % at ss, 12.8 % at ff | loop bench in the sign-off run of 4ab695d, schematic, model against schematic; at ff against the settling run |
 | power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 1.14 mW | loop bench in the sign-off run of 4ab695d, schematic |
-| bandwidth over N = 8 to 16 | 3 to 10 MHz | 5.97 to 6.52 MHz at tt, 6.53 to 7.18 MHz at ss, 5.98 to 6.57 MHz at ff | model bench in the sign-off run of 4ab695d, model |
+| bandwidth over N = 8 to 16 | 3 to 10 MHz | 5.96 to 6.56 MHz at tt, 6.48 to 7.11 MHz at ss, 5.96 to 6.47 MHz at ff | model bench in the CI sign-off run of 72778e5, model |
 | proportional gain a cycle g over N = 8 to 16 | (plan 0.15 ± 15 %) | 0.139 to 0.151 at tt, 0.148 to 0.161 at ss, 0.145 to 0.160 at ff | model bench (doc/model.md), model |
-| peaking over N = 8 to 16 | ≤ 2 dB | 0.17 dB worst (tt) | model bench in the sign-off run of 4ab695d, model |
-| relock after a step of one in N | ≤ 2 µs | 0.34 µs at tt, 0.28 µs at ss, 0.32 µs at ff | model bench in the sign-off run of 4ab695d, model with the logic in cocotb |
-| cold start with band search, every N | ≤ 10 µs | 3.18 µs at tt, 3.60 µs at ss, 2.99 µs at ff | model bench in the sign-off run of 4ab695d, model with the logic in cocotb |
-| integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.84 ps at tt, 4.79 ps at ss, 4.61 ps at ff | model bench in the sign-off run of 4ab695d, estimate from the ISF and .noise |
+| peaking over N = 8 to 16 | ≤ 2 dB | 0.18 dB worst (tt) | model bench in the CI sign-off run of 72778e5, model |
+| relock after a step of one in N | ≤ 2 µs | 0.30 µs at tt, 0.29 µs at ss, 0.29 µs at ff | model bench in the CI sign-off run of 72778e5, model with the logic in cocotb |
+| cold start with band search, every N | ≤ 10 µs | 3.18 µs at tt, 3.39 µs at ss, 2.98 µs at ff | model bench in the CI sign-off run of 72778e5, model with the logic in cocotb |
+| integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.76 ps at tt, 4.79 ps at ss, 4.97 ps at ff (4.61 ps at ff in the sign-off run of 4ab695d) | model bench in the CI sign-off run of 72778e5, estimate from the ISF and .noise |
 | logic bench | no failure | 25 cases run, none failed (coarse swap at each corner's worst DAC error, both signs, peak 16.1 ps in its own run; N change tracked 30 µs with the lines' settling); no unknown output after reset; no latch | logic bench in the sign-off run of 4ab695d, model |
 | analog area, from fins and passives | reported (budget: 1,500 µm² without the filters, 5,000 µm² of filters) | 25,605 µm² (25,579 before the band bank took 8 times its fins), most of it the filters' 44 pF; the budget is missed | loop bench, estimate with no layout |
 
