@@ -55,16 +55,16 @@ two-run form, run through `signoff sim` on this design.
 | pump charge, 30 to 100 ps pulses, against I_CP·t | within 20 % (plan) | 7.8 % at tt, 8.5 % worst (ss) | pump bench, schematic, nominal devices |
 | sampler offset, untrimmed | ≤ 10 ps | 1.07 ps at tt, 1.51 ps worst (ss), 0.72 ps at ff, with the diffusion estimate | sampler bench in the sign-off run of 4ab695d, schematic, 20 seeds |
 | divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends, with the diffusion estimate (no rerun at a finer step) and without it (with reruns) | divider bench, sign-off run of 4ab695d, schematic and the one before |
-| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 12.7 ps at tt, 5.95 ps at ss, 9.49 ps at ff | loop bench in the sign-off run of 4ab695d, schematic; at ff the settling run, behavioural ring and divider fitted at ff, `signoff sim` on this design |
-| output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss; 0 at ff over ten cycles, no output edge within 17.5 ps of the window's ends | loop bench in the sign-off run of 4ab695d, schematic; at ff ten reference cycles on transistors started in lock |
-| static phase error, one mismatch sample | ≤ 10 ps | 7.08 ps at tt, 0.71 ps at ss, 3.23 ps at ff | loop bench in the sign-off run of 4ab695d, schematic; at ff the settling run |
-| reference spur | ≤ -30 dBc | -40.9 dBc at tt, -48.9 dBc at ss, -40.7 dBc at ff | loop bench in the sign-off run of 4ab695d, schematic; at ff the settling run, from the behavioural ring's phase |
-| correction after a 10 ps reference offset, both signs | right sign | 0 wrong signs of phase error, pump charge and bb over 6 moved cycles at ff | ten reference cycles on transistors at ff, started in lock |
-| settled code less the model's predicted code | ≤ 1 LSB | 0.01 LSB at tt (236.10 against 236.11), 0.54 LSB at ss (291.86 against 291.32), 0.25 LSB at ff (188.90 against 189.15) | loop bench in the sign-off run of 4ab695d, schematic against the model; at ff the settling run |
-| ring drift after the bypass opens, steepest 1 µs | ≤ 0.122 LSB/µs | 0.0615 at tt, 0.0653 at ss, 0.0468 at ff, each at 125 °C (0.0472, 0.0501 and 0.0338 at -40 °C) | settling bench in the sign-off run of 4ab695d, schematic, ring stages held at vdd/2 |
-| code drift over the last 50 cycles | (aimed at under 0.1 LSB/µs) | -0.98 LSB/µs at tt (gear 2^-8 at the step), +1.25 LSB/µs at ss, at reltol 1e-3, +2.49 LSB/µs at ff (settling run); at 1e-4 neither tt nor ss finished within the bench's 60 minutes | loop bench in the sign-off run of 4ab695d, schematic |
-| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 15.7 % at tt, 6.5 % at ss, 12.8 % at ff | loop bench in the sign-off run of 4ab695d, schematic, model against schematic; at ff against the settling run |
-| power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 1.14 mW | loop bench in the sign-off run of 4ab695d, schematic |
+| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 10.75 ps at tt, 8.44 ps at ss, 9.49 ps at ff | loop bench in the CI sign-off run of 72778e5, schematic; at ff the settling run, behavioural ring and divider fitted at ff |
+| output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss; 0 at ff over ten cycles, no output edge within 17.5 ps of the window's ends | loop bench in the CI sign-off run of 72778e5, schematic; at ff ten reference cycles on transistors started in lock |
+| static phase error, one mismatch sample | ≤ 10 ps | 3.73 ps at tt, 0.27 ps at ss, 3.23 ps at ff | loop bench in the CI sign-off run of 72778e5, schematic; at ff the settling run |
+| reference spur | ≤ -30 dBc | -41.6 dBc at tt, -48.1 dBc at ss, -40.7 dBc at ff | loop bench in the CI sign-off run of 72778e5, schematic; at ff the settling run, from the behavioural ring's phase |
+| correction after a 10 ps reference offset, both signs | right sign | 0 wrong signs of phase error, pump charge and bb over 6 moved cycles at ff | ten reference cycles on transistors at ff, started in lock, CI sign-off run of 72778e5 |
+| settled code less the model's predicted code | ≤ 1 LSB | 0.07 LSB at tt (236.18 against 236.11), 0.63 LSB at ss (245.14 against 244.51), 0.25 LSB at ff (188.90 against 189.15) | loop bench in the CI sign-off run of 72778e5, schematic against the model; at ff the settling run |
+| ring drift after the bypass opens, steepest 1 µs | ≤ 0.122 LSB/µs | 0.0654 at tt, 0.0674 at ss, 0.0548 at ff, each at 125 °C (0.0481, 0.0503 and 0.0357 at -40 °C) | settling bench in the CI sign-off run of 72778e5, schematic, ring stages held at vdd/2 |
+| code drift over the last 50 cycles | (aimed at under 0.1 LSB/µs) | -0.07 LSB/µs at tt, +0.76 LSB/µs at ss, +2.49 LSB/µs at ff (settling run), at reltol 1e-3; +0.57 and +1.59 LSB/µs at tt and ss at 1e-4, run by hand (below) | loop bench in the CI sign-off run of 72778e5, schematic |
+| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 16.1 % at tt, 11.7 % at ss, 12.8 % at ff | loop bench in the CI sign-off run of 72778e5, schematic, model against schematic; at ff against the settling run |
+| power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 1.14 mW | loop bench in the CI sign-off run of 72778e5, schematic |
 | bandwidth over N = 8 to 16 | 3 to 10 MHz | 5.96 to 6.56 MHz at tt, 6.48 to 7.11 MHz at ss, 5.96 to 6.47 MHz at ff | model bench in the CI sign-off run of 72778e5, model |
 | proportional gain a cycle g over N = 8 to 16 | (plan 0.15 ± 15 %) | 0.139 to 0.151 at tt, 0.148 to 0.161 at ss, 0.145 to 0.160 at ff | model bench (doc/model.md), model |
 | peaking over N = 8 to 16 | ≤ 2 dB | 0.18 dB worst (tt) | model bench in the CI sign-off run of 72778e5, model |

@@ -197,6 +197,6 @@ The DAC of 44 unary fine cells and 15 coarse cells of 32 LSB, source-switched pm
 - **Band 0 above 2.0 GHz with ss devices and low resistors.** The band current goes as 1/res_scale, and the corners pair ss devices with resistors 20 % high, so no corner ran ss devices with resistors 20 % low. There band 0 at code 0 read 2.14 GHz at -40 °C and 2.01 GHz at 125 °C with the 44-fin base branch, against 2.0 GHz. At a given iunit the ring runs faster with ss devices than with ff, so the slow devices do not bring the lowest band down. Fix: the ring bench takes ring_low at res_scale 0.8 and ring_high at 1.2 at every device corner, and the base branch went from 44 to 36 fins, with the DAC reference copy's base from 22 to 18 fins so that it stays half of it.
 - **Loop preset search gave up on mismatch sample 41.** The search looked at bands 7 to 12 between codes 96 and 384. In sample 41 the step from band 7 to band 8 is about twice the nominal (4.68 and 5.43 GHz at code 256, tt, 44-fin base), and 4.0 GHz fell in band 7 below code 96. Fix: the preset takes the band that the band search takes, the counted band whose code-256 count lies nearest 6N, and looks for 4.0 GHz over codes 0 to 511 in it. That is band 5 on the 44-fin bank and band 6 (3.90 GHz at code 256) on the 36-fin bank.
 - **Band overlap on the worst mismatch sample.** The band bench's least overlap over 20 samples is 4.96 % at tt and 6.66 % at ss, both at -40 °C (seed 2, bands 0 to 1), against 25 %. Every sample's least overlap falls below band 5, where each step swaps the small branches (8, 16 and 32 fins) and the span follows the DAC reference copy's 18-fin base, and none at the carry from band 7 to 8. A thermometer bank of 8-fin units keeps those steps, so it is not the fix. Tried off the tree at ss and -40 °C, with the bench's voltages and frequency curve: every device of the bank at 4 times its fins gave 24.3 %, at 8 times 30.9 %. Fixed by 8 times the fins on every device of the bank at the same ratios (the diode 376 fins, the base 288, a band step 64, the copy's base 144). The band bench then gave a least overlap of 31.78 % at tt, 32.97 % at ss and 30.11 % at ff at -40 °C, and 56 to 58 % at 125 °C, on the worst of the 20 samples (`signoff sim` runs of the band bench, one corner and temperature each, schematic).
-- **Band bench operating point at ff and -40 °C.** One sample's operating point converged on a false solution of about 1e23 A at one band, which the bench refused as a current flowing out of the bank. Cause: an off branch's source node floats between two cut-off devices. Fix tried: 1 GOhm from every node and the DAC bench's iterations and gmin in the band bench's deck. At ss and 125 °C a sample still converged on a false solution, and at ff and -40 °C and tt and 125 °C the bench stopped on a sample whose code-511 edge was not above its code-0 edge. The false solutions have one of two shapes: an internal node of a cut-off switch near a megavolt with amperes in the sources, or nanoamperes in both outputs; the shunt's size decides which band lands on one (seed 18, band 1 at ff and -40 °C gave 6.7e9 A with 1 GOhm shunts and 25.7 µA with 1 TOhm). Fix: the bench refuses a band or copy current outside a tenth to ten times iunit (the always-on branches alone mirror 0.77 and 0.38 times iunit, all the band fins 3.3 times) and solves that band again with 1 TOhm, then 10 MOhm shunts. With it every corner and both temperature ends ran, with one to four bands re-solved at ff and -40 °C and at ss and 125 °C.
+- **Band bench operating point at ff and -40 °C.** One sample's operating point converged on a false solution of about 1e23 A at one band, which the bench refused as a current flowing out of the bank. Cause: an off branch's source node floats between two cut-off devices. Fix tried: 1 GOhm from every node and the DAC bench's iterations and gmin in the band bench's deck. At ss and 125 °C a sample still converged on a false solution, and at ff and -40 °C and tt and 125 °C the bench stopped on a sample whose code-511 edge was not above its code-0 edge. The false solutions have one of two shapes: an internal node of a cut-off switch near a megavolt with amperes in the sources, or nanoamperes in both outputs; the shunt's size decides which band lands on one (seed 18, band 1 at ff and -40 °C gave 6.7e9 A with 1 GOhm shunts and 25.7 µA with 1 TOhm). Fix: the bench refuses a band or copy current outside a tenth to ten times iunit (the always-on branches alone mirror 0.77 and 0.38 times iunit, all the band fins 3.3 times) and solves that band again with 1 TOhm, then 10 MOhm shunts. With it every corner and both temperature ends ran, with one to four bands re-solved at ff and -40 °C and at ss and 125 °C. Which pairs of corner and temperature landed on a false solution had changed between sign-off runs (tt and 125 °C in one, ff and -40 °C and ss and 125 °C in others), so the band rows, listed as not measured at three pairs, could be left with nothing failing under them; a sign-off run after 4fb3af4 ended SIGNOFF FAIL on spec, with this the likely cause (its full output was not read here).
 - **Band search's sweep stopped the loop bench at every corner.** In the first clean-clone sign-off run with the band search's preset, the core sweep of every band at code 256 reported '3 edges at band 0 code 256' at tt and ss, so the loop bench gave no figures. Cause: the sweep kept the 2.4 ns window of the code sweep, which holds only 3 rising edges of band 0 at about 1.4 GHz, and a frequency needs 4. Fix: the band search's sweep times each band over 6 ns; the next sign-off run passed the preset at tt (band 9) and ss (band 10).
 - **Loop benches near their 60-minute limit in sign-off.** With the band and settling benches added and the ff loop running on, tt's loop bench took 57.6 minutes and ff's reached its limit. Cause: the other benches shared the cores with the three loop runs at the same priority. Fix: every bench but the loop bench now runs below its priority, as the model, logic and sampler benches already did.
