@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/phorvel.toml
 LOOP_RUN := build/signoff/phorvel.sim.loop/spec/loop/tt
 
-.PHONY: setup lock lock-fine lock-seed41 loop-slice check test loop-behavioural settle-check wire-study crossings plots clean
+.PHONY: setup lock lock-fine lock-seed41 loop-slice check test loop-behavioural settle-check wire-study crossings mismatch plots clean
 
 setup: build/.setup
 
@@ -40,14 +40,19 @@ settle-check: setup
 	PHORVEL_SETTLE_CHECK=1 $(SIGNOFF) sim -j 1 $(CONFIG) settle --corner ss --at temp=125
 	grep -h "^check_" build/signoff/phorvel.sim.settle/spec/settle/ss*/command.log
 
-# doubled wire loads and the crossings, outside check; a run already copied out is kept unless WIRE_STUDY_FRESH=1
-WIRE_STUDY := $(PYTHON) -m phorvel.wire_study --signoff $(SIGNOFF) $(if $(filter 1,$(WIRE_STUDY_FRESH)),--fresh)
+# doubled wire loads, the crossings and the mismatch runs, outside check; a run already copied out is kept unless
+# WIRE_STUDY_FRESH=1. WIRE_JOBS runs that many at once, each in a worktree of HEAD beside the project
+WIRE_JOBS ?= 1
+WIRE_STUDY := $(PYTHON) -m phorvel.wire_study --signoff $(SIGNOFF) --jobs $(WIRE_JOBS) $(if $(filter 1,$(WIRE_STUDY_FRESH)),--fresh)
 
 wire-study: setup
 	$(WIRE_STUDY)
 
 crossings: setup
 	$(WIRE_STUDY) --crossings
+
+mismatch: setup
+	$(WIRE_STUDY) --mismatch
 
 loop-behavioural: setup
 	$(PYTHON) -m phorvel.behavioural

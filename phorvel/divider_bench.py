@@ -1,3 +1,4 @@
+import os
 import sys
 
 import numpy as np
@@ -20,6 +21,9 @@ RAMP_PS = 100.0
 SOURCE_OHMS = 1e3
 FB_FARADS = 3e-15
 KEY_POINT = (4.0, 16)  # restart, delay and power
+DIVIDER_LINE = "Xdiv in n0 n1 n2 n3 n4 en fb vdd_div 0 phorvel_divider"
+# Mismatch samples run only when asked (make mismatch), because each sample repeats the whole sweep
+SEEDS_VARIABLE = "PHORVEL_DIVIDER_SEEDS"
 
 
 def restart_count(modulus):
@@ -69,7 +73,27 @@ def pin_levels(changes, high, edge):
     return points
 
 
-def deck(corner, ghz, stem, max_step_ps=MAX_STEPS_PS[0]):
+def seeds_from_env(environ=os.environ):
+    """Mismatch seeds 1 to K from PHORVEL_DIVIDER_SEEDS=K, or none when it is unset."""
+    text = environ.get(SEEDS_VARIABLE, "").strip()
+    if not text:
+        return []
+    count = int(text)
+    if count < 1:
+        raise ValueError(f"{SEEDS_VARIABLE} must be a positive count, not {text}")
+    return list(range(1, count + 1))
+
+
+def divider_lines(corner, seed):
+    """The divider's instance, with a mismatch copy of its devices for SEED, as the loop run draws them."""
+    if seed is None:
+        return "", [DIVIDER_LINE]
+    definitions, top = spice.Netlist(corner.netlist.read_text()).with_mismatch([DIVIDER_LINE], seed, prefix="xpll")
+    return definitions, top
+
+
+def deck(corner, ghz, stem, max_step_ps=MAX_STEPS_PS[0], seed=None):
+    definitions, divider = divider_lines(corner, seed)
     points, words, first, stop = schedule(ghz)
     period = 1e-9 / ghz
     vdd = f"{corner.vdd:g}"
@@ -113,7 +137,8 @@ def deck(corner, ghz, stem, max_step_ps=MAX_STEPS_PS[0]):
     lines += [
         "",
         "* DIVIDER AND LOAD",
-        "Xdiv in n0 n1 n2 n3 n4 en fb vdd_div 0 phorvel_divider",
+        definitions,
+        *divider,
         f"Cfb fb 0 {FB_FARADS:g}",
         "",
         ".control",
@@ -218,10 +243,10 @@ def analyse(wave, vdd, moduli, first, period):
     return dict(results=results, held=held)
 
 
-def run_frequency(corner, ghz):
-    stem = f"divider_{ghz:g}ghz".replace(".", "p")
+def run_frequency(corner, ghz, seed=None):
+    stem = f"divider_{ghz:g}ghz".replace(".", "p") + (f"_seed{seed:02d}" if seed is not None else "")
     for attempt, max_step_ps in enumerate(MAX_STEPS_PS):
-        text, points, first = deck(corner, ghz, stem, max_step_ps)
+        text, points, first = deck(corner, ghz, stem, max_step_ps, seed)
         try:
             spice.run(text, corner.folder, stem)
             break
@@ -238,11 +263,27 @@ def run_frequency(corner, ghz):
     return dict(run, time=wave["time"], current=wave["i(vdiv)"])
 
 
+def seed_sweep(corner, seeds):
+    """Count errors of every mismatch sample over the whole sweep, printed a sample a line."""
+    errors = {}
+    for seed in seeds:
+        wrong = 0
+        for ghz in FREQUENCIES_GHZ:
+            run = run_frequency(corner, ghz, seed)
+            wrong += sum(result["wrong"] for result in run["results"]) + run["held"]
+        errors[seed] = wrong
+        print(f"seed {seed:2d}: {wrong} periods of the wrong length", flush=True)
+    worst = max(errors, key=lambda seed: (errors[seed], -seed))
+    print(f"mismatch_count_errors = {errors[worst]}")
+    print(f"mismatch_worst_seed = {worst}")
+    return errors
+
+
 def main():
     corner = spice.corner_from_env()
     spice.below_loop()
     corner.folder.mkdir(parents=True, exist_ok=True)
-
+    seeds = seeds_from_env()
     print(f"corner {corner.name}, {corner.vdd:.3f} V, {corner.temp:g} C: input cycles per fb period, the first "
           f"from en's rise, designed {restart_count(16)} for the first at N = 16 and N for every other")
     print(" GHz    N   counts        wrong   fb delay ps")
@@ -269,6 +310,10 @@ def main():
     print(f"restart_cycles = {key['counts'][0]}")
     print(f"fb_delay_ps = {key['delay'] * 1e12:.2f}")
     print(f"power_uw = {power * 1e6:.2f}")
+    if seeds:
+        print(f"{len(seeds)} mismatch samples of the divider (sigma 15 mV/sqrt(fins) a device), each over the "
+              f"whole sweep")
+        seed_sweep(corner, seeds)
     return 0
 
 

@@ -4,6 +4,8 @@ import dataclasses
 import datetime
 import json
 import math
+import os
+import queue
 import re
 import shutil
 import subprocess
@@ -11,6 +13,7 @@ import sys
 import textwrap
 import time as clock
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = Path("signoff/phorvel.toml")
@@ -27,6 +30,16 @@ CROSSINGS = (
     ("ff", (("temp", 125), ("vdd", 0.665))),
 )
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+# Mismatch runs, beside the wire loads: the loop at tt on two more fixed samples than the sign-off run's seed 11,
+# and the divider over 20 samples (the pump and sampler benches draw their own 20 in every run)
+SIGNOFF_SEED = 11
+LOOP_SEEDS = (12, 13)
+DIVIDER_SAMPLES = 20
+ENV_LABELS = {"PHORVEL_MISMATCH_SEED": "seed", "PHORVEL_DIVIDER_SEEDS": "samples"}
+
+# Rough minutes a run, so that parallel jobs start the longest runs first
+MINUTES = {"loop": 40, "model": 11, "ring": 7, "band": 5, "settle": 3, "sampler": 3, "divider": 2, "dac": 1.5, "pump": 0.5}
 
 
 # ROWS AND PLAN
@@ -61,11 +74,22 @@ class Run:
     bench: str
     corner: str
     at: tuple  # (name, value) pairs, each passed as its own --at
-    part: str  # study or crossing
+    part: str  # study, crossing or mismatch
+    env: tuple = ()  # (variable, value) pairs set for the bench's command
 
     @property
     def label(self):
-        return "_".join([self.corner] + [f"{'wire' if name == 'wire_scale' else name}{value:g}" for name, value in self.at])
+        words = [f"{'wire' if name == 'wire_scale' else name}{value:g}" for name, value in self.at]
+        words += [f"{ENV_LABELS.get(name, name.lower())}{value}" for name, value in self.env]
+        return "_".join([self.corner] + words)
+
+    @property
+    def minutes(self):
+        samples = dict(self.env).get("PHORVEL_DIVIDER_SEEDS")
+        return MINUTES.get(self.bench, 5) * (1 + int(samples or 0))
+
+    def shown(self, config=CONFIG, program="signoff"):
+        return " ".join([f"{name}={value}" for name, value in self.env] + self.command(config, program))
 
     @property
     def wire_scale(self):
@@ -117,6 +141,13 @@ def plan(config=CONFIG):
     return study, crossings
 
 
+def mismatch_plan():
+    """The loop at tt on LOOP_SEEDS and the divider over DIVIDER_SAMPLES samples, both at 1x wire loads."""
+    at = (("wire_scale", 1),)
+    runs = [Run("loop", "tt", at, "mismatch", (("PHORVEL_MISMATCH_SEED", seed),)) for seed in LOOP_SEEDS]
+    return runs + [Run("divider", "tt", at, "mismatch", (("PHORVEL_DIVIDER_SEEDS", DIVIDER_SAMPLES),))]
+
+
 # RUNNING
 
 def folder_of(run, out=OUT):
@@ -127,24 +158,31 @@ def done(run, out=OUT):
     return (folder_of(run, out) / "spec" / "values.csv").is_file()
 
 
-def commit():
+def commit(cwd=None):
     try:
-        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True, check=True,
+                              cwd=cwd).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True,
+                               cwd=cwd).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
     return head + " with uncommitted changes" * bool(dirty)
 
 
-def execute(run, config=CONFIG, out=OUT, program="signoff"):
-    """Run one bench at one corner through signoff sim and copy its folder out before the next run empties it."""
-    source = Path("build/signoff") / f"{Path(config).stem}.sim.{run.bench}"
+def execute(run, config=CONFIG, out=OUT, program="signoff", cwd=None):
+    """Run one bench at one corner through signoff sim in CWD (a worktree of its own in a parallel study, whose
+    package it imports) and copy its folder out before the next run empties it."""
+    home = Path(cwd) if cwd else Path(".")
+    source = home / "build/signoff" / f"{Path(config).stem}.sim.{run.bench}"
     target = folder_of(run, out)
+    environment = dict(os.environ, **{name: str(value) for name, value in run.env})
+    if cwd:
+        environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(home.resolve()), os.environ.get("PYTHONPATH")]))
 
     # A folder left by an earlier run must never be copied as this run's
     shutil.rmtree(source, ignore_errors=True)
     started = clock.time()
-    finished = subprocess.run(run.command(config, program), capture_output=True, text=True)
+    finished = subprocess.run(run.command(config, program), capture_output=True, text=True, cwd=cwd, env=environment)
     minutes = (clock.time() - started) / 60
 
     shutil.rmtree(target, ignore_errors=True)
@@ -152,10 +190,29 @@ def execute(run, config=CONFIG, out=OUT, program="signoff"):
         shutil.copytree(source, target)
     target.mkdir(parents=True, exist_ok=True)
     (target / "signoff.log").write_text(finished.stdout + finished.stderr)
-    record = {"command": " ".join(run.command(config, program)), "exit": finished.returncode, "minutes": round(minutes, 2),
-              "date": datetime.datetime.fromtimestamp(started).isoformat(timespec="seconds"), "commit": commit()}
+    record = {"command": run.shown(config, program), "exit": finished.returncode, "minutes": round(minutes, 2),
+              "date": datetime.datetime.fromtimestamp(started).isoformat(timespec="seconds"), "commit": commit(cwd)}
     (target / "run.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
+
+
+def worktrees(count, name="wire", base=None):
+    """COUNT detached worktrees of HEAD, made afresh beside the project (as PROJECT-NAME1 and on), so that each
+    sees the project's neighbours as the project does and parallel runs of one bench never share a signoff
+    folder. Uncommitted changes are not in them."""
+    project = Path.cwd().resolve()
+    base = Path(base).resolve() if base else project.parent
+    subprocess.run(["git", "worktree", "prune"], capture_output=True)
+    trees = []
+    for index in range(1, count + 1):
+        path = base / f"{project.name}-{name}{index}"
+        if path.exists():
+            subprocess.run(["git", "worktree", "remove", "--force", str(path)], capture_output=True)
+            shutil.rmtree(path, ignore_errors=True)
+        subprocess.run(["git", "worktree", "add", "--detach", "--force", str(path), "HEAD"], capture_output=True,
+                       text=True, check=True)
+        trees.append(path)
+    return trees
 
 
 # READING
@@ -352,12 +409,87 @@ def crossing_table(rows, results):
     return lines
 
 
+# MISMATCH
+
+SEED_LINES = {
+    # bench: [(figure, pattern of one sample's line, group of the figure, limit row)]
+    "pump": [("current error %", r"(?m)^seed\s+(\d+): current error ([-\d.]+) %, UP/DN mismatch ([-\d.]+) %$", 2, "pump_current"),
+             ("UP/DN mismatch %", r"(?m)^seed\s+(\d+): current error ([-\d.]+) %, UP/DN mismatch ([-\d.]+) %$", 3, "pump_mismatch")],
+    "sampler": [("offset magnitude ps", r"(?m)^seed\s+(\d+): bb decides evenly at ([-+\d.]+) ps", 2, "sampler_offset")],
+    "divider": [("wrong periods", r"(?m)^seed\s+(\d+): (\d+) periods of the wrong length$", 2, "divider_count")],
+}
+
+
+def seed_figures(text, pattern, group):
+    """{seed: figure} of every sample line in a bench's log; the same seed twice or a line that does not read
+    raises."""
+    found = {}
+    for match in re.finditer(pattern, text):
+        seed, value = int(match.group(1)), abs(float(match.group(group)))
+        if seed in found:
+            raise ValueError(f"seed {seed} appears twice")
+        found[seed] = value
+    if not found:
+        raise ValueError("no sample lines")
+    return found
+
+
+def worst_seeds(folder, bench, rows):
+    """Rows of the mismatch table for one bench's run folder: one a figure and a place (each command.log)."""
+    limits = {row.name: row for row in rows}
+    logs = sorted(Path(folder).glob("spec/**/command.log"))
+    if not logs:
+        return [[bench, figure, _limit(limits[name]) if name in limits else "none", "", "not measured: no command.log"]
+                + [""] * 3 for figure, _, _, name in SEED_LINES[bench]]
+    table = []
+    for figure, pattern, group, name in SEED_LINES[bench]:
+        row = limits.get(name)
+        for log in logs:
+            place = log.parent.name
+            try:
+                found = seed_figures(log.read_text(errors="replace"), pattern, group)
+            except ValueError as error:
+                table.append([bench, figure, _limit(row) if row else "none", place, f"not measured: {error} in {log}", "", "", ""])
+                continue
+            seed = max(found, key=lambda key: (found[key], -key))
+            moved = margin(found[seed], row.min, row.max) if row else None
+            table.append([bench, figure, _limit(row) if row else "none", place, str(len(found)), str(seed),
+                          _number(found[seed]), "" if moved is None else _number(moved)])
+    return table
+
+
+def mismatch_lines(rows, study_outcomes, mismatch_outcomes, config=CONFIG, out=OUT):
+    """Markdown of the mismatch runs: the loop rows on each seed, then each block's worst sample."""
+    loop_runs = {SIGNOFF_SEED: study_outcomes.get(("loop", "tt", 1))}
+    loop_runs.update({dict(found.run.env)["PHORVEL_MISMATCH_SEED"]: found for found in mismatch_outcomes
+                      if found.run.bench == "loop"})
+    seeds = sorted(loop_runs)
+    heads = ["row", "limit", "unit"] + [f"seed {seed}" for seed in seeds] + ["worst", "margin"]
+    lines = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
+    for row in (row for row in rows if row.bench == "loop"):
+        cells = {seed: cell_of(row, loop_runs[seed]) for seed in seeds}
+        found = worst_cell(cells)
+        worst_text = f"{_number(found[1].value)} on seed {found[0]}" if found else ("no limit" if row.limit == "none" else "not measured")
+        lines.append("| " + " | ".join([row.name, _limit(row), row.unit, *(_shown(cells[seed]) for seed in seeds),
+                                        worst_text, _number(found[1].margin) if found else ""]) + " |")
+    blocks = ["| block | figure | limit | at | samples | worst seed | its figure | margin |", "|---|---|---|---|---|---|---|---|"]
+    sources = [(bench, study_outcomes[(bench, "tt", 1)]) for bench in ("pump", "sampler") if (bench, "tt", 1) in study_outcomes]
+    sources += [("divider", found) for found in mismatch_outcomes if found.run.bench == "divider"]
+    for bench, found in sources:
+        if found is None or found.status == "not run":
+            blocks += ["| " + " | ".join([bench, figure, "", "", "not run", "", "", ""]) + " |" for figure, *_ in SEED_LINES[bench]]
+            continue
+        blocks += ["| " + " | ".join(cell.replace("|", r"\|") for cell in line) + " |"
+                   for line in worst_seeds(folder_of(found.run, out), bench, rows)]
+    return lines, blocks
+
+
 def run_table(outcomes, config=CONFIG):
     lines = ["| command | status | minutes | date | commit |", "|---|---|---|---|---|"]
     for found in outcomes:
         record = found.record
         status = found.status if found.status != "failed" else f"failed: {found.reason}".replace("|", r"\|")
-        lines.append(f"| `{' '.join(found.run.command(config))}` | {status} | {record.get('minutes', '')} "
+        lines.append(f"| `{found.run.shown(config)}` | {status} | {record.get('minutes', '')} "
                      f"| {record.get('date', '')} | {record.get('commit', '')} |")
     return lines
 
@@ -367,7 +499,8 @@ def document(config=CONFIG, out=OUT):
     study, crossings = plan(config)
     rows, corners, benches = load(config)
     blocks, systems = study_benches(rows, benches)
-    outcomes = [outcome(run, config, out) for run in study + crossings]
+    mismatch = [run for run in mismatch_plan() if run.bench in blocks + systems]
+    outcomes = [outcome(run, config, out) for run in study + crossings + mismatch]
     by_scale = {(found.run.bench, found.run.corner, found.run.wire_scale): found for found in outcomes if found.run.part == "study"}
     by_label = {(found.run.bench, found.run.label): found for found in outcomes if found.run.part == "crossing"}
     failed = [found for found in outcomes if found.status == "failed"]
@@ -414,6 +547,19 @@ def document(config=CONFIG, out=OUT):
     lines += ["## Crossings", "", f"Every block bench also runs at {places}, with its corner's own wire loads.", ""]
     lines += crossing_table([row for row in studied if row.bench in blocks], by_label) + [""]
 
+    if mismatch:
+        loop_lines, block_lines = mismatch_lines(rows, by_scale, [found for found in outcomes if found.run.part == "mismatch"],
+                                                 config, out)
+        lines += ["## Mismatch", "",
+                  f"`make mismatch` runs the loop at tt on mismatch seeds {', '.join(str(seed) for seed in LOOP_SEEDS)} "
+                  f"beside the sign-off run's seed {SIGNOFF_SEED} (the study's tt run at 1x), and the divider bench at "
+                  f"tt over {DIVIDER_SAMPLES} samples of its own devices. Every run is at 1x wire loads.", ""]
+        lines += loop_lines + [""]
+        lines += ["The pump and sampler benches draw 20 samples in every run, so their worst seeds come from the "
+                  "study's tt runs at 1x. The divider's come from its mismatch run. Each place is one temperature "
+                  "end of the run, named by its folder.", ""]
+        lines += block_lines + [""]
+
     lines += ["## Runs", ""]
     if failed or missing:
         lines += [f"Of {len(outcomes)} runs, {len(failed)} failed and {len(missing)} were not run. The rows of a "
@@ -427,9 +573,51 @@ def document(config=CONFIG, out=OUT):
 
 # COMMAND
 
+def run_all(chosen, args):
+    """Runs CHOSEN one after another, or on args.jobs worktrees at once, the longest first."""
+    pending = []
+    for number, run in enumerate(chosen, 1):
+        if done(run, args.out) and not args.fresh:
+            print(f"[{number}/{len(chosen)}] {run.bench} {run.label}: kept from an earlier run", flush=True)
+        else:
+            pending.append(run)
+    if args.jobs <= 1:
+        for number, run in enumerate(pending, 1):
+            print(f"[{number}/{len(pending)}] {run.shown(args.config, args.signoff)}", flush=True)
+            report(run, execute(run, args.config, args.out, args.signoff), args)
+        return
+
+    trees = queue.Queue()
+    for tree in worktrees(min(args.jobs, len(pending)), "mismatch" if args.mismatch else "wire", args.trees):
+        trees.put(tree)
+    out = Path(args.out).resolve()
+
+    def one(run):
+        tree = trees.get()
+        try:
+            print(f"start in {tree.name}: {run.shown(args.config, args.signoff)}", flush=True)
+            return run, execute(run, args.config, out, args.signoff, cwd=tree)
+        finally:
+            trees.put(tree)
+
+    with ThreadPoolExecutor(args.jobs) as pool:
+        for run, record in pool.map(one, sorted(pending, key=lambda run: -run.minutes)):
+            report(run, record, args)
+
+
+def report(run, record, args):
+    found = outcome(run, args.config, args.out)
+    print(f"    {run.bench} {run.label}: {found.status} in {record['minutes']:.1f} min"
+          + f": {found.reason}" * bool(found.reason), flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m phorvel.wire_study")
     parser.add_argument("--crossings", action="store_true", help="run only the crossings")
+    parser.add_argument("--mismatch", action="store_true", help="run only the mismatch runs")
+    parser.add_argument("--bench", action="append", default=[], help="run only this bench (repeatable)")
+    parser.add_argument("--jobs", type=int, default=1, help="runs at once, each in a worktree of HEAD")
+    parser.add_argument("--trees", type=Path, help="folder of the worktrees, the project's own folder by default")
     parser.add_argument("--fresh", action="store_true", help="repeat runs that already have values")
     parser.add_argument("--table-only", action="store_true", help="write the table from the runs on disk")
     parser.add_argument("--config", type=Path, default=CONFIG)
@@ -441,26 +629,29 @@ def main(argv=None):
     study, crossings = plan(args.config)
     if args.crossings:
         chosen = crossings
+    elif args.mismatch:
+        chosen = [run for run in mismatch_plan() if run.bench in {run.bench for run in study}]
     else:
         chosen = [run for run in study if run.bench not in SYSTEM_BENCHES] + crossings
         chosen += [run for run in study if run.bench in SYSTEM_BENCHES]
+    if args.bench:
+        unknown = set(args.bench) - {run.bench for run in study}
+        if unknown:
+            parser.error(f"no such bench in the study: {', '.join(sorted(unknown))}")
+        chosen = [run for run in chosen if run.bench in args.bench]
 
+    started = clock.time()
     if not args.table_only:
-        for number, run in enumerate(chosen, 1):
-            if done(run, args.out) and not args.fresh:
-                print(f"[{number}/{len(chosen)}] {run.bench} {run.label}: kept from an earlier run", flush=True)
-                continue
-            print(f"[{number}/{len(chosen)}] {' '.join(run.command(args.config, args.signoff))}", flush=True)
-            record = execute(run, args.config, args.out, args.signoff)
-            found = outcome(run, args.config, args.out)
-            print(f"    {found.status} in {record['minutes']:.1f} min" + f": {found.reason}" * bool(found.reason), flush=True)
+        run_all(chosen, args)
+        print(f"wall time {(clock.time() - started) / 60:.1f} min for {len(chosen)} runs with {args.jobs} at once", flush=True)
 
     text, failed, missing = document(args.config, args.out)
     args.document.parent.mkdir(parents=True, exist_ok=True)
     args.document.write_text(text)
     print(text)
     print(f"wrote {args.document}; {len(failed)} runs failed, {len(missing)} not run")
-    return 1 if failed else 0
+    chosen_failed = [found for found in failed if found.run in chosen]
+    return 1 if chosen_failed or (failed and args.table_only) else 0
 
 
 if __name__ == "__main__":

@@ -160,3 +160,42 @@ def test_schedule_runs_each_modulus_for_its_periods():
         assert before.stop < time < point.start
         assert word == point.modulus
     assert stop > points[-1].stop + bench.HOLD_CYCLES * period / 2
+
+
+# MISMATCH SAMPLES
+
+def test_seeds_from_the_environment():
+    assert bench.seeds_from_env({}) == []
+    assert bench.seeds_from_env({bench.SEEDS_VARIABLE: "3"}) == [1, 2, 3]
+    for text in ("0", "-2", "three"):
+        with pytest.raises(ValueError):
+            bench.seeds_from_env({bench.SEEDS_VARIABLE: text})
+
+
+def corner_with_netlist(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt phorvel_divider in n0 n1 n2 n3 n4 en fb vdd vss\n"
+                       "Nn1 fb in vss vss nmos_rvt l=20n nfin=2\n"
+                       "Np1 fb in vdd vdd pmos_rvt l=20n nfin=4\n"
+                       ".ends phorvel_divider\n")
+    return type("Corner", (), dict(name="tt", vdd=0.7, temp=25.0, header=tmp_path / "corner.sp", netlist=netlist))
+
+
+def test_nominal_deck_keeps_the_divider_as_drawn(tmp_path):
+    text, _, _ = bench.deck(corner_with_netlist(tmp_path), 4.0, "nominal")
+    assert bench.DIVIDER_LINE in text
+    assert "delvtrand" not in text
+
+
+def test_seeded_deck_draws_the_loop_runs_offsets(tmp_path):
+    corner = corner_with_netlist(tmp_path)
+    first, _, _ = bench.deck(corner, 4.0, "seed1", seed=1)
+    again, _, _ = bench.deck(corner, 2.0, "seed1", seed=1)
+    other, _, _ = bench.deck(corner, 4.0, "seed2", seed=2)
+    assert bench.DIVIDER_LINE + "\n" not in first and "phorvel_divider__mm1" in first
+    draws = [line.split("delvtrand=")[1] for line in first.splitlines() if "delvtrand=" in line]
+    assert len(draws) == 2
+    assert draws == [line.split("delvtrand=")[1] for line in again.splitlines() if "delvtrand=" in line]
+    assert draws != [line.split("delvtrand=")[1] for line in other.splitlines() if "delvtrand=" in line]
+    # sigma 15 mV over sqrt(2) and sqrt(4) fins: both draws well under 0.1 V
+    assert all(abs(float(draw)) < 0.1 for draw in draws)

@@ -1,4 +1,5 @@
 import json
+import subprocess
 import shutil
 from pathlib import Path
 
@@ -219,7 +220,7 @@ def test_crossings_alone(project, tmp_path):
     assert sorted(line.split()[4] + " " + line.split()[6] for line in calls(tmp_path)) == [
         "divider ff", "divider ss", "ring ff", "ring ss"]
     text = (tmp_path / "wire_study.md").read_text()
-    assert "Of 22 runs, 0 failed and 18 were not run." in text
+    assert "Of 25 runs, 0 failed and 21 were not run." in text
 
 
 def table_row(text, name):
@@ -252,7 +253,77 @@ def test_study_table(project, tmp_path):
     assert power[9:] == ["1.1 at tt, margin 10.9", "1.2 at tt, margin 10.8", "-0.1 |"]
 
     assert "| logic_failures |" not in text
-    assert "Of 22 runs, 2 failed and 0 were not run." in text
+    assert "Of 25 runs, 2 failed and 3 were not run." in text
     assert "failed: 1 of 1 runs gave no value" in text
     crossing = table_row(text.split("## Crossings")[1], "ring_low")
     assert crossing[3:7] == ["1.6", "0.4", "1.6", "0.4 |"]
+
+
+# MISMATCH RUNS
+
+SAMPLER_LOG = """nominal: bb decides evenly at +0.40 ps, fb late positive
+seed 1: bb decides evenly at +1.10 ps (threshold +0.9 ps after a 0, +1.3 ps after a 1)
+seed 2: bb decides evenly at -2.35 ps (threshold -2.5 ps after a 0, -2.2 ps after a 1)
+seed 3: bb decides evenly at +2.20 ps (threshold +2.0 ps after a 0, +2.4 ps after a 1)
+offset_ps = 2.350
+"""
+
+
+def test_seed_figures_take_the_magnitude():
+    found = study.seed_figures(SAMPLER_LOG, study.SEED_LINES["sampler"][0][1], 2)
+    assert found == {1: 1.1, 2: 2.35, 3: 2.2}
+
+
+def test_seed_figures_of_a_garbled_log_raise():
+    pattern = study.SEED_LINES["sampler"][0][1]
+    with pytest.raises(ValueError):
+        study.seed_figures("offset_ps = 2.350\n", pattern, 2)
+    with pytest.raises(ValueError):
+        study.seed_figures(SAMPLER_LOG + "seed 2: bb decides evenly at +0.10 ps\n", pattern, 2)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_seed_in_both_orders(tmp_path, order):
+    lines = ["seed 4: 2 periods of the wrong length", "seed 9: 5 periods of the wrong length"]
+    log = tmp_path / "spec" / "divider" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("\n".join(lines[index] for index in order) + "\n")
+    rows = [study.Row("divider_count", "divider.count_errors", max=0, unit="periods")]
+    assert study.worst_seeds(tmp_path, "divider", rows) == [["divider", "wrong periods", "≤ 0", "tt", "2", "9", "5", "-5"]]
+
+
+def test_worst_seeds_without_a_log_are_not_measured(tmp_path):
+    (tmp_path / "spec").mkdir()
+    table = study.worst_seeds(tmp_path, "divider", [])
+    assert table[0][4] == "not measured: no command.log"
+
+
+def test_mismatch_runs_and_table(project, tmp_path):
+    assert study.main(project + ["--mismatch"]) == 0
+    assert sorted(line.split()[4] + " " + line.split()[6] for line in calls(tmp_path)) == [
+        "divider tt", "loop tt", "loop tt"]
+    assert (tmp_path / "study" / "loop" / "tt_wire1_seed12" / "run.json").is_file()
+    record = json.loads((tmp_path / "study" / "divider" / "tt_wire1_samples20" / "run.json").read_text())
+    assert record["command"].startswith("PHORVEL_DIVIDER_SEEDS=20 signoff") or "PHORVEL_DIVIDER_SEEDS=20 " in record["command"]
+
+    study.main(project)
+    text = (tmp_path / "wire_study.md").read_text().split("## Mismatch")[1]
+    # lock 10 ps at tt on seed 11, 10 + seed/10 on the others
+    lock = table_row(text, "lock")
+    assert lock[3:6] == ["10", "11.2", "11.3"]
+    assert lock[6:] == ["11.3 on seed 13", "8.7 |"]
+    divider = table_row(text, "divider")
+    assert divider[4:] == ["3", "2", "3", "-3 |"]
+    assert "| pump | current error % |  |  | not run |" not in text  # no pump bench in this configuration
+
+
+def test_parallel_jobs_run_in_worktrees(project, tmp_path):
+    for words in (["init", "-q"], ["add", "-A"], ["-c", "user.name=test", "-c", "user.email=test@test", "commit", "-q", "-m", "cases"]):
+        subprocess.run(["git", *words], cwd=tmp_path, check=True, capture_output=True)
+    assert study.main(project + ["--jobs", "3", "--crossings", "--trees", str(tmp_path / "beside")]) == 0
+    assert len(calls(tmp_path)) == 4
+    assert (tmp_path / "study" / "ring" / "ss_temp-40" / "spec" / "values.csv").is_file()
+    assert not (tmp_path / "build" / "signoff").exists()  # every run was made in a worktree
+    assert sorted(path.name for path in (tmp_path / "beside").iterdir()) == [f"{tmp_path.name}-wire{index}" for index in (1, 2, 3)]
+    record = json.loads((tmp_path / "study" / "divider" / "ff_temp125_vdd0.665" / "run.json").read_text())
+    assert record["commit"] != "unknown"
