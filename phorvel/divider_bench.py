@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -24,6 +25,7 @@ KEY_POINT = (4.0, 16)  # restart, delay and power
 DIVIDER_LINE = "Xdiv in n0 n1 n2 n3 n4 en fb vdd_div 0 phorvel_divider"
 # Mismatch samples run only when asked (make mismatch), because each sample repeats the whole sweep
 SEEDS_VARIABLE = "PHORVEL_DIVIDER_SEEDS"
+PROCESSES = 3  # ngspice runs at once over the samples, to stay inside the bench's 30 minutes
 
 
 def restart_count(modulus):
@@ -263,16 +265,20 @@ def run_frequency(corner, ghz, seed=None):
     return dict(run, time=wave["time"], current=wave["i(vdiv)"])
 
 
+def sample_errors(corner, seed):
+    wrong = 0
+    for ghz in FREQUENCIES_GHZ:
+        run = run_frequency(corner, ghz, seed)
+        wrong += sum(result["wrong"] for result in run["results"]) + run["held"]
+    return wrong
+
+
 def seed_sweep(corner, seeds):
     """Count errors of every mismatch sample over the whole sweep, printed a sample a line."""
-    errors = {}
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        errors = dict(zip(seeds, pool.map(lambda seed: sample_errors(corner, seed), seeds)))
     for seed in seeds:
-        wrong = 0
-        for ghz in FREQUENCIES_GHZ:
-            run = run_frequency(corner, ghz, seed)
-            wrong += sum(result["wrong"] for result in run["results"]) + run["held"]
-        errors[seed] = wrong
-        print(f"seed {seed:2d}: {wrong} periods of the wrong length", flush=True)
+        print(f"seed {seed:2d}: {errors[seed]} periods of the wrong length", flush=True)
     worst = max(errors, key=lambda seed: (errors[seed], -seed))
     print(f"mismatch_count_errors = {errors[worst]}")
     print(f"mismatch_worst_seed = {worst}")
