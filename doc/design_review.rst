@@ -370,9 +370,12 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        time constant from the bench at tt, ss and ff, and applies them while ``byp`` is low.
      - Row settle_drift at every corner and both temperature ends; the held ring against oscillating runs at
        ss, 125 °C (``make settle-check``); logic-bench case ``settling_n_change``.
-     - partly (the row and the logic case exist; ``make settle-check`` was run only as a hand script with its
-       settings, the logic case only with the plan's blocks, the model bench's relock and the jitter estimate
-       do not take the settling yet, and the bench runs one band and code; listed as ``settle-relock-jitter``)
+     - partly (the row and the logic case exist, and the model bench's relock and cold start run with the
+       corner's table, holding three of the slowest line's time constants after the bypass opens: 0.276 and
+       3.384 µs at ss through ``signoff sim``, 0.288 and 3.392 µs without the lines on the same blocks. The
+       jitter estimate leaves the settling out, because it is a deterministic move after each opening and not
+       a noise. ``make settle-check`` was run only as a hand script with its settings, the logic case only with
+       the plan's blocks, and the bench runs one band and code; listed as ``settle-relock-jitter``)
    * - W2
      - serious
      - The loop run's transient is at the default reltol, whose KCL error drifts the filtered lines. At ss the

@@ -17,6 +17,7 @@ HOLD_CYCLES = 200                       # cycles run on after lock, over which t
 COLD_START_LIMIT = 2500                 # 10 us
 RELOCK_LIMIT = 500                      # 2 us
 STEP_SETTLE_CYCLES = 400
+SETTLING_SPANS = 3                      # with the lines settling, the hold lasts this many of the slowest line's tau
 STEP_BEFORE_CYCLES = 10                 # the phase before a step is their mean
 MEMORY_BYTES = 4 << 30                  # a runaway model stops here rather than starving the machine
 LONG_LOCK_CYCLES = 100_000
@@ -71,6 +72,31 @@ def worst(values):
         if not (isinstance(value, (int, float)) and math.isfinite(value)):
             raise ValueError(f"{value!r} is not a number")
     return max(values, key=abs)
+
+
+# LINE SETTLING
+
+def settling_cycles(lines, period_s=PERIOD_S):
+    """Cycles that SETTLING_SPANS of the slowest line's time constants take."""
+    if not lines:
+        raise ValueError("no lines in the settling table")
+    return math.ceil(SETTLING_SPANS * max(line.tau_s for line in lines.values()) / period_s - 1e-6)
+
+
+def last_opening(records, from_edge=0):
+    """Edge of the last bypass opening at or after from_edge (byp falling, or low on from_edge), or None."""
+    opened = None
+    before = None
+    for record in records:
+        if record["edge"] < from_edge:
+            continue
+        byp = record.get("byp")
+        if byp not in (0, 1):
+            raise ValueError(f"edge {record['edge']}: byp is {byp!r}")
+        if byp == 0 and before != 0:
+            opened = record["edge"]
+        before = byp
+    return opened
 
 
 # GEAR HAND-OVER
@@ -266,15 +292,22 @@ def figure(result, name):
     return result["figures"][name]
 
 
-def cold_start(blocks, n, folder):
-    """Seconds from reset release to |error| < 20 ps held."""
-    results = run(["cold_start"], blocks, folder, {"n": n})
+def settling_settings(settling):
+    from phorvel import model
+
+    return {} if settling is None else {"settling": model.settling_to_json(settling)}
+
+
+def cold_start(blocks, n, folder, settling=None):
+    """Seconds from reset release to |error| < 20 ps held. With a line table the hold lasts until
+    SETTLING_SPANS of the slowest line's time constants have passed since the bypass opened."""
+    results = run(["cold_start"], blocks, folder, {"n": n, **settling_settings(settling)})
     return figure(results["cold_start"], "seconds")
 
 
-def relock(blocks, n_from, n_to, folder):
-    """Seconds from the NDIV write to |error| < 20 ps held."""
-    results = run(["relock"], blocks, folder, {"n_from": n_from, "n_to": n_to})
+def relock(blocks, n_from, n_to, folder, settling=None):
+    """Seconds from the NDIV write to |error| < 20 ps held, with the hold of cold_start."""
+    results = run(["relock"], blocks, folder, {"n_from": n_from, "n_to": n_to, **settling_settings(settling)})
     return figure(results["relock"], "seconds")
 
 

@@ -302,8 +302,36 @@ async def run_to_lock(bench, limit, after=0, fresh=False):
     return edge
 
 
-def make_loop(blocks, n, seed=0, jitter_s=None):
-    return model.Loop(blocks, n=n, seed=seed, jitter_s=jitter_s)
+def make_loop(blocks, n, seed=0, jitter_s=None, settling=None):
+    return model.Loop(blocks, n=n, seed=seed, jitter_s=jitter_s, settling=settling)
+
+
+def job_settling(settings):
+    return model.settling_from_json(settings["settling"]) if "settling" in settings else None
+
+
+async def hold_for_settling(bench, settling, from_edge):
+    """With a line table, runs on until harness.settling_cycles have passed since the last bypass opening at or
+    after from_edge, and returns that opening's edge (None without a table or an opening)."""
+    if settling is None:
+        return None
+    opened = harness.last_opening(bench.records, from_edge)
+    if opened is not None:
+        await bench.run(max(opened + harness.settling_cycles(settling) - bench.edge, 0))
+    return opened
+
+
+def settle_result(name, bench, from_edge, seconds, settling, opened, figures):
+    """Records a cold start or relock. With a line table the bypass must have opened, or the run saw no
+    settling at all."""
+    period = PERIOD_PS * PS
+    figures.update(seconds=seconds, reach_s=reach_seconds(bench, from_edge), run_s=(bench.edge - from_edge) * period,
+                   opened_s=None if opened is None else (opened - from_edge) * period)
+    if settling is not None and opened is None:
+        figures.pop("reach_s")
+        record_result(name, False, "the bypass never opened, so the lines' settling was not applied", figures)
+        return
+    record_result(name, seconds is not None, "" if seconds is not None else "not settled within the run", figures)
 
 
 def reach_seconds(bench, from_edge):
@@ -360,35 +388,37 @@ async def cold_start(dut):
     settings = job()["settings"]
     blocks = job_blocks()
     n = settings["n"]
-    bench = Bench(dut, make_loop(blocks, n))
+    settling = job_settling(settings)
+    bench = Bench(dut, make_loop(blocks, n, settling=settling))
     await start(bench, n)
     lock_edge = await run_to_lock(bench, harness.COLD_START_LIMIT, after=harness.HOLD_CYCLES)
+    opened = await hold_for_settling(bench, settling, 0)
     seconds = settle_seconds(bench, 0, n)
     if seconds is None:
         # An unsettled run goes on to the limit, so that its reach decides the row.
         await bench.run(max(harness.COLD_START_LIMIT + harness.HOLD_CYCLES - bench.edge, 0))
         seconds = settle_seconds(bench, 0, n)
     bench.write_trace("cold_start")
-    record_result("cold_start", seconds is not None, "" if seconds is not None else "not settled within the run",
-                  {"seconds": seconds, "lock_edge": lock_edge, "reach_s": reach_seconds(bench, 0)})
+    settle_result("cold_start", bench, 0, seconds, settling, opened, {"lock_edge": lock_edge})
 
 
 @cocotb.test()
 async def relock(dut):
     settings = job()["settings"]
     blocks = job_blocks()
-    bench = Bench(dut, make_loop(blocks, settings["n_from"]))
+    settling = job_settling(settings)
+    bench = Bench(dut, make_loop(blocks, settings["n_from"], settling=settling))
     await start(bench, settings["n_from"])
     await run_to_lock(bench, harness.COLD_START_LIMIT, after=harness.HOLD_CYCLES)
     written = bench.edge
     await bench.write(NDIV, settings["n_to"])
     await run_to_lock(bench, harness.RELOCK_LIMIT, after=harness.HOLD_CYCLES, fresh=True)
+    opened = await hold_for_settling(bench, settling, written)
     seconds = settle_seconds(bench, written, settings["n_to"])
     if seconds is None:
         await bench.run(max(harness.RELOCK_LIMIT + harness.HOLD_CYCLES - (bench.edge - written), 0))
         seconds = settle_seconds(bench, written, settings["n_to"])
-    record_result("relock", seconds is not None, "" if seconds is not None else "not settled within the run",
-                  {"seconds": seconds, "reach_s": reach_seconds(bench, written)})
+    settle_result("relock", bench, written, seconds, settling, opened, {})
 
 
 @cocotb.test()

@@ -301,8 +301,42 @@ LINE_SETTLING = {
 }
 
 
+SETTLING_LINES = ("gn", "gp", "dac_line")
+SETTLING_AT = {"tt": (25.0, 0.70), "ss": (125.0, 0.665), "ff": (-40.0, 0.735)}  # temperature, vdd of each table
+
+
 def settling_shift_lsb(lines, elapsed_s):
     return sum(line.shift_lsb(elapsed_s) for line in lines.values())
+
+
+def corner_settling(corner, temp_c, vdd):
+    """The LINE_SETTLING table measured at CORNER, which must also be the run's temperature and supply."""
+    if corner not in LINE_SETTLING:
+        raise ModelError(f"no line settling table for corner {corner!r}")
+    table_temp, table_vdd = SETTLING_AT[corner]
+    if abs(_number("temp_c", temp_c) - table_temp) > 0.5 or abs(_number("vdd", vdd) - table_vdd) > 1e-4:
+        raise ModelError(f"the {corner} line settling table was measured at {table_temp:g} C and {table_vdd:g} V, "
+                         f"not at {temp_c:g} C and {vdd:g} V")
+    return LINE_SETTLING[corner]
+
+
+def settling_to_json(lines):
+    return {name: [line.kick_lsb, line.move_lsb, line.tau_s] for name, line in lines.items()}
+
+
+def settling_from_json(data):
+    """A line table from settling_to_json's form, every line known and each time constant positive."""
+    if not isinstance(data, dict) or not data:
+        raise ModelError(f"line settling is not a table of lines: {data!r}")
+    lines = {}
+    for name, values in data.items():
+        if name not in SETTLING_LINES:
+            raise ModelError(f"unknown line {name!r} in the line settling table")
+        if not isinstance(values, (list, tuple)) or len(values) != 3:
+            raise ModelError(f"line {name}: kick, move and time constant expected, not {values!r}")
+        kick, move = (_number(f"line {name}", value) for value in values[:2])
+        lines[name] = LineSettling(kick, move, _positive(f"line {name} time constant", values[2]))
+    return lines
 
 
 @dataclass

@@ -96,15 +96,30 @@ def harness_module():
     return harness
 
 
-def start_harness(harness, blocks, folder, jobs=JOBS):
+def corner_settling(corner):
+    """The corner's line settling table, printed with the conditions it was measured at."""
+    lines = model.corner_settling(corner.name, corner.temp, corner.vdd)
+    temp, vdd = model.SETTLING_AT[corner.name]
+    print(f"line settling: the {corner.name} table of LINE_SETTLING (settling bench, schematic, band 9, code 230, "
+          f"{temp:g} C, {vdd:g} V, wire_scale 1)")
+    for name, line in lines.items():
+        print(f"  {name}: kick {line.kick_lsb:+.3f} LSB, move {line.move_lsb:+.3f} LSB, tau {line.tau_s * 1e6:.2f} us")
+    harness = harness_module()
+    hold = harness.settling_cycles(lines)
+    print(f"relock and cold start hold on {hold} cycles ({hold * harness.PERIOD_S * 1e6:.1f} us) after the bypass "
+          "opens")
+    return lines
+
+
+def start_harness(harness, blocks, folder, jobs=JOBS, settling=None):
     """Every relock (each step of one in N, up and down) and cold start, through the logic in cocotb around
-    the model, JOBS runs at once."""
+    the model, JOBS runs at once, with the lines settling after each bypass opening when SETTLING is given."""
     pool = block_benches.Pool(jobs)
     pairs = [(low, high) for low in MODULI for high in MODULI if abs(low - high) == 1]
-    runs = {("cold_start", n): pool.submit(0, harness.cold_start, blocks, n, folder / f"cold_start_{n}")
+    runs = {("cold_start", n): pool.submit(0, harness.cold_start, blocks, n, folder / f"cold_start_{n}", settling)
             for n in MODULI}
     runs.update({("relock", pair): pool.submit(1, harness.relock, blocks, *pair,
-                                                folder / f"relock_{pair[0]}_{pair[1]}") for pair in pairs})
+                                                folder / f"relock_{pair[0]}_{pair[1]}", settling) for pair in pairs})
     return pool, runs
 
 
@@ -163,6 +178,12 @@ def main():
     jitter, harness = optional("jitter"), optional("harness")
     if harness is None:
         failed += ["relock_us: phorvel.harness is not there", "cold_start_us: phorvel.harness is not there"]
+    else:
+        try:
+            settling = corner_settling(corner)
+        except model.ModelError as error:
+            failed += [f"relock_us: {error}", f"cold_start_us: {error}"]
+            harness = None
     runs = None
     if jitter is None:
         failed.append("jitter_ps: phorvel.jitter is not there")
@@ -177,7 +198,7 @@ def main():
                   f"{(math.sqrt(1 + change) - 1) * 100:.2f} %")
             if change > TRANSFER_CHANGE:
                 if harness is not None:
-                    runs = start_harness(harness, blocks, folder, JOBS - 1)
+                    runs = start_harness(harness, blocks, folder, JOBS - 1, settling)
                 result = jitter.estimate(corner, folder / "jitter", blocks, n=JITTER_N,
                                          timing=result["details"]["timing_s"])
                 report_jitter(2, result)
@@ -199,7 +220,7 @@ def main():
 
     if harness is not None:
         if runs is None:
-            runs = start_harness(harness, blocks, folder)
+            runs = start_harness(harness, blocks, folder, settling=settling)
         try:
             found = harness_figures(*runs)
             if blocks.sampler_jitter_s is None:

@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 
@@ -189,6 +190,48 @@ def test_unknown_test_is_reported_as_not_run(blocks, tmp_path):
     assert not results["no_such_case"]["passed"]
 
 
+def job_settings(folder):
+    return json.loads((folder / "job.json").read_text())["settings"]
+
+
+def run_figures(folder):
+    return next(iter(json.loads((folder / "results.json").read_text()).values()))["figures"]
+
+
+def test_relock_takes_the_settling_table(blocks, tmp_path):
+    lines = {"gp": model.LineSettling(0.0, 0.0, 2e-6), "gn": model.LineSettling(0.0, 0.0, 0.5e-6)}
+    plain = harness.relock(blocks, 15, 16, tmp_path / "plain")
+    held = harness.relock(blocks, 15, 16, tmp_path / "held", lines)
+    assert "settling" not in job_settings(tmp_path / "plain")
+    assert job_settings(tmp_path / "held")["settling"] == {"gp": [0.0, 0.0, 2e-6], "gn": [0.0, 0.0, 0.5e-6]}
+    # lines that do not move leave the loop as it was, and the run holds on for three of gp's 2 us
+    assert held == plain
+    figures = run_figures(tmp_path / "held")
+    assert figures["run_s"] - figures["opened_s"] == pytest.approx(6e-6)
+    assert 0 < figures["opened_s"] < held
+
+
+def test_cold_start_holds_three_time_constants_after_the_bypass_opens(blocks, tmp_path):
+    lines = {"dac_line": model.LineSettling(0.0, 0.0, 4e-6)}
+    plain = harness.cold_start(blocks, 16, tmp_path / "plain")
+    held = harness.cold_start(blocks, 16, tmp_path / "held", lines)
+    assert held == plain
+    figures = run_figures(tmp_path / "held")
+    assert figures["run_s"] - figures["opened_s"] == pytest.approx(12e-6)
+    assert run_figures(tmp_path / "plain")["run_s"] < figures["run_s"] - 6e-6
+
+
+def test_larger_line_move_settles_later(blocks, tmp_path):
+    # gp's move over 2 us starts at 0.5 and 1 LSB a us, two and four times tracking gear 2^-10's slew
+    plain, small, large = (harness.cold_start(blocks, 16, tmp_path / name, lines) for name, lines in (
+        ("plain", None), ("small", {"gp": model.LineSettling(0.0, -1.0, 2e-6)}),
+        ("large", {"gp": model.LineSettling(0.0, -2.0, 2e-6)})))
+    assert small > plain + 1e-6
+    assert large > small + 1e-6
+    relocked = harness.relock(blocks, 15, 16, tmp_path / "relock", {"gp": model.LineSettling(0.0, -1.0, 2e-6)})
+    assert relocked > harness.relock(blocks, 15, 16, tmp_path / "relock_plain") + 1e-6
+
+
 def test_garbled_blocks_fail_before_simulation(blocks, tmp_path):
     with pytest.raises(harness.HarnessError):
         harness.cold_start(object(), 16, tmp_path)
@@ -201,6 +244,33 @@ def test_unsettled_run_reports_its_reach():
     assert raised.value.reach_s == pytest.approx(2.4e-6)
     with pytest.raises(harness.HarnessError):
         harness.figure({"passed": False, "message": "crash", "figures": {}}, "seconds")
+
+
+# LINE SETTLING
+
+def test_settling_cycles_follow_the_slowest_line():
+    lines = {"gn": model.LineSettling(-0.1, -0.2, 15.56e-6), "gp": model.LineSettling(0.05, -0.5, 7.79e-6)}
+    assert harness.settling_cycles(lines) == 11670
+    assert harness.settling_cycles({"gp": lines["gp"]}) == math.ceil(3 * 7.79e-6 / 4e-9)
+    with pytest.raises(ValueError):
+        harness.settling_cycles({})
+
+
+def byp_records(levels, start=0):
+    return [{"edge": start + index, "byp": level} for index, level in enumerate(levels)]
+
+
+@pytest.mark.parametrize("levels, from_edge, expected", [
+    ([1, 1, 0, 0, 1, 1, 0, 0], 0, 6), ([1, 1, 0, 0, 0, 0, 0, 0], 0, 2), ([0, 0, 1, 1, 1], 0, 0),
+    ([0, 0, 0, 1, 1], 2, 2), ([1, 0, 0, 1, 1], 3, None), ([1, 1, 1], 0, None)])
+def test_last_opening(levels, from_edge, expected):
+    assert harness.last_opening(byp_records(levels), from_edge) == expected
+
+
+@pytest.mark.parametrize("level", [None, 2, "0"])
+def test_last_opening_refuses_a_garbled_byp(level):
+    with pytest.raises(ValueError):
+        harness.last_opening(byp_records([1, 0, level, 0]))
 
 
 # COARSE SWAP

@@ -1,3 +1,4 @@
+import json
 import math
 from dataclasses import replace
 
@@ -342,11 +343,14 @@ def test_predicted_code_is_where_the_sampled_loop_settles():
 class FakeHarness:
     def __init__(self, relock, cold):
         self.relock_times, self.cold_times = relock, cold
+        self.settling = []
 
-    def relock(self, blocks, low, high, folder):
+    def relock(self, blocks, low, high, folder, settling=None):
+        self.settling.append(settling)
         return self.relock_times(low, high)
 
-    def cold_start(self, blocks, n, folder):
+    def cold_start(self, blocks, n, folder, settling=None):
+        self.settling.append(settling)
         return self.cold_times(n)
 
 
@@ -421,8 +425,8 @@ class FakeJitter:
         return {"total": self.total, "ring": self.total, "details": {"timing_s": {}}}
 
 
-def bench_main(monkeypatch, tmp_path, modules):
-    corner = model_bench.spice.Corner("tt", 0.7, 25.0, 1.0, 1.0, 1.0, tmp_path / "h", tmp_path / "c", tmp_path)
+def bench_main(monkeypatch, tmp_path, modules, name="tt", temp=25.0, vdd=0.7):
+    corner = model_bench.spice.Corner(name, vdd, temp, 1.0, 1.0, 1.0, tmp_path / "h", tmp_path / "c", tmp_path)
     monkeypatch.setattr(model_bench.spice, "corner_from_env", lambda: corner)
     monkeypatch.setattr(model_bench.block_benches, "measure", lambda *args, **kwargs: plan_blocks())
     monkeypatch.setattr(model_bench, "optional", lambda name: modules.get(name))
@@ -490,3 +494,52 @@ def test_loop_without_settling_ignores_the_bypass():
     loop = model.Loop(blocks, 16, jitter_s=0)
     cycles = [loop.cycle(11, 200, 0, 16, byp=0) for _ in range(100)]
     assert cycles[-1].f_out_hz == pytest.approx(blocks.frequency(11, 200), rel=1e-9)
+
+
+def test_corner_settling_takes_the_corner_table():
+    assert model.corner_settling("ss", 125, 0.665) is model.LINE_SETTLING["ss"]
+    assert model.corner_settling("ff", -40, 0.735) is model.LINE_SETTLING["ff"]
+    assert model.corner_settling("tt", 25, 0.70)["gn"].tau_s == pytest.approx(11.01e-6)
+
+
+@pytest.mark.parametrize("corner, temp, vdd", [("ss", -40, 0.665), ("ss", 125, 0.70), ("tt", 125, 0.70),
+                                               ("nokit", 25, 0.70)])
+def test_corner_settling_refuses_other_conditions(corner, temp, vdd):
+    with pytest.raises(model.ModelError):
+        model.corner_settling(corner, temp, vdd)
+
+
+def test_settling_table_survives_the_job_file():
+    lines = model.LINE_SETTLING["ss"]
+    assert model.settling_from_json(json.loads(json.dumps(model.settling_to_json(lines)))) == lines
+
+
+@pytest.mark.parametrize("data", [{}, [], None, {"gq": [0.0, -0.5, 1e-6]}, {"gp": [0.0, -0.5]},
+                                  {"gp": [0.0, -0.5, 0.0]}, {"gp": [0.0, -0.5, -1e-6]}, {"gp": [0.0, "x", 1e-6]},
+                                  {"gp": [math.nan, -0.5, 1e-6]}, {"gp": "0 -0.5 1e-6"}])
+def test_garbled_settling_table_fails(data):
+    with pytest.raises(model.ModelError):
+        model.settling_from_json(data)
+
+
+def test_bench_prints_the_settling_table_and_hands_it_on(monkeypatch, tmp_path, capsys):
+    harness = FakeHarness(lambda low, high: 1e-7, lambda n: 3e-6)
+    assert bench_main(monkeypatch, tmp_path, {"harness": harness, "jitter": FakeJitter(20.0)}, "ss", 125.0,
+                      0.665) == 0
+    out = capsys.readouterr().out
+    assert "line settling: the ss table of LINE_SETTLING" in out
+    assert "gp: kick +0.055 LSB, move -0.548 LSB, tau 7.79 us" in out
+    # three of gn's 15.56 us
+    assert "hold on 11670 cycles (46.7 us)" in out
+    assert len(harness.settling) == 25 and all(lines is model.LINE_SETTLING["ss"] for lines in harness.settling)
+
+
+def test_bench_without_a_settling_table_gives_no_relock(monkeypatch, tmp_path, capsys):
+    harness = FakeHarness(lambda low, high: 1e-7, lambda n: 3e-6)
+    assert bench_main(monkeypatch, tmp_path, {"harness": harness, "jitter": FakeJitter(20.0)}, "ss", -40.0,
+                      0.665) == 1
+    out = capsys.readouterr().out
+    assert "no figure for relock_us: the ss line settling table was measured at 125 C" in out
+    assert "no figure for cold_start_us" in out and "relock_us =" not in out
+    assert harness.settling == []
+

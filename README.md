@@ -68,8 +68,8 @@ two-run form, run through `signoff sim` on this design.
 | bandwidth over N = 8 to 16 | 3 to 10 MHz | 5.96 to 6.56 MHz at tt, 6.48 to 7.11 MHz at ss, 5.96 to 6.47 MHz at ff | model bench in the CI sign-off run of 72778e5, model |
 | proportional gain a cycle g over N = 8 to 16 | (plan 0.15 ± 15 %) | 0.139 to 0.151 at tt, 0.148 to 0.161 at ss, 0.145 to 0.160 at ff | model bench (doc/model.md), model |
 | peaking over N = 8 to 16 | ≤ 2 dB | 0.18 dB worst (tt) | model bench in the CI sign-off run of 72778e5, model |
-| relock after a step of one in N | ≤ 2 µs | 0.30 µs at tt, 0.29 µs at ss, 0.29 µs at ff | model bench in the CI sign-off run of 72778e5, model with the logic in cocotb |
-| cold start with band search, every N | ≤ 10 µs | 3.18 µs at tt, 3.39 µs at ss, 2.98 µs at ff | model bench in the CI sign-off run of 72778e5, model with the logic in cocotb |
+| relock after a step of one in N | ≤ 2 µs | 0.30 µs at tt, 0.29 µs at ff; 0.276 µs at ss with the lines' settling | model bench, model with the logic in cocotb: tt and ff in the CI sign-off run of 72778e5, without the lines' settling; ss through `signoff sim` at ss on this design |
+| cold start with band search, every N | ≤ 10 µs | 3.18 µs at tt, 2.98 µs at ff; 3.384 µs at ss with the lines' settling | model bench, model with the logic in cocotb, runs as in the relock row |
 | integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.76 ps at tt, 4.79 ps at ss, 4.97 ps at ff (4.61 ps at ff in the sign-off run of 4ab695d) | model bench in the CI sign-off run of 72778e5, estimate from the ISF and .noise |
 | logic bench | no failure | 25 cases run, none failed (coarse swap at each corner's worst DAC error, both signs, peak 16.1 ps in its own run; N change tracked 30 µs with the lines' settling); no unknown output after reset; no latch | logic bench in the sign-off run of 4ab695d, model |
 | analog area, from fins and passives | reported (budget: 1,500 µm² without the filters, 5,000 µm² of filters) | 25,605 µm² (25,579 before the band bank took 8 times its fins), most of it the filters' 44 pF; the budget is missed | loop bench, estimate with no layout |
@@ -116,7 +116,9 @@ model bench run at tt above, and `doc/lock_transient.png` from the loop bench ru
   model in cocotb, with a reset test in Icarus and a Yosys synthesis that must infer no latch.
 - Model: `phorvel/model.py` is the sampled loop, built by `phorvel/blocks.py` from transistor decks at the corner
   (`doc/model.md`). The model bench prints the proportional gain g at every N, bandwidth, peaking, relock, cold
-  start and the jitter estimate by source (`doc/jitter.md`).
+  start and the jitter estimate by source (`doc/jitter.md`). Relock and cold start run with the corner's line
+  settling from the settling bench, and each holds on for three of the slowest line's time constants after the
+  bypass opens.
 - Loop on transistors (`python3 -m phorvel.loop`, run by `make lock` at tt): the blocks are measured for the model
   with the loop's mismatch sample while the bias starts and the core sweeps every band at code 256, takes the band
   that the band search would take (of the bands it counts, the one whose count lies nearest 6N) and sweeps codes

@@ -176,7 +176,14 @@ runs (`LINE_SETTLING` in `phorvel/model.py`), and a `Loop` given that table move
 `byp` is low. The logic-bench case `settling_n_change` locks at N = 16, changes to 15 and tracks for 7,500
 cycles (30 µs) with the ss table, and must keep `locked` and clear `lost_lock`. It was run once by hand with the
 plan's blocks from the model's tests, not with measured ones, and passed: the lines moved the ring by
--0.71 LSB and the code by +1 over the run. It has not been run in the logic bench at a corner.
+-0.71 LSB and the code by +1 over the run. It has not been run in the logic bench at a corner. The model
+bench's relock and cold-start runs take the corner's table as well (`doc/model.md`).
+
+The jitter estimate leaves this settling out. It is a deterministic move that starts at each bypass opening
+and ends with the lines' time constants (1.8 to 15.6 µs), so it has no place in a stationary rms over 100 kHz to
+125 MHz. Its effect is a slow phase offset while the integral path follows the drift. At ss the cold starts
+showed a mean phase error 1.0 to 1.9 ps late from 1 to 9 µs after the opening, which the relock and cold-start
+rows judge.
 
 ### Held ring against an oscillating one
 

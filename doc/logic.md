@@ -174,7 +174,7 @@ Perturbed runs use copies of the measured Blocks. Every case uses fixed seeds.
 | relock_steps | every step of one in N, 8 up to 16 and back down to 8: each settled within 2 µs |
 | gear_handover | a cold start at every N from 8 to 16 without sampler jitter, then 3,072 cycles of tracking: the accumulator at each gear's start less the settled code, and the error handed to tracking within half the last gear's P |
 
-The drift cases run at a tracking shift of 3, with the code moving 0.04 LSB a cycle, a third of that gear's slew. At the reset shift of 10 the same drift would need millions of cycles to reach the hop. The model takes the nominal code 32 × coarse + fine, read back from the lines, which must be thermometer lines. Only coarse_step adds a coarse error to it, through harness.coarse_error_code in the DAC bench's sign (a negative error gives less current on a step up and more on a step down). The model has no bypass input, so bypass_settle checks the logic's timing and the loop's settling after the bypass opens, not the filter itself.
+The drift cases run at a tracking shift of 3, with the code moving 0.04 LSB a cycle, a third of that gear's slew. At the reset shift of 10 the same drift would need millions of cycles to reach the hop. The model takes the nominal code 32 × coarse + fine, read back from the lines, which must be thermometer lines. Only coarse_step adds a coarse error to it, through harness.coarse_error_code in the DAC bench's sign (a negative error gives less current on a step up and more on a step down). bypass_settle runs the model without a line table, so it checks the logic's timing and the loop's settling after the bypass opens, not the filter itself. settling_n_change and the model bench's relock and cold-start runs take one (`doc/model.md`).
 
 ### Results at tt
 

@@ -94,6 +94,8 @@ Note the following about these decks:
 
 The bench measures the blocks with three ngspice processes, prints the proportional gain a cycle g from `gains()` at every N, and then makes the jitter estimate at N = 16 with the integral path left out. Its total is taken as σ. Every source of the estimate is shaped by one of the two transfers, so if adding the integral path at σ moves |H|² by a share ε at most over 100 kHz to 125 MHz, the estimate's variance moves by ε at most. Above ε = 4 % (2 % in rms) the estimate is made again with σ in the transfer, while the logic runs go on the two other processes. The bandwidth and peaking are taken over N = 8 to 16 at σ. Relock covers every step of one in N, up and down (16 runs), and cold start every N (9 runs), each in cocotb around the model. A figure whose module or run fails is not printed, and the bench then exits non-zero. Without a jitter estimate the logic runs still go, with a noiseless sampler, but their figures are not printed either.
 
+Relock and cold start run with the corner's line settling (`LINE_SETTLING` in `phorvel/model.py`, from the settling bench at band 9 and code 230, `doc/jitter.md`). The `Loop` moves the ring by each line's kick and exponential move while `byp` is low, and puts the lines back when it is high. The bench prints the table it took. A corner whose name, temperature or supply has no table gets no relock or cold-start figure. The lines settle over microseconds, so after lock each run holds on until three of the slowest line's time constants have passed since the last bypass opening (46.7 µs at ss), and the settle time counts only if |error| stays under 20 ps to the end.
+
 | figure | meaning |
 |---|---|
 | g_min, g_max | least and largest proportional gain a cycle over N, from the measured blocks alone, so they are printed even without a jitter estimate |
@@ -143,6 +145,8 @@ With the first-cut ring and the binary DAC the same bench gave g of 0.146 to 0.1
 | cold_start_us | ≤ 10 | 2.96 | 3.37 | 2.73 |
 | jitter_ps | ≤ 5 | 4.79 | 4.78 | 4.48 |
 | bench wall time (min) | | 10.4 | 10.6 | 10.2 |
+
+The relock and cold-start figures in the table ran without the lines' settling. With it, the model bench at ss (`signoff sim -j 1 signoff/phorvel.toml model --corner ss` on this design) gave a slowest relock of 0.276 µs (9 to 8) and a slowest cold start of 3.384 µs (N = 11 and 14). The same harness runs on that run's blocks without the lines gave 0.288 and 3.392 µs, and the CI sign-off run of 72778e5 gave 0.29 and 3.39 µs at ss. So the slowest settle times moved by 3 and 2 reference cycles. In the cold starts the lines held the mean phase error 1.0 to 1.9 ps late from 1 to 9 µs after the bypass opened, against 0.1 to 0.3 ps without them, and it fell under 0.6 ps by 16 µs. The largest |error| from 1 µs on was 3.55 to 3.97 ps. tt and ff were not rerun with the lines.
 
 We note the following about these runs:
 
