@@ -151,18 +151,21 @@ module loop_logic (
     // TRACE
 
     // One row a rising edge of ref, taken before the edge's own update: edge, phase, shift, the DAC's
-    // nominal code (32 * coarse + fine) and the accumulator with its 10 fraction bits.
+    // nominal code (32 * coarse + fine) and the accumulator with its 10 fraction bits, then the rest of the
+    // integral path's state that the edge's update reads, so that the model can be started from it.
     int edge_count = 0;
     int trace_file;
 
     initial begin
         trace_file = $fopen("logic_trace.txt", "w");
-        $fdisplay(trace_file, "# edge phase shift dac acc");
+        $fdisplay(trace_file, "# edge phase shift dac acc residue dwell apart extreme bb_last bb_q swapping");
     end
 
     always @(posedge ref_clk) begin
-        $fdisplay(trace_file, "%0d %0d %0d %0d %0d", edge_count, dut.integ.phase, dut.integ.shift,
-                  32 * dut.integ.coarse + dut.integ.fine, dut.integ.acc);
+        $fdisplay(trace_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", edge_count, dut.integ.phase,
+                  dut.integ.shift, 32 * dut.integ.coarse + dut.integ.fine, dut.integ.acc, dut.integ.residue,
+                  dut.integ.dwell, dut.integ.apart, dut.integ.extreme, dut.integ.bb_last, dut.integ.bb_q,
+                  dut.integ.swapping);
         $fflush(trace_file);
         edge_count <= edge_count + 1;
     end

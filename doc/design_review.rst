@@ -327,7 +327,10 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - A per-code frequency table, the model started from the circuit's state at the step, the ring's noise
        entered as frequency noise.
      - model_agreement at every corner; relock and peaking with the noise entered that way.
-     - no (not built; listed as ``model-circuit-state``, and model_agreement at ss stays listed)
+     - partly (the model comparison starts the model from the circuit's state at the step, with the
+       integral path's registers from the loop run's logic trace, vprop and the fb edge, each taken about its
+       own lock; checked on unit cases, and no loop run has been made with it yet. The per-code frequency
+       table and the ring's noise as frequency noise are not built; listed as ``model-circuit-state``)
    * - V6
      - minor
      - The benches are Python string builders that a designer cannot rerun by hand.

@@ -311,12 +311,31 @@ def relock(blocks, n_from, n_to, folder, settling=None):
     return figure(results["relock"], "seconds")
 
 
+STATE_FIELDS = ("acc_lsb", "extreme_lsb", "residue", "phase", "gear", "dwell", "apart", "bb_last", "bb_q", "vprop_v",
+                "fb_error_s")
+
+
+def check_state(state):
+    """A starting state as loop.step_state gives it: every field a finite number, the registers whole."""
+    if not isinstance(state, dict) or set(state) != set(STATE_FIELDS):
+        raise HarnessError(f"a starting state needs exactly {', '.join(STATE_FIELDS)}")
+    for name, value in state.items():
+        if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise HarnessError(f"starting state {name} is {value!r}, not a number")
+        if not name.endswith(("_lsb", "_v", "_s")) and (value != int(value) or value < 0):
+            raise HarnessError(f"starting state {name} is {value!r}, not a register's value")
+    return state
+
+
 def phase_step(blocks, n, band, code, step_s, cycles, folder, acquire_shift=4, track_shift=10,
-               settle_cycles=STEP_SETTLE_CYCLES):
+               settle_cycles=STEP_SETTLE_CYCLES, state=None):
     """Override preset, settle_cycles from the release, then every reference edge moves step_s late. Returns
-    the change of phase error over the next cycles from its mean over the STEP_BEFORE_CYCLES before the step."""
+    the change of phase error over the next cycles from its mean over the STEP_BEFORE_CYCLES before the step.
+    With a STATE (check_state), the cycle before the step imposes it about the model's own lock."""
     settings = {"n": n, "band": band, "code": code, "step_s": step_s, "cycles": cycles,
                 "acquire_shift": acquire_shift, "track_shift": track_shift, "settle_cycles": settle_cycles}
+    if state is not None:
+        settings["state"] = check_state(dict(state))
     results = run(["phase_step"], blocks, folder, settings)
     before = figure(results["phase_step"], "before_s")
     return [error - before for error in figure(results["phase_step"], "errors_s")]

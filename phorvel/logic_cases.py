@@ -112,6 +112,9 @@ class Bench:
         elif action == "ref_fall":
             self.dut.ref_clk.value = 0
             self.bus_step()
+        elif action == "registers":
+            for name, level in value.items():
+                getattr(self.dut.integ, name).value = level
 
     # Bus
 
@@ -421,6 +424,44 @@ async def relock(dut):
     settle_result("relock", bench, written, seconds, settling, opened, {})
 
 
+# STARTING STATE
+
+STATE_LOCK_CYCLES = 64                  # the model's lock is its mean accumulator over these before the state
+
+
+def note_accumulator(bench):
+    acc = resolved(bench.dut.integ.acc.value)
+    bench.records[-1]["acc"] = None if acc is None else acc / 2 ** model.TRACK_SHIFT
+
+
+def start_registers(state, lock_lsb):
+    """The integral path's registers for a starting state (harness.check_state) about a lock at LOCK_LSB."""
+    scale = 2 ** model.TRACK_SHIFT
+    registers = {"acc": round((lock_lsb + state["acc_lsb"]) * scale),
+                 "extreme": round((lock_lsb + state["extreme_lsb"]) * scale)}
+    for name in ("acc", "extreme"):
+        check(0 <= registers[name] < 2 ** 19, f"the starting {name} lies outside the accumulator's range")
+    registers.update({name: int(state[name]) for name in ("residue", "phase", "gear", "dwell", "apart", "bb_last",
+                                                          "bb_q")})
+    return registers
+
+
+async def impose_state(bench, state, before_s):
+    """Runs one cycle that takes the starting state: the model's RC node and next fb edge at its middle, and the
+    integral path's registers just after ref falls, once bb has been captured, so the next edge's update reads
+    them."""
+    accumulators = [record.get("acc") for record in bench.records[-STATE_LOCK_CYCLES:]]
+    check(len(accumulators) == STATE_LOCK_CYCLES and None not in accumulators,
+          f"fewer than {STATE_LOCK_CYCLES} cycles of known accumulator before the step")
+    lock = sum(accumulators) / len(accumulators)
+    registers = start_registers(state, lock)
+    bench.loop.impose(state["vprop_v"], before_s + state["fb_error_s"])
+    edge_ps = bench.start_ps + bench.edge * PERIOD_PS + bench.ref_shift_ps
+    bench.schedule(edge_ps + HALF_PS + 1, "registers", registers)
+    await bench.run(1)
+    return lock
+
+
 @cocotb.test()
 async def phase_step(dut):
     settings = job()["settings"]
@@ -435,15 +476,26 @@ async def phase_step(dut):
     await bench.write(BAND, settings["band"])
     await bench.write(CODE, settings["code"])
     await bench.write(CTRL, ENABLE | OVERRIDE)
-    await bench.run(settings.get("settle_cycles", harness.STEP_SETTLE_CYCLES))
+    state = settings.get("state")
+    settle = settings.get("settle_cycles", harness.STEP_SETTLE_CYCLES)
+    if state is None:
+        await bench.run(settle)
+        before = [record["error_s"] for record in bench.records[-harness.STEP_BEFORE_CYCLES:]]
+    else:
+        bench.cycle_hooks.append(note_accumulator)
+        await bench.run(settle - 1)
+        before = [record["error_s"] for record in bench.records[-harness.STEP_BEFORE_CYCLES:]]
+        check(None not in before, "a cycle without a phase comparison before the step")
+        lock = await impose_state(bench, state, sum(before) / len(before))
     bench.ref_shift_ps = round(settings["step_s"] / PS)
     first = len(bench.records)
     await bench.run(settings["cycles"])
-    before = [record["error_s"] for record in bench.records[first - harness.STEP_BEFORE_CYCLES:first]]
     errors = [record["error_s"] for record in bench.records[first:]]
     complete = None not in errors + before
     figures = {"errors_s": errors, "before_s": sum(before) / len(before) if complete else None,
                "shift_at_step": bench.records[first]["shift"]}
+    if state is not None:
+        figures["acc_from_lock_lsb"] = [record["acc"] - lock for record in bench.records[first:]]
     record_result("phase_step", complete, "" if complete else "a cycle without a phase comparison", figures)
 
 # MODEL COPIES
@@ -976,11 +1028,6 @@ SETTLED_CYCLES = 1024                   # the settled code is the accumulator's 
 async def handover_records(dut, blocks, n):
     """Cold start without sampler jitter, then a long stretch of tracking, with the accumulator on each record."""
     bench = Bench(dut, make_loop(blocks, n, jitter_s=0.0))
-
-    def note_accumulator(b):
-        acc = resolved(dut.integ.acc.value)
-        b.records[-1]["acc"] = None if acc is None else acc / 2 ** model.TRACK_SHIFT
-
     bench.cycle_hooks.append(note_accumulator)
     await start(bench, n)
     tracking = await bench.run(harness.COLD_START_LIMIT,

@@ -539,16 +539,20 @@ def run_loop(corner, folder, cells, top, start, stop, name):
 # LOGIC TRACE
 
 ACC_FRACTION = 10  # fraction bits of the accumulator in the trace
+TRACE_COLUMNS = ("edge", "phase", "shift", "dac", "acc", "residue", "dwell", "apart", "extreme", "bb_last", "bb_q",
+                 "swapping")
+SHORT_TRACE = 5  # runs before the state columns wrote only the first five
 
 
 def read_trace(path):
-    """Rows (edge, phase, gear, dac, acc) that the bench top writes on every rising edge of ref."""
+    """Rows of TRACE_COLUMNS that the bench top writes on every rising edge of ref, or of their first five in
+    an earlier run's trace."""
     rows = []
     for line in Path(path).read_text().splitlines():
         words = line.split()
         if not words or words[0] == "#":
             continue
-        if len(words) != 5:
+        if len(words) not in (SHORT_TRACE, len(TRACE_COLUMNS)) or (rows and len(words) != len(rows[0])):
             raise spice.SimulationError(f"garbled logic trace line: {line!r}")
         rows.append(tuple(int(word) for word in words))
     if not rows:
@@ -675,14 +679,67 @@ def model_preset(blocks, band):
     return int(round(model.predicted_code(blocks, interpolated, N_DIV)))
 
 
-def model_step(blocks, band, gear, folder):
+def step_state(trace, ref, fb, time, vprop):
+    """The circuit's state on the step's reference edge, for the model comparison to start from. The integral
+    path's registers are taken as that edge's update reads them. The accumulator and its last extreme are
+    given as offsets from the mean accumulator over the hold window, where the loop stands locked again, and
+    vprop at the middle of the cycle before the step as its offset from the mean at the middle of the window's
+    cycles. The fb edge on the step's edge is given without the step, as its offset from the mean phase error
+    over the ten cycles before, which the step table's changes are taken from."""
+    if trace.shape[1] != len(TRACE_COLUMNS):
+        raise spice.SimulationError("the logic trace has no state columns, so the model cannot start from the "
+                                    "circuit's state")
+    step_edge = RELEASE_EDGE + STEP_AFTER
+    last = RELEASE_EDGE + RUN_CYCLES
+    if len(ref) <= last:
+        raise spice.SimulationError(f"only {len(ref)} reference edges, {last + 1} needed")
+    rows = {int(row[0]): dict(zip(TRACE_COLUMNS, (int(value) for value in row))) for row in trace}
+    window = range(last - WINDOW_CYCLES, last)
+    missing = [edge for edge in (step_edge, *window) if edge not in rows]
+    if missing:
+        raise spice.SimulationError(f"no trace row for reference edges {missing[:5]}")
+    row = rows[step_edge]
+    if row["swapping"]:
+        raise spice.SimulationError("a coarse swap was under way at the step, which the model cannot start in")
+
+    scale = 2.0 ** -ACC_FRACTION
+    lock = np.mean([rows[edge]["acc"] for edge in window]) * scale
+    ref_times, errors = measure.phase_errors(ref[RELEASE_EDGE + 1:last + 1], fb, T_REF)
+    per_edge = dict(zip(np.searchsorted(ref, ref_times), errors))
+    wanted = range(step_edge - 10, step_edge + 1)
+    if any(edge not in per_edge for edge in wanted):
+        raise spice.SimulationError(f"no phase error at some of reference edges {step_edge - 10} to {step_edge}")
+    before = np.mean([per_edge[edge] for edge in range(step_edge - 10, step_edge)])
+    middles = ref[np.array(window)] + T_REF / 2
+    return {
+        "acc_lsb": float(row["acc"] * scale - lock),
+        "extreme_lsb": float(row["extreme"] * scale - lock),
+        "residue": row["residue"], "phase": row["phase"], "gear": row["shift"], "dwell": row["dwell"],
+        "apart": row["apart"], "bb_last": row["bb_last"], "bb_q": row["bb_q"],
+        "vprop_v": float(np.interp(ref[step_edge - 1] + T_REF / 2, time, vprop) - np.mean(np.interp(middles, time,
+                                                                                                     vprop))),
+        "fb_error_s": float(per_edge[step_edge] + STEP_PS * 1e-12 - before),
+    }
+
+
+def run_step_state(data, trace, vdd):
+    return step_state(trace, rising(data, "v(ref)", vdd), rising(data, "v(fb)", vdd), data["time"],
+                      data["v(xpll.vprop)"])
+
+
+def model_step(blocks, band, state, folder):
     """The model's change of phase error over the TABLE_CYCLES after the same step, with the logic in cocotb.
-    The model is preset to its own predicted code and held at the transistor run's gear at the step for
-    MODEL_SETTLE_CYCLES, so that it starts from lock in the same gear."""
+    The model is preset to its own predicted code with the loop run's gains, runs MODEL_SETTLE_CYCLES, and is
+    then given the circuit's state at the step (step_state) about its own lock."""
     code = model_preset(blocks, band)
-    print(f"model run: band {band}, code {code} written, gear 2^-{gear}")
+    print(f"model run: band {band}, code {code} written, started from the circuit's state at the step: "
+          f"accumulator {state['acc_lsb']:+.3f} LSB and last extreme {state['extreme_lsb']:+.3f} LSB from the lock, "
+          f"phase {state['phase']}, gear 2^-{state['gear']}, dwell {state['dwell']}, apart {state['apart']}, "
+          f"residue {state['residue']}, bb {state['bb_q']} (last {state['bb_last']}), vprop "
+          f"{state['vprop_v'] * 1e3:+.3f} mV, fb {state['fb_error_s'] * 1e12:+.2f} ps from the phase before")
     errors = harness.phase_step(blocks, N_DIV, band, code, STEP_PS * 1e-12, TABLE_CYCLES, folder,
-                                acquire_shift=max(gear - 2, 0), track_shift=gear, settle_cycles=MODEL_SETTLE_CYCLES)
+                                acquire_shift=ACQUIRE_SHIFT, track_shift=model.TRACK_SHIFT,
+                                settle_cycles=MODEL_SETTLE_CYCLES, state=state)
     if len(errors) != TABLE_CYCLES:
         raise spice.SimulationError(f"the model's step response has {len(errors)} cycles, {TABLE_CYCLES} expected")
     return np.asarray(errors, dtype=float)
@@ -764,7 +821,8 @@ def main(argv=None):
           f"{STEP_AFTER} cycles after the release, gear 2^-{result['gear_at_step']}")
     comparable = result["gear_at_step"] >= SLOWEST_STEP_GEAR
     if comparable:
-        modelled = model_step(blocks, preset.band, result["gear_at_step"], folder / "model_step")
+        modelled = model_step(blocks, preset.band, run_step_state(data, trace, corner.vdd),
+                              folder / "model_step")
         result["model_error_pct"] = measure.step_disagreement_pct([change for _, _, change in table], modelled,
                                                                   STEP_PS * 1e-12)
     else:

@@ -478,8 +478,8 @@ def two_runs(corner, folder, blocks, bias, held, preset, predicted, started):
 
     comparable = result["gear_at_step"] >= full.SLOWEST_STEP_GEAR
     with ThreadPoolExecutor(1) as pool:
-        modelling = (pool.submit(full.model_step, blocks, preset.band, result["gear_at_step"], folder / "model_step")
-                     if comparable else None)
+        modelling = (pool.submit(full.model_step, blocks, preset.band, full.run_step_state(data, trace, corner.vdd),
+                                 folder / "model_step") if comparable else None)
         transistors, signs, rows, costs, first_fb = ten_cycles(corner, folder / "ten", bias, held, preset.band,
                                                                trace, settled_coarse(data), lock_phase, blocks)
         modelled = modelling.result() if comparable else np.full(full.TABLE_CYCLES, np.nan)

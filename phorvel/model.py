@@ -357,6 +357,7 @@ class Loop:
         self.blocks = blocks
         self.settling = settling        # LINE_SETTLING entry; byp then moves the ring as the lines settle
         self.opened_at = None
+        self.imposed = None             # (node shift, fb error) for the middle of the next cycle
         self.period = blocks.period
         self.jitter = blocks.sampler_jitter_s if jitter_s is None else _number("jitter_s", jitter_s)
         self.jitter = self.jitter or 0.0
@@ -518,6 +519,24 @@ class Loop:
                 self._reset()
             self.last_event = self.moment
 
+    # STARTING STATE
+
+    def impose(self, node_shift_v, fb_error_s):
+        """At the middle of the next cycle, move the RC node by NODE_SHIFT_V and then the ring's phase so that the
+        fb edge that follows comes FB_ERROR_S after the next reference edge's unshifted place."""
+        self.imposed = (_number("node_shift_v", node_shift_v), _number("fb_error_s", fb_error_s))
+
+    def _apply_imposed(self):
+        node_shift, fb_error = self.imposed
+        self.imposed = None
+        if not self.divider_running or self.fb_pending or self.reset_at is not None:
+            raise ModelError("a state can be imposed only with the divider running and no fb edge or PFD pulse due")
+        self.node += node_shift
+        crossing = (self.index + 1) * self.period + fb_error - self.blocks.divider_delay_s
+        if crossing <= self.moment:
+            raise ModelError(f"the imposed fb edge at {fb_error * 1e12:+.1f} ps falls before the cycle's middle")
+        self.theta += self.target - self._state(crossing)[0]
+
     # ONE REFERENCE CYCLE
 
     def cycle(self, band, code, pfd_en, n, ref_shift_s=0.0, divider_en=True, byp=None):
@@ -571,7 +590,14 @@ class Loop:
         # Run the cycle, noting bb and psign at its middle
         held = {}
         theta_start = self.theta
-        marks = {start + self.period / 2: lambda: held.update(psign=self.psign)}
+        imposing = self.imposed is not None
+
+        def middle():
+            held.update(psign=self.psign)
+            if imposing:
+                self._apply_imposed()
+
+        marks = {start + self.period / 2: middle}
         self._run(stop, edges, marks)
 
         # Sampler

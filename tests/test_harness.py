@@ -232,6 +232,83 @@ def test_larger_line_move_settles_later(blocks, tmp_path):
     assert relocked > harness.relock(blocks, 15, 16, tmp_path / "relock_plain") + 1e-6
 
 
+# STARTING STATE
+
+STEP_BAND = 9
+
+
+def step_code(blocks):
+    low, high = blocks.band_hz[STEP_BAND]
+    return round((4.0e9 - low) / (high - low) * 511)
+
+
+def start_state(**changes):
+    state = {"acc_lsb": 0.0, "extreme_lsb": 0.0, "residue": 0, "phase": 1, "gear": 6, "dwell": 10, "apart": 0,
+             "bb_last": 1, "bb_q": 1, "vprop_v": 0.0, "fb_error_s": 0.0}
+    state.update(changes)
+    return state
+
+
+def step_from(blocks, folder, state, cycles=6):
+    changes = harness.phase_step(blocks, 16, STEP_BAND, step_code(blocks), 60 * PS, cycles, folder, acquire_shift=2,
+                                 track_shift=10, settle_cycles=400, state=state)
+    return changes, run_figures(folder)
+
+
+@pytest.mark.parametrize("fb_error", [8 * PS, -8 * PS])
+def test_state_places_the_first_fb_edge(blocks, tmp_path, fb_error):
+    changes, _ = step_from(blocks, tmp_path, start_state(fb_error_s=fb_error))
+    assert changes[0] == pytest.approx(fb_error - 60 * PS, abs=1e-15)
+
+
+@pytest.mark.parametrize("bb_q", [1, 0])
+def test_state_registers_take_the_first_update(blocks, tmp_path, bb_q):
+    # in gear 2^-6 within its dwell, the step's edge moves the accumulator by 1/64 LSB towards bb
+    _, figures = step_from(blocks, tmp_path, start_state(acc_lsb=0.5, bb_q=bb_q, bb_last=bb_q))
+    assert figures["shift_at_step"] == 6
+    assert figures["acc_from_lock_lsb"][0] == pytest.approx(0.5 + (1 if bb_q else -1) / 64, abs=1e-3)
+
+
+def test_state_ends_the_gear_at_a_second_reversal(blocks, tmp_path):
+    # dwell over and the first reversal 8 cycles back: a reversal now hands 2^-8 the extremes' mean
+    state = start_state(acc_lsb=0.25, extreme_lsb=-0.75, dwell=31, apart=8, bb_last=0, bb_q=1)
+    _, figures = step_from(blocks, tmp_path, state)
+    assert figures["shift_at_step"] == 8
+    assert figures["acc_from_lock_lsb"][0] == pytest.approx(-0.25, abs=1e-3)
+
+
+def test_state_code_offset_moves_the_next_edge(blocks, tmp_path):
+    # three codes faster bring the next fb edge earlier by the cycle's share of 3 LSB, less the 50 ps divider
+    # delay before the reference edge in which the old code still runs
+    plain, _ = step_from(blocks, tmp_path / "plain", start_state())
+    faster, _ = step_from(blocks, tmp_path / "faster", start_state(acc_lsb=3.0, extreme_lsb=3.0))
+    low, high = blocks.band_hz[STEP_BAND]
+    share = 3 * (high - low) / 511 / 4.0e9
+    assert faster[0] == pytest.approx(plain[0], abs=1e-15)
+    assert faster[1] - plain[1] == pytest.approx(-share * (4e-9 - 50 * PS), rel=0.03)
+
+
+def test_state_node_offset_moves_the_next_edge(blocks, tmp_path):
+    plain, _ = step_from(blocks, tmp_path / "plain", start_state())
+    raised, _ = step_from(blocks, tmp_path / "raised", start_state(vprop_v=0.01))
+    # 10 mV from the middle of the cycle, 1 ns node: what is left at the fb edge, about 2.05 ns later, runs
+    # the ring at K_p = 0.7 f over the next cycle
+    left = 0.01 * math.exp(-(2e-9 - 50 * PS) / 1e-9)
+    assert raised[0] == pytest.approx(plain[0], abs=1e-15)
+    assert raised[1] - plain[1] == pytest.approx(-0.7 * left * 1e-9 * (1 - math.exp(-4.0)), rel=0.01)
+
+
+@pytest.mark.parametrize("changes", [{"gear": 6.5}, {"dwell": -1}, {"bb_q": None}, {"acc_lsb": math.nan},
+                                     {"phase": True}, {"extra": 1}])
+def test_garbled_state_fails_before_simulation(blocks, tmp_path, changes):
+    state = start_state(**changes)
+    with pytest.raises(harness.HarnessError):
+        harness.phase_step(blocks, 16, STEP_BAND, step_code(blocks), 60 * PS, 6, tmp_path, state=state)
+    with pytest.raises(harness.HarnessError):
+        harness.phase_step(blocks, 16, STEP_BAND, step_code(blocks), 60 * PS, 6, tmp_path,
+                           state={key: value for key, value in start_state().items() if key != "residue"})
+
+
 def test_garbled_blocks_fail_before_simulation(blocks, tmp_path):
     with pytest.raises(harness.HarnessError):
         harness.cold_start(object(), 16, tmp_path)

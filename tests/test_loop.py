@@ -1,9 +1,12 @@
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from phorvel import loop, spice
+
+CASES = Path(__file__).parent / "cases"
 
 RUSAGE = """Total analysis time (seconds) = 12.5
 Transient iterations = 3300
@@ -269,3 +272,93 @@ def test_search_window_times_the_slowest_band():
     assert rising_edges_in_window(1.41e9, loop.PRESET_MEASURE_NS) == 3
     assert rising_edges_in_window(1.41e9, loop.SEARCH_MEASURE_NS) == 8
     assert rising_edges_in_window(0.9e9, loop.SEARCH_MEASURE_NS) >= 4
+
+
+# LOGIC TRACE FROM THE BENCH TOP
+
+def test_bench_top_trace_holds_the_state_each_update_reads(tmp_path):
+    sources = [CASES / "loop_logic_tb.sv", loop.cosim.BENCH_TOP, *sorted((loop.ROOT / "rtl").glob("*.sv"))]
+    build = subprocess.run(["iverilog", "-g2012", "-s", "loop_logic_tb", "-DRELEASE_EDGE=12", "-DACQUIRE_SHIFT=2",
+                            "-DPRESET_CODE=236", "-o", str(tmp_path / "tb.vvp"), *map(str, sources)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], cwd=tmp_path, capture_output=True, check=True)
+    trace = loop.read_trace(tmp_path / "logic_trace.txt")
+    assert trace.shape == (40, len(loop.TRACE_COLUMNS))
+    column = {name: trace[:, index] for index, name in enumerate(loop.TRACE_COLUMNS)}
+    moved = [edge for edge in range(trace.shape[0] - 1) if column["phase"][edge] == 1 and column["dwell"][edge] > 0]
+    assert len(moved) > 15
+    for edge in moved:
+        step = 2 ** (10 - column["shift"][edge])
+        assert column["acc"][edge + 1] - column["acc"][edge] == (step if column["bb_q"][edge] else -step)
+        assert column["bb_last"][edge + 1] == column["bb_q"][edge]
+        assert column["dwell"][edge + 1] == column["dwell"][edge] + 1
+        reversal = column["bb_q"][edge] != column["bb_last"][edge]
+        assert column["extreme"][edge + 1] == (column["acc"][edge] if reversal else column["extreme"][edge])
+    assert not column["swapping"].any()
+
+
+# STATE AT THE STEP
+
+STEP_EDGE = loop.RELEASE_EDGE + loop.STEP_AFTER
+LAST_EDGE = loop.RELEASE_EDGE + loop.RUN_CYCLES
+T = loop.T_REF
+
+
+def state_run(columns=len(loop.TRACE_COLUMNS), swapping=0):
+    """Reference edges moved 60 ps late from the step on; fb 2 ps late before the step and 5 ps late on its
+    edge without the step; vprop 4 mV up at the middle of the cycle before the step; the accumulator at 236 LSB
+    over the hold window, 237.5 on the step's edge with its last extreme at 235."""
+    edges = np.arange(LAST_EDGE + 2)
+    nominal = (edges + 0.5) * T
+    ref = nominal + np.where(edges >= STEP_EDGE, 60e-12, 0.0)
+    fb = nominal + np.where(edges == STEP_EDGE, 5e-12, 2e-12)
+    time = np.linspace(0.0, (LAST_EDGE + 2) * T, 200_001)
+    middle = ref[STEP_EDGE - 1] + T / 2
+    vprop = 0.3 + 0.004 * np.exp(-(((time - middle) / 0.2e-9) ** 2))
+    rows = []
+    for edge in edges:
+        acc = (236 << 10) + (8 if edge % 2 else -8)
+        row = [edge, 1, 6, 236, acc, 100, 20, 0, 235 << 10, 1, 0, 0]
+        if edge == STEP_EDGE:
+            row[4] = (237 << 10) + 512
+            row[11] = swapping
+        rows.append(row[:columns])
+    return np.array(rows), ref, fb, time, vprop
+
+
+def test_state_at_the_step_about_the_lock():
+    state = loop.step_state(*state_run())
+    assert state["acc_lsb"] == pytest.approx(1.5)
+    assert state["extreme_lsb"] == pytest.approx(-1.0)
+    assert state["fb_error_s"] == pytest.approx(3e-12, abs=1e-16)
+    assert state["vprop_v"] == pytest.approx(0.004, rel=1e-3)
+    assert (state["phase"], state["gear"], state["dwell"], state["residue"], state["bb_last"], state["bb_q"]) == (
+        1, 6, 20, 100, 1, 0)
+
+
+def test_state_needs_the_state_columns():
+    with pytest.raises(spice.SimulationError):
+        loop.step_state(*state_run(columns=loop.SHORT_TRACE))
+
+
+def test_state_in_a_coarse_swap_fails():
+    with pytest.raises(spice.SimulationError):
+        loop.step_state(*state_run(swapping=1))
+
+
+def test_state_without_the_window_rows_fails():
+    trace, *rest = state_run()
+    with pytest.raises(spice.SimulationError):
+        loop.step_state(trace[:LAST_EDGE - 10], *rest)
+    with pytest.raises(spice.SimulationError):
+        loop.step_state(trace, rest[0][:LAST_EDGE], *rest[1:])
+
+
+def test_trace_of_either_width_but_not_both(tmp_path):
+    rows = state_run()[0]
+    assert loop.read_trace(write_trace(tmp_path / "full.txt", rows)).shape == rows.shape
+    assert loop.read_trace(write_trace(tmp_path / "short.txt", rows[:, :5])).shape == (len(rows), 5)
+    mixed = [list(rows[0][:5])] + [list(row) for row in rows[1:]]
+    with pytest.raises(spice.SimulationError):
+        loop.read_trace(write_trace(tmp_path / "mixed.txt", mixed))

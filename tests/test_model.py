@@ -543,3 +543,47 @@ def test_bench_without_a_settling_table_gives_no_relock(monkeypatch, tmp_path, c
     assert "no figure for cold_start_us" in out and "relock_us =" not in out
     assert harness.settling == []
 
+
+# STARTING STATE
+
+def locked_pair(cycles=200):
+    blocks = plan_blocks()
+    code = code_for(blocks, 11, 16 * F_REF)
+    loops = [model.Loop(blocks, 16, jitter_s=0) for _ in range(2)]
+    for loop in loops:
+        for _ in range(cycles):
+            loop.cycle(11, code, 1, 16)
+    return blocks, code, loops
+
+
+@pytest.mark.parametrize("wanted", [7e-12, -12e-12])
+def test_imposed_fb_edge_comes_where_asked(wanted):
+    blocks, code, (loop, _) = locked_pair()
+    loop.impose(0.0, wanted)
+    loop.cycle(11, code, 1, 16)
+    assert loop.cycle(11, code, 1, 16).error_s == pytest.approx(wanted, abs=1e-16)
+
+
+def test_imposed_node_shift_decays_from_the_middle():
+    blocks, code, (loop, twin) = locked_pair()
+    loop.impose(0.01, 0.0)
+    twin.impose(0.0, 0.0)
+    loop.cycle(11, code, 1, 16)
+    twin.cycle(11, code, 1, 16)
+    # imposed at the middle, so half a period (2 ns) of the 1 ns node decays by the next edge
+    assert loop.node - twin.node == pytest.approx(0.01 * math.exp(-2.0), rel=1e-9)
+
+
+def test_imposed_state_is_taken_once():
+    blocks, code, (loop, twin) = locked_pair()
+    loop.impose(0.01, 5e-12)
+    errors = [loop.cycle(11, code, 1, 16).error_s for _ in range(3)]
+    assert loop.imposed is None and errors[1] == pytest.approx(5e-12, abs=1e-16)
+    assert errors[2] != pytest.approx(5e-12, abs=1e-15)
+
+
+def test_imposing_with_the_divider_held_fails():
+    blocks, code, (loop, _) = locked_pair(20)
+    loop.impose(0.0, 0.0)
+    with pytest.raises(model.ModelError):
+        loop.cycle(11, code, 1, 16, divider_en=False)

@@ -63,7 +63,7 @@ two-run form, run through `signoff sim` on this design.
 | settled code less the model's predicted code | ≤ 1 LSB | 0.07 LSB at tt (236.18 against 236.11), 0.63 LSB at ss (245.14 against 244.51), 0.25 LSB at ff (188.90 against 189.15) | loop bench in the CI sign-off run of 72778e5, schematic against the model; at ff the settling run |
 | ring drift after the bypass opens, steepest 1 µs | ≤ 0.122 LSB/µs | 0.0654 at tt, 0.0674 at ss, 0.0548 at ff, each at 125 °C (0.0481, 0.0503 and 0.0357 at -40 °C) | settling bench in the CI sign-off run of 72778e5, schematic, ring stages held at vdd/2 |
 | code drift over the last 50 cycles | (aimed at under 0.1 LSB/µs) | -0.07 LSB/µs at tt, +0.76 LSB/µs at ss, +2.49 LSB/µs at ff (settling run), at reltol 1e-3; +0.57 and +1.59 LSB/µs at tt and ss at 1e-4, run by hand (below) | loop bench in the CI sign-off run of 72778e5, schematic |
-| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 16.1 % at tt, 11.7 % at ss, 12.8 % at ff | loop bench in the CI sign-off run of 72778e5, schematic, model against schematic; at ff against the settling run |
+| model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 16.1 % at tt, 11.7 % at ss, 12.8 % at ff | loop bench in the CI sign-off run of 72778e5, schematic, model against schematic; at ff against the settling run; the model started from its own lock, not yet from the circuit's state |
 | power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 1.14 mW | loop bench in the CI sign-off run of 72778e5, schematic |
 | bandwidth over N = 8 to 16 | 3 to 10 MHz | 5.96 to 6.56 MHz at tt, 6.48 to 7.11 MHz at ss, 5.96 to 6.47 MHz at ff | model bench in the CI sign-off run of 72778e5, model |
 | proportional gain a cycle g over N = 8 to 16 | (plan 0.15 ± 15 %) | 0.139 to 0.151 at tt, 0.148 to 0.161 at ss, 0.145 to 0.160 at ff | model bench (doc/model.md), model |
@@ -128,7 +128,10 @@ model bench run at tt above, and `doc/lock_transient.png` from the loop bench ru
   preset until the logic's writes land, then releases on reference edge
   12 in gear 2^-4, steps every reference edge 60 ps late 100 cycles later, and ends 165 cycles after the release.
   The bench prints the gear at the step, the 40-cycle step table beside the model's, the figures over the last
-  50 cycles with the accumulator's drift over them, the transistor count and its wall time. Its decks keep
+  50 cycles with the accumulator's drift over them, the transistor count and its wall time. The model's step
+  response starts from the circuit's state at the step, read from the loop run's logic trace and vprop
+  (`doc/model.md`); the loop rows above ran before that, with the model started from its own lock in the
+  circuit's gear at the step. Its decks keep
   ngspice's default abstol and vntol, with a 0.01 fF shunt on every node in the loop run, at reltol 1e-3.
   `make lock-fine` runs the loop at reltol 1e-4 with a 1 TOhm shunt on every node as well, because at 1e-3 the
   solver's own error can drift the filtered lines; it does not fit the bench's 60 minutes. tt and ss run the full

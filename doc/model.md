@@ -90,6 +90,18 @@ Note the following about these decks:
 - The ring bench deck starts every point with uic from an operating point of the band path and DAC alone, which gives the ring's gate lines, the DAC's reference (icopy) and its filtered line. The supplies start at vdd too, because the line's 14 pF capacitor is tied to vdd and would otherwise put the line near 1.2 V.
 - The core and loop runs hold the DAC cells' source nodes by `.ic` while ngspice solves their operating point, on cells at vdd and off cells at vdd/2. With those nodes free, every stepping strategy failed on the core at tt. An off cell then starts cut off and its source drifts up on the switch's leakage.
 
+## Comparison with the loop bench
+
+The loop bench compares the transistors' change of phase error over the 40 cycles after its 60 ps step with the model's, run through the same logic in cocotb (`harness.phase_step`). The model is preset to its own predicted code with the loop run's gains (first gear 2^-4, tracking 2^-10) and runs 400 cycles to its own lock. The cycle before the step then takes the circuit's state at the step, which `loop.step_state` reads from the loop run's logic trace and raw data:
+
+- The integral path's registers as the step edge's update reads them: the accumulator with its fraction, the sigma-delta residue, the phase, the gear, the dwell, the reversal count after the dwell (apart), the last extreme, the last bb and the captured bb. The bench top writes them on every reference edge.
+- vprop at the middle of the cycle before the step.
+- The fb edge on the step's edge, without the step.
+
+The model and the circuit lock at different codes and node voltages, so each quantity is carried over as an offset from its own lock. The accumulator and the last extreme are taken from the mean accumulator over the hold window, where the circuit is locked again, and added to the model's mean over its last 64 cycles. vprop is taken from its mean at the middle of the window's cycles. The fb edge is taken from the mean phase error over the ten cycles before the step, and the model's next fb edge is placed at that offset from its own mean over the ten cycles before the one that takes the state. The registers are deposited just after ref falls in that cycle, once bb has been captured, and the node and ring phase are moved at its middle, where no fb edge or PFD pulse is near. So the first row of the model's table equals the circuit's by construction, and from there the model's logic makes its own gear hand-overs, starting from the circuit's gear and dwell. The coarse count stays the model's own, and a step that falls in a coarse swap is refused.
+
+This was checked on unit cases: a synthetic loop run for the offsets, the bench top run in Icarus for the trace's columns, and the model with known answers for the fb edge, the first update, a gear ending at the step, and a code and node offset. No loop run has been made with it, so model_agreement has not been measured this way at any corner.
+
 ## Model bench
 
 The bench measures the blocks with three ngspice processes, prints the proportional gain a cycle g from `gains()` at every N, and then makes the jitter estimate at N = 16 with the integral path left out. Its total is taken as σ. Every source of the estimate is shaped by one of the two transfers, so if adding the integral path at σ moves |H|² by a share ε at most over 100 kHz to 125 MHz, the estimate's variance moves by ε at most. Above ε = 4 % (2 % in rms) the estimate is made again with σ in the transfer, while the logic runs go on the two other processes. The bandwidth and peaking are taken over N = 8 to 16 at σ. Relock covers every step of one in N, up and down (16 runs), and cold start every N (9 runs), each in cocotb around the model. A figure whose module or run fails is not printed, and the bench then exits non-zero. Without a jitter estimate the logic runs still go, with a noiseless sampler, but their figures are not printed either.
