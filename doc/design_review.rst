@@ -327,7 +327,10 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - A per-code frequency table, the model started from the circuit's state at the step, the ring's noise
        entered as frequency noise.
      - model_agreement at every corner; relock and peaking with the noise entered that way.
-     - no (not built; listed as ``model-circuit-state``, and model_agreement at ss stays listed)
+     - partly (the model comparison starts the model from the circuit's state at the step, with the
+       integral path's registers from the loop run's logic trace, vprop and the fb edge, each taken about its
+       own lock; checked on unit cases, and no loop run has been made with it yet. The per-code frequency
+       table and the ring's noise as frequency noise are not built; listed as ``model-circuit-state``)
    * - V6
      - minor
      - The benches are Python string builders that a designer cannot rerun by hand.
@@ -370,9 +373,12 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        time constant from the bench at tt, ss and ff, and applies them while ``byp`` is low.
      - Row settle_drift at every corner and both temperature ends; the held ring against oscillating runs at
        ss, 125 °C (``make settle-check``); logic-bench case ``settling_n_change``.
-     - partly (the row and the logic case exist; ``make settle-check`` was run only as a hand script with its
-       settings, the logic case only with the plan's blocks, the model bench's relock and the jitter estimate
-       do not take the settling yet, and the bench runs one band and code; listed as ``settle-relock-jitter``)
+     - partly (the row and the logic case exist, and the model bench's relock and cold start run with the
+       corner's table, holding three of the slowest line's time constants after the bypass opens: 0.276 and
+       3.384 µs at ss through ``signoff sim``, 0.288 and 3.392 µs without the lines on the same blocks. The
+       jitter estimate leaves the settling out, because it is a deterministic move after each opening and not
+       a noise. ``make settle-check`` was run only as a hand script with its settings, the logic case only with
+       the plan's blocks, and the bench runs one band and code; listed as ``settle-relock-jitter``)
    * - W2
      - serious
      - The loop run's transient is at the default reltol, whose KCL error drifts the filtered lines. At ss the

@@ -301,8 +301,42 @@ LINE_SETTLING = {
 }
 
 
+SETTLING_LINES = ("gn", "gp", "dac_line")
+SETTLING_AT = {"tt": (25.0, 0.70), "ss": (125.0, 0.665), "ff": (-40.0, 0.735)}  # temperature, vdd of each table
+
+
 def settling_shift_lsb(lines, elapsed_s):
     return sum(line.shift_lsb(elapsed_s) for line in lines.values())
+
+
+def corner_settling(corner, temp_c, vdd):
+    """The LINE_SETTLING table measured at CORNER, which must also be the run's temperature and supply."""
+    if corner not in LINE_SETTLING:
+        raise ModelError(f"no line settling table for corner {corner!r}")
+    table_temp, table_vdd = SETTLING_AT[corner]
+    if abs(_number("temp_c", temp_c) - table_temp) > 0.5 or abs(_number("vdd", vdd) - table_vdd) > 1e-4:
+        raise ModelError(f"the {corner} line settling table was measured at {table_temp:g} C and {table_vdd:g} V, "
+                         f"not at {temp_c:g} C and {vdd:g} V")
+    return LINE_SETTLING[corner]
+
+
+def settling_to_json(lines):
+    return {name: [line.kick_lsb, line.move_lsb, line.tau_s] for name, line in lines.items()}
+
+
+def settling_from_json(data):
+    """A line table from settling_to_json's form, every line known and each time constant positive."""
+    if not isinstance(data, dict) or not data:
+        raise ModelError(f"line settling is not a table of lines: {data!r}")
+    lines = {}
+    for name, values in data.items():
+        if name not in SETTLING_LINES:
+            raise ModelError(f"unknown line {name!r} in the line settling table")
+        if not isinstance(values, (list, tuple)) or len(values) != 3:
+            raise ModelError(f"line {name}: kick, move and time constant expected, not {values!r}")
+        kick, move = (_number(f"line {name}", value) for value in values[:2])
+        lines[name] = LineSettling(kick, move, _positive(f"line {name} time constant", values[2]))
+    return lines
 
 
 @dataclass
@@ -323,6 +357,7 @@ class Loop:
         self.blocks = blocks
         self.settling = settling        # LINE_SETTLING entry; byp then moves the ring as the lines settle
         self.opened_at = None
+        self.imposed = None             # (node shift, fb error) for the middle of the next cycle
         self.period = blocks.period
         self.jitter = blocks.sampler_jitter_s if jitter_s is None else _number("jitter_s", jitter_s)
         self.jitter = self.jitter or 0.0
@@ -484,6 +519,24 @@ class Loop:
                 self._reset()
             self.last_event = self.moment
 
+    # STARTING STATE
+
+    def impose(self, node_shift_v, fb_error_s):
+        """At the middle of the next cycle, move the RC node by NODE_SHIFT_V and then the ring's phase so that the
+        fb edge that follows comes FB_ERROR_S after the next reference edge's unshifted place."""
+        self.imposed = (_number("node_shift_v", node_shift_v), _number("fb_error_s", fb_error_s))
+
+    def _apply_imposed(self):
+        node_shift, fb_error = self.imposed
+        self.imposed = None
+        if not self.divider_running or self.fb_pending or self.reset_at is not None:
+            raise ModelError("a state can be imposed only with the divider running and no fb edge or PFD pulse due")
+        self.node += node_shift
+        crossing = (self.index + 1) * self.period + fb_error - self.blocks.divider_delay_s
+        if crossing <= self.moment:
+            raise ModelError(f"the imposed fb edge at {fb_error * 1e12:+.1f} ps falls before the cycle's middle")
+        self.theta += self.target - self._state(crossing)[0]
+
     # ONE REFERENCE CYCLE
 
     def cycle(self, band, code, pfd_en, n, ref_shift_s=0.0, divider_en=True, byp=None):
@@ -537,7 +590,14 @@ class Loop:
         # Run the cycle, noting bb and psign at its middle
         held = {}
         theta_start = self.theta
-        marks = {start + self.period / 2: lambda: held.update(psign=self.psign)}
+        imposing = self.imposed is not None
+
+        def middle():
+            held.update(psign=self.psign)
+            if imposing:
+                self._apply_imposed()
+
+        marks = {start + self.period / 2: middle}
         self._run(stop, edges, marks)
 
         # Sampler

@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 
@@ -189,6 +190,125 @@ def test_unknown_test_is_reported_as_not_run(blocks, tmp_path):
     assert not results["no_such_case"]["passed"]
 
 
+def job_settings(folder):
+    return json.loads((folder / "job.json").read_text())["settings"]
+
+
+def run_figures(folder):
+    return next(iter(json.loads((folder / "results.json").read_text()).values()))["figures"]
+
+
+def test_relock_takes_the_settling_table(blocks, tmp_path):
+    lines = {"gp": model.LineSettling(0.0, 0.0, 2e-6), "gn": model.LineSettling(0.0, 0.0, 0.5e-6)}
+    plain = harness.relock(blocks, 15, 16, tmp_path / "plain")
+    held = harness.relock(blocks, 15, 16, tmp_path / "held", lines)
+    assert "settling" not in job_settings(tmp_path / "plain")
+    assert job_settings(tmp_path / "held")["settling"] == {"gp": [0.0, 0.0, 2e-6], "gn": [0.0, 0.0, 0.5e-6]}
+    # lines that do not move leave the loop as it was, and the run holds on for three of gp's 2 us
+    assert held == plain
+    figures = run_figures(tmp_path / "held")
+    assert figures["run_s"] - figures["opened_s"] == pytest.approx(6e-6)
+    assert 0 < figures["opened_s"] < held
+
+
+def test_cold_start_holds_three_time_constants_after_the_bypass_opens(blocks, tmp_path):
+    lines = {"dac_line": model.LineSettling(0.0, 0.0, 4e-6)}
+    plain = harness.cold_start(blocks, 16, tmp_path / "plain")
+    held = harness.cold_start(blocks, 16, tmp_path / "held", lines)
+    assert held == plain
+    figures = run_figures(tmp_path / "held")
+    assert figures["run_s"] - figures["opened_s"] == pytest.approx(12e-6)
+    assert run_figures(tmp_path / "plain")["run_s"] < figures["run_s"] - 6e-6
+
+
+def test_larger_line_move_settles_later(blocks, tmp_path):
+    # gp's move over 2 us starts at 0.5 and 1 LSB a us, two and four times tracking gear 2^-10's slew
+    plain, small, large = (harness.cold_start(blocks, 16, tmp_path / name, lines) for name, lines in (
+        ("plain", None), ("small", {"gp": model.LineSettling(0.0, -1.0, 2e-6)}),
+        ("large", {"gp": model.LineSettling(0.0, -2.0, 2e-6)})))
+    assert small > plain + 1e-6
+    assert large > small + 1e-6
+    relocked = harness.relock(blocks, 15, 16, tmp_path / "relock", {"gp": model.LineSettling(0.0, -1.0, 2e-6)})
+    assert relocked > harness.relock(blocks, 15, 16, tmp_path / "relock_plain") + 1e-6
+
+
+# STARTING STATE
+
+STEP_BAND = 9
+
+
+def step_code(blocks):
+    low, high = blocks.band_hz[STEP_BAND]
+    return round((4.0e9 - low) / (high - low) * 511)
+
+
+def start_state(**changes):
+    state = {"acc_lsb": 0.0, "extreme_lsb": 0.0, "residue": 0, "phase": 1, "gear": 6, "dwell": 10, "apart": 0,
+             "bb_last": 1, "bb_q": 1, "vprop_v": 0.0, "fb_error_s": 0.0}
+    state.update(changes)
+    return state
+
+
+def step_from(blocks, folder, state, cycles=6):
+    changes = harness.phase_step(blocks, 16, STEP_BAND, step_code(blocks), 60 * PS, cycles, folder, acquire_shift=2,
+                                 track_shift=10, settle_cycles=400, state=state)
+    return changes, run_figures(folder)
+
+
+@pytest.mark.parametrize("fb_error", [8 * PS, -8 * PS])
+def test_state_places_the_first_fb_edge(blocks, tmp_path, fb_error):
+    changes, _ = step_from(blocks, tmp_path, start_state(fb_error_s=fb_error))
+    assert changes[0] == pytest.approx(fb_error - 60 * PS, abs=1e-15)
+
+
+@pytest.mark.parametrize("bb_q", [1, 0])
+def test_state_registers_take_the_first_update(blocks, tmp_path, bb_q):
+    # in gear 2^-6 within its dwell, the step's edge moves the accumulator by 1/64 LSB towards bb
+    _, figures = step_from(blocks, tmp_path, start_state(acc_lsb=0.5, bb_q=bb_q, bb_last=bb_q))
+    assert figures["shift_at_step"] == 6
+    assert figures["acc_from_lock_lsb"][0] == pytest.approx(0.5 + (1 if bb_q else -1) / 64, abs=1e-3)
+
+
+def test_state_ends_the_gear_at_a_second_reversal(blocks, tmp_path):
+    # dwell over and the first reversal 8 cycles back: a reversal now hands 2^-8 the extremes' mean
+    state = start_state(acc_lsb=0.25, extreme_lsb=-0.75, dwell=31, apart=8, bb_last=0, bb_q=1)
+    _, figures = step_from(blocks, tmp_path, state)
+    assert figures["shift_at_step"] == 8
+    assert figures["acc_from_lock_lsb"][0] == pytest.approx(-0.25, abs=1e-3)
+
+
+def test_state_code_offset_moves_the_next_edge(blocks, tmp_path):
+    # three codes faster bring the next fb edge earlier by the cycle's share of 3 LSB, less the 50 ps divider
+    # delay before the reference edge in which the old code still runs
+    plain, _ = step_from(blocks, tmp_path / "plain", start_state())
+    faster, _ = step_from(blocks, tmp_path / "faster", start_state(acc_lsb=3.0, extreme_lsb=3.0))
+    low, high = blocks.band_hz[STEP_BAND]
+    share = 3 * (high - low) / 511 / 4.0e9
+    assert faster[0] == pytest.approx(plain[0], abs=1e-15)
+    assert faster[1] - plain[1] == pytest.approx(-share * (4e-9 - 50 * PS), rel=0.03)
+
+
+def test_state_node_offset_moves_the_next_edge(blocks, tmp_path):
+    plain, _ = step_from(blocks, tmp_path / "plain", start_state())
+    raised, _ = step_from(blocks, tmp_path / "raised", start_state(vprop_v=0.01))
+    # 10 mV from the middle of the cycle, 1 ns node: what is left at the fb edge, about 2.05 ns later, runs
+    # the ring at K_p = 0.7 f over the next cycle
+    left = 0.01 * math.exp(-(2e-9 - 50 * PS) / 1e-9)
+    assert raised[0] == pytest.approx(plain[0], abs=1e-15)
+    assert raised[1] - plain[1] == pytest.approx(-0.7 * left * 1e-9 * (1 - math.exp(-4.0)), rel=0.01)
+
+
+@pytest.mark.parametrize("changes", [{"gear": 6.5}, {"dwell": -1}, {"bb_q": None}, {"acc_lsb": math.nan},
+                                     {"phase": True}, {"extra": 1}])
+def test_garbled_state_fails_before_simulation(blocks, tmp_path, changes):
+    state = start_state(**changes)
+    with pytest.raises(harness.HarnessError):
+        harness.phase_step(blocks, 16, STEP_BAND, step_code(blocks), 60 * PS, 6, tmp_path, state=state)
+    with pytest.raises(harness.HarnessError):
+        harness.phase_step(blocks, 16, STEP_BAND, step_code(blocks), 60 * PS, 6, tmp_path,
+                           state={key: value for key, value in start_state().items() if key != "residue"})
+
+
 def test_garbled_blocks_fail_before_simulation(blocks, tmp_path):
     with pytest.raises(harness.HarnessError):
         harness.cold_start(object(), 16, tmp_path)
@@ -201,6 +321,33 @@ def test_unsettled_run_reports_its_reach():
     assert raised.value.reach_s == pytest.approx(2.4e-6)
     with pytest.raises(harness.HarnessError):
         harness.figure({"passed": False, "message": "crash", "figures": {}}, "seconds")
+
+
+# LINE SETTLING
+
+def test_settling_cycles_follow_the_slowest_line():
+    lines = {"gn": model.LineSettling(-0.1, -0.2, 15.56e-6), "gp": model.LineSettling(0.05, -0.5, 7.79e-6)}
+    assert harness.settling_cycles(lines) == 11670
+    assert harness.settling_cycles({"gp": lines["gp"]}) == math.ceil(3 * 7.79e-6 / 4e-9)
+    with pytest.raises(ValueError):
+        harness.settling_cycles({})
+
+
+def byp_records(levels, start=0):
+    return [{"edge": start + index, "byp": level} for index, level in enumerate(levels)]
+
+
+@pytest.mark.parametrize("levels, from_edge, expected", [
+    ([1, 1, 0, 0, 1, 1, 0, 0], 0, 6), ([1, 1, 0, 0, 0, 0, 0, 0], 0, 2), ([0, 0, 1, 1, 1], 0, 0),
+    ([0, 0, 0, 1, 1], 2, 2), ([1, 0, 0, 1, 1], 3, None), ([1, 1, 1], 0, None)])
+def test_last_opening(levels, from_edge, expected):
+    assert harness.last_opening(byp_records(levels), from_edge) == expected
+
+
+@pytest.mark.parametrize("level", [None, 2, "0"])
+def test_last_opening_refuses_a_garbled_byp(level):
+    with pytest.raises(ValueError):
+        harness.last_opening(byp_records([1, 0, level, 0]))
 
 
 # COARSE SWAP
