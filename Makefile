@@ -1,15 +1,24 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+BRINGUP_CXX := g++
+BRINGUP_FLAGS := -std=c++17 -O2 -Wall -Wextra
 CONFIG := signoff/phorvel.toml
 LOOP_RUN := build/signoff/phorvel.sim.loop/spec/loop/tt
 
-.PHONY: setup lock lock-fine lock-seed41 loop-slice check test loop-behavioural settle-check wire-study crossings plots clean
+.PHONY: setup bringup lock lock-fine lock-seed41 loop-slice check test loop-behavioural settle-check wire-study crossings plots clean
 
-setup: build/.setup
+setup: build/.setup bringup
 
 build/.setup: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 	mkdir -p build && touch $@
+
+# bring-up program, run by the logic bench's bringup case
+bringup: build/phorvel_bringup
+
+build/phorvel_bringup: bringup/phorvel_bringup.cpp bringup/phorvel_regs.h
+	mkdir -p build
+	$(BRINGUP_CXX) $(BRINGUP_FLAGS) -o $@ bringup/phorvel_bringup.cpp
 
 # loop at 4.0 GHz, typical corner, with its table and the lock-transient plot
 lock: setup

@@ -25,7 +25,7 @@ BUDGET_JITTER_S = 3.2e-12               # the jitter budget's total at 4 GHz, as
 CASE_NAMES = [f"cold_start_n{n}" for n in range(8, 17)] + [
     "unreachable_n", "bands_near_target", "window_phase", "drift_step_0p6", "drift_step_1p8", "coarse_step",
     "fb_dither", "ndiv_back_to_back", "buffer_enable", "late_release", "heated_change", "long_lock",
-    "bypass_settle", "relock_steps", "gear_handover", "settling_n_change"]
+    "bypass_settle", "relock_steps", "gear_handover", "settling_n_change", "bringup"]
 
 
 class HarnessError(RuntimeError):

@@ -4,12 +4,14 @@ import json
 import math
 import os
 import random
+import subprocess
 from pathlib import Path
 
 import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadOnly, Timer
 
+from phorvel import bringup as firmware
 from phorvel import dac, harness, model
 
 PERIOD_PS = 4000
@@ -1022,6 +1024,112 @@ async def settling_n_change(dut):
                        f"{SETTLING_TRACK_CYCLES} cycles tracked in lock, lines moved the ring {shift:+.2f} LSB, "
                        f"code {move:+d} over the run", "shift_lsb": shift}
 
+
+# BRING-UP PROGRAM
+
+BRINGUP_ACCESS_LIMIT = 32768            # above the program's own poll limits over the whole sequence
+
+
+async def carry_program(bench, process, output, accesses, times):
+    """Carries each bus access of the program to the logic and each read's data back, and notes the reference
+    cycles of every wait that a report line closes."""
+    locked = lambda status: status & firmware.LOCKED
+    unlocked = lambda status: not status & firmware.LOCKED
+    while True:
+        line = process.stdout.readline()
+        if not line:
+            return
+        line = line.rstrip("\n")
+        output.append(line)
+        try:
+            kind, *rest = firmware.parse_line(line)
+        except firmware.BringupError as error:
+            raise CaseFailure(f"program output: {error}") from None
+        if kind in ("W", "R"):
+            check(len(accesses) < BRINGUP_ACCESS_LIMIT, f"over {BRINGUP_ACCESS_LIMIT} bus accesses")
+        if kind == "W":
+            await bench.write(*rest)
+            accesses.append((bench.edge, kind, rest[0], rest[1]))
+        elif kind == "R":
+            value = await bench.read(rest[0])
+            check(value is not None, f"register {rest[0]} read with unknown bits")
+            accesses.append((bench.edge, kind, rest[0], value))
+            try:
+                process.stdin.write(f"{value:#06x}\n")
+                process.stdin.flush()
+            except BrokenPipeError:
+                raise CaseFailure("the program stopped before taking its read data") from None
+        elif kind == "calibrated":
+            enabled = firmware.last_write(accesses, firmware.CTRL, firmware.ENABLE)
+            times["calibration"] = firmware.cycles_to(
+                accesses, enabled, lambda status: status & firmware.CAL_DONE and not status & firmware.BUSY,
+                lambda status: status & firmware.BUSY or not status & firmware.CAL_DONE)
+        elif kind == "start":
+            enabled = firmware.last_write(accesses, firmware.CTRL, firmware.ENABLE)
+            times["start"] = firmware.cycles_to(accesses, enabled, locked, unlocked)
+        elif kind == "step":
+            written = firmware.last_write(accesses, firmware.NDIV)
+            times[f"{rest[0]['from']}-{rest[0]['n']}"] = firmware.cycles_to(accesses, written, locked, unlocked)
+
+
+async def bringup_run(bench, folder, label):
+    """Runs the program once on the bench's bus; returns its report and the reference cycles of its waits."""
+    output, accesses, times = [], [], {}
+    with open(folder / f"bringup_{label}_stderr.txt", "w") as errors:
+        process = subprocess.Popen([str(firmware.PROGRAM)], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                   stderr=errors, text=True, bufsize=1)
+        try:
+            await carry_program(bench, process, output, accesses, times)
+        finally:
+            if process.poll() is None:
+                process.kill()
+            exit_code = process.wait()
+            (folder / f"bringup_{label}_output.txt").write_text("".join(line + "\n" for line in output))
+
+    try:
+        report = firmware.read_report(output)
+    except firmware.BringupError as error:
+        raise CaseFailure(f"{label} run, program output: {error}") from None
+    misses = firmware.check_report(report)
+    if exit_code != 0:
+        misses.append(f"the program exited with {exit_code}")
+    missing = [name for name, cycles in times.items() if cycles is None]
+    if missing:
+        misses.append(f"no lock seen on the bus for {', '.join(missing)}")
+    check(not misses, f"{label} run: " + "; ".join(misses))
+    return report, times
+
+
+@case
+async def bringup(dut):
+    # The program runs once after a reset of the logic and once more straight after, so the second run starts
+    # from a locked loop and a kept table, which it must sweep again.
+    check(firmware.PROGRAM.is_file(), f"{firmware.PROGRAM} is not built (make bringup)")
+    bench = Bench(dut, make_loop(job_blocks(), firmware.START_N))
+    await bench.reset()
+    folder = Path(job()["results"]).parent
+    report, times = await bringup_run(bench, folder, "reset")
+    again, times_again = await bringup_run(bench, folder, "again")
+    check(bench.records[-1]["n"] == firmware.STEP_SEQUENCE[-1], f"divider at {bench.records[-1]['n']} at the end")
+    no_loss(bench)
+
+    steps = {name: cycles for name, cycles in times.items() if "-" in name}
+    slowest = max(steps, key=steps.get)
+    us = PERIOD_PS * PS * 1e6
+    return {"message": f"calibrated {times['calibration']} cycles and locked at N = {firmware.START_N} "
+                       f"{times['start']} cycles ({times['start'] * us:.2f} us) after the enable write; "
+                       f"{len(steps)} steps, slowest {slowest} locked {steps[slowest]} cycles "
+                       f"({steps[slowest] * us:.2f} us) after the NDIV write; cycles to lock a step: "
+                       + ", ".join(f"{name} {cycles}" for name, cycles in steps.items())
+                       + f"; run again with the table kept: calibrated {times_again['calibration']}, locked "
+                       f"{times_again['start']} cycles after the calibrate write, slowest step "
+                       f"{max(value for name, value in times_again.items() if '-' in name)} cycles",
+            "calibration_cycles": times["calibration"], "accesses": report.accesses,
+            "start": dict(report.start, cycles=times["start"]),
+            "steps": {f"{step['from']}-{step['n']}": dict(step, cycles=times[f"{step['from']}-{step['n']}"])
+                      for step in report.steps},
+            "again": {"calibration_cycles": times_again["calibration"], "start_cycles": times_again["start"],
+                      "accesses": again.accesses}}
 
 CASE_NAMES = [name for name in CASES]
 assert CASE_NAMES == harness.CASE_NAMES, "the harness lists the cases in another order"
