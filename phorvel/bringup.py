@@ -1,5 +1,3 @@
-"""Register map of bringup/phorvel_regs.h in Python, and the reading of the bring-up program's output."""
-
 import re
 from dataclasses import dataclass, field
 from pathlib import Path

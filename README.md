@@ -71,7 +71,8 @@ two-run form, run through `signoff sim` on this design.
 | relock after a step of one in N | ≤ 2 µs | 0.30 µs at tt, 0.29 µs at ss, 0.29 µs at ff | model bench in the CI sign-off run of 72778e5, model with the logic in cocotb |
 | cold start with band search, every N | ≤ 10 µs | 3.18 µs at tt, 3.39 µs at ss, 2.98 µs at ff | model bench in the CI sign-off run of 72778e5, model with the logic in cocotb |
 | integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.76 ps at tt, 4.79 ps at ss, 4.97 ps at ff (4.61 ps at ff in the sign-off run of 4ab695d) | model bench in the CI sign-off run of 72778e5, estimate from the ISF and .noise |
-| logic bench | no failure | 25 cases run, none failed (coarse swap at each corner's worst DAC error, both signs, peak 16.1 ps in its own run; N change tracked 30 µs with the lines' settling); no unknown output after reset; no latch | logic bench in the sign-off run of 4ab695d, model |
+| logic bench | no failure | 26 cases run, none failed, the bring-up program among them (coarse swap at each corner's worst DAC error, both signs, peak 15.0 ps; N change tracked 30 µs with the lines' settling); no unknown output after reset; no latch | logic bench, `signoff sim -j 1` at tt on this design, model |
+| bring-up program, reset to lock at N = 16, then N down to 8 and back up to 16 | exit 0, STATUS 0x0005 after every lock | exit 0; calibrated 945 cycles (3.78 µs) and locked 1,035 cycles (4.14 µs) after the enable write; every one of the 16 steps locked 261 cycles (1.04 µs) after its NDIV write | the logic bench's bringup case in the same run, model with the logic in cocotb (`doc/bringup.md`) |
 | analog area, from fins and passives | reported (budget: 1,500 µm² without the filters, 5,000 µm² of filters) | 25,605 µm² (25,579 before the band bank took 8 times its fins), most of it the filters' 44 pF; the budget is missed | loop bench, estimate with no layout |
 
 The ring rows hold over the resistors' own spread at every device corner. The ring bench runs band 0 at code 0
@@ -112,8 +113,11 @@ model bench run at tt above, and `doc/lock_transient.png` from the loop bench ru
   blocks through 1 kOhm with 20 ps edges.
 - Logic: the sequencer, band search, lock detector, integral path, DAC split and register block are in `rtl/`
   (see `doc/logic.md`). Each gear ends at its second bb reversal and hands over at the mean of the last two
-  extremes, and a coarse DAC swap is dithered in over 4,096 cycles at gear 2^-6. The logic bench runs 24 cases around the
+  extremes, and a coarse DAC swap is dithered in over 4,096 cycles at gear 2^-6. The logic bench runs 26 cases around the
   model in cocotb, with a reset test in Icarus and a Yosys synthesis that must infer no latch.
+- Bring-up: `bringup/phorvel_bringup.cpp` is C++17 that drives the PLL through its register block alone
+  (`bringup/phorvel_regs.h`, `doc/bringup.md`). The logic bench's bringup case runs it around the model and
+  carries each of its bus accesses to the logic's register port.
 - Model: `phorvel/model.py` is the sampled loop, built by `phorvel/blocks.py` from transistor decks at the corner
   (`doc/model.md`). The model bench prints the proportional gain g at every N, bandwidth, peaking, relock, cold
   start and the jitter estimate by source (`doc/jitter.md`).
@@ -172,14 +176,17 @@ kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which this
 of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 ```
+make          # the Python packages and the bring-up program, build/phorvel_bringup
+make bringup  # the bring-up program alone, with g++ (-std=c++17 -O2 -Wall -Wextra)
 make lock     # the loop at 4.0 GHz at the typical corner, its table and the lock-transient plot
 make lock-seed41  # the same loop run on mismatch sample 41, outside CI
 make check    # the tests, then signoff run on signoff/phorvel.toml
 make wire-study   # every bench at 1x and 2x wire loads, and the block benches at the crossings, outside CI
 ```
 
-Both install the Python packages they need (numpy, scipy, matplotlib, pytest, cocotb) first; Icarus Verilog
-and Yosys must be on the path. CI runs `.ci/run`, which calls `make check`. Every bench but the loop bench runs
+Each target above but `bringup` installs the Python packages it needs (numpy, scipy, matplotlib, pytest, cocotb) and builds
+the bring-up program first; Icarus Verilog, Yosys and g++ must be on the path, and `.ci/run` installs g++ where it is
+missing. CI runs `.ci/run`, which calls `make check`. Every bench but the loop bench runs
 below the loop bench's priority.
 
 `make wire-study` is the doubled-wire-load study. It runs every block bench at tt, ss and ff with wire_scale 1 and
@@ -189,6 +196,13 @@ to `build/wire_study/BENCH/LABEL/` (such as `tt_wire2` or `ff_temp125_vdd0.665`)
 values.csv there is kept unless `WIRE_STUDY_FRESH=1` is given. The table of figures, worst margins and margin moved is printed and written to
 `doc/wire_study.md` with every run's command, and a run that failed or was not run is marked there.
 `make crossings` runs the crossings alone.
+
+The bring-up program speaks one line a bus access on stdout (`W 0x1 0x000f`, `R 0x2`) and takes each read's data
+from one line of stdin, so it needs something on the other end of its pipes. The logic bench is that in its
+bringup case: `signoff sim -j 1 signoff/phorvel.toml logic --corner tt` runs it after a reset of the logic and
+again from the locked loop, and leaves each run's output in the run folder's `logic/cases/bringup_reset_output.txt`
+and `bringup_again_output.txt`. The figures in the table above and in `doc/bringup.md` come from that run of
+this design (530 s for the whole bench at a load average of 21 to 24 on 8 cores, 3.9 s of it the bringup case).
 
 ## Loop bench run time
 
@@ -246,6 +260,7 @@ tt run at 1e-3.
 |---|---|
 | `cells/` | one SPICE subcircuit for each block, and the top `phorvel_pll.sp` |
 | `rtl/` | the logic in SystemVerilog |
+| `bringup/` | the C++ bring-up program and its register header |
 | `benches/` | the co-simulation top and subcircuit, the behavioural loop deck, and deck templates of the model bench |
 | `phorvel/` | bench commands, measurement code, raw-file reader, plots |
 | `tests/` | pytest cases with known answers (`tests/cases/` holds their inputs, `tests/faults/` the planted bugs) |

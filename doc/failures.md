@@ -200,3 +200,7 @@ The DAC of 44 unary fine cells and 15 coarse cells of 32 LSB, source-switched pm
 - **Band bench operating point at ff and -40 °C.** One sample's operating point converged on a false solution of about 1e23 A at one band, which the bench refused as a current flowing out of the bank. Cause: an off branch's source node floats between two cut-off devices. Fix tried: 1 GOhm from every node and the DAC bench's iterations and gmin in the band bench's deck. At ss and 125 °C a sample still converged on a false solution, and at ff and -40 °C and tt and 125 °C the bench stopped on a sample whose code-511 edge was not above its code-0 edge. The false solutions have one of two shapes: an internal node of a cut-off switch near a megavolt with amperes in the sources, or nanoamperes in both outputs; the shunt's size decides which band lands on one (seed 18, band 1 at ff and -40 °C gave 6.7e9 A with 1 GOhm shunts and 25.7 µA with 1 TOhm). Fix: the bench refuses a band or copy current outside a tenth to ten times iunit (the always-on branches alone mirror 0.77 and 0.38 times iunit, all the band fins 3.3 times) and solves that band again with 1 TOhm, then 10 MOhm shunts. With it every corner and both temperature ends ran, with one to four bands re-solved at ff and -40 °C and at ss and 125 °C. Which pairs of corner and temperature landed on a false solution had changed between sign-off runs (tt and 125 °C in one, ff and -40 °C and ss and 125 °C in others), so the band rows, listed as not measured at three pairs, could be left with nothing failing under them; a sign-off run after 4fb3af4 ended SIGNOFF FAIL on spec, with this the likely cause (its full output was not read here).
 - **Band search's sweep stopped the loop bench at every corner.** In the first clean-clone sign-off run with the band search's preset, the core sweep of every band at code 256 reported '3 edges at band 0 code 256' at tt and ss, so the loop bench gave no figures. Cause: the sweep kept the 2.4 ns window of the code sweep, which holds only 3 rising edges of band 0 at about 1.4 GHz, and a frequency needs 4. Fix: the band search's sweep times each band over 6 ns; the next sign-off run passed the preset at tt (band 9) and ss (band 10).
 - **Loop benches near their 60-minute limit in sign-off.** With the band and settling benches added and the ff loop running on, tt's loop bench took 57.6 minutes and ff's reached its limit. Cause: the other benches shared the cores with the three loop runs at the same priority. Fix: every bench but the loop bench now runs below its priority, as the model, logic and sampler benches already did.
+
+## Bring-up program
+
+- **A report line split by bus accesses.** The first run of the logic bench's bringup case, around the model on the plan's figures, stopped at the line `start n=16 polls=360R 0x1`. Cause: the program wrote its report line in one stream expression that also called the read-back of NDIV, BAND, CODE and STATUS, so those reads' bus lines went out in the middle of the report line. Fix: the read-back is made before the report line is written. `tests/cases/bringup_output_garbled.txt` holds such a line, which the output parser must refuse.

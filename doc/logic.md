@@ -173,6 +173,8 @@ Perturbed runs use copies of the measured Blocks. Every case uses fixed seeds.
 | bypass_settle | byp 1 until the release, opened before tracking, never closed in lock, locked only after it opens, \|error\| settled after it opens |
 | relock_steps | every step of one in N, 8 up to 16 and back down to 8: each settled within 2 µs |
 | gear_handover | a cold start at every N from 8 to 16 without sampler jitter, then 3,072 cycles of tracking: the accumulator at each gear's start less the settled code, and the error handed to tracking within half the last gear's P |
+| settling_n_change | locked at N = 16 with the ss line settling in the model, then N = 15: lock, 7,500 cycles of tracking with locked held and no lost_lock |
+| bringup | the C++ bring-up program (`build/phorvel_bringup`) run as a subprocess, each of its bus accesses carried to the register port: after a reset it calibrates, reads UNREACHABLE, locks at N = 16 and steps N down to 8 and back up to 16, then runs again from the locked loop with the table kept; it must exit 0 with every STATUS at 0x0005, the steps in that order, and no lock_lost pulse (`doc/bringup.md`) |
 
 The drift cases run at a tracking shift of 3, with the code moving 0.04 LSB a cycle, a third of that gear's slew. At the reset shift of 10 the same drift would need millions of cycles to reach the hop. The model takes the nominal code 32 × coarse + fine, read back from the lines, which must be thermometer lines. Only coarse_step adds a coarse error to it, through harness.coarse_error_code in the DAC bench's sign (a negative error gives less current on a step up and more on a step down). The model has no bypass input, so bypass_settle checks the logic's timing and the loop's settling after the bypass opens, not the filter itself.
 
