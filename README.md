@@ -200,8 +200,8 @@ values.csv there is kept unless `WIRE_STUDY_FRESH=1` is given. The table of figu
 The bring-up program speaks one line a bus access on stdout (`W 0x1 0x000f`, `R 0x2`) and takes each read's data
 from one line of stdin, so it needs something on the other end of its pipes. The logic bench is that in its
 bringup case: `signoff sim -j 1 signoff/phorvel.toml logic --corner tt` runs it after a reset of the logic and
-again from the locked loop, and leaves each run's output in the run folder's `logic/cases/bringup_reset_output.txt`
-and `bringup_again_output.txt`. The figures in the table above and in `doc/bringup.md` come from that run of
+again from the locked loop, and leaves each run's output in
+`build/signoff/phorvel.sim.logic/spec/logic/tt/logic/cases/` (`bringup_reset_output.txt` and `bringup_again_output.txt`). The figures in the table above and in `doc/bringup.md` come from that run of
 this design (530 s for the whole bench at a load average of 21 to 24 on 8 cores, 3.9 s of it the bringup case).
 
 ## Loop bench run time
