@@ -71,7 +71,7 @@ two-run form, run through `signoff sim` on this design.
 | relock after a step of one in N | ≤ 2 µs | 0.30 µs at tt, 0.29 µs at ss, 0.29 µs at ff | model bench in the CI sign-off run of 72778e5, model with the logic in cocotb |
 | cold start with band search, every N | ≤ 10 µs | 3.18 µs at tt, 3.39 µs at ss, 2.98 µs at ff | model bench in the CI sign-off run of 72778e5, model with the logic in cocotb |
 | integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.76 ps at tt, 4.79 ps at ss, 4.97 ps at ff (4.61 ps at ff in the sign-off run of 4ab695d) | model bench in the CI sign-off run of 72778e5, estimate from the ISF and .noise |
-| logic bench | no failure | 26 cases run, none failed, the bring-up program among them (coarse swap at each corner's worst DAC error, both signs, peak 15.0 ps; N change tracked 30 µs with the lines' settling); no unknown output after reset; no latch | logic bench, `signoff sim -j 1` at tt on this design, model |
+| logic bench | no failure | 26 cases run, none failed, the bring-up program among them (coarse swap at each corner's worst DAC error, both signs, peak 15.0 ps; N change tracked 30 µs with the lines' settling); no unknown output after reset; no latch | logic bench, `signoff sim -j 1` at tt on d658d97, model |
 | bring-up program, reset to lock at N = 16, then N down to 8 and back up to 16 | exit 0, STATUS 0x0005 after every lock | exit 0; calibrated 945 cycles (3.78 µs) and locked 1,035 cycles (4.14 µs) after the enable write; every one of the 16 steps locked 261 cycles (1.04 µs) after its NDIV write | the logic bench's bringup case in the same run, model with the logic in cocotb (`doc/bringup.md`) |
 | analog area, from fins and passives | reported (budget: 1,500 µm² without the filters, 5,000 µm² of filters) | 25,605 µm² (25,579 before the band bank took 8 times its fins), most of it the filters' 44 pF; the budget is missed | loop bench, estimate with no layout |
 

@@ -45,7 +45,7 @@ A CTRL write does not clear the band table, so STATUS can show cal_done at the r
 
 ## Start-up and change of N
 
-These figures come from the model with the logic in cocotb, with every block measured on the schematic at tt with nominal devices. They were printed by the logic bench's bringup case in `signoff sim -j 1 signoff/phorvel.toml logic --corner tt` on this design. In that bench every bus access takes three reference cycles (12 ns), because the bus signals move once a cycle after ref's falling edge. A time is counted from the write that starts a wait to the first STATUS read that shows its end, so it is resolved to one poll (3 cycles).
+These figures come from the model with the logic in cocotb, with every block measured on the schematic at tt with nominal devices. They were printed by the logic bench's bringup case in `signoff sim -j 1 signoff/phorvel.toml logic --corner tt` on d658d97, whose program and case are those of this design. In that bench every bus access takes three reference cycles (12 ns), because the bus signals move once a cycle after ref's falling edge. A time is counted from the write that starts a wait to the first STATUS read that shows its end, so it is resolved to one poll (3 cycles).
 
 Start-up, from a reset of the logic:
 
