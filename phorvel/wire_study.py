@@ -588,7 +588,9 @@ def run_all(chosen, args):
         return
 
     trees = queue.Queue()
-    for tree in worktrees(min(args.jobs, len(pending)), "mismatch" if args.mismatch else "wire", args.trees):
+    # Trees are named by what runs in them, so that a study of one bench can run beside the rest
+    kind = "mismatch" if args.mismatch else "crossings" if args.crossings else args.bench[0] if len(args.bench) == 1 else "wire"
+    for tree in worktrees(min(args.jobs, len(pending)), kind, args.trees):
         trees.put(tree)
     out = Path(args.out).resolve()
 

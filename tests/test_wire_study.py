@@ -324,6 +324,6 @@ def test_parallel_jobs_run_in_worktrees(project, tmp_path):
     assert len(calls(tmp_path)) == 4
     assert (tmp_path / "study" / "ring" / "ss_temp-40" / "spec" / "values.csv").is_file()
     assert not (tmp_path / "build" / "signoff").exists()  # every run was made in a worktree
-    assert sorted(path.name for path in (tmp_path / "beside").iterdir()) == [f"{tmp_path.name}-wire{index}" for index in (1, 2, 3)]
+    assert sorted(path.name for path in (tmp_path / "beside").iterdir()) == [f"{tmp_path.name}-crossings{index}" for index in (1, 2, 3)]
     record = json.loads((tmp_path / "study" / "divider" / "ff_temp125_vdd0.665" / "run.json").read_text())
     assert record["commit"] != "unknown"
