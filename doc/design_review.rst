@@ -329,8 +329,10 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - model_agreement at every corner; relock and peaking with the noise entered that way.
      - partly (the model comparison starts the model from the circuit's state at the step, with the
        integral path's registers from the loop run's logic trace, vprop and the fb edge, each taken about its
-       own lock; checked on unit cases, and no loop run has been made with it yet. The per-code frequency
-       table and the ring's noise as frequency noise are not built; listed as ``model-circuit-state``)
+       own lock. Through ``signoff sim`` on this design model_agreement came to 8.79 % at tt, where the
+       model started from its own lock gave 16.07 %, and 13.10 % at ff in the two-run form, against 12.85 %.
+       The per-code frequency table and the ring's noise as frequency noise are not built; listed as
+       ``model-circuit-state``)
    * - V6
      - minor
      - The benches are Python string builders that a designer cannot rerun by hand.
