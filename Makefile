@@ -2,8 +2,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/phorvel.toml
 LOOP_RUN := build/signoff/phorvel.sim.loop/spec/loop/tt
+FLOW_RESULTS := build/flow/results/asap7/phorvel/base
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup lock lock-fine lock-seed41 loop-slice check test loop-behavioural settle-check wire-study crossings plots clean
+.PHONY: setup flow lock lock-fine lock-seed41 loop-slice check test loop-behavioural settle-check wire-study crossings plots clean
 
 setup: build/.setup
 
@@ -28,6 +30,11 @@ loop-slice: setup
 # the same loop run on mismatch sample 41, whose bands sit high; it leaves its run where lock leaves its own
 lock-seed41: setup
 	PHORVEL_MISMATCH_SEED=41 $(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# the stock OpenROAD flow on rtl/ through its bench, then the picture of the routed layout
+flow: setup
+	$(SIGNOFF) sim -j 1 $(CONFIG) flow
+	$(KLAYOUT_PYTHON) flow/draw_layout.py $(FLOW_RESULTS)/6_final.gds doc/logic_layout.png
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -31,7 +31,8 @@ with ngspice through d_cosim on Icarus.
 
 Every block is hand-written transistors on the kit's BSIM-CMG devices, with no kit cell anywhere: 433
 transistors in the whole PLL, 122 of them in the DAC. Figures are from the schematic, with no layout, or from
-the loop model built from the corner's schematic benches, as each row says. They come from `signoff sim` runs
+the loop model built from the corner's schematic benches, as each row says. The logic's rows come from its
+routed layout, with the flow's own parasitic extraction. They come from `signoff sim` runs
 of this design, one bench at one corner, except where a row names the last sign-off run on record, which had the
 first-cut ring and the binary DAC. The table of record is `signoff run`'s own report in `build/signoff/phorvel/`.
 The band bank has 8 times its first cut's fins on every device, at the same ratios. The band-bench and DAC rows
@@ -72,6 +73,11 @@ two-run form, run through `signoff sim` on this design.
 | cold start with band search, every N | ≤ 10 µs | 3.18 µs at tt, 3.39 µs at ss, 2.98 µs at ff | model bench in the CI sign-off run of 72778e5, model with the logic in cocotb |
 | integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.76 ps at tt, 4.79 ps at ss, 4.97 ps at ff (4.61 ps at ff in the sign-off run of 4ab695d) | model bench in the CI sign-off run of 72778e5, estimate from the ISF and .noise |
 | logic bench | no failure | 25 cases run, none failed (coarse swap at each corner's worst DAC error, both signs, peak 16.1 ps in its own run; N change tracked 30 µs with the lines' settling); no unknown output after reset; no latch | logic bench in the sign-off run of 4ab695d, model |
+| logic routed by the stock OpenROAD flow, routing violations | 0 | 0 (DRC and antenna) | flow bench, `signoff sim` on this design, extracted layout |
+| logic, worst setup slack at slow and fast, 5 % derate | ≥ 0 ps | 366.20 ps at slow, 757.65 ps at fast | flow bench, as above |
+| logic, worst hold slack at slow and fast, 5 % derate | ≥ 0 ps | 24.43 ps at fast, 52.42 ps at slow | flow bench, as above |
+| logic, check_setup items on the routed layout | 0 (project's row) | 0 | flow bench, as above |
+| logic core area | reported | 2,320.14 µm² (1,001.38 µm² of cells) | flow bench, as above |
 | analog area, from fins and passives | reported (budget: 1,500 µm² without the filters, 5,000 µm² of filters) | 25,605 µm² (25,579 before the band bank took 8 times its fins), most of it the filters' 44 pF; the budget is missed | loop bench, estimate with no layout |
 
 The ring rows hold over the resistors' own spread at every device corner. The ring bench runs band 0 at code 0
@@ -160,15 +166,22 @@ model bench run at tt above, and `doc/lock_transient.png` from the loop bench ru
     those figures move by about a picosecond with the fit.
 - A behavioural loop (`make loop-behavioural`, behavioural blocks with the real logic co-simulated) locks at
   N = 16 from a preset 2 LSB off. It is no sign-off bench.
+- Logic layout: `flow/run.sh` takes rtl/ through the stock OpenROAD-flow-scripts flow for asap7, read by
+  Yosys's read_slang, with ref at 250 MHz, fb at 1.0 GHz, a 5 % derate and the slow and fast corners repaired
+  and timed together (`doc/logic.md`). The flow bench runs it and reads its own reports. In its `signoff sim` run
+  on this design the routed logic had no routing violation, 366.20 ps of worst setup slack (slow) and 24.43 ps
+  of worst hold slack (fast) on a 2,320 µm² core, and the flow took 15.5 minutes. `doc/logic_layout.png` is
+  drawn from that run's GDS.
 - Faults: `signoff run` applies each planted bug in `tests/faults/` to a copy of the project and expects a row
   to fail: psign captured with its sense inverted (logic bench), the RC node's two resistors a decade low (the
-  model bench's bandwidth) and the divider's swallow control taken from n1 instead of n0 (divider bench).
+  model bench's bandwidth), the divider's swallow control taken from n1 instead of n0 (divider bench) and fb
+  left out of the flow's constraints (flow bench, flow_constraints).
 - Everything not met or not built is listed in `signoff/pending`.
 
 ## Getting started
 
 The machine needs ngspice 45 with the BSIM-CMG OSDI model and d_cosim, Icarus Verilog 13, Yosys, Python 3.11, the ASAP7
-kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which this project requires. Only a last line
+kit under `$PDK_ROOT`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the project's sign-off command, which this project requires. Only a last line
 of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 ```
@@ -176,6 +189,7 @@ make lock     # the loop at 4.0 GHz at the typical corner, its table and the loc
 make lock-seed41  # the same loop run on mismatch sample 41, outside CI
 make check    # the tests, then signoff run on signoff/phorvel.toml
 make wire-study   # every bench at 1x and 2x wire loads, and the block benches at the crossings, outside CI
+make flow     # the logic through the stock OpenROAD flow, and doc/logic_layout.png from its GDS
 ```
 
 Both install the Python packages they need (numpy, scipy, matplotlib, pytest, cocotb) first; Icarus Verilog
@@ -249,5 +263,6 @@ tt run at 1e-3.
 | `benches/` | the co-simulation top and subcircuit, the behavioural loop deck, and deck templates of the model bench |
 | `phorvel/` | bench commands, measurement code, raw-file reader, plots |
 | `tests/` | pytest cases with known answers (`tests/cases/` holds their inputs, `tests/faults/` the planted bugs) |
+| `flow/` | the OpenROAD flow script for the logic, its config.mk, constraints, final-report hook and layout plot |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table, failures, logic, model and jitter notes, plots |

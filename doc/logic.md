@@ -316,3 +316,41 @@ benches/loop_behavioural.sp closes the loop at N = 16 around the co-simulated lo
 | phase error over the last 50 cycles (mean, rms, peak) | 0.39 ps, 0.69 ps, 1.47 ps |
 | mean code over the last 50 cycles | 312.18 (exact 312.20) |
 | wall time | 33 s, with the machine shared by other runs |
+
+## Layout
+
+The logic goes through OpenROAD-flow-scripts' stock asap7 flow with no change to the flow's own scripts. `flow/run.sh` runs it from the project's root on every file of rtl/, read by Yosys's read_slang, with `flow/config.mk` and `flow/constraint.sdc`, and leaves its work dir in build/flow. Synthesis maps onto the slow (WC) libraries, and every later stage repairs and times the slow and fast corners together (CORNERS = slow fast). The flow bench (`python3 -m phorvel.flow_bench`, run by `make flow` through `signoff sim`) runs the script and reads its figures from the flow's own reports.
+
+| setting | value |
+|---|---|
+| ref_clk (clock ref) | 250 MHz, 4000 ps |
+| fb (clock fb) | 1.0 GHz, 1000 ps |
+| derate | 0.95 early, 1.05 late, on cells and nets |
+| port delays | 800 ps (a fifth of the ref period) at most and 0 ps at least, against ref, on every input but the clocks and on every output |
+| fb Gray count into ref | set_max_delay 1000 ps with -ignore_clock_latency, no hold check |
+| ref into fb | false path, because only rst_n crosses and div_en holds fb still around its release |
+| floorplan | CORE_UTILIZATION 40 %, aspect ratio 1, 2 µm margin, PLACE_DENSITY 0.60 |
+| hold repair | HOLD_SLACK_MARGIN 20 ps |
+
+These settings were the first tried and met every row, so no other floorplan or margin was run. Synthesis gives 7,526 cells, 735 of them flip-flops (the kit's DFFASRHQNx1, each with a TIEHIx1 on its unused set). The core is 48.3 by 48.1 µm. Detailed routing went from 2,092 violations after its first pass to none after its fifth.
+
+The bench takes the routing figures from the router's DRC report, checks them against the router's last count in its log, and adds the antenna check's net violations from the same log. A hook after the final report (`flow/final_checks.tcl`) writes each corner's worst slack by path group and a verbose check_setup to `6_phorvel_checks.rpt`, in the final session with the extracted parasitics. The bench takes the worst over both corners and compares the worst setup slack with the one in the flow's `6_finish.rpt`. It fails if a corner, a table or the 5 % derate in the final SDC is missing, or if a line of a report cannot be read. check_setup's items (unclocked register pins, unconstrained endpoints, ports without a delay) are counted in `constraint_warnings`, so that a clock left out of the constraints fails the project's row flow_constraints.
+
+| figure | value |
+|---|---|
+| routing violations (DRC and antenna) | 0 |
+| worst setup slack | 366.20 ps at slow (757.65 ps at fast) |
+| worst hold slack | 24.43 ps at fast (52.42 ps at slow) |
+| check_setup items | 0 |
+| core area | 2,320.14 µm² (1,001.38 µm² of cells, 43 % utilisation) |
+| wall time | 15.5 minutes with two OpenROAD threads |
+
+These figures come from the flow bench run through `signoff sim -j 1 signoff/phorvel.toml flow` (extracted layout, with the flow's own RC extraction), on a machine shared with other runs (load average about 13 on 8 cores). Most of the wall time is detailed routing (11.3 minutes).
+
+The worst setup path is a half-cycle path. gray_sync, on ref's falling edge, goes through the Gray-to-binary conversion and the band count compare into sweep_band on the next rising edge, within 2000 ps. The worst hold path is gray_meta into gray_sync, on the same falling edge, at the fast corner.
+
+The planted fault `tests/faults/fb_clock_unconstrained.patch` leaves fb out of the constraints, so fb takes a ref input delay instead of a clock. In signoff's fault run the flow still routed clean and gave 371.97 ps of setup and 26.11 ps of hold slack, so flow_setup and flow_hold alone would have passed. check_setup listed 15 unclocked clock pins of the fb counter (synthesis merges fb_gray[7] with fb_binary[7]) and 23 unconstrained endpoints, and flow_constraints failed with 38 items.
+
+![Routed logic, metal 2 to 7](logic_layout.png)
+
+The picture is drawn from the routed GDS of that run (build/flow/results/asap7/phorvel/base/6_final.gds) by `flow/draw_layout.py` with the klayout module in $PYTHON_EXE, and shows metal 2 (blue) to metal 7. The wide straps are the power grid on M5 and M6. `make flow` runs the bench and redraws it.
