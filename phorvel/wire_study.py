@@ -494,11 +494,16 @@ def run_table(outcomes, config=CONFIG):
     return lines
 
 
-def document(config=CONFIG, out=OUT):
-    """The study's markdown, with the runs that failed and those not run."""
+def document(config=CONFIG, out=OUT, only=None, rest=DOCUMENT):
+    """The study's markdown, with the runs that failed and those not run. ONLY limits it to those benches, whose
+    circuits changed after the rest were run; REST names the document that holds the rest."""
     study, crossings = plan(config)
     rows, corners, benches = load(config)
     blocks, systems = study_benches(rows, benches)
+    if only:
+        blocks, systems = [name for name in blocks if name in only], [name for name in systems if name in only]
+        study = [run for run in study if run.bench in only]
+        crossings = [run for run in crossings if run.bench in only]
     mismatch = [run for run in mismatch_plan() if run.bench in blocks + systems]
     outcomes = [outcome(run, config, out) for run in study + crossings + mismatch]
     by_scale = {(found.run.bench, found.run.corner, found.run.wire_scale): found for found in outcomes if found.run.part == "study"}
@@ -508,7 +513,7 @@ def document(config=CONFIG, out=OUT):
     commits = sorted({found.record.get("commit", "") for found in outcomes if found.record} - {""})
     netlists = sorted({found.netlist for found in outcomes if found.netlist})
     dates = sorted(found.record["date"] for found in outcomes if found.record.get("date"))
-    left_out = sorted({row.bench for row in rows} - set(blocks + systems))
+    left_out = sorted({row.bench for row in rows} - set(blocks + systems) - set(benches if only else []))
 
     lines = ["# Doubled wire loads", ""]
     lines.append(
@@ -535,6 +540,9 @@ def document(config=CONFIG, out=OUT):
         "is the worst margin at 2x less the worst margin at 1x, and a negative figure means that the doubled "
         "loads cost margin.")
     lines.append("")
+    if only:
+        lines += [f"It covers the {', '.join(blocks + systems)} benches alone, run again on their final circuits. "
+                  f"The other benches' rows stand in `{rest}`.", ""]
     for name in left_out:
         lines += [f"Rows of the {name} bench are left out because {LEFT_OUT.get(name, 'the configuration has no bench of that name')}.", ""]
 
@@ -554,7 +562,8 @@ def document(config=CONFIG, out=OUT):
                   f"`make mismatch` runs the loop at tt on mismatch seeds {', '.join(str(seed) for seed in LOOP_SEEDS)} "
                   f"beside the sign-off run's seed {SIGNOFF_SEED} (the study's tt run at 1x), and the divider bench at "
                   f"tt over {DIVIDER_SAMPLES} samples of its own devices. Every run is at 1x wire loads.", ""]
-        lines += loop_lines + [""]
+        if any(run.bench == "loop" for run in mismatch):
+            lines += loop_lines + [""]
         lines += ["The pump and sampler benches draw 20 samples in every run, so their worst seeds come from the "
                   "study's tt runs at 1x. The divider's come from its mismatch run. Each place is one temperature "
                   "end of the run, named by its folder.", ""]
@@ -626,6 +635,8 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--document", type=Path, default=DOCUMENT)
     parser.add_argument("--signoff", default="signoff", help="the signoff command")
+    parser.add_argument("--listed-only", action="store_true",
+                        help="the document covers the --bench benches alone (give it its own --document)")
     args = parser.parse_args(argv)
 
     study, crossings = plan(args.config)
@@ -647,7 +658,9 @@ def main(argv=None):
         run_all(chosen, args)
         print(f"wall time {(clock.time() - started) / 60:.1f} min for {len(chosen)} runs with {args.jobs} at once", flush=True)
 
-    text, failed, missing = document(args.config, args.out)
+    if args.listed_only and (not args.bench or args.document == DOCUMENT):
+        parser.error("--listed-only needs --bench and a --document of its own")
+    text, failed, missing = document(args.config, args.out, set(args.bench) if args.listed_only else None)
     args.document.parent.mkdir(parents=True, exist_ok=True)
     args.document.write_text(text)
     print(text)

@@ -327,3 +327,22 @@ def test_parallel_jobs_run_in_worktrees(project, tmp_path):
     assert sorted(path.name for path in (tmp_path / "beside").iterdir()) == [f"{tmp_path.name}-crossings{index}" for index in (1, 2, 3)]
     record = json.loads((tmp_path / "study" / "divider" / "ff_temp125_vdd0.665" / "run.json").read_text())
     assert record["commit"] != "unknown"
+
+
+def test_document_of_the_listed_benches_alone(project, tmp_path):
+    study.main(project)
+    assert study.main(project[:-4] + ["--document", "rerun.md", "--signoff", project[-1], "--table-only",
+                                      "--bench", "divider", "--listed-only"]) == 0
+    text = (tmp_path / "rerun.md").read_text()
+    assert "It covers the divider benches alone" in text
+    assert "`doc/wire_study.md`" in text
+    assert "| ring_low |" not in text and "| lock |" not in text and "| pump |" not in text
+    assert table_row(text.split("## Crossings")[0], "divider_count")[1] == "≤ 0"
+    assert "ring --corner" not in text
+
+
+def test_listed_only_needs_a_bench_and_its_own_document(project):
+    with pytest.raises(SystemExit):
+        study.main(project + ["--table-only", "--listed-only"])
+    with pytest.raises(SystemExit):
+        study.main(project[:-4] + ["--signoff", project[-1], "--table-only", "--bench", "ring", "--listed-only"])
