@@ -28,7 +28,7 @@ Nq0_no q0_w q0_b vss vss nmos_rvt l=20n nfin=3 $ output
 * While en is low, m0b and q0 are held low and cells 1 and 2 are reset, which is the state the chain is in
 * just after an fb edge. The first fb edge after en rises therefore comes N input edges later.
 Nm0_pq m0_x q0 vdd vdd pmos_rvt l=20n nfin=2 $ NAND of q0 and m1
-Nm0_pm m0_x m1 vdd vdd pmos_rvt l=20n nfin=2 $ NAND of q0 and m1
+Nm0_pm m0_x m1 vdd vdd pmos_rvt l=20n nfin=4 $ recharges m0_x, m0_y and m0_a alone once m1 falls, before the next input edge
 Nm0_pe m0_y enb m0_x vdd pmos_rvt l=20n nfin=3 $ hold, in series
 Nm0_pc m0_a in m0_y vdd pmos_rvt l=20n nfin=3 $ clock switch next to m0_a
 Nm0_nq m0_a q0 m0_s vss nmos_rvt l=20n nfin=2 $ NAND of q0 and m1
@@ -81,12 +81,12 @@ Nm1_nv m1_t v vss vss nmos_rvt l=20n nfin=2 $ NAND of q1, u and v
 Nm1_pp m1_b q0 vdd vdd pmos_rvt l=20n nfin=1 $ precharge
 Nm1_ev m1_b m1_a f1 vss nmos_rvt l=20n nfin=2 $ evaluate
 Nf1 f1 q0 vss vss nmos_rvt l=20n nfin=3 $ evaluate foot shared by both flops of cell 1
-Nm1_po m1b m1_b vdd vdd pmos_rvt l=20n nfin=1 $ output
+Nm1_po m1b m1_b vdd vdd pmos_rvt l=20n nfin=2 $ output, m1b's rise is on the path back to cell 0
 Nm1_nc m1b q0 m1_w vss nmos_rvt l=20n nfin=1 $ output, smaller than the evaluate to keep m1b's dip short
 Nm1_no m1_w m1_b vss vss nmos_rvt l=20n nfin=1 $ output
 Nm1_rs m1b enb vss vss nmos_rvt l=20n nfin=1 $ reset to m1 high while en is low
-Nm1_ip m1 m1b vdd vdd pmos_rvt l=20n nfin=1 $ m1 for cell 0 and the swallow
-Nm1_in m1 m1b vss vss nmos_rvt l=20n nfin=1 $ m1 for cell 0 and the swallow
+Nm1_ip m1 m1b vdd vdd pmos_rvt l=20n nfin=2 $ m1 for cell 0 and the swallow, 9 gate fins and their wire
+Nm1_in m1 m1b vss vss nmos_rvt l=20n nfin=2 $ m1 for cell 0 and the swallow, its fall ends cell 0's setup
 
 * CELL 2, LAST CELL, DIVIDES BY 2, 3 OR 4 (TSPC)
 * u and v count q1's rising edges, by 2 with n2 and n4 low, by 3 with n2 high and by 4 with n4 high (N = 16),
@@ -190,7 +190,7 @@ Cd_q0_b q0_b vss {5*0.05f*cap_scale} $ 5 fins
 Cd_q0_f q0_f vss {6*0.05f*cap_scale} $ 6 fins
 Cd_q0 q0 vss {6*0.05f*cap_scale} $ 6 fins
 Cd_q0_w q0_w vss {6*0.05f*cap_scale} $ 6 fins
-Cd_m0_x m0_x vss {7*0.05f*cap_scale} $ 7 fins
+Cd_m0_x m0_x vss {9*0.05f*cap_scale} $ 9 fins
 Cd_m0_y m0_y vss {6*0.05f*cap_scale} $ 6 fins
 Cd_m0_a m0_a vss {6*0.05f*cap_scale} $ 6 fins
 Cd_m0_s m0_s vss {4*0.05f*cap_scale} $ 4 fins
@@ -216,9 +216,9 @@ Cd_m1_a m1_a vss {4*0.05f*cap_scale} $ 4 fins
 Cd_m1_s m1_s vss {4*0.05f*cap_scale} $ 4 fins
 Cd_m1_t m1_t vss {4*0.05f*cap_scale} $ 4 fins
 Cd_m1_b m1_b vss {3*0.05f*cap_scale} $ 3 fins
-Cd_m1b m1b vss {3*0.05f*cap_scale} $ 3 fins
+Cd_m1b m1b vss {4*0.05f*cap_scale} $ 4 fins
 Cd_m1_w m1_w vss {2*0.05f*cap_scale} $ 2 fins
-Cd_m1 m1 vss {2*0.05f*cap_scale} $ 2 fins
+Cd_m1 m1 vss {4*0.05f*cap_scale} $ 4 fins
 Cd_u_x u_x vss {3*0.05f*cap_scale} $ 3 fins
 Cd_u_z u_z vss {2*0.05f*cap_scale} $ 2 fins
 Cd_u_a u_a vss {2*0.05f*cap_scale} $ 2 fins
