@@ -9,6 +9,9 @@ from phorvel import measure, rawfile, spice
 FREQUENCIES_GHZ = (0.9, 2.0, 4.0, 5.0, 6.5)
 MODULI = (8, 9, 15, 16)
 PERIODS = 3  # fb periods a point, the restart's first included
+# A mismatch sample counts the restart and one period after it. The chain is in the same state at every fb
+# edge, so a third period repeats the second, and dropping it keeps 20 samples inside the bench's time-out.
+SAMPLE_PERIODS = 2
 HOLD_CYCLES = 3  # input cycles with en low before each restart
 RUN_EXTRA = 0.25  # each run goes on for this share of N past the last expected fb edge
 EN_PHASE = 0.25  # en rises and falls this share of an input period after an input rising edge
@@ -25,7 +28,7 @@ KEY_POINT = (4.0, 16)  # restart, delay and power
 DIVIDER_LINE = "Xdiv in n0 n1 n2 n3 n4 en fb vdd_div 0 phorvel_divider"
 # Mismatch samples run only when asked (make mismatch), because each sample repeats the whole sweep
 SEEDS_VARIABLE = "PHORVEL_DIVIDER_SEEDS"
-PROCESSES = 3  # ngspice runs at once over the samples, to stay inside the bench's 30 minutes
+PROCESSES = 3  # ngspice runs at once over the samples
 
 
 def restart_count(modulus):
@@ -41,7 +44,7 @@ class Point:
         self.start, self.stop = start, stop  # en's scheduled rise and fall, s
 
 
-def schedule(ghz):
+def schedule(ghz, periods=PERIODS):
     """The points of one transient, the n word changes as (time, word), the first input rising edge and the
     stop time. n changes with en low, a quarter of an input cycle away from any input edge."""
     period = 1e-9 / ghz
@@ -51,7 +54,7 @@ def schedule(ghz):
     for modulus in MODULI:
         words.append((first + (cycle + 1.25) * period if cycle else 0.0, modulus))
         cycle += HOLD_CYCLES
-        length = int(np.ceil((PERIODS + RUN_EXTRA) * modulus))
+        length = int(np.ceil((periods + RUN_EXTRA) * modulus))
         points.append(Point(modulus, first + (cycle + EN_PHASE) * period, first + (cycle + length + EN_PHASE) * period))
         cycle += length
     return points, words, first, first + (cycle + HOLD_CYCLES) * period
@@ -94,9 +97,9 @@ def divider_lines(corner, seed):
     return definitions, top
 
 
-def deck(corner, ghz, stem, max_step_ps=MAX_STEPS_PS[0], seed=None):
+def deck(corner, ghz, stem, max_step_ps=MAX_STEPS_PS[0], seed=None, periods=PERIODS):
     definitions, divider = divider_lines(corner, seed)
-    points, words, first, stop = schedule(ghz)
+    points, words, first, stop = schedule(ghz, periods)
     period = 1e-9 / ghz
     vdd = f"{corner.vdd:g}"
     edge = PIN_EDGE_PS * 1e-12
@@ -214,7 +217,7 @@ def _edges(name, data):
 WAVES = ("time", "v(in)", "v(fb)", "v(en)", "i(vdiv)")
 
 
-def analyse(wave, vdd, moduli, first, period):
+def analyse(wave, vdd, moduli, first, period, periods=PERIODS):
     """Counts, wrong periods and fb delay of every run in one transient, one run for each en pulse, with the
     moduli in the order run. FIRST is the first input rising edge and PERIOD the input period."""
     missing = [name for name in WAVES if name not in wave]
@@ -239,16 +242,16 @@ def analyse(wave, vdd, moduli, first, period):
             raise ValueError(f"no fb edge at N = {modulus}")
         counts = cycle_counts(in_edges, fb_edges, start, stop)
         results.append(dict(modulus=modulus, counts=counts, edges=inside,
-                            wrong=wrong_periods(counts, restart_count(modulus), modulus, PERIODS),
+                            wrong=wrong_periods(counts, restart_count(modulus), modulus, periods),
                             delay=float(np.mean(launch_delays(in_edges, inside)))))
     held = held_edges(fb_edges, list(zip(en_rise, en_fall)), first + HOLD_CYCLES * period)
     return dict(results=results, held=held)
 
 
-def run_frequency(corner, ghz, seed=None):
+def run_frequency(corner, ghz, seed=None, periods=PERIODS):
     stem = f"divider_{ghz:g}ghz".replace(".", "p") + (f"_seed{seed:02d}" if seed is not None else "")
     for attempt, max_step_ps in enumerate(MAX_STEPS_PS):
-        text, points, first = deck(corner, ghz, stem, max_step_ps, seed)
+        text, points, first = deck(corner, ghz, stem, max_step_ps, seed, periods)
         try:
             spice.run(text, corner.folder, stem)
             break
@@ -259,24 +262,26 @@ def run_frequency(corner, ghz, seed=None):
             print(f"{stem}: time step too small at {max_step_ps:g} ps, rerun at {MAX_STEPS_PS[attempt + 1]:g} ps")
     try:
         wave = rawfile.read(corner.folder / f"{stem}.raw")
-        run = analyse(wave, corner.vdd, [point.modulus for point in points], first, 1e-9 / ghz)
+        run = analyse(wave, corner.vdd, [point.modulus for point in points], first, 1e-9 / ghz, periods)
     except (ValueError, OSError) as error:
         raise SystemExit(f"{stem}: {error}")
     return dict(run, time=wave["time"], current=wave["i(vdiv)"])
 
 
-def sample_errors(corner, seed):
-    wrong = 0
-    for ghz in FREQUENCIES_GHZ:
-        run = run_frequency(corner, ghz, seed)
-        wrong += sum(result["wrong"] for result in run["results"]) + run["held"]
-    return wrong
+def sample_errors(corner, seed, ghz):
+    run = run_frequency(corner, ghz, seed, SAMPLE_PERIODS)
+    return sum(result["wrong"] for result in run["results"]) + run["held"]
 
 
 def seed_sweep(corner, seeds):
-    """Count errors of every mismatch sample over the whole sweep, printed a sample a line."""
+    """Count errors of every mismatch sample over the whole sweep, printed a sample a line. Each transient is
+    a job of its own, the lowest frequency (the longest) first, so that the pool ends together."""
+    jobs = [(seed, ghz) for ghz in sorted(FREQUENCIES_GHZ) for seed in seeds]
     with ThreadPoolExecutor(PROCESSES) as pool:
-        errors = dict(zip(seeds, pool.map(lambda seed: sample_errors(corner, seed), seeds)))
+        counts = list(pool.map(lambda job: sample_errors(corner, *job), jobs))
+    errors = {seed: 0 for seed in seeds}
+    for (seed, _), count in zip(jobs, counts):
+        errors[seed] += count
     for seed in seeds:
         print(f"seed {seed:2d}: {errors[seed]} periods of the wrong length", flush=True)
     worst = max(errors, key=lambda seed: (errors[seed], -seed))
@@ -317,8 +322,8 @@ def main():
     print(f"fb_delay_ps = {key['delay'] * 1e12:.2f}")
     print(f"power_uw = {power * 1e6:.2f}")
     if seeds:
-        print(f"{len(seeds)} mismatch samples of the divider (sigma 15 mV/sqrt(fins) a device), each over the "
-              f"whole sweep")
+        print(f"{len(seeds)} mismatch samples of the divider (sigma 15 mV/sqrt(fins) a device), each at every "
+              f"frequency and N above, over the restart and {SAMPLE_PERIODS - 1} period after it")
         seed_sweep(corner, seeds)
     return 0
 

@@ -94,6 +94,11 @@ def test_delay_needs_an_input_edge_first():
 
 # WAVEFORMS
 
+def test_restart_waveform_judged_over_fewer_periods():
+    run = bench.analyse(load("divider_restart.csv"), VDD, [9], FIRST, PERIOD, periods=2)
+    assert run["results"][0]["wrong"] == 1
+
+
 def test_restart_waveform():
     run = bench.analyse(load("divider_restart.csv"), VDD, [9], FIRST, PERIOD)
     result = run["results"][0]
@@ -162,6 +167,17 @@ def test_schedule_runs_each_modulus_for_its_periods():
     assert stop > points[-1].stop + bench.HOLD_CYCLES * period / 2
 
 
+def test_sample_schedule_is_shorter_and_keeps_every_modulus():
+    full = bench.schedule(2.0)
+    short = bench.schedule(2.0, bench.SAMPLE_PERIODS)
+    period = 0.5e-9
+    assert [point.modulus for point in short[0]] == list(bench.MODULI)
+    for point in short[0]:
+        cycles = (point.stop - point.start) / period
+        assert bench.SAMPLE_PERIODS * point.modulus < cycles < (bench.SAMPLE_PERIODS + 1) * point.modulus
+    assert short[3] < full[3]
+
+
 # MISMATCH SAMPLES
 
 def test_seeds_from_the_environment():
@@ -199,3 +215,22 @@ def test_seeded_deck_draws_the_loop_runs_offsets(tmp_path):
     assert draws != [line.split("delvtrand=")[1] for line in other.splitlines() if "delvtrand=" in line]
     # sigma 15 mV over sqrt(2) and sqrt(4) fins: both draws well under 0.1 V
     assert all(abs(float(draw)) < 0.1 for draw in draws)
+
+
+def test_seed_sweep_runs_every_frequency_of_every_sample(monkeypatch, capsys):
+    calls = []
+
+    def fake_run(corner, ghz, seed, periods):
+        calls.append((seed, ghz, periods))
+        wrong = 1 if (seed, ghz) == (2, 6.5) else 0
+        return dict(results=[dict(wrong=wrong)], held=1 if (seed, ghz) == (3, 0.9) else 0)
+
+    monkeypatch.setattr(bench, "run_frequency", fake_run)
+    errors = bench.seed_sweep(None, [1, 2, 3])
+    assert sorted(calls) == sorted((seed, ghz, bench.SAMPLE_PERIODS) for seed in (1, 2, 3)
+                                   for ghz in bench.FREQUENCIES_GHZ)
+    assert calls[0][1] == min(bench.FREQUENCIES_GHZ)
+    assert errors == {1: 0, 2: 1, 3: 1}
+    output = capsys.readouterr().out
+    assert "mismatch_count_errors = 1" in output
+    assert "mismatch_worst_seed = 2" in output
