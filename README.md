@@ -54,7 +54,7 @@ two-run form, run through `signoff sim` on this design.
 | pump UP/DN mismatch, untrimmed | ≤ 5 % | 3.31 % at tt, 3.42 % worst (ss) | pump bench, schematic, 20 seeds, both temperature ends |
 | pump charge, 30 to 100 ps pulses, against I_CP·t | within 20 % (plan) | 7.8 % at tt, 8.5 % worst (ss) | pump bench, schematic, nominal devices |
 | sampler offset, untrimmed | ≤ 10 ps | 1.07 ps at tt, 1.51 ps worst (ss), 0.72 ps at ff, with the diffusion estimate | sampler bench in the sign-off run of 4ab695d, schematic, 20 seeds |
-| divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends, with the diffusion estimate (no rerun at a finer step) and without it (with reruns) | divider bench, sign-off run of 4ab695d, schematic and the one before |
+| divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends, at 1x and 2x wire loads and at both crossings | divider bench through `signoff sim -j 1` at 85fcba2, schematic |
 | lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 10.75 ps at tt, 8.44 ps at ss, 9.49 ps at ff | loop bench in the CI sign-off run of 72778e5, schematic; at ff the settling run, behavioural ring and divider fitted at ff |
 | output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss; 0 at ff over ten cycles, no output edge within 17.5 ps of the window's ends | loop bench in the CI sign-off run of 72778e5, schematic; at ff ten reference cycles on transistors started in lock |
 | static phase error, one mismatch sample | ≤ 10 ps | 3.73 ps at tt, 0.27 ps at ss, 3.23 ps at ff | loop bench in the CI sign-off run of 72778e5, schematic; at ff the settling run |

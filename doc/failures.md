@@ -179,6 +179,12 @@ The DAC of 44 unary fine cells and 15 coarse cells of 32 LSB, source-switched pm
 - **Loop bench at ff at its 60-minute limit.** In a clean-clone sign-off run at reltol 1e-3 with the diffusion estimate, the ff loop bench spent 25 minutes on the block measurements and core sweep beside the other benches, and its loop run (projected at 48.8 minutes) was at reference edge 145 of 178 when the bench reached 60 minutes. With the other benches lowered below the loop bench's priority the same run would end near the limit, so whether ff is measured would depend on the load. The estimate was kept out of `cells/` until the loop bench's cost fits, and the ff rows stayed listed with the core sweep's stop. Fix: the estimate is back in `cells/`, and ff takes the specification's two-run form, a settling run with the ring and divider behavioural and ten reference cycles on transistors started in lock. The bench then took 18.2 minutes at ff through `signoff sim` on the first cut's band bank, and 21.1 minutes with the bank at 8 times its fins, with all five ff rows met.
 - **Settling run at a longer step.** With the ring and divider behavioural, the settling run was first set to a 20 ps maximum step, so that the PFD's and pump's edges would set the step. At 20 ps it stopped with 'timestep too small' at ff as pfd_en rose at the release, beside singular-matrix warnings on the pump's internal nodes (xpump.na1p, xpump.nm3p), and at 10 and 15 ps 4 ns later, on the first pump pulse. With 1 pF on fb's source and on voltage copies of up and dn, so that the truncation-error control shortens the step on their edges, the 20 ps run passed the release but stopped at 98 ns and the 10 ps run at 108 ns, each just before a reference edge, cause unrecorded. A 5 ps run went to its end. Fix: the settling run keeps the full run's 5 ps step, which costs 4.3 minutes with the ring's, DAC's and divider's transistors gone.
 
+## Divider at doubled wire loads
+
+- **Extra fb edges at 6.5 GHz, ss, 125 °C, twice the wire loads.** The divider bench at ss with `--at wire_scale=2` counted 22 wrong periods, all at 6.5 GHz and 125 °C (N = 8, 9 and 16, and one fb edge while en was low). fb rose once more two input cycles into every period, so N = 8 read as periods of 2 and 6. Every other corner, temperature and wire load counted right. Cause: the path from an input edge through q0, cell 1's end-of-cycle flop (m1b) and its inverter (m1) back to cell 0's NAND (m0_a) did not close within one input period. m1 fell 111 ps after the input edge, and Nm0_pm (2 fins) alone then had to recharge m0_x, m0_y and m0_a, so m0_a stood at 0.41 V when the next edge came. m0_b then evaluated only part way and m0b dipped to 0.23 V, which fb and the swallow (m0) both took as an end of cycle. Each of these nodes carries a few gate fins, so its doubled wire load set the delay. Fix: m1's inverter at 2 fins a side instead of 1, m1b's pull-up Nm1_po at 2 fins instead of 1 and Nm0_pm at 4 fins instead of 2, with the diffusion estimate raised to match on m1 (4 fins), m1b (4) and m0_x (9). m1 now falls 95 ps after the edge, m0_a stands at 0.64 V and m0b dips to 0.42 V, as on an ordinary edge. The transistor count stays at 96.
+- The bench then counted no wrong period at tt, ss and ff at 1x and 2x and at both crossings (ss at -40 °C, ff at 125 °C and 0.665 V), through `signoff sim -j 1 signoff/phorvel.toml divider` at 85fcba2, schematic. Its power at ss, 125 °C and 2x moved from 16.91 to 17.01 µW. Decks of the same bench run by hand at ss, 125 °C and 2x counted right up to 7.0 GHz, and at 7.5 GHz failed at N = 9 and 15 on the swallow's path through m0. At three times the wire loads 6.5 GHz still fails, at N = 9 and 15.
+- **Mismatch run past the bench's 30 minutes.** `PHORVEL_DIVIDER_SEEDS=20 signoff sim -j 1 signoff/phorvel.toml divider --corner tt --at wire_scale=1` had not finished at either temperature end after 30 minutes on a loaded machine. Cause: every sample repeated the nominal sweep, three fb periods a point at five frequencies, below the loop bench's priority. A sample was one job of five transients, so the last round of the three-process pool ran on fewer cores, and the 0.9 GHz transient (about 40 % of the time points at the 5 ps step) came in every job. Fix: a sample counts the restart and one period after it at every frequency and N of the nominal sweep, because the chain is in the same state at every fb edge and a third period repeats the second. Each transient is a job of its own, the 0.9 GHz ones first. The nominal sweep is unchanged. The same command at 2bef45c, schematic, with the cells of 85fcba2, took 9.6 minutes at -40 °C and 9.5 minutes at 125 °C (19.1 minutes in all) with no rerun at a finer step, and no sample counted a wrong period at either end, so the worst seed is seed 1 only by the bench's tie rule.
+
 ## Planted faults
 
 - **Pump faults stopped the pump bench.** With the drive of S2's NMOS half swapped to upb, or M4p at half its fingers, the pump's current error read 100 % and 16 %, but the bench's charge table then stopped (an output that had not settled, a charge of the wrong sign), so its rows read as not measured, which is no catch. The block fault is the divider's swallow control on the wrong bit instead, which the divider bench counts cleanly (15 wrong periods at tt).
