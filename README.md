@@ -112,6 +112,53 @@ source that follows the bias's law (20 µA × vdd/0.7 / res_scale). `doc/tuning_
 bench at tt with the earlier 44-fin base branch (band 0 at 1.49 GHz), `doc/phase_noise_by_source.png` from `python3 -m phorvel.jitter` on the block parameters of the
 model bench run at tt above, and `doc/lock_transient.png` from the loop bench run at tt above.
 
+### By corner
+
+The table below holds the figures by corner on the final circuits, as in `doc/datasheet.md`. The rows above it
+name older runs where this one has no figure.
+
+Figures at 4.0 GHz and N = 16 where the row does not say otherwise, at 1x wire loads. Each corner pairs its devices
+with its supply and temperature (tt 0.70 V and 25 °C, ss 0.665 V and 125 °C, ff 0.735 V and -40 °C), and a
+block row that runs at both temperature ends gives the worse one. Three runs give the figures:
+
+- A, the first wire study (`doc/wire_study.md`, `signoff sim -j 1` one bench at one corner, at 4281575), for the
+  ring, band, settling, DAC and sampler benches, whose cells have not changed since.
+- B, the final wire study (`doc/wire_study_final.md`, at f92e908) for the pump, divider, model and loop benches
+  on the final RC node and divider. Its model run at tt and 1x ran past its 40 minutes on a machine loaded by the
+  study's seven other runs, so the model rows at tt give B's run at 2x wire loads, marked 2x.
+- C, the flow bench's `signoff sim` run (`doc/logic.md`), on the routed logic with the flow's own extraction.
+
+| figure | limit | tt | ss | ff | run, source |
+|---|---|---|---|---|---|
+| lowest band at code 0, resistors 20 % low | ≤ 2.0 GHz | 1.791 GHz | 1.876 GHz | 1.683 GHz | A, ring bench, schematic |
+| highest band at code 511, resistors 20 % high | ≥ 4.0 GHz | 6.143 GHz | 6.407 GHz | 5.518 GHz | A, ring bench, schematic |
+| band overlap | ≥ 10 % | 48.7 % | 49.9 % | 47.0 % | A, ring bench, schematic |
+| lowest and highest band, worst of 20 mismatch samples | ≤ 2.0, ≥ 4.0 GHz | 1.524, 6.725 GHz | 1.354, 6.057 GHz | 1.725, 7.463 GHz | A, band bench, schematic |
+| band overlap, worst of 20 mismatch samples | ≥ 25 % | 31.8 % | 33.0 % | 30.1 % | A, band bench, schematic |
+| ring drift after the bypass opens | ≤ 0.122 LSB/µs | 0.0654 | 0.0674 | 0.0548 | A, settling bench, schematic with the ring held |
+| DAC negative steps, 20 samples | 0 | 0 | 0 | 0 | A, DAC bench, schematic |
+| pump current error, 20 samples | ≤ 10 % | 1.66 % | 1.71 % | 1.61 % | B, pump bench, schematic |
+| pump UP/DN mismatch, 20 samples | ≤ 5 % | 3.31 % | 3.42 % | 3.20 % | B, pump bench, schematic |
+| sampler offset, 20 samples | ≤ 10 ps | 1.07 ps | 1.51 ps | 0.72 ps | A, sampler bench, schematic |
+| divider, wrong periods, 0.9 to 6.5 GHz | 0 | 0 | 0 | 0 | B, divider bench, schematic |
+| lock, largest phase error over the last 50 cycles | ≤ 20 ps | 4.95 ps | 7.43 ps | 7.46 ps | B, loop bench, schematic (ff in the two-run form) |
+| output cycles wrong over the last 50 cycles | 0 | 0 | 0 | 0 | B, loop bench, schematic (ff over ten cycles) |
+| static phase offset | ≤ 10 ps | 1.36 ps | 0.42 ps | 0.19 ps | B, loop bench, schematic |
+| reference spur | ≤ -30 dBc | -42.2 dBc | -48.3 dBc | -39.0 dBc | B, loop bench, schematic |
+| model against transistors after a 60 ps step | ≤ 20 % | 7.1 % | 7.5 % | 9.3 % | B, loop bench, model against schematic |
+| integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.56 ps (2x) | 4.57 ps | 4.73 ps | B, model bench, estimate from the ISF and .noise |
+| bandwidth over N = 8 to 16 | 3 to 10 MHz | 6.61 to 7.31 MHz (2x) | 7.21 to 7.93 MHz | 6.60 to 7.16 MHz | B, model bench, model |
+| peaking | ≤ 2 dB | 0.15 dB (2x) | 0.15 dB | 0.14 dB | B, model bench, model |
+| relock after a step of one in N | ≤ 2 µs | 0.26 µs (2x) | 0.28 µs | 0.28 µs | B, model bench, model with the logic in cocotb |
+| cold start with band search, every N | ≤ 10 µs | 3.12 µs (2x) | 3.38 µs | 2.98 µs | B, model bench, as above |
+| power, buffer and stub included | ≤ 12 mW at tt | 1.138 mW | 1.021 mW | 1.377 mW | B, loop bench, schematic |
+| analog area | reported | 25,605 µm² | | | loop bench, estimate from fins and passives with no layout |
+| logic core area | reported | 2,320.14 µm² (1,001.38 µm² of cells) | | | C, extracted layout |
+| logic setup and hold slack, 5 % derate | ≥ 0 | 366.20 ps setup (slow), 24.43 ps hold (fast) | | | C, extracted layout |
+
+Power by block at tt (B, loop bench, schematic), in µW: ring 877.5, bias generator 67.2, pump 64.3, buffer and
+stub 62.1, DAC 29.6, RC node 19.6, divider 14.0, PFD 2.6, sampler 0.7 and band bank under 0.1, 1.138 mW in all.
+
 ## Status
 
 - Blocks: all ten leaf blocks are in `cells/`, joined by `cells/phorvel_pll.sp`. The PFD (30 transistors), the
@@ -215,6 +262,36 @@ to `build/wire_study/BENCH/LABEL/` (such as `tt_wire2` or `ff_temp125_vdd0.665`)
 values.csv there is kept unless `WIRE_STUDY_FRESH=1` is given. The table of figures, worst margins and margin moved is printed and written to
 `doc/wire_study.md` with every run's command, and a run that failed or was not run is marked there.
 `make crossings` runs the crossings alone.
+`WIRE_JOBS=N` runs N at once, each in a detached worktree of HEAD beside the project. `make mismatch` runs the loop
+at tt on mismatch seeds 12 and 13 and the divider bench over 20 samples of its own devices, and adds them to the
+same document.
+
+## Doubled wire loads and mismatch
+
+The first study ran every bench on 4281575 (`doc/wire_study.md`, 71 runs, five at once, started between 08:02 and 09:54 on a
+shared machine). Every row held at 2x but two. The divider counted 22 wrong periods at ss, 125 °C and 6.5 GHz, and
+the jitter estimate read 5.04 ps at ff against 5 ps (4.97 ps at 1x). Both were fixed in the circuit
+(`doc/failures.md`): the divider's m1 inverter and the pull-ups that recharge cell 0 are twice as wide, and R_p
+is 6.27 kOhm instead of 5.7 kOhm, 10 % more bandwidth against the ring's noise. The benches whose cells these
+change (pump, divider, model, loop) ran again on f92e908 with `python3 -m phorvel.wire_study --jobs 7 --bench pump
+--bench divider --bench model --bench loop --listed-only --document doc/wire_study_final.md` (31 runs with the
+mismatch loops, started between 13:06 and 13:56, seven and two at once). The ring, band, settling, DAC and sampler rows stand
+from the first study, as their cells have not changed.
+
+On the final circuits every row holds at 2x. The largest moves are static phase at tt (1.36 to 2.90 ps),
+integral_settles at tt (0.02 to 0.40 LSB), model agreement at ff (9.3 to 11.4 %), lock at ss (7.43 to 8.63 ps) and
+the jitter at ff (4.73 to 4.80 ps). In the first study lock_typical at tt and the sampler offset at ss moved by
+2.19 ps and 0.41 ps. The final study's model run at tt and 1x ran past its 40 minutes while the loop benches'
+block measurements loaded the machine (load average about 30 on 8 cores), so tt's model rows at 1x come from the
+sign-off run, and the study gives them at 2x.
+
+The loop at tt on seeds 12 and 13 held 8.55 and 10.82 ps, with static phase 3.29 and 0.98 ps, spur -41.0 and
+-42.8 dBc, model agreement 5.1 and 11.0 % and the integral path settled within 0.09 LSB, against 4.95 ps, 1.36 ps,
+-42.2 dBc, 7.1 % and 0.02 LSB on seed 11. The pump's worst sample at tt is seed 7 (1.66 % current error, 3.31 %
+UP/DN mismatch) and the sampler's seed 15 (1.07 ps, first study). The divider's 20-sample run is not in the final
+study. It ran on 2bef45c, whose divider and bench are those of f92e908, through `PHORVEL_DIVIDER_SEEDS=20 signoff
+sim -j 1 signoff/phorvel.toml divider --corner tt --at wire_scale=1`, and counted no wrong period on any sample at
+either temperature end in 9.6 and 9.5 minutes.
 
 The bring-up program speaks one line a bus access on stdout (`W 0x1 0x000f`, `R 0x2`) and takes each read's data
 from one line of stdin, so it needs something on the other end of its pipes. The logic bench is that in its
