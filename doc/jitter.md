@@ -412,7 +412,13 @@ ring at tt. What is left is unfiltered by design:
 The plot of phase noise by source at tt is doc/phase_noise_by_source.png (`python3 -m phorvel.jitter` on
 the tt run's block parameters, schematic, estimate).
 
-Not run: the estimate with mismatch, at the temperature crossings, and with doubled wire loads.
+With doubled wire loads the estimate at ff rose from 4.97 to 5.04 ps (first wire study, `doc/wire_study.md`),
+over the row. The ring's side sets it (at ff and 2x: ring stages 3.68, DAC 2.25, fine path 1.76 and proportional
+stage 1.52 ps), so R_p went from 5.7 to 6.27 kOhm, which raises g and the bandwidth by 10 %. In the final wire
+study (`doc/wire_study_final.md`, f92e908, model bench, estimate) the jitter is 4.57 ps at ss, 4.73 ps at ff, and
+4.56, 4.62 and 4.80 ps at tt, ss and ff with doubled wire loads. The table above is from the earlier R_p.
+
+Not run: the estimate with mismatch and at the temperature crossings.
 
 ## Earlier rings
 
