@@ -161,8 +161,8 @@ With the first-cut ring and the binary DAC the same bench gave g of 0.146 to 0.1
 The relock and cold-start figures in the table ran without the lines' settling. With it, the model bench at ss (`signoff sim -j 1 signoff/phorvel.toml model --corner ss` on this design) gave a slowest relock of 0.276 µs (9 to 8) and a slowest cold start of 3.384 µs (N = 11 and 14). The same harness runs on that run's blocks without the lines gave 0.288 and 3.392 µs, and the CI sign-off run of 72778e5 gave 0.29 and 3.39 µs at ss. So the slowest settle times moved by 3 and 2 reference cycles. In the cold starts the lines held the mean phase error 1.0 to 1.9 ps late from 1 to 9 µs after the bypass opened, against 0.1 to 0.3 ps without them, and it fell under 0.6 ps by 16 µs. The largest |error| from 1 µs on was 3.55 to 3.97 ps. tt and ff were not rerun with the lines.
 
 These tables are from R_p at 5.7 kOhm. With 6.27 kOhm (`doc/failures.md`, the jitter at ff with doubled wire
-loads) the final wire study (`doc/wire_study_final.md`, f92e908, model) gave g of 0.161 to 0.175 at ss and 0.148
-to 0.160 at ff and bandwidths of 7.21 to 7.93 MHz at ss and 6.60 to 7.16 MHz at ff, with peaking under 0.16 dB,
+loads) the final wire study (`doc/wire_study_final.md`, f92e908, model) gave g of 0.161 to 0.175 at ss and 0.151
+to 0.163 at ff and bandwidths of 7.21 to 7.93 MHz at ss and 6.60 to 7.16 MHz at ff, with peaking under 0.16 dB,
 relock within 0.28 µs and cold start within 3.38 µs. The bandwidth at ss is above the plan's 7.5 MHz and inside
 the specification's 3 to 10 MHz.
 
