@@ -125,7 +125,8 @@ block row that runs at both temperature ends gives the worse one. Three runs giv
   ring, band, settling, DAC and sampler benches, whose cells have not changed since.
 - B, the final wire study (`doc/wire_study_final.md`, at f92e908) for the pump, divider, model and loop benches
   on the final RC node and divider. Its model run at tt and 1x ran past its 40 minutes on a machine loaded by the
-  study's seven other runs, so the model rows at tt give B's run at 2x wire loads, marked 2x.
+  study's seven other runs, so the model rows at tt come from the model bench in a clean-clone CI run of 2bfb70f
+  on this machine, whose circuits are B's, marked CI.
 - C, the flow bench's `signoff sim` run (`doc/logic.md`), on the routed logic with the flow's own extraction.
 
 | figure | limit | tt | ss | ff | run, source |
@@ -146,11 +147,11 @@ block row that runs at both temperature ends gives the worse one. Three runs giv
 | static phase offset | ≤ 10 ps | 1.36 ps | 0.42 ps | 0.19 ps | B, loop bench, schematic |
 | reference spur | ≤ -30 dBc | -42.2 dBc | -48.3 dBc | -39.0 dBc | B, loop bench, schematic |
 | model against transistors after a 60 ps step | ≤ 20 % | 7.1 % | 7.5 % | 9.3 % | B, loop bench, model against schematic |
-| integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.56 ps (2x) | 4.57 ps | 4.73 ps | B, model bench, estimate from the ISF and .noise |
-| bandwidth over N = 8 to 16 | 3 to 10 MHz | 6.61 to 7.31 MHz (2x) | 7.21 to 7.93 MHz | 6.60 to 7.16 MHz | B, model bench, model |
-| peaking | ≤ 2 dB | 0.15 dB (2x) | 0.15 dB | 0.14 dB | B, model bench, model |
-| relock after a step of one in N | ≤ 2 µs | 0.26 µs (2x) | 0.28 µs | 0.28 µs | B, model bench, model with the logic in cocotb |
-| cold start with band search, every N | ≤ 10 µs | 3.12 µs (2x) | 3.38 µs | 2.98 µs | B, model bench, as above |
+| integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.55 ps (CI) | 4.57 ps | 4.73 ps | B, model bench, estimate from the ISF and .noise |
+| bandwidth over N = 8 to 16 | 3 to 10 MHz | 6.60 to 7.28 MHz (CI) | 7.21 to 7.93 MHz | 6.60 to 7.16 MHz | B, model bench, model |
+| peaking | ≤ 2 dB | 0.15 dB (CI) | 0.15 dB | 0.14 dB | B, model bench, model |
+| relock after a step of one in N | ≤ 2 µs | 0.26 µs (CI) | 0.28 µs | 0.28 µs | B, model bench, model with the logic in cocotb |
+| cold start with band search, every N | ≤ 10 µs | 3.17 µs (CI) | 3.38 µs | 2.98 µs | B, model bench, as above |
 | power, buffer and stub included | ≤ 12 mW at tt | 1.138 mW | 1.021 mW | 1.377 mW | B, loop bench, schematic |
 | analog area | reported | 25,605 µm² | | | loop bench, estimate from fins and passives with no layout |
 | logic core area | reported | 2,320.14 µm² (1,001.38 µm² of cells) | | | C, extracted layout |
@@ -302,7 +303,10 @@ this design (530 s for the whole bench at a load average of 21 to 24 on 8 cores,
 
 ## Loop bench run time
 
-The loop bench has 60 minutes at each corner, and we aim at 30. At reltol 1e-3, run through `signoff sim` while
+The loop bench has 60 minutes at each corner, and we aim at 30. In the clean-clone CI run of 2bfb70f on this machine (8 cores, nothing else running)
+it took 27.7 minutes at tt (20.1 for the loop run, 150,172 accepted points), 25.4 at ss (18.4, 145,037) and 17.3
+at ff in the two-run form, and the whole `signoff run` spec check took 2,075 s. The older figures below were
+taken beside other runs. At reltol 1e-3, run through `signoff sim` while
 other benches shared the machine, it took 35.0 minutes at tt (23.9 for the loop run, 150,143 accepted points,
 9.6 ms a point with 433 transistors) and 28.5 minutes at ss (22.6 for the loop run, 145,179 points).
 

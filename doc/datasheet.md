@@ -96,15 +96,15 @@ The bypass of the ring's current filters is closed through the sweep and every a
 integral path hands over to bb, so the gear shift absorbs the step it causes.
 
 The times below come from the model with the logic in cocotb, with every block measured on the schematic at tt
-(nominal devices), printed by the logic bench's bringup case in `signoff sim -j 1 signoff/phorvel.toml logic
---corner tt` on d658d97, with R_p at 5.7 kOhm before its last change. A time runs from the write that starts a wait to the first STATUS read that shows its
-end, so it is resolved to one poll of three reference cycles (`doc/bringup.md`).
+(nominal devices), printed by the logic bench's bringup case in the clean-clone CI run of 2bfb70f on this machine.
+A time runs from the write that starts a wait to the first STATUS read that shows its end, so it is resolved to
+one poll of three reference cycles (`doc/bringup.md`).
 
 | sequence | from | to | time |
 |---|---|---|---|
 | start-up | CTRL = 0x0003 | cal_done set, busy clear | 945 cycles (3.78 µs) |
-| start-up | CTRL = 0x0003 | locked, N = 16 | 1,035 cycles (4.14 µs), band 7, code 323 |
-| change of N, each step of one from 16 to 8 and back | NDIV write | locked again | 261 cycles (1.04 µs), every step |
+| start-up | CTRL = 0x0003 | locked, N = 16 | 969 cycles (3.88 µs), band 7, code 323 |
+| change of N, each step of one from 16 to 8 and back | NDIV write | locked again | 261 cycles (1.04 µs) in 15 steps, 195 cycles (0.78 µs) from 12 to 13 |
 | relock after a step of one in N, phase error within 20 ps | NDIV write | | 0.28 µs at ss and ff (final wire study, model bench, model) |
 | cold start with band search, every N | bias_en | phase error within 20 ps | 3.38 µs at ss (final wire study, model bench, model) |
 
@@ -121,7 +121,8 @@ block row that runs at both temperature ends gives the worse one. Three runs giv
   ring, band, settling, DAC and sampler benches, whose cells have not changed since.
 - B, the final wire study (`doc/wire_study_final.md`, at f92e908) for the pump, divider, model and loop benches
   on the final RC node and divider. Its model run at tt and 1x ran past its 40 minutes on a machine loaded by the
-  study's seven other runs, so the model rows at tt give B's run at 2x wire loads, marked 2x.
+  study's seven other runs, so the model rows at tt come from the model bench in a clean-clone CI run of 2bfb70f
+  on this machine, whose circuits are B's, marked CI.
 - C, the flow bench's `signoff sim` run (`doc/logic.md`), on the routed logic with the flow's own extraction.
 
 | figure | limit | tt | ss | ff | run, source |
@@ -142,11 +143,11 @@ block row that runs at both temperature ends gives the worse one. Three runs giv
 | static phase offset | ≤ 10 ps | 1.36 ps | 0.42 ps | 0.19 ps | B, loop bench, schematic |
 | reference spur | ≤ -30 dBc | -42.2 dBc | -48.3 dBc | -39.0 dBc | B, loop bench, schematic |
 | model against transistors after a 60 ps step | ≤ 20 % | 7.1 % | 7.5 % | 9.3 % | B, loop bench, model against schematic |
-| integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.56 ps (2x) | 4.57 ps | 4.73 ps | B, model bench, estimate from the ISF and .noise |
-| bandwidth over N = 8 to 16 | 3 to 10 MHz | 6.61 to 7.31 MHz (2x) | 7.21 to 7.93 MHz | 6.60 to 7.16 MHz | B, model bench, model |
-| peaking | ≤ 2 dB | 0.15 dB (2x) | 0.15 dB | 0.14 dB | B, model bench, model |
-| relock after a step of one in N | ≤ 2 µs | 0.26 µs (2x) | 0.28 µs | 0.28 µs | B, model bench, model with the logic in cocotb |
-| cold start with band search, every N | ≤ 10 µs | 3.12 µs (2x) | 3.38 µs | 2.98 µs | B, model bench, as above |
+| integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.55 ps (CI) | 4.57 ps | 4.73 ps | B, model bench, estimate from the ISF and .noise |
+| bandwidth over N = 8 to 16 | 3 to 10 MHz | 6.60 to 7.28 MHz (CI) | 7.21 to 7.93 MHz | 6.60 to 7.16 MHz | B, model bench, model |
+| peaking | ≤ 2 dB | 0.15 dB (CI) | 0.15 dB | 0.14 dB | B, model bench, model |
+| relock after a step of one in N | ≤ 2 µs | 0.26 µs (CI) | 0.28 µs | 0.28 µs | B, model bench, model with the logic in cocotb |
+| cold start with band search, every N | ≤ 10 µs | 3.17 µs (CI) | 3.38 µs | 2.98 µs | B, model bench, as above |
 | power, buffer and stub included | ≤ 12 mW at tt | 1.138 mW | 1.021 mW | 1.377 mW | B, loop bench, schematic |
 | analog area | reported | 25,605 µm² | | | loop bench, estimate from fins and passives with no layout |
 | logic core area | reported | 2,320.14 µm² (1,001.38 µm² of cells) | | | C, extracted layout |
