@@ -223,7 +223,8 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - ``make lock`` cannot finish.
      - Q1 and Q2; ``make lock`` prints its table and writes the lock-transient plot within 30 minutes.
      - ``make lock`` at tt.
-     - no (42.1 minutes at tt in sign-off with the other benches sharing the machine; listed as make-lock-time)
+     - partly (the loop bench that ``make lock`` runs took 27.7 minutes at tt in the clean-clone CI run of
+       2bfb70f; ``make lock`` itself was not timed; listed as make-lock-time)
    * - Q7
      - minor
      - The ring's stages are at minimum length, and flicker noise sets a ring's close-in noise.

@@ -176,7 +176,7 @@ one row each, and is printed by CI:
 | jitter, stretch limit of 4 ps | 4.73 ps at ff (B), an estimate |
 | analog area against the plan's 1,500 µm² and 5,000 µm² of filters (area-budget) | 25,605 µm², most of it the 44 pF of the ring's and DAC's lines, an estimate with no layout |
 | PFD reset window against the plan's 30 to 50 ps (pfd-reset-window) | 54.6 ps at ss, 29.6 ps at ff |
-| the loop bench's 30 minutes aimed at (make-lock-time) | 37.3 min at tt, 34.8 at ss, 26.7 at ff in B, beside seven other runs |
+| `make lock` timed within 30 minutes (make-lock-time) | not timed; its loop bench took 27.7 min at tt in the clean-clone CI run of 2bfb70f |
 | the model bench's 5 minutes aimed at (model-bench-time) | 13.1 to 20.6 min a corner in B, beside other runs |
 | the loop deck at reltol 1e-4 in sign-off (loop-tolerance) | run by hand at tt and ss on an earlier RC node, every loop row met; sign-off stays at 1e-3 |
 | the divider's static storage under 1 GHz (divider-static-storage) | dynamic storage, counts right from 0.9 GHz at every corner |

@@ -214,3 +214,4 @@ The DAC of 44 unary fine cells and 15 coarse cells of 32 LSB, source-switched pm
 ## Doubled wire loads
 
 - **Jitter over its limit at ff with doubled wire loads.** The first wire study's model bench at ff gave 4.97 ps at 1x and 5.04 ps at 2x, against 5 ps (`doc/wire_study.md`, runs of 8965419). Cause: the ring's side sets the jitter. Of 5.04 ps, the ring stages gave 3.68, the DAC 2.25, the fine path 1.76 and the proportional stage 1.52, all frequency noise that the loop suppresses as its bandwidth grows, and the bandwidth at ff sat at the low end of the corners (5.87 to 6.35 MHz). Fix: R_p from 5.7 to 6.27 kOhm with C_p kept, so that the charge's voltage kick stays the same and g rises 10 % (0.148 to 0.160 at ff and 2x). The model bench at ff and 2x then gave 4.80 ps and 6.50 to 7.03 MHz, and at ss and 1x 7.21 to 7.93 MHz, above the plan's 7.5 MHz at ss but inside the specification's 3 to 10 (`signoff sim -j 1 signoff/phorvel.toml model`, 6fb60a7, schematic blocks, model).
+- **Model and logic benches past their 40 minutes in the final wire study.** The model bench at tt and 1x, and a logic bench run at tt beside the study, gave no figure: each ran past its 40 minutes while seven loop and model benches measured their blocks at once (load average about 30 on 8 cores). Cause: the machine's load, as the same benches took 15.3 minutes (model) and passed in the clean-clone CI run of 2bfb70f. Fix: none in the design. The study table marks that run failed, and the datasheet takes tt's model rows from the CI run.
