@@ -7,7 +7,7 @@ LOOP_RUN := build/signoff/phorvel.sim.loop/spec/loop/tt
 FLOW_RESULTS := build/flow/results/asap7/phorvel/base
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup bringup flow lock lock-fine lock-seed41 loop-slice check test loop-behavioural settle-check wire-study crossings mismatch plots clean
+.PHONY: setup bringup flow lock lock-fine lock-seed41 loop-slice tracking check test loop-behavioural settle-check wire-study crossings mismatch plots clean
 
 setup: build/.setup bringup
 
@@ -35,6 +35,13 @@ lock-fine: setup
 # cost of a time point at reltol 1e-3 and 1e-4 on a slice in lock, after make lock
 loop-slice: setup
 	$(PYTHON) -m phorvel.loop_slice $(LOOP_RUN) build/loop_slice
+
+# the whole PLL in its tracking gear, logic under its sequencer, from a finished loop run at CORNER (make lock
+# for tt, signoff sim ... loop --corner ss for ss); TRACKING_RELTOL is 1e-3, 1e-4 or 1e-5
+TRACKING_RELTOL ?= 1e-3
+TRACKING_LOOP_RUN ?= build/signoff/phorvel.sim.loop/spec/loop/$(CORNER)
+tracking: setup
+	$(PYTHON) -m phorvel.tracking $(TRACKING_LOOP_RUN) build/tracking/$(CORNER)_$(TRACKING_RELTOL) --reltol $(TRACKING_RELTOL)
 
 # the same loop run on mismatch sample 41, whose bands sit high; it leaves its run where lock leaves its own
 lock-seed41: setup

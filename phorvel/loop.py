@@ -179,10 +179,9 @@ def ring_start(vdd, bias):
 
 
 def dac_sources(pins, vdd, prefix="xpll."):
-    """.ic values of the DAC cells' source nodes for the pin voltages PINS. An off cell's source sits between
-    two cut-off devices, and the whole core's operating point search fails with those nodes free, so each is
-    held for the operating point: at vdd for an on cell, and at vdd/2, below the filtered line at every corner,
-    for an off cell, which then starts cut off and drifts up on its switch's leakage once released."""
+    """.ic values of the DAC cells' source nodes for the pin voltages PINS, held for the operating point: at vdd
+    for an on cell, and at vdd/2 for an off cell, whose clamp then takes it to idac within a few ns. Before the
+    clamps the whole core's operating point search failed with those nodes free."""
     values = {}
     for bank, count, node in (("fn", dac.FINE_CELLS, "fs"), ("cn", dac.COARSE_CELLS, "cs")):
         for cell in range(count):
@@ -574,6 +573,12 @@ def gear_at(trace, edge):
     return int(row[0, 2])
 
 
+def tracking_cycles(trace, first, last):
+    """Cycles of edges FIRST to LAST - 1 that run in the tracking gear 2^-TRACK_SHIFT."""
+    rows = trace[(trace[:, 0] >= first) & (trace[:, 0] < last)]
+    return int(np.count_nonzero(rows[:, 2] == model.TRACK_SHIFT))
+
+
 def gear_changes(trace):
     changed = np.flatnonzero(np.diff(trace[:, 2]) != 0) + 1
     return [(int(trace[index, 0]), int(trace[index, 2])) for index in changed]
@@ -629,6 +634,9 @@ def phase_figures(ref, fb, out, trace, preset, predicted):
         "spur_dbc": measure.spur_dbc(out, T_REF, start, stop),
         "release_phase_ps": per_edge[RELEASE_EDGE + 1] * 1e12 if RELEASE_EDGE + 1 in per_edge else float("nan"),
         "gear_at_step": gear_at(trace, step_edge),
+        "window_gear_first": gear_at(trace, last - WINDOW_CYCLES),
+        "window_gear_last": gear_at(trace, last - 1),
+        "window_tracking_cycles": tracking_cycles(trace, last - WINDOW_CYCLES, last),
         "preset_code": preset_code(predicted),
         "interpolated_code": preset.code,
         "predicted_code": predicted,
@@ -817,6 +825,9 @@ def main(argv=None):
     result, power, table = figures(data, corner, preset, predicted, trace, fins, capacitance, resistance)
 
     print("gear changes (reference edge, shift): " + ", ".join(f"{edge} {gear}" for edge, gear in gear_changes(trace)))
+    print(f"hold window: reference edges {RELEASE_EDGE + RUN_CYCLES - WINDOW_CYCLES} to {RELEASE_EDGE + RUN_CYCLES}, "
+          f"gear 2^-{result['window_gear_first']} at its start and 2^-{result['window_gear_last']} at its end, "
+          f"{result['window_tracking_cycles']} of its {WINDOW_CYCLES} cycles in the tracking gear")
     print(f"step of {STEP_PS:g} ps at reference edge {RELEASE_EDGE + STEP_AFTER}, "
           f"{STEP_AFTER} cycles after the release, gear 2^-{result['gear_at_step']}")
     comparable = result["gear_at_step"] >= SLOWEST_STEP_GEAR

@@ -5,8 +5,10 @@ from pathlib import Path
 import numpy as np
 
 
-def read(path):
-    """{vector name (lower case): array} of the last plot in a binary raw file."""
+def read(path, partial=False):
+    """{vector name (lower case): array} of the last plot in a binary raw file. With PARTIAL, a file that
+    ngspice is still writing in batch mode, whose header counts no points yet, is read up to its last whole
+    point."""
     data = Path(path).read_bytes()
     plots = {}
     position = 0
@@ -34,6 +36,12 @@ def read(path):
         if "complex" in flags:
             raise ValueError(f"{path}: complex data is not read here")
         start = end + len(b"Binary:\n")
+        if points == 0 and not partial:
+            raise ValueError(f"{path}: no points counted, as in a run that has not ended")
+        if points == 0:
+            points = (len(data) - start) // (count * 8)
+            if points < 2:
+                raise ValueError(f"{path}: fewer than two points written yet")
         size = count * points * 8
         if start + size > len(data):
             raise ValueError(f"{path}: raw data cut short ({len(data) - start} of {size} bytes)")

@@ -32,6 +32,14 @@ def test_trace_gears_and_changes(tmp_path):
         loop.gear_at(trace, 16)
 
 
+def test_tracking_cycles_in_a_window(tmp_path):
+    rows = [(edge, 1, 8, 230, 230 << 10) for edge in range(20)] + [(edge, 2, 10, 230, 230 << 10) for edge in range(20, 50)]
+    trace = loop.read_trace(write_trace(tmp_path / "trace.txt", rows))
+    assert loop.tracking_cycles(trace, 10, 50) == 30
+    assert loop.tracking_cycles(trace, 0, 20) == 0
+    assert loop.tracking_cycles(trace, 30, 40) == 10
+
+
 @pytest.mark.parametrize("text", ["# edge phase shift dac acc\n", "# edge phase shift dac acc\n3 1 2 4\n",
                                   "1 2 x 4 5\n"])
 def test_trace_garbled_or_empty_fails(tmp_path, text):
