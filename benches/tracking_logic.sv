@@ -11,7 +11,7 @@
 `define PRESET_CODE 256
 `endif
 `ifndef ACQUIRE_SHIFT
-`define ACQUIRE_SHIFT 6
+`define ACQUIRE_SHIFT 4
 `endif
 
 // The ports are those of loop_logic, so the same co-simulation subcircuit carries both.

@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH_TOP = ROOT / "benches" / "tracking_logic.sv"
 
 # RUN PLAN
-ACQUIRE_SHIFT = 6        # acquisition at 2^-6 on psign, then gear 2^-8, then tracking at 2^-10
-RUN_CYCLES = 420         # reference cycles after pfd_en rises, fixed by count
+ACQUIRE_SHIFT = 4        # acquisition at 2^-4 on psign, then gears 2^-6 and 2^-8, then tracking at 2^-10
+RUN_CYCLES = 450         # reference cycles after pfd_en rises, fixed by count
 BLOCK_CYCLES = 50
 SLOPE_CYCLES = 200       # the code's slope and the static phase are taken over the last 200 cycles
 TRACK_SHIFT = 10
@@ -299,6 +299,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles after the release")
     parser.add_argument("--report", action="store_true", help="only read a run in FOLDER, finished or not")
     parser.add_argument("--code", type=float, help="settled code to start from, instead of the loop run's")
+    parser.add_argument("--acquire", type=int, default=ACQUIRE_SHIFT, help="acquisition gear shift")
     args = parser.parse_args(argv)
 
     parts, vdd, start = loop_start(args.run, args.code)
@@ -310,10 +311,10 @@ def main(argv=None):
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(args.run.resolve().parents[2] / "spice"))
     print(f"tracking run: band {start.band}, loop run's settled code {start.settled:.3f}, entry code {start.entry} "
-          f"(preset {start.entry + 0.5:.1f}), acquisition 2^-{ACQUIRE_SHIFT}, reltol {args.reltol}, "
+          f"(preset {start.entry + 0.5:.1f}), acquisition 2^-{args.acquire}, reltol {args.reltol}, "
           f"{args.cycles} cycles after the release", flush=True)
     cosim.build_logic(folder, {"NDIV": loop.N_DIV, "PRESET_BAND": start.band, "PRESET_CODE": start.entry,
-                               "ACQUIRE_SHIFT": ACQUIRE_SHIFT}, bench_top=BENCH_TOP)
+                               "ACQUIRE_SHIFT": args.acquire}, bench_top=BENCH_TOP)
     release = 8                 # the bench top's writes and the cut bias wait put pfd_en up on edge 8
     stop = (release + args.cycles + 1.25) * loop.T_REF
     cost = run_deck(deck(parts, vdd, start_state(parts, vdd, start), stop, TOLERANCES[args.reltol]), folder, env)
