@@ -215,3 +215,10 @@ The DAC of 44 unary fine cells and 15 coarse cells of 32 LSB, source-switched pm
 
 - **Jitter over its limit at ff with doubled wire loads.** The first wire study's model bench at ff gave 4.97 ps at 1x and 5.04 ps at 2x, against 5 ps (`doc/wire_study.md`, runs of 8965419). Cause: the ring's side sets the jitter. Of 5.04 ps, the ring stages gave 3.68, the DAC 2.25, the fine path 1.76 and the proportional stage 1.52, all frequency noise that the loop suppresses as its bandwidth grows, and the bandwidth at ff sat at the low end of the corners (5.87 to 6.35 MHz). Fix: R_p from 5.7 to 6.27 kOhm with C_p kept, so that the charge's voltage kick stays the same and g rises 10 % (0.148 to 0.160 at ff and 2x). The model bench at ff and 2x then gave 4.80 ps and 6.50 to 7.03 MHz, and at ss and 1x 7.21 to 7.93 MHz, above the plan's 7.5 MHz at ss but inside the specification's 3 to 10 (`signoff sim -j 1 signoff/phorvel.toml model`, 6fb60a7, schematic blocks, model).
 - **Model and logic benches past their 40 minutes in the final wire study.** The model bench at tt and 1x, and a logic bench run at tt beside the study, gave no figure: each ran past its 40 minutes while seven loop and model benches measured their blocks at once (load average about 30 on 8 cores). Cause: the machine's load, as the same benches took 15.3 minutes (model) and passed in the clean-clone CI run of 2bfb70f. Fix: none in the design. The study table marks that run failed, and the datasheet takes tt's model rows from the CI run.
+
+## Tracking on transistors
+
+- **psign never flipped in the first tracking run.** The logic sensed psign through 10 kOhm and 5 fF, to move its events off bb's, and psign stayed under 0.28 V with fb late, so the acquisition ran the code the wrong way. Cause: the 5 fF behind 10 kOhm loaded the sampler's sign latch during its 30 to 40 ps write. Fix: the bench's delay hangs on a copy of psign (an ideal voltage follower in the bench, not in the PLL).
+- **The ring ran away from gear 2^-8 after the bypass opened.** In the tracking runs at tt the phase error went to -31 to -39 ps within 100 cycles of the opening, bb was early on every cycle and the code fell at the gear's full slew (0.98 LSB/µs), so the gear never ended. The DAC's line fell 0.1 mV below icopy at both reltol 1e-3 and 1e-4. Cause: an off DAC cell's source floated between its cut-off switch and the cell device. After a turn-off it fell on the cell's own subthreshold current for microseconds (0.58 to 0.49 V over 160 ns in a probe run) and pulled the line down through the cell's gate-source capacitance, so every on cell carried more current. A die meets this after every preset, band hop or coarse swap, and the settling bench, which starts from an operating point with the off sources at their leakage balance, did not. Fix: each DAC cell has an NMOS clamp from its source to idac on its own control line, so an off cell's source sits at idac and carries no current (59 transistors, 492 in the PLL). The tracking runs after it held the DAC's line within 0.01 mV (`doc/tracking.md`).
+- **gp and gn moved with the solver's tolerance.** In the same runs gp fell and gn rose three to eight times faster at reltol 1e-3 than at 1e-4, both towards a faster ring, and at ss in tracking at 1e-3 bb was early on 87 % of the last 200 cycles while the phase walked about -1 ps every 50 cycles, the walk of review case X6. Cause: the KCL error under the coarse devices' gate charge currents, which the oscillating check deck showed scaling with reltol down to 2e-6 (`doc/jitter.md`). Fix: none in the circuit. The tracking figures are taken at reltol 1e-4, and the sign-off loop run stays at 1e-3 (pending row loop-tolerance).
+- **The DAC bench counted a negative step after the clamps.** At tt, 125 °C and mismatch seed 11 one count of the fine sweep read 2 LSB low (steps -1.04 and +3.03 LSB). Cause: a false solution of the DC sweep, which a sweep from count 24 did not meet. The deck's 1 GOhm shunts and gmin 1e-14, there for the floating sources, led to it together, and neither alone did. Fix: the sweep keeps only its extra iterations.
