@@ -7,7 +7,7 @@ LOOP_RUN := build/signoff/phorvel.sim.loop/spec/loop/tt
 FLOW_RESULTS := build/flow/results/asap7/phorvel/base
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup bringup flow lock lock-fine lock-seed41 loop-slice check test loop-behavioural settle-check wire-study crossings mismatch plots clean
+.PHONY: setup bringup flow lock lock-fine lock-seed41 loop-slice check test loop-behavioural settle-check solver-study wire-study crossings mismatch plots clean
 
 setup: build/.setup bringup
 
@@ -55,6 +55,12 @@ check: test
 settle-check: setup
 	PHORVEL_SETTLE_CHECK=1 $(SIGNOFF) sim -j 1 $(CONFIG) settle --corner ss --at temp=125
 	grep -h "^check_" build/signoff/phorvel.sim.settle/spec/settle/ss*/command.log
+
+# the settling check's oscillating ring at several transient options (SOLVER_CASES), SOLVER_JOBS at once in worktrees of HEAD
+SOLVER_CASES ?= reltol2e-6,chgtol1e-18,reltol1e-5,reltol1e-4,gear1e-4,reltol1e-3
+SOLVER_JOBS ?= 1
+solver-study: setup
+	$(PYTHON) -m phorvel.solver_study --signoff $(SIGNOFF) --jobs $(SOLVER_JOBS) --cases $(SOLVER_CASES) $(if $(SOLVER_TREES),--trees $(SOLVER_TREES))
 
 # doubled wire loads, the crossings and the mismatch runs, outside check; a run already copied out is kept unless
 # WIRE_STUDY_FRESH=1. WIRE_JOBS runs that many at once, each in a worktree of HEAD beside the project

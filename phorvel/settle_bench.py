@@ -28,6 +28,8 @@ CHECK_OPEN_NS = 60.0
 CHECK_STOP_NS = 460.0
 CHECK_WINDOW_NS = 8.0   # frequency windows for the oscillating ring's own drift
 CHECK_ENV = "PHORVEL_SETTLE_CHECK"
+CHECK_OPTIONS_ENV = "PHORVEL_SETTLE_CHECK_OPTIONS"  # the words of the check deck's .options line
+OPTION_WORD = re.compile(r"[a-z]\w*(=[-+\w.]+)?", re.I)
 
 
 @dataclass(frozen=True)
@@ -101,10 +103,29 @@ def settle_deck(corner, open_s, stop_s, lines):
     return held_ring(start_conditions(text, start), corner.netlist.read_text())
 
 
-def check_deck(corner):
+def check_options(value):
+    """The words for the check deck's .options line from VALUE, or None, which keeps the deck's own line."""
+    if value is None or value == "":
+        return None
+    words = value.split()
+    if not words or not all(OPTION_WORD.fullmatch(word) for word in words):
+        raise ValueError(f"{CHECK_OPTIONS_ENV}: {value!r} is not a list of options")
+    return " ".join(words)
+
+
+def with_options(text, words):
+    """TEXT with the words of its single .options line replaced by WORDS."""
+    text, count = re.subn(r"^\.options .*$", lambda _: ".options " + words, text, flags=re.M)
+    if count != 1:
+        raise spice.SimulationError(f"{CHECK_TEMPLATE.name}: {count} .options lines")
+    return text
+
+
+def check_deck(corner, options=None):
     control = ring_bench.static_controls(corner, BAND, CODE) + ["run", f"wrdata settle_check.txt {probes()} v(out)"]
     params = {"rest": ring_bench.rest_volts(corner), "open": CHECK_OPEN_NS * 1e-9, "stop": CHECK_STOP_NS * 1e-9}
-    return ring_bench.fill(CHECK_TEMPLATE, corner, params, control=control)
+    text = ring_bench.fill(CHECK_TEMPLATE, corner, params, control=control)
+    return text if options is None else with_options(text, options)
 
 
 def probe_deck(corner, start, offsets, codes):
@@ -264,10 +285,11 @@ def measure_ring(corner, start):
     return sensitivities, lsb_hz(*frequencies["base"]), frequencies["base"][0]
 
 
-def stand_in_check(corner, sensitivities, lsb):
-    """Line slopes over the microsecond after the bypass opens, oscillating ring against the held one."""
+def stand_in_check(corner, sensitivities, lsb, options=None):
+    """Line slopes over the microsecond after the bypass opens, oscillating ring against the held one. OPTIONS
+    replaces the words of the oscillating deck's .options line."""
     folder = ring_bench.case_folder(corner, "check")
-    ring_bench.run_operating_points(check_deck(corner), folder, "settle_check")
+    ring_bench.run_operating_points(check_deck(corner, options), folder, "settle_check")
     running = read_record(folder / "settle_check.txt", (*SLOW_NODES, "out"))
     open_s = OPEN_NS * 1e-9
     held = run_settle(corner, open_s, open_s + (CHECK_STOP_NS - CHECK_OPEN_NS) * 1e-9, "check_held")
@@ -297,6 +319,10 @@ def report_check(corner, running, held, sensitivities, lsb):
 def main():
     argparse.ArgumentParser(prog="python3 -m phorvel.settle_bench").parse_args()
     corner = spice.corner_from_env()
+    try:
+        options = check_options(os.environ.get(CHECK_OPTIONS_ENV))
+    except ValueError as error:
+        raise SystemExit(f"settle check: {error}")
     spice.below_loop()
     open_s = OPEN_NS * 1e-9
     span = TIME_CONSTANTS * LINES["gn"].ohms * LINES["gn"].farads * corner.res_scale * corner.cap_scale
@@ -337,7 +363,7 @@ def main():
 
     if os.environ.get(CHECK_ENV):
         try:
-            stand_in_check(corner, sensitivities, lsb)
+            stand_in_check(corner, sensitivities, lsb, options)
         except (spice.SimulationError, ValueError) as error:
             raise SystemExit(f"settle check: {error}")
 
