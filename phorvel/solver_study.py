@@ -195,16 +195,17 @@ def case_row(case, out):
     """A table row of the case's copied run, or a row that says how far it got."""
     folder = Path(out) / case.name
     settings = f"{case.reltol} / {case.method} / {case.chgtol or 'default'}"
+    output = _found(folder, "spec/settle/*/command.log")
     log = _found(folder, "spec/settle/*/check/settle_check.log")
-    deck = log.with_suffix(".sp") if log else None
     try:
-        slopes, figures = check_figures(_found(folder, "spec/settle/*/command.log").read_text())
-        points, seconds, each = cost(deck, log)
-    except (AttributeError, OSError, ValueError) as error:
+        if output is None or log is None:
+            raise ValueError("no bench output" if output is None else "no check log")
+        slopes, figures = check_figures(output.read_text(errors="replace"))
+        points, seconds, each = cost(log.with_suffix(".sp"), log)
+    except (OSError, ValueError) as error:
         got = reached(log.read_text(errors="replace")) if log else 0.0
-        span = settle_bench.CHECK_STOP_NS
-        return (f"| {case.name} | {settings} | not finished ({error}); the check transient reached "
-                f"{got * 1e9:.0f} of {span:g} ns | | | | | | |"), None
+        return (f"| {case.name} | {settings} | not finished ({error}), the check transient reached "
+                f"{got * 1e9:.0f} of {settle_bench.CHECK_STOP_NS:g} ns | | | | | | | |"), None
     running = slopes["oscillating"]
     row = (f"| {case.name} | {settings} | {running['gn']:+.2f} | {running['gp']:+.2f} | {running['dac_line']:+.2f} "
            f"| {figures['check_oscillating_lsb_per_us']:+.4f} | {figures['check_ring_lsb_per_us']:+.4f} "

@@ -189,3 +189,36 @@ def test_window_shares_name_the_steeper_line():
     shares = settle_bench.window_shares(grid, moves, sensitivities, 1e4, 1e-6)
     assert shares["gn"] == pytest.approx(2.0)
     assert shares["gp"] == pytest.approx(-5.0)
+
+
+# CHECK OPTIONS
+
+def test_check_options_unset_keeps_the_deck():
+    assert settle_bench.check_options(None) is None
+    assert settle_bench.check_options("") is None
+
+
+def test_check_options_keeps_the_words():
+    words = "method=gear  klu reltol=1e-4 chgtol=1e-18 noopiter gminsteps=0"
+    assert settle_bench.check_options(words) == "method=gear klu reltol=1e-4 chgtol=1e-18 noopiter gminsteps=0"
+
+
+@pytest.mark.parametrize("garbled", ["   ", "reltol=1e-4; method=gear", "reltol=", "reltol=1e-4\n.tran 1p 1n",
+                                     ".options reltol=1e-4"])
+def test_check_options_garbled_fails(garbled):
+    with pytest.raises(ValueError):
+        settle_bench.check_options(garbled)
+
+
+def test_with_options_replaces_the_check_line_alone():
+    text = settle_bench.CHECK_TEMPLATE.read_text()
+    changed = settle_bench.with_options(text, "method=gear klu reltol=1e-4")
+    assert [line for line in changed.splitlines() if line.startswith(".options")] == [
+        ".options method=gear klu reltol=1e-4"]
+    assert [line for line in changed.splitlines() if not line.startswith(".options")] == [
+        line for line in text.splitlines() if not line.startswith(".options")]
+
+
+def test_with_options_of_two_lines_fails():
+    with pytest.raises(Exception, match="2 .options"):
+        settle_bench.with_options(".options klu\n.options reltol=1e-4\n", "reltol=1e-5")
