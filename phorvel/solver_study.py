@@ -54,6 +54,7 @@ CASES = {case.name: case for case in (
     Case("reltol1e-5", "1e-5"),
     Case("reltol2e-6", "2e-6"),
     Case("reltol1e-6", "1e-6"),
+    Case("reltol5e-7", "5e-7"),
     Case("gear1e-4", "1e-4", method="gear"),
     Case("chgtol1e-18", "1e-4", chgtol="1e-18"),
 )}
