@@ -205,13 +205,19 @@ def case_row(case, out):
         points, seconds, each = cost(log.with_suffix(".sp"), log)
     except (OSError, ValueError) as error:
         got = reached(log.read_text(errors="replace")) if log else 0.0
-        return (f"| {case.name} | {settings} | not finished ({error}), the check transient reached "
-                f"{got * 1e9:.0f} of {settle_bench.CHECK_STOP_NS:g} ns | | | | | | | |"), None
+        where = (f"the check transient reached {got * 1e9:.0f} of {settle_bench.CHECK_STOP_NS:g} ns" if got
+                 else "no progress in the check log")
+        return f"| {case.name} | {settings} | not finished ({error}), {where} | | | | | | | |", None
     running = slopes["oscillating"]
     row = (f"| {case.name} | {settings} | {running['gn']:+.2f} | {running['gp']:+.2f} | {running['dac_line']:+.2f} "
            f"| {figures['check_oscillating_lsb_per_us']:+.4f} | {figures['check_ring_lsb_per_us']:+.4f} "
            f"| {points} | {seconds / 60:.1f} | {each:.2f} |")
-    return row, (slopes["held"], figures)
+    held_log = _found(folder, "spec/settle/*/check_held/settle.log")
+    try:
+        held_cost = cost(held_log.with_suffix(".sp"), held_log) if held_log else None
+    except (OSError, ValueError):
+        held_cost = None
+    return row, (slopes["held"], figures, held_cost)
 
 
 def table(cases, out):
@@ -224,9 +230,10 @@ def table(cases, out):
         lines.append(row)
         held = held or found
     if held:
-        slopes, figures = held
+        slopes, figures, spent = held
+        shown = f"{spent[0]} | {spent[1] / 60:.2f} | {spent[2]:.2f}" if spent else " |  | "
         lines.append(f"| held ring | 1e-4 / gear / default | {slopes['gn']:+.2f} | {slopes['gp']:+.2f} "
-                     f"| {slopes['dac_line']:+.2f} | {figures['check_held_lsb_per_us']:+.4f} | - | | | |")
+                     f"| {slopes['dac_line']:+.2f} | {figures['check_held_lsb_per_us']:+.4f} | - | {shown} |")
     return "\n".join(lines) + "\n"
 
 

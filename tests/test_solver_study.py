@@ -121,7 +121,19 @@ def test_table_rows_of_a_finished_run(tmp_path):
     rows = text.splitlines()
     assert rows[2] == ("| reltol1e-4 | 1e-4 / trap / default | +76.30 | -28.00 | -1.52 | +0.4320 | +0.4260 "
                        "| 92345 | 20.0 | 12.99 |")
-    assert rows[3] == "| held ring | 1e-4 / gear / default | -1.30 | +19.30 | -1.49 | -0.0720 | - | | | |"
+    assert rows[3] == "| held ring | 1e-4 / gear / default | -1.30 | +19.30 | -1.49 | -0.0720 | - |  |  |  |"
+
+
+def test_table_held_row_with_its_cost(tmp_path):
+    _run(tmp_path)
+    folder = tmp_path / "reltol1e-4" / "spec" / "settle" / "ss_temp_125.0" / "check_held"
+    folder.mkdir()
+    (folder / "settle.sp").write_text("* held\n")
+    (folder / "settle.log").write_text("No. of Data Rows : 160\n")
+    os.utime(folder / "settle.sp", (1e9, 1e9))
+    os.utime(folder / "settle.log", (1e9 + 1.6, 1e9 + 1.6))
+    held = solver_study.table([solver_study.CASES["reltol1e-4"]], tmp_path).splitlines()[3]
+    assert held.endswith("| - | 160 | 0.03 | 10.00 |")
 
 
 def test_table_row_of_an_unfinished_run(tmp_path):
@@ -133,4 +145,4 @@ def test_table_row_of_an_unfinished_run(tmp_path):
 
 def test_table_row_of_a_case_never_run(tmp_path):
     rows = solver_study.table([solver_study.CASES["gear1e-4"]], tmp_path).splitlines()
-    assert "not finished (no bench output)" in rows[2] and "reached 0 of 460 ns" in rows[2]
+    assert "not finished (no bench output), no progress in the check log" in rows[2]

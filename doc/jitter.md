@@ -206,15 +206,57 @@ the time after the opening, from the bench's check code, with the bench's own se
   the ring drifted 0.0005 LSB/µs. The 0.43 LSB/µs is therefore the KCL error that reltol 1e-4 leaves under the coarse
   devices' gate charge currents at the ring's frequency, not the lines' leakage. The held ring has no such
   currents.
-- gn still rose 16 µV/µs at reltol 1e-5 against -1.3 µV/µs in the held run. Whether that is the same error, five
-  times smaller, or an effect of the switching drains was not found. In that run it cancels gp's part.
+- gn still rose 16 µV/µs at reltol 1e-5 against -1.3 µV/µs in the held run. It is the same error, five times
+  smaller, and it falls on at tighter tolerances (next section). In that run it cancels gp's part.
 - The check as committed (`make settle-check`) is the reltol 1e-5 run: the deck opened at 60 ns and run to
   0.46 µs, compared with the held ring over the same 0.35 µs. That row came from a hand script through the
   bench's own functions, with the bench's sensitivities typed in, and took 19 minutes. `make settle-check`
-  itself was not run. The reltol 1e-4 row is the same deck opened at 20 ns.
+  itself was not run then. The reltol 1e-4 row is the same deck opened at 20 ns.
 
-Any bench that runs the oscillating ring with the bypass open over microseconds needs reltol 1e-5 or a
-held ring, because the error at 1e-4 is larger than the drift that the row bounds.
+Any bench that runs the oscillating ring with the bypass open over microseconds needs reltol 2e-6 or a held
+ring, because the error at 1e-4 is larger than the drift that the row bounds, and at 1e-5 gn's error still
+cancels gp's part.
+
+#### Transient options of the check deck
+
+`make solver-study SOLVER_JOBS=3` runs the settling bench's check mode at ss and 125 °C once for each set of
+transient options, given to the check deck through `PHORVEL_SETTLE_CHECK_OPTIONS` (unset, the deck keeps its
+own line). Each case runs in its own worktree of HEAD, and the table goes to `build/solver_study/table.md`.
+The study's configuration includes `signoff/phorvel.toml` and only raises patience, so that the 30-minute
+time-out of the bench cannot cut the tight cases. Slopes are over 50 to 399 ns after the opening, with each
+run's own sensitivities and LSB. Points, wall time and time a point are those of the check transient alone,
+from its log and file times, while other long runs shared the machine.
+
+| case | reltol, method, chgtol | gn | gp | DAC line | lines as ring drift | ring's own drift | points | wall | a point |
+|---|---|---|---|---|---|---|---|---|---|
+| 1e-3 | 1e-3, trap, default | +129.40 µV/µs | -148.01 µV/µs | -1.58 µV/µs | +1.106 LSB/µs | +1.130 LSB/µs | 92,014 | 4.6 min | 2.97 ms |
+| 1e-4 | 1e-4, trap, default | +79.38 µV/µs | -28.56 µV/µs | -1.58 µV/µs | +0.441 LSB/µs | +0.476 LSB/µs | 92,014 | 4.8 min | 3.13 ms |
+| 1e-5, the deck's own | 1e-5, trap, default | +15.66 µV/µs | +19.91 µV/µs | -1.61 µV/µs | -0.004 LSB/µs | -0.004 LSB/µs | 120,027 | 8.7 min | 4.37 ms |
+| 2e-6 | 2e-6, trap, default | +2.04 µV/µs | +21.54 µV/µs | -1.63 µV/µs | -0.065 LSB/µs | -0.067 LSB/µs | 211,736 | 17.3 min | 4.91 ms |
+| 1e-6 | 1e-6, trap, default | +0.99 µV/µs | +21.99 µV/µs | -1.62 µV/µs | -0.071 LSB/µs | -0.090 LSB/µs | 272,337 | 26.6 min | 5.87 ms |
+| Gear | 1e-4, gear, default | +55.35 µV/µs | -14.00 µV/µs | -1.60 µV/µs | +0.288 LSB/µs | +0.284 LSB/µs | 92,054 | 4.9 min | 3.21 ms |
+| chgtol | 1e-4, trap, 1e-18 | +62.71 µV/µs | -9.74 µV/µs | -1.62 µV/µs | +0.301 LSB/µs | +0.115 LSB/µs | 256,069 | 16.0 min | 3.74 ms |
+| held ring | 1e-4, gear, default | -1.30 µV/µs | +19.16 µV/µs | -1.45 µV/µs | -0.070 LSB/µs | | 160 | about 1 s | 4 to 6.5 ms |
+
+A run at reltol 5e-7 was stopped after 58 minutes of its check transient, twice the 1e-6 run's time. ngspice
+writes the record only at the end and its log gave no progress, so how far it got is not known.
+
+- The error follows reltol, not the step. At 1e-3 and 1e-4 every step is the 5 ps maximum, and gn's slope
+  still falls from 129 to 79 µV/µs. Below 1e-4 it falls at least in proportion to reltol (15.7, 2.0 and
+  1.0 µV/µs at 1e-5, 2e-6 and 1e-6), so the 16 µV/µs at 1e-5 is solver error and not the switching drains.
+- With chgtol = 1e-18 the steps average 1.8 ps and the run takes 2.8 times the points, yet gn still rises
+  63 µV/µs. Gear at 1e-4 cuts gn's error by about a third. Neither replaces a tighter reltol.
+- At 2e-6 and 1e-6 the lines as ring drift (-0.065 and -0.071 LSB/µs) agree with the held ring's
+  -0.070 LSB/µs, and the held ring is a fair stand-in for the oscillating one. At 1e-5 the oscillating figure is
+  under the held ring's only because gn's error cancels gp's part.
+- gp's slope settles near 22 µV/µs against 19.2 µV/µs held, and the DAC's line near -1.62 against
+  -1.45 µV/µs. At 1e-6 gn's remaining +2.3 µV/µs over the held run offsets gp's extra share, so the total
+  agrees within 0.001 LSB/µs. Whether the 15 % on gp comes from the switching ring or from the held deck's
+  own options was not separated.
+- The ring's own drift follows the lines' within 0.04 LSB/µs in every run but the chgtol run (+0.115
+  against +0.301 LSB/µs) and the 1e-6 run (-0.090 against -0.071 LSB/µs). In those two the mean step moves
+  across the window (between 1.81 and 1.85 ps, and from 1.60 to 1.75 ps), and the ring reads about 5 MHz faster
+  at 1.7 ps steps than at 5 ps, so the ring's own figure there carries a drifting step error. The lines' figure does not.
 
 ### Ring rows
 
