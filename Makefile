@@ -7,7 +7,7 @@ LOOP_RUN := build/signoff/phorvel.sim.loop/spec/loop/tt
 FLOW_RESULTS := build/flow/results/asap7/phorvel/base
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup bringup flow lock lock-fine lock-seed41 loop-slice check test loop-behavioural settle-check wire-study crossings mismatch plots clean
+.PHONY: setup bringup flow lock lock-fine lock-seed41 loop-slice check test loop-behavioural settle-check dac-lines wire-study crossings mismatch plots clean
 
 setup: build/.setup bringup
 
@@ -55,6 +55,13 @@ check: test
 settle-check: setup
 	PHORVEL_SETTLE_CHECK=1 $(SIGNOFF) sim -j 1 $(CONFIG) settle --corner ss --at temp=125
 	grep -h "^check_" build/signoff/phorvel.sim.settle/spec/settle/ss*/command.log
+
+# the DAC's line with one fine cell dithered each reference cycle, at tt and 25 C (phorvel/dac_lines.py); DAC_LINES
+# lists CASE:RELTOL items of static, dither and held, DAC_LINES_JOBS of them at once
+DAC_LINES ?= static:1e-3,dither:1e-3,held:1e-3
+DAC_LINES_JOBS ?= 3
+dac-lines: setup
+	PHORVEL_DAC_LINES=$(DAC_LINES) PHORVEL_DAC_LINES_JOBS=$(DAC_LINES_JOBS) $(SIGNOFF) sim -j 1 $(CONFIG) settle --corner tt --at temp=25
 
 # doubled wire loads, the crossings and the mismatch runs, outside check; a run already copied out is kept unless
 # WIRE_STUDY_FRESH=1. WIRE_JOBS runs that many at once, each in a worktree of HEAD beside the project

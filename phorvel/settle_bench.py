@@ -28,6 +28,7 @@ CHECK_OPEN_NS = 60.0
 CHECK_STOP_NS = 460.0
 CHECK_WINDOW_NS = 8.0   # frequency windows for the oscillating ring's own drift
 CHECK_ENV = "PHORVEL_SETTLE_CHECK"
+LINES_STUDY_ENV = "PHORVEL_DAC_LINES"   # the DAC's line under a dithered code, phorvel/dac_lines.py, in place of the bench
 
 
 @dataclass(frozen=True)
@@ -298,6 +299,15 @@ def main():
     argparse.ArgumentParser(prog="python3 -m phorvel.settle_bench").parse_args()
     corner = spice.corner_from_env()
     spice.below_loop()
+    if os.environ.get(LINES_STUDY_ENV):
+        from phorvel import dac_lines
+
+        try:
+            cases = dac_lines.parse_cases(os.environ[LINES_STUDY_ENV])
+            dac_lines.study(corner, cases, int(os.environ.get(dac_lines.JOBS_ENV, "1")))
+        except (spice.SimulationError, ValueError) as error:
+            raise SystemExit(f"dac lines: {error}")
+        return
     open_s = OPEN_NS * 1e-9
     span = TIME_CONSTANTS * LINES["gn"].ohms * LINES["gn"].farads * corner.res_scale * corner.cap_scale
     try:
