@@ -22,8 +22,19 @@ DRIVE_OHMS = 1e3
 EDGE_S = 20e-12
 PIN_WIRE_F = 0.5e-15      # as the PLL top's wire load on each code pin
 
-# Each case is (code dithered, ring held)
-CASES = {"static": (False, False), "dither": (True, False), "held": (True, True)}
+# At reltol 1e-5 no strategy found an operating point, singular at the off cells' floating source nodes, and a
+# uic start from the 1e-4 point left the models' internal nodes at zero, which threw those nodes 0.2 V off. Such
+# a run takes its operating point and first nanosecond at START_RELTOL and then goes on at its own reltol, long
+# before the bypass opens. It writes its record at every checkpoint, since that run does not stream.
+OP_FAILED = re.compile(r"^Error: The operating point could not be simulated", re.M)
+START_RELTOL = 1e-4
+START_NS = 1.0
+CHECKPOINT_NS = 50.0
+
+# Each case is (code dithered, ring held, off cells' source nodes started at vdd/2). The last is the start of the
+# loop decks, whose .ic puts every off cell's source node at vdd/2, away from its leakage balance.
+CASES = {"static": (False, False, False), "dither": (True, False, False), "held": (True, True, False),
+         "unsettled": (False, False, True)}
 LINES = settle_bench.LINES
 FS_NODES = tuple(f"xdac.fs{cell}" for cell in range(dac.FINE_CELLS))
 SAVED = tuple(dict.fromkeys([*(node for line in LINES.values() for node in (line.node, line.diode)), *FS_NODES,
@@ -68,6 +79,12 @@ def cell_groups():
     return {"on": FS_NODES[:fine], "dithered": FS_NODES[fine:fine + 1], "off": FS_NODES[fine + 1:]}
 
 
+def off_sources():
+    """Source nodes of the fine and coarse cells that are off at CODE."""
+    levels = dac.levels(CODE)
+    return [f"xdac.{pin[0]}s{pin[2:]}" for pin in dac.PINS if levels[pin]]
+
+
 # DECK
 
 def code_drivers(corner, dither):
@@ -101,7 +118,7 @@ def replace_lines(text, pattern, new_lines):
 def study_deck(corner, case, reltol):
     """The settle check deck at BAND and CODE with the code pins driven as the logic drives them, without a
     control block, so that a batch run streams its raw file."""
-    dither, held = CASES[case]
+    dither, held, unsettled = CASES[case]
     open_s, stop_s = OPEN_NS * 1e-9, (OPEN_NS + SPAN_NS) * 1e-9
     text = ring_bench.fill(settle_bench.CHECK_TEMPLATE, corner,
                            {"rest": ring_bench.rest_volts(corner), "open": open_s, "stop": stop_s})
@@ -119,6 +136,9 @@ def study_deck(corner, case, reltol):
     for pin in dac.PINS:
         text = replace_lines(text, rf"V{pin} {pin} 0 0", [])
     text = replace_lines(text, r"\* DAC CODE", ["* DAC CODE", *code_drivers(corner, dither)])
+    if unsettled:
+        start = " ".join(f"v({node})={corner.vdd / 2:.6g}" for node in off_sources())
+        text = replace_lines(text, r"\.ic v\(xring\.ring1\)=0", [f".ic v(xring.ring1)=0 {start}"])
     if held:
         # The held ring's sources fix ring1, so the deck's start on it would fight them.
         text = replace_lines(text, r"\.ic v\(xring\.ring1\)=0", [])
@@ -132,29 +152,71 @@ def study_deck(corner, case, reltol):
 
 # RUNS
 
-def run_case(corner, case, reltol):
-    """Run one case to its end and return its folder and wall time in seconds. The raw file is written as the
-    run goes, so that a run stopped from outside can still be read."""
-    folder = ring_bench.case_folder(corner, f"dac_lines/{case}_{reltol:g}")
-    deck = study_deck(corner, case, reltol)
+def later_tolerance(deck, reltol):
+    """DECK with its operating point and first START_NS at START_RELTOL, and RELTOL from there to the end."""
+    text, count = re.subn(r"^(\.options\b.*\breltol=)\S+", lambda match: f"{match.group(1)}{START_RELTOL:g}", deck,
+                          flags=re.M)
+    if count != 1:
+        raise spice.SimulationError("no single reltol on the study deck's .options line")
+    control = [".control", f"stop when time > {START_NS:g}n", "run", "delete all", f"option reltol={reltol:g}"]
+    for at in np.arange(CHECKPOINT_NS, OPEN_NS + SPAN_NS, CHECKPOINT_NS):
+        control += [f"stop when time > {at:g}n", "resume", "delete all", "write study.raw"]
+    control += ["resume", "write study.raw", "rusage all", ".endc"]
+    return text.replace("\n.end\n", "\n" + "\n".join(control) + "\n.end\n")
+
+
+def without_pauses(text):
+    """A log with the line that ngspice prints after each breakpoint taken out. The line names a stale error,
+    such as 'Too many iterations without convergence', though the run goes on."""
+    lines = text.splitlines()
+    kept = [line for index, line in enumerate(lines) if not (
+        line.startswith("doAnalyses:") and index and re.search(r"condition met: stop", lines[index - 1]))]
+    return "\n".join(kept) + "\n"
+
+
+def run_deck(folder, deck):
+    """Run DECK with each operating point strategy of ring_bench.run_operating_points in turn. A deck without a
+    control block streams its raw file, so that a run stopped from outside can still be read."""
     errors = []
-    started = clock.monotonic()
     for strategy in (ring_bench.OP_STRATEGY, "noopiter", ""):
         (folder / "study.sp").write_text(deck.replace(ring_bench.OP_STRATEGY, strategy))
+        argv = ["ngspice", "-b", "study.sp"] if "\n.control\n" in deck else ["ngspice", "-b", "-r", "study.raw",
+                                                                          "study.sp"]
         with open(folder / "study.log", "w") as log:
-            returncode = subprocess.run(["ngspice", "-b", "-r", "study.raw", "study.sp"], cwd=folder, stdout=log,
-                                        stderr=subprocess.STDOUT).returncode
+            returncode = subprocess.run(argv, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
         text = (folder / "study.log").read_text(errors="replace")
         try:
             if returncode != 0:
                 raise spice.SimulationError(f"ngspice exit {returncode}")
-            spice.check_log(text)
-            return folder, clock.monotonic() - started
+            spice.check_log(without_pauses(text))
+            return
         except spice.SimulationError as error:
-            if "singular matrix" not in str(error):
-                raise spice.SimulationError(f"{case} at reltol {reltol:g}: {error}") from None
+            if "singular matrix" not in str(error) and not OP_FAILED.search(text):
+                raise
             errors.append(f"{strategy or 'default'}: {error}")
-    raise spice.SimulationError(f"{case} at reltol {reltol:g}: " + "; ".join(errors))
+    raise OperatingPointFailed("; ".join(errors))
+
+
+class OperatingPointFailed(spice.SimulationError):
+    pass
+
+
+def run_case(corner, case, reltol):
+    """Run one case to its end and return its folder and wall time in seconds."""
+    folder = ring_bench.case_folder(corner, f"dac_lines/{case}_{reltol:g}")
+    deck = study_deck(corner, case, reltol)
+    started = clock.monotonic()
+    try:
+        try:
+            run_deck(folder, deck)
+        except OperatingPointFailed:
+            if reltol >= START_RELTOL:
+                raise
+            print(f"{case} at reltol {reltol:g}: no operating point, started at reltol {START_RELTOL:g}")
+            run_deck(folder, later_tolerance(deck, reltol))
+    except spice.SimulationError as error:
+        raise spice.SimulationError(f"{case} at reltol {reltol:g}: {error}") from None
+    return folder, clock.monotonic() - started
 
 
 # MEASUREMENT

@@ -186,3 +186,13 @@ def test_case_folder_read_back(tmp_path):
     assert figures["dac_lines_dither_1em4_dac_line_uv_per_us"] == pytest.approx(-30.0, abs=0.01)
     assert figures["dac_lines_dither_1em4_gn_uv_per_us"] == pytest.approx(10.0, abs=0.01)
     assert rows[1].split()[:2] == ["dither", "1e-04"]
+
+
+def test_unsettled_deck_starts_the_off_sources_at_half_the_supply(corner):
+    text = dac_lines.study_deck(corner, "unsettled", 1e-4)
+    start = next(line for line in text.splitlines() if line.startswith(".ic "))
+    assert start.startswith(".ic v(xring.ring1)=0 ")
+    assert "v(xdac.fs12)=0.35" in start and "v(xdac.fs43)=0.35" in start and "v(xdac.cs7)=0.35" in start
+    assert "v(xdac.fs11)" not in start and "v(xdac.cs6)" not in start
+    assert len(start.split()) == 2 + 32 + 8
+    assert "PULSE(" not in text
