@@ -57,7 +57,7 @@ settle-check: setup
 	grep -h "^check_" build/signoff/phorvel.sim.settle/spec/settle/ss*/command.log
 
 # the DAC's line with one fine cell dithered each reference cycle, at tt and 25 C (phorvel/dac_lines.py); DAC_LINES
-# lists CASE:RELTOL items of static, dither and held, DAC_LINES_JOBS of them at once
+# lists CASE:RELTOL items of static, dither, held and unsettled, DAC_LINES_JOBS of them at once
 DAC_LINES ?= static:1e-3,dither:1e-3,held:1e-3
 DAC_LINES_JOBS ?= 3
 dac-lines: setup

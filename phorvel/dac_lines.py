@@ -31,10 +31,15 @@ START_RELTOL = 1e-4
 START_NS = 1.0
 CHECKPOINT_NS = 50.0
 
-# Each case is (code dithered, ring held, off cells' source nodes started at vdd/2). The last is the start of the
-# loop decks, whose .ic puts every off cell's source node at vdd/2, away from its leakage balance.
-CASES = {"static": (False, False, False), "dither": (True, False, False), "held": (True, True, False),
-         "unsettled": (False, False, True)}
+# Each case is (code dithered, ring held, off cells' source nodes started at vdd/2, vprop falling). The third is
+# the start of the loop decks, whose .ic puts every off cell's source node at vdd/2, away from its leakage
+# balance. The fourth moves vprop from the opening on as its mean moved in the tt tracking run at reltol 1e-3
+# (8 ns means from 100 ns fitted to 1.76 mV and 280 ns).
+CASES = {"static": (False, False, False, False), "dither": (True, False, False, False),
+         "held": (True, True, False, False), "unsettled": (False, False, True, False),
+         "vprop": (False, False, False, True)}
+VPROP_DROP_V = 1.76e-3
+VPROP_TAU_NS = 280.0
 LINES = settle_bench.LINES
 FS_NODES = tuple(f"xdac.fs{cell}" for cell in range(dac.FINE_CELLS))
 SAVED = tuple(dict.fromkeys([*(node for line in LINES.values() for node in (line.node, line.diode)), *FS_NODES,
@@ -118,7 +123,7 @@ def replace_lines(text, pattern, new_lines):
 def study_deck(corner, case, reltol):
     """The settle check deck at BAND and CODE with the code pins driven as the logic drives them, without a
     control block, so that a batch run streams its raw file."""
-    dither, held, unsettled = CASES[case]
+    dither, held, unsettled, falling = CASES[case]
     open_s, stop_s = OPEN_NS * 1e-9, (OPEN_NS + SPAN_NS) * 1e-9
     text = ring_bench.fill(settle_bench.CHECK_TEMPLATE, corner,
                            {"rest": ring_bench.rest_volts(corner), "open": open_s, "stop": stop_s})
@@ -136,6 +141,10 @@ def study_deck(corner, case, reltol):
     for pin in dac.PINS:
         text = replace_lines(text, rf"V{pin} {pin} 0 0", [])
     text = replace_lines(text, r"\* DAC CODE", ["* DAC CODE", *code_drivers(corner, dither)])
+    if falling:
+        rest = ring_bench.rest_volts(corner)
+        text = replace_lines(text, r"Vrest vrest 0 \{rest\}", [
+            f"Vrest vrest 0 EXP({rest:.6g} {rest - VPROP_DROP_V:.6g} {open_s:.6g} {VPROP_TAU_NS * 1e-9:.6g} 1 1)"])
     if unsettled:
         start = " ".join(f"v({node})={corner.vdd / 2:.6g}" for node in off_sources())
         text = replace_lines(text, r"\.ic v\(xring\.ring1\)=0", [f".ic v(xring.ring1)=0 {start}"])

@@ -196,3 +196,9 @@ def test_unsettled_deck_starts_the_off_sources_at_half_the_supply(corner):
     assert "v(xdac.fs11)" not in start and "v(xdac.cs6)" not in start
     assert len(start.split()) == 2 + 32 + 8
     assert "PULSE(" not in text
+
+
+def test_vprop_deck_falls_from_the_opening(corner):
+    text = dac_lines.study_deck(corner, "vprop", 1e-3)
+    assert "\nVrest vrest 0 EXP(0.335 0.33324 6e-08 2.8e-07 1 1)\n" in text
+    assert "PULSE(" not in text and "\nVrest vrest 0 {rest}\n" not in text
