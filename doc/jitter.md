@@ -216,6 +216,46 @@ the time after the opening, from the bench's check code, with the bench's own se
 Any bench that runs the oscillating ring with the bypass open over microseconds needs reltol 1e-5 or a
 held ring, because the error at 1e-4 is larger than the drift that the row bounds.
 
+### DAC line under a dithered code
+
+In the whole PLL at tt the DAC's line fell about 195 µV/µs after the bypass opened, at reltol 1e-3 and 1e-4
+alike. The settle check deck was run at band 8 and code 236 to see whether the fine cells' dither causes it
+(`phorvel/dac_lines.py`, a mode of the settling bench's command set by `PHORVEL_DAC_LINES`, `make dac-lines`).
+The code pins are driven through 1 kOhm with 20 ps edges and the PLL top's 0.5 fF, the bypass opens at 60 ns,
+and each slope is a straight line through 8 ns means of the line less its diode from 110 to 558 ns. In the
+dithered cases fn12 toggles on every 4 ns edge, so the code alternates between 236 and 237. The held case
+dithers with the settling bench's held ring. At reltol 1e-5 no operating point converged, because the off cells'
+floating source nodes left the matrix singular, so that run takes its operating point and first nanosecond at
+1e-4. It took 30 minutes and ran outside signoff's 30-minute limit with the corner's SIGNOFF_* settings.
+
+| case | reltol | gn | gp | DAC line | accepted points | wall time |
+|---|---|---|---|---|---|---|
+| static | 1e-3 | +183.6 µV/µs | -201.5 µV/µs | -1.75 µV/µs | 112,014 | 5.8 min |
+| static | 1e-4 | +85.4 µV/µs | -23.8 µV/µs | -0.13 µV/µs | 112,022 | 8.8 min |
+| dithered | 1e-3 | +184.8 µV/µs | -201.9 µV/µs | -1.87 µV/µs | 112,842 | 8.4 min |
+| dithered | 1e-4 | +85.5 µV/µs | -23.9 µV/µs | -0.20 µV/µs | 112,842 | 7.1 min |
+| dithered | 1e-5 | +36.7 µV/µs | -0.15 µV/µs | -0.36 µV/µs | 188,522 | 30.2 min |
+| dithered, ring held | 1e-3 | +0.82 µV/µs | +13.8 µV/µs | -2.05 µV/µs | 112,842 | 3.7 min |
+| dithered, ring held | 1e-4 | +0.82 µV/µs | +13.8 µV/µs | -0.49 µV/µs | 112,842 | 14.4 min |
+
+- The dither does not move the line. With it the line moves about 0.1 µV/µs faster than without at both
+  tolerances, a thousandth of the whole PLL's drift.
+- What the line does move follows reltol. At 1e-3 the off cells' source nodes fall 3.9 mV/µs and the line
+  1.8 to 2.1 µV/µs, and at 1e-4 those nodes move under 0.16 mV/µs and the line under 0.5 µV/µs. Over the span
+  the on cells' sources sit at 0.699 V, the dithered cell's at 0.661 V and the off cells' at 0.411 V (1e-3) or
+  0.414 V (1e-4 and 1e-5).
+- The ring's oscillation does not matter to the line, but it sets gn and gp. Oscillating, they move by 185 and
+  202 µV/µs at 1e-3 and by 37 and 0.15 µV/µs at 1e-5, and held they move by 0.8 and 13.8 µV/µs at either
+  tolerance. That is the solver's error under the coarse devices' gate charge currents seen above.
+
+The tt tracking runs show that the line itself moves there, while icopy moves under 0.5 µV/µs. Its slope decays
+from about -310 µV/µs just after the opening to -10 µV/µs 1.5 µs later, and it fits an approach to -0.13 mV
+with 430 ns, so it is a settling and not a steady drift. Two more runs of this deck did not reproduce it. With the off cells' source
+nodes started at vdd/2, as the loop decks' .ic starts them, the line rose 17.1 µV/µs (reltol 1e-4, 19.7 min).
+With vprop falling 1.76 mV over 280 ns from the opening, as its mean fell in the tracking run, the line fell
+3.5 µV/µs (reltol 1e-3, 7.3 min). Its cause lies in what the whole PLL has and this deck does not, such as the
+logic's code history, the pump's pulses on vprop, the bias generator and the divider's load, and was not found.
+
 ### Ring rows
 
 Ring bench runs (`signoff sim signoff/phorvel.toml ring --corner ...`), schematic, nominal devices, with the
