@@ -7,7 +7,7 @@ LOOP_RUN := build/signoff/phorvel.sim.loop/spec/loop/tt
 FLOW_RESULTS := build/flow/results/asap7/phorvel/base
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup bringup flow lock lock-fine lock-seed41 loop-slice tracking check test loop-behavioural settle-check solver-study wire-study crossings mismatch plots clean
+.PHONY: setup bringup flow lock lock-fine lock-seed41 loop-slice tracking check test loop-behavioural settle-check solver-study dac-lines wire-study crossings mismatch plots clean
 
 setup: build/.setup bringup
 
@@ -68,6 +68,13 @@ SOLVER_CASES ?= reltol2e-6,chgtol1e-18,reltol1e-5,reltol1e-4,gear1e-4,reltol1e-3
 SOLVER_JOBS ?= 1
 solver-study: setup
 	$(PYTHON) -m phorvel.solver_study --signoff $(SIGNOFF) --jobs $(SOLVER_JOBS) --cases $(SOLVER_CASES) $(if $(SOLVER_TREES),--trees $(SOLVER_TREES))
+
+# the DAC's line with one fine cell dithered each reference cycle, at tt and 25 C (phorvel/dac_lines.py); DAC_LINES
+# lists CASE:RELTOL items of static, dither, held and unsettled, DAC_LINES_JOBS of them at once
+DAC_LINES ?= static:1e-3,dither:1e-3,held:1e-3
+DAC_LINES_JOBS ?= 3
+dac-lines: setup
+	PHORVEL_DAC_LINES=$(DAC_LINES) PHORVEL_DAC_LINES_JOBS=$(DAC_LINES_JOBS) $(SIGNOFF) sim -j 1 $(CONFIG) settle --corner tt --at temp=25
 
 # doubled wire loads, the crossings and the mismatch runs, outside check; a run already copied out is kept unless
 # WIRE_STUDY_FRESH=1. WIRE_JOBS runs that many at once, each in a worktree of HEAD beside the project

@@ -30,6 +30,7 @@ CHECK_WINDOW_NS = 8.0   # frequency windows for the oscillating ring's own drift
 CHECK_ENV = "PHORVEL_SETTLE_CHECK"
 CHECK_OPTIONS_ENV = "PHORVEL_SETTLE_CHECK_OPTIONS"  # the words of the check deck's .options line
 OPTION_WORD = re.compile(r"[a-z]\w*(=[-+\w.]+)?", re.I)
+LINES_STUDY_ENV = "PHORVEL_DAC_LINES"   # the DAC's line under a dithered code, phorvel/dac_lines.py, in place of the bench
 
 
 @dataclass(frozen=True)
@@ -324,6 +325,15 @@ def main():
     except ValueError as error:
         raise SystemExit(f"settle check: {error}")
     spice.below_loop()
+    if os.environ.get(LINES_STUDY_ENV):
+        from phorvel import dac_lines
+
+        try:
+            cases = dac_lines.parse_cases(os.environ[LINES_STUDY_ENV])
+            dac_lines.study(corner, cases, int(os.environ.get(dac_lines.JOBS_ENV, "1")))
+        except (spice.SimulationError, ValueError) as error:
+            raise SystemExit(f"dac lines: {error}")
+        return
     open_s = OPEN_NS * 1e-9
     span = TIME_CONSTANTS * LINES["gn"].ohms * LINES["gn"].farads * corner.res_scale * corner.cap_scale
     try:
