@@ -29,8 +29,8 @@ with ngspice through d_cosim on Icarus.
 
 ## Results
 
-Every block is hand-written transistors on the kit's BSIM-CMG devices, with no kit cell anywhere: 433
-transistors in the whole PLL, 122 of them in the DAC. Figures are from the schematic, with no layout, or from
+Every block is hand-written transistors on the kit's BSIM-CMG devices, with no kit cell anywhere: 492
+transistors in the whole PLL, 181 of them in the DAC. Figures are from the schematic, with no layout, or from
 the loop model built from the corner's schematic benches, as each row says. The logic's rows come from its
 routed layout, with the flow's own parasitic extraction. They come from `signoff sim` runs
 of this design, one bench at one corner, except where a row names the last sign-off run on record, which had the

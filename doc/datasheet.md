@@ -37,7 +37,7 @@ for it.
 | RC node | `cells/phorvel_rcnode.sp` | none (ideal R and C) | the proportional node, vprop |
 | sampler | `cells/phorvel_sampler.sp` | 36 | bb (early/late) and psign |
 | band bank | `cells/phorvel_band.sp` | 21 | 4-bit band current |
-| DAC | `cells/phorvel_dac.sp` | 122 | 44 fine cells and 15 coarse cells of 32 LSB, filtered line to the ring |
+| DAC | `cells/phorvel_dac.sp` | 181 | 44 fine cells and 15 coarse cells of 32 LSB, each with a source clamp, filtered line to the ring |
 | ring | `cells/phorvel_ring.sp` | 45 | three current-starved stages with filtered gate lines and a level restorer |
 | divider | `cells/phorvel_divider.sp` | 96 | TSPC programmable divider, N = 8 to 16, with an enable that restarts it |
 | buffer | `cells/phorvel_buffer.sp` | 10 | inverter chain into the 25 fF spine stub |
@@ -138,9 +138,9 @@ block row that runs at both temperature ends gives the worse one. Three runs giv
 | pump UP/DN mismatch, 20 samples | ≤ 5 % | 3.31 % | 3.42 % | 3.20 % | B, pump bench, schematic |
 | sampler offset, 20 samples | ≤ 10 ps | 1.07 ps | 1.51 ps | 0.72 ps | A, sampler bench, schematic |
 | divider, wrong periods, 0.9 to 6.5 GHz | 0 | 0 | 0 | 0 | B, divider bench, schematic |
-| lock, largest phase error over the last 50 cycles | ≤ 20 ps | 4.95 ps | 7.43 ps | 7.46 ps | B, loop bench, schematic (ff in the two-run form) |
+| lock, largest phase error over the last 50 cycles, gears 2^-6 and 2^-8 | ≤ 20 ps | 4.95 ps | 7.43 ps | 7.46 ps | B, loop bench, schematic (ff in the two-run form) |
 | output cycles wrong over the last 50 cycles | 0 | 0 | 0 | 0 | B, loop bench, schematic (ff over ten cycles) |
-| static phase offset | ≤ 10 ps | 1.36 ps | 0.42 ps | 0.19 ps | B, loop bench, schematic |
+| static phase offset, gears 2^-6 and 2^-8 | ≤ 10 ps | 1.36 ps | 0.42 ps | 0.19 ps | B, loop bench, schematic |
 | reference spur | ≤ -30 dBc | -42.2 dBc | -48.3 dBc | -39.0 dBc | B, loop bench, schematic |
 | model against transistors after a 60 ps step | ≤ 20 % | 7.1 % | 7.5 % | 9.3 % | B, loop bench, model against schematic |
 | integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.55 ps (CI) | 4.57 ps | 4.73 ps | B, model bench, estimate from the ISF and .noise |
