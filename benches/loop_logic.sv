@@ -1,4 +1,4 @@
-// Bench top for the co-simulated loop: phorvel_ctrl with its own reset and a fixed override write sequence.
+// Bench top for the co-simulated loop: phorvel_ctrl with a fixed override write sequence, or its own sequencer.
 `timescale 1ps/1ps
 
 `ifndef NDIV
@@ -150,12 +150,13 @@ module loop_logic (
 
     // TRACE
 
-    // One row a rising edge of ref, taken before the edge's own update: edge, phase, shift, the DAC's
-    // nominal code (32 * coarse + fine) and the accumulator with its 10 fraction bits, then the rest of the
-    // integral path's state that the edge's update reads, so that the model can be started from it.
     int edge_count = 0;
     int trace_file;
 
+`ifndef SEQUENCER
+    // One row a rising edge of ref, taken before the edge's own update: edge, phase, shift, the DAC's
+    // nominal code (32 * coarse + fine) and the accumulator with its 10 fraction bits, then the rest of the
+    // integral path's state that the edge's update reads, so that the model can be started from it.
     initial begin
         trace_file = $fopen("logic_trace.txt", "w");
         $fdisplay(trace_file, "# edge phase shift dac acc residue dwell apart extreme bb_last bb_q swapping");
@@ -169,7 +170,25 @@ module loop_logic (
         $fflush(trace_file);
         edge_count <= edge_count + 1;
     end
+`else
+    // One row a rising edge of ref, taken before the edge's own update, with the sequencer's and the lock
+    // detector's state beside the integral path's.
+    initial begin
+        trace_file = $fopen("tracking_trace.txt", "w");
+        $fdisplay(trace_file, "# edge state phase shift dac acc bb psign locked lock_lost lost_lock byp buf_en pfd_en");
+    end
 
+    always @(posedge ref_clk) begin
+        $fdisplay(trace_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", edge_count,
+                  dut.seq.state, dut.integ.phase, dut.integ.shift, 32 * dut.integ.coarse + dut.integ.fine,
+                  dut.integ.acc, dut.integ.bb_q, dut.integ.psign_q, dut.locked, dut.lock_lost,
+                  dut.regs.lost_lock, byp, buf_en, pfd_en);
+        $fflush(trace_file);
+        edge_count <= edge_count + 1;
+    end
+`endif
+
+`ifndef SEQUENCER
     // The reset is scheduled as a non-blocking update, so the asynchronous reset sees an edge at time 0
     // and every output is known before the first ref edge.
     initial begin
@@ -206,5 +225,35 @@ module loop_logic (
         @(posedge ref_clk) released = 1'b1;
 `endif
     end
+`else
+    // The entry that a finished band search leaves for NDIV is loaded into the table, because the search
+    // runs for microseconds and the logic bench covers it around the model. The deck starts with the bias
+    // settled, so the sequencer's bias wait is cut to its last cycle.
+    localparam int ENTRY = `NDIV - 8;
+    localparam logic [6:0] LAST_SETTLE_CYCLE = 7'd63;
+
+    initial begin
+        rst_n <= 1'b0;
+        @(posedge ref_clk);
+        @(negedge ref_clk);
+        rst_n = 1'b1;
+
+        dut.bandcal.table_band[ENTRY] = 4'(`PRESET_BAND);
+        dut.bandcal.table_code[ENTRY] = 9'(`PRESET_CODE);
+        dut.bandcal.valid = 9'(1) << ENTRY;
+        write(GAIN, 16'h00a0 | 16'(`ACQUIRE_SHIFT));
+        write(CTRL, ENABLE);
+
+        while (dut.seq.state != dut.seq.SETTLE)
+            @(negedge ref_clk);
+        force dut.seq.cycle = LAST_SETTLE_CYCLE;
+        @(negedge ref_clk);
+        release dut.seq.cycle;
+
+        while (!pfd_en)
+            @(posedge ref_clk);
+        released = 1'b1;
+    end
+`endif
 
 endmodule

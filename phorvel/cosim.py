@@ -12,14 +12,14 @@ class BuildError(RuntimeError):
     pass
 
 
-def build_logic(folder, defines=None, bench_top=BENCH_TOP):
-    """Compile the RTL and BENCH_TOP into folder/phorvel_logic.vvp; defines maps names to values or None."""
+def build_logic(folder, defines=None):
+    """Compile the RTL and the bench top into folder/phorvel_logic.vvp; defines maps names to values or None."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / VVP_NAME
 
     # The bench top goes first: its timescale carries over to the RTL, which has none of its own.
-    sources = [Path(bench_top)] + sorted((ROOT / "rtl").glob("*.sv"))
+    sources = [BENCH_TOP] + sorted((ROOT / "rtl").glob("*.sv"))
     flags = []
     for name, value in (defines or {}).items():
         flags.append(f"-D{name}" if value is None else f"-D{name}={value}")

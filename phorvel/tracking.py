@@ -13,7 +13,6 @@ import numpy as np
 from . import cosim, dac, loop, loop_slice, measure, model, rawfile, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH_TOP = ROOT / "benches" / "tracking_logic.sv"
 
 # RUN PLAN
 ACQUIRE_SHIFT = 4        # acquisition at 2^-4 on psign, then gears 2^-6 and 2^-8, then tracking at 2^-10
@@ -314,7 +313,7 @@ def main(argv=None):
           f"(preset {start.entry + 0.5:.1f}), acquisition 2^-{args.acquire}, reltol {args.reltol}, "
           f"{args.cycles} cycles after the release", flush=True)
     cosim.build_logic(folder, {"NDIV": loop.N_DIV, "PRESET_BAND": start.band, "PRESET_CODE": start.entry,
-                               "ACQUIRE_SHIFT": args.acquire}, bench_top=BENCH_TOP)
+                               "ACQUIRE_SHIFT": args.acquire, "SEQUENCER": None})
     release = 8                 # the bench top's writes and the cut bias wait put pfd_en up on edge 8
     stop = (release + args.cycles + 1.25) * loop.T_REF
     cost = run_deck(deck(parts, vdd, start_state(parts, vdd, start), stop, TOLERANCES[args.reltol]), folder, env)

@@ -13,7 +13,7 @@ make tracking CORNER=tt TRACKING_RELTOL=1e-4
 
 `phorvel/tracking.py` takes the loop bench's run folder for the corner's header, the cells with the sign-off
 mismatch sample (seed 11), the supplies and the start state, and writes `build/tracking/CORNER_RELTOL/`. The
-bench top `benches/tracking_logic.sv` loads the band table entry for N = 16 (the band search's result, which the
+bench top (`benches/loop_logic.sv` built with SEQUENCER) loads the band table entry for N = 16 (the band search's result, which the
 logic bench covers around the model), writes GAIN (acquisition 2^-4, tracking 2^-10) and CTRL = enable, and cuts
 the sequencer's 64-cycle bias wait to its last cycle, because the deck starts with the bias settled. The entry
 code is the loop bench's predicted code less its fraction, so the integral path starts within one LSB. The logic
