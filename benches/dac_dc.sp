@@ -2,12 +2,11 @@
 .include header.spice
 .include cells.spice
 .param band=8 iunit=20u vfine=0.3 bypass=0 fine_coarse=7
-* At -40 C an off cell's internal nodes have only leakage of a few fA, where the operating point search fails.
-* 1 GOhm from every node gives them a path. The filtered line loses about 0.5 nA to it, a gain error near 1 %
-* that is common to every code and drops out of steps counted in the mean step. The first point at -40 C also
-* needs more iterations. gmin stays at its default, because with 1e-14 the sweep at tt, 125 C and seed 11 fell
-* onto a false solution 2 LSB low at one count.
-.options rshunt=1e9 itl1=500
+* Off cells' source nodes float, and at -40 C their only paths are leakage of a few fA, where the operating
+* point search fails. 1 GOhm from every node gives them a path. The filtered line loses about 0.5 nA to it, a
+* gain error near 1 % that is common to every code and drops out of steps counted in the mean step. The
+* first point at -40 C also needs more iterations and a smaller gmin than the defaults.
+.options rshunt=1e9 itl1=500 gmin=1e-14
 
 * SOURCES
 Vdd vdd 0 {vdd}

@@ -42,10 +42,10 @@ Cload out 0 2f
 * hold (vdd/2, the mean of a full swing), so every stage carries its starved current and the transient can
 * take long steps. The held state is checked against an oscillating run in
 * benches/settle_check.sp.
-* The command runs this deck from its operating point. At ss and -40 C every stepping strategy failed, and
-* there it starts from the band path's lines and the supplies with uic, with the bypass holding the lines on
-* their diodes until it opens. The first step is 10 ps, because from a 1 ns first step the start at -40 C
-* failed on iunit.
+* The command runs this deck from its operating point, which holds the DAC's off cells' floating source
+* nodes at their leakage balance. At ss and -40 C every stepping strategy failed, and there it starts from
+* the band path's lines and the supplies with uic, with the bypass holding the lines on their diodes until
+* it opens. The first step is 10 ps, because from a 1 ns first step the start at -40 C failed on iunit.
 .ic v(vdd_ring)=0
 .tran 10p {stop} 0 20n uic
 

@@ -16,187 +16,125 @@ Nbypinvn bypn byp vss vss nmos_lvt l=20n nfin=1 $ smallest inverter, drives one 
 * Each cell is switched at its source, so its drain stays on idac and its gate current onto the filtered
 * line hardly moves with the code. The switches take the kit's highest Vt to keep an off cell's leakage low
 * when hot, and each coarse switch has 32 fine switches' fins, so fine and coarse cells see the same drop.
-* An off cell's source is clamped to idac, where the cell carries no current. Left floating, it fell from
-* vdd over microseconds on the cell's own subthreshold current after every turn-off, and pulled the line
-* down through the cell's gate-source capacitance, so the ring ran faster by about 1 LSB/us in tracking.
 Nfs0 fs0 fn0 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk0 fs0 fn0 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc0 idac line fs0 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs1 fs1 fn1 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk1 fs1 fn1 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc1 idac line fs1 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs2 fs2 fn2 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk2 fs2 fn2 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc2 idac line fs2 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs3 fs3 fn3 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk3 fs3 fn3 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc3 idac line fs3 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs4 fs4 fn4 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk4 fs4 fn4 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc4 idac line fs4 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs5 fs5 fn5 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk5 fs5 fn5 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc5 idac line fs5 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs6 fs6 fn6 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk6 fs6 fn6 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc6 idac line fs6 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs7 fs7 fn7 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk7 fs7 fn7 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc7 idac line fs7 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs8 fs8 fn8 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk8 fs8 fn8 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc8 idac line fs8 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs9 fs9 fn9 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk9 fs9 fn9 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc9 idac line fs9 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs10 fs10 fn10 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk10 fs10 fn10 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc10 idac line fs10 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs11 fs11 fn11 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk11 fs11 fn11 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc11 idac line fs11 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs12 fs12 fn12 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk12 fs12 fn12 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc12 idac line fs12 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs13 fs13 fn13 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk13 fs13 fn13 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc13 idac line fs13 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs14 fs14 fn14 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk14 fs14 fn14 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc14 idac line fs14 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs15 fs15 fn15 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk15 fs15 fn15 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc15 idac line fs15 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs16 fs16 fn16 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk16 fs16 fn16 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc16 idac line fs16 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs17 fs17 fn17 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk17 fs17 fn17 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc17 idac line fs17 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs18 fs18 fn18 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk18 fs18 fn18 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc18 idac line fs18 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs19 fs19 fn19 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk19 fs19 fn19 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc19 idac line fs19 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs20 fs20 fn20 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk20 fs20 fn20 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc20 idac line fs20 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs21 fs21 fn21 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk21 fs21 fn21 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc21 idac line fs21 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs22 fs22 fn22 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk22 fs22 fn22 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc22 idac line fs22 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs23 fs23 fn23 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk23 fs23 fn23 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc23 idac line fs23 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs24 fs24 fn24 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk24 fs24 fn24 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc24 idac line fs24 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs25 fs25 fn25 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk25 fs25 fn25 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc25 idac line fs25 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs26 fs26 fn26 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk26 fs26 fn26 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc26 idac line fs26 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs27 fs27 fn27 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk27 fs27 fn27 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc27 idac line fs27 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs28 fs28 fn28 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk28 fs28 fn28 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc28 idac line fs28 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs29 fs29 fn29 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk29 fs29 fn29 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc29 idac line fs29 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs30 fs30 fn30 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk30 fs30 fn30 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc30 idac line fs30 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs31 fs31 fn31 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk31 fs31 fn31 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc31 idac line fs31 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs32 fs32 fn32 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk32 fs32 fn32 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc32 idac line fs32 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs33 fs33 fn33 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk33 fs33 fn33 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc33 idac line fs33 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs34 fs34 fn34 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk34 fs34 fn34 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc34 idac line fs34 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs35 fs35 fn35 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk35 fs35 fn35 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc35 idac line fs35 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs36 fs36 fn36 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk36 fs36 fn36 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc36 idac line fs36 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs37 fs37 fn37 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk37 fs37 fn37 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc37 idac line fs37 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs38 fs38 fn38 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk38 fs38 fn38 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc38 idac line fs38 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs39 fs39 fn39 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk39 fs39 fn39 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc39 idac line fs39 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs40 fs40 fn40 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk40 fs40 fn40 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc40 idac line fs40 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs41 fs41 fn41 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk41 fs41 fn41 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc41 idac line fs41 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs42 fs42 fn42 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk42 fs42 fn42 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc42 idac line fs42 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 Nfs43 fs43 fn43 vdd vdd pmos_sram l=40n nfin=1 $ source switch, low when on
-Nfk43 fs43 fn43 idac vss nmos_rvt l=20n nfin=1 $ holds the off cell's source at idac, so it never floats
 Nfc43 idac line fs43 vdd pmos_sram l=40n nfin=4 nf=3 $ one LSB, sigma about 0.2 LSB at -40 C
 
 * COARSE CELLS
 Ncs0 cs0 cn0 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
-Nck0 cs0 cn0 idac vss nmos_rvt l=20n nfin=2 $ as the fine clamps, for 32 cells' source charge
 Ncc0 idac line cs0 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
 Ncs1 cs1 cn1 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
-Nck1 cs1 cn1 idac vss nmos_rvt l=20n nfin=2 $ as the fine clamps, for 32 cells' source charge
 Ncc1 idac line cs1 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
 Ncs2 cs2 cn2 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
-Nck2 cs2 cn2 idac vss nmos_rvt l=20n nfin=2 $ as the fine clamps, for 32 cells' source charge
 Ncc2 idac line cs2 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
 Ncs3 cs3 cn3 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
-Nck3 cs3 cn3 idac vss nmos_rvt l=20n nfin=2 $ as the fine clamps, for 32 cells' source charge
 Ncc3 idac line cs3 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
 Ncs4 cs4 cn4 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
-Nck4 cs4 cn4 idac vss nmos_rvt l=20n nfin=2 $ as the fine clamps, for 32 cells' source charge
 Ncc4 idac line cs4 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
 Ncs5 cs5 cn5 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
-Nck5 cs5 cn5 idac vss nmos_rvt l=20n nfin=2 $ as the fine clamps, for 32 cells' source charge
 Ncc5 idac line cs5 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
 Ncs6 cs6 cn6 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
-Nck6 cs6 cn6 idac vss nmos_rvt l=20n nfin=2 $ as the fine clamps, for 32 cells' source charge
 Ncc6 idac line cs6 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
 Ncs7 cs7 cn7 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
-Nck7 cs7 cn7 idac vss nmos_rvt l=20n nfin=2 $ as the fine clamps, for 32 cells' source charge
 Ncc7 idac line cs7 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
 Ncs8 cs8 cn8 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
-Nck8 cs8 cn8 idac vss nmos_rvt l=20n nfin=2 $ as the fine clamps, for 32 cells' source charge
 Ncc8 idac line cs8 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
 Ncs9 cs9 cn9 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
-Nck9 cs9 cn9 idac vss nmos_rvt l=20n nfin=2 $ as the fine clamps, for 32 cells' source charge
 Ncc9 idac line cs9 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
 Ncs10 cs10 cn10 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
-Nck10 cs10 cn10 idac vss nmos_rvt l=20n nfin=2 $ as the fine clamps, for 32 cells' source charge
 Ncc10 idac line cs10 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
 Ncs11 cs11 cn11 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
-Nck11 cs11 cn11 idac vss nmos_rvt l=20n nfin=2 $ as the fine clamps, for 32 cells' source charge
 Ncc11 idac line cs11 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
 Ncs12 cs12 cn12 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
-Nck12 cs12 cn12 idac vss nmos_rvt l=20n nfin=2 $ as the fine clamps, for 32 cells' source charge
 Ncc12 idac line cs12 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
 Ncs13 cs13 cn13 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
-Nck13 cs13 cn13 idac vss nmos_rvt l=20n nfin=2 $ as the fine clamps, for 32 cells' source charge
 Ncc13 idac line cs13 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
 Ncs14 cs14 cn14 vdd vdd pmos_sram l=40n nfin=8 nf=4 $ 32 fine switches' fins
-Nck14 cs14 cn14 idac vss nmos_rvt l=20n nfin=2 $ as the fine clamps, for 32 cells' source charge
 Ncc14 idac line cs14 vdd pmos_sram l=40n nfin=4 nf=96 $ 32 LSB, fingers as the fine cells
 
 * WIRE LOADS

@@ -6,7 +6,8 @@ worked concrete cases by arithmetic and with a small sampled model of the plan's
 simulated in the review. A second reading of the plan later added cases S1 to S6. The first landing was reviewed
 in turn (cases Q1 to Q12): its cells, benches and logic were read and parts of them run. The logic, the model and
 the jitter estimate were reviewed next (cases V1 to V8), with loop runs at tt and ss, and a third review of the
-whole design added cases W1 to W7. Each row below gives the failing case, its severity, the fix taken into the
+whole design added cases W1 to W7. A fourth review, of the design as signed off, added cases X1 to X7 and L1
+to L7, of which X6 has its row so far. Each row below gives the failing case, its severity, the fix taken into the
 design, the test or run that covers it, and whether that test exists yet.
 Rows whose test does not exist yet stand in ``signoff/pending``.
 
@@ -468,3 +469,19 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
      - Ring bench rows ``ring_low``, ``ring_high`` and ``ring_overlap`` at every corner and both temperature
        ends.
      - yes
+   * - X6
+     - serious
+     - No transistor run reaches tracking with the logic closed. The loop bench runs the logic in override with fb
+       and psign held low, and its hold window ends in gear 2^-8. A 600-cycle run at ss reached gear 2^-10 at
+       edge 190, bb was early on every cycle from edge 200, and the phase error walked to a static phase of
+       12.2 ps over the last 50 cycles.
+     - A tracking run on transistors with the logic under its sequencer, fb and psign connected (``make
+       tracking``), at reltol 1e-3 and 1e-4. The DAC's line fell with the off cells' floating sources; a clamp
+       on each source removed that in the runs but broke the DAC bench's DC sweeps, so it is not in the cells.
+       gp and gn move with the solver's tolerance. The loop bench prints the gears over its hold window.
+     - Tracking runs at tt and ss at both tolerances (``doc/tracking.md``); the oscillating check deck at reltol
+       1e-3 to 1e-6 (``make solver-study``) and the DAC's line under a dithered code (``make dac-lines``);
+       ``loop.window_gear_first`` and ``loop.window_gear_last`` in the loop bench.
+     - partly (the tracking rows are missed at both tolerances, because the solver's part of the lines' drift is
+       about the tracking gear's slew at 1e-3 and 1e-4; listed as tracking-slope, tracking-static-phase,
+       dac-floating-sources and loop-tolerance)

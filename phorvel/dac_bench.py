@@ -18,7 +18,7 @@ FINE_COARSE = 7                         # coarse count held while the fine bank 
 FINE_VOLTS = 0.3                        # idac at the ring's fine diode, at 0.7 V
 STEP_FROM = (FINE_COARSE, 21)           # the fine step of the settling and tail figures
 SETTLED_LSB = 0.5
-DC_OPTIONS = ".options rshunt=1e9 itl1=500"  # as written in dac_dc.sp
+DC_OPTIONS = ".options rshunt=1e9 itl1=500 gmin=1e-14"  # as written in dac_dc.sp
 # With the 267 LSB reference, gmin stepping failed on one sample at tt and 125 C and source stepping alone on
 # others, so a run whose operating point fails is made again with the search going straight to source stepping.
 DC_STRATEGIES = ("", " noopiter gminsteps=0")

@@ -179,9 +179,10 @@ def ring_start(vdd, bias):
 
 
 def dac_sources(pins, vdd, prefix="xpll."):
-    """.ic values of the DAC cells' source nodes for the pin voltages PINS, held for the operating point: at vdd
-    for an on cell, and at vdd/2 for an off cell, whose clamp then takes it to idac within a few ns. Before the
-    clamps the whole core's operating point search failed with those nodes free."""
+    """.ic values of the DAC cells' source nodes for the pin voltages PINS. An off cell's source sits between
+    two cut-off devices, and the whole core's operating point search fails with those nodes free, so each is
+    held for the operating point: at vdd for an on cell, and at vdd/2, below the filtered line at every corner,
+    for an off cell, which then starts cut off and drifts up on its switch's leakage once released."""
     values = {}
     for bank, count, node in (("fn", dac.FINE_CELLS, "fs"), ("cn", dac.COARSE_CELLS, "cs")):
         for cell in range(count):

@@ -29,8 +29,8 @@ with ngspice through d_cosim on Icarus.
 
 ## Results
 
-Every block is hand-written transistors on the kit's BSIM-CMG devices, with no kit cell anywhere: 492
-transistors in the whole PLL, 181 of them in the DAC. Figures are from the schematic, with no layout, or from
+Every block is hand-written transistors on the kit's BSIM-CMG devices, with no kit cell anywhere: 433
+transistors in the whole PLL, 122 of them in the DAC. Figures are from the schematic, with no layout, or from
 the loop model built from the corner's schematic benches, as each row says. The logic's rows come from its
 routed layout, with the flow's own parasitic extraction. They come from `signoff sim` runs
 of this design, one bench at one corner, except where a row names the last sign-off run on record, which had the
@@ -56,9 +56,9 @@ two-run form, run through `signoff sim` on this design.
 | pump charge, 30 to 100 ps pulses, against I_CP·t | within 20 % (plan) | 7.8 % at tt, 8.5 % worst (ss) | pump bench, schematic, nominal devices |
 | sampler offset, untrimmed | ≤ 10 ps | 1.07 ps at tt, 1.51 ps worst (ss), 0.72 ps at ff, with the diffusion estimate | sampler bench in the sign-off run of 4ab695d, schematic, 20 seeds |
 | divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends, at 1x and 2x wire loads and at both crossings | divider bench through `signoff sim -j 1` at 85fcba2, schematic |
-| lock at 4.0 GHz, largest phase error over the last 50 cycles | ≤ 20 ps | 10.75 ps at tt, 8.44 ps at ss, 9.49 ps at ff | loop bench in the CI sign-off run of 72778e5, schematic; at ff the settling run, behavioural ring and divider fitted at ff |
+| lock at 4.0 GHz, largest phase error over the last 50 cycles (gears 2^-6 and 2^-8) | ≤ 20 ps | 10.75 ps at tt, 8.44 ps at ss, 9.49 ps at ff | loop bench in the CI sign-off run of 72778e5, schematic; at ff the settling run, behavioural ring and divider fitted at ff |
 | output cycles over the last 50 cycles, less 16 × 50 | 0 | 0 at tt and ss; 0 at ff over ten cycles, no output edge within 17.5 ps of the window's ends | loop bench in the CI sign-off run of 72778e5, schematic; at ff ten reference cycles on transistors started in lock |
-| static phase error, one mismatch sample | ≤ 10 ps | 3.73 ps at tt, 0.27 ps at ss, 3.23 ps at ff | loop bench in the CI sign-off run of 72778e5, schematic; at ff the settling run |
+| static phase error, one mismatch sample (gears 2^-6 and 2^-8) | ≤ 10 ps | 3.73 ps at tt, 0.27 ps at ss, 3.23 ps at ff | loop bench in the CI sign-off run of 72778e5, schematic; at ff the settling run |
 | reference spur | ≤ -30 dBc | -41.6 dBc at tt, -48.1 dBc at ss, -40.7 dBc at ff | loop bench in the CI sign-off run of 72778e5, schematic; at ff the settling run, from the behavioural ring's phase |
 | correction after a 10 ps reference offset, both signs | right sign | 0 wrong signs of phase error, pump charge and bb over 6 moved cycles at ff | ten reference cycles on transistors at ff, started in lock, CI sign-off run of 72778e5 |
 | settled code less the model's predicted code | ≤ 1 LSB | 0.07 LSB at tt (236.18 against 236.11), 0.63 LSB at ss (245.14 against 244.51), 0.25 LSB at ff (188.90 against 189.15) | loop bench in the CI sign-off run of 72778e5, schematic against the model; at ff the settling run |
@@ -160,6 +160,16 @@ block row that runs at both temperature ends gives the worse one. Three runs giv
 Power by block at tt (B, loop bench, schematic), in µW: ring 877.5, bias generator 67.2, pump 64.3, buffer and
 stub 62.1, DAC 29.6, RC node 19.6, divider 14.0, PFD 2.6, sampler 0.7 and band bank under 0.1, 1.138 mW in all.
 
+## Tracking on transistors
+
+The loop bench's hold window covers gears 2^-6 and 2^-8, not the tracking gear 2^-10 in which the product runs
+(`window_gear_first` and `window_gear_last` in its output). `make tracking` runs the whole PLL on transistors with
+the logic under its own sequencer, fb and psign connected, through acquisition, the bypass opening, tracking,
+lock detection and buf_en, for 450 reference cycles, outside CI (`doc/tracking.md`). No run yet holds the code's
+slope under half the tracking gear's slew. An off DAC cell's floating source pulls the DAC's line down for
+microseconds after a turn-off, and gp and gn drift with the solver's tolerance, at about the gear's whole slew at
+reltol 1e-3 and 1e-4. Both stand in `signoff/pending`.
+
 ## Status
 
 - Blocks: all ten leaf blocks are in `cells/`, joined by `cells/phorvel_pll.sp`. The PFD (30 transistors), the
@@ -246,6 +256,7 @@ make          # the Python packages and the bring-up program, build/phorvel_brin
 make bringup  # the bring-up program alone, with g++ (-std=c++17 -O2 -Wall -Wextra)
 make lock     # the loop at 4.0 GHz at the typical corner, its table and the lock-transient plot
 make lock-seed41  # the same loop run on mismatch sample 41, outside CI
+make tracking CORNER=tt TRACKING_RELTOL=1e-4  # the loop in its tracking gear under its sequencer, after make lock
 make check    # the tests, then signoff run on signoff/phorvel.toml
 make wire-study   # every bench at 1x and 2x wire loads, and the block benches at the crossings, outside CI
 make flow     # the logic through the stock OpenROAD flow, and doc/logic_layout.png from its GDS

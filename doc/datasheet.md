@@ -37,7 +37,7 @@ for it.
 | RC node | `cells/phorvel_rcnode.sp` | none (ideal R and C) | the proportional node, vprop |
 | sampler | `cells/phorvel_sampler.sp` | 36 | bb (early/late) and psign |
 | band bank | `cells/phorvel_band.sp` | 21 | 4-bit band current |
-| DAC | `cells/phorvel_dac.sp` | 181 | 44 fine cells and 15 coarse cells of 32 LSB, each with a source clamp, filtered line to the ring |
+| DAC | `cells/phorvel_dac.sp` | 122 | 44 fine cells and 15 coarse cells of 32 LSB, filtered line to the ring |
 | ring | `cells/phorvel_ring.sp` | 45 | three current-starved stages with filtered gate lines and a level restorer |
 | divider | `cells/phorvel_divider.sp` | 96 | TSPC programmable divider, N = 8 to 16, with an enable that restarts it |
 | buffer | `cells/phorvel_buffer.sp` | 10 | inverter chain into the 25 fF spine stub |
@@ -168,7 +168,7 @@ stub 62.1, DAC 29.6, RC node 19.6, divider 14.0, PFD 2.6, sampler 0.7 and band b
 
 ## Open items
 
-Every limit of the specification is met in the runs named above. What is still open stands in `signoff/pending`,
+Every limit of the specification is met in the runs named above. The loop bench's lock rows cover gears 2^-6 and 2^-8; the tracking gear 2^-10 is run only by `make tracking`. What is still open stands in `signoff/pending`,
 one row each, and is printed by CI:
 
 | open item | best figure |
@@ -185,3 +185,6 @@ one row each, and is printed by CI:
 | the model's overlap charge (model-overlap-charge) | the model settles about 1.3 LSB from its own prediction at tt |
 | the lines' settling in the jitter estimate and at more than one band (settle-relock-jitter) | drift 0.0674 LSB/µs at worst (ss, A) at band 9 and code 230 |
 | the ring bench's ideal iunit (ring-bench-bias) and decks built in Python (bench-decks-python) | kept as listed |
+| the code's slope in tracking gear 2^-10 on transistors under 0.122 LSB/µs (tracking-slope) | the whole slew, 0.24 LSB/µs, at reltol 1e-3 at tt and ss, schematic (`doc/tracking.md`) |
+| static phase in tracking gear 2^-10 on transistors within 10 ps (tracking-static-phase) | 7.09 ps at tt and 2.88 ps at ss at reltol 1e-3, walking, schematic |
+| the DAC's floating off sources (dac-floating-sources) | the DAC's line 0.1 mV below icopy 0.6 µs after the bypass opens at tt, schematic |

@@ -327,7 +327,7 @@ cell is a pmos_sram source of 4-fin fingers at 40 nm, switched at its source by 
 the cell's thermometer line (low turns it on), so a fine step always adds a cell. The sources' gates hang on
 their own reference line, fed from the band bank's copy `icopy` through a 500 kOhm and 14 pF filter (23 kHz)
 with a PMOS bypass on `byp`. The DAC's reference is therefore a band copy of its own behind its own RC, and
-no current that follows the loop's state touches it. The DAC has 181 transistors, and the PLL 492.
+no current that follows the loop's state touches it. The DAC has 122 transistors, and the PLL 433.
 
 The DAC bench (`signoff sim signoff/phorvel.toml dac --corner ...`, schematic) sweeps the fine bank over
 its 44 cells at coarse count 7 in band 8 with 20 fixed mismatch samples (15 mV for one fin) at both temperature ends, and

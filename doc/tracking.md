@@ -67,8 +67,39 @@ Cost: 349,296 and 349,531 accepted points in 51.0 and 48.4 minutes at 1e-3 (8.76
 384,492 accepted points of 462,511 in 65.0 minutes at 1e-4 at ss (10.14 ms a point), with six to twelve other
 runs on the 8 cores.
 
-## The clamp
+## Runs with a clamp on each DAC cell's source (trial)
 
-Each DAC cell now has an NMOS from its source to idac, gated by its own control line, so an off cell's source
-sits at idac and the cell carries no current at all (e58d911). A probe run at tt on the clamped DAC held every off source at
-0.282 V, the idac node's voltage, from 5 ns on.
+Each DAC cell was given an NMOS from its source to idac, on its own control line, so that an off cell's source
+sat at idac and the cell carried no current (e58d911, 492 transistors). A probe run at tt held every off source at
+0.282 V, the idac node's voltage, from 5 ns on. The runs below are of that trial circuit with acquisition at 2^-4
+(gears 2^-6 and 2^-8 before tracking), from the loop bench's decks of e58d911 with the model's predicted code
+(236.34 at tt, 243.03 at ss). The clamp is not in the cells: with it the DAC bench's DC sweeps failed at some
+corners (`doc/failures.md`), and it stands in `signoff/pending` as dac-floating-sources.
+
+| run | tracking from | cycles in it | slope, last 200 cycles | static phase, last 200 | bb late | locked | accepted points | wall | ms a point |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, reltol 1e-3 | edge 155 | 302 | -0.244 LSB/µs, the whole slew | 7.09 ps | 0 % | never | 373,464 | 75.6 min | 12.15 |
+| ss, reltol 1e-3 | edge 238 | 219 | -0.243 LSB/µs | 2.88 ps | 1 % | never | 373,666 | 72.5 min | 11.65 |
+SS_ROW
+TT_ROW
+
+The DAC's line held within 0.01 mV of its value at the opening in every run, so the clamp removes the DAC's
+part. At 1e-3 the phase walked about -1.5 ps every 50 cycles at tt (-1.35 ps in the block from edge 160, -7.88 ps
+in the block from edge 360, largest 10.9 ps), bb was early on every cycle from edge 210, and the lock detector
+never saw a balanced window, so locked and buf_en stayed low. Over the same blocks gp fell 0.016 mV and gn rose
+0.012 mV every 50 cycles. At 1e-4 those moves were five to ten times smaller, and both runs locked at edge 201.
+TRACK_NOTE
+
+## Cause and what stands
+
+- The DAC's line moved with the floating off sources, the same at both tolerances, and the clamp removed it.
+  That part is the circuit's.
+- gp and gn move with the tolerance, as in the oscillating check deck, whose lines agree with the held ring only
+  from reltol 2e-6 (`doc/jitter.md`). At 1e-3 that error alone is about the tracking gear's whole slew, at 1e-4
+  still about its size, so no run at a tolerance the loop deck can afford shows the code's slope under half the
+  slew. The tolerance that removes it costs 2.3 times the points and 1.7 times the time a point of the check deck
+  at 1e-3 (211,736 points at 4.91 ms against 92,014 at 2.97 ms), which would put the loop bench's 30-minute loop
+  run near two hours.
+- The held ring's figure (0.067 LSB/µs at ss, settle_drift) is the lines' own drift once the solver's part is
+  gone, so the settling bench's stand-in is kept. It does not see the floating sources, because it starts from an
+  operating point with the off sources at their leakage balance.
