@@ -483,5 +483,6 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        1e-3 to 1e-6 (``make solver-study``) and the DAC's line under a dithered code (``make dac-lines``);
        ``loop.window_gear_first`` and ``loop.window_gear_last`` in the loop bench.
      - partly (the tracking rows are missed at both tolerances, because the solver's part of the lines' drift is
-       about the tracking gear's slew at 1e-3 and 1e-4; listed as tracking-slope, tracking-static-phase,
-       dac-floating-sources and loop-tolerance)
+       about the tracking gear's slew at 1e-3 and 1e-4, and at ss and 1e-4 the lock detector set lost_lock on a
+       slewing but locked loop; listed as tracking-slope, tracking-static-phase, dac-floating-sources,
+       lockdet-slewing-loss and loop-tolerance)
