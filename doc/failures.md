@@ -221,4 +221,4 @@ The DAC of 44 unary fine cells and 15 coarse cells of 32 LSB, source-switched pm
 - **psign never flipped in the first tracking run.** The logic sensed psign through 10 kOhm and 5 fF, to move its events off bb's, and psign stayed under 0.28 V with fb late, so the acquisition ran the code the wrong way. Cause: the 5 fF behind 10 kOhm loaded the sampler's sign latch during its 30 to 40 ps write. Fix: the bench's delay hangs on a copy of psign (an ideal voltage follower in the bench, not in the PLL).
 - **The ring ran away from gear 2^-8 after the bypass opened.** In the tracking runs at tt the phase error went to -31 to -39 ps within 100 cycles of the opening, bb was early on every cycle and the code fell at the gear's full slew (0.98 LSB/µs), so the gear never ended. The DAC's line fell 0.1 mV below icopy at both reltol 1e-3 and 1e-4. Cause: an off DAC cell's source floats between its cut-off switch and the cell device. After a turn-off it falls on the cell's own subthreshold current for microseconds (0.58 to 0.49 V over 160 ns in a probe run, where the start had left it high) and pulls the line down through the cell's gate-source capacitance, so every on cell carries more current. A die meets this after every preset, band hop or coarse swap. The settling bench starts from an operating point with the off sources at their leakage balance, and a dithered code alone did not move the line in a small deck of the band bank, DAC and ring (`make dac-lines`), so no bench saw it. Fix tried: an NMOS clamp on each cell's source, on its own control line, to idac or to vss (59 transistors). With the clamp to idac the tracking runs held the DAC's line within 0.01 mV (`doc/tracking.md`). The DAC bench's DC sweeps then failed: with the clamp to idac no operating point at tt and 125 °C and at ss and -40 °C, and a false solution 2 LSB low at one count at tt, 125 °C and seed 11 with the deck's 1 GOhm shunts and gmin 1e-14; with the clamp to vss no operating point for the step deck at ff and -40 °C. The cells keep the floating sources for now, listed as dac-floating-sources.
 - **gp and gn moved with the solver's tolerance.** In the same runs gp fell and gn rose three to eight times faster at reltol 1e-3 than at 1e-4, both towards a faster ring, and at ss in tracking at 1e-3 bb was early on 87 % of the last 200 cycles while the phase walked about -1 ps every 50 cycles, the walk of review case X6. Cause: the KCL error under the coarse devices' gate charge currents, which the oscillating check deck showed scaling with reltol down to 2e-6 (`doc/jitter.md`). Fix: none in the circuit. At reltol 1e-4 the code still fell at the tracking gear's whole slew, so the tracking rows stay open (tracking-slope, tracking-static-phase), and the sign-off loop run stays at 1e-3 (loop-tolerance).
-- **lost_lock with the phase error at 3.3 ps.** In the tracking run at ss and reltol 1e-4 bb was early on almost every cycle for 250 cycles while the integral path slewed after the lines' drift, and the lock detector set lost_lock at edge 455, with the phase error coming back from -5.5 to -3.3 ps. Cause: the loss test takes four 64-cycle windows whose bang-bang sum is beyond 48 with one sign, which a slewing integral path in lock also gives. Not mended; listed as lockdet-slewing-loss.
+- **lost_lock with the phase error at 3.3 ps.** In the tracking runs at reltol 1e-4 bb was early on almost every cycle for 250 cycles while the integral path slewed after the lines' drift, and the lock detector set lost_lock at edge 455 at ss and 457 at tt, with the phase error at 3.3 and 3.1 ps. Cause: the loss test takes four 64-cycle windows whose bang-bang sum is beyond 48 with one sign, which a slewing integral path in lock also gives. Not mended; listed as lockdet-slewing-loss.

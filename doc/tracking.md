@@ -81,7 +81,7 @@ corners (`doc/failures.md`), and it stands in `signoff/pending` as dac-floating-
 | tt, reltol 1e-3 | edge 155 | 302 | -0.244 LSB/µs, the whole slew | 7.09 ps | 0 % | never | 373,464 | 75.6 min | 12.15 |
 | ss, reltol 1e-3 | edge 238 | 219 | -0.243 LSB/µs | 2.88 ps | 1 % | never | 373,666 | 72.5 min | 11.65 |
 | ss, reltol 1e-4 | edge 144 | 313 | -0.244 LSB/µs | 3.76 ps | 0.5 % | edges 201 to 455, then lost_lock | 453,161 of 559,597 | 101.0 min | 13.38 |
-| tt, reltol 1e-4, read to edge 354 while running | edge 186 | 168 | -0.216 LSB/µs over gears 2^-8 and 2^-10 | 2.70 ps | 7 % | from edge 201 | | | |
+| tt, reltol 1e-4 | edge 186 | 271 | -0.244 LSB/µs | 3.19 ps | 0 % | edges 201 to 457, then lost_lock | 552,714 of 753,092 | 130.3 min | 14.14 |
 
 The DAC's line held within 0.01 mV of its value at the opening in every run, so the clamp removes the DAC's
 part. At 1e-3 the phase walked about -1.5 ps every 50 cycles at tt (-1.35 ps in the block from edge 160, -7.88 ps
@@ -89,10 +89,10 @@ in the block from edge 360, largest 10.9 ps), bb was early on every cycle from e
 never saw a balanced window, so locked and buf_en stayed low. Over the same blocks gp fell 0.016 mV and gn rose
 0.012 mV every 50 cycles. At 1e-4 those moves were five to ten times smaller, and both runs locked at edge 201.
 At 1e-4 the code still fell at the whole slew from edge 210 on, with bb early on every cycle, but the phase
-error held -3.5 ps at tt and came back from -5.5 to -3.3 ps at ss over the last 200 cycles, as gn rose back to its
+error held -3.6 to -3.1 ps at tt and came back from -5.5 to -3.3 ps at ss over the last 200 cycles, as gn rose back to its
 diode (-0.023 to -0.011 mV) after the bypass switch's kick. gn's 15 µV/µs at ss is eight times its RC recovery,
-so most of it is still the solver's. At ss the lock detector saw bb on one side for four 64-cycle windows and set
-lost_lock at edge 455 with the phase error at 3.3 ps: its loss test on the bang-bang sum cannot tell a loop whose
+so most of it is still the solver's. At both corners the lock detector saw bb on one side for four 64-cycle windows
+and set lost_lock (edge 455 at ss, 457 at tt) with the phase error at 3.1 to 3.3 ps: its loss test on the bang-bang sum cannot tell a loop whose
 integral path is slewing after a drift from one that has lost lock, and the sequencer then presets the code again.
 
 ## Cause and what stands
