@@ -19,8 +19,7 @@ ACQUIRE_SHIFT = 4        # acquisition at 2^-4 on psign, then gears 2^-6 and 2^-
 RUN_CYCLES = 450         # reference cycles after pfd_en rises, fixed by count
 BLOCK_CYCLES = 50
 SLOPE_CYCLES = 200       # the code's slope and the static phase are taken over the last 200 cycles
-TRACK_SHIFT = 10
-SLEW_LSB_PER_US = 2.0 ** -TRACK_SHIFT * loop.F_REF / 1e6
+TRACK_SHIFT = model.TRACK_SHIFT
 
 TOLERANCES = {"1e-3": loop.OPTIONS, "1e-4": loop.FINE_OPTIONS,
               "1e-5": loop.OPTIONS + " reltol=1e-5 rshunt=1e12"}
