@@ -7,17 +7,29 @@ import numpy as np
 
 from phorvel import spice
 
-SEEDS = list(range(1, 21))
+# 120 samples, so that the worst one stands near 3 sigma of the UP/DN spread rather than near 2
+SEEDS = list(range(1, 121))
 V_LOW, V_HIGH, V_STEP = 0.17, 0.50, 0.005
 V_REST = 0.335
 
-# Current-setting pairs whose threshold offsets set the UP/DN ratio: (label, reference device, copy)
-PAIRS = [
-    ("icp_dn copy (PMOS)", "xbias.npnf", "xbias.npdn"),
-    ("icp_up copy (NMOS)", "xbias.nnref", "xbias.nnup"),
-    ("DN mirror M2n/M4n", "xpump.nm2n", "xpump.nm4n"),
-    ("UP mirror M2p/M4p", "xpump.nm2p", "xpump.nm4p"),
+# One die at ff and -40 C whose offsets gave 5.7 % UP/DN mismatch on the 4000-fin mirrors; it is kept as each
+# device's offset in units of its own sigma, as a seed keeps it, so a device with more fins gets a smaller one.
+DIE = Path(__file__).resolve().parent.parent / "tests" / "cases" / "pump_die_ff_cold.txt"
+
+# Devices whose offsets move the UP/DN ratio, grouped for the mismatch table; the rest are listed as 'other'
+GROUPS = [
+    ("icp_dn copy Npnf/Npdn", ("xbias.npnf", "xbias.npdn")),
+    ("icp_up copy Nnref/Nnup", ("xbias.nnref", "xbias.nnup")),
+    ("DN mirror M2n/M4n", ("xpump.nm2n", "xpump.nm4n")),
+    ("UP mirror M2p/M4p", ("xpump.nm2p", "xpump.nm4p")),
+    ("cascodes M1, diodes M3", ("xpump.nm1n", "xpump.nm3n", "xpump.nm1p", "xpump.nm3p")),
+    ("cascode bias Nb1-Nb4", ("xbias.nb1n", "xbias.nb3n", "xbias.nb4n", "xbias.nb1p", "xbias.nb3p", "xbias.nb4p")),
+    ("cascode bias copies", ("xbias.npcb", "xbias.npck", "xbias.nncb", "xbias.nnck")),
+    ("aux sources Na1/Na2", ("xpump.na1n", "xpump.na2n", "xpump.na1p", "xpump.na2p")),
+    ("aux copies and diodes", ("xbias.npau", "xbias.nnad", "xbias.nadn", "xbias.naup")),
+    ("drain regulation Nr1-Nr4", ("xbias.nr1", "xbias.nr2", "xbias.nr3", "xbias.nr4")),
 ]
+LISTED_PCT = 0.01  # devices under this share a sigma are summed into one line of the table
 
 # Rest operating point at tt, the starting guess of the nominal run, because from zero the DC solution of the
 # many weak-inversion devices passes through singular matrices. Nodes below are referred to vss, then to vdd.
@@ -70,17 +82,12 @@ print all
 """
 
 SWEEP = """op
-print %(probes)s
 print all
 dc Vout %(low)g %(high)g %(step)g
 wrdata %(stem)s.dat i(vout)
 """
 
 STATES = ("rest", "up", "dn")
-
-
-def _probes(devices):
-    return " ".join(f"@n.{name}[gm] @n.{name}[ids]" for name in devices)
 
 
 def table_nodeset(vdd):
@@ -90,21 +97,19 @@ def table_nodeset(vdd):
     return guesses
 
 
-def deck(corner, definitions, top, stem, state, guesses):
+def deck(corner, definitions, top, stem, state, guesses, analysis=None):
+    """One state of the bench: rest (both sides off), up or dn (that side on, the output swept) or both (both sides
+    on, the output at rest, with ANALYSIS as its control block)."""
     on, off = corner.vdd, 0.0
     levels = dict(up=off, upb=on, dn=off, dnb=on, rest=V_REST)
-    if state == "up":
+    if state in ("up", "both"):
         levels.update(up=on, upb=off)
-    elif state == "dn":
+    if state in ("dn", "both"):
         levels.update(dn=on, dnb=off)
-    devices = [name for pair in PAIRS for name in pair[1:]]
     if state == "rest":
         analysis = REST
-    else:
-        suffix = {"up": "p", "dn": "n"}[state]
-        side = [name for name in devices if name.startswith("xbias.") or name.endswith(suffix)]
-        analysis = SWEEP % dict(probes=_probes(side), low=V_LOW, high=V_HIGH + V_STEP / 2, step=V_STEP,
-                                stem=f"{stem}_{state}")
+    elif state != "both":
+        analysis = SWEEP % dict(low=V_LOW, high=V_HIGH + V_STEP / 2, step=V_STEP, stem=f"{stem}_{state}")
     return "\n".join([
         f"* pump bench {corner.name} {stem} {state}",
         f".include {corner.header}",
@@ -124,7 +129,6 @@ def deck(corner, definitions, top, stem, state, guesses):
 
 
 _NUMBER = r"([-+0-9.eE]+)"
-_PROBE = re.compile(r"^@n\.([\w.]+)\[(gm|ids)\]\s*=\s*" + _NUMBER, re.M)
 _PRINTED = re.compile(r"^(\w+_supply)\s*=\s*" + _NUMBER, re.M)
 
 
@@ -150,6 +154,13 @@ def figures(volts, up, down):
     return nominal, error, mismatch
 
 
+def worst(samples, key):
+    """The sample whose KEY is largest; the first of equals."""
+    if not samples:
+        raise ValueError("no samples")
+    return max(samples, key=lambda sample: sample[key])
+
+
 _NODE = re.compile(r"^([a-z][\w.]*)\s*=\s*" + _NUMBER, re.M)
 
 
@@ -170,29 +181,132 @@ def solve(corner, definitions, top, stem, state, candidates):
                 raise
 
 
-def run_one(corner, netlist_text, seed, guesses):
-    stem = "nominal" if seed is None else f"seed{seed:02d}"
-    if seed is None:
-        definitions, top = "", TOP
-    else:
-        definitions, top = spice.Netlist(netlist_text).with_mismatch(TOP, seed, prefix="xpll")
-    result = dict(seed=seed, probes={}, printed={}, solutions={}, definitions=definitions, top=top)
+def run_one(corner, stem, definitions, top, guesses):
+    """Rest, UP and DN states of one circuit (nominal, a seed or the die), with both sweeps and its figures."""
+    result = dict(stem=stem, printed={}, solutions={}, definitions=definitions, top=top)
     for state in STATES:
         log = solve(corner, definitions, top, stem, state, guesses.get(state, [result["solutions"].get("rest")]))
         result["solutions"][state] = solution(log)
-        for name, key, number in _PROBE.findall(log):
-            result["probes"].setdefault(name, {})[key] = float(number)
         result["printed"].update({name.lower(): float(number) for name, number in _PRINTED.findall(log)})
     result["volts"], result["up"] = read_sweep(corner.folder / f"{stem}_up.dat")
     _, result["down"] = read_sweep(corner.folder / f"{stem}_dn.dat")
+    result["nominal"], result["error"], result["mismatch"] = figures(result["volts"], result["up"], result["down"])
+    at_rest = np.interp(V_REST, result["volts"], result["up"] - result["down"])
+    result["rest_mismatch"] = 100 * at_rest / result["nominal"]
     return result
+
+
+# FIXED DIE
+
+def read_die(path):
+    """Offsets of the fixed die: {device path: (fins at the draw, offset in volts)}."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"no die file: {path}")
+    die = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        try:
+            name, fins, millivolts = words
+            fins, millivolts = float(fins), float(millivolts)
+        except ValueError:
+            raise spice.SimulationError(f"{path}:{number}: expected 'device fins offset_mv': {line.strip()}") from None
+        if not fins > 0 or not math.isfinite(millivolts) or "." not in name:
+            raise spice.SimulationError(f"{path}:{number}: bad entry: {line.strip()}")
+        if name.lower() in die:
+            raise spice.SimulationError(f"{path}:{number}: {name} given twice")
+        die[name.lower()] = (fins, 1e-3 * millivolts)
+    if not die:
+        raise spice.SimulationError(f"{path}: no offsets")
+    return die
+
+
+def die_circuit(netlist_text, top, die):
+    """TOP with the die's offsets, each scaled by sqrt(fins at the draw / present fins), so that a device keeps
+    its offset in units of its own sigma. A device outside the die is nominal; a die device that the circuit
+    lacks is an error."""
+    used = set()
+
+    def offset(path, fins):
+        if path not in die:
+            return 0.0
+        used.add(path)
+        drawn_fins, volts = die[path]
+        return volts * math.sqrt(drawn_fins / fins)
+
+    definitions, rewritten = spice.Netlist(netlist_text).with_offsets(top, offset)
+    missing = sorted(set(die) - used)
+    if missing:
+        raise spice.SimulationError("the die names devices that the circuit lacks: " + ", ".join(missing))
+    return definitions, rewritten
 
 
 # MISMATCH TABLE
 
-def _offsets(run):
-    """delvtrand of every device in a mismatch run, keyed by instance path (xbias.nnref)."""
-    offsets = {}
+def devices(netlist_text, top):
+    """(path, fins) of every device inside the instances of TOP, paths as xbias.nnref."""
+    netlist = spice.Netlist(netlist_text)
+    found = []
+
+    def walk(lines, path):
+        for line in lines:
+            words = line.split()
+            here = f"{path}.{words[0].lower()}" if path else words[0].lower()
+            if words[0][0] in "Nn" and path:
+                found.append((here, spice.device_fins(line)))
+            elif words[0][0] in "Xx":
+                master = spice.Netlist.instance_master(words)
+                if master not in netlist.subckts:
+                    raise spice.SimulationError(f"no subcircuit {master} in the netlist")
+                walk(netlist.subckts[master]["body"], here)
+
+    walk(top, "")
+    if not found:
+        raise spice.SimulationError("no devices under the bench's instances")
+    return found
+
+
+def sensitivity_analysis(paths_sigmas):
+    """Control block: the output current with both sides on, then once with each device moved by its sigma."""
+    lines = ["op", "print i(vout)"]
+    for path, sigma in paths_sigmas:
+        lines += [f"alter @n.{path}[delvtrand] = {sigma:.6e}", "op", "print i(vout)", f"alter @n.{path}[delvtrand] = 0"]
+    return "\n".join(lines) + "\n"
+
+
+_OUTPUT = re.compile(r"^i\(vout\)\s*=\s*" + _NUMBER, re.M)
+
+
+def read_sensitivities(log, count, nominal):
+    """Shares of NOMINAL (percent) that each of COUNT one-sigma moves adds to I_UP - I_DN, from the printed output
+    currents; the first printed current is the unmoved circuit's."""
+    try:
+        currents = [float(number) for number in _OUTPUT.findall(log)]
+    except ValueError:
+        raise spice.SimulationError("an output current is unreadable") from None
+    if len(currents) != count + 1:
+        raise spice.SimulationError(f"{len(currents)} output currents printed, {count + 1} expected")
+    if not nominal > 0:
+        raise spice.SimulationError("the nominal pump current must be positive")
+    return [100 * (current - currents[0]) / nominal for current in currents[1:]]
+
+
+def sensitivities(corner, netlist_text, nominal_run):
+    """Share of I_CP (percent) that a one-sigma threshold offset of each device adds to I_UP - I_DN, with both
+    sides on and the output at rest, from the nominal rest solution: [(path, fins, share)]."""
+    found = devices(netlist_text, TOP)
+    sigmas = [(path, spice.SIGMA_ONE_FIN / math.sqrt(fins)) for path, fins in found]
+    log = spice.run(deck(corner, "", TOP, "sensitivity", "both", nominal_run["solutions"]["rest"],
+                         sensitivity_analysis(sigmas)), corner.folder, "pump_sensitivity")
+    shares = read_sensitivities(log, len(found), nominal_run["nominal"])
+    return [(path, fins, share) for (path, fins), share in zip(found, shares)]
+
+
+def offsets(run):
+    """delvtrand of every device in a run, keyed by instance path (xbias.nnref), whatever the draw's prefix."""
+    found = {}
     copies = {}
     for line in run["top"]:
         words = line.split()
@@ -209,51 +323,53 @@ def _offsets(run):
             current = None
         elif current and words[0][0] in "Nn":
             match = re.search(r"delvtrand=([-+0-9.eE]+)", line)
-            offsets[f"{current}.{words[0].lower()}"] = (float(match.group(1)), spice.device_fins(line))
-    return offsets
+            found[f"{current}.{words[0].lower()}"] = float(match.group(1))
+    return found
 
 
-def _source_resistance(netlist, path, res_scale):
-    """Ideal degeneration resistor on the source of a device, in ohms (0 when the source is a rail)."""
-    instance, device = path.split(".")
-    master = {"xbias": "phorvel_bias", "xpump": "phorvel_pump"}[instance]
-    body = netlist.subckts[master]["body"]
-    words = next(line.split() for line in body if line.split()[0].lower() == device)
-    source = words[3]
-    for line in body:
-        parts = line.split()
-        if parts[0][0] in "Rr" and source in parts[1:3] and {"vdd", "vss"} & set(parts[1:3]):
-            match = re.search(r"\{([0-9.]+)(k?)\*res_scale\}", line)
-            return float(match.group(1)) * (1e3 if match.group(2) else 1.0) * res_scale
-    return 0.0
+def group_sigmas(table):
+    """RSS sigma (percent) of each group of GROUPS and of the devices outside them, then of all."""
+    shares = {path: share for path, _, share in table}
+    grouped = set()
+    rows = []
+    for label, members in GROUPS:
+        rows.append((label, math.sqrt(sum(shares.get(path, 0.0) ** 2 for path in members))))
+        grouped.update(members)
+    rows.append(("other", math.sqrt(sum(share ** 2 for path, share in shares.items() if path not in grouped))))
+    rows.append(("all", math.sqrt(sum(share ** 2 for share in shares.values()))))
+    return rows
 
 
-def mismatch_table(corner, netlist_text, run):
-    netlist = spice.Netlist(netlist_text)
-    offsets = _offsets(run)
-    lines = [f"mismatch table, worst sample seed {run['seed']}, corner {corner.name} at {corner.temp:g} C "
-             f"(sigma 15 mV/sqrt(fins) a device):",
-             f"  {'pair':22s} {'device':12s} {'fins':>6s} {'dVt mV':>8s} {'gm/I /V':>8s} {'eff /V':>7s}"
-             f" {'sigma %':>8s} {'this dI/I %':>11s}"]
-    total = 0.0
-    for label, reference, copy in PAIRS:
-        efficiency = []
-        for name in (reference, copy):
-            probe = run["probes"][name]
-            ratio = probe["gm"] / abs(probe["ids"])
-            degeneration = _source_resistance(netlist, name, corner.res_scale)
-            efficiency.append((ratio, ratio / (1 + probe["gm"] * degeneration)))
-        effective = 0.5 * (efficiency[0][1] + efficiency[1][1])
-        (offset_ref, fins_ref), (offset_copy, fins_copy) = offsets[reference], offsets[copy]
-        sigma = 100 * effective * spice.SIGMA_ONE_FIN * math.sqrt(1 / fins_ref + 1 / fins_copy)
-        total += sigma ** 2
-        shift = 100 * effective * (offset_ref - offset_copy)
-        for index, name in enumerate((reference, copy)):
-            offset, fins = offsets[name]
-            tail = f" {sigma:8.2f} {shift:+11.2f}" if index else ""
-            lines.append(f"  {label if not index else '':22s} {name:12s} {fins:6.0f} {1e3 * offset:+8.3f}"
-                         f" {efficiency[index][0]:8.1f} {efficiency[index][1]:7.1f}{tail}")
-    lines.append(f"  root-sum-square sigma of the four pairs: {math.sqrt(total):.2f} %")
+def predicted(table, offsets_by_path):
+    """Linear I_UP - I_DN share (percent) that each device's offset gives: offset/sigma times its share a sigma."""
+    return {path: share * offsets_by_path.get(path, 0.0) / (spice.SIGMA_ONE_FIN / math.sqrt(fins))
+            for path, fins, share in table}
+
+
+def mismatch_table(corner, table, worst_run, die_run):
+    """Lines of the mismatch table: each device's share a sigma, and what the worst sample's and the die's offsets
+    give through it, the groups' sigmas, and the linear sums against the simulated mismatch at rest."""
+    worst_parts = predicted(table, offsets(worst_run))
+    die_parts = predicted(table, offsets(die_run))
+    lines = [f"mismatch table at {corner.name} and {corner.temp:g} C, both sides on, output at {V_REST:g} V, "
+             f"sigma 15 mV/sqrt(fins) a device; share of I_CP in I_UP - I_DN:",
+             f"  {'device':14s} {'fins':>7s} {'sigma mV':>8s} {'% a sigma':>9s} {'worst %':>8s} {'die %':>8s}"]
+    small = []
+    for path, fins, share in sorted(table, key=lambda row: -abs(row[2])):
+        if abs(share) < LISTED_PCT:
+            small.append(share)
+            continue
+        lines.append(f"  {path:14s} {fins:7.0f} {1e3 * spice.SIGMA_ONE_FIN / math.sqrt(fins):8.3f} {share:+9.3f}"
+                     f" {worst_parts[path]:+8.3f} {die_parts[path]:+8.3f}")
+    if small:
+        lines.append(f"  {len(small)} devices under {LISTED_PCT:g} % a sigma, {math.sqrt(sum(s * s for s in small)):.3f} %"
+                     " together")
+    lines.append("  group sigmas:")
+    for label, sigma in group_sigmas(table):
+        lines.append(f"    {label:26s} {sigma:6.3f} %")
+    for name, run, parts in (("worst sample", worst_run, worst_parts), ("die", die_run, die_parts)):
+        lines.append(f"  {name} ({run['stem']}): linear sum {sum(parts.values()):+.2f} %, simulated at rest "
+                     f"{run['rest_mismatch']:+.2f} %, worst over the range {run['mismatch']:.2f} %")
     return lines
 
 
@@ -640,24 +756,31 @@ def main():
     # Gmin stepping from a partial guess can pass through a singular matrix, which the log check rejects, so
     # the nominal rest point gets a second guess with a stronger node shunt.
     table = table_nodeset(corner.vdd)
-    nominal_run = run_one(corner, netlist_text, None, {"rest": [table, dict(table, shunt=1e10)]})
-    nominal, error, mismatch_nominal = figures(nominal_run["volts"], nominal_run["up"], nominal_run["down"])
+    nominal_run = run_one(corner, "nominal", "", TOP, {"rest": [table, dict(table, shunt=1e10)]})
+    nominal, error, mismatch_nominal = nominal_run["nominal"], nominal_run["error"], nominal_run["mismatch"]
     printed = nominal_run["printed"]
     pump_pin = corner.vdd * printed["pump_supply"]
     bias_pin = corner.vdd * printed["bias_supply"]
     icp_dn = printed["icp_dn_supply"]
+    neighbours = {state: [nominal_run["solutions"][state]] for state in STATES}
 
-    worst_error, worst_mismatch, worst_run = error, 0.0, None
+    # MISMATCH SAMPLES
+    netlist = spice.Netlist(netlist_text)
+    samples = []
     for seed in SEEDS:
-        run = run_one(corner, netlist_text, seed, {state: [nominal_run["solutions"][state]] for state in STATES})
-        _, sample_error, sample_mismatch = figures(run["volts"], run["up"], run["down"])
-        print(f"seed {seed:2d}: current error {sample_error:.2f} %, UP/DN mismatch {sample_mismatch:.2f} %")
-        worst_error = max(worst_error, sample_error)
-        if worst_run is None or sample_mismatch > worst_mismatch:
-            worst_mismatch, worst_run = sample_mismatch, run
+        run = run_one(corner, f"seed{seed:03d}", *netlist.with_mismatch(TOP, seed, prefix="xpll"), neighbours)
+        print(f"seed {seed:3d}: current error {run['error']:.2f} %, UP/DN mismatch {run['mismatch']:.2f} %")
+        samples.append(run)
+    worst_error = max(error, worst(samples, "error")["error"])
+    worst_run = worst(samples, "mismatch")
 
-    for line in mismatch_table(corner, netlist_text, worst_run):
+    die_run = run_one(corner, "die", *die_circuit(netlist_text, TOP, read_die(DIE)), neighbours)
+    print(f"die: current error {die_run['error']:.2f} %, UP/DN mismatch {die_run['mismatch']:.2f} %")
+
+    table = sensitivities(corner, netlist_text, nominal_run)
+    for line in mismatch_table(corner, table, worst_run, die_run):
         print(line)
+    sigma = group_sigmas(table)[-1][1]
 
     # CHARGE PER PULSE
     widths, q_up, q_dn = charge_table(corner, corner.folder / "charge", CHARGE_WIDTHS_S)
@@ -673,8 +796,10 @@ def main():
     print(f"icp_ua = {1e6 * nominal:.3f}")
     print(f"iunit_ua = {1e6 * printed['iunit_supply']:.3f}")
     print(f"current_error_pct = {worst_error:.3f}")
-    print(f"mismatch_pct = {worst_mismatch:.3f}")
+    print(f"mismatch_pct = {worst_run['mismatch']:.3f}")
     print(f"mismatch_nominal_pct = {mismatch_nominal:.3f}")
+    print(f"mismatch_sigma_pct = {sigma:.3f}")
+    print(f"mismatch_die_pct = {die_run['mismatch']:.3f}")
     print(f"charge_error_pct = {charge_error:.2f}")
     print(f"pump_power_uw = {1e6 * (pump_pin + corner.vdd * icp_dn):.2f}")
     print(f"bias_power_uw = {1e6 * (bias_pin - corner.vdd * icp_dn):.2f}")

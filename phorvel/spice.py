@@ -222,13 +222,17 @@ class Netlist:
         delvtrand drawn from N(0, sigma_one_fin/sqrt(fins)). Each draw is seeded by SEED and the device's
         hierarchical path (PREFIX, then instance names, lower case), so one instance gets the same offsets
         in every deck that reaches it by the same path. Returns (definitions, rewritten top lines)."""
-        definitions = []
-        count = [0]
-        bearing = {name: self.has_devices(name) for name in self.subckts}
-
         def draw(path, fins):
             rng = np.random.default_rng([int(seed), zlib.crc32(path.encode())])
             return rng.normal(0.0, sigma_one_fin / np.sqrt(fins))
+
+        return self.with_offsets(top_lines, draw, prefix)
+
+    def with_offsets(self, top_lines, offset, prefix=""):
+        """As with_mismatch, with each device's delvtrand given by OFFSET(path, fins) in volts."""
+        definitions = []
+        count = [0]
+        bearing = {name: self.has_devices(name) for name in self.subckts}
 
         def rewrite(lines, path):
             out = []
@@ -238,7 +242,7 @@ class Netlist:
                     continue
                 here = f"{path}.{words[0].lower()}" if path else words[0].lower()
                 if words[0][0] in "Nn":
-                    out.append(f"{line} delvtrand={draw(here, device_fins(line)):.6e}")
+                    out.append(f"{line} delvtrand={offset(here, device_fins(line)):.6e}")
                 elif words[0][0] in "Xx" and bearing.get(self.instance_master(words)):
                     master = self.instance_master(words)
                     count[0] += 1

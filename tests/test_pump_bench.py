@@ -258,3 +258,150 @@ def test_lock_charge_needs_the_pfd_sampler_and_rc_node(tmp_path):
     corner = spice.Corner("tt", 0.7, 25.0, 1.0, 1.0, 1.0, header, netlist, tmp_path)
     with pytest.raises(spice.SimulationError, match="phorvel_pfd"):
         pump_bench.lock_charge(corner, tmp_path, [0.0])
+
+
+# UP/DN MISMATCH FIGURES
+
+def test_mismatch_of_known_currents():
+    volts = np.linspace(pump_bench.V_LOW, pump_bench.V_HIGH, 67)
+    up, down = np.full_like(volts, 40e-6), np.full_like(volts, 38e-6)
+    nominal, error, mismatch = pump_bench.figures(volts, up, down)
+    assert nominal == pytest.approx(39e-6)
+    assert mismatch == pytest.approx(100 * 2 / 39)
+    assert error == pytest.approx(100 * 1 / 39)
+    assert pump_bench.figures(volts, down, up)[2] == pytest.approx(mismatch)
+
+
+def test_mismatch_is_the_largest_over_the_range():
+    volts = np.linspace(pump_bench.V_LOW, pump_bench.V_HIGH, 67)
+    up = np.full_like(volts, 40e-6)
+    down = 40e-6 * (1 + 0.06 * (volts - pump_bench.V_REST))
+    _, _, mismatch = pump_bench.figures(volts, up, down)
+    assert mismatch == pytest.approx(100 * 0.06 * (pump_bench.V_REST - pump_bench.V_LOW), rel=1e-6)
+
+
+def test_no_current_fails():
+    volts = np.linspace(pump_bench.V_LOW, pump_bench.V_HIGH, 67)
+    with pytest.raises(spice.SimulationError):
+        pump_bench.figures(volts, np.zeros_like(volts), np.zeros_like(volts))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_sample_in_both_orders(order):
+    samples = [dict(stem="a", mismatch=3.2), dict(stem="b", mismatch=5.7), dict(stem="c", mismatch=1.0)][::order]
+    assert pump_bench.worst(samples, "mismatch")["stem"] == "b"
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        pump_bench.worst([], "mismatch")
+
+
+# FIXED DIE
+
+def test_die_case_reads():
+    die = pump_bench.read_die(pump_bench.DIE)
+    assert len(die) == 73
+    assert die["xpump.nm4n"] == pytest.approx((4000, 0.47e-3))
+    assert die["xbias.nsten"] == pytest.approx((1, -13.15e-3))
+
+
+@pytest.mark.parametrize("text", ["xbias.nm1 4 +0.7 extra\n", "xbias.nm1 four +0.7\n", "xbias.nm1 0 +0.7\n",
+                                  "nm1 4 +0.7\n", "xbias.nm1 4 nan\n", "xbias.nm1 4 +0.7\nxbias.NM1 4 -0.2\n",
+                                  "# only a comment\n"])
+def test_garbled_die_fails(tmp_path, text):
+    path = tmp_path / "die.txt"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        pump_bench.read_die(path)
+
+
+def test_missing_die_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no die file"):
+        pump_bench.read_die(tmp_path / "die.txt")
+
+
+def offsets_of(definitions):
+    return {line.split()[0].lower(): float(line.split("delvtrand=")[1])
+            for line in definitions.splitlines() if "delvtrand=" in line}
+
+
+def test_die_keeps_each_offset_in_sigmas():
+    text = (CASES / "spice_two_levels.sp").read_text()
+    die = {"xtop.xone.nn1": (1.0, 4e-3), "xtop.xtwo.nn2": (64.0, -1e-3)}
+    definitions, top = pump_bench.die_circuit(text, ["Xtop a b 0 pair"], die)
+    per_copy = [offsets_of(block) for block in definitions.split(".ends") if "delvtrand" in block]
+    assert {"nn1": pytest.approx(2e-3), "nn2": 0.0} in per_copy  # four fins now: 4 mV x sqrt(1/4)
+    assert {"nn1": 0.0, "nn2": pytest.approx(-2e-3)} in per_copy  # 16 fins now: -1 mV x sqrt(64/16)
+    assert "pair__mm" in top[0]
+
+
+def test_die_device_missing_from_the_circuit_fails():
+    text = (CASES / "spice_two_levels.sp").read_text()
+    with pytest.raises(spice.SimulationError, match="xtop.xone.nn9"):
+        pump_bench.die_circuit(text, ["Xtop a b 0 pair"], {"xtop.xone.nn9": (4.0, 1e-3)})
+
+
+# MISMATCH TABLE
+
+def test_devices_under_the_instances():
+    text = (CASES / "spice_two_levels.sp").read_text()
+    found = pump_bench.devices(text, ["Xtop a b 0 pair", "Nload a a 0 0 nmos_lvt l=20n nfin=4"])
+    assert found == [("xtop.xone.nn1", 4.0), ("xtop.xone.nn2", 16.0), ("xtop.xtwo.nn1", 4.0),
+                     ("xtop.xtwo.nn2", 16.0)]
+
+
+def test_devices_of_an_unknown_subcircuit_fail():
+    with pytest.raises(spice.SimulationError, match="nothere"):
+        pump_bench.devices((CASES / "spice_two_levels.sp").read_text(), ["Xtop a b 0 nothere"])
+
+
+def test_sensitivities_known_answer_and_sign():
+    log = "\n".join(["i(vout) = 1.0e-07", "i(vout) = 4.0e-07", "i(vout) = -2.0e-07", "i(vout) = 1.0e-07"])
+    shares = pump_bench.read_sensitivities(log, 3, 30e-6)
+    assert shares == pytest.approx([1.0, -1.0, 0.0])
+
+
+@pytest.mark.parametrize("log", ["i(vout) = 1.0e-07\ni(vout) = 4.0e-07", "i(vout) = 1.0e-07\ni(vout) = x\n"
+                                 "i(vout) = 1e-7\ni(vout) = 1e-7", ""])
+def test_sensitivities_of_a_short_or_garbled_log_fail(log):
+    with pytest.raises(spice.SimulationError):
+        pump_bench.read_sensitivities(log, 3, 30e-6)
+
+
+def test_sensitivity_analysis_restores_each_device():
+    block = pump_bench.sensitivity_analysis([("xbias.npdn", 2e-4), ("xpump.nm2n", 1e-4)])
+    lines = block.splitlines()
+    assert lines[:2] == ["op", "print i(vout)"]
+    assert lines[2:6] == ["alter @n.xbias.npdn[delvtrand] = 2.000000e-04", "op", "print i(vout)",
+                          "alter @n.xbias.npdn[delvtrand] = 0"]
+    assert lines.count("print i(vout)") == 3
+
+
+def test_group_sigmas_add_in_squares():
+    table = [("xbias.npnf", 1000, 0.3), ("xbias.npdn", 4000, -0.4), ("xpump.nm5n", 240, 1.2)]
+    rows = dict(pump_bench.group_sigmas(table))
+    assert rows["icp_dn copy Npnf/Npdn"] == pytest.approx(0.5)
+    assert rows["UP mirror M2p/M4p"] == 0.0
+    assert rows["other"] == pytest.approx(1.2)
+    assert rows["all"] == pytest.approx(1.3)
+
+
+def test_prediction_counts_offsets_in_sigmas():
+    sigma = spice.SIGMA_ONE_FIN / np.sqrt(4000)
+    table = [("xpump.nm2n", 4000, 0.5), ("xpump.nm4n", 4000, -0.5)]
+    parts = pump_bench.predicted(table, {"xpump.nm2n": -2 * sigma, "xpump.nm4n": 2 * sigma})
+    assert parts == pytest.approx({"xpump.nm2n": -1.0, "xpump.nm4n": -1.0})
+
+
+def test_offsets_of_a_run_by_instance_path():
+    run = dict(top=["Xbias a b phorvel_bias__mm1", "Xpump a b phorvel_pump__mm2"],
+               definitions=".subckt phorvel_bias__mm1 a b\nNnref a b 0 0 nmos_rvt nfin=4 delvtrand=1.5e-04\n"
+                           ".ends phorvel_bias__mm1\n.subckt phorvel_pump__mm2 a b\n"
+                           "Nm2n a b 0 0 nmos_rvt nfin=4 delvtrand=-2e-04\n.ends phorvel_pump__mm2\n")
+    assert pump_bench.offsets(run) == {"xbias.nnref": 1.5e-4, "xpump.nm2n": -2e-4}
+
+
+def test_sensitivities_of_an_unreadable_number_fail():
+    with pytest.raises(spice.SimulationError, match="unreadable"):
+        pump_bench.read_sensitivities("i(vout) = 1e-7\ni(vout) = e\n", 1, 30e-6)
