@@ -486,3 +486,9 @@ Rows whose test does not exist yet stand in ``signoff/pending``.
        about the tracking gear's slew at 1e-3 and 1e-4, and at ss and 1e-4 the lock detector set lost_lock on a
        slewing but locked loop; listed as tracking-slope, tracking-static-phase, dac-floating-sources,
        lockdet-slewing-loss and loop-tolerance)
+   * - M1
+     - serious
+     - One die at ff, -40 °C gave 5.76 % UP/DN mismatch; 20 seeds topped out at 3.20 %.
+     - The pump's and bias's ratio-setting devices at three times their fins, same currents.
+     - Pump bench, 120 seeds and ``pump_mismatch_die``.
+     - yes

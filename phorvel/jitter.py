@@ -23,7 +23,7 @@ BAND_HIGH = 125e6
 # RUNS
 SOURCE_OHMS = 1000
 EDGE_PS = 20.0
-BIAS_NS = 150.0
+BIAS_NS = 250.0  # as the loop bench's bias start
 BIAS_STEP_PS = 50.0
 TUNE_BANDS = range(4, 16)
 TUNE_CODE = 256

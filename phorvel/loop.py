@@ -45,7 +45,7 @@ TWO_RUN_CORNERS = ("ff",)  # ff's full run: 25 min of block measurements and swe
 PROJECT_CYCLES = 30  # cycles after the release on which the projection is made
 
 # PRESET SWEEP
-BIAS_NS = 150.0  # the bias starts within 95 ns of en at ss
+BIAS_NS = 250.0  # the pump's dump node, the last to settle, is within 1 mV of its end 151 ns after en at tt
 BIAS_STEP_PS = 50.0
 SEARCH_N = 8  # the band search counts fb at N = 8 with the PFD held
 SEARCH_CYCLES = 48

@@ -12,7 +12,7 @@ SEEDS = list(range(1, 121))
 V_LOW, V_HIGH, V_STEP = 0.17, 0.50, 0.005
 V_REST = 0.335
 
-# One die at ff and -40 C whose offsets gave 5.7 % UP/DN mismatch on the 4000-fin mirrors; it is kept as each
+# One die at ff and -40 C whose offsets gave 5.76 % UP/DN mismatch on the 4000-fin mirrors; it is kept as each
 # device's offset in units of its own sigma, as a seed keeps it, so a device with more fins gets a smaller one.
 DIE = Path(__file__).resolve().parent.parent / "tests" / "cases" / "pump_die_ff_cold.txt"
 
@@ -777,10 +777,10 @@ def main():
     die_run = run_one(corner, "die", *die_circuit(netlist_text, TOP, read_die(DIE)), neighbours)
     print(f"die: current error {die_run['error']:.2f} %, UP/DN mismatch {die_run['mismatch']:.2f} %")
 
-    table = sensitivities(corner, netlist_text, nominal_run)
-    for line in mismatch_table(corner, table, worst_run, die_run):
+    shares = sensitivities(corner, netlist_text, nominal_run)
+    for line in mismatch_table(corner, shares, worst_run, die_run):
         print(line)
-    sigma = group_sigmas(table)[-1][1]
+    sigma = group_sigmas(shares)[-1][1]
 
     # CHARGE PER PULSE
     widths, q_up, q_dn = charge_table(corner, corner.folder / "charge", CHARGE_WIDTHS_S)

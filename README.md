@@ -51,9 +51,10 @@ two-run form, run through `signoff sim` on this design.
 | highest band, code 511, worst of 20 mismatch samples | ≥ 4.0 GHz | 6.725 / 6.943 GHz at tt, 6.057 / 6.237 GHz at ss, 7.463 / 7.768 GHz at ff (-40 / 125 °C) | band bench, schematic, as above |
 | band overlap, worst of 20 mismatch samples | ≥ 25 % | 31.78 / 57.58 % at tt, 32.97 / 56.22 % at ss, 30.11 / 57.67 % at ff (-40 / 125 °C) | band bench, schematic, as above |
 | DAC, negative steps over the fine bank, 20 samples | 0 | 0 at tt, ss and ff, both temperature ends; smallest step 0.53 LSB | DAC bench, schematic |
-| pump current error, 0.17 to 0.50 V | ≤ 10 % | 1.66 % at tt, 1.71 % worst (ss) | pump bench, schematic, nominal and 20 seeds, both temperature ends |
-| pump UP/DN mismatch, untrimmed | ≤ 5 % | 3.31 % at tt, 3.42 % worst (ss) | pump bench, schematic, 20 seeds, both temperature ends |
-| pump charge, 30 to 100 ps pulses, against I_CP·t | within 20 % (plan) | 7.8 % at tt, 8.5 % worst (ss) | pump bench, schematic, nominal devices |
+| pump current error, 0.17 to 0.50 V | ≤ 10 % | 1.49 % at tt, 1.53 % worst (ff) | pump bench, schematic, nominal and 120 seeds, both temperature ends |
+| pump UP/DN mismatch, untrimmed | ≤ 5 % | 2.96 % at tt, 3.04 % worst (ff) | pump bench, schematic, 120 seeds, both temperature ends |
+| pump UP/DN mismatch, fixed die (`tests/cases/pump_die_ff_cold.txt`) | ≤ 5 % at ff, -40 °C (project's row) | 3.40 % at ff, -40 °C | pump bench, schematic, each offset in units of its device's sigma |
+| pump charge, 30 to 100 ps pulses, against I_CP·t | within 20 % (plan) | 6.87 % at tt, 7.05 % worst (ss) | pump bench, schematic, nominal devices |
 | sampler offset, untrimmed | ≤ 10 ps | 1.07 ps at tt, 1.51 ps worst (ss), 0.72 ps at ff, with the diffusion estimate | sampler bench in the sign-off run of 4ab695d, schematic, 20 seeds |
 | divider count, 0.9 to 6.5 GHz, N = 8, 9, 15, 16 | none wrong | none wrong at tt, ss and ff, both temperature ends, at 1x and 2x wire loads and at both crossings | divider bench through `signoff sim -j 1` at 85fcba2, schematic |
 | lock at 4.0 GHz, largest phase error over the last 50 cycles (gears 2^-6 and 2^-8) | ≤ 20 ps | 10.75 ps at tt, 8.44 ps at ss, 9.49 ps at ff | loop bench in the CI sign-off run of 72778e5, schematic; at ff the settling run, behavioural ring and divider fitted at ff |
@@ -67,7 +68,7 @@ two-run form, run through `signoff sim` on this design.
 | model against transistors, 40 cycles after a 60 ps step | ≤ 20 % | 16.1 % at tt, 11.7 % at ss, 12.8 % at ff | loop bench in the CI sign-off run of 72778e5, schematic, model against schematic; at ff against the settling run; the model started from its own lock, not yet from the circuit's state |
 | power at tt, 4.0 GHz, buffer and stub included | ≤ 12 mW | 1.14 mW | loop bench in the CI sign-off run of 72778e5, schematic |
 | bandwidth over N = 8 to 16 | 3 to 10 MHz | 5.96 to 6.56 MHz at tt, 6.48 to 7.11 MHz at ss, 5.96 to 6.47 MHz at ff | model bench in the CI sign-off run of 72778e5, model |
-| proportional gain a cycle g over N = 8 to 16 | (plan 0.15 ± 15 %) | 0.139 to 0.151 at tt, 0.148 to 0.161 at ss, 0.145 to 0.160 at ff | model bench (doc/model.md), model |
+| proportional gain a cycle g over N = 8 to 16 | (plan 0.15 ± 15 %) | 0.150 to 0.165 at tt, 0.164 to 0.179 at ss, 0.149 to 0.161 at ff; at ss and N = 8 over the plan's 0.1725, as it was with 4000-fin mirrors (0.175) | model bench (doc/model.md) through `signoff sim` on this design, model |
 | peaking over N = 8 to 16 | ≤ 2 dB | 0.18 dB worst (tt) | model bench in the CI sign-off run of 72778e5, model |
 | relock after a step of one in N | ≤ 2 µs | 0.30 µs at tt, 0.29 µs at ff; 0.276 µs at ss with the lines' settling | model bench, model with the logic in cocotb: tt and ff in the CI sign-off run of 72778e5, without the lines' settling; ss through `signoff sim` at ss on this design |
 | cold start with band search, every N | ≤ 10 µs | 3.18 µs at tt, 2.98 µs at ff; 3.384 µs at ss with the lines' settling | model bench, model with the logic in cocotb, runs as in the relock row |
@@ -79,7 +80,7 @@ two-run form, run through `signoff sim` on this design.
 | logic, worst hold slack at slow and fast, 5 % derate | ≥ 0 ps | 24.43 ps at fast, 52.42 ps at slow | flow bench, as above |
 | logic, check_setup items on the routed layout | 0 (project's row) | 0 | flow bench, as above |
 | logic core area | reported | 2,320.14 µm² (1,001.38 µm² of cells) | flow bench, as above |
-| analog area, from fins and passives | reported (budget: 1,500 µm² without the filters, 5,000 µm² of filters) | 25,605 µm² (25,579 before the band bank took 8 times its fins), most of it the filters' 44 pF; the budget is missed | loop bench, estimate with no layout |
+| analog area, from fins and passives | reported (budget: 1,500 µm² without the filters, 5,000 µm² of filters) | 25,952 µm² (25,605 before the bias generator's and pump's ratio-setting devices took three times their fins), most of it the filters' 44 pF; the budget is missed | loop bench, estimate with no layout |
 
 The ring rows hold over the resistors' own spread at every device corner. The ring bench runs band 0 at code 0
 and band 15 at code 511 with res_scale 0.8 and 1.2, whatever the corner pairs with its devices, and prints the
@@ -96,6 +97,15 @@ and each span is scaled by the sample's copy-to-band current ratio. On the first
 4.96 % at the bottom bands, where bit 0's branch sets the step and the copy's base the span, so every device of the
 bank now has 8 times those fins at the same ratios (`doc/failures.md`). An operating point that lands on a false
 solution (a current outside a tenth to ten times iunit) is solved again with other shunts.
+
+The pump bench draws 120 fixed mismatch samples (seeds 1 to 120) of the bias generator and pump at every corner
+and temperature end, and runs one fixed die (`tests/cases/pump_die_ff_cold.txt`) whose offsets gave 5.76 %
+UP/DN mismatch at ff and -40 °C when the pump's mirrors had 4000 fins. The die keeps each offset in units of its
+device's sigma, as a seed does, so a device with more fins gets a smaller offset. At its drawn millivolts it
+still gives 5.76 % on this design. The bench also moves every device of the two blocks by one sigma in turn, with
+both sides on at the rest voltage, and prints each device's share of I_UP - I_DN, what the worst sample's and the
+die's offsets give through it, and the sigma of each group of devices. The pump's netlist quotes that table at
+ff and -40 °C, where g_m/I is highest (0.94 % in all).
 
 `make lock-seed41` runs the loop bench at tt on mismatch sample 41, whose step from band 7 to band 8 was about
 twice the nominal on the first cut's band bank. On this design the band search takes band 6, the core reaches
@@ -119,15 +129,18 @@ name older runs where this one has no figure.
 
 Figures at 4.0 GHz and N = 16 where the row does not say otherwise, at 1x wire loads. Each corner pairs its devices
 with its supply and temperature (tt 0.70 V and 25 °C, ss 0.665 V and 125 °C, ff 0.735 V and -40 °C), and a
-block row that runs at both temperature ends gives the worse one. Three runs give the figures:
+block row that runs at both temperature ends gives the worse one. Four runs give the figures:
 
 - A, the first wire study (`doc/wire_study.md`, `signoff sim -j 1` one bench at one corner, at 4281575), for the
   ring, band, settling, DAC and sampler benches, whose cells have not changed since.
-- B, the final wire study (`doc/wire_study_final.md`, at f92e908) for the pump, divider, model and loop benches
-  on the final RC node and divider. Its model run at tt and 1x ran past its 40 minutes on a machine loaded by the
-  study's seven other runs, so the model rows at tt come from the model bench in a clean-clone CI run of 2bfb70f
-  on this machine, whose circuits are B's, marked CI.
+- B, the final wire study (`doc/wire_study_final.md`, at f92e908) for the divider bench on the final divider.
 - C, the flow bench's `signoff sim` run (`doc/logic.md`), on the routed logic with the flow's own extraction.
+- D, `signoff sim` runs of this design for the pump, model and loop benches, with three times the fins on the
+  bias generator's and pump's ratio-setting devices: the pump bench at every corner and both temperature ends
+  with 120 mismatch samples, the model bench at tt and ss beside each other and at ff, and the loop bench at ss
+  beside the other loop and model runs, at ff and at tt. The model runs at tt and ss and the loop run at ss
+  started the bias for 150 ns, which settled there; the others ran with the 250 ns start that the benches
+  now take.
 
 | figure | limit | tt | ss | ff | run, source |
 |---|---|---|---|---|---|
@@ -138,27 +151,28 @@ block row that runs at both temperature ends gives the worse one. Three runs giv
 | band overlap, worst of 20 mismatch samples | ≥ 25 % | 31.8 % | 33.0 % | 30.1 % | A, band bench, schematic |
 | ring drift after the bypass opens | ≤ 0.122 LSB/µs | 0.0654 | 0.0674 | 0.0548 | A, settling bench, schematic with the ring held |
 | DAC negative steps, 20 samples | 0 | 0 | 0 | 0 | A, DAC bench, schematic |
-| pump current error, 20 samples | ≤ 10 % | 1.66 % | 1.71 % | 1.61 % | B, pump bench, schematic |
-| pump UP/DN mismatch, 20 samples | ≤ 5 % | 3.31 % | 3.42 % | 3.20 % | B, pump bench, schematic |
+| pump current error, 120 samples | ≤ 10 % | 1.49 % | 1.45 % | 1.53 % | D, pump bench, schematic |
+| pump UP/DN mismatch, 120 samples | ≤ 5 % | 2.96 % | 2.88 % | 3.04 % | D, pump bench, schematic |
+| pump UP/DN mismatch, fixed die | ≤ 5 % at ff and -40 °C | 3.32 % | 3.24 % | 3.40 % | D, pump bench, schematic |
 | sampler offset, 20 samples | ≤ 10 ps | 1.07 ps | 1.51 ps | 0.72 ps | A, sampler bench, schematic |
 | divider, wrong periods, 0.9 to 6.5 GHz | 0 | 0 | 0 | 0 | B, divider bench, schematic |
-| lock, largest phase error over the last 50 cycles | ≤ 20 ps | 4.95 ps | 7.43 ps | 7.46 ps | B, loop bench, schematic (ff in the two-run form) |
-| output cycles wrong over the last 50 cycles | 0 | 0 | 0 | 0 | B, loop bench, schematic (ff over ten cycles) |
-| static phase offset | ≤ 10 ps | 1.36 ps | 0.42 ps | 0.19 ps | B, loop bench, schematic |
-| reference spur | ≤ -30 dBc | -42.2 dBc | -48.3 dBc | -39.0 dBc | B, loop bench, schematic |
-| model against transistors after a 60 ps step | ≤ 20 % | 7.1 % | 7.5 % | 9.3 % | B, loop bench, model against schematic |
-| integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.55 ps (CI) | 4.57 ps | 4.73 ps | B, model bench, estimate from the ISF and .noise |
-| bandwidth over N = 8 to 16 | 3 to 10 MHz | 6.60 to 7.28 MHz (CI) | 7.21 to 7.93 MHz | 6.60 to 7.16 MHz | B, model bench, model |
-| peaking | ≤ 2 dB | 0.15 dB (CI) | 0.15 dB | 0.14 dB | B, model bench, model |
-| relock after a step of one in N | ≤ 2 µs | 0.26 µs (CI) | 0.28 µs | 0.28 µs | B, model bench, model with the logic in cocotb |
-| cold start with band search, every N | ≤ 10 µs | 3.17 µs (CI) | 3.38 µs | 2.98 µs | B, model bench, as above |
-| power, buffer and stub included | ≤ 12 mW at tt | 1.138 mW | 1.021 mW | 1.377 mW | B, loop bench, schematic |
-| analog area | reported | 25,605 µm² | | | loop bench, estimate from fins and passives with no layout |
+| lock, largest phase error over the last 50 cycles | ≤ 20 ps | 7.41 ps | 5.05 ps | 9.04 ps | D, loop bench, schematic (ff in the two-run form) |
+| output cycles wrong over the last 50 cycles | 0 | 0 | 0 | 0 | D, loop bench, schematic (ff over ten cycles) |
+| static phase offset | ≤ 10 ps | 1.69 ps | 0.21 ps | 0.02 ps | D, loop bench, schematic |
+| reference spur | ≤ -30 dBc | -41.8 dBc | -48.4 dBc | -39.0 dBc | D, loop bench, schematic |
+| model against transistors after a 60 ps step | ≤ 20 % | 8.1 % | 7.3 % | 9.3 % | D, loop bench, model against schematic |
+| integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.55 ps | 4.56 ps | 4.77 ps | D, model bench, estimate from the ISF and .noise |
+| bandwidth over N = 8 to 16 | 3 to 10 MHz | 6.62 to 7.31 MHz | 7.35 to 8.09 MHz | 6.53 to 7.08 MHz | D, model bench, model |
+| peaking | ≤ 2 dB | 0.15 dB | 0.14 dB | 0.14 dB | D, model bench, model |
+| relock after a step of one in N | ≤ 2 µs | 0.30 µs | 0.26 µs | 0.29 µs | D, model bench, model with the logic in cocotb |
+| cold start with band search, every N | ≤ 10 µs | 3.17 µs | 3.38 µs | 2.98 µs | D, model bench, as above |
+| power, buffer and stub included | ≤ 12 mW at tt | 1.139 mW | 1.024 mW | 1.379 mW | D, loop bench, schematic |
+| analog area | reported | 25,952 µm² | | | D, loop bench, estimate from fins and passives with no layout |
 | logic core area | reported | 2,320.14 µm² (1,001.38 µm² of cells) | | | C, extracted layout |
 | logic setup and hold slack, 5 % derate | ≥ 0 | 366.20 ps setup (slow), 24.43 ps hold (fast) | | | C, extracted layout |
 
-Power by block at tt (B, loop bench, schematic), in µW: ring 877.5, bias generator 67.2, pump 64.3, buffer and
-stub 62.1, DAC 29.6, RC node 19.6, divider 14.0, PFD 2.6, sampler 0.7 and band bank under 0.1, 1.138 mW in all.
+Power by block at tt (D, loop bench, schematic), in µW: ring 877.5, bias generator 67.7, pump 65.0, buffer and
+stub 62.1, DAC 29.6, RC node 19.6, divider 14.0, PFD 2.6, sampler 0.6 and band bank under 0.1, 1.139 mW in all.
 
 ## Tracking on transistors
 
@@ -314,7 +328,12 @@ this design (530 s for the whole bench at a load average of 21 to 24 on 8 cores,
 
 ## Loop bench run time
 
-The loop bench has 60 minutes at each corner, and we aim at 30. In the clean-clone CI run of 2bfb70f on this machine (8 cores, nothing else running)
+The loop bench has 60 minutes at each corner, and we aim at 30. The machine of run D runs the loop deck at 17.8 ms
+a time point even alone (tt: 44.6 minutes and 150,164 accepted points for the loop run, 61.1 for the bench), where
+the 60 minutes were set on 8.0 ms, so `signoff/phorvel.toml` sets patience = 2, which doubles every bench's
+time-out. The same run on the earlier bias and pump ran as slowly there (ten-cycle alignment run at ff, 1,454
+points, 31.6 s on this design and 42.5 s on the earlier one), so the circuit did not cause it.
+In the clean-clone CI run of 2bfb70f on an earlier machine (8 cores, nothing else running)
 it took 27.7 minutes at tt (20.1 for the loop run, 150,172 accepted points), 25.4 at ss (18.4, 145,037) and 17.3
 at ff in the two-run form, and the whole `signoff run` spec check took 2,075 s. The older figures below were
 taken beside other runs. At reltol 1e-3, run through `signoff sim` while

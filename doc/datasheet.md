@@ -115,15 +115,18 @@ is inside 20 ps.
 
 Figures at 4.0 GHz and N = 16 where the row does not say otherwise, at 1x wire loads. Each corner pairs its devices
 with its supply and temperature (tt 0.70 V and 25 °C, ss 0.665 V and 125 °C, ff 0.735 V and -40 °C), and a
-block row that runs at both temperature ends gives the worse one. Three runs give the figures:
+block row that runs at both temperature ends gives the worse one. Four runs give the figures:
 
 - A, the first wire study (`doc/wire_study.md`, `signoff sim -j 1` one bench at one corner, at 4281575), for the
   ring, band, settling, DAC and sampler benches, whose cells have not changed since.
-- B, the final wire study (`doc/wire_study_final.md`, at f92e908) for the pump, divider, model and loop benches
-  on the final RC node and divider. Its model run at tt and 1x ran past its 40 minutes on a machine loaded by the
-  study's seven other runs, so the model rows at tt come from the model bench in a clean-clone CI run of 2bfb70f
-  on this machine, whose circuits are B's, marked CI.
+- B, the final wire study (`doc/wire_study_final.md`, at f92e908) for the divider bench on the final divider.
 - C, the flow bench's `signoff sim` run (`doc/logic.md`), on the routed logic with the flow's own extraction.
+- D, `signoff sim` runs of this design for the pump, model and loop benches, with three times the fins on the
+  bias generator's and pump's ratio-setting devices: the pump bench at every corner and both temperature ends
+  with 120 mismatch samples, the model bench at tt and ss beside each other and at ff, and the loop bench at ss
+  beside the other loop and model runs, at ff and at tt. The model runs at tt and ss and the loop run at ss
+  started the bias for 150 ns, which settled there; the others ran with the 250 ns start that the benches
+  now take.
 
 | figure | limit | tt | ss | ff | run, source |
 |---|---|---|---|---|---|
@@ -134,27 +137,28 @@ block row that runs at both temperature ends gives the worse one. Three runs giv
 | band overlap, worst of 20 mismatch samples | ≥ 25 % | 31.8 % | 33.0 % | 30.1 % | A, band bench, schematic |
 | ring drift after the bypass opens | ≤ 0.122 LSB/µs | 0.0654 | 0.0674 | 0.0548 | A, settling bench, schematic with the ring held |
 | DAC negative steps, 20 samples | 0 | 0 | 0 | 0 | A, DAC bench, schematic |
-| pump current error, 20 samples | ≤ 10 % | 1.66 % | 1.71 % | 1.61 % | B, pump bench, schematic |
-| pump UP/DN mismatch, 20 samples | ≤ 5 % | 3.31 % | 3.42 % | 3.20 % | B, pump bench, schematic |
+| pump current error, 120 samples | ≤ 10 % | 1.49 % | 1.45 % | 1.53 % | D, pump bench, schematic |
+| pump UP/DN mismatch, 120 samples | ≤ 5 % | 2.96 % | 2.88 % | 3.04 % | D, pump bench, schematic |
+| pump UP/DN mismatch, fixed die | ≤ 5 % at ff and -40 °C | 3.32 % | 3.24 % | 3.40 % | D, pump bench, schematic |
 | sampler offset, 20 samples | ≤ 10 ps | 1.07 ps | 1.51 ps | 0.72 ps | A, sampler bench, schematic |
 | divider, wrong periods, 0.9 to 6.5 GHz | 0 | 0 | 0 | 0 | B, divider bench, schematic |
-| lock, largest phase error over the last 50 cycles, gears 2^-6 and 2^-8 | ≤ 20 ps | 4.95 ps | 7.43 ps | 7.46 ps | B, loop bench, schematic (ff in the two-run form) |
-| output cycles wrong over the last 50 cycles | 0 | 0 | 0 | 0 | B, loop bench, schematic (ff over ten cycles) |
-| static phase offset, gears 2^-6 and 2^-8 | ≤ 10 ps | 1.36 ps | 0.42 ps | 0.19 ps | B, loop bench, schematic |
-| reference spur | ≤ -30 dBc | -42.2 dBc | -48.3 dBc | -39.0 dBc | B, loop bench, schematic |
-| model against transistors after a 60 ps step | ≤ 20 % | 7.1 % | 7.5 % | 9.3 % | B, loop bench, model against schematic |
-| integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.55 ps (CI) | 4.57 ps | 4.73 ps | B, model bench, estimate from the ISF and .noise |
-| bandwidth over N = 8 to 16 | 3 to 10 MHz | 6.60 to 7.28 MHz (CI) | 7.21 to 7.93 MHz | 6.60 to 7.16 MHz | B, model bench, model |
-| peaking | ≤ 2 dB | 0.15 dB (CI) | 0.15 dB | 0.14 dB | B, model bench, model |
-| relock after a step of one in N | ≤ 2 µs | 0.26 µs (CI) | 0.28 µs | 0.28 µs | B, model bench, model with the logic in cocotb |
-| cold start with band search, every N | ≤ 10 µs | 3.17 µs (CI) | 3.38 µs | 2.98 µs | B, model bench, as above |
-| power, buffer and stub included | ≤ 12 mW at tt | 1.138 mW | 1.021 mW | 1.377 mW | B, loop bench, schematic |
-| analog area | reported | 25,605 µm² | | | loop bench, estimate from fins and passives with no layout |
+| lock, largest phase error over the last 50 cycles, gears 2^-6 and 2^-8 | ≤ 20 ps | 7.41 ps | 5.05 ps | 9.04 ps | D, loop bench, schematic (ff in the two-run form) |
+| output cycles wrong over the last 50 cycles | 0 | 0 | 0 | 0 | D, loop bench, schematic (ff over ten cycles) |
+| static phase offset, gears 2^-6 and 2^-8 | ≤ 10 ps | 1.69 ps | 0.21 ps | 0.02 ps | D, loop bench, schematic |
+| reference spur | ≤ -30 dBc | -41.8 dBc | -48.4 dBc | -39.0 dBc | D, loop bench, schematic |
+| model against transistors after a 60 ps step | ≤ 20 % | 8.1 % | 7.3 % | 9.3 % | D, loop bench, model against schematic |
+| integrated jitter, 100 kHz to 125 MHz | ≤ 5 ps | 4.55 ps | 4.56 ps | 4.77 ps | D, model bench, estimate from the ISF and .noise |
+| bandwidth over N = 8 to 16 | 3 to 10 MHz | 6.62 to 7.31 MHz | 7.35 to 8.09 MHz | 6.53 to 7.08 MHz | D, model bench, model |
+| peaking | ≤ 2 dB | 0.15 dB | 0.14 dB | 0.14 dB | D, model bench, model |
+| relock after a step of one in N | ≤ 2 µs | 0.30 µs | 0.26 µs | 0.29 µs | D, model bench, model with the logic in cocotb |
+| cold start with band search, every N | ≤ 10 µs | 3.17 µs | 3.38 µs | 2.98 µs | D, model bench, as above |
+| power, buffer and stub included | ≤ 12 mW at tt | 1.139 mW | 1.024 mW | 1.379 mW | D, loop bench, schematic |
+| analog area | reported | 25,952 µm² | | | D, loop bench, estimate from fins and passives with no layout |
 | logic core area | reported | 2,320.14 µm² (1,001.38 µm² of cells) | | | C, extracted layout |
 | logic setup and hold slack, 5 % derate | ≥ 0 | 366.20 ps setup (slow), 24.43 ps hold (fast) | | | C, extracted layout |
 
-Power by block at tt (B, loop bench, schematic), in µW: ring 877.5, bias generator 67.2, pump 64.3, buffer and
-stub 62.1, DAC 29.6, RC node 19.6, divider 14.0, PFD 2.6, sampler 0.7 and band bank under 0.1, 1.138 mW in all.
+Power by block at tt (D, loop bench, schematic), in µW: ring 877.5, bias generator 67.7, pump 65.0, buffer and
+stub 62.1, DAC 29.6, RC node 19.6, divider 14.0, PFD 2.6, sampler 0.6 and band bank under 0.1, 1.139 mW in all.
 
 ## Plots
 
@@ -173,15 +177,15 @@ one row each, and is printed by CI:
 
 | open item | best figure |
 |---|---|
-| jitter, stretch limit of 4 ps | 4.73 ps at ff (B), an estimate |
-| analog area against the plan's 1,500 µm² and 5,000 µm² of filters (area-budget) | 25,605 µm², most of it the 44 pF of the ring's and DAC's lines, an estimate with no layout |
+| jitter, stretch limit of 4 ps | 4.77 ps at ff (D), an estimate |
+| analog area against the plan's 1,500 µm² and 5,000 µm² of filters (area-budget) | 25,952 µm², most of it the 44 pF of the ring's and DAC's lines, an estimate with no layout |
 | PFD reset window against the plan's 30 to 50 ps (pfd-reset-window) | 54.6 ps at ss, 29.6 ps at ff |
 | `make lock` timed within 30 minutes (make-lock-time) | not timed; its loop bench took 27.7 min at tt in the clean-clone CI run of 2bfb70f |
 | the model bench's 5 minutes aimed at (model-bench-time) | 13.1 to 20.6 min a corner in B, beside other runs |
 | the loop deck at reltol 1e-4 in sign-off (loop-tolerance) | run by hand at tt and ss on an earlier RC node, every loop row met; sign-off stays at 1e-3 |
 | the divider's static storage under 1 GHz (divider-static-storage) | dynamic storage, counts right from 0.9 GHz at every corner |
 | the sampler's sign sweep with mismatch (sampler-signs-mismatch) | nominal devices only |
-| the model from the circuit's per-code table (model-circuit-state) | model_agreement 7.1 to 9.3 % (B), with the model started from the circuit's state |
+| the model from the circuit's per-code table (model-circuit-state) | model_agreement 7.3 to 9.3 % (D), with the model started from the circuit's state |
 | the model's overlap charge (model-overlap-charge) | the model settles about 1.3 LSB from its own prediction at tt |
 | the lines' settling in the jitter estimate and at more than one band (settle-relock-jitter) | drift 0.0674 LSB/µs at worst (ss, A) at band 9 and code 230 |
 | the ring bench's ideal iunit (ring-bench-bias) and decks built in Python (bench-decks-python) | kept as listed |

@@ -21,6 +21,7 @@ Each entry gives what failed, its cause and the fix. Entries are in the order th
 - **20 µA with en low.** The drain amplifier conducted through its divider. Fix: the divider's switch moved to the top, with a pull-up on the load.
 - **Bias start-up over 400 ns.** The start-up detector on vbn could rise without real current. Fix: it watches the PMOS-fed diode.
 - **iunit noise far over the jitter budget.** An estimate from .noise at tt gives 16 ps rms from the bias alone, 18 ps with the band diode, against 5 ps for the whole loop. Cause: thermal noise of the source resistors and the vdd/2 divider, mirrored straight into the ring current. Open: the fix needs a large filter capacitor at the band bank's mirror gate with a bypass that the sequencer opens after the settle. Listed.
+- **UP/DN mismatch 5.76 % on one die at ff and -40 °C.** A fixed die of the bias generator and pump gave 5.76 % against the 5 % row, where the pump bench's 20 seeds topped out at 3.20 %. Over 120 seeds the worst at that corner was 4.68 %. Cause: the netlist's mismatch table counted only the four current-setting pairs (1.36 %). A one-sigma move of every device gave 1.61 %, the cascode bias (0.71 %), its copies, the aux sources (0.33 %) and the drain regulation (0.18 %) making up the rest. Fix: every device that sets the ratio (the pump's M1 to M4 and aux sources, and the bias's vbp and vbn copies, PTAT mirror, cascode bias and aux diodes) has three times its fins at the same current, so every density ratio and every current stays as it was. Sigma is 0.94 % at ff and -40 °C, the die gives 3.40 % and the worst of 120 seeds 3.04 %. The die is kept as each offset in units of its device's sigma, as a seed keeps it. At its drawn millivolts it still gives 5.76 %, because more fins narrow the spread and leave g_m/I as it was. The source resistors of M2 and M4 could not grow instead, as M5n has about 30 mV left at 0.17 V at ss and 125 °C. The drain regulation's pair stays at 8 fins, because at 32 it added 0.37 % of systematic mismatch at ff and 125 °C. The larger gates slow the bias's start. icp_up now settles within 1 mV 93 ns after en at ss and 125 °C (53 ns before) and 176 ns at ss and -40 °C (73 ns before), inside the sequencer's 64-cycle settle. The dump node, which turns the two sides' difference into a voltage through 20 kOhm, became the last node of the bias and pump to settle at tt and ff (within 2 mV over 20 ns from 170 ns at tt and 155 ns at ff, against 140 and 125 ns for the slowest node before). The loop bench's 150 ns bias start then failed its settling check at ff, so the loop bench and the jitter estimate start the bias for 250 ns.
 
 ## Logic and co-simulation
 

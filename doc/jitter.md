@@ -353,7 +353,7 @@ inversion and steps of -14 to +15 LSB at its carries.
 
 The core runs as in the PLL: bias generator, pump and RC node, band bank, DAC, ring and buffer, under
 their PLL instance names, with the PFD, sampler and divider left out and the pump's switch inputs held off
-through 1 kOhm. Every run starts from the bias node voltages of one 150 ns start-up. The ring's own nodes
+through 1 kOhm. Every run starts from the bias node voltages of one 250 ns start-up. The ring's own nodes
 start from an operating point of the core at the run's band and code, found with the ring's stage nodes
 held, because the filtered gate lines take microseconds to settle from zero. The DAC's off cells leave their
 source nodes between two cut-off devices, so that operating point is a transient's, with those nodes held by
@@ -499,6 +499,9 @@ over the row. The ring's side sets it (at ff and 2x: ring stages 3.68, DAC 2.25,
 stage 1.52 ps), so R_p went from 5.7 to 6.27 kOhm, which raises g and the bandwidth by 10 %. In the final wire
 study (`doc/wire_study_final.md`, f92e908, model bench, estimate) the jitter is 4.57 ps at ss, 4.73 ps at ff, and
 4.56, 4.62 and 4.80 ps at tt, ss and ff with doubled wire loads. The table above is from the earlier R_p.
+With three times the fins on the bias generator's and pump's ratio-setting devices (run D of the README) the
+estimate is 4.55, 4.56 and 4.77 ps at tt, ss and ff. At ff every source rose about 1 % with the 1 % lower g,
+against 4.73 ps on the 4000-fin pump in a model bench run at ff beside it.
 
 Not run: the estimate with mismatch and at the temperature crossings.
 

@@ -165,6 +165,9 @@ loads) the final wire study (`doc/wire_study_final.md`, f92e908, model) gave g o
 to 0.163 at ff and bandwidths of 7.21 to 7.93 MHz at ss and 6.60 to 7.16 MHz at ff, with peaking under 0.16 dB,
 relock within 0.28 µs and cold start within 3.38 µs. The bandwidth at ss is above the plan's 7.5 MHz and inside
 the specification's 3 to 10 MHz.
+With three times the fins on the bias generator's and pump's ratio-setting devices (run D of the README) it
+gives g of 0.150 to 0.165 at tt, 0.164 to 0.179 at ss and 0.149 to 0.161 at ff, and bandwidths of 6.62 to 7.31,
+7.35 to 8.09 and 6.53 to 7.08 MHz. I_CP rose 1.9 % at 125 °C, and the short-pulse charge slope at ff fell 1 %.
 
 We note the following about these runs:
 
