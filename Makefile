@@ -55,8 +55,17 @@ flow: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# The whole sign-off. Its benches share identical ring decks through the simulation memo (phorvel/spice.py),
+# emptied first so that nothing from an earlier run is reused; the planted faults' copies reach it through
+# PHORVEL_SPICE_MEMO. signoff starts SIGNOFF_JOBS bench runs at once, half as many again as the machine has
+# cores: every bench but the loop bench runs niced below it (spice.below_loop), so the loop runs keep their
+# cores, and each of the four planted faults gets three runs at once, the RC-node fault's three corners of the
+# model bench among them.
+MEMO := $(CURDIR)/build/spice_memo
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 check: test
-	$(SIGNOFF) run $(CONFIG)
+	rm -rf $(MEMO)
+	PHORVEL_SPICE_MEMO=$(MEMO) $(SIGNOFF) run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # settling bench at ss and 125 C with its held ring checked against one oscillating microsecond
 settle-check: setup

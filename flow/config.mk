@@ -21,4 +21,5 @@ export PLACE_DENSITY     = 0.60
 # REPAIR
 export HOLD_SLACK_MARGIN = 20
 
+export POST_FLOORPLAN_TCL = $(PHORVEL_ROOT)/flow/floorplan_checks.tcl
 export POST_FINAL_REPORT_TCL = $(PHORVEL_ROOT)/flow/final_checks.tcl

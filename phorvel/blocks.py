@@ -142,7 +142,8 @@ class Pool:
 def ring_points(corner, points, seed, name, cycles=14):
     """Frequency of each (band, code, vprop) point, through the ring bench's deck."""
     try:
-        results = ring_bench.measure(corner, points, name, seed, "xpll" if seed is not None else "", cycles=cycles)
+        results = ring_bench.measure(corner, points, name, seed, "xpll" if seed is not None else "", memo=True,
+                                     cycles=cycles)
     except SystemExit as error:
         raise MeasurementError(f"{name}: {error}") from None
     return [frequency for frequency, _ in results]
@@ -194,6 +195,20 @@ def band_table(points, frequencies):
 
 
 # RC NODE
+
+def ring_vprop(corner, measured):
+    """The ring's vprop for its points: the RC node's rest from the divider in the corner's netlist, which
+    MEASURED (the fit of measure_rc) matches to within a microvolt. The divider's value does not move with the
+    node's resistance or the fit's rounding, so the ring decks of benches and planted faults that leave the
+    divider's ratio alone are alike, and the simulation memo serves them (spice.run)."""
+    text = Path(corner.netlist).read_text()
+    if ".subckt phorvel_rcnode" not in text.lower():
+        return measured
+    rest, _ = pump_bench.rc_rest(text, corner.vdd)
+    if measured is not None and abs(rest - measured) > 1e-4:
+        raise MeasurementError(f"RC node rest {measured:.6f} V measured against {rest:.6f} V from its divider")
+    return rest
+
 
 def rc_fit(time, node, levels, hold, drive_ohms=DRIVE_OHMS):
     """Rest voltage, resistance and capacitance of the node from its response to drive LEVELS (volts), each
@@ -324,9 +339,10 @@ def measure_pump(corner, seed):
 
 # ALL BLOCKS
 
-def measure(corner, folder, parts=PARTS, seed=None, jobs=3, log=print):
+def measure(corner, folder, parts=PARTS, seed=None, jobs=3, log=print, on_bands=None):
     """Block parameters at CORNER (a spice.Corner), each part's decks in its own subfolder of FOLDER, up to
-    JOBS ngspice processes at once. Parts not asked for stay None."""
+    JOBS ngspice processes at once. Parts not asked for stay None. ON_BANDS, if given, is called with the band
+    table as soon as it is measured, so that a caller can start work that needs it alone."""
     unknown = set(parts) - set(PARTS)
     if unknown:
         raise ValueError(f"unknown parts {sorted(unknown)}")
@@ -348,6 +364,7 @@ def measure(corner, folder, parts=PARTS, seed=None, jobs=3, log=print):
 
         pending = {}
         if "ring" in parts:
+            rest = ring_vprop(corner, rest)
             points = [(band, code, rest) for band in range(16) for code in (0, 511)]
             chunks = split(points, jobs)
             pending["bands"] = [pool.submit(1, ring_points, subfolder(corner, folder, f"ring_bands_{index}"), chunk,
@@ -362,6 +379,8 @@ def measure(corner, folder, parts=PARTS, seed=None, jobs=3, log=print):
             frequencies = [future.result() for future in pending.pop("bands")]
             blocks.band_hz = band_table([point for chunk in chunks for point in chunk],
                                         [value for chunk in frequencies for value in chunk])
+            if on_bands is not None:
+                on_bands(blocks.band_hz)
             points = gain_points(blocks.band_hz, rest, ring_bench.KP_STEP_V)
             chunks = split(points, jobs)
             gains = [pool.submit(0, ring_points, subfolder(corner, folder, f"ring_gain_{index}"), chunk, seed,
@@ -391,4 +410,6 @@ def measure(corner, folder, parts=PARTS, seed=None, jobs=3, log=print):
     pool.close()
     log("process minutes by part: "
         + ", ".join(f"{label} {seconds / 60:.2f}" for label, seconds in pool.seconds.items()))
+    if spice.memo_folder():
+        log(f"simulation memo: {len(spice.MEMO_RECALLS)} ring decks of this bench taken from identical earlier runs")
     return blocks.check(parts)

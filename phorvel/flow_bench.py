@@ -218,6 +218,30 @@ def figures(work):
     return values, warnings
 
 
+def floorplan_warnings(text):
+    """check_setup's warnings on the floorplanned logic, as {kind: items}; empty when it lists nothing."""
+    _, slacks, warnings = parse_checks(text)
+    if slacks:
+        raise ReportError("floorplan checks report: slack sections where only check_setup belongs")
+    return {kind: items for kind, items in warnings.items() if items}
+
+
+def stopped_early(warnings, minutes):
+    """The constraint figures of a flow stopped after the floorplan, whose check_setup listed WARNINGS. The
+    layout figures are left unprinted, so their rows have no value."""
+    for kind, items in warnings.items():
+        shown = ", ".join(items[:8]) + (" ..." if len(items) > 8 else "")
+        print(f"check_setup on the floorplanned logic: {len(items)} {kind}: {shown}")
+    count = sum(len(items) for items in warnings.values())
+    print(f"flow stopped after the floorplan: check_setup lists {count} items there, so the logic was neither "
+          "placed nor routed, and the layout's figures are not given")
+    print(f"constraint_warnings = {count}")
+    print(f"unclocked_pins = {warned(warnings, r'unclocked register/latch pins?')}")
+    print(f"unconstrained_endpoints = {warned(warnings, r'unconstrained endpoints?')}")
+    print(f"flow_minutes = {minutes:.1f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m phorvel.flow_bench")
     parser.add_argument("--reports-only", action="store_true", help="read the reports of the last run in build/flow")
@@ -226,7 +250,18 @@ def main(argv=None):
 
     start = time.monotonic()
     if not args.reports_only:
-        result = subprocess.run(["flow/run.sh"])
+        result = subprocess.run(["flow/run.sh", "floorplan"])
+        if result.returncode != 0:
+            print(f"flow/run.sh failed ({result.returncode})")
+            return 1
+        try:
+            early = floorplan_warnings(_read(WORK / "reports" / STAGE / "2_phorvel_checks.rpt"))
+        except ReportError as error:
+            print(f"flow bench: {error}")
+            return 1
+        if early:
+            return stopped_early(early, (time.monotonic() - start) / 60)
+        result = subprocess.run(["flow/run.sh", "finish", "--keep"])
         if result.returncode != 0:
             print(f"flow/run.sh failed ({result.returncode})")
             return 1

@@ -2,6 +2,7 @@ import importlib
 import math
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -156,12 +157,22 @@ def main():
     started = clock.monotonic()
     figures, failed = {}, []
 
-    # BLOCKS
+    # BLOCKS, with the jitter estimate's simulations started as soon as the band table is known: they need
+    # nothing else of the blocks, and they are the longest part of the bench.
     part = clock.monotonic()
+    jitter, harness = optional("jitter"), optional("harness")
+    early = ThreadPoolExecutor(1)
+    ring_runs = []
+
+    def start_jitter(band_hz):
+        if jitter is not None:
+            ring_runs.append(early.submit(jitter.measure_ring, corner, folder / "jitter", None, band_hz))
+
     try:
-        blocks = block_benches.measure(corner, folder / "blocks", jobs=JOBS)
+        blocks = block_benches.measure(corner, folder / "blocks", jobs=JOBS, on_bands=start_jitter)
     except (block_benches.MeasurementError, spice.SimulationError, model.ModelError) as error:
         print(f"model bench: block measurement failed: {error}")
+        early.shutdown(cancel_futures=True)
         return 1
     blocks.to_json(folder / "blocks.json")
     print_blocks(blocks)
@@ -175,7 +186,6 @@ def main():
     # The first jitter pass leaves out the integral path and gives the sampler's input jitter. A second pass
     # is needed only when the integral path at that jitter moves the loop's transfer within the band.
     part = clock.monotonic()
-    jitter, harness = optional("jitter"), optional("harness")
     if harness is None:
         failed += ["relock_us: phorvel.harness is not there", "cold_start_us: phorvel.harness is not there"]
     else:
@@ -189,6 +199,8 @@ def main():
         failed.append("jitter_ps: phorvel.jitter is not there")
     else:
         try:
+            for run in ring_runs:
+                run.result()  # the estimate then finds these simulations done
             result = jitter.estimate(corner, folder / "jitter", blocks, n=JITTER_N)
             report_jitter(1, result)
             blocks.sampler_jitter_s = result["total"] * 1e-12
@@ -205,7 +217,8 @@ def main():
             figures["jitter_ps"] = result["total"]
         except Exception as error:
             failed.append(f"jitter_ps: {type(error).__name__}: {error}")
-        print(f"wall time, jitter estimate: {(clock.monotonic() - part) / 60:.2f} min", flush=True)
+        print(f"wall time after the block measurements, jitter estimate: {(clock.monotonic() - part) / 60:.2f} min",
+              flush=True)
 
     # BANDWIDTH AND PEAKING
     if blocks.sampler_jitter_s is None:
@@ -232,6 +245,7 @@ def main():
             failed.append(f"relock_us and cold_start_us: {type(error).__name__}: {error}")
         print(f"wall time, jitter, relock and cold start: {(clock.monotonic() - part) / 60:.2f} min")
 
+    early.shutdown(cancel_futures=True)
     print(f"wall time, model bench: {(clock.monotonic() - started) / 60:.2f} min")
     for name, value in figures.items():
         if not math.isfinite(value):

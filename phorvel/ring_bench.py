@@ -2,6 +2,7 @@ import argparse
 import dataclasses
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -229,7 +230,7 @@ def _included_cells(text):
     return found[1]
 
 
-def line_voltages(corner, bands, seed=None, prefix="", extra=()):
+def line_voltages(corner, bands, seed=None, prefix="", extra=(), memo=False):
     """Operating point of the ring's and the DAC's slow nodes, and of the EXTRA nodes, at each of BANDS, with
     the bypass closed as in the bench, keyed by node path."""
     nodes = [f"xring.{node}" for node in SLOW_NODES] + list(DAC_NODES) + list(extra)
@@ -243,7 +244,7 @@ def line_voltages(corner, bands, seed=None, prefix="", extra=()):
             if count != 1:
                 raise spice.SimulationError(f"{TEMPLATE.name}: no .control line")
             try:
-                spice.run(deck, corner.folder, f"ring_lines_{band}")
+                spice.run(deck, corner.folder, f"ring_lines_{band}", memo=memo)
                 break
             except spice.SimulationError as error:
                 errors.append(f"{options}: {error}")
@@ -348,15 +349,16 @@ def run_operating_points(text, folder, name):
     raise spice.SimulationError("no operating point strategy ran clean: " + "; ".join(errors))
 
 
-def measure(corner, points, name, seed, prefix, **run):
+def measure(corner, points, name, seed, prefix, memo=False, **run):
     """Frequency and power of each point. The points run in one deck a band, because each band's deck starts
-    its filtered lines at their own operating point."""
+    its filtered lines at their own operating point. MEMO lets the simulation memo supply a deck that this
+    sign-off run has already simulated (spice.run)."""
     bands = sorted({band for band, _, _ in points})
-    lines = line_voltages(corner, bands, seed, prefix)
+    lines = line_voltages(corner, bands, seed, prefix, memo=memo)
     for band in bands:
         chosen = [index for index, point in enumerate(points) if point[0] == band]
         text = deck(corner, [points[index] for index in chosen], seed, prefix, lines=lines[band], **run)
-        spice.run(text, corner.folder, f"{name}_band{band}")
+        spice.run(text, corner.folder, f"{name}_band{band}", memo=memo)
         for order, index in enumerate(chosen):
             (corner.folder / f"point{order}.txt").replace(corner.folder / f"{name}_point{index}.txt")
     return [frequency_and_power(corner.folder / f"{name}_point{index}.txt", corner) for index in range(len(points))]
@@ -433,7 +435,18 @@ def main():
     if args.drift:
         report_drift(corner, *args.drift)
         return
+    # The precharge run, at the ss corner's own temperature, is the bench's longest deck and needs nothing
+    # of the others, so it runs beside them in its own folder.
+    with ThreadPoolExecutor(1) as beside:
+        charging = beside.submit(precharge, corner) if precharge_corner(corner) else None
+        measure_all(args, corner, rest, charging)
 
+
+def precharge_corner(corner):
+    return corner.name == "ss" and corner.temp >= PRECHARGE_TEMP
+
+
+def measure_all(args, corner, rest, charging):
     # Every band at both code ends
     points = [(band, code, rest) for band in range(16) for code in (0, 511)]
     try:
@@ -502,9 +515,9 @@ def main():
         print("bands are not monotonic", file=sys.stderr)
 
     # Precharge from power-up, at the ss corner's own temperature
-    if corner.name == "ss" and corner.temp >= PRECHARGE_TEMP:
+    if charging is not None:
         try:
-            times = precharge(corner)
+            times = charging.result()
         except (spice.SimulationError, ValueError) as error:
             raise SystemExit(f"precharge: {error}")
         print(f"precharge from bias_en, iunit on at {BIAS_START_NS:g} ns, band {PRECHARGE_BAND}, "

@@ -1,8 +1,14 @@
 """ngspice runs for the bench commands: corner, netlist, mismatch and log checks."""
 
+import fcntl
+import functools
+import hashlib
+import json
 import os
 import re
+import shutil
 import subprocess
+import tempfile
 import zlib
 from dataclasses import dataclass
 from pathlib import Path
@@ -102,11 +108,30 @@ def _recovered(lines, index):
     return False
 
 
-def run(deck, folder, name, may_fail=(), watch=None, poll_s=5.0):
+def run(deck, folder, name, may_fail=(), watch=None, poll_s=5.0, memo=False):
     """Write DECK as FOLDER/NAME.sp, run ngspice in batch mode, return the log text. WATCH, if given, is
-    called every POLL_S seconds while ngspice runs; a string it returns stops the run with that reason."""
+    called every POLL_S seconds while ngspice runs; a string it returns stops the run with that reason.
+    With MEMO, and the memo switched on (memo_folder), a deck that an earlier run of the same memo already
+    simulated with the same inputs is not simulated again: its outputs and log are copied in."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    store = memo_folder() if memo else None
+    key = memo_key(deck, folder, name) if store else None
+    if key is None:
+        return _simulate(deck, folder, name, may_fail, watch, poll_s)
+    (store / "locks").mkdir(parents=True, exist_ok=True)
+    with open(store / "locks" / key, "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)  # the same deck run at once elsewhere waits for the first, then reuses it
+        entry = store / key[:2] / key
+        if entry.is_dir():
+            return _recall(entry, deck, folder, name, may_fail)
+        before = _snapshot(folder)
+        text = _simulate(deck, folder, name, may_fail, watch, poll_s)
+        _keep(store, entry, folder, name, before, text)
+        return text
+
+
+def _simulate(deck, folder, name, may_fail, watch, poll_s):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
@@ -127,6 +152,193 @@ def run(deck, folder, name, may_fail=(), watch=None, poll_s=5.0):
         raise SimulationError(f"ngspice exit {returncode} in {log}")
     check_log(text, may_fail)
     return text
+
+
+# SIMULATION MEMO
+# Several benches measure the same blocks at the same corner: the model and logic benches both measure the
+# ring's bands and gain at the typical corner, and a planted fault re-runs a bench whose decks mostly do not
+# reach the fault. `make check` switches the memo on for one sign-off run, with an empty folder, so that a deck
+# is simulated once a run. A deck's key holds everything that ngspice reads for it: the deck with each .include
+# replaced by the file's text, the subcircuits that its instances reach (and nothing else of the cells), the
+# start-up file with each loaded model library's bytes, and the ngspice program. A deck that reads any other
+# file (a relative include, a PWL or d_cosim input) is never memoized.
+
+MEMO_ENV = "PHORVEL_SPICE_MEMO"
+MEMO_NOTE = "Note: outputs and log of an identical earlier run in the simulation memo"
+_FILE_INPUT = re.compile(r"\bfile\s*=|\bd_cosim\b|^\s*\.lib\b|\bpwl\s*\(?\s*file\b|^\s*(?:source|load)\s", re.I | re.M)
+_INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+(\S+)\s*$", re.I)
+_OSDI = re.compile(r"^\s*osdi\s+(\S+)\s*$", re.I)
+_SOURCEPATH = re.compile(r"^\s*setcs\s+sourcepath\b", re.I)
+
+
+def memo_folder():
+    """The memo's folder, or None when the memo is off (PHORVEL_SPICE_MEMO unset or empty)."""
+    value = os.environ.get(MEMO_ENV, "")
+    return Path(value) if value else None
+
+
+@functools.lru_cache(maxsize=None)
+def _file_digest(path, size, mtime_ns):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def _digest(path):
+    stat = Path(path).stat()
+    return _file_digest(str(Path(path).resolve()), stat.st_size, stat.st_mtime_ns)
+
+
+@functools.lru_cache(maxsize=None)
+def _ngspice_identity():
+    program = shutil.which("ngspice")
+    if program is None:
+        raise SimulationError("ngspice is not on PATH")
+    program = Path(program).resolve()
+    parts = [str(program), _digest(program)]
+    spinit = program.parent.parent / "share" / "ngspice" / "scripts" / "spinit"
+    if spinit.is_file():
+        parts.append(_digest(spinit))
+        for line in spinit.read_text(errors="replace").splitlines():
+            words = line.split()
+            if len(words) == 2 and words[0].lower() in ("codemodel", "osdi") and Path(words[1]).is_file():
+                parts.append(_digest(words[1]))
+    return " ".join(parts)
+
+
+def _expanded(text, seen=()):
+    """TEXT with every .include line replaced by its file's text, recursively. None if an include is relative
+    or missing, or if TEXT reads any other file."""
+    if _FILE_INPUT.search(text):
+        return None
+    lines = []
+    for line in text.splitlines():
+        found = _INCLUDE.match(line)
+        if not found:
+            lines.append(line)
+            continue
+        path = Path(found.group(1).strip("'\""))
+        if not path.is_absolute() or not path.is_file() or path.resolve() in seen:
+            return None
+        inner = _expanded(path.read_text(errors="replace"), seen + (path.resolve(),))
+        if inner is None:
+            return None
+        lines.append(inner)
+    return "\n".join(lines)
+
+
+def reached_only(text):
+    """TEXT with the subcircuits that no instance reaches, comment lines and blank lines left out; every other
+    line stays as it is, in its order."""
+    lines = [line for line in _logical_lines(text) if line.strip() and not line.lstrip().startswith("*")]
+    blocks, outside, current = {}, [], None
+    for line in lines:
+        words = _code(line).split()
+        key = words[0].lower() if words else ""
+        if key == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            blocks[current] = [line]
+        elif current is not None:
+            blocks[current].append(line)
+            if key == ".ends":
+                current = None
+        else:
+            outside.append(line)
+
+    def masters(body):
+        for line in body:
+            words = _code(line).split()
+            if words and words[0][0] in "Xx":
+                master = Netlist.instance_master(words)
+                if master:
+                    yield master.lower()
+
+    reached, queue = set(), list(masters(outside))
+    while queue:
+        name = queue.pop()
+        if name in reached or name not in blocks:
+            continue
+        reached.add(name)
+        queue.extend(masters(blocks[name][1:]))
+    kept, current = [], None
+    for line in lines:
+        words = _code(line).split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            keep = current in reached
+        if current is None or keep:
+            kept.append(line)
+        if words and words[0].lower() == ".ends":
+            current = None
+    return "\n".join(kept)
+
+
+def _start_up(folder):
+    """The start-up file that ngspice reads in FOLDER, with each osdi library's digest and without the source
+    path (a key is only made for decks whose includes are absolute)."""
+    for place in (Path(folder), Path(os.environ.get("SPICE_USERINIT_DIR", "") or folder), Path.home()):
+        init = place / ".spiceinit"
+        if init.is_file():
+            break
+    else:
+        return ""
+    lines = []
+    for line in init.read_text(errors="replace").splitlines():
+        if _SOURCEPATH.match(line):
+            continue
+        found = _OSDI.match(line)
+        if found:
+            library = Path(found.group(1).strip("'\""))
+            if not library.is_absolute() or not library.is_file():
+                return None
+            line = f"osdi {_digest(library)}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def memo_key(deck, folder, name):
+    """The memo key of DECK run as FOLDER/NAME.sp, or None when the deck cannot be memoized."""
+    expanded = _expanded(deck)
+    start = _start_up(folder)
+    if expanded is None or start is None:
+        return None
+    whole = "\0".join((_ngspice_identity(), start, name, reached_only(expanded)))
+    return hashlib.sha256(whole.encode()).hexdigest()
+
+
+def _snapshot(folder):
+    return {entry.name: (entry.stat().st_size, entry.stat().st_mtime_ns) for entry in Path(folder).iterdir()
+            if entry.is_file()}
+
+
+def _keep(store, entry, folder, name, before, text):
+    """Store the files that the run wrote in FOLDER, and its log, under ENTRY."""
+    skip = {f"{name}.sp", f"{name}.log", ".spiceinit"}
+    written = [file for file, state in _snapshot(folder).items() if file not in skip and before.get(file) != state]
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix="new-", dir=store))
+    try:
+        for file in written:
+            shutil.copy2(Path(folder) / file, staging / file)
+        (staging / "log").write_text(text)
+        (staging / "files.json").write_text(json.dumps(sorted(written)))
+        os.rename(staging, entry)
+    except OSError:
+        shutil.rmtree(staging, ignore_errors=True)
+        raise
+
+
+def _recall(entry, deck, folder, name, may_fail):
+    files = json.loads((entry / "files.json").read_text())
+    for file in files:
+        shutil.copy2(entry / file, Path(folder) / file)
+    (Path(folder) / f"{name}.sp").write_text(deck)
+    text = (entry / "log").read_text(errors="replace")
+    (Path(folder) / f"{name}.log").write_text(text + f"\n{MEMO_NOTE} ({entry.name[:16]})\n")
+    check_log(text, may_fail)
+    MEMO_RECALLS.append(name)
+    return text
+
+
+MEMO_RECALLS = []  # names of the runs of this process that the memo supplied
 
 
 _VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)

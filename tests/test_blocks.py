@@ -248,3 +248,44 @@ def test_measure_checks_what_it_returns(tmp_path, monkeypatch):
     measured = blocks.measure(corner_in(tmp_path), tmp_path, parts=("pfd",), jobs=1)
     assert (measured.pfd_reset_s, measured.pfd_skew_s) == (40e-12, 1e-12)
     assert measured.band_hz is None and measured.sampler_offset_s is None
+
+
+# RING VPROP FROM THE RC NODE'S DIVIDER
+
+RC_CELLS = """.subckt phorvel_rcnode node vdd vss
+Rup vdd node {{{up}*res_scale}}
+Rdn node vss {{{down}*res_scale}}
+Cp node vss {{175f*cap_scale}}
+.ends phorvel_rcnode
+"""
+
+
+def rc_corner(tmp_path, up="13.101k", down="12.025k", vdd=0.7, name="cells.spice"):
+    path = tmp_path / name
+    path.write_text(RC_CELLS.format(up=up, down=down))
+    return spice.Corner("tt", vdd, 25, 1, 1, 1, tmp_path / "header.spice", path, tmp_path)
+
+
+def test_ring_vprop_is_the_dividers_rest(tmp_path):
+    assert blocks.ring_vprop(rc_corner(tmp_path), 0.3350113) == pytest.approx(0.7 * 12.025 / 25.126, abs=1e-12)
+    assert blocks.ring_vprop(rc_corner(tmp_path, vdd=0.665), None) == pytest.approx(0.665 * 12.025 / 25.126)
+
+
+def test_ring_vprop_of_a_decade_low_divider_prints_the_same(tmp_path):
+    one = blocks.ring_vprop(rc_corner(tmp_path), None)
+    low = blocks.ring_vprop(rc_corner(tmp_path, "1.3101k", "1.2025k", name="low.spice"), None)
+    assert f"{one:.6f}" == f"{low:.6f}" == "0.335012"
+    swapped = blocks.ring_vprop(rc_corner(tmp_path, "12.025k", "13.101k", name="swapped.spice"), None)
+    assert swapped == pytest.approx(0.7 * 13.101 / 25.126)
+
+
+def test_ring_vprop_far_from_the_measured_rest_fails(tmp_path):
+    with pytest.raises(blocks.MeasurementError, match="from its divider"):
+        blocks.ring_vprop(rc_corner(tmp_path), 0.3348)
+
+
+def test_ring_vprop_without_an_rc_node_is_the_measured_rest(tmp_path):
+    path = tmp_path / "none.spice"
+    path.write_text(".subckt other a vss\nR1 a vss 1k\n.ends other\n")
+    corner = spice.Corner("tt", 0.7, 25, 1, 1, 1, tmp_path / "header.spice", path, tmp_path)
+    assert blocks.ring_vprop(corner, 0.3351) == 0.3351

@@ -197,3 +197,31 @@ def test_a_missing_report_fails(tmp_path, missing):
     (folders[kind] / name).unlink()
     with pytest.raises(flow_bench.ReportError, match=name):
         flow_bench.figures(work)
+
+
+# CHECKS AFTER THE FLOORPLAN
+
+def test_floorplan_checks_with_items_are_returned_by_kind():
+    warnings = flow_bench.floorplan_warnings(read("floorplan_checks_unclocked.rpt"))
+    assert flow_bench.warned(warnings, r"unclocked register/latch pins?") == 3
+    assert flow_bench.warned(warnings, r"unconstrained endpoints?") == 1
+
+
+def test_clean_floorplan_checks_let_the_flow_go_on():
+    assert flow_bench.floorplan_warnings(read("floorplan_checks_clean.rpt")) == {}
+
+
+@pytest.mark.parametrize("name, message", [("checks_met.rpt", "slack sections"), ("checks_cut.rpt", "no end"),
+                                           ("checks_garbled.rpt", "unparsed")])
+def test_floorplan_checks_with_slacks_cut_or_garbled_fail(name, message):
+    with pytest.raises(flow_bench.ReportError, match=message):
+        flow_bench.floorplan_warnings(read(name))
+
+
+def test_a_flow_stopped_early_gives_its_constraint_figures_alone(capsys):
+    warnings = flow_bench.floorplan_warnings(read("floorplan_checks_unclocked.rpt"))
+    assert flow_bench.stopped_early(warnings, 2.5) == 0
+    printed = capsys.readouterr().out
+    assert "constraint_warnings = 4" in printed
+    assert "unclocked_pins = 3" in printed and "unconstrained_endpoints = 1" in printed
+    assert "setup_slack_ps" not in printed and "violations =" not in printed and "area_um2" not in printed

@@ -249,7 +249,9 @@ reltol 1e-3 and 1e-4. Both stand in `signoff/pending`.
   N = 16 from a preset 2 LSB off. It is no sign-off bench.
 - Logic layout: `flow/run.sh` takes rtl/ through the stock OpenROAD-flow-scripts flow for asap7, read by
   Yosys's read_slang, with ref at 250 MHz, fb at 1.0 GHz, a 5 % derate and the slow and fast corners repaired
-  and timed together (`doc/logic.md`). The flow bench runs it and reads its own reports. In its `signoff sim` run
+  and timed together (`doc/logic.md`). The flow bench runs it and reads its own reports. It first runs the flow
+  to the floorplan and reads check_setup there; when that lists any item it stops, prints the constraint figures
+  alone, and leaves the layout's rows without a value. In its `signoff sim` run
   on this design the routed logic had no routing violation, 366.20 ps of worst setup slack (slow) and 24.43 ps
   of worst hold slack (fast) on a 2,320 µm² core, and the flow took 15.5 minutes. `doc/logic_layout.png` is
   drawn from that run's GDS.
@@ -280,6 +282,18 @@ Each target above but `bringup` installs the Python packages it needs (numpy, sc
 the bring-up program first; Icarus Verilog, Yosys and g++ must be on the path, and `.ci/run` installs g++ where it is
 missing. CI runs `.ci/run`, which calls `make check`. Every bench but the loop bench runs
 below the loop bench's priority.
+
+`make check` runs `signoff run -j N` with N half as many again as the machine's cores (12 on 8), so that the loop
+runs start in the first minutes and each of the four planted faults gets three bench runs at once. It also switches
+on the simulation memo (`phorvel/spice.py`) for that one run, in an emptied `build/spice_memo`: the ring decks of
+the block measurements are simulated once and copied to every bench, and every planted fault's copy, that runs the
+same deck. A deck's key is the deck with its includes' text, the subcircuits its instances reach, the start-up file
+with the model library's bytes, and the ngspice program; a deck that reads any other file is never memoized. The
+model and logic benches measure the same blocks at the typical corner, and the RC-node and psign faults leave the
+ring decks alone. Those ring decks take the ring's vprop from the RC node's divider in the netlist, which the RC
+fit matches to within a microvolt. The model bench starts the jitter estimate's simulations as soon as the band
+table is known, beside the rest of the block measurements, and the ring bench runs its precharge deck beside the
+others.
 
 `make wire-study` is the doubled-wire-load study. It runs every block bench at tt, ss and ff with wire_scale 1 and
 2 and at the crossings (ss at -40 °C, ff at 125 °C and 0.665 V), then the model and loop benches at tt, ss and ff

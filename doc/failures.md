@@ -223,3 +223,4 @@ The DAC of 44 unary fine cells and 15 coarse cells of 32 LSB, source-switched pm
 - **The ring ran away from gear 2^-8 after the bypass opened.** In the tracking runs at tt the phase error went to -31 to -39 ps within 100 cycles of the opening, bb was early on every cycle and the code fell at the gear's full slew (0.98 LSB/µs), so the gear never ended. The DAC's line fell 0.1 mV below icopy at both reltol 1e-3 and 1e-4. Cause: an off DAC cell's source floats between its cut-off switch and the cell device. After a turn-off it falls on the cell's own subthreshold current for microseconds (0.58 to 0.49 V over 160 ns in a probe run, where the start had left it high) and pulls the line down through the cell's gate-source capacitance, so every on cell carries more current. A die meets this after every preset, band hop or coarse swap. The settling bench starts from an operating point with the off sources at their leakage balance, and a dithered code alone did not move the line in a small deck of the band bank, DAC and ring (`make dac-lines`), so no bench saw it. Fix tried: an NMOS clamp on each cell's source, on its own control line, to idac or to vss (59 transistors). With the clamp to idac the tracking runs held the DAC's line within 0.01 mV (`doc/tracking.md`). The DAC bench's DC sweeps then failed: with the clamp to idac no operating point at tt and 125 °C and at ss and -40 °C, and a false solution 2 LSB low at one count at tt, 125 °C and seed 11 with the deck's 1 GOhm shunts and gmin 1e-14; with the clamp to vss no operating point for the step deck at ff and -40 °C. The cells keep the floating sources for now, listed as dac-floating-sources.
 - **gp and gn moved with the solver's tolerance.** In the same runs gp fell and gn rose three to eight times faster at reltol 1e-3 than at 1e-4, both towards a faster ring, and at ss in tracking at 1e-3 bb was early on 87 % of the last 200 cycles while the phase walked about -1 ps every 50 cycles, the walk of review case X6. Cause: the KCL error under the coarse devices' gate charge currents, which the oscillating check deck showed scaling with reltol down to 2e-6 (`doc/jitter.md`). Fix: none in the circuit. At reltol 1e-4 the code still fell at the tracking gear's whole slew, so the tracking rows stay open (tracking-slope, tracking-static-phase), and the sign-off loop run stays at 1e-3 (loop-tolerance).
 - **lost_lock with the phase error at 3.3 ps.** In the tracking runs at reltol 1e-4 bb was early on almost every cycle for 250 cycles while the integral path slewed after the lines' drift, and the lock detector set lost_lock at edge 455 at ss and 457 at tt, with the phase error at 3.3 and 3.1 ps. Cause: the loss test takes four 64-cycle windows whose bang-bang sum is beyond 48 with one sign, which a slewing integral path in lock also gives. Not mended; listed as lockdet-slewing-loss.
+- **CI past its 7,200 s.** The clean-clone CI run of the bias and pump with three times the fins (a9eaa0a) did not end within CI's 7,200 s: the spec check alone took 5,675 s, and the planted faults were still running when it was stopped. Cause: the machine. Its loop run took 17.8 ms a time point where the runs of 2bfb70f and 1afcb8f took 8.0, so every bench took about 2.5 times as long, and the spec check went from 2,075 and 2,622 s to 5,675 s. The check is bound by the machine's cores, not by one bench: eight bench runs at once kept every core busy, and the loop runs started only after 20 minutes, behind the ring bench runs. The ring decks, the ring bench's and the block measurements', were a third of the 7.3 million time points that the run's ngspice logs count, and the model and logic benches measured the same blocks at the typical corner. Each planted fault had two bench runs at once, so the RC-node fault's three model bench runs took two rounds, and the flow fault routed the whole logic before its constraints were read. Fix, with no row, corner or sample count changed: a simulation memo for one sign-off run, which simulates each ring deck of the block measurements once for every bench and planted fault that runs it, with the ring's vprop taken from the RC node's divider so that the RC-node fault's ring decks are the same as the clean run's; `signoff run -j` at one and a half times the cores, so that the loop runs start first and each fault gets three runs; the jitter estimate's simulations started with the band table, beside the rest of the block measurements; the ring bench's precharge deck run beside its other decks; and the flow bench stopping at the floorplan when check_setup lists any item there, with the flow on four threads.

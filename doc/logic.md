@@ -321,7 +321,7 @@ benches/loop_behavioural.sp closes the loop at N = 16 around the co-simulated lo
 
 ## Layout
 
-The logic goes through OpenROAD-flow-scripts' stock asap7 flow with no change to the flow's own scripts. `flow/run.sh` runs it from the project's root on every file of rtl/, read by Yosys's read_slang, with `flow/config.mk` and `flow/constraint.sdc`, and leaves its work dir in build/flow. Synthesis maps onto the slow (WC) libraries, and every later stage repairs and times the slow and fast corners together (CORNERS = slow fast). The flow bench (`python3 -m phorvel.flow_bench`, run by `make flow` through `signoff sim`) runs the script and reads its figures from the flow's own reports.
+The logic goes through OpenROAD-flow-scripts' stock asap7 flow with no change to the flow's own scripts. `flow/run.sh` runs it from the project's root on every file of rtl/, read by Yosys's read_slang, with `flow/config.mk` and `flow/constraint.sdc`, and leaves its work dir in build/flow. Synthesis maps onto the slow (WC) libraries, and every later stage repairs and times the slow and fast corners together (CORNERS = slow fast). The flow bench (`python3 -m phorvel.flow_bench`, run by `make flow` through `signoff sim`) runs the script and reads its figures from the flow's own reports. It runs the flow to the floorplan first (`flow/run.sh floorplan`), where `flow/floorplan_checks.tcl` writes check_setup's list; when that list holds any item, a clock or delay missing from the constraints, the bench stops there and prints the constraint figures alone, so that the layout's rows have no value. Otherwise it goes on to the end (`flow/run.sh finish --keep`) and reads check_setup again on the routed logic. The flow runs on four threads (FLOW_CORES). A run of `flow/run.sh` on four threads on this design gave the same routed figures as the clean-clone CI run on two (setup slack 366.20 ps, hold slack 24.43 ps, 2,320.14 µm², no violation), in 22.0 minutes beside other runs.
 
 | setting | value |
 |---|---|
