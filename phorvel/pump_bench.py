@@ -117,7 +117,7 @@ def deck(corner, definitions, top, stem, state, guesses, analysis=None):
         definitions,
         *top,
         FIXTURE % levels,
-        ".nodeset " + " ".join(f"v({node})={volts:.6f}" for node, volts in guesses.items() if node != "shunt"),
+        nodeset_line(guesses),
         f".options rshunt={guesses.get('shunt', SHUNT):g}",
         ".control",
         "set wr_singlescale",
@@ -478,7 +478,7 @@ def charge_deck(corner, definitions, top, widths_s, rest, thevenin, guesses):
         *top,
         CHARGE_FIXTURE % dict(hold=HOLD_FARADS, thevenin=thevenin, rest=rest),
         *drivers,
-        ".nodeset " + " ".join(f"v({node})={volts:.6f}" for node, volts in guesses.items() if node != "shunt"),
+        nodeset_line(guesses),
         f".options rshunt={guesses.get('shunt', SHUNT):g}",
         spice.SWITCHING_OPTIONS,
         ".control",
@@ -575,15 +575,25 @@ def drawn(netlist_text, top, seed, prefix):
     return spice.Netlist(netlist_text).with_mismatch(top, seed, prefix=prefix)
 
 
+def nodeset_line(guesses):
+    """The .nodeset line of GUESSES (node: volts, with 'shunt' left out), or a comment when there are none."""
+    nodes = " ".join(f"v({node})={volts:.6f}" for node, volts in guesses.items() if node != "shunt")
+    return f".nodeset {nodes}" if nodes else "* no node guesses: ngspice's own operating-point search"
+
+
 def run_guessed(folder, name, rests, vdd, deck):
     """Runs DECK(guesses) from the bias's node guesses and RESTS; gmin stepping from a partial guess can pass
-    through a singular matrix, so a failed run is tried once more with a stronger node shunt."""
+    through a singular matrix, so a failed run is tried once more with a stronger node shunt, and then with no
+    guess at all. The last is for the lock deck at ff with the RC node a decade low, where both guessed starts
+    stopped with 'timestep too small' at the first time point (xbias.enb); there the unguessed start gave
+    cycle charges within 0.02 % of its own run with the 10 GOhm shunt."""
     table = dict(table_nodeset(vdd), **rests)
-    for index, guesses in enumerate([table, dict(table, shunt=1e10)]):
+    tries = [table, dict(table, shunt=1e10), {}]
+    for index, guesses in enumerate(tries):
         try:
             return spice.run(deck(guesses), folder, name)
         except spice.SimulationError:
-            if index:
+            if index == len(tries) - 1:
                 raise
 
 
@@ -678,7 +688,7 @@ def lock_deck(corner, definitions, top, offsets_s, guesses):
         f"Rfb fb_drive fb {DRIVE_OHMS}",
         f"Ven_pfd pfd_en_drive 0 PWL(0 0 {enable * 1e12:.3f}p 0 {(enable + EDGE_S) * 1e12:.3f}p {corner.vdd:.4f})",
         f"Ren_pfd pfd_en_drive pfd_en {DRIVE_OHMS}",
-        ".nodeset " + " ".join(f"v({node})={volts:.6f}" for node, volts in guesses.items() if node != "shunt"),
+        nodeset_line(guesses),
         f".options rshunt={guesses.get('shunt', SHUNT):g}",
         spice.SWITCHING_OPTIONS,
         ".control",

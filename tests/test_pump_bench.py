@@ -405,3 +405,34 @@ def test_offsets_of_a_run_by_instance_path():
 def test_sensitivities_of_an_unreadable_number_fail():
     with pytest.raises(spice.SimulationError, match="unreadable"):
         pump_bench.read_sensitivities("i(vout) = 1e-7\ni(vout) = e\n", 1, 30e-6)
+
+
+def test_nodeset_line_with_and_without_guesses():
+    assert pump_bench.nodeset_line({"out": 0.3, "shunt": 1e10}) == ".nodeset v(out)=0.300000"
+    assert pump_bench.nodeset_line({}).startswith("*")
+    assert pump_bench.nodeset_line({"shunt": 1e10}).startswith("*")
+
+
+def test_run_guessed_tries_the_stronger_shunt_then_no_guess(tmp_path, monkeypatch):
+    tried = []
+
+    def fake_run(deck, folder, name, **options):
+        tried.append(deck)
+        if len(tried) < 3:
+            raise pump_bench.spice.SimulationError("timestep too small")
+        return "log"
+
+    monkeypatch.setattr(pump_bench.spice, "run", fake_run)
+    assert pump_bench.run_guessed(tmp_path, "lock", {"out": 0.3}, 0.7, lambda guesses: dict(guesses)) == "log"
+    assert tried[0]["out"] == 0.3 and "shunt" not in tried[0]
+    assert tried[1]["shunt"] == 1e10 and tried[1]["out"] == 0.3
+    assert tried[2] == {}
+
+
+def test_run_guessed_fails_when_every_start_fails(tmp_path, monkeypatch):
+    def fake_run(deck, folder, name, **options):
+        raise pump_bench.spice.SimulationError("timestep too small")
+
+    monkeypatch.setattr(pump_bench.spice, "run", fake_run)
+    with pytest.raises(pump_bench.spice.SimulationError):
+        pump_bench.run_guessed(tmp_path, "lock", {"out": 0.3}, 0.7, lambda guesses: guesses)

@@ -350,7 +350,11 @@ points, 31.6 s on this design and 42.5 s on the earlier one), so the circuit did
 In the clean-clone CI run of 2bfb70f on an earlier machine (8 cores, nothing else running)
 it took 27.7 minutes at tt (20.1 for the loop run, 150,172 accepted points), 25.4 at ss (18.4, 145,037) and 17.3
 at ff in the two-run form, and the whole `signoff run` spec check took 2,075 s. The older figures below were
-taken beside other runs. At reltol 1e-3, run through `signoff sim` while
+taken beside other runs. In the clean-clone CI run of a0e95e1 on the machine of run D (8 cores, `signoff run -j 12`,
+the simulation memo on) the loop bench took 73.1 minutes at tt (49.9 for the loop run, 150,164 accepted points,
+19.94 ms a point), 67.9 at ss (46.2, 144,977) and 51.8 at ff in the two-run form, the model bench 53.5 to 56.5, the
+flow bench 47.3, and the spec check 5,387 s with every core busy; the planted faults took 895 s, and the whole CI
+run 6,354 s. At reltol 1e-3, run through `signoff sim` while
 other benches shared the machine, it took 35.0 minutes at tt (23.9 for the loop run, 150,143 accepted points,
 9.6 ms a point with 433 transistors) and 28.5 minutes at ss (22.6 for the loop run, 145,179 points).
 

@@ -224,3 +224,4 @@ The DAC of 44 unary fine cells and 15 coarse cells of 32 LSB, source-switched pm
 - **gp and gn moved with the solver's tolerance.** In the same runs gp fell and gn rose three to eight times faster at reltol 1e-3 than at 1e-4, both towards a faster ring, and at ss in tracking at 1e-3 bb was early on 87 % of the last 200 cycles while the phase walked about -1 ps every 50 cycles, the walk of review case X6. Cause: the KCL error under the coarse devices' gate charge currents, which the oscillating check deck showed scaling with reltol down to 2e-6 (`doc/jitter.md`). Fix: none in the circuit. At reltol 1e-4 the code still fell at the tracking gear's whole slew, so the tracking rows stay open (tracking-slope, tracking-static-phase), and the sign-off loop run stays at 1e-3 (loop-tolerance).
 - **lost_lock with the phase error at 3.3 ps.** In the tracking runs at reltol 1e-4 bb was early on almost every cycle for 250 cycles while the integral path slewed after the lines' drift, and the lock detector set lost_lock at edge 455 at ss and 457 at tt, with the phase error at 3.3 and 3.1 ps. Cause: the loss test takes four 64-cycle windows whose bang-bang sum is beyond 48 with one sign, which a slewing integral path in lock also gives. Not mended; listed as lockdet-slewing-loss.
 - **CI past its 7,200 s.** The clean-clone CI run of the bias and pump with three times the fins (a9eaa0a) did not end within CI's 7,200 s: the spec check alone took 5,675 s, and the planted faults were still running when it was stopped. Cause: the machine. Its loop run took 17.8 ms a time point where the runs of 2bfb70f and 1afcb8f took 8.0, so every bench took about 2.5 times as long, and the spec check went from 2,075 and 2,622 s to 5,675 s. The check is bound by the machine's cores, not by one bench: eight bench runs at once kept every core busy, and the loop runs started only after 20 minutes, behind the ring bench runs. The ring decks, the ring bench's and the block measurements', were a third of the 7.3 million time points that the run's ngspice logs count, and the model and logic benches measured the same blocks at the typical corner. Each planted fault had two bench runs at once, so the RC-node fault's three model bench runs took two rounds, and the flow fault routed the whole logic before its constraints were read. Fix, with no row, corner or sample count changed: a simulation memo for one sign-off run, which simulates each ring deck of the block measurements once for every bench and planted fault that runs it, with the ring's vprop taken from the RC node's divider so that the RC-node fault's ring decks are the same as the clean run's; `signoff run -j` at one and a half times the cores, so that the loop runs start first and each fault gets three runs; the jitter estimate's simulations started with the band table, beside the rest of the block measurements; the ring bench's precharge deck run beside its other decks; and the flow bench stopping at the floorplan when check_setup lists any item there, with the flow on four threads.
+- **The RC-node fault's model bench stopped at ff.** In the clean-clone CI run of a0e95e1 the planted fault with the RC node's resistors a decade low gave bandwidths of 0.93 to 0.97 MHz at tt and 1.01 to 1.05 MHz at ss, but at ff the lock-charge deck stopped with 'timestep too small' at its first time point (trouble at xbias.enb), from the bias's node guesses with both the 100 GOhm and the 10 GOhm shunt, so the row had no value there and signoff did not count the fault as caught. The same deck of the clean circuit ran. Cause: the operating-point search from the partial guess with the decade-low divider, on the bias with three times the fins. Fix: a third start with no node guess at all (`pump_bench.run_guessed`), which is only reached when both guessed starts fail; the deck then gave -1.329, -1.192 and -1.072 fC a cycle at -4, 0 and +4 ps, within 0.02 % of the same start with the 10 GOhm shunt. Every clean deck still runs from its first start.
